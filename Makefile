@@ -1,0 +1,81 @@
+# alginjectclock runs, sweeps and plots. CORNER picks the corner of a single bench run.
+
+CONFIG  ?= signoff/alginjectclock.toml
+CORNER  ?= tt
+SIM      = signoff sim $(CONFIG)
+PYTHON  ?= python3
+
+.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence cosim-smoke rtl loop ring inject divider detector clkbuf slice dr1 plots signoff clean
+
+all: build test
+
+# BUILD
+build: rtl
+
+# RTL
+# Run from the repository root. The cosim image is rebuilt when a source changes, not when a
+# preset macro changes, so pass new presets with "make -B build/rtl/ilcm_cosim.vvp".
+IVERILOG      ?= iverilog
+VVP           ?= vvp
+NGSPICE       ?= ngspice
+RTL_FLAGS      = -g2012 -Wall -Wno-timescale
+COARSE_PRESET ?= 32
+FINE_PRESET   ?= 512
+RATIO         ?= 16
+
+rtl: build/rtl/ilcm_cosim.vvp
+
+# The wrapper comes first so that its timescale also covers ilcm_ctrl.
+build/rtl/ilcm_cosim.vvp: benches/ilcm_cosim.sv rtl/ilcm_ctrl.sv
+	mkdir -p $(@D)
+	$(IVERILOG) $(RTL_FLAGS) -DCOARSE_PRESET=$(COARSE_PRESET) -DFINE_PRESET=$(FINE_PRESET) \
+	    -DRATIO=$(RATIO) -o $@ $^
+
+build/rtl/tb_%.vvp: tests/rtl/tb_%.sv rtl/ilcm_ctrl.sv
+	mkdir -p $(@D)
+	$(IVERILOG) $(RTL_FLAGS) -o $@ $^
+
+# TESTS
+# A test passes only on a zero exit, its own PASS line and no FAIL line.
+test-rtl: test-rtl-reset test-rtl-sequence
+
+test-rtl-reset test-rtl-sequence: test-rtl-%: build/rtl/tb_%.vvp
+	$(VVP) -n $< > build/rtl/tb_$*.log 2>&1; status=$$?; cat build/rtl/tb_$*.log; \
+	    test $$status -eq 0 && grep -q '^PASS tb_$*:' build/rtl/tb_$*.log \
+	    && ! grep -q '^FAIL' build/rtl/tb_$*.log
+
+# ngspice exits with 0 even when d_cosim cannot load the image (it only warns about
+# mismatched port counts), so the log is checked for that warning and for the verdict.
+cosim-smoke: build/rtl/ilcm_cosim.vvp
+	$(NGSPICE) -b benches/cosim_smoke.sp > build/rtl/cosim_smoke.log 2>&1; status=$$?; \
+	    grep -E '^[a-z_0-9]+ = ' build/rtl/cosim_smoke.log; \
+	    test $$status -eq 0 && ! grep -q 'mismatched XSPICE' build/rtl/cosim_smoke.log \
+	    && grep -q '^smoke_pass = 1\.0' build/rtl/cosim_smoke.log
+
+# TESTS
+test: test-python test-rtl cosim-smoke
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# BENCHES, ONE CORNER
+loop:
+	$(SIM) loop --corner $(CORNER)
+
+ring inject divider detector clkbuf:
+	$(SIM) $@ --corner $(CORNER)
+
+# RUN TIME OF A 1 NS SLICE OF THE LOOP DECK
+slice:
+	LOOP_SLICE_NS=1 $(SIM) loop --corner $(CORNER)
+
+# DESIGN REVIEW DR1: START PHASES, RESULTS RECORDED IN doc/dr1_runs.csv
+dr1:
+	$(PYTHON) benches/dr1.py --config $(CONFIG) --corner $(CORNER) --out doc/dr1_runs.csv
+
+# SIGN-OFF
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

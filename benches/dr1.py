@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PHASES_PS = [60, -60, 100, -100, 125]
+FIGURES = ["start_phase_ps", "lock_ns", "residual_ps", "spur_dbc", "power_mw", "lock_flag", "loop_cpu_s"]
+
+
+def start(config, corner, phase_ps, folder):
+    # Each start phase gets a configuration of its own name, so its runs land in a folder of their own.
+    tag = f"dr1_{'m' if phase_ps < 0 else 'p'}{abs(phase_ps)}"
+    own = folder / f"{tag}.toml"
+    own.write_text(f'include = "{config}"\n')
+    log = open(folder / f"{tag}.log", "w")
+    environment = os.environ | {"LOOP_PHASE_PS": str(phase_ps)}
+    process = subprocess.Popen(["signoff", "sim", str(own), "loop", "--corner", corner], stdout=log,
+                               stderr=subprocess.STDOUT, env=environment)
+    return tag, process, log
+
+
+def read(tag, folder):
+    text = (folder / f"{tag}.log").read_text()
+    found = dict(re.findall(r"\b(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", text))
+    return {name: found.get(name, "") for name in FIGURES}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Loop runs from the start phases of design review DR1.")
+    parser.add_argument("--config", default="signoff/alginjectclock.toml")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="doc/dr1_runs.csv")
+    arguments = parser.parse_args()
+
+    folder = Path("build/dr1")
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = [start(arguments.config, arguments.corner, phase, folder) for phase in PHASES_PS]
+    failed = 0
+    rows = []
+    for (tag, process, log), phase in zip(runs, PHASES_PS):
+        status = process.wait()
+        log.close()
+        figures = read(tag, folder)
+        locked = status == 0 and figures["lock_flag"] == "1.0000" and figures["lock_ns"] != ""
+        failed += not locked
+        rows.append([str(phase), arguments.corner, *(figures[name] for name in FIGURES),
+                     "locked" if locked else f"not locked (see build/dr1/{tag}.log)"])
+
+    lines = ["# Written by benches/dr1.py (make dr1): loop runs on transistors from each DR1 start phase.",
+             ",".join(["asked_phase_ps", "corner", *FIGURES, "result"])]
+    Path(arguments.out).write_text("\n".join(lines + [",".join(row) for row in rows]) + "\n")
+    print("\n".join(lines[1:] + [",".join(row) for row in rows]))
+    raise SystemExit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,43 @@
+ten reference cycles on transistors from lock, with a fine-code step each way
+
+.include $header
+.include $netlist
+.include $root/spice/ring.sp
+.include $root/spice/ilcm_core.sp
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* REFERENCE
+Vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p 1.985n 4n)
+Rref ref_src ref {100*rscale}
+
+* CONTROLS
+* Held codes from drivers of 1 kohm. SYNC falls on the first reference edge, ahead of its
+* injected crossing, so that crossing is the divider's edge 0.
+$controls
+
+* CORE
+Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ refb divclk early clkout vdd 0 ilcm_core
+
+* START
+* All ring nodes start near the top of their swing, which leaves every off bank cell's inner node close
+* to its settled level. A start from one stage's levels leaves them to settle through the pull-ups for 10 ns.
+.ic v(xcore.n1)={0.92*vdd} v(xcore.n2)={0.88*vdd} v(xcore.n3)={0.9*vdd}
+
+.options method=trap
+.tran $step $stop 0 $step
+
+.control
+save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $wave v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync)
+echo loop_run_complete
+.endc
+
+.end

@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ringcodes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+N_RATIO = 16
+TARGET_GHZ = N_RATIO * F_REF / 1e9
+PRESET_OFFSET_LSB = 4
+FINE_BITS, COARSE_BITS, RATIO_BITS = 10, 6, 5
+FINAL_CYCLES = 32
+STEP_PS = 2.0                 # 125 steps a ring cycle at 4 GHz
+LOGIC_DELAY = "1p"            # 5 ps here stalled ngspice on a reference breakpoint; the code buffers add the real delay
+
+# RING AND DIVIDER MODELS
+FIT_SPAN_LSB = 64
+NODE_CAPACITANCE_F = 150e-15  # ring node at 4 GHz, banks included
+CLKBUF_LOAD_F = 0.7e-15
+FIT_RUNS = 3
+PROBE_RUNS = 2
+PROBE_CYCLES = 22
+PROBE_SETTLED_S = 1.5e-12
+
+# RUN IN LOCK
+PROBE_NS = 10.0              # free run before the first reference edge, for the bank nodes to settle
+INLOCK_CYCLES = 12
+STEP_LSB = 24                 # fine step for the sign check, about 9 ps of drift a period
+SETTLED = range(2, 6)         # cycles for residual, spur and power
+AFTER_UP, AFTER_DOWN = (7, 8), (10, 11)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"loop: {name} is not set; run this bench through signoff")
+    return value
+
+
+def bits(code, width):
+    if not 0 <= code < 1 << width:
+        raise SystemExit(f"loop: code {code} does not fit in {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+# SIMULATION
+
+def run(folder, name, template, fields, stop_s):
+    deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
+    fields = dict(fields, root=ROOT, step=f"{STEP_PS}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
+                  logic_delay=LOGIC_DELAY)
+    deck.write_text(Template((BENCHES / template).read_text()).substitute(fields))
+    wave.unlink(missing_ok=True)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+
+    # ngspice exits 0 when d_cosim cannot load its image, and an aborted ASAP7 run can too.
+    if done.returncode != 0 or "loop_run_complete" not in text or re.search(
+            r"(?im)^\s*(error|fatal)\b|timestep too small|aborted|mismatched XSPICE|Unable to open", text):
+        raise SystemExit(f"loop: ngspice failed in {name}; see {log}")
+    table = measure.read_table(wave)
+    if table["time"][-1] < 0.999 * stop_s:
+        raise SystemExit(f"loop: {name} stopped at {table['time'][-1]:.4g} s of {stop_s:.4g} s")
+    return table, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def compile_image(folder, name, sources, defines):
+    image = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", *(f"-D{key}={value}" for key, value in defines.items()),
+               "-o", str(image), *(str(ROOT / source) for source in sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise SystemExit(f"loop: iverilog failed:\n{done.stdout}{done.stderr}")
+
+
+def edges(table, vdd, ring_node):
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    ring = measure.crossings(table["time"], table[ring_node], vdd / 2, "rise")
+    return ref, ring
+
+
+def fine_code(table, vdd):
+    return sum((table[f"v(fine{bit})"] > vdd / 2).astype(int) << bit for bit in range(FINE_BITS))
+
+
+def injection_start(table, vdd, ref):
+    """Index of the first reference edge after inj_en rose."""
+    rise = measure.crossings(table["time"], table["v(inj_en)"], vdd / 2, "rise")
+    later = np.nonzero(ref > rise[0])[0] if rise.size else []
+    if not len(later):
+        raise SystemExit("loop: inj_en never rose ahead of a reference edge")
+    return int(later[0])
+
+
+# MODEL FIT
+
+def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
+    """Line through the transistor ring's period against the fine code, and the model's conductance."""
+    low, high = max(fine - FIT_SPAN_LSB, 0), min(fine + FIT_SPAN_LSB, (1 << FINE_BITS) - 1)
+    period_center = 1 / (ring(coarse, fine) * 1e9)
+    period_per_lsb = (1 / ring(coarse, high) - 1 / ring(coarse, low)) / 1e9 / (high - low)
+    fields = dict(header=header, netlist=netlist, period_center=f"{period_center:.6e}",
+                  period_per_lsb=f"{period_per_lsb:.6e}", fine_center=fine, cnode=f"{NODE_CAPACITANCE_F:.4e}",
+                  clkbuf_load=f"{CLKBUF_LOAD_F:.4e}", fine_sources=sources("fine", bits(fine, FINE_BITS), vdd))
+
+    # Time scales with 1/g, so each run corrects g by the period ratio. The switch's own
+    # capacitance does not scale, hence more than one run.
+    gnode = NODE_CAPACITANCE_F / (period_center / 4.2)
+    for attempt in range(FIT_RUNS):
+        table, _ = run(folder, f"ringfit{attempt}", "ringfit_template.sp", dict(fields, gnode=f"{gnode:.6e}"), 6e-9)
+        rises = measure.crossings(table["time"], table["v(n3)"], vdd / 2, "rise")
+        period = np.diff(rises[rises > 2e-9]).mean()
+        gnode *= period / period_center
+    return dict(period_center=period_center, period_per_lsb=period_per_lsb, fine_center=fine, gnode=gnode,
+                model_error=abs(period / period_center - 1))
+
+
+def fit_divider(model, header, netlist, folder, vdd):
+    """Clock-to-output of the transistor divider, from the crossing that it counts to DIVCLK rising."""
+    fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
+                  fine_sources=sources("fine", bits(model["fine_center"], FINE_BITS), vdd),
+                  ratio_sources=sources("ratio", bits(N_RATIO, RATIO_BITS), vdd),
+                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "gnode")},
+                  fine_center=model["fine_center"])
+    table, _ = run(folder, "dividerfit", "dividerfit_template.sp", fields, 14e-9)
+    time = table["time"]
+    crossing = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
+    divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
+    divclk = divclk[divclk > 6e-9]
+    if divclk.size < 2:
+        raise SystemExit("loop: the transistor divider gave no DIVCLK edges in its fit run")
+    before = crossing[np.searchsorted(crossing, divclk) - 1]
+    return float(np.median(divclk - before))
+
+
+def sources(name, values, vdd):
+    return "\n".join(f"V{name}{bit} {name}{bit}_src 0 {vdd * value:.4f}\nR{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}"
+                     for bit, value in enumerate(values))
+
+
+# SETTLING RUN
+
+def off_grid(delay):
+    """The delay moved 0.4 ps off the logic's 1 ps time grid.
+
+    A reference breakpoint that falls on the same instant as an output event of the co-simulated
+    logic stalls ngspice (time step too small), so the reference edges are kept off that grid.
+    """
+    return (np.round(delay * 1e12) + 0.4) * 1e-12
+
+
+def start_delay(phase_ps, probe, vdd, probe_delay):
+    """Reference delay that puts the ring phase_ps late against its locked phase at the first injection.
+
+    Moving the reference leaves the free ring where it is, so the start error moves by minus that delay.
+    """
+    ref, ring = edges(probe, vdd, "v(n3)")
+    first = injection_start(probe, vdd, ref)
+    _, errors = measure.phase_errors(ref, ring, N_RATIO)
+
+    # The phase still closes in geometrically, so extrapolate its limit from the last three cycles.
+    steps = np.diff(errors[-3:])
+    ratio = steps[1] / steps[0] if abs(steps[0]) > 1e-15 else 0.0
+    locked = errors[-1] + steps[1] * ratio / (1 - ratio) if 0 < ratio < 0.95 else errors[-1]
+    shift = (errors[first - 1] - locked) - phase_ps * 1e-12
+    ring_period = T_REF / N_RATIO
+    return probe_delay + shift - ring_period * np.floor(shift / ring_period)
+
+
+def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder):
+    compile_image(folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ilcm_cosim.sv", "benches/divider_model.sv",
+                                           "rtl/ilcm_ctrl.sv"],
+                  dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO, DIVIDER_TCQ_PS=f"{tcq_s * 1e12:.2f}"))
+    fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
+                  fine_center=model["fine_center"],
+                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "gnode")})
+    vdd = float(environment("SIGNOFF_VDD"))
+
+    # A probe that starts in the half period where the N1 gate keeps the pulse weak moves only slowly,
+    # so a probe that has not settled is run again half a ring period later.
+    for attempt in range(PROBE_RUNS):
+        probe_delay = off_grid(2e-9 + attempt * T_REF / N_RATIO / 2)
+        probe, _ = run(folder, f"settle_probe{attempt}", "settle_template.sp",
+                       dict(fields, ref_delay=f"{probe_delay * 1e12:.4f}p"), probe_delay + PROBE_CYCLES * T_REF)
+        ref, ring = edges(probe, vdd, "v(n3)")
+        _, errors = measure.phase_errors(ref, ring, N_RATIO)
+        if np.ptp(errors[-3:]) < PROBE_SETTLED_S:
+            break
+    else:
+        raise SystemExit(f"loop: the settling probe did not lock in {PROBE_RUNS} runs")
+    delay = off_grid(start_delay(phase_ps, probe, vdd, probe_delay))
+    table, cpu_s = run(folder, "settle", "settle_template.sp", dict(fields, ref_delay=f"{delay * 1e12:.4f}p"),
+                       delay + cycles * T_REF)
+
+    ref, ring = edges(table, vdd, "v(n3)")
+    first = injection_start(table, vdd, ref)
+    _, errors = measure.phase_errors(ref, ring, N_RATIO)
+    locked_phase = errors[-FINAL_CYCLES:].mean()
+    return dict(lock_ns=(measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9,
+                start_phase_ps=(errors[first - 1] - locked_phase) * 1e12,
+                lock_flag=float(table["v(lock)"][-1] > vdd / 2),
+                fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
+                locked_phase=locked_phase, settle_cpu_s=cpu_s), table
+
+
+# TEN CYCLES ON TRANSISTORS
+
+def controls(coarse, fine, vdd, ref_delay):
+    """Held codes, INJ_EN on, SYNC released at the first reference edge, and the fine steps."""
+    def held(name, value):
+        return f"V{name} {name}_src 0 {vdd * value:.4f}\nR{name} {name}_src {name} {{1k*rscale}}"
+
+    def stepped(name, levels, times):
+        points = [f"0 {vdd * levels[0]:.4f}"]
+        for time, before, after in zip(times, levels, levels[1:]):
+            points += [f"{time * 1e9:.4f}n {vdd * before:.4f}", f"{(time + 15e-12) * 1e9:.4f}n {vdd * after:.4f}"]
+        return f"V{name} {name}_src 0 pwl({' '.join(points)})\nR{name} {name}_src {name} {{1k*rscale}}"
+
+    times = [ref_delay + 6 * T_REF, ref_delay + 9 * T_REF]
+    codes = [fine, fine + STEP_LSB, fine - STEP_LSB]
+    lines = [held("inj_en", 1), stepped("div_sync", [1, 0], [ref_delay])]
+    lines += [held(f"ratio{bit}", value) for bit, value in enumerate(bits(N_RATIO, RATIO_BITS))]
+    lines += [held(f"coarse{bit}", value) for bit, value in enumerate(bits(coarse, COARSE_BITS))]
+    columns = [bits(code, FINE_BITS) for code in codes]
+    lines += [stepped(f"fine{bit}", [column[bit] for column in columns], times) for bit in range(FINE_BITS)]
+    return "\n".join(lines)
+
+
+def in_lock(coarse, fine, locked_phase, header, netlist, folder, vdd):
+    # The free ring's crossings after the start, then the reference placed so that one lands on the locked phase.
+    fields = dict(header=header, netlist=netlist)
+    probe, _ = run(folder, "inlock_probe", "inlock_template.sp",
+                   dict(fields, ref_delay="1u", controls=controls(coarse, fine, vdd, 1e-6)), PROBE_NS * 1e-9)
+    ring = measure.crossings(probe["time"], probe["v(xcore.n3)"], vdd / 2, "rise")
+    if ring.size < 4:
+        raise SystemExit("loop: the transistor ring did not start in the probe run")
+    ref_delay = ring[-1] - locked_phase
+    fields["controls"] = controls(coarse, fine, vdd, ref_delay)
+    table, cpu_s = run(folder, "inlock", "inlock_template.sp", dict(fields, ref_delay=f"{ref_delay * 1e12:.3f}p"),
+                       ref_delay + INLOCK_CYCLES * T_REF)
+
+    time = table["time"]
+    ref, ring = edges(table, vdd, "v(xcore.n3)")
+    counts, _ = measure.phase_errors(ref, ring, N_RATIO)
+    divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
+    per_divided = np.diff(np.searchsorted(ring, divclk))
+    drift = measure.drift_per_period(ref, ring, N_RATIO)
+    early = np.interp(ref[:-1] + T_REF / 2, time, table["v(early)"]) > vdd / 2
+    window = slice(SETTLED.start, SETTLED.stop)
+    return dict(
+        residual_ps=float(np.max(np.abs(drift[window]))) * 1e12,
+        spur_dbc=measure.spur_dbc(time, table["v(clkout)"], F_REF, TARGET_GHZ * 1e9, ref[SETTLED.start], ref[SETTLED.stop]),
+        power_mw=measure.power_mw(time, table["i(vdd)"], vdd, ref[SETTLED.start], ref[SETTLED.stop]),
+        count_ok=float(np.all(counts[1:] == N_RATIO) and per_divided.size >= INLOCK_CYCLES - 3
+                       and np.all(per_divided[1:] == N_RATIO)),
+        sign_ok=float(not any(early[cycle] for cycle in AFTER_UP) and all(early[cycle] for cycle in AFTER_DOWN)),
+        drift_up_ps=float(np.mean(drift[list(AFTER_UP)])) * 1e12,
+        drift_down_ps=float(np.mean(drift[list(AFTER_DOWN)])) * 1e12,
+        inlock_cpu_s=cpu_s)
+
+
+def main():
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    folder, vdd = Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD"))
+    phase_ps = float(os.environ.get("LOOP_PHASE_PS", 60))
+    cycles = int(os.environ.get("LOOP_CYCLES", 180))
+
+    # PRESET CODES
+    ring = ringcodes.Ring(header, netlist, folder / "codes")
+    coarse, fine, f_ghz = ringcodes.find_codes(TARGET_GHZ, header, netlist, folder / "codes", ring=ring)
+    preset = fine + PRESET_OFFSET_LSB
+    print(f"coarse_4g = {coarse}\nfine_4g = {fine}\nf_4g_ghz = {f_ghz:.6f}\nfine_preset = {preset}")
+
+    # SLICE OF THE WHOLE TRANSISTOR LOOP, FOR RUN TIME
+    if os.environ.get("LOOP_SLICE_NS"):
+        slice_s = float(os.environ["LOOP_SLICE_NS"]) * 1e-9
+        compile_image(folder, "ilcm_cosim", ["benches/ilcm_cosim.sv", "rtl/ilcm_ctrl.sv"],
+                      dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO))
+        _, cpu_s = run(folder, "slice", "loop_template.sp", dict(header=header, netlist=netlist, ref_delay="2n"), slice_s)
+        print(f"slice_ns = {slice_s * 1e9:g}\nslice_cpu_s = {cpu_s:.1f}")
+        return
+
+    # MODELS FITTED AT THIS CORNER
+    model = fit_ring(ring, coarse, fine, header, netlist, folder, vdd)
+    tcq_s = fit_divider(model, header, netlist, folder, vdd)
+    print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}\nmodel_ring_fit_pct = {model['model_error'] * 100:.3f}")
+    print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}")
+
+    # SETTLING RUN
+    settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
+    print(f"settle_lock_flag = {settled['lock_flag']:.0f}\nfine_settled = {settled['fine_settled']}")
+    print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cpu_s = {settled['settle_cpu_s']:.1f}")
+
+    # TEN CYCLES ON TRANSISTORS
+    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], header, netlist, folder, vdd)
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+
+    if settled["lock_flag"] != 1:
+        raise SystemExit("loop: the logic's lock flag was not asserted by the end of the settling run")
+    if found["count_ok"] != 1 or found["sign_ok"] != 1:
+        raise SystemExit("loop: the transistor run from lock missed the count or the sign of the correction")
+    print(f"lock_ns = {settled['lock_ns']:.2f}")
+
+
+if __name__ == "__main__":
+    main()

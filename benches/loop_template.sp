@@ -1,0 +1,61 @@
+closed loop on transistors with ilcm_ctrl in d_cosim
+
+.include $header
+.include $netlist
+.include $root/spice/ring.sp
+.include $root/spice/ilcm_core.sp
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* REFERENCE
+* A 250 MHz clock from a driver of 100 ohm with 15 ps edges. Its delay sets the start phase.
+Vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p 1.985n 4n)
+Rref ref_src ref {100*rscale}
+
+* CORE
+Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ refb divclk early clkout vdd 0 ilcm_core
+
+* LOGIC
+* Both thresholds sit at mid-supply so that a slow edge never passes through an unknown state.
+Ain [refb divclk early] [d_clk_ref d_div_clk d_early] in_bridge
+.model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+Actrl [d_early d_div_clk d_clk_ref]
++ [d_cal_fail d_lol d_lock d_div_sync d_inj_en
++  d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0
++  d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++  d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0] ilcm
+.model ilcm d_cosim simulation="ivlng" sim_args=["ilcm_cosim.vvp"] delay=$logic_delay
+Aout [d_cal_fail d_lol d_lock d_div_sync d_inj_en
++  d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0
++  d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++  d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0]
++ [cal_fail lol lock div_sync inj_en
++  ratio4 ratio3 ratio2 ratio1 ratio0
++  fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++  coarse5 coarse4 coarse3 coarse2 coarse1 coarse0] out_bridge
+.model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+
+* START
+* All ring nodes start near the top of their swing, which leaves every off bank cell's inner node close
+* to its settled level. A start from one stage's levels leaves them to settle through the pull-ups for 10 ns.
+.ic v(xcore.n1)={0.92*vdd} v(xcore.n2)={0.88*vdd} v(xcore.n3)={0.9*vdd}
+
+.options method=trap
+.tran $step $stop 0 $step
+
+.control
+save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
++ v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $wave v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
++ v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
+echo loop_run_complete
+.endc
+
+.end

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ringcodes import COARSE_BITS, FINE_BITS, FINE_MID, Ring, find_codes  # noqa: E402
+
+TARGET_GHZ = 4.0
+BAND_EDGES_GHZ = (3.0, 4.5)
+SUPPLY_STEP_V = 0.01
+FINE_TOP = (1 << FINE_BITS) - 1
+COARSE_TOP = (1 << COARSE_BITS) - 1
+
+
+def coarse_for(ring, target_ghz):
+    """Coarse code whose mid-scale frequency is nearest the target, read off 1/f against the code
+    from the runs already made at mid-scale (the capacitance, and so the period, is close to linear in the code)."""
+    points = sorted((c, 1 / f) for (c, fine), (f, _) in ring.runs.items() if fine == FINE_MID)
+    if len(points) < 2:
+        raise RuntimeError("fewer than two mid-scale runs to place the coarse bands")
+    (c0, p0), (c1, p1) = points[0], points[-1]
+    code = c0 + (1 / target_ghz - p0) * (c1 - c0) / (p1 - p0)
+    return min(max(round(code), 0), COARSE_TOP - 1)
+
+
+def fine_span_steps(ring, coarse):
+    fine_range = ring(coarse, 0) - ring(coarse, FINE_TOP)
+    coarse_step = ring(coarse, FINE_MID) - ring(coarse + 1, FINE_MID)
+    if coarse_step <= 0:
+        raise RuntimeError(f"coarse step from {coarse} is not positive ({coarse_step * 1e3:.1f} MHz)")
+    return fine_range / coarse_step
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    ring = Ring(header, netlist, os.environ["SIGNOFF_DIR"])
+
+    # TUNING RANGE
+    ring.expected_ghz = 8.0
+    f_high = ring(0, 0)
+    ring.expected_ghz = 2.0
+    f_low = ring(COARSE_TOP, FINE_TOP)
+
+    # PRESET CODES
+    ring.expected_ghz = TARGET_GHZ
+    coarse, fine, f_4g = find_codes(TARGET_GHZ, header, netlist, ring.folder, ring)
+
+    # FINE STEP
+    # The widest steps sit at the carries into the upper bits, so those are checked along with the preset code.
+    codes = [code for code in (fine - 1, fine, fine + 1) if 0 < code <= FINE_TOP]
+    codes += [1 << k for k in range(FINE_BITS - 3, FINE_BITS)]
+    steps = [ring(coarse, code - 1) - ring(coarse, code) for code in sorted(set(codes))]
+    fine_lsb = (ring(coarse, 0) - ring(coarse, FINE_TOP)) / FINE_TOP
+
+    # FINE SPAN
+    # Measured at the preset band and at the bands nearest 3.0 and 4.5 GHz, not at every band in between.
+    bands = {coarse} | {coarse_for(ring, f) for f in BAND_EDGES_GHZ}
+    span = min(fine_span_steps(ring, band) for band in sorted(bands))
+    coarse_step = ring(coarse, FINE_MID) - ring(coarse + 1, FINE_MID)
+
+    # SUPPLY AND POWER
+    f_up = ring.at_supply(coarse, fine, SUPPLY_STEP_V)
+    supply_sensitivity = (f_up - f_4g) / f_4g * 100 / (SUPPLY_STEP_V * 1e3)
+
+    figures = {
+        "f_high_ghz": f_high,
+        "f_low_ghz": f_low,
+        "fine_step_mhz": max(steps) * 1e3,
+        "fine_step_min_mhz": min(steps) * 1e3,
+        "fine_lsb_mhz": fine_lsb * 1e3,
+        "fine_span_steps": span,
+        "coarse_step_mhz": coarse_step * 1e3,
+        "coarse_4g": coarse,
+        "fine_4g": fine,
+        "f_4g_ghz": f_4g,
+        "power_mw": ring.power_mw(coarse, fine),
+        "supply_pct_per_mv": supply_sensitivity,
+        "runs": len(ring.runs),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reading and by hand calculation with short
+reference-rate models of its own rules. No circuit was simulated in that review, so its figures are
+estimates. A second reading of the plan and the specification later added cases R1 to R4. The table
+below keeps each finding, what was done about it, and the test or run that covers it. A status of
+open means that the covering test or run does not exist yet or has not passed.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR1
+     - high
+     - Injection across stage 3 acts on both crossings of N2 and N3, so the ring has two lock points
+       half a period apart, and about half of the modelled cold starts locked on the edge that the
+       divider does not count.
+     - injsw has an NMOS gated by N1 in series with the pulse device, so only the crossing of N2
+       falling and N3 rising is injected. INJ_EN comes first and DIV_SYNC 16 cycles later.
+     - Injection bench (first pulse stepped over one ring period, one settling point). ``make dr1``:
+       loop runs from +60, -60, +100, -100 and +125 ps.
+     - DR1_STATUS
+   * - DR2
+     - high
+     - A replica that marks the pulse's leading edge sits about 8 ps from the injection null at ss,
+       which gives 13 ps of drift a period and fails the residual and spur rows.
+     - The replica delays the reference to the pulse centre, and the divider's last flop is clocked
+       from the N2 and N3 crossing.
+     - Injection bench (replica minus null), divider bench (last flop against flop replica), loop
+       residual and spur rows.
+     - DR2_STATUS
+   * - DR3
+     - high
+     - Frame search without redundancy ends outside the lock range in 12 to 35% of modelled cold
+       starts.
+     - Step halves only on a sign reversal, schedule (64, 8), (32, 16), (16, 32), (8, 64), (8, 128).
+     - Logic bench around the model (not built).
+     - open
+   * - DR4
+     - high
+     - Coarse windows of 8 cycles leave the search 400 MHz off at N = 13.
+     - 64-cycle windows on every coarse step.
+     - Logic bench over every ratio (not built).
+     - open
+   * - DR5
+     - high
+     - Gear 0 limit-cycles, and a jump to gear 5 strands the code, so lock comes late and loss of
+       lock rises falsely.
+     - Gear 0 for 16 cycles, then up by one every 8 cycles to 5. Lock window and loss of lock start
+       at gear 5, one-sign threshold 128 cycles.
+     - RTL sequence test (gear schedule, lock window). Loop run lock row.
+     - DR5_STATUS
+   * - DR6
+     - high
+     - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches
+       the target (ss, N = 18).
+     - A coarse rail is no failure. cal_fail only when the fine code ends within 8 LSB of a rail
+       with the sign pointing outward.
+     - Logic bench with the ss and ff models (not built). Ring bench range rows.
+     - open
+   * - DR7
+     - medium
+     - A ratio write while locked keeps the ring at the old frequency with lock asserted.
+     - An accepted ratio write while enabled drops INJ_EN and lock and restarts the sequence.
+     - RTL sequence test (ratio write while enabled).
+     - DR7_STATUS
+   * - DR8
+     - medium
+     - The whole transistor loop may exceed 30 minutes a corner.
+     - A 1 ns slice was timed first. The loop runs in two parts (settling run with behavioural ring
+       and divider fitted at the corner, and twelve reference cycles on transistors from lock).
+     - Recorded CPU times in the README.
+     - DR8_STATUS
+   * - R1
+     - high
+     - After calibration at 0.70 V the fine code may sit 100 MHz from mid-scale. A supply step to
+       0.735 V moves the ring by about 4% (168 MHz) and the fine code reaches its rail with drift
+       left over, so lock is lost. No row starts at one supply and ends at another.
+     - None yet. The fine reach must cover supply and temperature drift after calibration, and the
+       model must ramp supply and temperature in lock.
+     - Model case with a supply and temperature ramp in lock (not built).
+     - open
+   * - R2
+     - high
+     - A supply step makes the ring slip by more than the lock range. The detector sign then
+       reverses every 44 cycles, so the one-sign rule never fires and lock stays asserted while the
+       output is 46 MHz off.
+     - None yet. Planned: count DIVCLK while injection is enabled and flag loss of lock when the
+       count over 1024 reference cycles is off by two or more.
+     - Logic bench case (not built).
+     - open
+   * - R3
+     - high
+     - Gear 0 runs its 16 cycles while the divider is still one ring period off, so it drives the
+       fine code up to 16 LSB the wrong way before DIV_SYNC realigns it.
+     - The accumulator is held from INJ_EN until three cycles after DIV_SYNC falls. Gear 0 then lasts
+       at least 16 cycles and until the first sign reversal, at most 64.
+     - RTL sequence test (hold, gear-0 extension). Loop settling run.
+     - R3_STATUS
+   * - R4
+     - high
+     - SYNC reaches the divider through routed logic, so its delay differs across corners by more
+       than a ring period can absorb, and one corner counts from the wrong ring edge.
+     - None yet. The divider's rule was measured at tt (SYNC must fall after the previous crossing
+       plus 35 ps and at most at the injected crossing). Planned: SYNC only arms the divider and the
+       injection pulse selects the edge that reloads it.
+     - Divider bench at ratios 12 to 18 with the shortest and longest SYNC delays (not built).
+     - open

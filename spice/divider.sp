@@ -1,0 +1,226 @@
+.subckt divider N2 N3 RATIO0 RATIO1 RATIO2 RATIO3 RATIO4 SYNC DIVCLK DIVCLKB VDD VSS
+
+* CROSSING CLOCK
+Xcross N3 N2 CKL VDD VSS divider_cross
+
+* COUNTER CLOCK
+N1 CKCB CKL VSS VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N2 CKCB CKL VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N3 CKC CKCB VSS VSS nmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={2*(8*27n+54n)} pdej={2*(8*27n+54n)}
+N4 CKC CKCB VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={2*(8*27n+54n)} pdej={2*(8*27n+54n)}
+
+* CONTROL INVERSES
+N5 SYNCB SYNC VSS VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N6 SYNCB SYNC VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N7 R1B RATIO1 VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N8 R1B RATIO1 VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N9 R2B RATIO2 VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N10 R2B RATIO2 VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+
+* JOHNSON COUNTER
+* Every stage is cleared while SYNC is high. Feeding back the inverse of stage K = RATIO[4:1] gives N = 2K.
+* With RATIO0 high the feedback is the NOR of stages K and K+1, which skips one state for N = 2K+1.
+* RATIO3 and RATIO4 are left open, because RATIO2 and RATIO1 already tell K = 6 to 9 apart.
+Xq1 D1 SYNCB CKC Q1 VDD VSS divider_count
+Xq2 Q1 SYNCB CKC Q2 VDD VSS divider_count
+Xq3 Q2 SYNCB CKC Q3 VDD VSS divider_count
+Xq4 Q3 SYNCB CKC Q4 VDD VSS divider_count
+Xq5 Q4 SYNCB CKC Q5 VDD VSS divider_count
+Xq6 Q5 SYNCB CKC Q6 VDD VSS divider_count
+Xq7 Q6 SYNCB CKC Q7 VDD VSS divider_count
+Xq8 Q7 SYNCB CKC Q8 VDD VSS divider_count
+Xq9 Q8 SYNCB CKC Q9 VDD VSS divider_count
+
+* TAP SELECT
+* RATIO2 RATIO1 = 10, 11, 00, 01 put Q6, Q7, Q8, Q9 on TAPA and the stage after it on TAPB.
+N11 Q6 R1B MA1 VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N12 Q6 RATIO1 MA1 VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N13 Q7 RATIO1 MA1 VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N14 Q7 R1B MA1 VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N15 Q8 R1B MA2 VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N16 Q8 RATIO1 MA2 VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N17 Q9 RATIO1 MA2 VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N18 Q9 R1B MA2 VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N19 MA1 RATIO2 TAPA VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N20 MA1 R2B TAPA VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N21 MA2 R2B TAPA VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N22 MA2 RATIO2 TAPA VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N23 Q7 R1B MB1 VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N24 Q7 RATIO1 MB1 VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N25 Q8 RATIO1 MB1 VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N26 Q8 R1B MB1 VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N27 MB1 RATIO2 TAPB VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N28 MB1 R2B TAPB VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N29 Q9 R2B TAPB VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N30 Q9 RATIO2 TAPB VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+
+* FEEDBACK
+N31 PF TAPA VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N32 D1 TAPB PF VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N33 D1 RATIO0 PF VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N34 D1 TAPA VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N35 D1 TAPB NF VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N36 NF RATIO0 VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+
+* ARMING LATCH
+* ARM rises after edge K, when Q2 is high and Q1 low for the first time, and lets the last flop
+* follow D1 from then on. Without it DIVCLK would also rise on edge 0.
+N37 Q1B Q1 VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N38 Q1B Q1 VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N39 PA ARM VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N40 ARMN Q2 PA VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N41 ARMN Q1B PA VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N42 ARMN ARM VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N43 ARMN Q2 NA VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N44 NA Q1B VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N45 PB SYNC VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N46 ARM ARMN PB VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N47 ARM SYNC VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N48 ARM ARMN VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+
+* LAST FLOP
+Xlast D1 ARM CKL VSS ZL VDD VSS divider_flop
+
+* OUTPUT SPLITTER
+* The pass gate stands in for the extra inverter of the other branch, so the two outputs cross near mid-supply.
+N49 ZL VDD ZD VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N50 ZL VSS ZD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N51 DIVCLK ZD VSS VSS nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)} ; 6 fins, so the detector load moves the delay little
+N52 DIVCLK ZD VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
+N53 QI ZL VSS VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N54 QI ZL VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N55 DIVCLKB QI VSS VSS nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
+N56 DIVCLKB QI VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
+
+* DETECTOR CLOCK BALANCE
+* DIVCLK and DIVCLKB drive the detector inputs (4 fins), the replica drives its clock (6 + 4 x 1 fins).
+* These two inverters make up the difference, so the last flop and the replica see the same load.
+N57 DUMP DIVCLK VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N58 DUMP DIVCLK VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
+N59 DUMN DIVCLKB VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N60 DUMN DIVCLKB VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
+
+* REPLICA RESET LOAD
+N61 QID QI DN VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)} ; same gate load on QI as the reset chain of the replica
+N62 DN QI VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N63 QID QI DP VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N64 DP QI VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+C1 QID VSS {1f*cscale}
+
+* WIRE LOAD
+C2 CKL VSS {cwire*cscale}
+C3 CKCB VSS {cwire*cscale}
+C4 CKC VSS {cwire*cscale}
+C5 SYNCB VSS {cwire*cscale}
+C6 R1B VSS {cwire*cscale}
+C7 R2B VSS {cwire*cscale}
+C8 Q1 VSS {cwire*cscale}
+C9 Q2 VSS {cwire*cscale}
+C10 Q3 VSS {cwire*cscale}
+C11 Q4 VSS {cwire*cscale}
+C12 Q5 VSS {cwire*cscale}
+C13 Q6 VSS {cwire*cscale}
+C14 Q7 VSS {cwire*cscale}
+C15 Q8 VSS {cwire*cscale}
+C16 Q9 VSS {cwire*cscale}
+C17 D1 VSS {cwire*cscale}
+C18 MA1 VSS {cwire*cscale}
+C19 MA2 VSS {cwire*cscale}
+C20 TAPA VSS {cwire*cscale}
+C21 MB1 VSS {cwire*cscale}
+C22 TAPB VSS {cwire*cscale}
+C23 PF VSS {cwire*cscale}
+C24 NF VSS {cwire*cscale}
+C25 Q1B VSS {cwire*cscale}
+C26 PA VSS {cwire*cscale}
+C27 NA VSS {cwire*cscale}
+C28 ARMN VSS {cwire*cscale}
+C29 PB VSS {cwire*cscale}
+C30 ARM VSS {cwire*cscale}
+C31 ZL VSS {cwire*cscale}
+C32 ZD VSS {cwire*cscale}
+C33 QI VSS {cwire*cscale}
+C34 QID VSS {cwire*cscale}
+C35 DN VSS {cwire*cscale}
+C36 DP VSS {cwire*cscale}
+C37 DUMP VSS {cwire*cscale}
+C38 DUMN VSS {cwire*cscale}
+C39 DIVCLK VSS {cwire*cscale}
+C40 DIVCLKB VSS {cwire*cscale}
+
+.ends
+
+.subckt divider_flop D RB CK RST Z VDD VSS
+
+* SAMPLING STAGE
+N1 P1 D VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N2 P1 RB VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N3 X CK P1 VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N4 X D S1 VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N5 S1 RB VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+
+* PRECHARGED STAGE
+N6 Y CK VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N7 Y X S2 VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)} ; fast evaluation keeps the dip on Z small when D is low
+N8 S2 CK VSS VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N9 Y RST VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)} ; held off, so Y carries the same load as in the replica
+
+* OUTPUT LATCH
+N10 Z Y VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N11 Z CK S3 VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N12 S3 Y VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+
+* WIRE LOAD
+C1 P1 VSS {cwire*cscale}
+C2 X VSS {cwire*cscale}
+C3 S1 VSS {cwire*cscale}
+C4 Y VSS {cwire*cscale}
+C5 S2 VSS {cwire*cscale}
+C6 S3 VSS {cwire*cscale}
+
+.ends
+
+.subckt divider_count D RB CK Q VDD VSS
+
+X1 D RB CK VSS Z VDD VSS divider_flop
+N1 Q Z VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N2 Q Z VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+C1 Z VSS {cwire*cscale}
+
+.ends
+
+.subckt divider_cross P N CK VDD VSS
+
+* REGENERATIVE INPUT STAGE
+* PMOS inputs, because the ring nodes cross well below mid-supply. The cross-coupled pair cancels the
+* diode loads, so A and B flip close to the crossing and the second stage sees a fast edge.
+N1 A N VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
+N2 B P VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
+N3 A A VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N4 B B VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N5 A B VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N6 B A VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+
+* SECOND STAGE
+N7 OUT A VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N8 DB B VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N9 DB DB VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N10 OUT DB VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+
+* CLOCK DRIVER
+N11 CK1 OUT VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N12 CK1 OUT VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N13 CK2 CK1 VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N14 CK2 CK1 VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N15 CK CK2 VSS VSS nmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
+N16 CK CK2 VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
+
+* WIRE LOAD
+C1 A VSS {cwire*cscale}
+C2 B VSS {cwire*cscale}
+C3 DB VSS {cwire*cscale}
+C4 OUT VSS {cwire*cscale}
+C5 CK1 VSS {cwire*cscale}
+C6 CK2 VSS {cwire*cscale}
+
+.ends

@@ -1,0 +1,430 @@
+// Self-checking test of the manual start, tracking loop, lock flags and registers of ilcm_ctrl.
+`timescale 1ns / 1ps
+
+module tb_sequence;
+
+    localparam logic [3:0] ADDR_CONTROL       = 4'h0;
+    localparam logic [3:0] ADDR_RATIO         = 4'h1;
+    localparam logic [3:0] ADDR_COARSE_PRESET = 4'h2;
+    localparam logic [3:0] ADDR_FINE_PRESET   = 4'h3;
+    localparam logic [3:0] ADDR_STATUS        = 4'h4;
+    localparam logic [3:0] ADDR_FINE          = 4'h5;
+    localparam logic [3:0] ADDR_COARSE        = 4'h6;
+
+    localparam logic [15:0] ENABLE = 16'h0001;
+    localparam logic [15:0] START  = 16'h0002;
+    localparam logic [15:0] MANUAL = 16'h0004;
+    localparam logic [15:0] FREEZE = 16'h0008;
+    localparam logic [15:0] GEAR5  = 16'h0050;
+    localparam logic [15:0] RUN    = ENABLE | MANUAL | GEAR5;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n   = 1'b1;
+    logic        early   = 1'b0;
+    logic        sel     = 1'b0;
+    logic        write   = 1'b0;
+    logic [3:0]  addr    = 4'h0;
+    logic [15:0] wdata   = 16'h0000;
+    logic [15:0] rdata;
+    logic [5:0]  coarse;
+    logic [9:0]  fine;
+    logic [4:0]  ratio;
+    logic        inj_en;
+    logic        div_sync;
+    logic        lock;
+    logic        lol;
+    logic        cal_fail;
+
+    always #2 clk_ref = !clk_ref;
+
+    ilcm_ctrl dut (
+        .clk_ref, .rst_n, .div_clk (1'b0), .early, .sel, .write, .addr, .wdata, .rdata,
+        .coarse, .fine, .ratio, .inj_en, .div_sync, .lock, .lol, .cal_fail
+    );
+
+    // BOOKKEEPING
+    // Every step of the test waits for a falling edge, so edge counts one rising edge per call
+    // and the outputs read after it are those of that rising edge.
+    int edge_number = 0;
+    int failures    = 0;
+    int checks      = 0;
+
+    task automatic tick(input int count = 1);
+        repeat (count) begin
+            @(negedge clk_ref);
+            edge_number++;
+        end
+    endtask
+
+    task automatic check(input logic condition, input string name, input string detail = "");
+        checks++;
+        if (condition !== 1'b1) begin
+            failures++;
+            if (failures <= 40) $display("FAIL %s at edge %0d %s", name, edge_number, detail);
+        end
+    endtask
+
+    task automatic report(input string name, input int failures_before);
+        if (failures == failures_before) $display("PASS %s", name);
+    endtask
+
+    // STEP SIZE AND CONSTANTS
+    // The fine code may jump only when a start loads the preset.
+    logic       loading;
+    logic [9:0] fine_before;
+    logic       step_watch = 1'b0;
+
+    always @(posedge clk_ref or negedge rst_n) loading <= dut.manual_start || !rst_n;
+
+    always @(negedge clk_ref) begin
+        if (step_watch && !loading) begin
+            checks++;
+            if ((fine > fine_before ? fine - fine_before : fine_before - fine) > 10'd1) begin
+                failures++;
+                $display("FAIL fine step larger than one LSB: %0d to %0d", fine_before, fine);
+            end
+        end
+        if (step_watch) begin
+            checks++;
+            if (cal_fail !== 1'b0 || ^{rdata, coarse, fine, ratio, inj_en, div_sync, lock, lol} === 1'bx) begin
+                failures++;
+                $display("FAIL outputs unknown or cal_fail asserted in manual mode");
+            end
+        end
+        fine_before = fine;
+    end
+
+    // BUS
+    task automatic bus_write(input logic [3:0] address, input logic [15:0] data);
+        sel = 1'b1; write = 1'b1; addr = address; wdata = data;
+        tick();
+        sel = 1'b0; write = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [3:0] address, output logic [15:0] data);
+        sel = 1'b1; write = 1'b0; addr = address;
+        tick();
+        sel = 1'b0;
+        data = rdata;
+    endtask
+
+    task automatic apply_reset();
+        rst_n = 1'b0;
+        tick(2);
+        rst_n = 1'b1;
+        tick();
+    endtask
+
+    // Starts the manual sequence and returns the edge on which inj_en rose.
+    task automatic manual_start(input int fine_preset, input int coarse_preset,
+                                input logic [15:0] control, output int inj_edge);
+        bus_write(ADDR_FINE_PRESET, 16'(fine_preset));
+        bus_write(ADDR_COARSE_PRESET, 16'(coarse_preset));
+        bus_write(ADDR_CONTROL, control | START);
+        check(inj_en === 1'b0, "start: inj_en low on the write edge");
+        tick();
+        inj_edge = edge_number;
+        check(inj_en === 1'b1, "start: inj_en high one edge after the write");
+        check(fine === 10'(fine_preset), "start: fine loaded from its preset");
+        check(coarse === 6'(coarse_preset), "start: coarse loaded from its preset");
+    endtask
+
+    // Runs to the rising edge offset cycles after the inj_en edge.
+    task automatic run_to(input int inj_edge, input int offset);
+        if (inj_edge + offset > edge_number) tick(inj_edge + offset - edge_number);
+    endtask
+
+    int         inj_edge;
+    int         baseline;
+    logic [15:0] value;
+    int         expected;
+    int         rail_presets [4] = '{7, 8, 1015, 1016};
+
+    initial begin
+        apply_reset();
+        step_watch = 1'b1;
+
+        // START, DIV_SYNC AND HOLD
+        // Early is low during the hold, so a step taken one edge too soon would show as a fall.
+        baseline = failures;
+        early  = 1'b0;
+        manual_start(300, 40, RUN, inj_edge);
+        for (int offset = 1; offset <= 19; offset++) begin
+            run_to(inj_edge, offset);
+            check(div_sync === (offset == 16), "div_sync pulse",
+                  $sformatf("offset %0d div_sync %b", offset, div_sync));
+            check(inj_en === 1'b1, "inj_en held");
+            check(fine === 10'd300, "fine held until three edges after div_sync falls",
+                  $sformatf("offset %0d fine %0d", offset, fine));
+            if (offset == 18) early = 1'b1;
+        end
+        report("start: inj_en one edge after the write, div_sync 16 edges later for one cycle, fine held", baseline);
+
+        // GEAR 0 WITH EARLY HELD HIGH
+        // With no sign reversal gear 0 lasts its maximum of 64 steps.
+        baseline = failures;
+        for (int update = 1; update <= 64; update++) begin
+            run_to(inj_edge, 19 + update);
+            check(fine === 10'(300 + update), "gear 0 steps one LSB a cycle",
+                  $sformatf("update %0d fine %0d", update, fine));
+            check(dut.gear === (update < 64 ? 3'd0 : 3'd1), "gear 0 for 64 steps without a reversal",
+                  $sformatf("update %0d gear %0d", update, dut.gear));
+        end
+        report("gear 0: fine rises one LSB a cycle for 64 cycles with early held high", baseline);
+
+        // GEAR RAMP
+        baseline = failures;
+        for (int update = 65; update <= 96; update++) begin
+            run_to(inj_edge, 19 + update);
+            expected = update < 72 ? 1 : update < 80 ? 2 : update < 88 ? 3 : update < 96 ? 4 : 5;
+            check(dut.gear === 3'(expected), "gear rises every 8 steps",
+                  $sformatf("update %0d gear %0d expected %0d", update, dut.gear, expected));
+        end
+        check(fine === 10'd372, "fine after the ramp", $sformatf("fine %0d", fine));
+        bus_read(ADDR_STATUS, value);
+        check(value[10:8] === 3'd5 && value[3] === 1'b1, "status shows gear 5 and inj_en",
+              $sformatf("status %h", value));
+        report("gear ramp: 1 to 5 every 8 cycles, status shows gear 5", baseline);
+
+        // ONE-SIGN LOSS OF LOCK
+        // Monitoring starts on step 97, so the 128th equal decision is step 224.
+        baseline = failures;
+        run_to(inj_edge, 19 + 223);
+        check(lol === 1'b0, "no lol before 128 equal decisions");
+        run_to(inj_edge, 19 + 224);
+        check(lol === 1'b1, "lol after 128 equal decisions");
+        check(lock === 1'b0, "no lock without both signs");
+        report("lol: raised on the 128th equal decision at gear 5", baseline);
+
+        // ALTERNATING DECISIONS, SHORT GEAR 0 AND LOCK
+        // After the edge of step u, early sets decision u + 2, so decisions run 1, 0, 1 ...
+        baseline = failures;
+        apply_reset();
+        early = 1'b1;
+        manual_start(500, 20, RUN, inj_edge);
+        run_to(inj_edge, 18);
+        for (int update = 0; update <= 111; update++) begin
+            run_to(inj_edge, 19 + update);
+            expected = update < 16 ? 0 : update < 48 ? (update - 16) / 8 + 1 : 5;
+            check(dut.gear === 3'(expected), "gear 0 for exactly 16 steps when the sign reverses early",
+                  $sformatf("after step %0d gear %0d expected %0d", update, dut.gear, expected));
+            check(fine === 10'd500 || fine === 10'd501, "fine stays at its preset", $sformatf("fine %0d", fine));
+            check(lock === 1'b0, "no lock before 64 cycles at gear 5");
+            early = update[0];
+        end
+        run_to(inj_edge, 19 + 112);
+        check(lock === 1'b1, "lock on the 64th cycle at gear 5");
+        check(lol === 1'b0, "no lol in lock");
+        bus_read(ADDR_STATUS, value);
+        check(value[0] === 1'b1 && value[1] === 1'b0, "status shows lock", $sformatf("status %h", value));
+        report("lock: gear 0 for 16 cycles with alternating early, lock after 64 cycles at gear 5", baseline);
+
+        // REFUSED RATIO WHILE LOCKED
+        baseline = failures;
+        early = !early;
+        bus_write(ADDR_RATIO, 16'd19);
+        early = !early;
+        check(lock === 1'b1 && inj_en === 1'b1 && ratio === 5'd16, "refused ratio leaves lock, inj_en and ratio");
+        bus_read(ADDR_STATUS, value);
+        check(value[4] === 1'b1, "refused ratio sets the error bit", $sformatf("status %h", value));
+        early = !early;
+        report("ratio: a refused write in lock changes nothing but the error bit", baseline);
+
+        // ACCEPTED RATIO WHILE LOCKED
+        // The write edge drops inj_en and lock, and the next edge restarts with the new ratio.
+        baseline = failures;
+        bus_write(ADDR_RATIO, 16'd14);
+        check(inj_en === 1'b0 && lock === 1'b0, "ratio write drops inj_en and lock on its edge");
+        check(ratio === 5'd16, "old ratio kept until the restart");
+        tick();
+        inj_edge = edge_number;
+        check(inj_en === 1'b1 && ratio === 5'd14, "restart with the new ratio one edge later");
+        check(fine === 10'd500 && coarse === 6'd20, "restart loads the presets");
+        run_to(inj_edge, 15);
+        check(div_sync === 1'b0, "no div_sync before 16 edges");
+        run_to(inj_edge, 16);
+        check(div_sync === 1'b1, "div_sync 16 edges after the restart");
+        bus_read(ADDR_STATUS, value);
+        check(value[4] === 1'b0, "accepted ratio clears the error bit", $sformatf("status %h", value));
+        report("ratio: an accepted write while enabled drops inj_en and lock and restarts the sequence", baseline);
+
+        // RATIO RANGE
+        baseline = failures;
+        apply_reset();
+        for (int candidate = 0; candidate < 32; candidate++) begin
+            bus_write(ADDR_RATIO, 16'(candidate));
+            bus_read(ADDR_RATIO, value);
+            expected = candidate >= 12 && candidate <= 18 ? candidate : value;
+            check(value === 16'(expected), "ratio register takes 12 to 18 only",
+                  $sformatf("wrote %0d read %0d", candidate, value));
+            bus_read(ADDR_STATUS, value);
+            check(value[4] === !(candidate >= 12 && candidate <= 18), "ratio error bit",
+                  $sformatf("wrote %0d status %h", candidate, value));
+        end
+        bus_write(ADDR_RATIO, 16'd13);
+        bus_write(ADDR_RATIO, 16'h0030);
+        bus_read(ADDR_RATIO, value);
+        check(value === 16'd13, "upper bits make a ratio write invalid", $sformatf("read %0d", value));
+        check(ratio === 5'd16, "ratio output waits for a start");
+        report("ratio: writes outside 12 to 18 refused with the error bit, output applied at start", baseline);
+
+        // SATURATION AT THE TOP
+        baseline = failures;
+        apply_reset();
+        early = 1'b1;
+        manual_start(1020, 0, RUN, inj_edge);
+        for (int update = 1; update <= 40; update++) begin
+            run_to(inj_edge, 19 + update);
+            expected = update < 3 ? 1020 + update : 1023;
+            check(fine === 10'(expected), "fine saturates at 1023", $sformatf("step %0d fine %0d", update, fine));
+        end
+        check(dut.accumulator === 15'h7fff, "accumulator saturates at its top");
+        report("saturation: fine stops at 1023 with early held high", baseline);
+
+        // SATURATION AT THE BOTTOM AND RAIL LOSS OF LOCK
+        baseline = failures;
+        apply_reset();
+        early = 1'b0;
+        manual_start(3, 63, RUN, inj_edge);
+        for (int update = 1; update <= 40; update++) begin
+            run_to(inj_edge, 19 + update);
+            expected = update < 3 ? 3 - update : 0;
+            check(fine === 10'(expected), "fine saturates at 0", $sformatf("step %0d fine %0d", update, fine));
+        end
+        check(dut.accumulator === 15'h0000, "accumulator saturates at 0");
+        run_to(inj_edge, 19 + 96);
+        check(lol === 1'b0, "lol not armed below gear 5");
+        run_to(inj_edge, 19 + 97);
+        check(lol === 1'b1, "lol on the first armed cycle at the rail");
+        report("saturation: fine stops at 0, lol on the first cycle at gear 5 near the rail", baseline);
+
+        // RAIL MARGIN
+        // Alternating decisions keep the code at its preset, so the margin is seen on both sides.
+        baseline = failures;
+        foreach (rail_presets[index]) begin
+            apply_reset();
+            early = 1'b1;
+            manual_start(rail_presets[index], 32, RUN, inj_edge);
+            run_to(inj_edge, 18);
+            for (int update = 0; update <= 49; update++) begin
+                run_to(inj_edge, 19 + update);
+                early = update[0];
+            end
+            check(fine === 10'(rail_presets[index]), "code held at the preset", $sformatf("fine %0d", fine));
+            check(lol === (rail_presets[index] == 7 || rail_presets[index] == 1016),
+                  "lol inside 8 LSB of a rail only", $sformatf("preset %0d lol %b", rail_presets[index], lol));
+        end
+        report("lol: codes 7 and 1016 are near a rail, codes 8 and 1015 are not", baseline);
+
+        // LATE REVERSAL
+        // Early stays high for 20 decisions, so gear 0 ends on the reversal at step 21.
+        baseline = failures;
+        apply_reset();
+        early = 1'b1;
+        manual_start(600, 32, RUN, inj_edge);
+        for (int update = 0; update <= 36; update++) begin
+            run_to(inj_edge, 19 + update);
+            expected = update < 21 ? 0 : update < 29 ? 1 : 2;
+            check(dut.gear === 3'(expected), "gear 0 ends on the first reversal after 16 steps",
+                  $sformatf("after step %0d gear %0d", update, dut.gear));
+            if (update >= 19) early = !update[0];
+        end
+        report("gear 0: ends on the first reversal after the 16th step", baseline);
+
+        // FREEZE
+        baseline = failures;
+        apply_reset();
+        early = 1'b1;
+        manual_start(400, 32, RUN, inj_edge);
+        run_to(inj_edge, 19 + 10);
+        bus_write(ADDR_CONTROL, RUN | FREEZE);
+        expected = fine;
+        for (int cycle = 0; cycle < 30; cycle++) begin
+            tick();
+            check(fine === 10'(expected) && dut.gear === 3'd0, "freeze holds the code and the gear",
+                  $sformatf("fine %0d", fine));
+        end
+        bus_write(ADDR_CONTROL, RUN);
+        tick();
+        check(fine === 10'(expected + 1), "tracking resumes after freeze", $sformatf("fine %0d", fine));
+        report("freeze: fine and gear held for 30 cycles, tracking resumes after", baseline);
+
+        // DISABLE
+        baseline = failures;
+        bus_write(ADDR_CONTROL, MANUAL | GEAR5);
+        check(inj_en === 1'b1, "inj_en still high on the disable edge");
+        tick();
+        check(inj_en === 1'b0 && div_sync === 1'b0 && lock === 1'b0, "disable drops inj_en one edge later");
+        expected = fine;
+        tick(20);
+        check(fine === 10'(expected), "disable holds the code");
+        report("disable: inj_en falls one edge after the write and the code holds", baseline);
+
+        // STARTS THAT DO NOTHING
+        baseline = failures;
+        apply_reset();
+        bus_write(ADDR_FINE_PRESET, 16'd100);
+        bus_write(ADDR_CONTROL, ENABLE | START | GEAR5);
+        tick(40);
+        check(inj_en === 1'b0 && div_sync === 1'b0 && fine === 10'd512 && coarse === 6'd32,
+              "start without manual does nothing");
+        bus_write(ADDR_CONTROL, MANUAL | START | GEAR5);
+        tick(40);
+        check(inj_en === 1'b0 && div_sync === 1'b0 && fine === 10'd512, "start without enable does nothing");
+        report("start: nothing happens without manual or without enable", baseline);
+
+        // REGISTER READBACK
+        baseline = failures;
+        apply_reset();
+        bus_read(ADDR_CONTROL, value);
+        check(value === 16'h0050, "control reset value", $sformatf("%h", value));
+        bus_read(ADDR_RATIO, value);
+        check(value === 16'd16, "ratio reset value", $sformatf("%h", value));
+        bus_read(ADDR_COARSE_PRESET, value);
+        check(value === 16'd32, "coarse preset reset value", $sformatf("%h", value));
+        bus_read(ADDR_FINE_PRESET, value);
+        check(value === 16'd512, "fine preset reset value", $sformatf("%h", value));
+        bus_read(ADDR_STATUS, value);
+        check(value === 16'h0000, "status reset value", $sformatf("%h", value));
+        bus_write(ADDR_CONTROL, 16'h0078);
+        bus_read(ADDR_CONTROL, value);
+        check(value === 16'h0058, "gear limit above 5 reads as 5, start reads 0", $sformatf("%h", value));
+        bus_write(ADDR_COARSE_PRESET, 16'hffff);
+        bus_read(ADDR_COARSE_PRESET, value);
+        check(value === 16'h003f, "coarse preset is 6 bits", $sformatf("%h", value));
+        bus_write(ADDR_FINE_PRESET, 16'hffff);
+        bus_read(ADDR_FINE_PRESET, value);
+        check(value === 16'h03ff, "fine preset is 10 bits", $sformatf("%h", value));
+        early = 1'b1;
+        manual_start(700, 11, RUN, inj_edge);
+        run_to(inj_edge, 19 + 5);
+        bus_read(ADDR_FINE, value);
+        check(value === 16'd705, "fine readback", $sformatf("%0d", value));
+        bus_read(ADDR_COARSE, value);
+        check(value === 16'd11, "coarse readback", $sformatf("%0d", value));
+        report("registers: reset values, field widths and code readback", baseline);
+
+        // LOWER GEAR LIMIT
+        baseline = failures;
+        apply_reset();
+        early = 1'b1;
+        manual_start(500, 32, ENABLE | MANUAL | 16'h0030, inj_edge);
+        run_to(inj_edge, 18);
+        for (int update = 0; update <= 88; update++) begin
+            run_to(inj_edge, 19 + update);
+            expected = update < 16 ? 0 : update < 32 ? (update - 16) / 8 + 1 : 3;
+            check(dut.gear === 3'(expected), "ramp stops at the gear limit",
+                  $sformatf("after step %0d gear %0d", update, dut.gear));
+            check(lock === (update >= 32 + 64), "lock 64 cycles after reaching gear 3");
+            early = update[0];
+        end
+        report("gear limit 3: ramp stops at 3 and lock follows 64 cycles later", baseline);
+
+        if (failures == 0) begin
+            $display("PASS tb_sequence: %0d checks", checks);
+            $finish;
+        end
+        $fatal(1, "tb_sequence: %0d of %0d checks failed", failures, checks);
+    end
+
+endmodule

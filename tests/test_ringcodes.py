@@ -1,0 +1,137 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from ringcodes import bits, crossing_times, frequency_ghz, last_at_or_above, read_wave  # noqa: E402
+
+
+def sampled(wave, period_s, cycles, step_s=1e-12, phase=0.3):
+    count = round(cycles * period_s / step_s)
+    times = [i * step_s for i in range(count)]
+    return times, [wave(2 * math.pi * (t / period_s + phase)) for t in times]
+
+
+def sine(angle):
+    return 0.35 + 0.35 * math.sin(angle)
+
+
+def square(angle):
+    # 20% rise and fall, so the crossing falls between samples as on a ring node
+    x = (angle / (2 * math.pi)) % 1.0
+    if x < 0.1:
+        return 0.7 * x / 0.1
+    if x < 0.5:
+        return 0.7
+    if x < 0.6:
+        return 0.7 * (0.6 - x) / 0.1
+    return 0.0
+
+
+# FREQUENCY
+
+@pytest.mark.parametrize("wave", [sine, square])
+@pytest.mark.parametrize("period_ps", [250.0, 137.3, 434.0])
+def test_known_period(wave, period_ps):
+    times, values = sampled(wave, period_ps * 1e-12, 12)
+    f = frequency_ghz(times, values, 0.35)
+    assert f == pytest.approx(1e3 / period_ps, rel=1e-3)
+
+
+def test_factor_of_two_is_caught():
+    times, values = sampled(sine, 250e-12, 12)
+    assert frequency_ghz(times, values, 0.35) == pytest.approx(4.0, rel=1e-3)
+    assert frequency_ghz(times, values, 0.35) != pytest.approx(8.0, rel=0.1)
+    assert frequency_ghz(times, values, 0.35) != pytest.approx(2.0, rel=0.1)
+
+
+def test_only_rising_crossings_count():
+    times, values = sampled(square, 250e-12, 6, phase=0.0)
+    crossings = crossing_times(times, values, 0.35)
+    assert len(crossings) == 6
+    for crossing in crossings:
+        assert (crossing / 250e-12) % 1.0 == pytest.approx(0.05, abs=0.01)
+
+
+def test_start_skips_early_cycles():
+    slow_times, slow_values = sampled(sine, 500e-12, 4)
+    fast_times, fast_values = sampled(sine, 250e-12, 12)
+    times = slow_times + [slow_times[-1] + 1e-12 + t for t in fast_times]
+    values = slow_values + fast_values
+    assert frequency_ghz(times, values, 0.35, start=2.1e-9) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_too_few_cycles_fail():
+    times, values = sampled(sine, 250e-12, 3)
+    with pytest.raises(ValueError):
+        frequency_ghz(times, values, 0.35)
+
+
+def test_flat_node_fails():
+    times = [i * 1e-12 for i in range(3000)]
+    with pytest.raises(ValueError):
+        frequency_ghz(times, [0.7] * len(times), 0.35)
+
+
+def test_unequal_lengths_fail():
+    times, values = sampled(sine, 250e-12, 8)
+    with pytest.raises(ValueError):
+        crossing_times(times, values[:-1], 0.35)
+
+
+def test_time_going_backwards_fails():
+    times, values = sampled(sine, 250e-12, 8)
+    crossing = crossing_times(times, values, 0.35)[2]
+    index = next(i for i, t in enumerate(times) if t > crossing)
+    times[index] = times[index - 1] - 1e-12
+    with pytest.raises(ValueError):
+        crossing_times(times, values, 0.35)
+
+
+# WAVE FILE
+
+def test_read_wave(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.000000e+00  3.5e-01\n 1.0e-12  3.6e-01\n")
+    assert read_wave(path) == ([0.0, 1e-12], [0.35, 0.36])
+
+
+@pytest.mark.parametrize("text", ["", "0.0 0.35 0.1\n", "0.0 volts\n"])
+def test_garbled_wave_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_wave(path)
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_wave(tmp_path / "none.txt")
+
+
+# CODE SEARCH
+
+def test_bits():
+    assert bits(5, 6) == [1, 0, 1, 0, 0, 0]
+    with pytest.raises(ValueError):
+        bits(64, 6)
+    with pytest.raises(ValueError):
+        bits(-1, 6)
+
+
+@pytest.mark.parametrize("target", [7.9, 6.0, 4.0, 2.05])
+def test_bisection_finds_last_code_above(target):
+    def frequency(code):
+        return 8.0 / (1 + code / 16)  # falls with the code, as a bank does
+
+    calls = []
+    code = last_at_or_above(lambda c: calls.append(c) or frequency(c), target, 0, 63)
+    assert frequency(code) >= target > frequency(code + 1)
+    assert len(calls) <= 6
+
+
+def test_bisection_ends_below_the_rails():
+    assert last_at_or_above(lambda c: 1.0, 4.0, 0, 63) == -1
+    assert last_at_or_above(lambda c: 9.0, 4.0, 0, 63) == 63
