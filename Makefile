@@ -35,7 +35,7 @@ build/rtl/tb_%.vvp: tests/rtl/tb_%.sv rtl/ilcm_ctrl.sv
 	mkdir -p $(@D)
 	$(IVERILOG) $(RTL_FLAGS) -o $@ $^
 
-# TESTS
+# RTL TESTS
 # A test passes only on a zero exit, its own PASS line and no FAIL line.
 test-rtl: test-rtl-reset test-rtl-sequence
 
@@ -72,6 +72,10 @@ slice:
 # DESIGN REVIEW DR1: START PHASES, RESULTS RECORDED IN doc/dr1_runs.csv
 dr1:
 	$(PYTHON) benches/dr1.py --config $(CONFIG) --corner $(CORNER) --out doc/dr1_runs.csv
+
+# PLOTS, FROM THE LAST LOOP RUN AT TT
+plots:
+	$(PYTHON) benches/plot_lock.py --wave build/signoff/alginjectclock.sim.loop/spec/loop/tt/settle.txt --out doc/lock_transient.png
 
 # SIGN-OFF
 signoff:

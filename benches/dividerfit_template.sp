@@ -15,7 +15,7 @@ Rsync sync_src sync {1k*rscale}
 * RING MODEL AND DIVIDER
 Xring n1 n2 n3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vdd 0 ring_model
 + period_center=$period_center period_per_lsb=$period_per_lsb fine_center=$fine_center
-+ cnode={$cnode*cscale} gnode=$gnode
++ cnode={$cnode*cscale} idrive=$idrive
 Xinj n2 n3 0 n1 0 injsw
 Cclk n1 0 {$clkbuf_load*cscale}
 Xdiv n2 n3 ratio0 ratio1 ratio2 ratio3 ratio4 sync divclk divclkb vdd 0 divider

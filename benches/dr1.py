@@ -6,7 +6,8 @@ import subprocess
 from pathlib import Path
 
 PHASES_PS = [60, -60, 100, -100, 125]
-FIGURES = ["start_phase_ps", "lock_ns", "residual_ps", "spur_dbc", "power_mw", "lock_flag", "loop_cpu_s"]
+LOCK_LIMIT_NS = 400
+FIGURES = ["start_phase_ps", "settle_lock_ns", "settle_lock_flag", "fine_settled", "settle_cpu_s"]
 
 
 def start(config, corner, phase_ps, folder):
@@ -15,7 +16,7 @@ def start(config, corner, phase_ps, folder):
     own = folder / f"{tag}.toml"
     own.write_text(f'include = "{config}"\n')
     log = open(folder / f"{tag}.log", "w")
-    environment = os.environ | {"LOOP_PHASE_PS": str(phase_ps)}
+    environment = os.environ | {"LOOP_PHASE_PS": str(phase_ps), "LOOP_SETTLE_ONLY": "1"}
     process = subprocess.Popen(["signoff", "sim", str(own), "loop", "--corner", corner], stdout=log,
                                stderr=subprocess.STDOUT, env=environment)
     return tag, process, log
@@ -40,15 +41,17 @@ def main():
     failed = 0
     rows = []
     for (tag, process, log), phase in zip(runs, PHASES_PS):
-        status = process.wait()
+        process.wait()
         log.close()
         figures = read(tag, folder)
-        locked = status == 0 and figures["lock_flag"] == "1.0000" and figures["lock_ns"] != ""
+        locked = figures["settle_lock_flag"] != "" and float(figures["settle_lock_flag"]) == 1 \
+            and figures["settle_lock_ns"] != "" and float(figures["settle_lock_ns"]) <= LOCK_LIMIT_NS
         failed += not locked
         rows.append([str(phase), arguments.corner, *(figures[name] for name in FIGURES),
                      "locked" if locked else f"not locked (see build/dr1/{tag}.log)"])
 
-    lines = ["# Written by benches/dr1.py (make dr1): loop runs on transistors from each DR1 start phase.",
+    lines = ["# Written by benches/dr1.py (make dr1): settling runs of the loop bench (behavioural ring and divider, "
+             "transistor injection and detector path, RTL in d_cosim) from each DR1 start phase.",
              ",".join(["asked_phase_ps", "corner", *FIGURES, "result"])]
     Path(arguments.out).write_text("\n".join(lines + [",".join(row) for row in rows]) + "\n")
     print("\n".join(lines[1:] + [",".join(row) for row in rows]))

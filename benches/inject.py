@@ -303,6 +303,8 @@ def main():
                               [f"wrdata {name}.dat v(n2) v(n3)"]))
         data = np.loadtxt(path + ".dat")
         cross = crossings(data[:, 0], data[:, 3] - data[:, 1], 0.0)
+        if np.count_nonzero(cross > 0.6e-9) < 4:
+            return np.inf           # below 2.5 GHz, far under the target
         return line_fit(cross, 0.6e-9, 2.2e-9)[1]
 
     if args.coarse is None:

@@ -24,9 +24,9 @@ Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
 + refb divclk early clkout vdd 0 ilcm_core
 
 * START
-* All ring nodes start near the top of their swing, which leaves every off bank cell's inner node close
-* to its settled level. A start from one stage's levels leaves them to settle through the pull-ups for 10 ns.
-.ic v(xcore.n1)={0.92*vdd} v(xcore.n2)={0.88*vdd} v(xcore.n3)={0.9*vdd}
+* One stage is mid-swing so that the ring starts at once. The operating point of the whole core does not
+* converge with every ring node near the top of its swing.
+.ic v(xcore.n1)={vdd} v(xcore.n2)=0 v(xcore.n3)={vdd/2}
 
 .options method=trap
 .tran $step $stop 0 $step

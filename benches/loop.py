@@ -31,9 +31,9 @@ FIT_SPAN_LSB = 64
 NODE_CAPACITANCE_F = 150e-15  # ring node at 4 GHz, banks included
 CLKBUF_LOAD_F = 0.7e-15
 FIT_RUNS = 3
-PROBE_RUNS = 2
-PROBE_CYCLES = 22
-PROBE_SETTLED_S = 1.5e-12
+PROBE_CYCLES = 6              # the free ring, then the first injection pulse
+PROBE_LOCK_CYCLES = 16
+PROBE_LATE_S = 30e-12
 
 # RUN IN LOCK
 PROBE_NS = 10.0              # free run before the first reference edge, for the bank nodes to settle
@@ -120,15 +120,15 @@ def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
                   period_per_lsb=f"{period_per_lsb:.6e}", fine_center=fine, cnode=f"{NODE_CAPACITANCE_F:.4e}",
                   clkbuf_load=f"{CLKBUF_LOAD_F:.4e}", fine_sources=sources("fine", bits(fine, FINE_BITS), vdd))
 
-    # Time scales with 1/g, so each run corrects g by the period ratio. The switch's own
+    # Time scales with 1/idrive, so each run corrects the drive by the period ratio. The switch's own
     # capacitance does not scale, hence more than one run.
-    gnode = NODE_CAPACITANCE_F / (period_center / 4.2)
+    idrive = NODE_CAPACITANCE_F * vdd / (period_center / 2.6)
     for attempt in range(FIT_RUNS):
-        table, _ = run(folder, f"ringfit{attempt}", "ringfit_template.sp", dict(fields, gnode=f"{gnode:.6e}"), 6e-9)
+        table, _ = run(folder, f"ringfit{attempt}", "ringfit_template.sp", dict(fields, idrive=f"{idrive:.6e}"), 6e-9)
         rises = measure.crossings(table["time"], table["v(n3)"], vdd / 2, "rise")
         period = np.diff(rises[rises > 2e-9]).mean()
-        gnode *= period / period_center
-    return dict(period_center=period_center, period_per_lsb=period_per_lsb, fine_center=fine, gnode=gnode,
+        idrive *= period / period_center
+    return dict(period_center=period_center, period_per_lsb=period_per_lsb, fine_center=fine, idrive=idrive,
                 model_error=abs(period / period_center - 1))
 
 
@@ -137,7 +137,7 @@ def fit_divider(model, header, netlist, folder, vdd):
     fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
                   fine_sources=sources("fine", bits(model["fine_center"], FINE_BITS), vdd),
                   ratio_sources=sources("ratio", bits(N_RATIO, RATIO_BITS), vdd),
-                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "gnode")},
+                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "idrive")},
                   fine_center=model["fine_center"])
     table, _ = run(folder, "dividerfit", "dividerfit_template.sp", fields, 14e-9)
     time = table["time"]
@@ -166,22 +166,34 @@ def off_grid(delay):
     return (np.round(delay * 1e12) + 0.4) * 1e-12
 
 
-def start_delay(phase_ps, probe, vdd, probe_delay):
-    """Reference delay that puts the ring phase_ps late against its locked phase at the first injection.
+def delay_for(phase_s, probe, vdd, probe_delay, locked_at=None):
+    """Reference delay that puts the free ring phase_s late against a locked phase at the first injection.
 
     Moving the reference leaves the free ring where it is, so the start error moves by minus that delay.
+    Without a locked phase the first pulse's centre stands in for it.
     """
     ref, ring = edges(probe, vdd, "v(n3)")
     first = injection_start(probe, vdd, ref)
+    if locked_at is None:
+        rise = measure.crossings(probe["time"], probe["v(pulse)"], vdd / 2, "rise")
+        fall = measure.crossings(probe["time"], probe["v(pulse)"], vdd / 2, "fall")
+        rise, fall = rise[rise > ref[first]], fall[fall > ref[first]]
+        if not rise.size or not fall.size:
+            raise SystemExit("loop: the probe run gave no injection pulse")
+        locked_at = (rise[0] + fall[0]) / 2 - ref[first]
     _, errors = measure.phase_errors(ref, ring, N_RATIO)
+    shift = (errors[first - 1] - locked_at) - phase_s
+    ring_period = T_REF / N_RATIO
+    return off_grid(probe_delay + shift - ring_period * np.floor(shift / ring_period))
 
-    # The phase still closes in geometrically, so extrapolate its limit from the last three cycles.
+
+def locked_phase(probe, vdd):
+    """The phase that a probe closes in on, extrapolated from its last three cycles."""
+    ref, ring = edges(probe, vdd, "v(n3)")
+    _, errors = measure.phase_errors(ref, ring, N_RATIO)
     steps = np.diff(errors[-3:])
     ratio = steps[1] / steps[0] if abs(steps[0]) > 1e-15 else 0.0
-    locked = errors[-1] + steps[1] * ratio / (1 - ratio) if 0 < ratio < 0.95 else errors[-1]
-    shift = (errors[first - 1] - locked) - phase_ps * 1e-12
-    ring_period = T_REF / N_RATIO
-    return probe_delay + shift - ring_period * np.floor(shift / ring_period)
+    return errors[-1] + steps[1] * ratio / (1 - ratio) if 0 < ratio < 0.9 else errors[-1]
 
 
 def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder):
@@ -190,34 +202,31 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
                   dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO, DIVIDER_TCQ_PS=f"{tcq_s * 1e12:.2f}"))
     fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
                   fine_center=model["fine_center"],
-                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "gnode")})
+                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "idrive")})
     vdd = float(environment("SIGNOFF_VDD"))
 
-    # A probe that starts in the half period where the N1 gate keeps the pulse weak moves only slowly,
-    # so a probe that has not settled is run again half a ring period later.
-    for attempt in range(PROBE_RUNS):
-        probe_delay = off_grid(2e-9 + attempt * T_REF / N_RATIO / 2)
-        probe, _ = run(folder, f"settle_probe{attempt}", "settle_template.sp",
-                       dict(fields, ref_delay=f"{probe_delay * 1e12:.4f}p"), probe_delay + PROBE_CYCLES * T_REF)
-        ref, ring = edges(probe, vdd, "v(n3)")
-        _, errors = measure.phase_errors(ref, ring, N_RATIO)
-        if np.ptp(errors[-3:]) < PROBE_SETTLED_S:
-            break
-    else:
-        raise SystemExit(f"loop: the settling probe did not lock in {PROBE_RUNS} runs")
-    delay = off_grid(start_delay(phase_ps, probe, vdd, probe_delay))
+    # START PHASE
+    # A short probe finds the pulse centre, and a second one, started a little late against it where the
+    # pulse pulls hardest, closes in on the locked phase that the start error is taken from.
+    pulse_delay = off_grid(2e-9)
+    pulse_probe, _ = run(folder, "settle_probe0", "settle_template.sp", dict(fields, ref_delay=f"{pulse_delay * 1e12:.4f}p"),
+                         pulse_delay + PROBE_CYCLES * T_REF)
+    lock_delay = delay_for(PROBE_LATE_S, pulse_probe, vdd, pulse_delay)
+    lock_probe, _ = run(folder, "settle_probe1", "settle_template.sp", dict(fields, ref_delay=f"{lock_delay * 1e12:.4f}p"),
+                        lock_delay + PROBE_LOCK_CYCLES * T_REF)
+    delay = delay_for(phase_ps * 1e-12, lock_probe, vdd, lock_delay, locked_phase(lock_probe, vdd))
     table, cpu_s = run(folder, "settle", "settle_template.sp", dict(fields, ref_delay=f"{delay * 1e12:.4f}p"),
                        delay + cycles * T_REF)
 
     ref, ring = edges(table, vdd, "v(n3)")
     first = injection_start(table, vdd, ref)
     _, errors = measure.phase_errors(ref, ring, N_RATIO)
-    locked_phase = errors[-FINAL_CYCLES:].mean()
+    final_phase = errors[-FINAL_CYCLES:].mean()
     return dict(lock_ns=(measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9,
-                start_phase_ps=(errors[first - 1] - locked_phase) * 1e12,
+                start_phase_ps=(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
-                locked_phase=locked_phase, settle_cpu_s=cpu_s), table
+                locked_phase=final_phase, settle_cpu_s=cpu_s), table
 
 
 # TEN CYCLES ON TRANSISTORS
@@ -307,14 +316,16 @@ def main():
     settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
     print(f"settle_lock_flag = {settled['lock_flag']:.0f}\nfine_settled = {settled['fine_settled']}")
     print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cpu_s = {settled['settle_cpu_s']:.1f}")
+    if settled["lock_flag"] != 1:
+        raise SystemExit("loop: the logic's lock flag was not asserted by the end of the settling run")
+    print(f"settle_lock_ns = {settled['lock_ns']:.2f}")
+    if os.environ.get("LOOP_SETTLE_ONLY"):
+        return
 
     # TEN CYCLES ON TRANSISTORS
     found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], header, netlist, folder, vdd)
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
-
-    if settled["lock_flag"] != 1:
-        raise SystemExit("loop: the logic's lock flag was not asserted by the end of the settling run")
     if found["count_ok"] != 1 or found["sign_ok"] != 1:
         raise SystemExit("loop: the transistor run from lock missed the count or the sign of the correction")
     print(f"lock_ns = {settled['lock_ns']:.2f}")

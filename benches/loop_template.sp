@@ -40,9 +40,9 @@ Aout [d_cal_fail d_lol d_lock d_div_sync d_inj_en
 .model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
 * START
-* All ring nodes start near the top of their swing, which leaves every off bank cell's inner node close
-* to its settled level. A start from one stage's levels leaves them to settle through the pull-ups for 10 ns.
-.ic v(xcore.n1)={0.92*vdd} v(xcore.n2)={0.88*vdd} v(xcore.n3)={0.9*vdd}
+* One stage is mid-swing so that the ring starts at once. The operating point of the whole core does not
+* converge with every ring node near the top of its swing.
+.ic v(xcore.n1)={vdd} v(xcore.n2)=0 v(xcore.n3)={vdd/2}
 
 .options method=trap
 .tran $step $stop 0 $step

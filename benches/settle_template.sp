@@ -21,7 +21,7 @@ Xinj n2 n3 pulse n1 0 injsw
 * RING MODEL
 Xring n1 n2 n3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vdd 0 ring_model
 + period_center=$period_center period_per_lsb=$period_per_lsb fine_center=$fine_center
-+ cnode={$cnode*cscale} gnode=$gnode
++ cnode={$cnode*cscale} idrive=$idrive
 Cclk n1 0 {$clkbuf_load*cscale}
 
 * DETECTOR PATH
@@ -61,12 +61,12 @@ Rinj_en inj_en_logic inj_en {1k*rscale}
 .tran $step $stop 0 $step
 
 .control
-save v(ref) v(n2) v(n3) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
+save v(ref) v(n2) v(n3) v(pulse) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $wave v(ref) v(n2) v(n3) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
+wrdata $wave v(ref) v(n2) v(n3) v(pulse) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
 echo loop_run_complete
 .endc

@@ -6,6 +6,8 @@ X2 N1 N2 VDD VSS ringstage
 X3 N2 N3 VDD VSS ringstage
 
 * COARSE BANK
+* Capacitors were trimmed on the carries inside the 3.0 to 4.5 GHz band at tt, then scaled with their
+* switches so that all cells on reach 3.0 GHz at ff.
 XC0N1 N1 COARSE0 VBP VDD VSS bankcell cbank=4.97f nswitch=5 npullup=1
 XC0N2 N2 COARSE0 VBP VDD VSS bankcell cbank=4.97f nswitch=5 npullup=1
 XC0N3 N3 COARSE0 VBP VDD VSS bankcell cbank=4.97f nswitch=5 npullup=1
@@ -26,7 +28,9 @@ XC5N2 N2 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=8
 XC5N3 N3 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=8
 
 * FINE BANK
-* Capacitors are set so that each bit adds 2^k LSB on top of the off-state series load of its own X node.
+* Capacitors are trimmed on simulated carries at tt, because the wire and junction load on each X node does
+* not scale with the bit. Bits 4 to 9 carry 0.36 to 0.42 fF per switch fin, so the switch RC takes the same
+* share of each of them at every corner.
 XF0N1 N1 FINE0 VBP VDD VSS bankcell cbank=0.072838f nswitch=1 npullup=1
 XF0N2 N2 FINE0 VBP VDD VSS bankcell cbank=0.072838f nswitch=1 npullup=1
 XF0N3 N3 FINE0 VBP VDD VSS bankcell cbank=0.072838f nswitch=1 npullup=1
@@ -59,7 +63,7 @@ XF9N2 N2 FINE9 VBP VDD VSS bankcell cbank=8.2973f nswitch=22 npullup=1
 XF9N3 N3 FINE9 VBP VDD VSS bankcell cbank=8.2973f nswitch=22 npullup=1
 
 * FIXED LOAD
-* Linear capacitance that sets the bare ring near 10 GHz, so the bank reaches 2.3 GHz with 80 MHz coarse steps.
+* Linear capacitance that holds the bare ring near 11 GHz and lowers the supply sensitivity.
 C4 N1 VSS {30f*cscale}
 C5 N2 VSS {30f*cscale}
 C6 N3 VSS {30f*cscale}

@@ -1,0 +1,31 @@
+# Design failures
+
+These notes record the design failures met while building the first loop, with the runs that showed them and what was changed.
+
+| File | Block | Summary |
+| --- | --- | --- |
+| ring-start-drift.md | Ring | Slowly settling bank nodes moved the ring period for nanoseconds after start-up |
+| ring-supply-sensitivity.md | Ring | The stacked stage gave 0.169 %/mV, and single devices still miss the 0.12 %/mV budget |
+| bank-carries.md | Ring | Carries estimated from bit weights came out wide in the coarse and fine banks |
+| ring-range-ff.md | Ring | With every cell on, the ring ran at 3.51 GHz at ff, above the 3.0 GHz lower limit |
+| code-buffer-runtime.md | Ring and injection benches | Code buffers and a 0.5 ps step made the block benches too slow |
+| injection-switch-weak.md | Injection path | The first 16-fin switch gave beta = 0.27 |
+| gated-half-starts.md | Injection path, loop bench | Starts in the N1-gated half of the period settle slowly |
+| stale-ring-data.md | Injection and loop benches | Benches ran on ring netlists or codes from another ring version |
+| crossing-comparator.md | Divider | The crossing comparator was slow and its delay followed the ring edge rate |
+| replica-offset.md | Injection path, divider | The pulse replica, flop replica and divider outputs did not match the divider path |
+| divclk-edge-zero.md | Divider | DIVCLK would rise on edge 0 without an arming latch |
+| signoff-timestep-aborts.md | Divider and detector benches | Runs voided by "timestep too small" at the operating point and at the stop time |
+| deck-temperature.md | Divider and detector benches | A `.temp` line in the deck overrode the corner temperature |
+| edge-counts.md | Measurement | Start-up pulses, failed measures and a zero-crossing phase shifted edge counts |
+| strongarm-late-input.md | Detector | A late input overturned the StrongARM decision |
+| detector-balance-point.md | Detector | The balance point lies several picoseconds after the CLK edge |
+| control-vectors.md | Detector bench | Bisection state held in `let` vectors was lost after each run |
+| clkbuf-ss-edges.md | Clock buffer | Edges at ss were 27.9 ps against a 20 ps target |
+| cosim-outputs-stuck.md | RTL, cosim | Late reset, a missing image and an unknown ratio left logic outputs stuck |
+| tb-sequence-false-failures.md | RTL testbench | An Icarus `$isunknown` fault and two wrong expectations gave false failures |
+| gear-limit-write.md | RTL, cosim | A control write of 0x0007 would have set the gear limit to 0 |
+| wrdata-tables.md | Measurement | wrdata tables with repeated time columns or repeated instants |
+| hann-window.md | Measurement | The Hann main lobe hid the reference spur in short windows |
+| loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
+| bridge-stall.md | Loop bench | ngspice stalled at the bridges from the logic to the transistor inputs |
