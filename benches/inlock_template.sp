@@ -13,8 +13,8 @@ Vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p 1.985n 4n)
 Rref ref_src ref {100*rscale}
 
 * CONTROLS
-* Held codes from drivers of 1 kohm. SYNC falls on the first reference edge, ahead of its
-* injected crossing, so that crossing is the divider's edge 0.
+* Held codes from drivers of 1 kohm. SYNC falls between the last free crossing and the first
+* injected one, so that injected crossing is the divider's edge 0.
 $controls
 
 * CORE

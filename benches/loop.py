@@ -36,9 +36,11 @@ PROBE_LOCK_CYCLES = 16
 PROBE_LATE_S = 30e-12
 
 # RUN IN LOCK
-PROBE_NS = 10.0              # free run before the first reference edge, for the bank nodes to settle
+PROBE_NS = 20.0              # free run of the core, for the bank nodes to settle
+PERIODS_AVERAGED = 8
 INLOCK_CYCLES = 12
-STEP_LSB = 24                 # fine step for the sign check, about 9 ps of drift a period
+STEP_LSB = 10                 # fine step for the sign check, about 4 ps of drift a period, inside the lock range
+SYNC_LEAD_S = 90e-12          # SYNC released this far ahead of the first reference edge, mid-way between crossings
 SETTLED = range(2, 6)         # cycles for residual, spur and power
 AFTER_UP, AFTER_DOWN = (7, 8), (10, 11)
 
@@ -112,17 +114,22 @@ def injection_start(table, vdd, ref):
 # MODEL FIT
 
 def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
-    """Line through the transistor ring's period against the fine code, and the model's conductance."""
+    """Line through the transistor ring's period against the fine code, and the model's drive.
+
+    The slope comes from the ring bench. The period itself is the whole core's, free running, because the
+    core's loads and slowly settling bank nodes leave it about 1 ps a period slower than the ring bench.
+    """
     low, high = max(fine - FIT_SPAN_LSB, 0), min(fine + FIT_SPAN_LSB, (1 << FINE_BITS) - 1)
-    period_center = 1 / (ring(coarse, fine) * 1e9)
     period_per_lsb = (1 / ring(coarse, high) - 1 / ring(coarse, low)) / 1e9 / (high - low)
+    crossings = core_probe(coarse, fine, header, netlist, folder, vdd, "core_probe")
+    period_center = np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean()
     fields = dict(header=header, netlist=netlist, period_center=f"{period_center:.6e}",
                   period_per_lsb=f"{period_per_lsb:.6e}", fine_center=fine, cnode=f"{NODE_CAPACITANCE_F:.4e}",
                   clkbuf_load=f"{CLKBUF_LOAD_F:.4e}", fine_sources=sources("fine", bits(fine, FINE_BITS), vdd))
 
     # Time scales with 1/idrive, so each run corrects the drive by the period ratio. The switch's own
     # capacitance does not scale, hence more than one run.
-    idrive = NODE_CAPACITANCE_F * vdd / (period_center / 2.6)
+    idrive = NODE_CAPACITANCE_F * vdd / (period_center / 1.6)
     for attempt in range(FIT_RUNS):
         table, _ = run(folder, f"ringfit{attempt}", "ringfit_template.sp", dict(fields, idrive=f"{idrive:.6e}"), 6e-9)
         rises = measure.crossings(table["time"], table["v(n3)"], vdd / 2, "rise")
@@ -232,7 +239,7 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
 # TEN CYCLES ON TRANSISTORS
 
 def controls(coarse, fine, vdd, ref_delay):
-    """Held codes, INJ_EN on, SYNC released at the first reference edge, and the fine steps."""
+    """Held codes, INJ_EN on, SYNC released ahead of the first injected crossing, and the fine steps."""
     def held(name, value):
         return f"V{name} {name}_src 0 {vdd * value:.4f}\nR{name} {name}_src {name} {{1k*rscale}}"
 
@@ -244,7 +251,7 @@ def controls(coarse, fine, vdd, ref_delay):
 
     times = [ref_delay + 6 * T_REF, ref_delay + 9 * T_REF]
     codes = [fine, fine + STEP_LSB, fine - STEP_LSB]
-    lines = [held("inj_en", 1), stepped("div_sync", [1, 0], [ref_delay])]
+    lines = [held("inj_en", 1), stepped("div_sync", [1, 0], [ref_delay - SYNC_LEAD_S])]
     lines += [held(f"ratio{bit}", value) for bit, value in enumerate(bits(N_RATIO, RATIO_BITS))]
     lines += [held(f"coarse{bit}", value) for bit, value in enumerate(bits(coarse, COARSE_BITS))]
     columns = [bits(code, FINE_BITS) for code in codes]
@@ -252,18 +259,24 @@ def controls(coarse, fine, vdd, ref_delay):
     return "\n".join(lines)
 
 
+def core_probe(coarse, fine, header, netlist, folder, vdd, name):
+    """The whole transistor core running free at one code. Returns its last crossings of N3."""
+    probe, _ = run(folder, name, "inlock_template.sp",
+                   dict(header=header, netlist=netlist, ref_delay="1u", controls=controls(coarse, fine, vdd, 1e-6)),
+                   PROBE_NS * 1e-9)
+    ring = measure.crossings(probe["time"], probe["v(xcore.n3)"], vdd / 2, "rise")
+    if ring.size < PERIODS_AVERAGED + 2:
+        raise SystemExit(f"loop: the transistor ring did not start in {name}")
+    return ring
+
+
 def in_lock(coarse, fine, locked_phase, header, netlist, folder, vdd):
     # The free ring's crossings after the start, then the reference placed so that one lands on the locked phase.
-    fields = dict(header=header, netlist=netlist)
-    probe, _ = run(folder, "inlock_probe", "inlock_template.sp",
-                   dict(fields, ref_delay="1u", controls=controls(coarse, fine, vdd, 1e-6)), PROBE_NS * 1e-9)
-    ring = measure.crossings(probe["time"], probe["v(xcore.n3)"], vdd / 2, "rise")
-    if ring.size < 4:
-        raise SystemExit("loop: the transistor ring did not start in the probe run")
+    ring = core_probe(coarse, fine, header, netlist, folder, vdd, "inlock_probe")
     ref_delay = ring[-1] - locked_phase
-    fields["controls"] = controls(coarse, fine, vdd, ref_delay)
+    fields = dict(header=header, netlist=netlist, controls=controls(coarse, fine, vdd, ref_delay))
     table, cpu_s = run(folder, "inlock", "inlock_template.sp", dict(fields, ref_delay=f"{ref_delay * 1e12:.3f}p"),
-                       ref_delay + INLOCK_CYCLES * T_REF)
+                       ref_delay + (INLOCK_CYCLES + 0.1) * T_REF)
 
     time = table["time"]
     ref, ring = edges(table, vdd, "v(xcore.n3)")
@@ -294,14 +307,13 @@ def main():
     # PRESET CODES
     ring = ringcodes.Ring(header, netlist, folder / "codes")
     coarse, fine, f_ghz = ringcodes.find_codes(TARGET_GHZ, header, netlist, folder / "codes", ring=ring)
-    preset = fine + PRESET_OFFSET_LSB
-    print(f"coarse_4g = {coarse}\nfine_4g = {fine}\nf_4g_ghz = {f_ghz:.6f}\nfine_preset = {preset}")
+    print(f"coarse_4g = {coarse}\nfine_4g = {fine}\nf_4g_ghz = {f_ghz:.6f}")
 
     # SLICE OF THE WHOLE TRANSISTOR LOOP, FOR RUN TIME
     if os.environ.get("LOOP_SLICE_NS"):
         slice_s = float(os.environ["LOOP_SLICE_NS"]) * 1e-9
         compile_image(folder, "ilcm_cosim", ["benches/ilcm_cosim.sv", "rtl/ilcm_ctrl.sv"],
-                      dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO))
+                      dict(COARSE_PRESET=coarse, FINE_PRESET=fine + PRESET_OFFSET_LSB, RATIO=N_RATIO))
         _, cpu_s = run(folder, "slice", "loop_template.sp", dict(header=header, netlist=netlist, ref_delay="2n"), slice_s)
         print(f"slice_ns = {slice_s * 1e9:g}\nslice_cpu_s = {cpu_s:.1f}")
         return
@@ -309,7 +321,10 @@ def main():
     # MODELS FITTED AT THIS CORNER
     model = fit_ring(ring, coarse, fine, header, netlist, folder, vdd)
     tcq_s = fit_divider(model, header, netlist, folder, vdd)
+    fine_core = fine + int(np.round((T_REF / N_RATIO - model["period_center"]) / model["period_per_lsb"]))
+    preset = fine_core + PRESET_OFFSET_LSB
     print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}\nmodel_ring_fit_pct = {model['model_error'] * 100:.3f}")
+    print(f"core_period_ps = {model['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\nfine_preset = {preset}")
     print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}")
 
     # SETTLING RUN

@@ -1,8 +1,8 @@
 .subckt pulsereplica REFB DREF VDD VSS
 
 * HALF WIDTH CHAIN
-* The switch pulls the N2/N3 crossing about 3 ps ahead of the pulse centre. These two cells are sized so
-* that DREF rises with that crossing when the ring sits on the injection null.
+* The switch pulls the N2/N3 crossing 3 to 7 ps ahead of the pulse centre. These two cells and the
+* driver are sized so that DREF rises with that crossing when the ring sits on the injection null.
 XD1 REFB W1 VDD VSS pulsereplica_delay
 XD2 W1 DLY VDD VSS pulsereplica_delay
 
@@ -19,7 +19,7 @@ C3 S2 VSS {cwire*cscale}
 
 * DRIVER
 N7 DREF PB VSS VSS nmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
-N8 DREF PB VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
+N8 DREF PB VDD VDD pmos_slvt l=20n nfin=10 asej={10*1.46e-15} adej={10*1.46e-15} psej={2*(10*27n+54n)} pdej={2*(10*27n+54n)} ; stronger than the pulse driver to pull DREF in at ss, where the null gains less on the pulse
 C4 DREF VSS {cwire*cscale}
 
 * DUMMY SWITCH

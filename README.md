@@ -61,7 +61,7 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
   cycles and a phase error within 5 ps of its final mean), and the logic's lock flag must be asserted by the end.
 - Twelve reference cycles on transistors alone, started in lock at the settled code, give the count, the
   residual drift, the reference spur (over four cycles) and the supply power. After six cycles the fine code is
-  raised by 24 LSB and three cycles later lowered by 24 LSB from the settled code, and the detector must call late
+  raised by 10 LSB and three cycles later lowered by 10 LSB from the settled code, and the detector must call late
   after the first step and early after the second.
 
 ## CPU time per bench
