@@ -22,9 +22,11 @@ def start(config, corner, phase_ps, folder):
     return tag, process, log
 
 
-def read(tag, folder):
-    text = (folder / f"{tag}.log").read_text()
-    found = dict(re.findall(r"\b(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", text))
+def read(tag, corner):
+    # The bench's own log keeps what it printed before a failure, which signoff's summary leaves out.
+    log = Path(f"build/signoff/{tag}.sim.loop/spec/loop/{corner}/command.log")
+    text = log.read_text() if log.is_file() else ""
+    found = dict(re.findall(r"(?m)^(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)$", text))
     return {name: found.get(name, "") for name in FIGURES}
 
 
@@ -43,7 +45,7 @@ def main():
     for (tag, process, log), phase in zip(runs, PHASES_PS):
         process.wait()
         log.close()
-        figures = read(tag, folder)
+        figures = read(tag, arguments.corner)
         locked = figures["settle_lock_flag"] != "" and float(figures["settle_lock_flag"]) == 1 \
             and figures["settle_lock_ns"] != "" and float(figures["settle_lock_ns"]) <= LOCK_LIMIT_NS
         failed += not locked

@@ -229,7 +229,11 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
     first = injection_start(table, vdd, ref)
     _, errors = measure.phase_errors(ref, ring, N_RATIO)
     final_phase = errors[-FINAL_CYCLES:].mean()
-    return dict(lock_ns=(measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9,
+    try:
+        lock_ns = (measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9
+    except ValueError:
+        lock_ns = None  # the ring never stays within 5 ps of its final phase
+    return dict(lock_ns=lock_ns,
                 start_phase_ps=(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
@@ -331,6 +335,8 @@ def main():
     settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
     print(f"settle_lock_flag = {settled['lock_flag']:.0f}\nfine_settled = {settled['fine_settled']}")
     print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cpu_s = {settled['settle_cpu_s']:.1f}")
+    if settled["lock_ns"] is None:
+        raise SystemExit("loop: the ring's phase never settled in the settling run")
     if settled["lock_flag"] != 1:
         raise SystemExit("loop: the logic's lock flag was not asserted by the end of the settling run")
     print(f"settle_lock_ns = {settled['lock_ns']:.2f}")

@@ -38,7 +38,8 @@ Findings
        from the N2 and N3 crossing.
      - Injection bench (replica minus null), divider bench (last flop against flop replica), loop
        residual and spur rows.
-     - DR2_STATUS
+     - open: the detector's balance point lies 6.8 ps after its clock at tt and the replica path
+       misses the null by 1.7 ps (schematic, block benches)
    * - DR3
      - high
      - Frame search without redundancy ends outside the lock range in 12 to 35% of modelled cold
@@ -59,7 +60,7 @@ Findings
      - Gear 0 for 16 cycles, then up by one every 8 cycles to 5. Lock window and loss of lock start
        at gear 5, one-sign threshold 128 cycles.
      - RTL sequence test (gear schedule, lock window). Loop run lock row.
-     - DR5_STATUS
+     - RTL test passes, loop lock row met at tt, other corners open
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches
@@ -73,14 +74,14 @@ Findings
      - A ratio write while locked keeps the ring at the old frequency with lock asserted.
      - An accepted ratio write while enabled drops INJ_EN and lock and restarts the sequence.
      - RTL sequence test (ratio write while enabled).
-     - DR7_STATUS
+     - closed (RTL sequence test passes)
    * - DR8
      - medium
      - The whole transistor loop may exceed 30 minutes a corner.
      - A 1 ns slice was timed first. The loop runs in two parts (settling run with behavioural ring
        and divider fitted at the corner, and twelve reference cycles on transistors from lock).
      - Recorded CPU times in the README.
-     - DR8_STATUS
+     - closed (CPU times in the README)
    * - R1
      - high
      - After calibration at 0.70 V the fine code may sit 100 MHz from mid-scale. A supply step to
@@ -106,7 +107,7 @@ Findings
      - The accumulator is held from INJ_EN until three cycles after DIV_SYNC falls. Gear 0 then lasts
        at least 16 cycles and until the first sign reversal, at most 64.
      - RTL sequence test (hold, gear-0 extension). Loop settling run.
-     - R3_STATUS
+     - closed (RTL sequence test passes)
    * - R4
      - high
      - SYNC reaches the divider through routed logic, so its delay differs across corners by more
