@@ -22,7 +22,29 @@ unless it says otherwise, and none comes from an extracted layout.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run` in CI (`.ci/run`), on the schematic with the PDK's predictive
+models. None comes from an extracted layout. Block-bench figures from the design runs are in the notes under
+`doc/failures/` and are not repeated here.
+
+| Figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Highest frequency, all banks off (GHz) | 10.92 | 7.34 | 16.07 | at least 4.5 | ring bench | transistors |
+| Lowest frequency, all banks on (GHz) | 1.84 | 1.17 | 2.89 | at most 3.0 | ring bench | transistors |
+| Largest fine step at 4.0 GHz (MHz) | 0.41 | 0.93 | 0.40 | at most 1.0 | ring bench | transistors |
+| Fine span over the adjacent coarse step (steps) | 3.59 | 3.68 | 3.38 | at least 1.5 | ring bench | transistors |
+| Coarse step at 4.0 GHz (MHz) | 106 | 163 | 69 | | ring bench | transistors |
+| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | | ring bench | transistors |
+| Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench | transistors |
+| Codes for 4.0 GHz, coarse and fine | 23, 487 | 10, 567 | 43, 582 | | ring bench | transistors |
+| Free-running core period at the tt codes (ps) | 250.96 | | | | loop bench | transistors |
+| Lock time from 4 LSB and 60 ps | no lock | no lock | not run | at most 400 ns | loop bench, settling run | behavioural ring and divider, transistor injection and detector path |
+
+The ring bench meets its four rows at every corner. The loop does not lock yet. In the settling run at tt
+the injected pulses pull the behavioural ring's phase through every cycle instead of holding it, the detector
+then calls late, and the tracking loop lowers the code until the ring slips by whole periods. The run from lock
+on transistors, which would give the residual, the spur and the power, is therefore not reached. At ff the
+divider fit deck's operating point does not converge. The reasons, and every other row that is not met or not
+built, are in `signoff/pending`.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -49,14 +71,15 @@ configuration in `signoff/` and prints `signoff/pending`. Other targets: `make r
 ## The loop run
 
 A 1 ns slice of the whole transistor loop deck (about 540 BSIM-CMG devices with ilcm_ctrl in d_cosim) took
-SLICE_CPU s of CPU, of which about 24 s is the operating point, and its transient costs about 11 s of CPU per
+36 s of CPU (`make slice`, tt), of which about 24 s is the operating point, and its transient costs about 11 s of CPU per
 simulated ns. 180 reference cycles would take over two hours a corner, so the loop bench uses the two-run form:
 
 - The settling run keeps refbuf, the pulse generator, the injection switch, the pulse and flop replicas and
   the detector on transistors, with ilcm_ctrl in d_cosim, and replaces the ring and the divider with
-  behavioural models fitted at the corner. The ring model's period line against the fine code comes from the
-  transistor ring at the codes for 4.0 GHz and 64 LSB either side, and the divider model uses the clock-to-output
-  of the transistor divider clocked by that ring. It starts from codes 4 LSB off with a 60 ps phase error and
+  behavioural models fitted at the corner. The ring model's slope against the fine code comes from the ring
+  bench at the codes for 4.0 GHz and 64 LSB either side, and its period from the whole transistor core running
+  free for 20 ns at those codes (the core runs about 1 ps a period slower than the ring bench). The divider model
+  uses the clock-to-output of the transistor divider clocked by the ring model. It starts from codes 4 LSB off with a 60 ps phase error and
   runs 180 reference cycles. Lock time is read from its waveforms (every later reference cycle has 16 ring
   cycles and a phase error within 5 ps of its final mean), and the logic's lock flag must be asserted by the end.
 - Twelve reference cycles on transistors alone, started in lock at the settled code, give the count, the
@@ -66,10 +89,24 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
 
 ## CPU time per bench
 
-CPU_TABLE
+Measured on this machine, in CPU seconds of ngspice (one thread a run).
+
+| Bench | CPU | Run that measured it |
+|---|---|---|
+| ring (33 short ring runs) | 420 to 460 a corner | ring bench runs at tt, ss and ff while the ring was designed |
+| inject (coarse search, 12 ns free run, 8 phases of 3 pulses) | 680 to 730 a corner | injection bench runs at tt, ss and ff while the injection path was designed |
+| divider | 155 to 200 a corner | divider bench runs at tt, ss and ff while the divider was designed |
+| detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
+| clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
+| loop, settling run (180 reference cycles) | 800 to 830 | settling runs of the loop bench at tt |
+| loop, whole transistor deck | 36 for 1 ns, about 11 a further ns | `make slice` at tt |
+
+In CI the spec check (ring and loop benches at three corners, side by side) took 1,650 s of wall time.
 
 ## Documents
 
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
 - `doc/failures/`: the design failures met while building the first loop, with cause and fix.
-- `doc/lock_transient.png`: the settling run's phase error and fine code at tt (made by `make plots`).
+- `doc/lock_transient.png`: phase error and fine code of the loop bench's settling run at tt in CI (made by
+  `make plots`). It shows the failure described above: the phase is dragged through the pulse and slips by
+  whole ring periods, and the code first falls and then climbs back too slowly at gear 5.

@@ -10,4 +10,4 @@ The loop bench met the same effect. Its probe run, which finds the locked phase 
 
 The DR1 check (Design review, Findings, DR1) counts the stable zeros of the first-pulse correction curve and requires a single one, besides checking the settle points of the starts that lie in the capture range.
 
-The loop bench probe now runs 22 cycles and its limit is extrapolated from the last three cycles. A probe that has not settled is run again half a ring period later.
+The loop bench now runs two probes. The first (six cycles) finds the centre of the first injection pulse. The second starts the ring 30 ps late against that centre, where the pulse pulls hardest, runs 16 cycles, and the phase that it closes in on is extrapolated from its last three cycles. The settling run then starts 60 ps late against that phase, and reports the start error that it got against its own final phase.
