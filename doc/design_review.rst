@@ -29,7 +29,8 @@ Findings
        falling and N3 rising is injected. INJ_EN comes first and DIV_SYNC 16 cycles later.
      - Injection bench (first pulse stepped over one ring period, one settling point). ``make dr1``:
        loop runs from +60, -60, +100, -100 and +125 ps.
-     - DR1_STATUS
+     - open: the injection bench finds one restoring null at tt, ss and ff, but the five
+       ``make dr1`` settling runs at tt did not lock (recorded in ``doc/dr1_runs.csv``)
    * - DR2
      - high
      - A replica that marks the pulse's leading edge sits about 8 ps from the injection null at ss,

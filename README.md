@@ -101,7 +101,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | loop, settling run (180 reference cycles) | 800 to 830 | settling runs of the loop bench at tt |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns | `make slice` at tt |
 
-In CI the spec check (ring and loop benches at three corners, side by side) took 1,650 s of wall time.
+In CI the spec check (ring and loop benches at three corners, side by side) took about 1,660 s of wall time.
 
 ## Documents
 
