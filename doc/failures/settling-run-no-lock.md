@@ -21,3 +21,9 @@ None yet. The model must take the injection as the transistor ring does (measure
 restoring null) and follow the fine code at the simulation step. Either the sharp model at a 1 ps step, at
 twice the run time, or a model fitted to the injection bench's correction curve. Until then the loop rows
 stay open.
+
+One run outside CI tried the first: the sharp model, fitted the same way, with the settling run at a 1 ps
+step (tt, schematic-level ngspice for the transistor parts). It locked in 148 ns from the first injection,
+the logic asserted lock, and the fine code settled at 444. The settling run took 1,460 s of CPU against about
+760 s at 2 ps. It is not yet the loop bench's setting, and the run from lock on transistors was not made
+after it.
