@@ -23,7 +23,10 @@ TARGET_GHZ = N_RATIO * F_REF / 1e9
 PRESET_OFFSET_LSB = 4
 FINE_BITS, COARSE_BITS, RATIO_BITS = 10, 6, 5
 FINAL_CYCLES = 32
-STEP_PS = 2.0                 # 125 steps a ring cycle at 4 GHz
+STEP_PS = 1.0                 # transistor decks
+# At 2 ps the settling run ended 7 LSB higher than at 1 ps with the same fitted model, because the
+# transistor detector path moves with the step, so the model decks keep the transistors' step.
+MODEL_STEP_PS = 1.0
 LOGIC_DELAY = "1p"            # 5 ps here stalled ngspice on a reference breakpoint; the code buffers add the real delay
 
 # RING AND DIVIDER MODELS
@@ -31,6 +34,8 @@ FIT_SPAN_LSB = 64
 NODE_CAPACITANCE_F = 150e-15  # ring node at 4 GHz, banks included
 CLKBUF_LOAD_F = 0.7e-15
 FIT_RUNS = 3
+PERIOD_FIT_LIMIT = 1e-3
+SLOPE_FIT_LIMIT = 0.05
 PROBE_CYCLES = 6              # the free ring, then the first injection pulse
 PROBE_LOCK_CYCLES = 16
 PROBE_LATE_S = 30e-12
@@ -60,9 +65,9 @@ def bits(code, width):
 
 # SIMULATION
 
-def run(folder, name, template, fields, stop_s):
+def run(folder, name, template, fields, stop_s, step_ps=STEP_PS):
     deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
-    fields = dict(fields, root=ROOT, step=f"{STEP_PS}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
+    fields = dict(fields, root=ROOT, step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
                   logic_delay=LOGIC_DELAY)
     deck.write_text(Template((BENCHES / template).read_text()).substitute(fields))
     wave.unlink(missing_ok=True)
@@ -114,7 +119,7 @@ def injection_start(table, vdd, ref):
 # MODEL FIT
 
 def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
-    """Line through the transistor ring's period against the fine code, and the model's drive.
+    """Line through the transistor ring's period against the fine code, and the model's drive and slope.
 
     The slope comes from the ring bench. The period itself is the whole core's, free running, because the
     core's loads and slowly settling bank nodes leave it about 1 ps a period slower than the ring bench.
@@ -123,20 +128,31 @@ def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
     period_per_lsb = (1 / ring(coarse, high) - 1 / ring(coarse, low)) / 1e9 / (high - low)
     crossings = core_probe(coarse, fine, header, netlist, folder, vdd, "core_probe")
     period_center = np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean()
-    fields = dict(header=header, netlist=netlist, period_center=f"{period_center:.6e}",
-                  period_per_lsb=f"{period_per_lsb:.6e}", fine_center=fine, cnode=f"{NODE_CAPACITANCE_F:.4e}",
-                  clkbuf_load=f"{CLKBUF_LOAD_F:.4e}", fine_sources=sources("fine", bits(fine, FINE_BITS), vdd))
+    fields = dict(header=header, netlist=netlist, period_center=f"{period_center:.6e}", fine_center=fine,
+                  cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}")
+
+    def model_period(name, code, idrive, slope):
+        table, _ = run(folder, name, "ringfit_template.sp",
+                       dict(fields, idrive=f"{idrive:.6e}", period_per_lsb=f"{slope:.6e}",
+                            fine_sources=sources("fine", bits(code, FINE_BITS), vdd)), 6e-9, MODEL_STEP_PS)
+        rises = measure.crossings(table["time"], table["v(n3)"], vdd / 2, "rise")
+        return np.diff(rises[rises > 2e-9]).mean()
+
+    def model_slope(name, idrive, slope):
+        return (model_period(f"{name}_high", high, idrive, slope)
+                - model_period(f"{name}_low", low, idrive, slope)) / (high - low)
 
     # Time scales with 1/idrive, so each run corrects the drive by the period ratio. The switch's own
-    # capacitance does not scale, hence more than one run.
-    idrive = NODE_CAPACITANCE_F * vdd / (period_center / 1.6)
+    # capacitance does not scale, hence more than one run. The time step bends the model's slope, so the
+    # slope parameter is corrected the same way at the settling run's own step.
+    idrive, slope = NODE_CAPACITANCE_F * vdd / (period_center / 1.6), period_per_lsb
     for attempt in range(FIT_RUNS):
-        table, _ = run(folder, f"ringfit{attempt}", "ringfit_template.sp", dict(fields, idrive=f"{idrive:.6e}"), 6e-9)
-        rises = measure.crossings(table["time"], table["v(n3)"], vdd / 2, "rise")
-        period = np.diff(rises[rises > 2e-9]).mean()
-        idrive *= period / period_center
+        idrive *= model_period(f"ringfit{attempt}", fine, idrive, slope) / period_center
+        slope *= period_per_lsb / model_slope(f"ringfit{attempt}", idrive, slope)
+    period = model_period("ringfit_check", fine, idrive, slope)
     return dict(period_center=period_center, period_per_lsb=period_per_lsb, fine_center=fine, idrive=idrive,
-                model_error=abs(period / period_center - 1))
+                slope=slope, period_error=abs(period / period_center - 1),
+                slope_error=abs(model_slope("ringfit_check", idrive, slope) / period_per_lsb - 1))
 
 
 def fit_divider(model, header, netlist, folder, vdd):
@@ -144,9 +160,8 @@ def fit_divider(model, header, netlist, folder, vdd):
     fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
                   fine_sources=sources("fine", bits(model["fine_center"], FINE_BITS), vdd),
                   ratio_sources=sources("ratio", bits(N_RATIO, RATIO_BITS), vdd),
-                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "idrive")},
-                  fine_center=model["fine_center"])
-    table, _ = run(folder, "dividerfit", "dividerfit_template.sp", fields, 14e-9)
+                  **model_fields(model))
+    table, _ = run(folder, "dividerfit", "dividerfit_template.sp", fields, 14e-9, MODEL_STEP_PS)
     time = table["time"]
     crossing = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
@@ -157,12 +172,24 @@ def fit_divider(model, header, netlist, folder, vdd):
     return float(np.median(divclk - before))
 
 
+def model_fields(model):
+    """The ring model's parameters as the decks take them."""
+    return dict(period_center=f"{model['period_center']:.6e}", period_per_lsb=f"{model['slope']:.6e}",
+                idrive=f"{model['idrive']:.6e}", fine_center=model["fine_center"])
+
+
 def sources(name, values, vdd):
     return "\n".join(f"V{name}{bit} {name}{bit}_src 0 {vdd * value:.4f}\nR{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}"
                      for bit, value in enumerate(values))
 
 
 # SETTLING RUN
+
+def wrapped(phase):
+    """A phase difference brought within half a ring period."""
+    ring_period = T_REF / N_RATIO
+    return phase - ring_period * np.round(phase / ring_period)
+
 
 def off_grid(delay):
     """The delay moved 0.4 ps off the logic's 1 ps time grid.
@@ -208,8 +235,7 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
                                            "rtl/ilcm_ctrl.sv"],
                   dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO, DIVIDER_TCQ_PS=f"{tcq_s * 1e12:.2f}"))
     fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
-                  fine_center=model["fine_center"],
-                  **{key: f"{model[key]:.6e}" for key in ("period_center", "period_per_lsb", "idrive")})
+                  **model_fields(model))
     vdd = float(environment("SIGNOFF_VDD"))
 
     # START PHASE
@@ -217,13 +243,13 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
     # pulse pulls hardest, closes in on the locked phase that the start error is taken from.
     pulse_delay = off_grid(2e-9)
     pulse_probe, _ = run(folder, "settle_probe0", "settle_template.sp", dict(fields, ref_delay=f"{pulse_delay * 1e12:.4f}p"),
-                         pulse_delay + PROBE_CYCLES * T_REF)
+                         pulse_delay + PROBE_CYCLES * T_REF, MODEL_STEP_PS)
     lock_delay = delay_for(PROBE_LATE_S, pulse_probe, vdd, pulse_delay)
     lock_probe, _ = run(folder, "settle_probe1", "settle_template.sp", dict(fields, ref_delay=f"{lock_delay * 1e12:.4f}p"),
-                        lock_delay + PROBE_LOCK_CYCLES * T_REF)
+                        lock_delay + PROBE_LOCK_CYCLES * T_REF, MODEL_STEP_PS)
     delay = delay_for(phase_ps * 1e-12, lock_probe, vdd, lock_delay, locked_phase(lock_probe, vdd))
     table, cpu_s = run(folder, "settle", "settle_template.sp", dict(fields, ref_delay=f"{delay * 1e12:.4f}p"),
-                       delay + cycles * T_REF)
+                       delay + cycles * T_REF, MODEL_STEP_PS)
 
     ref, ring = edges(table, vdd, "v(n3)")
     first = injection_start(table, vdd, ref)
@@ -234,7 +260,7 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
     except ValueError:
         lock_ns = None  # the ring never stays within 5 ps of its final phase
     return dict(lock_ns=lock_ns,
-                start_phase_ps=(errors[first - 1] - final_phase) * 1e12,
+                start_phase_ps=wrapped(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
                 locked_phase=final_phase, settle_cpu_s=cpu_s), table
@@ -327,7 +353,10 @@ def main():
     tcq_s = fit_divider(model, header, netlist, folder, vdd)
     fine_core = fine + int(np.round((T_REF / N_RATIO - model["period_center"]) / model["period_per_lsb"]))
     preset = fine_core + PRESET_OFFSET_LSB
-    print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}\nmodel_ring_fit_pct = {model['model_error'] * 100:.3f}")
+    print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}")
+    print(f"model_period_fit_pct = {model['period_error'] * 100:.3f}\nmodel_slope_fit_pct = {model['slope_error'] * 100:.3f}")
+    if model["period_error"] > PERIOD_FIT_LIMIT or model["slope_error"] > SLOPE_FIT_LIMIT:
+        raise SystemExit("loop: the ring model does not reproduce the transistor ring's period or slope")
     print(f"core_period_ps = {model['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\nfine_preset = {preset}")
     print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}")
 

@@ -171,8 +171,9 @@ def spur_dbc(time, volts, f_ref, f_carrier, start, stop):
         raise ValueError(f"need 0 < f_ref < f_carrier, got {f_ref} and {f_carrier}")
 
     # Hann leaks a tone into its two neighbouring bins, so use at least four reference
-    # periods to keep the sidebands clear of the carrier's main lobe.
-    periods = math.floor((stop - start) * f_ref * (1 + 1e-9))
+    # periods to keep the sidebands clear of the carrier's main lobe. Windows between measured
+    # reference edges come out a few femtoseconds short of whole periods, hence the tolerance.
+    periods = math.floor((stop - start) * f_ref + 1e-3)
     if periods < 4:
         raise ValueError(f"window holds {periods} whole reference periods, needs at least 4")
 

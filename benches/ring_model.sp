@@ -1,5 +1,5 @@
 .subckt ring_model N1 N2 N3 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 VDD VSS
-+ period_center=250p period_per_lsb=0.024p fine_center=512 cnode=150f idrive=1m stiffness=4
++ period_center=250p period_per_lsb=0.024p fine_center=512 cnode=150f idrive=1m stiffness=8
 
 * FINE CODE TO STAGE SPEED
 * Time scales with 1/idrive at a fixed node capacitance, so the drive follows 1/period of the fitted line exactly.
@@ -11,11 +11,11 @@ Bspeed SPEED VSS V = period_center / (period_center + period_per_lsb*(v(CODE) - 
 
 * STAGES
 * Each stage slews its node towards the rail opposite its input with a limited current, as a saturated
-* inverter does, so the injection switch meets a node of the ring's own swing and capacitance. The soft
-* thresholds keep the period exact to 0.01 ps at a 2 ps step; sharper ones lost the fine code's effect.
-B1 VSS N1 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(6*(v(N3) - v(VDD)/2)/v(VDD))) - v(N1))/v(VDD))
-B2 VSS N2 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(6*(v(N1) - v(VDD)/2)/v(VDD))) - v(N2))/v(VDD))
-B3 VSS N3 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(6*(v(N2) - v(VDD)/2)/v(VDD))) - v(N3))/v(VDD))
+* inverter does, so the nodes swing rail to rail and the injection switch meets the ring's own node.
+* The sharp thresholds need a 1 ps step to follow the fine code; at 2 ps the period lost most of its slope.
+B1 VSS N1 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(20*(v(N3) - v(VDD)/2)/v(VDD))) - v(N1))/v(VDD))
+B2 VSS N2 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(20*(v(N1) - v(VDD)/2)/v(VDD))) - v(N2))/v(VDD))
+B3 VSS N3 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(20*(v(N2) - v(VDD)/2)/v(VDD))) - v(N3))/v(VDD))
 C1 N1 VSS {cnode}
 C2 N2 VSS {cnode}
 C3 N3 VSS {cnode}

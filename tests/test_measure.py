@@ -144,6 +144,14 @@ def test_spur_takes_the_larger_sideband(pm_index):
     assert spur == pytest.approx(20 * np.log10(0.015), abs=0.2)
 
 
+def test_spur_window_between_measured_edges():
+    # four reference periods less 2 fs, as between two interpolated reference crossings
+    time = uneven_grid(22e-9)
+    stop = 1e-9 + 4 / F_REF - 2e-15
+    spur = measure.spur_dbc(time, modulated(time, 0, 0.02), F_REF, F_CARRIER, 1e-9, stop)
+    assert spur == pytest.approx(20 * np.log10(0.01), abs=1.0)
+
+
 def test_spur_rejects_a_short_window():
     time = uneven_grid(4e-9)
     with pytest.raises(ValueError):

@@ -1,0 +1,32 @@
+# Settling run balances away from the transistors
+
+## Cause
+
+The transistor run from lock starts the whole core at the settling run's code and phase, holds it for six
+reference cycles, then steps the fine code up by 10 LSB and three cycles later to 10 LSB below the settled
+code. The detector must call late after the first step and early after the second.
+
+From the settling run at tt (fine code 447, ring 62.2 ps after the reference), the transistor core kept 16
+ring edges in every cycle, so the count held, but the detector called early in all eleven cycles. With the
+code at 457 the ring drifted 3.0 ps a cycle late and settled 66.2 ps after the reference, and the detector
+still called early. The design review's whole transistor loop settled at 457 and 458. The transistors
+therefore balance about 10 LSB (about 4 ps of drift a cycle) above the settling run, and a step of 10 LSB does
+not cross the balance point. That run took 1,800 s of wall time, alongside two other simulations, and gave
+0.91 ps of drift a cycle, -48.3 dBc and 1.48 mW over cycles 2 to 5, at a code that is not the loop's own.
+
+One known part of the offset is the divider path. In the settling run DIVCLK reaches the detector through
+the input bridge, the logic, the output bridge and a 1 kohm resistor, and crosses mid-supply 62.5 ps after
+the ring crossing that it counts. The transistor divider, loaded by the same detector, takes 55.3 ps. The
+7.2 ps of bridge delay moves the settling run's balance earlier, as seen, but by more than the 4.3 ps
+between the two balance phases (62.2 ps against about 66.5 ps). Another part, such as the slower DIVCLK
+edge behind the resistor or the model's own injection null, pulls the other way.
+
+The first attempt at the run from lock also failed in the spur measurement: the window between two
+measured reference edges came out 2 fs short of four periods and was counted as three. The measurement now
+allows a thousandth of a period.
+
+## Fix
+
+None yet. The model must balance where the transistors do: its divider delay taken through the same bridges,
+and its injection null and beta fitted to the injection bench, with the fit errors printed by the loop bench.
+Until then lock_typical, residual, spur and power stay open with these figures.
