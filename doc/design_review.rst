@@ -30,7 +30,8 @@ Findings
      - Injection bench (first pulse stepped over one ring period, one settling point). ``make dr1``:
        loop runs from +60, -60, +100, -100 and +125 ps.
      - open: the injection bench finds one restoring null at tt, ss and ff, but the five
-       ``make dr1`` settling runs at tt did not lock (recorded in ``doc/dr1_runs.csv``)
+       ``make dr1`` settling runs at tt did not lock (recorded in ``doc/dr1_runs.csv``, made with the
+       soft ring model at a 2 ps step, before the settling run moved to the sharp model at 1 ps)
    * - DR2
      - high
      - A replica that marks the pulse's leading edge sits about 8 ps from the injection null at ss,
@@ -61,7 +62,8 @@ Findings
      - Gear 0 for 16 cycles, then up by one every 8 cycles to 5. Lock window and loss of lock start
        at gear 5, one-sign threshold 128 cycles.
      - RTL sequence test (gear schedule, lock window). Loop run lock row.
-     - RTL test passes, loop lock row met at tt, other corners open
+     - open: the RTL sequence test passes, but the loop lock row is not met at tt (the settling run
+       locks, the transistor run from lock fails its sign check) nor at the other corners
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches
@@ -82,7 +84,8 @@ Findings
      - A 1 ns slice was timed first. The loop runs in two parts (settling run with behavioural ring
        and divider fitted at the corner, and twelve reference cycles on transistors from lock).
      - Recorded CPU times in the README.
-     - closed (CPU times in the README)
+     - open: CPU times are in the README, but the loop bench at tt needs about 95 minutes where a
+       nanosecond of the whole core costs 19 s of CPU, against the 45-minute aim for CI
    * - R1
      - high
      - After calibration at 0.70 V the fine code may sit 100 MHz from mid-scale. A supply step to

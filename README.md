@@ -22,7 +22,7 @@ unless it says otherwise, and none comes from an extracted layout.
 
 ## Results
 
-The figures below come from `signoff run` in CI (`.ci/run`), on the schematic with the PDK's predictive
+The figures in the first table come from `signoff run` in CI (`.ci/run`), on the schematic with the PDK's predictive
 models. None comes from an extracted layout. Block-bench figures from the design runs are in the notes under
 `doc/failures/` and are not repeated here.
 
@@ -37,14 +37,30 @@ models. None comes from an extracted layout. Block-bench figures from the design
 | Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench | transistors |
 | Codes for 4.0 GHz, coarse and fine | 23, 487 | 10, 567 | 43, 582 | | ring bench | transistors |
 | Free-running core period at the tt codes (ps) | 250.96 | | | | loop bench | transistors |
-| Lock time from 4 LSB and 60 ps | no lock | no lock | not run | at most 400 ns | loop bench, settling run | behavioural ring and divider, transistor injection and detector path |
 
-The ring bench meets its four rows at every corner. The loop does not lock yet. In the settling run at tt
-the injected pulses pull the behavioural ring's phase through every cycle instead of holding it, the detector
-then calls late, and the tracking loop lowers the code until the ring slips by whole periods. The run from lock
-on transistors, which would give the residual, the spur and the power, is therefore not reached. At ff the
-divider fit deck's operating point does not converge. The reasons, and every other row that is not met or not
-built, are in `signoff/pending`.
+That CI run came before the loop bench's last change. The loop figures below come from one
+run of the loop bench at tt (`make loop`) and from its transistor run from lock, made again outside the bench
+from the same code and phase after the bench reached its 90-minute limit on this machine.
+
+| Loop figure at tt | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| Phase within 5 ps of its final value, after the first injection (ns) | 32 | at most 400 | loop bench, settling run | behavioural ring and divider, transistor injection and detector path |
+| Logic's lock flag asserted (ns from the start) | 562 | | loop bench, settling run | same |
+| Fine code, preset and settled | 453, 446 and 447 | | loop bench, settling run | same |
+| Reference cycles with 16 ring edges, run from lock | all 11 | | transistor run from lock | transistors |
+| Detector after +10 and -10 LSB steps | early, early (late, early wanted) | | transistor run from lock | transistors |
+| Drift a cycle at the settled code (ps) | 0.91 | | transistor run from lock | transistors |
+| Reference spur at the settled code (dBc) | -48.3 | | transistor run from lock | transistors |
+| Supply power at the settled code (mW) | 1.48 | | transistor run from lock | transistors |
+
+The ring bench meets its four rows at every corner. The settling run now locks at tt, but the run from lock
+on transistors fails its sign check, so the loop bench prints no lock time and lock_typical stays open. The
+transistors balance about 10 LSB above the settling run's code (the design review's whole transistor loop
+settled at 457 and 458), so a 10 LSB step does not cross their balance point, and the residual, spur and
+power above were measured at a code that is not the loop's own. The bridges between the logic and the
+detector add 7.2 ps to the model divider's DIVCLK, one known part of that offset. At ss the loop has not been
+run through since the ring model change, and at ff the divider fit deck's operating point does not converge.
+The reasons, and every other row that is not met or not built, are in `signoff/pending`.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -78,7 +94,9 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
   the detector on transistors, with ilcm_ctrl in d_cosim, and replaces the ring and the divider with
   behavioural models fitted at the corner. The ring model's slope against the fine code comes from the ring
   bench at the codes for 4.0 GHz and 64 LSB either side, and its period from the whole transistor core running
-  free for 20 ns at those codes (the core runs about 1 ps a period slower than the ring bench). The divider model
+  free for 20 ns at those codes (the core runs about 1 ps a period slower than the ring bench). Its drive and
+  slope are then corrected by free runs of the model at the run's own 1 ps step, and the bench stops if the
+  period is off by more than 0.1% or the slope by more than 5%. The divider model
   uses the clock-to-output of the transistor divider clocked by the ring model. It starts from codes 4 LSB off with a 60 ps phase error and
   runs 180 reference cycles. Lock time is read from its waveforms (every later reference cycle has 16 ring
   cycles and a phase error within 5 ps of its final mean), and the logic's lock flag must be asserted by the end.
@@ -98,15 +116,21 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | divider | 155 to 200 a corner | divider bench runs at tt, ss and ff while the divider was designed |
 | detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
-| loop, settling run (180 reference cycles) | 800 to 830 | settling runs of the loop bench at tt |
+| loop, settling run (180 reference cycles, 2 ps step, soft ring model) | 800 to 830 | settling runs of the loop bench at tt |
+| loop, settling run (180 reference cycles, 1 ps step, sharp ring model) | 3,037 | `make loop` at tt |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns | `make slice` at tt |
+| loop, whole transistor core free for 20 ns | 399 (wall time) | `make loop` at tt |
 
-In CI the spec check (ring and loop benches at three corners, side by side) took about 1,660 s of wall time.
+The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last two
+were measured it cost about 19 s (399 s for 20 ns), so the two sets do not compare directly. There the whole loop bench at tt (code search, core probe, model fit,
+settling run, second core probe and run from lock) needs about 95 minutes and stopped at its 90-minute limit.
+In CI the spec check (ring and loop benches at three corners, side by side) took about 1,660 s of wall time
+before the settling run moved to the 1 ps step.
 
 ## Documents
 
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
 - `doc/failures/`: the design failures met while building the first loop, with cause and fix.
-- `doc/lock_transient.png`: phase error and fine code of the loop bench's settling run at tt in CI (made by
-  `make plots`). It shows the failure described above: the phase is dragged through the pulse and slips by
-  whole ring periods, and the code first falls and then climbs back too slowly at gear 5.
+- `doc/lock_transient.png`: phase error and fine code of the loop bench's settling run at tt (`make loop`,
+  then `make plots`). The phase is pulled in within a few cycles, the code dips to 442 under gear 0 and
+  settles at 446 and 447 by 300 ns, and the lock flag rises at 562 ns.

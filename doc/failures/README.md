@@ -29,4 +29,5 @@ These notes record the design failures met while building the first loop, with t
 | hann-window.md | Measurement | The Hann main lobe hid the reference spur in short windows |
 | loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
 | bridge-stall.md | Loop bench | ngspice stalled at the bridges from the logic to the transistor inputs |
-| settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignores the fine code at a 2 ps step or is dragged through the pulse (open) |
+| settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |
+| settling-run-offset.md | Loop bench | The settling run balances about 10 LSB below the transistors, so the run from lock fails its sign check (open) |

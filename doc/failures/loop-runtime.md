@@ -12,3 +12,5 @@ The loop bench runs in two parts. The settling run keeps the injection path, the
 - The divider model is Verilog, with the clock-to-output of the transistor divider measured at the same corner.
 
 The settling run takes about 16 minutes of CPU for 180 cycles at tt. A second run then simulates twelve reference cycles on transistors alone, starting from lock.
+
+The settling run later moved to a 1 ps step, so that the ring model follows the fine code, and then took 3,037 s of CPU at tt. Where that was measured a nanosecond of the whole core cost about 19 s of CPU, and the whole loop bench at tt (code search, core probe, fit, settling run, second core probe and run from lock) needed about 95 minutes. It stopped at its 90-minute limit during the run from lock (`make loop`, tt). The bench is not yet short enough for the CI aim, and the second 20 ns core probe, which only places the reference for the run from lock, is the next part to remove.
