@@ -20,12 +20,13 @@ with the transistor injection and detector path and ilcm_ctrl in d_cosim:
 The ring model has the sharp stages again, and every deck that holds it runs at a 1 ps step. The fit now
 also corrects the model's slope at that step, from two free runs 64 LSB either side of the centre code, and
 the bench stops when the period is off by more than 0.1% or the slope by more than 5%. At 1 ps the
-uncorrected slope was 23.92 fs per LSB against 23.95 fs from the ring bench.
+uncorrected model gave 23.945 fs per LSB between codes 447 and 527, against 23.946 fs from the ring
+bench, and at 2 ps 22.1 fs.
 
 In a loop bench run at tt (`make loop`) the settling run then locked: the phase stayed within 5 ps of its
 final value from 32 ns after the first injection, the logic asserted lock at 562 ns, and the fine code
 settled at 446 and 447, 2 LSB below the code at which the free-running core meets 4.0 GHz. The run took
-3,037 s of CPU. What the transistor run from lock then showed is in `settling-run-offset.md`.
+3,037 s of CPU. It came before the slope correction, which at 1 ps has almost nothing to correct. What the transistor run from lock then showed is in `settling-run-offset.md`.
 
 A settling run at a 2 ps step, with the slope fitted at that step (23.94 fs against 23.95 fs), also locked,
 in 16 ns and 1,595 s of CPU, but its fine code settled at 454 with the same locked phase. The transistor parts
