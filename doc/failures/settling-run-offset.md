@@ -25,6 +25,12 @@ The first attempt at the run from lock also failed in the spur measurement: the 
 measured reference edges came out 2 fs short of four periods and was counted as three. The measurement now
 allows a thousandth of a period.
 
+A run from lock made outside the bench from the 2 ps settling run (fine code 454, same locked phase, see
+the note on the settling run that did not lock) passed both checks: 16 ring edges in every cycle, late after
+the step up and early after the step down, with 2.04 ps of drift a cycle, -43.4 dBc and 1.48 mW over cycles 2
+to 5 (1,817 s of CPU). The bench does not take the 2 ps step for this, because that code comes closer to the
+transistors through the step, not through the model.
+
 ## Fix
 
 None yet. The model must balance where the transistors do: its divider delay taken through the same bridges,
