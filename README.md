@@ -58,8 +58,9 @@ on transistors fails its sign check, so the loop bench prints no lock time and l
 transistors balance about 10 LSB above the settling run's code (the design review's whole transistor loop
 settled at 457 and 458), so a 10 LSB step does not cross their balance point, and the residual, spur and
 power above were measured at a code that is not the loop's own. The bridges between the logic and the
-detector add 7.2 ps to the model divider's DIVCLK, one known part of that offset. At ss the loop has not been
-run through since the ring model change, and at ff the divider fit deck's operating point does not converge.
+detector add 7.2 ps to the model divider's DIVCLK, one known part of that offset. In a CI run of this change at ss the
+settling run locked (184 ns, lock flag asserted, fine code 558), but the bench stopped at its 90-minute limit before the run
+from lock ended, and at ff the divider fit deck's operating point does not converge.
 The reasons, and every other row that is not met or not built, are in `signoff/pending`.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
