@@ -33,6 +33,15 @@ transistors through the step, not through the model.
 
 ## Fix
 
-None yet. The model must balance where the transistors do: its divider delay taken through the same bridges,
-and its injection null and beta fitted to the injection bench, with the fit errors printed by the loop bench.
-Until then lock_typical, residual, spur and power stay open with these figures.
+Not landed yet. One attempt was run at tt outside CI, with the bench as committed plus a divider path
+correction: the first settling probe measures the delay from the counted crossing to DIVCLK at the detector,
+and the model's clock-to-output is lowered by its excess over the transistor divider's before the image is
+built again for the second probe and the settling run. The excess came out at 7.20 ps, and over the whole
+settling run the model's DIVCLK then lay 0.61 ps behind the transistor divider's. The settling run locked in
+24 ns and its fine code settled at 456, within 2 LSB of the whole transistor loop's 457 and 458 (2,590 s of
+CPU, alongside other runs). The run from lock from that code was
+still running when this note was written.
+
+The injection null and beta of the model are still not fitted to the injection bench, and the loop bench
+does not print them yet. Until the correction lands with a loop bench run that passes, lock_typical,
+residual, spur and power stay open with the figures above.
