@@ -39,8 +39,10 @@ and the model's clock-to-output is lowered by its excess over the transistor div
 built again for the second probe and the settling run. The excess came out at 7.20 ps, and over the whole
 settling run the model's DIVCLK then lay 0.61 ps behind the transistor divider's. The settling run locked in
 24 ns and its fine code settled at 456, within 2 LSB of the whole transistor loop's 457 and 458 (2,590 s of
-CPU, alongside other runs). The run from lock from that code was
-still running when this note was written.
+CPU, alongside other runs). The run from lock from that code
+(outside the bench, 1,632 s of CPU) then passed both checks: 16 ring edges in every cycle, late after the
+step up and early after the step down, with 2.80 ps of drift a cycle, -39.6 dBc and 1.48 mW over cycles 2
+to 5.
 
 The injection null and beta of the model are still not fitted to the injection bench, and the loop bench
 does not print them yet. Until the correction lands with a loop bench run that passes, lock_typical,
