@@ -12,7 +12,8 @@ Bspeed SPEED VSS V = period_center / (period_center + period_per_lsb*(v(CODE) - 
 * STAGES
 * Each stage slews its node towards the rail opposite its input with a limited current, as a saturated
 * inverter does, so the nodes swing rail to rail and the injection switch meets the ring's own node.
-* The sharp thresholds need a 1 ps step to follow the fine code; at 2 ps the period lost most of its slope.
+* The sharp thresholds bend the slope against the fine code with the time step, so the loop bench fits
+* the slope at the step of the run that uses the model.
 B1 VSS N1 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(20*(v(N3) - v(VDD)/2)/v(VDD))) - v(N1))/v(VDD))
 B2 VSS N2 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(20*(v(N1) - v(VDD)/2)/v(VDD))) - v(N2))/v(VDD))
 B3 VSS N3 I = idrive*v(SPEED)*tanh(stiffness*(v(VDD)/2*(1 - tanh(20*(v(N2) - v(VDD)/2)/v(VDD))) - v(N3))/v(VDD))
