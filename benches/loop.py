@@ -37,7 +37,7 @@ FIT_RUNS = 3
 PERIOD_FIT_LIMIT = 1e-3
 SLOPE_FIT_LIMIT = 0.05
 PROBE_CYCLES = 6              # the free ring, then the first injection pulse
-PROBE_LOCK_CYCLES = 16
+PROBE_LOCK_CYCLES = 10        # six injected cycles close to within 0.2 ps, and the rest is extrapolated
 PROBE_LATE_S = 30e-12
 
 # RUN IN LOCK
@@ -151,7 +151,7 @@ def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
         slope *= period_per_lsb / model_slope(f"ringfit{attempt}", idrive, slope)
     period = model_period("ringfit_check", fine, idrive, slope)
     return dict(period_center=period_center, period_per_lsb=period_per_lsb, fine_center=fine, idrive=idrive,
-                slope=slope, period_error=abs(period / period_center - 1),
+                slope=slope, probe_crossings=crossings, period_error=abs(period / period_center - 1),
                 slope_error=abs(model_slope("ringfit_check", idrive, slope) / period_per_lsb - 1))
 
 
@@ -162,12 +162,17 @@ def fit_divider(model, header, netlist, folder, vdd):
                   ratio_sources=sources("ratio", bits(N_RATIO, RATIO_BITS), vdd),
                   **model_fields(model))
     table, _ = run(folder, "dividerfit", "dividerfit_template.sp", fields, 14e-9, MODEL_STEP_PS)
+    return divider_delay(table, vdd, 6e-9, "the transistor divider's fit run")
+
+
+def divider_delay(table, vdd, after, name):
+    """Median delay from the crossing that the divider counts to DIVCLK rising at the detector."""
     time = table["time"]
     crossing = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
-    divclk = divclk[divclk > 6e-9]
+    divclk = divclk[divclk > max(after, crossing[0] if crossing.size else np.inf)]
     if divclk.size < 2:
-        raise SystemExit("loop: the transistor divider gave no DIVCLK edges in its fit run")
+        raise SystemExit(f"loop: {name} gave no DIVCLK edges")
     before = crossing[np.searchsorted(crossing, divclk) - 1]
     return float(np.median(divclk - before))
 
@@ -231,9 +236,13 @@ def locked_phase(probe, vdd):
 
 
 def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder):
-    compile_image(folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ilcm_cosim.sv", "benches/divider_model.sv",
-                                           "rtl/ilcm_ctrl.sv"],
-                  dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO, DIVIDER_TCQ_PS=f"{tcq_s * 1e12:.2f}"))
+    def image(model_tcq_s):
+        compile_image(folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ilcm_cosim.sv",
+                                               "benches/divider_model.sv", "rtl/ilcm_ctrl.sv"],
+                      dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO,
+                           DIVIDER_TCQ_PS=f"{model_tcq_s * 1e12:.2f}"))
+
+    image(tcq_s)
     fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
                   **model_fields(model))
     vdd = float(environment("SIGNOFF_VDD"))
@@ -244,6 +253,12 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
     pulse_delay = off_grid(2e-9)
     pulse_probe, _ = run(folder, "settle_probe0", "settle_template.sp", dict(fields, ref_delay=f"{pulse_delay * 1e12:.4f}p"),
                          pulse_delay + PROBE_CYCLES * T_REF, MODEL_STEP_PS)
+
+    # DIVIDER PATH
+    # The bridges out of the logic and the series resistor add their own delay to DIVCLK at the detector,
+    # which the transistor divider does not have, so the model's clock-to-output gives it back.
+    bridges_s = divider_delay(pulse_probe, vdd, pulse_delay + 2.5 * T_REF, "the first probe") - tcq_s
+    image(tcq_s - bridges_s)
     lock_delay = delay_for(PROBE_LATE_S, pulse_probe, vdd, pulse_delay)
     lock_probe, _ = run(folder, "settle_probe1", "settle_template.sp", dict(fields, ref_delay=f"{lock_delay * 1e12:.4f}p"),
                         lock_delay + PROBE_LOCK_CYCLES * T_REF, MODEL_STEP_PS)
@@ -259,11 +274,12 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
         lock_ns = (measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9
     except ValueError:
         lock_ns = None  # the ring never stays within 5 ps of its final phase
-    return dict(lock_ns=lock_ns,
+    return dict(lock_ns=lock_ns, bridges_ps=bridges_s * 1e12,
+                divider_fit_ps=(divider_delay(table, vdd, 0.0, "the settling run") - tcq_s) * 1e12,
                 start_phase_ps=wrapped(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
-                locked_phase=final_phase, settle_cpu_s=cpu_s), table
+                locked_phase=final_phase, ref_lag=ref[0] - delay, settle_cpu_s=cpu_s), table
 
 
 # TEN CYCLES ON TRANSISTORS
@@ -300,17 +316,25 @@ def core_probe(coarse, fine, header, netlist, folder, vdd, name):
     return ring
 
 
-def in_lock(coarse, fine, locked_phase, header, netlist, folder, vdd):
-    # The free ring's crossings after the start, then the reference placed so that one lands on the locked phase.
-    ring = core_probe(coarse, fine, header, netlist, folder, vdd, "inlock_probe")
-    ref_delay = ring[-1] - locked_phase
+def in_lock(coarse, fine, locked_phase, ref_lag, model, header, netlist, folder, vdd):
+    # REFERENCE PLACEMENT
+    # The reference is placed so that one edge lands on the locked phase of the free-running core. The core
+    # probe ran at the model's centre code from the same start, and at another code every period is longer
+    # by the slope for each LSB, so its n-th crossing moves by n periods' worth. Against a second probe at
+    # the settled code this was 0.4 ps off after 80 periods and 40 LSB at tt (the slope from the ring bench
+    # is 0.5% below the core's), and a second probe took 10 minutes of the bench. The phase is taken at the
+    # REF crossing, which lags the source's delay by ref_lag (half the 15 ps edge and the source resistance,
+    # 7.6 ps at tt, measured in the settling run that has the same source and load).
+    probe = model["probe_crossings"]
+    crossing = probe[-1] + (fine - model["fine_center"]) * model["period_per_lsb"] * probe.size
+    ref_delay = crossing - locked_phase - ref_lag
     fields = dict(header=header, netlist=netlist, controls=controls(coarse, fine, vdd, ref_delay))
     table, cpu_s = run(folder, "inlock", "inlock_template.sp", dict(fields, ref_delay=f"{ref_delay * 1e12:.3f}p"),
                        ref_delay + (INLOCK_CYCLES + 0.1) * T_REF)
 
     time = table["time"]
     ref, ring = edges(table, vdd, "v(xcore.n3)")
-    counts, _ = measure.phase_errors(ref, ring, N_RATIO)
+    counts, errors = measure.phase_errors(ref, ring, N_RATIO)
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
     per_divided = np.diff(np.searchsorted(ring, divclk))
     drift = measure.drift_per_period(ref, ring, N_RATIO)
@@ -325,6 +349,7 @@ def in_lock(coarse, fine, locked_phase, header, netlist, folder, vdd):
         sign_ok=float(not any(early[cycle] for cycle in AFTER_UP) and all(early[cycle] for cycle in AFTER_DOWN)),
         drift_up_ps=float(np.mean(drift[list(AFTER_UP)])) * 1e12,
         drift_down_ps=float(np.mean(drift[list(AFTER_DOWN)])) * 1e12,
+        inlock_phase_ps=float(wrapped(errors[0] - locked_phase)) * 1e12,   # ring at the first edge, against lock
         inlock_cpu_s=cpu_s)
 
 
@@ -335,8 +360,11 @@ def main():
     cycles = int(os.environ.get("LOOP_CYCLES", 180))
 
     # PRESET CODES
+    # The coarse code is bisected as the sequencer does. The fine code only centres the model and the core
+    # probe, which then gives the whole core's own code for 4.0 GHz, so it is read off the period line.
     ring = ringcodes.Ring(header, netlist, folder / "codes")
-    coarse, fine, f_ghz = ringcodes.find_codes(TARGET_GHZ, header, netlist, folder / "codes", ring=ring)
+    coarse = ringcodes.find_coarse(TARGET_GHZ, ring)
+    fine, f_ghz = ringcodes.fine_on_line(TARGET_GHZ, ring, coarse)
     print(f"coarse_4g = {coarse}\nfine_4g = {fine}\nf_4g_ghz = {f_ghz:.6f}")
 
     # SLICE OF THE WHOLE TRANSISTOR LOOP, FOR RUN TIME
@@ -364,6 +392,7 @@ def main():
     settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
     print(f"settle_lock_flag = {settled['lock_flag']:.0f}\nfine_settled = {settled['fine_settled']}")
     print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cpu_s = {settled['settle_cpu_s']:.1f}")
+    print(f"divider_bridges_ps = {settled['bridges_ps']:.2f}\ndivider_fit_ps = {settled['divider_fit_ps']:.2f}")
     if settled["lock_ns"] is None:
         raise SystemExit("loop: the ring's phase never settled in the settling run")
     if settled["lock_flag"] != 1:
@@ -373,7 +402,8 @@ def main():
         return
 
     # TEN CYCLES ON TRANSISTORS
-    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], header, netlist, folder, vdd)
+    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], settled["ref_lag"], model, header, netlist,
+                    folder, vdd)
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     if found["count_ok"] != 1 or found["sign_ok"] != 1:

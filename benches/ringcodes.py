@@ -157,6 +157,30 @@ def nearest(frequency, target_ghz, code, top):
     return min(candidates, key=lambda c: abs(frequency(c) - target_ghz))
 
 
+def find_coarse(target_ghz, ring):
+    """Coarse code nearest target_ghz with the fine code at mid-scale, bisected as the sequencer does."""
+    coarse_top = (1 << COARSE_BITS) - 1
+    coarse = last_at_or_above(lambda c: ring(c, FINE_MID), target_ghz, 0, coarse_top)
+    return nearest(lambda c: ring(c, FINE_MID), target_ghz, max(coarse, 0), coarse_top)
+
+
+def fine_on_line(target_ghz, ring, coarse, reach=256):
+    """Fine code for target_ghz read off the line of the period against the fine code, at one coarse code.
+
+    The period grows close to linearly with the fine code, so a run at mid-scale and one `reach` codes
+    towards the target place the code within a few LSB in two runs, where bisection takes ten. A third
+    run gives the frequency at that code. Returns (fine, f_ghz).
+    """
+    fine_top = (1 << FINE_BITS) - 1
+    f_mid = ring(coarse, FINE_MID)
+    other = FINE_MID + (reach if f_mid > target_ghz else -reach)
+    slope = (1 / ring(coarse, other) - 1 / f_mid) / (other - FINE_MID)
+    if not slope > 0:
+        raise RuntimeError(f"the period does not grow with the fine code at coarse {coarse}")
+    fine = min(max(round(FINE_MID + (1 / target_ghz - 1 / f_mid) / slope), 0), fine_top)
+    return fine, ring(coarse, fine)
+
+
 def find_codes(target_ghz, header, netlist, folder, ring=None):
     """Find the bank codes that bring the free-running ring nearest to target_ghz.
 
@@ -170,11 +194,8 @@ def find_codes(target_ghz, header, netlist, folder, ring=None):
     Returns (coarse, fine, f_ghz), where f_ghz is the measured frequency at those codes.
     """
     ring = ring or Ring(header, netlist, folder)
-    coarse_top, fine_top = (1 << COARSE_BITS) - 1, (1 << FINE_BITS) - 1
-
-    coarse = last_at_or_above(lambda c: ring(c, FINE_MID), target_ghz, 0, coarse_top)
-    coarse = nearest(lambda c: ring(c, FINE_MID), target_ghz, max(coarse, 0), coarse_top)
-
+    fine_top = (1 << FINE_BITS) - 1
+    coarse = find_coarse(target_ghz, ring)
     fine = last_at_or_above(lambda f: ring(coarse, f), target_ghz, 0, fine_top)
     fine = nearest(lambda f: ring(coarse, f), target_ghz, max(fine, 0), fine_top)
     return coarse, fine, ring(coarse, fine)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from ringcodes import bits, crossing_times, frequency_ghz, last_at_or_above, read_wave  # noqa: E402
+from ringcodes import bits, crossing_times, fine_on_line, frequency_ghz, last_at_or_above, read_wave  # noqa: E402
 
 
 def sampled(wave, period_s, cycles, step_s=1e-12, phase=0.3):
@@ -135,3 +135,39 @@ def test_bisection_finds_last_code_above(target):
 def test_bisection_ends_below_the_rails():
     assert last_at_or_above(lambda c: 1.0, 4.0, 0, 63) == -1
     assert last_at_or_above(lambda c: 9.0, 4.0, 0, 63) == 63
+
+
+# FINE CODE FROM THE PERIOD LINE
+
+def linear_ring(period_at_zero_ns=0.2, ns_per_code=25e-6):
+    """A ring whose period grows by 25 fs a fine code, as at 4 GHz; the coarse code is ignored."""
+    runs = []
+
+    def ring(coarse, fine):
+        runs.append(fine)
+        return 1 / (period_at_zero_ns + ns_per_code * fine)
+    return ring, runs
+
+
+@pytest.mark.parametrize("target_ghz, expected", [(4.0, 2000), (1 / 0.2125, 500), (1 / 0.2075, 300), (1 / 0.21275, 510)])
+def test_fine_on_line_finds_the_code(target_ghz, expected):
+    ring, runs = linear_ring()
+    expected = min(expected, 1023)
+    fine, f_ghz = fine_on_line(target_ghz, ring, 0)
+    assert fine == expected
+    assert f_ghz == pytest.approx(ring(0, expected))
+    assert len(runs) == 4   # mid-scale, the second point and the code, then the check above
+
+
+def test_fine_on_line_steps_towards_the_target():
+    ring, runs = linear_ring()
+    fine_on_line(1 / 0.2075, ring, 0)     # faster than mid-scale: lower codes
+    assert runs[1] == 512 - 256
+    ring, runs = linear_ring()
+    fine_on_line(1 / 0.2250, ring, 0)     # slower: higher codes
+    assert runs[1] == 512 + 256
+
+
+def test_fine_on_line_fails_on_a_falling_period():
+    with pytest.raises(RuntimeError):
+        fine_on_line(4.0, lambda coarse, fine: 4.0 + 1e-4 * fine, 0)

@@ -14,3 +14,19 @@ The loop bench runs in two parts. The settling run keeps the injection path, the
 The settling run takes about 16 minutes of CPU for 180 cycles at tt. A second run then simulates twelve reference cycles on transistors alone, starting from lock.
 
 The settling run later moved to a 1 ps step, so that the ring model follows the fine code, and then took 3,037 s of CPU at tt. Where that was measured a nanosecond of the whole core cost about 19 s of CPU, and the whole loop bench at tt (code search, core probe, fit, settling run, second core probe and run from lock) needed about 95 minutes. It stopped at its 90-minute limit during the run from lock (`make loop`, tt). The bench is not yet short enough for the CI aim, and the second 20 ns core probe, which only places the reference for the run from lock, is the next part to remove.
+
+The second probe is now gone. The run from lock places its reference from the first core probe, which ran
+from the same start at the model's centre code: at another code each period is longer by the slope for each
+LSB, so the n-th crossing moves by n periods' worth. Against the second probe at code 447 of the earlier run
+this extrapolation was 0.4 ps off after 80 periods and 40 LSB. The code search bisects the coarse code as
+the sequencer does and reads the fine code off the line of the period through two runs (10 ring runs in all
+instead of 18, the same codes 23 and 487 at tt), and the probe that finds the settling run's locked phase
+runs 10 reference cycles instead of 16. The whole bench at tt then took 80 minutes of wall time (`make loop`,
+tt; code search 4, core probe 9, fits and probes 6, settling run 2,430 s of CPU, run from lock 1,189 s of
+CPU), part of it alongside one other run. That is still over the 45-minute aim for CI, so the bench's limit
+is 110 minutes, within CI's 120.
+
+The same bench with every loop deck at a 2 ps step took 53 minutes, but it does not serve: its settling run
+settled at 466, and the run from lock from there drifted 3.1 to 10.8 ps a cycle late and failed its sign
+check (7.3 ps, -30.9 dBc; `make loop` at tt on a copy of the bench with both steps at 2 ps). The loop decks
+stay at 1 ps.
