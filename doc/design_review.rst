@@ -29,9 +29,15 @@ Findings
        falling and N3 rising is injected. INJ_EN comes first and DIV_SYNC 16 cycles later.
      - Injection bench (first pulse stepped over one ring period, one settling point). ``make dr1``:
        loop runs from +60, -60, +100, -100 and +125 ps.
-     - open: the injection bench finds one restoring null at tt, ss and ff, but the five
-       ``make dr1`` settling runs at tt did not lock (recorded in ``doc/dr1_runs.csv``, made with the
-       soft ring model at a 2 ps step, before the settling run moved to the sharp model at 1 ps)
+     - open: the injection bench finds one restoring null at tt, ss and ff. Of the five ``make dr1``
+       settling runs at tt (sharp ring model at 1 ps, divider path corrected; recorded in
+       ``doc/dr1_runs.csv``) only the one from +60 ps locked (24 ns). In those from -60 and +100 ps,
+       read from their waveforms, the ring drifted further early, the first gears lowered the fine
+       code from 453 to about 421, and the ring then slipped a period every 25 to 30 reference cycles
+       with the code settled at 431 and 433. The weak early side of the injection (finding RV1 of the
+       review of the first transistor loop) fits this, but it has not been shown to be the cause.
+       The start phases in that file are taken against each run's own final phase, which for the runs
+       that did not lock is not the locked phase.
    * - DR2
      - high
      - A replica that marks the pulse's leading edge sits about 8 ps from the injection null at ss,
@@ -62,8 +68,10 @@ Findings
      - Gear 0 for 16 cycles, then up by one every 8 cycles to 5. Lock window and loss of lock start
        at gear 5, one-sign threshold 128 cycles.
      - RTL sequence test (gear schedule, lock window). Loop run lock row.
-     - open: the RTL sequence test passes, but the loop lock row is not met at tt (the settling run
-       locks, the transistor run from lock fails its sign check) nor at the other corners
+     - open: the RTL sequence test passes, and at tt the loop locks (``make loop`` and CI: settling
+       run locked in 24 ns with the lock flag at 538 ns, and the transistor run from lock passed its
+       count and sign checks), but the lock row is not met at ss (the run from lock fails its sign
+       check) nor at ff (the divider fit deck does not converge)
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches
@@ -84,8 +92,8 @@ Findings
      - A 1 ns slice was timed first. The loop runs in two parts (settling run with behavioural ring
        and divider fitted at the corner, and twelve reference cycles on transistors from lock).
      - Recorded CPU times in the README.
-     - open: CPU times are in the README, but the loop bench at tt needs about 95 minutes where a
-       nanosecond of the whole core costs 19 s of CPU, against the 45-minute aim for CI
+     - open: CPU times are in the README, but the loop bench at tt took 80 minutes (``make loop``)
+       where a nanosecond of the whole core costs 17 to 19 s of CPU, against the 45-minute aim for CI
    * - R1
      - high
      - After calibration at 0.70 V the fine code may sit 100 MHz from mid-scale. A supply step to

@@ -36,31 +36,37 @@ models. None comes from an extracted layout. Block-bench figures from the design
 | Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | | ring bench | transistors |
 | Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench | transistors |
 | Codes for 4.0 GHz, coarse and fine | 23, 487 | 10, 567 | 43, 582 | | ring bench | transistors |
-| Free-running core period at the tt codes (ps) | 250.96 | | | | loop bench | transistors |
+| Free-running core period at the 4.0 GHz codes of the ring bench (ps) | 250.92 | 250.49 | | | loop bench | transistors |
 
-That CI run came before the loop bench's last change. The loop figures below come from one
-run of the loop bench at tt (`make loop`) and from its transistor run from lock, made again outside the bench
-from the same code and phase after the bench reached its 90-minute limit on this machine.
+That CI run came before the loop bench's last change. The loop figures below come from a run of `.ci/run` on a
+clean clone of the commit that brought the change (84 minutes for the spec check, with a sweep of five other
+loop runs on the same machine for most of it). A run of `make loop` at tt before the last fix to the reference
+placement gave the same settling run; its run from lock started the ring 7.6 ps early against the locked
+phase and gave 2.81 ps, -39.6 dBc and 1.48 mW.
 
-| Loop figure at tt | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Phase within 5 ps of its final value, after the first injection (ns) | 32 | at most 400 | loop bench, settling run | behavioural ring and divider, transistor injection and detector path |
-| Logic's lock flag asserted (ns from the start) | 562 | | loop bench, settling run | same |
-| Fine code, preset and settled | 453, 446 and 447 | | loop bench, settling run | same |
-| Reference cycles with 16 ring edges, run from lock | all 11 | | transistor run from lock | transistors |
-| Detector after +10 and -10 LSB steps | early, early (late, early wanted) | | transistor run from lock | transistors |
-| Drift a cycle at the settled code (ps) | 0.91 | | transistor run from lock | transistors |
-| Reference spur at the settled code (dBc) | -48.3 | | transistor run from lock | transistors |
-| Supply power at the settled code (mW) | 1.48 | | transistor run from lock | transistors |
+| Loop figure | tt | ss | Limit | Run | Source |
+|---|---|---|---|---|---|
+| Phase within 5 ps of its final value, after the first injection (ns) | 24 | 84 | at most 400 | loop bench, settling run | behavioural ring and divider, transistor injection and detector path |
+| Start phase against the final phase (ps) | 59.3 | 54.9 | 60 wanted | loop bench, settling run | same |
+| Logic's lock flag asserted (ns from the start) | 538 (read from the `make loop` waveform of the same run) | asserted | | loop bench, settling run | same |
+| Fine code, preset and settled | 453, 456 | 558, 563 | | loop bench, settling run | same |
+| Model DIVCLK against the transistor divider's (ps) | 0.61 late | 0.47 late | | loop bench, settling run | same |
+| Reference cycles with 16 ring edges, run from lock | all 11 | all 11 | | transistor run from lock | transistors |
+| Ring at the first reference edge, against the locked phase (ps) | -0.98 | -0.67 | | transistor run from lock | transistors |
+| Drift a cycle after +10 and -10 LSB steps (ps) | 6.29 late, 1.37 early | 13.85 late, 1.93 late | | transistor run from lock | transistors |
+| Sign check after the +10 and -10 LSB steps | passed | failed | | transistor run from lock | transistors |
+| Drift a cycle, cycles 2 to 5 (ps) | 2.81 | 7.61 | at most 4 | transistor run from lock | transistors |
+| Reference spur, cycles 2 to 5 (dBc) | -39.0 | -31.1 | at most -35 | transistor run from lock | transistors |
+| Supply power of the analog blocks, cycles 2 to 5 (mW) | 1.48 | 1.07 | at most 6.5 | transistor run from lock | transistors |
 
-The ring bench meets its four rows at every corner. The settling run now locks at tt, but the run from lock
-on transistors fails its sign check, so the loop bench prints no lock time and lock_typical stays open. The
-transistors balance about 10 LSB above the settling run's code (the design review's whole transistor loop
-settled at 457 and 458), so a 10 LSB step does not cross their balance point, and the residual, spur and
-power above were measured at a code that is not the loop's own. The bridges between the logic and the
-detector add 7.2 ps to the model divider's DIVCLK, one known part of that offset. In a CI run of this change at ss the
-settling run locked (184 ns, lock flag asserted, fine code 558), but the bench stopped at its 90-minute limit before the run
-from lock ended, and at ff the divider fit deck's operating point does not converge.
+At tt the loop now locks: the settling run pulls the phase in within 24 ns of the first injection and the
+logic asserts lock, and the run from lock on transistors keeps 16 ring edges in every cycle and passes the sign
+check. lock_typical and power are met there (power is set at tt alone). The settling run's model divider is
+corrected for the 7.20 ps that the bridges and the series resistor add to DIVCLK at the detector; without that
+the settling run balanced 10 LSB below the transistors (`doc/failures/settling-run-offset.md`). At ss the
+settling run locks too, but from its code the transistor ring still drifts late after the 10 LSB step down, so
+the sign check fails and the bench prints no lock time; the residual and spur there come from that code. At ff
+the divider fit deck's operating point does not converge. The lock, residual and spur rows therefore stay open.
 The reasons, and every other row that is not met or not built, are in `signoff/pending`.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
@@ -93,18 +99,27 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
 
 - The settling run keeps refbuf, the pulse generator, the injection switch, the pulse and flop replicas and
   the detector on transistors, with ilcm_ctrl in d_cosim, and replaces the ring and the divider with
-  behavioural models fitted at the corner. The ring model's slope against the fine code comes from the ring
+  behavioural models fitted at the corner. The code search bisects the coarse code as the sequencer does and
+  reads the fine code off the line of the period through two ring-bench runs. The ring model's slope against the fine code comes from the ring
   bench at the codes for 4.0 GHz and 64 LSB either side, and its period from the whole transistor core running
   free for 20 ns at those codes (the core runs about 1 ps a period slower than the ring bench). Its drive and
   slope are then corrected by free runs of the model at the run's own 1 ps step, and the bench stops if the
   period is off by more than 0.1% or the slope by more than 5%. The divider model
-  uses the clock-to-output of the transistor divider clocked by the ring model. It starts from codes 4 LSB off with a 60 ps phase error and
+  uses the clock-to-output of the transistor divider clocked by the ring model, less the delay that the
+  bridges out of the logic and the 1 kohm series resistor add at the detector, which the first short probe
+  of the settling deck measures. It starts from codes 4 LSB off with a 60 ps phase error and
   runs 180 reference cycles. Lock time is read from its waveforms (every later reference cycle has 16 ring
   cycles and a phase error within 5 ps of its final mean), and the logic's lock flag must be asserted by the end.
 - Twelve reference cycles on transistors alone, started in lock at the settled code, give the count, the
   residual drift, the reference spur (over four cycles) and the supply power. After six cycles the fine code is
   raised by 10 LSB and three cycles later lowered by 10 LSB from the settled code, and the detector must call late
-  after the first step and early after the second.
+  after the first step and early after the second. The reference is placed so that its first REF crossing
+  meets the free-running core at the settling run's locked phase, from the core probe's crossings moved to the
+  settled code along the period slope.
+
+The whole bench took 80 minutes at tt (`make loop`), over the 45-minute aim for CI, and its limit is 110
+minutes. With every loop deck at a 2 ps step it took 53 minutes, but the run from lock then failed its sign
+check (`doc/failures/loop-runtime.md`), so the decks stay at 1 ps.
 
 ## CPU time per bench
 
@@ -121,10 +136,15 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | loop, settling run (180 reference cycles, 1 ps step, sharp ring model) | 3,037 | `make loop` at tt |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns | `make slice` at tt |
 | loop, whole transistor core free for 20 ns | 399 (wall time) | `make loop` at tt |
+| loop, settling run (180 reference cycles, 1 ps step, divider path corrected) | 2,430 | `make loop` at tt, alongside one other run |
+| loop, run from lock (20 ns free, then 12 reference cycles) | 1,189 | `make loop` at tt |
+| loop, run from lock, with six other runs on the 8 cores | 2,055 at tt, 2,018 at ss | `.ci/run` of the commit that brought the change |
+| loop, whole bench | 80 minutes of wall time | `make loop` at tt, alongside one other run for its first 53 minutes |
 
-The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last two
+The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last six
 were measured it cost about 19 s (399 s for 20 ns), so the two sets do not compare directly. There the whole loop bench at tt (code search, core probe, model fit,
-settling run, second core probe and run from lock) needs about 95 minutes and stopped at its 90-minute limit.
+settling run, second core probe and run from lock) needed about 95 minutes and stopped at its 90-minute limit;
+without the second probe and with the shorter code search it took 80.
 In CI the spec check (ring and loop benches at three corners, side by side) took about 1,660 s of wall time
 before the settling run moved to the 1 ps step.
 
@@ -133,5 +153,5 @@ before the settling run moved to the 1 ps step.
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
 - `doc/failures/`: the design failures met while building the first loop, with cause and fix.
 - `doc/lock_transient.png`: phase error and fine code of the loop bench's settling run at tt (`make loop`,
-  then `make plots`). The phase is pulled in within a few cycles, the code dips to 442 under gear 0 and
-  settles at 446 and 447 by 300 ns, and the lock flag rises at 562 ns.
+  then `make plots`). The phase is pulled in within 24 ns, the code rises to 460 and dips to 452 under the
+  first gears and settles at 455 and 456 by about 220 ns, and the lock flag rises at 538 ns.

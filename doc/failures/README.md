@@ -30,4 +30,5 @@ These notes record the design failures met while building the first loop, with t
 | loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
 | bridge-stall.md | Loop bench | ngspice stalled at the bridges from the logic to the transistor inputs |
 | settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |
-| settling-run-offset.md | Loop bench | The settling run balances about 10 LSB below the transistors, so the run from lock fails its sign check (open) |
+| settling-run-offset.md | Loop bench | The settling run balanced about 10 LSB below the transistors until its model divider took the bridges' delay into account (open at ss) |
+| dr1-start-phases.md | Loop bench | Settling runs from -60, +100, -100 and +125 ps do not lock at tt (open) |

@@ -30,3 +30,7 @@ The same bench with every loop deck at a 2 ps step took 53 minutes, but it does 
 settled at 466, and the run from lock from there drifted 3.1 to 10.8 ps a cycle late and failed its sign
 check (7.3 ps, -30.9 dBc; `make loop` at tt on a copy of the bench with both steps at 2 ps). The loop decks
 stay at 1 ps.
+
+CPU time grows when the machine is full. In a run of `.ci/run` on this change, with a sweep of five settling
+runs (`make dr1`) started on the same 8 cores, the run from lock took 2,055 s of CPU at tt against 1,189 s
+alone, and the spec check took 84 minutes.

@@ -33,17 +33,30 @@ transistors through the step, not through the model.
 
 ## Fix
 
-Not landed yet. One attempt was run at tt outside CI, with the bench as committed plus a divider path
-correction: the first settling probe measures the delay from the counted crossing to DIVCLK at the detector,
-and the model's clock-to-output is lowered by its excess over the transistor divider's before the image is
-built again for the second probe and the settling run. The excess came out at 7.20 ps, and over the whole
-settling run the model's DIVCLK then lay 0.61 ps behind the transistor divider's. The settling run locked in
-24 ns and its fine code settled at 456, within 2 LSB of the whole transistor loop's 457 and 458 (2,590 s of
-CPU, alongside other runs). The run from lock from that code
-(outside the bench, 1,632 s of CPU) then passed both checks: 16 ring edges in every cycle, late after the
-step up and early after the step down, with 2.80 ps of drift a cycle, -39.6 dBc and 1.48 mW over cycles 2
-to 5.
+The first settling probe measures the delay from the counted crossing to DIVCLK at the detector, and the
+model's clock-to-output is lowered by its excess over the transistor divider's before the image is built
+again for the second probe and the settling run. In the loop bench at tt (`make loop`) the excess came out
+at 7.20 ps, and over the whole settling run the model's DIVCLK then lay 0.61 ps behind the transistor
+divider's. The settling run locked in 24 ns and its fine code settled at 456, within 2 LSB of the whole
+transistor loop's 457 and 458. The run from lock from that code passed both checks: 16 ring edges in every
+cycle, late after the step up (6.29 ps of drift a cycle) and early after the step down (1.37 ps early).
 
-The injection null and beta of the model are still not fitted to the injection bench, and the loop bench
-does not print them yet. Until the correction lands with a loop bench run that passes, lock_typical,
-residual, spur and power stay open with the figures above.
+That run still placed its reference from the source's delay, not from the REF crossing, so the ring started
+7.6 ps early against the locked phase; it gave 2.81 ps, -39.6 dBc and 1.48 mW over cycles 2 to 5. With the
+placement corrected, the bench's run from lock repeated outside signoff on the same settling run started
+the ring 0.98 ps early and gave 2.81 ps, -39.0 dBc and 1.48 mW, with the same calls after the steps.
+
+An earlier attempt outside the bench had given the same settled code and figures (2,590 s of CPU for the
+settling run and 1,632 s for the run from lock, alongside other runs). The injection null and beta of the
+model are still not fitted to the injection bench, and the loop bench does not print them yet (design
+review finding RV4).
+
+## Still open at ss
+
+In the CI run of this change at ss the settling run locked in 84 ns and settled at 563 (model DIVCLK 0.47 ps
+behind the transistor divider's after 7.37 ps of bridge delay was taken out). In the run from lock from that
+code the transistor ring kept 16 edges in every cycle but drifted late after both steps, 13.9 ps a cycle after
+the step up and 1.9 ps after the step down, so the sign check failed, and over cycles 2 to 5 it drifted 7.6 ps
+a cycle (-31.1 dBc). At ss the transistors therefore balance more than 10 LSB above the settling run's code,
+as they did at tt before the divider path was corrected. The cause has not been found; the model's injection
+null and beta, not yet fitted at ss, are the next thing to check.
