@@ -11,9 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-
-N_RATIO = 16
-T_REF = 4e-9
+from loop import N_RATIO, wrapped  # noqa: E402
 
 
 def main():
@@ -36,10 +34,7 @@ def main():
 
     figure, (phase_axis, code_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
     # Against the final phase, within half a ring period either way, as the loop bench takes the start phase.
-    ring_period = T_REF / N_RATIO
-    phase = errors - errors[-32:].mean()
-    phase -= ring_period * np.round(phase / ring_period)
-    phase_axis.plot(ref[:-1] * 1e9, phase * 1e12, ".-", markersize=3)
+    phase_axis.plot(ref[:-1] * 1e9, wrapped(errors - errors[-32:].mean()) * 1e12, ".-", markersize=3)
     phase_axis.axhspan(-5, 5, color="0.9")
     phase_axis.set_ylabel("phase error (ps)")
     code_axis.step(middle * 1e9, fine, where="mid")

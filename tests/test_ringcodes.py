@@ -149,10 +149,10 @@ def linear_ring(period_at_zero_ns=0.2, ns_per_code=25e-6):
     return ring, runs
 
 
-@pytest.mark.parametrize("target_ghz, expected", [(4.0, 2000), (1 / 0.2125, 500), (1 / 0.2075, 300), (1 / 0.21275, 510)])
+# 4.0 GHz would need code 2000 on this ring, so the code stops at the top of the bank.
+@pytest.mark.parametrize("target_ghz, expected", [(4.0, 1023), (1 / 0.2125, 500), (1 / 0.2075, 300), (1 / 0.21275, 510)])
 def test_fine_on_line_finds_the_code(target_ghz, expected):
     ring, runs = linear_ring()
-    expected = min(expected, 1023)
     fine, f_ghz = fine_on_line(target_ghz, ring, 0)
     assert fine == expected
     assert f_ghz == pytest.approx(ring(0, expected))
