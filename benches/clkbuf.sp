@@ -1,9 +1,5 @@
 clkbuf edges, duty cycle and power into the 100 fF spine at 4 GHz
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/wireload.sp
-.include ../spice/clkbuf.sp
-.param vdd=0.7 cscale=1 rscale=1
 .param period=250p tedge=20p
 
 * SUPPLIES
@@ -25,6 +21,7 @@ Cspine out 0 {100f*cscale}
 set num_threads=1
 run
 meas tran supply_v find v(vdd) at=0.1n
+print supply_v
 let low = supply_v*0.2
 let high = supply_v*0.8
 let half = supply_v*0.5

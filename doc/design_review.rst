@@ -42,8 +42,10 @@ Findings
      - high
      - A replica that marks the pulse's leading edge sits about 8 ps from the injection null at ss,
        which gives 13 ps of drift a period and fails the residual and spur rows.
-     - The replica delays the reference to the pulse centre, and the divider's last flop is clocked
-       from the N2 and N3 crossing.
+     - The replica delays the reference through half the pulse generator's width chain and a driver
+       sized so that its edge meets the N2 and N3 crossing at the injection null (3 to 7 ps ahead of
+       the pulse centre), with a dummy switch load. The divider's last flop is clocked from the N2
+       and N3 crossing.
      - Injection bench (replica minus null), divider bench (last flop against flop replica), loop
        residual and spur rows.
      - open: the detector's balance point lies 6.8 ps after its clock at tt and the replica path

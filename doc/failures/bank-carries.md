@@ -14,4 +14,4 @@ The trims are made from carries measured directly in the band rather than from b
 
 - The coarse capacitors were trimmed from the in-band carries (codes 32 to 48 and 31 to 32), bottom bit first. Every in-band carry is now 1.00 to 1.03 of the average step.
 - The effective X capacitance of each fine bit was solved from its measured weight, and the carries into bits 4 to 9 were trimmed from measured steps of 2^k - 1 to 2^k.
-- The switch fins of bits 5 to 9 were raised so that every bit from 4 up carries 0.36 to 0.42 fF a fin, and the fine carries were trimmed again at tt. Every fine carry is 1.00 to 1.03 LSB at tt, and the widest fine step at ss is 0.83 MHz.
+- The switch fins of bits 5 to 9 were raised so that every bit from 4 up carries 0.36 to 0.42 fF a fin, and the fine carries were trimmed again at tt. Every fine carry is 1.00 to 1.03 LSB at tt, and the widest fine step at ss was 0.83 MHz in the ring bench run that followed the trim. The ring bench in CI on the landed ring gives 0.93 MHz at ss, which is the figure in the README.
