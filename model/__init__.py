@@ -1,0 +1,1 @@
+from .params import Params, from_dict, load

@@ -1,0 +1,27 @@
+import math
+
+from . import loop, noise
+
+
+def figures(params, plot_path=None):
+    """The model's sign-off figures for one corner, with the cold starts that did not lock."""
+    bandwidth, _, _ = loop.tracking_bandwidth(params)
+    (worst_time, worst_key), times = loop.cold_start_worst(params)
+    jitter, parts = noise.random_jitter(params, bandwidth)
+    if plot_path is not None:
+        noise.plot(params, bandwidth, plot_path)
+
+    missed = sorted(key for key, value in times.items() if value is None)
+    return {
+        "tracking_bw_mhz": bandwidth / 1e6,
+        "cold_start_us": math.nan if worst_time is None else worst_time * 1e6,
+        "cold_start_worst_ratio": worst_key[0],
+        "rj_ps": jitter * 1e12,
+        "rj_ring_ps": parts["ring"] * 1e12,
+        "rj_reference_ps": parts["reference"] * 1e12,
+        "rj_detector_ps": parts["detector"] * 1e12,
+    }, missed
+
+
+def step_response_ps(params, ratio=16, step_s=20e-12):
+    return [value * 1e12 for value in loop.step_response(params, ratio, step_s)]

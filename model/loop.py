@@ -1,0 +1,217 @@
+import math
+
+import numpy as np
+
+from . import control
+from .control import Bus, Controller
+from .noise import ring_jitter_per_cycle
+from .plant import Plant
+
+RATIOS = range(control.RATIO_MINIMUM, control.RATIO_MAXIMUM + 1)
+
+
+def locked_codes(params, ratio):
+    """Coarse and fine codes whose free period is nearest T_ref / N, with the fine code nearest mid-scale."""
+    target = params.t_ref / ratio
+    best = None
+    for coarse in params.coarse_codes.astype(int):
+        middle = params.period(coarse, 512)
+        lsb = params.bit_weights(middle)[0]
+        guess = int(round(512 + (target - middle) / lsb))
+        if not 16 <= guess <= 1007:
+            continue
+        fine = min(range(guess - 4, guess + 5), key=lambda code: abs(params.period(coarse, code) - target))
+        if best is None or abs(fine - 512) < abs(best[1] - 512):
+            best = (coarse, fine)
+    if best is None:
+        raise ValueError(f"no code reaches {1e-9 / target:.3f} GHz at {params.corner}")
+    return best
+
+
+def manual_start(coarse, fine, ratio, gear=control.GEAR_TOP):
+    """Register writes that start tracking from preset codes, one a cycle."""
+    return [
+        Bus(True, True, control.ADDR_COARSE_PRESET, coarse),
+        Bus(True, True, control.ADDR_FINE_PRESET, fine),
+        Bus(True, True, control.ADDR_RATIO, ratio),
+        Bus(True, True, control.ADDR_CONTROL,
+            control.CONTROL_ENABLE | control.CONTROL_START | control.CONTROL_MANUAL | gear << 4),
+    ]
+
+
+def automatic_start(ratio, gear=control.GEAR_TOP):
+    return [
+        Bus(True, True, control.ADDR_RATIO, ratio),
+        Bus(True, True, control.ADDR_CONTROL, control.CONTROL_ENABLE | control.CONTROL_START | gear << 4),
+    ]
+
+
+# TRACKING IN LOCK
+# The reference-rate loop with the divider counting the injected edge. The phase is taken modulo the
+# ring period about the null, and a wrap under injection is a count slip. Each cycle:
+#   drift  = N * period(codes) - T_ref + supply + noise
+#   phase += drift
+#   phase -= correction(phase)                 (injection, measured curve)
+#   early  = phase < null + offset + noise     (detector, registered by the logic next edge)
+def track(params, ratio, coarse, fine, cycles, phase=None, writes=(), drift=None, reference_step=None,
+          noise=True, seed=1):
+    rng = np.random.default_rng(seed)
+    ring_sigma = ring_jitter_per_cycle(params) if noise else 0.0
+    detector_sigma = params.detector_noise if noise else 0.0
+    reference_sigma = params.reference_noise if noise else 0.0
+    lag = math.exp(-params.t_ref / params.bank_lag) if params.bank_lag > 0 else 0.0
+    controller = Controller()
+    writes = list(manual_start(coarse, fine, ratio)) + list(writes)
+
+    phase = params.null if phase is None else phase
+    period = params.period(coarse, fine)
+    pins = [False, False]
+    trace = {name: np.zeros(cycles) for name in ("phase", "fine", "lock", "lol", "drift", "gear", "slip")}
+    for cycle in range(cycles):
+        controller.tick(pins[0], bus=writes[cycle] if cycle < len(writes) else None)
+
+        target = params.period(controller.coarse, controller.fine)
+        period = target + (period - target) * lag
+        step = ratio * period - params.t_ref
+        if drift is not None:
+            step += drift(cycle)
+        if noise:
+            step += ring_sigma * rng.standard_normal()
+        phase += step
+        slip = round((phase - params.null) / period)
+        phase -= slip * period
+        if reference_step is not None and cycle == reference_step[0]:
+            phase -= reference_step[1]
+        reference = reference_sigma * rng.standard_normal()
+        if controller.inj_en:
+            phase -= params.injection(phase - reference)
+        early = phase - reference < params.null + params.detector_offset + detector_sigma * rng.standard_normal()
+
+        pins = [pins[1], early]
+        trace["phase"][cycle] = phase
+        trace["fine"][cycle] = controller.fine
+        trace["lock"][cycle] = controller.lock
+        trace["lol"][cycle] = controller.lol
+        trace["drift"][cycle] = step
+        trace["gear"][cycle] = controller.gear
+        trace["slip"][cycle] = slip if controller.inj_en else 0
+    return trace
+
+
+def first_lock(trace):
+    hits = np.nonzero(trace["lock"])[0]
+    return int(hits[0]) if hits.size else None
+
+
+# PHASE-STEP RESPONSE
+def step_response(params, ratio=16, step_s=20e-12, hold_cycles=50, after_cycles=130, noise=False):
+    """Phase error a cycle after a reference phase step (ring late positive), from lock.
+
+    The reference moves later by step_s, so the ring is step_s early just after the step.
+    """
+    coarse, fine = locked_codes(params, ratio)
+    settle = _settle(params, ratio, coarse, fine)
+    start = settle + hold_cycles
+    trace = track(params, ratio, coarse, fine, start + after_cycles, reference_step=(start, step_s),
+                  noise=noise)
+    before = trace["phase"][start - hold_cycles:start].mean()
+    return trace["phase"][start:] - before
+
+
+def _settle(params, ratio, coarse, fine, limit=4000):
+    trace = track(params, ratio, coarse, fine, limit, noise=False)
+    locked = first_lock(trace)
+    if locked is None:
+        raise ValueError(f"no lock at N = {ratio} from codes {coarse}, {fine} within {limit} cycles")
+    return locked
+
+
+# TRACKING BANDWIDTH
+def tracking_bandwidth(params, ratio=16, frequencies=None, seed=1):
+    """Frequency at which the tracking loop follows a sinusoidal drift of one fine LSB to -3 dB.
+
+    The loop runs in lock at the top gear with the corner's noise. The drift a cycle is
+    A sin(2 pi f t) with A the drift of one fine LSB (N times the bit-0 weight). The loop's own
+    correction is N times the change of the free period that the fine code makes, and its
+    amplitude at f against A is the tracking transfer. A bang-bang loop's bandwidth depends on
+    the disturbance, so the figure holds for a one-LSB drift.
+    """
+    if frequencies is None:
+        frequencies = np.logspace(math.log10(5e4), math.log10(2e7), 14)
+    coarse, fine = locked_codes(params, ratio)
+    settle = _settle(params, ratio, coarse, fine) + 64
+    amplitude = ratio * abs(params.bit_weights(params.period(coarse, fine))[0])
+
+    gains = []
+    for frequency in frequencies:
+        cycles_per_period = params.f_ref / frequency
+        run = int(max(8 * cycles_per_period, 3000))
+        cycles = settle + run
+
+        def drift(cycle, frequency=frequency):
+            return amplitude * math.sin(2 * math.pi * frequency * cycle / params.f_ref) if cycle >= settle else 0.0
+
+        trace = track(params, ratio, coarse, fine, cycles, drift=drift, seed=seed)
+        periods = np.array([params.period(coarse, int(code)) for code in trace["fine"][settle:]])
+        correction = ratio * (periods - periods.mean())
+        time = np.arange(settle, cycles) / params.f_ref
+        phasor = np.exp(-2j * math.pi * frequency * time)
+        tone = 2 * np.mean((np.sin(2 * math.pi * frequency * time)) * phasor)
+        gains.append(abs(2 * np.mean(correction * phasor) / tone) / amplitude if abs(tone) else 0.0)
+
+    gains = np.array(gains)
+    below = np.nonzero(gains < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the tracking transfer does not cross -3 dB inside the sweep")
+    upper = below[0]
+    lower = upper - 1
+    x = np.log10([frequencies[lower], frequencies[upper]])
+    y = [gains[lower], gains[upper]]
+    return float(10 ** np.interp(1 / math.sqrt(2), y[::-1], x[::-1])), frequencies, gains
+
+
+# COLD START
+def cold_start(params, ratio, ring_phase=0.0, divider_state=1, limit_us=20.0, seed=1, noise=True,
+               period_scale=1.0, period_shift=0.0, writes=None):
+    """Reset to the lock flag with the calibration of the plan, in seconds (None without lock)."""
+    plant = Plant(params, ratio=ratio, ring_phase=ring_phase * params.period(32, 512),
+                  divider_state=divider_state, seed=seed, ring_noise=noise, reference_noise=noise,
+                  detector_noise=noise, period_scale=period_scale, period_shift=period_shift)
+    controller = Controller()
+    writes = automatic_start(ratio) if writes is None else writes
+    pins = [(False, 0), (False, 0)]
+    log = {"cal_fail": None, "inj_en": None, "coarse": None, "fine_end": None}
+    cycles = int(limit_us * 1e-6 * params.f_ref)
+    for cycle in range(cycles):
+        controller.tick(pins[0][0], pins[0][1], writes[cycle] if cycle < len(writes) else None)
+        if controller.cal_fail and log["cal_fail"] is None:
+            log["cal_fail"] = cycle
+        if controller.inj_en and log["inj_en"] is None:
+            log["inj_en"], log["coarse"], log["fine_end"] = cycle, controller.coarse, controller.fine
+        if controller.lock:
+            log["lock"] = cycle
+            return cycle * params.t_ref, log
+        result = plant.step(controller.coarse, controller.fine, controller.ratio, controller.inj_en,
+                            controller.div_sync)
+        pins = [pins[1], (result["early"], len(result["divided"]))]
+    return None, log
+
+
+def worst(times):
+    """Largest time and its key; a missing lock (None) is the worst of all."""
+    if not times:
+        raise ValueError("no cold-start times")
+    failed = [key for key, value in times.items() if value is None]
+    if failed:
+        return None, failed[0]
+    key = max(times, key=lambda name: times[name])
+    return times[key], key
+
+
+def cold_start_worst(params, ratios=RATIOS, phases=(0.0, 0.25, -0.25, 0.5), seed=1):
+    times = {}
+    for ratio in ratios:
+        for number, phase in enumerate(phases):
+            times[(ratio, phase)] = cold_start(params, ratio, ring_phase=phase, divider_state=1 + number,
+                                               seed=seed + number)[0]
+    return worst(times), times
