@@ -1,0 +1,190 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import control, loop, noise, params as model_params
+from model.control import Bus, Controller
+
+PS = 1e-12
+T_REF = 4e-9
+
+
+def linear_table(beta=0.5, offset=0.0, lsb=0.02 * PS, bits=None):
+    """A ring at exactly 4.0 GHz at fine 512 on every coarse code, with a linear correction curve."""
+    phase = np.linspace(-125, 125, 51) * PS
+    return {
+        "corner": "tt", "vdd": 0.7, "temp": 25, "generated_by": "tests/test_model.py",
+        "f_ref_hz": 250e6,
+        "coarse_codes": [0, 63], "coarse_periods_s": [T_REF / 16, T_REF / 16],
+        "fine_weights": [{"coarse": 0, "period_s": T_REF / 16,
+                          "bits_s": bits if bits is not None else [lsb * 2 ** bit for bit in range(10)]}],
+        "correction": {"phase_s": phase.tolist(), "correction_s": (beta * phase).tolist()},
+        "beta": beta, "null_s": 0.0, "lock_range_s": 60 * PS,
+        "supply_sensitivity_per_v": 1.4,
+        "detector": {"offset_s": offset, "noise_rms_s": 0.0},
+        "reference_noise_rms_s": 0.0,
+        "ring_noise": {"offset_hz": [1e6, 1e7], "dbc_hz": [-90.0, -110.0]},
+        "bank_lag_s": 0.0,
+        "divider_delay_s": 50 * PS,
+    }
+
+
+# INJECTION
+
+@pytest.mark.parametrize("beta", [0.3, 0.6])
+def test_linear_curve_decays_geometrically(beta):
+    params = model_params.from_dict(linear_table(beta=beta, bits=[0.0] * 10))
+    trace = loop.track(params, 16, 0, 512, 12, phase=40 * PS, noise=False)
+    injected = trace["phase"][4:10]
+    assert injected[0] == pytest.approx(40 * PS * (1 - beta), rel=1e-9)
+    assert np.allclose(injected[1:] / injected[:-1], 1 - beta, rtol=1e-9)
+
+
+@pytest.mark.parametrize("beta, offset", [(0.5, 3 * PS), (0.4, -3 * PS), (0.6, 1.5 * PS)])
+def test_offset_gives_equilibrium_drift(beta, offset):
+    params = model_params.from_dict(linear_table(beta=beta, offset=offset))
+    trace = loop.track(params, 16, 0, 512, 1500, noise=False)
+    expected = offset * beta / (1 - beta)
+    assert loop.first_lock(trace) is not None
+    assert trace["drift"][-512:].mean() == pytest.approx(expected, abs=0.15 * PS)
+
+
+def test_reference_step_starts_early():
+    params = model_params.from_dict(linear_table(beta=0.5, offset=0.0))
+    response = loop.step_response(params, step_s=20 * PS)
+    assert response[0] == pytest.approx(-10 * PS, abs=0.5 * PS)
+    assert response[1] == pytest.approx(-5 * PS, abs=0.5 * PS)
+    assert abs(response[-10:].mean()) < 1 * PS
+
+
+def test_curve_is_interpolated_not_linearised():
+    table = linear_table()
+    table["correction"] = {"phase_s": [-100 * PS, -20 * PS, 0.0, 40 * PS, 100 * PS],
+                           "correction_s": [0.0, -8 * PS, 0.0, 16 * PS, 0.0]}
+    params = model_params.from_dict(table)
+    assert params.injection(-10 * PS) == pytest.approx(-4 * PS)
+    assert params.injection(70 * PS) == pytest.approx(8 * PS)
+
+
+# QUANTISATION
+
+def test_fine_code_takes_each_bit_weight():
+    bits = [0.011, 0.023, 0.044, 0.09, 0.17, 0.35, 0.71, 1.38, 2.9, 5.6]
+    params = model_params.from_dict(linear_table(bits=[bit * PS for bit in bits]))
+    middle = params.period(0, 512)
+    assert middle == pytest.approx(T_REF / 16)
+    assert params.period(0, 513) - middle == pytest.approx(0.011 * PS)
+    assert params.period(0, 511) - middle == pytest.approx((sum(bits[:9]) - bits[9]) * PS)
+    assert params.period(0, 1023) - params.period(0, 0) == pytest.approx(sum(bits) * PS)
+    assert params.period(0, 2 ** 7 + 512) - middle == pytest.approx(1.38 * PS)
+
+
+def test_weights_interpolate_in_period():
+    table = linear_table()
+    table["coarse_periods_s"] = [200 * PS, 300 * PS]
+    table["fine_weights"] = [{"coarse": 0, "period_s": 200 * PS, "bits_s": [1 * PS] * 10},
+                             {"coarse": 63, "period_s": 300 * PS, "bits_s": [3 * PS] * 10}]
+    params = model_params.from_dict(table)
+    assert params.bit_weights(250 * PS)[0] == pytest.approx(2 * PS)
+
+
+# PARAMETER FILE
+
+@pytest.mark.parametrize("key", model_params.KEYS)
+def test_missing_key_fails(key):
+    table = linear_table()
+    del table[key]
+    with pytest.raises(ValueError, match=key):
+        model_params.from_dict(table)
+
+
+@pytest.mark.parametrize("path, key", [("correction", "phase_s"), ("detector", "noise_rms_s"),
+                                       ("ring_noise", "dbc_hz")])
+def test_missing_inner_key_fails(path, key):
+    table = linear_table()
+    del table[path][key]
+    with pytest.raises(ValueError, match=key):
+        model_params.from_dict(table)
+
+
+def test_garbled_files_fail(tmp_path):
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"corner": "tt", ')
+    with pytest.raises(ValueError, match="not valid JSON"):
+        model_params.load(broken)
+    with pytest.raises(ValueError, match="does not exist"):
+        model_params.load(tmp_path / "absent.json")
+
+    table = linear_table()
+    table["correction"]["phase_s"] = table["correction"]["phase_s"][::-1]
+    with pytest.raises(ValueError, match="increasing"):
+        model_params.from_dict(table)
+    table = linear_table()
+    table["fine_weights"][0]["bits_s"] = [1e-15] * 9
+    with pytest.raises(ValueError, match="10"):
+        model_params.from_dict(table)
+
+
+def test_typed_files_are_marked_and_readable():
+    for corner in ("tt", "ss", "ff"):
+        path = f"tests/cases/model_params_typed_{corner}.json"
+        assert "not measured" in json.load(open(path))["note"]
+        assert model_params.load(path).corner == corner
+
+
+# WORST CASE
+
+def test_worst_in_both_orders():
+    assert loop.worst({12: 3e-6, 18: 4e-6}) == (4e-6, 18)
+    assert loop.worst({18: 4e-6, 12: 3e-6}) == (4e-6, 18)
+    assert loop.worst({12: None, 18: 4e-6}) == (None, 12)
+    assert loop.worst({18: 4e-6, 12: None}) == (None, 12)
+    with pytest.raises(ValueError):
+        loop.worst({})
+
+
+# NOISE
+
+def test_ring_jitter_from_a_one_over_f_squared_line():
+    table = linear_table()
+    level = -90.0
+    table["ring_noise"] = {"offset_hz": [1e6, 1e7], "dbc_hz": [level, level - 20]}
+    params = model_params.from_dict(table)
+    expected = math.sqrt(10 ** (level / 10) * 1e12 * T_REF) / 4e9
+    assert noise.ring_jitter_per_cycle(params) == pytest.approx(expected, rel=1e-6)
+
+
+def test_injection_corner_in_the_ring_transfer():
+    params = model_params.from_dict(linear_table(beta=0.05))
+    corner = 0.05 * 250e6 / (2 * math.pi)
+    parts = noise.spectra(params, 1.0, [corner / 100, corner])
+    transfer = parts["ring"] / parts["ring free"]
+    assert transfer[0] == pytest.approx(1e-4, rel=0.05)
+    assert transfer[1] == pytest.approx(0.5, rel=0.1)
+
+
+# LOGIC PORT
+
+def test_refused_ratio_keeps_the_old_value():
+    controller = Controller()
+    for word in (11, 19, 16 | 1 << 5):
+        controller.tick(False, bus=Bus(True, True, control.ADDR_RATIO, word))
+        assert controller.ratio_error and controller.ratio_setting == 16
+    controller.tick(False, bus=Bus(True, True, control.ADDR_RATIO, 13))
+    assert not controller.ratio_error and controller.ratio_setting == 13
+
+
+def test_gear_zero_runs_one_lsb_a_cycle():
+    controller = Controller()
+    for bus in loop.manual_start(20, 500, 16):
+        controller.tick(False, bus=bus)
+    codes = []
+    for _ in range(control.SYNC_DELAY + control.HOLD_CYCLES + 10):
+        controller.tick(True)
+        codes.append(controller.fine)
+    steps = np.diff(codes)
+    assert set(steps[steps != 0]) == {1}
+    assert codes[-1] - 500 == 9
