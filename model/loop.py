@@ -22,7 +22,7 @@ def locked_codes(params, ratio):
             continue
         fine = min(range(guess - 4, guess + 5), key=lambda code: abs(params.period(coarse, code) - target))
         if best is None or abs(fine - 512) < abs(best[1] - 512):
-            best = (coarse, fine)
+            best = (int(coarse), int(fine))
     if best is None:
         raise ValueError(f"no code reaches {1e-9 / target:.3f} GHz at {params.corner}")
     return best

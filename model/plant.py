@@ -15,10 +15,11 @@ class Plant:
 
     def __init__(self, params, ratio=16, ring_phase=0.0, divider_state=1, supply=None, seed=1,
                  ring_noise=True, reference_noise=True, detector_noise=True, period_scale=1.0,
-                 period_shift=0.0):
+                 period_shift=0.0, fixed_coarse=None):
         self.params = params
         self.period_scale = period_scale        # stretches the whole ring, for cases of a slow ring
         self.period_shift = period_shift        # moves the whole ring, for start-error sweeps
+        self.fixed_coarse = fixed_coarse        # a coarse bank with no effect, so frames start where set
         self.supply = supply
         self.rng = np.random.default_rng(seed)
         self.ring_sigma = ring_jitter_per_cycle(params) if ring_noise else 0.0
@@ -28,7 +29,6 @@ class Plant:
 
         self.cycle = 0
         self.period = None
-        self.ratio = ratio
         self.countdown = max(1, min(int(divider_state), ratio))
         self.next_edge = params.null + ring_phase     # seconds after the current reference edge
         self.last_rise = -math.inf                    # seconds after the current reference edge
@@ -36,6 +36,8 @@ class Plant:
         self.kick = 0.0
 
     def code_period(self, coarse, fine):
+        if self.fixed_coarse is not None:
+            coarse = self.fixed_coarse
         return self.params.period(coarse, fine) * self.period_scale + self.period_shift
 
     # ONE REFERENCE CYCLE

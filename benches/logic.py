@@ -1,0 +1,74 @@
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+
+
+def parameter_files():
+    """Measured parameter files where the model bench has written them, else the typed-in test inputs."""
+    files = {}
+    for corner in CORNERS:
+        measured = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
+        typed = ROOT / "tests" / "cases" / f"model_params_typed_{corner}.json"
+        files[corner] = str(measured if measured.is_file() else typed)
+    return files
+
+
+def run_cocotb(work, files):
+    from cocotb_tools.runner import get_runner
+
+    results = work / "results.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / "ilcm_ctrl.sv"], hdl_toplevel="ilcm_ctrl", build_dir=work / "sim",
+                 timescale=("1ps", "1ps"), always=True)
+    environment = {
+        "LOGIC_RESULTS": str(results),
+        "LOGIC_PARAMS": json.dumps(files),
+        "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "benches"), os.environ.get("PYTHONPATH", "")]),
+    }
+    runner.test(hdl_toplevel="ilcm_ctrl", test_module="logic_cases", build_dir=work / "sim",
+                test_dir=ROOT / "benches", extra_env=environment, results_xml=str(work / "results.xml"), seed=1)
+    if not results.is_file():
+        raise RuntimeError("the cocotb run wrote no case results")
+    return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+
+
+def run_reset_test():
+    completed = subprocess.run(["make", "-s", "test-rtl-reset"], cwd=ROOT, capture_output=True, text=True)
+    return {"case": "rtl_reset", "passed": completed.returncode == 0,
+            "detail": "make test-rtl-reset " + ("passed" if completed.returncode == 0 else "failed")}
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    files = parameter_files()
+    for corner, path in files.items():
+        print(f"parameters {corner}: {os.path.relpath(path, ROOT)}")
+
+    start = time.process_time()
+    cases = run_cocotb(work, files) + [run_reset_test()]
+    expected = {"tracking_port", "cold_start_tt", "cold_start_ss", "cold_start_ff", "cal_fail_unreachable",
+                "dr6_ring_below_target", "dr6_ss_n18", "dr6_ff_n12", "ratio_write_in_lock", "dr7_ratio_17",
+                "refused_writes", "count_slip", "dr3_frames", "dr4_coarse", "rtl_reset"}
+    seen = {case["case"] for case in cases}
+    # A case that crashed before it recorded its result counts as failed.
+    cases += [{"case": name, "passed": False, "detail": "no result recorded"} for name in sorted(expected - seen)]
+
+    for case in cases:
+        print(f"{'pass' if case['passed'] else 'FAIL'} {case['case']}: {case['detail']}")
+    failed = [case["case"] for case in cases if not case["passed"]]
+    print(f"failing cases: {', '.join(failed) if failed else 'none'}")
+    children = os.times()
+    print(f"cpu seconds: {time.process_time() - start + children.children_user + children.children_system:.0f}")
+    print(f"failures = {len(failed)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
