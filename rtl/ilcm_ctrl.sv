@@ -1,4 +1,4 @@
-// Sequencer, bang-bang tracking loop and registers of the injection-locked clock multiplier.
+// Calibration, sequencer, bang-bang tracking loop and registers of the injection-locked clock multiplier.
 module ilcm_ctrl #(
     parameter int unsigned COARSE_RESET = 32,
     parameter int unsigned FINE_RESET   = 512,
@@ -33,10 +33,22 @@ module ilcm_ctrl #(
     localparam logic [3:0] ADDR_STATUS        = 4'h4;
     localparam logic [3:0] ADDR_FINE          = 4'h5;
     localparam logic [3:0] ADDR_COARSE        = 4'h6;
+    localparam logic [3:0] ADDR_COARSE_COUNT  = 4'h7;
 
     // SEQUENCE TIMING
     localparam int SYNC_DELAY  = 16;       // inj_en to div_sync, in clk_ref cycles
     localparam int HOLD_CYCLES = 3;        // div_sync fall to first accumulator step
+
+    // CALIBRATION
+    localparam int COUNT_BITS      = 12;
+    localparam int COARSE_SETTLE   = 4;    // code change to window start, covers the synchroniser
+    localparam int COARSE_WINDOW   = 64;
+    localparam int FINE_MIDSCALE   = 512;
+    localparam int FRAME_STAGES    = 5;
+    localparam int FIRST_FRAMES    = 8;    // frames allowed at the first step, enough to reach a rail
+    localparam int LATER_FRAMES    = 4;    // frames allowed at each later step
+    localparam int LOCK_COUNT      = 1024;
+    localparam int COUNT_TOLERANCE = 1;    // one edge of synchroniser uncertainty
 
     // TRACKING LOOP
     localparam int FRACTION_BITS  = 5;
@@ -60,8 +72,17 @@ module ilcm_ctrl #(
         INJECT,
         SYNC,
         HOLD,
-        TRACK
+        TRACK,
+        COARSE,
+        FRAME,
+        FAILED
     } state_t;
+
+    localparam logic [2:0] CAL_NONE   = 3'd0;   // idle, or a manual sequence
+    localparam logic [2:0] CAL_COARSE = 3'd1;
+    localparam logic [2:0] CAL_FRAME  = 3'd2;
+    localparam logic [2:0] CAL_DONE   = 3'd3;   // injection sequence or tracking after calibration
+    localparam logic [2:0] CAL_FAILED = 3'd4;
 
     state_t state;
 
@@ -77,6 +98,17 @@ module ilcm_ctrl #(
 
     logic [4:0] sequence_count;
 
+    logic                  automatic_run;      // sequence started by calibration
+    logic [7:0]            calibration_count;
+    logic [2:0]            coarse_bit;
+    logic [COUNT_BITS-1:0] count_mark;
+    logic [COUNT_BITS-1:0] coarse_count;        // last coarse window, for readback
+    logic [2:0]            frame_stage;
+    logic [2:0]            frame_repeat;
+    logic                  frame_sign;
+    logic                  frame_sign_seen;
+    logic [2:0]            calibration_state;
+
     logic                        early_decision;
     logic                        early_last;
     logic                        decision_seen;
@@ -91,6 +123,10 @@ module ilcm_ctrl #(
     logic       window_early;
     logic       window_late;
     logic [7:0] one_sign_count;
+
+    logic [COUNT_BITS-1:0] lock_mark;
+    logic [9:0]            lock_cycle;
+    logic                  lock_marked;
 
     // BUS DECODE
     logic control_write;
@@ -143,6 +179,17 @@ module ilcm_ctrl #(
         end
     end
 
+    // CALIBRATION STATE
+    always_comb begin
+        case (state)
+            COARSE:                     calibration_state = CAL_COARSE;
+            FRAME:                      calibration_state = CAL_FRAME;
+            FAILED:                     calibration_state = CAL_FAILED;
+            INJECT, SYNC, HOLD, TRACK:  calibration_state = automatic_run ? CAL_DONE : CAL_NONE;
+            default:                    calibration_state = CAL_NONE;
+        endcase
+    end
+
     // REGISTER READS
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -153,17 +200,120 @@ module ilcm_ctrl #(
                 ADDR_RATIO:         rdata <= {11'b0, ratio_setting};
                 ADDR_COARSE_PRESET: rdata <= {10'b0, coarse_preset};
                 ADDR_FINE_PRESET:   rdata <= {6'b0, fine_preset};
-                ADDR_STATUS:        rdata <= {5'b0, gear, 3'b0, ratio_error, inj_en, cal_fail, lol, lock};
+                ADDR_STATUS:        rdata <= {5'b0, gear, calibration_state, ratio_error, inj_en, cal_fail,
+                                              lol, lock};
                 ADDR_FINE:          rdata <= {6'b0, fine};
                 ADDR_COARSE:        rdata <= {10'b0, coarse};
+                ADDR_COARSE_COUNT:  rdata <= {4'b0, coarse_count};
                 default:            rdata <= '0;
             endcase
         end
     end
 
+    // DIVIDED CLOCK COUNT
+    // div_clk is asynchronous to clk_ref and runs up to several times faster during the coarse
+    // search, so it is counted in its own domain and crosses as a registered Gray code. Each
+    // sample is then the count at the sampling edge or one less.
+    logic [1:0]            divider_reset_sync;
+    logic                  divider_rst_n;
+    logic [COUNT_BITS-1:0] divider_binary;
+    logic [COUNT_BITS-1:0] divider_binary_next;
+    logic [COUNT_BITS-1:0] divider_gray;
+    (* async_reg = "true" *) logic [COUNT_BITS-1:0] gray_meta;
+    (* async_reg = "true" *) logic [COUNT_BITS-1:0] gray_sync;
+    logic [COUNT_BITS-1:0] divided_count;
+
+    function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
+        logic [COUNT_BITS-1:0] binary;
+        for (int index = 0; index < COUNT_BITS; index++) binary[index] = ^(gray >> index);
+        return binary;
+    endfunction
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) divider_reset_sync <= '0;
+        else        divider_reset_sync <= {divider_reset_sync[0], 1'b1};
+    end
+
+    assign divider_rst_n       = divider_reset_sync[1];
+    assign divider_binary_next = divider_binary + 1'b1;
+
+    always_ff @(posedge div_clk or negedge divider_rst_n) begin
+        if (!divider_rst_n) begin
+            divider_binary <= '0;
+            divider_gray   <= '0;
+        end else begin
+            divider_binary <= divider_binary_next;
+            divider_gray   <= divider_binary_next ^ (divider_binary_next >> 1);
+        end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta     <= '0;
+            gray_sync     <= '0;
+            divided_count <= '0;
+        end else begin
+            gray_meta     <= divider_gray;
+            gray_sync     <= gray_meta;
+            divided_count <= gray_to_binary(gray_sync);
+        end
+    end
+
+    // COARSE SEARCH
+    // A count above 64 means a fast ring, which needs more capacitance, so the trial bit is kept.
+    logic [COUNT_BITS-1:0] coarse_window;
+    logic                  coarse_fast;
+    logic [5:0]            coarse_mask;
+    logic [5:0]            coarse_next;
+    logic                  coarse_window_end;
+
+    assign coarse_window     = divided_count - count_mark;
+    assign coarse_fast       = coarse_window > COUNT_BITS'(COARSE_WINDOW);
+    assign coarse_mask       = 6'b1 << coarse_bit;
+    assign coarse_next       = (coarse_fast ? coarse : coarse & ~coarse_mask) | (coarse_mask >> 1);
+    assign coarse_window_end = calibration_count == 8'(COARSE_SETTLE - 1 + COARSE_WINDOW);
+
+    // FINE FRAMES
+    // The decision on divided edge k after DIV_SYNC falls is in early_decision k + 1 edges after
+    // the fall, so a frame of M cycles closes M + 3 edges after DIV_SYNC rises.
+    logic [7:0] frame_cycles;
+    logic [9:0] frame_step;
+    logic [2:0] frame_limit;
+    logic       frame_end;
+    logic       frame_reversal;
+    logic       frame_last;
+    logic [10:0] frame_raised;
+    logic [9:0] frame_fine;
+    logic       frame_outward;
+
+    always_comb begin
+        case (frame_stage)
+            3'd0:    begin frame_step = 10'd64; frame_cycles = 8'd8;   end
+            3'd1:    begin frame_step = 10'd32; frame_cycles = 8'd16;  end
+            3'd2:    begin frame_step = 10'd16; frame_cycles = 8'd32;  end
+            3'd3:    begin frame_step = 10'd8;  frame_cycles = 8'd64;  end
+            default: begin frame_step = 10'd8;  frame_cycles = 8'd128; end
+        endcase
+    end
+
+    assign frame_limit    = frame_stage == 3'd0 ? 3'(FIRST_FRAMES - 1) : 3'(LATER_FRAMES - 1);
+    assign frame_end      = state == FRAME && calibration_count == frame_cycles + 8'd2;
+    assign frame_reversal = frame_sign_seen && early_decision != frame_sign;
+    assign frame_last     = frame_stage == 3'(FRAME_STAGES - 1)
+                            && (frame_reversal || frame_repeat == frame_limit);
+    assign frame_raised   = {1'b0, fine} + {1'b0, frame_step};
+
+    assign frame_fine = early_decision ? (frame_raised[10] ? 10'd1023 : frame_raised[9:0])
+                                       : (fine < frame_step ? 10'd0 : fine - frame_step);
+
+    assign frame_outward = early_decision ? frame_fine > 10'(1023 - RAIL_MARGIN)
+                                          : frame_fine < 10'(RAIL_MARGIN);
+
     // SEQUENCER
     logic manual_start;
-    assign manual_start = start_request && enable && manual;
+    logic automatic_start;
+    assign manual_start    = start_request && enable && manual;
+    assign automatic_start = start_request && enable && !manual;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -173,10 +323,21 @@ module ilcm_ctrl #(
             div_sync       <= 1'b0;
             coarse         <= 6'(COARSE_RESET);
             ratio          <= 5'(RATIO_RESET);
+            cal_fail          <= 1'b0;
+            automatic_run     <= 1'b0;
+            calibration_count <= '0;
+            coarse_bit        <= '0;
+            count_mark        <= '0;
+            coarse_count      <= '0;
+            frame_stage       <= '0;
+            frame_repeat      <= '0;
+            frame_sign        <= 1'b0;
+            frame_sign_seen   <= 1'b0;
         end else if (!enable || restart) begin
             state    <= IDLE;
             inj_en   <= 1'b0;
             div_sync <= 1'b0;
+            cal_fail <= 1'b0;
         end else if (manual_start) begin
             state          <= INJECT;
             sequence_count <= '0;
@@ -184,9 +345,75 @@ module ilcm_ctrl #(
             div_sync       <= 1'b0;
             coarse         <= coarse_preset;
             ratio          <= ratio_setting;
+            cal_fail       <= 1'b0;
+            automatic_run  <= 1'b0;
+        end else if (automatic_start) begin
+            // The DIV_SYNC pulse clears the divider, which then runs free through the search.
+            state             <= COARSE;
+            inj_en            <= 1'b0;
+            div_sync          <= 1'b1;
+            coarse            <= 6'b100000;
+            coarse_bit        <= 3'd5;
+            ratio             <= ratio_setting;
+            cal_fail          <= 1'b0;
+            automatic_run     <= 1'b1;
+            calibration_count <= '0;
         end else begin
             case (state)
                 IDLE: ;
+
+                COARSE: begin
+                    div_sync          <= 1'b0;
+                    calibration_count <= calibration_count + 1'b1;
+                    if (calibration_count == 8'(COARSE_SETTLE - 1)) count_mark <= divided_count;
+
+                    if (coarse_window_end) begin
+                        calibration_count <= '0;
+                        coarse_count      <= coarse_window;
+                        coarse            <= coarse_next;
+                        coarse_bit        <= coarse_bit - 1'b1;
+
+                        // A search that ends on a rail goes on to the frames, which may still
+                        // reach the target with the fine bank.
+                        if (coarse_bit == '0) begin
+                            state           <= FRAME;
+                            div_sync        <= 1'b1;
+                            frame_stage     <= '0;
+                            frame_repeat    <= '0;
+                            frame_sign_seen <= 1'b0;
+                        end
+                    end
+                end
+
+                FRAME: begin
+                    div_sync          <= 1'b0;
+                    calibration_count <= calibration_count + 1'b1;
+
+                    if (frame_end) begin
+                        calibration_count <= '0;
+                        frame_sign        <= early_decision;
+                        frame_sign_seen   <= 1'b1;
+
+                        if (!frame_last) begin
+                            div_sync <= 1'b1;
+                            if (frame_reversal || frame_repeat == frame_limit) begin
+                                frame_stage  <= frame_stage + 1'b1;
+                                frame_repeat <= '0;
+                            end else begin
+                                frame_repeat <= frame_repeat + 1'b1;
+                            end
+                        end else if (frame_outward) begin
+                            state    <= FAILED;
+                            cal_fail <= 1'b1;
+                        end else begin
+                            state          <= INJECT;
+                            sequence_count <= '0;
+                            inj_en         <= 1'b1;
+                        end
+                    end
+                end
+
+                FAILED: ;
 
                 INJECT: begin
                     sequence_count <= sequence_count + 1'b1;
@@ -265,6 +492,14 @@ module ilcm_ctrl #(
             gear          <= '0;
             gear_count    <= '0;
             settled       <= 1'b0;
+        end else if (automatic_start) begin
+            accumulator   <= {10'(FINE_MIDSCALE), FRACTION_HALF};
+            decision_seen <= 1'b0;
+            gear          <= '0;
+            gear_count    <= '0;
+            settled       <= 1'b0;
+        end else if (frame_end && enable && !restart) begin
+            accumulator <= {frame_fine, FRACTION_HALF};
         end else if (advance) begin
             accumulator   <= accumulator_next;
             early_last    <= early_decision;
@@ -302,6 +537,15 @@ module ilcm_ctrl #(
     assign near_rail    = fine < 10'(RAIL_MARGIN) || fine > 10'(1023 - RAIL_MARGIN);
     assign same_sign    = one_sign_count != '0 && early_decision == early_last;
 
+    // The count rule runs only after an automatic calibration, because manual mode may run with
+    // the divider stopped or its output not connected.
+    logic [COUNT_BITS-1:0] lock_window;
+    logic                  count_slip;
+
+    assign lock_window = divided_count - lock_mark;
+    assign count_slip  = lock_window < COUNT_BITS'(LOCK_COUNT - COUNT_TOLERANCE)
+                         || lock_window > COUNT_BITS'(LOCK_COUNT + COUNT_TOLERANCE);
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             lock           <= 1'b0;
@@ -312,43 +556,58 @@ module ilcm_ctrl #(
             window_early   <= 1'b0;
             window_late    <= 1'b0;
             one_sign_count <= '0;
-        end else if (!enable || restart || manual_start || !settled) begin
+            lock_mark      <= '0;
+            lock_cycle     <= '0;
+            lock_marked    <= 1'b0;
+        end else if (!enable || restart || manual_start || automatic_start || !settled) begin
             lock           <= 1'b0;
             lol            <= 1'b0;
             window_count   <= '0;
             one_sign_count <= '0;
-        end else if (monitor) begin
-            // Lock window
-            if (window_count == '0 || window_break) begin
-                window_low   <= fine;
-                window_high  <= fine;
-                window_early <= early_decision;
-                window_late  <= !early_decision;
-                window_count <= 6'd1;
-            end else begin
-                window_low   <= low_next;
-                window_high  <= high_next;
-                window_early <= window_early || early_decision;
-                window_late  <= window_late || !early_decision;
-                window_count <= window_count + 1'b1;
-                if (window_count == 6'(LOCK_CYCLES - 1)
-                        && (window_early || early_decision) && (window_late || !early_decision)
-                        && !lol)
-                    lock <= 1'b1;
+            lock_cycle     <= '0;
+            lock_marked    <= 1'b0;
+        end else begin
+            if (monitor) begin
+                // Lock window
+                if (window_count == '0 || window_break) begin
+                    window_low   <= fine;
+                    window_high  <= fine;
+                    window_early <= early_decision;
+                    window_late  <= !early_decision;
+                    window_count <= 6'd1;
+                end else begin
+                    window_low   <= low_next;
+                    window_high  <= high_next;
+                    window_early <= window_early || early_decision;
+                    window_late  <= window_late || !early_decision;
+                    window_count <= window_count + 1'b1;
+                    if (window_count == 6'(LOCK_CYCLES - 1)
+                            && (window_early || early_decision) && (window_late || !early_decision)
+                            && !lol)
+                        lock <= 1'b1;
+                end
+
+                // Loss of lock
+                one_sign_count <= same_sign ? one_sign_count + 1'b1 : 8'd1;
+                if (near_rail || (same_sign && one_sign_count == 8'(ONE_SIGN_LIMIT - 1))) begin
+                    lol  <= 1'b1;
+                    lock <= 1'b0;
+                end
             end
 
-            // Loss of lock
-            one_sign_count <= same_sign ? one_sign_count + 1'b1 : 8'd1;
-            if (near_rail || (same_sign && one_sign_count == 8'(ONE_SIGN_LIMIT - 1))) begin
-                lol  <= 1'b1;
-                lock <= 1'b0;
+            // Divided clock count
+            if (automatic_run) begin
+                lock_cycle <= lock_cycle + 1'b1;
+                if (lock_cycle == '0) begin
+                    lock_mark   <= divided_count;
+                    lock_marked <= 1'b1;
+                    if (lock_marked && count_slip) begin
+                        lol  <= 1'b1;
+                        lock <= 1'b0;
+                    end
+                end
             end
         end
     end
-
-    // NOT BUILT YET
-    // The frame calibration that drives cal_fail and the coarse search that counts div_clk are
-    // not part of this revision, so cal_fail is tied low and div_clk is unused.
-    assign cal_fail = 1'b0;
 
 endmodule
