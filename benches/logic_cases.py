@@ -161,6 +161,19 @@ class Harness:
         return sum(row["ratio"] * row["period"] for row in rows) / len(rows) - self.params.t_ref
 
 
+def why(h):
+    """What a run that did not lock shows: cal_fail, lol, or the drift where the frames ended."""
+    rows = h.history
+    injected = next((row for row in rows if row["inj_en"]), None)
+    if any(row["cal_fail"] for row in rows):
+        return "cal_fail"
+    if injected is None:
+        return "no INJ_EN"
+    drift = injected["ratio"] * h.plant.code_period(injected["coarse"], injected["fine"]) - h.params.t_ref
+    lol = next((number for number, row in enumerate(rows) if row["lol"]), None)
+    return f"frames ended at {ps(drift)} drift, lol at cycle {lol}"
+
+
 def fine_reach(params, coarse, ratio):
     target = params.t_ref / ratio
     low, high = params.period(coarse, control.RAIL_MARGIN), params.period(coarse, 1023 - control.RAIL_MARGIN)
@@ -199,12 +212,12 @@ async def cold_start_case(h, corner, ratios=RATIOS, name=None):
         await h.automatic_start(ratio)
         locked = await h.until("lock", COLD_START_CYCLES)
         if locked is None or h.history[-1]["ratio"] != ratio:
-            missed.append(ratio)
+            missed.append(f"{ratio} ({why(h)})")
             continue
         await h.cycles(100)
         drift = h.drift()
         if not h.history[-1]["lock"] or abs(drift) > params.lock_range:
-            missed.append(ratio)
+            missed.append(f"{ratio} (lock not held, drift {ps(drift)})")
         times.append(locked * 4e-3)
     worst = f"{max(times):.2f} us" if times else "none"
     record(name or f"cold_start_{corner}", not missed,
@@ -294,12 +307,16 @@ async def dr7_ratio_17(dut):
         await h.write(control.ADDR_RATIO, 17)
         fell = await h.until("lock", 8, value=0)
         relocked = await h.until("lock", COLD_START_CYCLES)
-    frequency = 0.0
+    frequency, drift = 0.0, math.inf
     if relocked is not None:
         await h.cycles(64)
         frequency = 1e-9 / (sum(row["period"] for row in h.history[-64:]) / 64)
-    passed = relocked is not None and abs(frequency - 4.25) < 0.002 and h.history[-1]["lock"]
-    record("dr7_ratio_17", passed, f"lock {locked}, fell {fell}, back {relocked}, ring {frequency:.4f} GHz")
+        drift = h.drift()
+    # Under injection the output is N times the reference while the free ring stays inside the lock range.
+    passed = (relocked is not None and h.history[-1]["ratio"] == 17 and abs(drift) <= params.lock_range
+              and h.history[-1]["lock"])
+    record("dr7_ratio_17", passed, f"lock {locked}, fell {fell}, back {relocked}, "
+           f"free ring {frequency:.4f} GHz, drift {ps(drift)}")
 
 
 @cocotb.test()
@@ -332,13 +349,20 @@ async def count_slip(dut):
     record("count_slip", locked is not None and dropped, f"lock {locked}, lol at {lost}")
 
 
+def _reach(plant, coarse, ratio):
+    target = plant.params.t_ref / ratio
+    low = plant.code_period(coarse, control.RAIL_MARGIN)
+    high = plant.code_period(coarse, 1023 - control.RAIL_MARGIN)
+    return min(low, high) <= target <= max(low, high)
+
+
 # DR3: FRAMES FROM A SET START ERROR
 @cocotb.test()
 async def dr3_frames(dut):
     h = harness(dut)
     params = CORNERS["tt"]
     errors_mhz = (-150, -75, 0, 75, 150)
-    runs = failures = 0
+    runs = failures = unreached = missed_inside = 0
     first = None
     worst = 0.0
     for ratio in (12, 16, 18):
@@ -349,24 +373,30 @@ async def dr3_frames(dut):
                 await h.start(params, ratio, ring_phase=phase / 16 - 0.5, seed=phase, fixed_coarse=coarse,
                               period_shift=shift)
                 await h.automatic_start(ratio)
+                reachable = _reach(h.plant, coarse, ratio)
                 ended = await h.until("inj_en", CAL_CYCLES)
                 runs += 1
+                failed = any(row["cal_fail"] for row in h.history)
                 drift = None
                 if ended is not None:
-                    row = h.history[-1]
-                    drift = ratio * (h.plant.code_period(coarse, row["fine"])) - params.t_ref
-                    worst = max(worst, abs(drift))
-                if drift is None or abs(drift) > params.lock_range:
+                    drift = ratio * h.plant.code_period(coarse, h.history[-1]["fine"]) - params.t_ref
+                    worst = max(worst, abs(drift)) if reachable else worst
+                if reachable:
+                    good = drift is not None and abs(drift) <= params.lock_range
+                else:
+                    unreached += 1
+                    good = failed and ended is None
+                if not good:
                     failures += 1
-                    first = first or (f"N = {ratio}, {error:+d} MHz, phase {phase}: "
-                                      + ("no INJ_EN" if drift is None else f"end drift {ps(drift)}"))
-                    break
-            if first:
-                break
-        if first:
-            break
+                    missed_inside += reachable
+                    first = first or (f"N = {ratio}, {error:+d} MHz, phase {phase}, "
+                                      f"{'inside' if reachable else 'outside'} the fine reach: "
+                                      + (f"end drift {ps(drift)}" if drift is not None else
+                                         "cal_fail" if failed else "no INJ_EN"))
     record("dr3_frames", failures == 0,
-           f"{runs} runs, worst end drift {ps(worst)} against {ps(params.lock_range)}; first miss {first or 'none'}")
+           f"{runs} runs, {unreached} with the target outside the fine reach (cal_fail expected); "
+           f"{failures} missed, {missed_inside} of them inside the reach; worst end drift inside the reach "
+           f"{ps(worst)} against {ps(params.lock_range)}; first miss {first or 'none'}")
 
 
 # DR4: COARSE END POINTS
