@@ -5,7 +5,7 @@ CORNER  ?= tt
 SIM      = signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence cosim-smoke rtl loop ring inject divider detector clkbuf slice dr1 plots signoff clean
+.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence cosim-smoke rtl loop logic ring inject divider detector clkbuf slice dr1 plots signoff clean
 
 all: build test
 
@@ -64,6 +64,10 @@ loop:
 
 ring inject divider detector clkbuf:
 	$(SIM) $@ --corner $(CORNER)
+
+# LOGIC BENCH, NO CORNERS
+logic:
+	$(SIM) logic
 
 # RUN TIME OF A 1 NS SLICE OF THE LOOP DECK
 slice:

@@ -45,6 +45,28 @@ def run_reset_test():
             "detail": "make test-rtl-reset " + ("passed" if completed.returncode == 0 else "failed")}
 
 
+EXPECTED = ("tracking_port", "cold_start_tt", "cold_start_ss", "cold_start_ff", "cal_fail_unreachable",
+            "dr6_ring_below_target", "dr6_ss_n18", "dr6_ff_n12", "ratio_write_in_lock", "dr7_ratio_17",
+            "refused_writes", "count_slip", "dr3_frames", "dr4_coarse", "rtl_reset")
+
+
+def tally(cases):
+    """Every expected case once; one that crashed before it recorded a result counts as failed."""
+    seen = {}
+    for case in cases:
+        if set(case) != {"case", "passed", "detail"} or not isinstance(case["passed"], bool):
+            raise ValueError(f"garbled case result: {case}")
+        if case["case"] in seen:
+            raise ValueError(f"case {case['case']} recorded twice")
+        seen[case["case"]] = case
+    unknown = set(seen) - set(EXPECTED)
+    if unknown:
+        raise ValueError(f"unknown cases: {', '.join(sorted(unknown))}")
+    complete = [seen.get(name, {"case": name, "passed": False, "detail": "no result recorded"})
+                for name in EXPECTED]
+    return complete, [case["case"] for case in complete if not case["passed"]]
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -53,17 +75,9 @@ def main():
         print(f"parameters {corner}: {os.path.relpath(path, ROOT)}")
 
     start = time.process_time()
-    cases = run_cocotb(work, files) + [run_reset_test()]
-    expected = {"tracking_port", "cold_start_tt", "cold_start_ss", "cold_start_ff", "cal_fail_unreachable",
-                "dr6_ring_below_target", "dr6_ss_n18", "dr6_ff_n12", "ratio_write_in_lock", "dr7_ratio_17",
-                "refused_writes", "count_slip", "dr3_frames", "dr4_coarse", "rtl_reset"}
-    seen = {case["case"] for case in cases}
-    # A case that crashed before it recorded its result counts as failed.
-    cases += [{"case": name, "passed": False, "detail": "no result recorded"} for name in sorted(expected - seen)]
-
+    cases, failed = tally(run_cocotb(work, files) + [run_reset_test()])
     for case in cases:
         print(f"{'pass' if case['passed'] else 'FAIL'} {case['case']}: {case['detail']}")
-    failed = [case["case"] for case in cases if not case["passed"]]
     print(f"failing cases: {', '.join(failed) if failed else 'none'}")
     children = os.times()
     print(f"cpu seconds: {time.process_time() - start + children.children_user + children.children_system:.0f}")

@@ -39,10 +39,13 @@ COARSE_BITS = 6
 COARSE_WINDOW = 64
 COARSE_SETTLE = 4
 FRAMES = ((64, 8), (32, 16), (16, 32), (8, 64), (8, 128))
+FIRST_FRAMES = 8
+LATER_FRAMES = 4
 FINE_START = 512
 COUNT_WINDOW = 1024
+COUNT_TOLERANCE = 1
 
-IDLE, COARSE, FRAME, INJECT, SYNC, HOLD, TRACK = range(7)
+IDLE, COARSE, FRAME, INJECT, SYNC, HOLD, TRACK, FAILED = range(8)
 
 
 @dataclass
@@ -55,7 +58,7 @@ class Bus:
 
 @dataclass
 class Controller:
-    """Cycle model of ilcm_ctrl: the tracking path is the RTL's, the calibration follows the plan."""
+    """Cycle model of ilcm_ctrl. The tracking path is exact; calibration follows the RTL's rules."""
 
     coarse_reset: int = 32
     fine_reset: int = 512
@@ -100,6 +103,7 @@ class Controller:
     search_bit: int = 0
     edge_count: int = 0
     frame_stage: int = 0
+    frame_repeat: int = 0
     frame_sign: object = None
     lol_count: int = 0
     lol_edges: int = 0
@@ -301,8 +305,8 @@ class Controller:
                 self.lock = False
 
     # COARSE SEARCH
-    # Keep a trial bit while the 64-cycle window counts at least 64 divided edges, since a
-    # higher code loads the ring more and the wanted code is the slowest still on target.
+    # A window of more than 64 divided edges means a fast ring, which needs more capacitance, so
+    # the trial bit is kept.
     def _coarse_step(self, o, div_edges):
         self.sequence_count = o.sequence_count + 1
         if o.sequence_count >= COARSE_SETTLE:
@@ -311,23 +315,24 @@ class Controller:
             return None
 
         count = o.edge_count + div_edges
-        code = o.coarse if count >= COARSE_WINDOW else o.coarse & ~(1 << o.search_bit)
+        mask = 1 << o.search_bit
+        code = (o.coarse if count > COARSE_WINDOW else o.coarse & ~mask) | mask >> 1
+        self.coarse = code
         self.sequence_count = 0
         self.edge_count = 0
+        self.search_bit = o.search_bit - 1
         if o.search_bit == 0:
-            self.coarse = code
             self.state = FRAME
             self.frame_stage = 0
+            self.frame_repeat = 0
             self.frame_sign = None
             self.div_sync = True
-            return None
-        self.search_bit = o.search_bit - 1
-        self.coarse = code | 1 << self.search_bit
         return None
 
     # FRAME CALIBRATION
     # div_sync set at count 0 reloads the divider on the next injection instant, so the decision
-    # on the divided edge M cycles later is registered M + 2 edges after it.
+    # on the divided edge M cycles later is registered M + 2 edges after it. Each frame moves the
+    # code by its own step; a reversal or the frame limit moves to the next step.
     def _frame_step(self, o, early_decision):
         self.div_sync = False
         self.sequence_count = o.sequence_count + 1
@@ -337,30 +342,27 @@ class Controller:
 
         fine = o.accumulator >> FRACTION_BITS
         sign = bool(early_decision)
-        stage = o.frame_stage
-        done = False
-        if o.frame_sign is not None and sign != o.frame_sign:
-            if stage == len(FRAMES) - 1:
-                done = True
-            else:
-                stage += 1
-        step = FRAMES[stage][0]
-        self.frame_stage = stage
-        self.frame_sign = sign
+        reversal = o.frame_sign is not None and sign != o.frame_sign
+        limit = FIRST_FRAMES - 1 if o.frame_stage == 0 else LATER_FRAMES - 1
+        last = o.frame_stage == len(FRAMES) - 1 and (reversal or o.frame_repeat == limit)
+        code = min(fine + step, 1023) if sign else max(fine - step, 0)
+        outward = code > 1023 - RAIL_MARGIN if sign else code < RAIL_MARGIN
+
         self.sequence_count = 0
-
-        if (sign and fine > 1023 - RAIL_MARGIN) or (not sign and fine < RAIL_MARGIN):
+        self.frame_sign = sign
+        if not last:
+            self.div_sync = True
+            if reversal or o.frame_repeat == limit:
+                self.frame_stage = o.frame_stage + 1
+                self.frame_repeat = 0
+            else:
+                self.frame_repeat = o.frame_repeat + 1
+        elif outward:
+            self.state = FAILED
             self.cal_fail = True
-            self.state = IDLE
-            return None
-
-        code = min(max(fine + step if sign else fine - step, 0), 1023)
-        if done:
+        else:
             self.state = INJECT
             self.inj_en = True
-            self.sequence_count = 0
-        else:
-            self.div_sync = True
         return code
 
     # COUNT-BASED LOSS OF LOCK
@@ -369,7 +371,7 @@ class Controller:
         self.lol_edges = o.lol_edges + div_edges
         if self.lol_count < COUNT_WINDOW:
             return False
-        slip = self.lol_edges != COUNT_WINDOW
+        slip = abs(self.lol_edges - COUNT_WINDOW) > COUNT_TOLERANCE
         self.lol_count = self.lol_edges = 0
         return slip
 

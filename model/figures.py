@@ -24,4 +24,4 @@ def figures(params, plot_path=None):
 
 
 def step_response_ps(params, ratio=16, step_s=20e-12):
-    return [value * 1e12 for value in loop.step_response(params, ratio, step_s)]
+    return [float(value * 1e12) for value in loop.step_response(params, ratio, step_s)]

@@ -155,3 +155,61 @@ before the settling run moved to the 1 ps step.
 - `doc/lock_transient.png`: phase error and fine code of the loop bench's settling run at tt (`make loop`,
   then `make plots`). The phase is pulled in within 24 ns, the code rises to 460 and dips to 452 under the
   first gears and settles at 455 and 456 by about 220 ns, and the lock flag rises at 538 ns.
+
+## Loop model and logic bench
+
+`model/` is a reference-rate model of the loop in Python (NumPy only). Its state is the ring's phase error
+before injection, the fine accumulator and the detector's decision pipeline. Each reference cycle the ring
+drifts by N times its free period minus the reference period, plus the supply term and ring noise, the pulse
+removes the correction read from the measured curve at that phase, and the detector's sign (phase against null
+plus detector offset, with its noise) goes through the logic's own two-register pipeline. The tracking path,
+gear schedule and lock rules are a cycle-exact port of `rtl/ilcm_ctrl.sv`, and the logic bench checks the port
+against the RTL cycle by cycle. The calibration port follows the RTL's rules (64-cycle coarse windows, frames
+with their repeat limits, cal_fail on the last frame). Codes map to periods through the coarse table and the
+measured fine bit weights, and the bank reaches a new code through a first-order lag. For cold start, the same
+equations run on a plant that keeps the ring's edges and the divider's count as times, so the coarse windows,
+the divider restart's one-ring-period uncertainty and the detector's aliasing come out of the edge times.
+
+The model reads one parameter file per corner (`tests/cases/model_params_<corner>.json`, written by the model
+bench). Until those exist, `tests/cases/model_params_typed_<corner>.json` stand in. They are written by
+`tests/cases/typed_params.py` from figures in this README and the design review, with stated assumptions for
+the noise, bank lag and divider delay, and are test inputs, not measurements.
+
+`python3 -m model PARAMS [--plot FILE.png]` prints the model's figures:
+
+| Figure | How it is found |
+|---|---|
+| tracking_bw_mhz | Lock at N = 16 and gear 5 with the corner's noise. A sinusoidal drift of one fine LSB a cycle is swept from 50 kHz to 20 MHz, and the bandwidth is the frequency at which the loop's own correction (N times the period change the fine code makes) falls to -3 dB against it. A bang-bang loop's bandwidth depends on the disturbance, so it holds for one LSB. |
+| cold_start_us | Control write to the lock flag, worst of N = 12 to 18 and four start phases each, with noise. A start that does not lock within 20 µs makes it nan. |
+| rj_ps | An estimate from linearised transfers over 10 kHz to 125 MHz: the ring's L(f) high-passed by the injection (the discrete form of a corner at about beta f_ref / 2 pi) and by the tracking loop, the reference noise low-passed by the injection, and the detector noise low-passed by the tracking loop. |
+
+`model.figures.step_response_ps` gives the phase error a cycle after a 20 ps reference phase step from lock,
+for comparison with the transistor loop. With the typed-in files (model, not a measurement):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Tracking bandwidth (MHz) | 0.39 | 0.47 | 0.37 |
+| Random jitter, estimate (ps rms) | 1.22 | 1.53 | 1.09 |
+| Cold start, worst (µs) | nan: 6 of 28 starts stay unlocked | nan: 2 of 28 | nan: 11 of 28 |
+
+The cold starts that do not lock are described in `doc/failures/cold-start-stranded-code.md`.
+
+The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
+`rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
+cycle, at the edge times the plant gives. It prints each case and `failures = N`. At the merge of the automatic
+calibration, with the typed-in files, it took 154 s of CPU and 6 of its 15 cases failed:
+
+| Case | Result |
+|---|---|
+| tracking_port (manual start at tt, N = 16, port against RTL every cycle) | pass |
+| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail at tt (N = 12, 13) and ff (N = 12, 15, 16, 17), pass at ss (slowest 4.53 µs) |
+| cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | fail: no cal_fail, lock flagged |
+| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | fail: no cal_fail, lock flagged |
+| dr6_ss_n18, dr6_ff_n12 | pass at ss (3.58 µs), fail at ff |
+| ratio_write_in_lock (manual, 16 to 13), dr7_ratio_17 (automatic, 16 to 17) | pass |
+| refused_writes, count_slip | pass |
+| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | fail: all 208 starts inside the fine reach end within 4.02 ps (lock range 8.1 ps), but 16 of the 32 outside it get no cal_fail |
+| dr4_coarse (every ratio, corner and 4 window phases) | pass |
+| rtl_reset (`make test-rtl-reset`) | pass |
+
+The two cal_fail misses are described in `doc/failures/frames-alias-out-of-reach.md`.

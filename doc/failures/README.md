@@ -32,3 +32,5 @@ These notes record the design failures met while building the first loop, with t
 | settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |
 | settling-run-offset.md | Loop bench | The settling run balanced about 10 LSB below the transistors until its model divider took the bridges' delay into account (open at ss) |
 | dr1-start-phases.md | Loop bench | Settling runs from -60, +100, -100 and +125 ps do not lock at tt (open) |
+| cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows (open) |
+| frames-alias-out-of-reach.md | RTL, model | Frames alias for a ring out of reach, so cal_fail is not set and lock is flagged (open) |
