@@ -24,7 +24,7 @@ CORNERS = {corner: load(path) for corner, path in PARAMS.items()}
 
 T_REF_PS = 4000
 COLD_START_CYCLES = 2000          # the 8 us row
-CAL_CYCLES = 1500
+CAL_CYCLES = 2000                 # coarse search and the longest frame schedule, with margin
 
 
 def record(name, passed, detail):
@@ -139,6 +139,14 @@ class Harness:
         for _ in range(limit):
             await FallingEdge(self.dut.clk_ref)
             if self.history and self.history[-1][name] == value:
+                return self.cycle
+        return None
+
+    async def calibrated(self, limit):
+        """Cycle at which INJ_EN or cal_fail rises, whichever comes first."""
+        for _ in range(limit):
+            await FallingEdge(self.dut.clk_ref)
+            if self.history and (self.history[-1]["inj_en"] or self.history[-1]["cal_fail"]):
                 return self.cycle
         return None
 
@@ -374,7 +382,8 @@ async def dr3_frames(dut):
                               period_shift=shift)
                 await h.automatic_start(ratio)
                 reachable = _reach(h.plant, coarse, ratio)
-                ended = await h.until("inj_en", CAL_CYCLES)
+                await h.calibrated(CAL_CYCLES)
+                ended = h.cycle if h.history[-1]["inj_en"] else None
                 runs += 1
                 failed = any(row["cal_fail"] for row in h.history)
                 drift = None
@@ -410,9 +419,7 @@ async def dr4_coarse(dut):
             for phase in range(4):
                 await h.start(params, ratio, ring_phase=phase / 4 - 0.5, divider_state=1 + phase * 3, seed=phase)
                 await h.automatic_start(ratio)
-                ended = await h.until("inj_en", CAL_CYCLES)
-                if ended is None:
-                    ended = await h.until("cal_fail", 1)
+                ended = await h.calibrated(CAL_CYCLES)
                 runs += 1
                 coarse = h.history[-1]["coarse"]
                 if ended is None or not fine_reach(params, coarse, ratio):
