@@ -5,7 +5,7 @@ CORNER  ?= tt
 SIM      = signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence cosim-smoke rtl loop ring inject divider detector clkbuf slice dr1 plots signoff clean
+.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence test-rtl-calibration test-rtl-yosys cosim-smoke rtl loop ring inject divider detector clkbuf slice dr1 plots signoff clean
 
 all: build test
 
@@ -17,6 +17,7 @@ build: rtl
 # preset macro changes, so pass new presets with "make -B build/rtl/ilcm_cosim.vvp".
 IVERILOG      ?= iverilog
 VVP           ?= vvp
+YOSYS         ?= yosys
 NGSPICE       ?= ngspice
 RTL_FLAGS      = -g2012 -Wall -Wno-timescale
 COARSE_PRESET ?= 32
@@ -37,12 +38,22 @@ build/rtl/tb_%.vvp: tests/rtl/tb_%.sv rtl/ilcm_ctrl.sv
 
 # RTL TESTS
 # A test passes only on a zero exit, its own PASS line and no FAIL line.
-test-rtl: test-rtl-reset test-rtl-sequence
+test-rtl: test-rtl-reset test-rtl-sequence test-rtl-calibration test-rtl-yosys
 
-test-rtl-reset test-rtl-sequence: test-rtl-%: build/rtl/tb_%.vvp
+test-rtl-reset test-rtl-sequence test-rtl-calibration: test-rtl-%: build/rtl/tb_%.vvp
 	$(VVP) -n $< > build/rtl/tb_$*.log 2>&1; status=$$?; cat build/rtl/tb_$*.log; \
 	    test $$status -eq 0 && grep -q '^PASS tb_$*:' build/rtl/tb_$*.log \
 	    && ! grep -q '^FAIL' build/rtl/tb_$*.log
+
+# Yosys lint: any warning, latch or undriven output fails, as do a missing yosys and a log
+# without its normal end.
+test-rtl-yosys: rtl/ilcm_ctrl.sv tests/rtl/yosys_check.py
+	mkdir -p build/rtl
+	$(PYTHON) tests/rtl/yosys_check.py rtl/ilcm_ctrl.sv --top ilcm_ctrl --yosys $(YOSYS) \
+	    --log build/rtl/yosys.log --netlist build/rtl/ilcm_ctrl_yosys.json > build/rtl/yosys_check.log 2>&1; \
+	    status=$$?; cat build/rtl/yosys_check.log; \
+	    test $$status -eq 0 && grep -q '^PASS yosys_check:' build/rtl/yosys_check.log \
+	    && ! grep -q '^FAIL' build/rtl/yosys_check.log
 
 # ngspice exits with 0 even when d_cosim cannot load the image (it only warns about
 # mismatched port counts), so the log is checked for that warning and for the verdict.

@@ -221,6 +221,7 @@ module ilcm_ctrl #(
     logic [COUNT_BITS-1:0] divider_gray;
     (* async_reg = "true" *) logic [COUNT_BITS-1:0] gray_meta;
     (* async_reg = "true" *) logic [COUNT_BITS-1:0] gray_sync;
+    logic [COUNT_BITS-1:0] count_now;           // at the clk_ref edge two edges back
     logic [COUNT_BITS-1:0] divided_count;
 
     function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
@@ -247,6 +248,8 @@ module ilcm_ctrl #(
         end
     end
 
+    assign count_now = gray_to_binary(gray_sync);
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta     <= '0;
@@ -255,12 +258,13 @@ module ilcm_ctrl #(
         end else begin
             gray_meta     <= divider_gray;
             gray_sync     <= gray_meta;
-            divided_count <= gray_to_binary(gray_sync);
+            divided_count <= count_now;
         end
     end
 
     // COARSE SEARCH
-    // A count above 64 means a fast ring, which needs more capacitance, so the trial bit is kept.
+    // A count of 64 or more means a ring at or above the target, which needs more capacitance, so
+    // the trial bit is kept. Taking 64 itself as fast centres the end point better than 65.
     logic [COUNT_BITS-1:0] coarse_window;
     logic                  coarse_fast;
     logic [5:0]            coarse_mask;
@@ -268,14 +272,22 @@ module ilcm_ctrl #(
     logic                  coarse_window_end;
 
     assign coarse_window     = divided_count - count_mark;
-    assign coarse_fast       = coarse_window > COUNT_BITS'(COARSE_WINDOW);
+    assign coarse_fast       = coarse_window >= COUNT_BITS'(COARSE_WINDOW);
     assign coarse_mask       = 6'b1 << coarse_bit;
     assign coarse_next       = (coarse_fast ? coarse : coarse & ~coarse_mask) | (coarse_mask >> 1);
     assign coarse_window_end = calibration_count == 8'(COARSE_SETTLE - 1 + COARSE_WINDOW);
 
     // FINE FRAMES
-    // The decision on divided edge k after DIV_SYNC falls is in early_decision k + 1 edges after
-    // the fall, so a frame of M cycles closes M + 3 edges after DIV_SYNC rises.
+    // DIV_SYNC rises on edge S and divided edge k is compared with reference edge S + 1 + k, whose
+    // detector decision is in early_decision from edge S + 2 + k and whose count is in count_now
+    // on edge S + 3 + k. A frame of M cycles therefore closes on edge S + 3 + M.
+    //
+    // The frame's sign is the count of divided edges between reference edges S + 1 and S + 1 + M
+    // (M or more means a fast ring). The detector gives the same sign to within the skew between
+    // clk_ref and its own clock, but it aliases once the drift over the frame passes half a
+    // reference period, which a frame at a rail reaches when the target is out of reach.
+    logic [COUNT_BITS-1:0] frame_edges;
+    logic                  frame_fast;
     logic [7:0] frame_cycles;
     logic [9:0] frame_step;
     logic [2:0] frame_limit;
@@ -298,16 +310,18 @@ module ilcm_ctrl #(
 
     assign frame_limit    = frame_stage == 3'd0 ? 3'(FIRST_FRAMES - 1) : 3'(LATER_FRAMES - 1);
     assign frame_end      = state == FRAME && calibration_count == frame_cycles + 8'd2;
-    assign frame_reversal = frame_sign_seen && early_decision != frame_sign;
+    assign frame_edges    = count_now - count_mark;
+    assign frame_fast     = frame_edges >= COUNT_BITS'(frame_cycles);
+    assign frame_reversal = frame_sign_seen && frame_fast != frame_sign;
     assign frame_last     = frame_stage == 3'(FRAME_STAGES - 1)
                             && (frame_reversal || frame_repeat == frame_limit);
     assign frame_raised   = {1'b0, fine} + {1'b0, frame_step};
 
-    assign frame_fine = early_decision ? (frame_raised[10] ? 10'd1023 : frame_raised[9:0])
-                                       : (fine < frame_step ? 10'd0 : fine - frame_step);
+    assign frame_fine = frame_fast ? (frame_raised[10] ? 10'd1023 : frame_raised[9:0])
+                                   : (fine < frame_step ? 10'd0 : fine - frame_step);
 
-    assign frame_outward = early_decision ? frame_fine > 10'(1023 - RAIL_MARGIN)
-                                          : frame_fine < 10'(RAIL_MARGIN);
+    assign frame_outward = frame_fast ? frame_fine > 10'(1023 - RAIL_MARGIN)
+                                      : frame_fine < 10'(RAIL_MARGIN);
 
     // SEQUENCER
     logic manual_start;
@@ -388,10 +402,11 @@ module ilcm_ctrl #(
                 FRAME: begin
                     div_sync          <= 1'b0;
                     calibration_count <= calibration_count + 1'b1;
+                    if (calibration_count == 8'd2) count_mark <= count_now;
 
                     if (frame_end) begin
                         calibration_count <= '0;
-                        frame_sign        <= early_decision;
+                        frame_sign        <= frame_fast;
                         frame_sign_seen   <= 1'b1;
 
                         if (!frame_last) begin
