@@ -58,7 +58,8 @@ class Bus:
 
 @dataclass
 class Controller:
-    """Cycle model of ilcm_ctrl. The tracking path is exact; calibration follows the RTL's rules."""
+    """Cycle model of ilcm_ctrl. The tracking path is exact. The calibration takes the RTL's coarse
+    rule, frame limits and cal_fail rule, but each frame's sign from the detector, as the plan has it."""
 
     coarse_reset: int = 32
     fine_reset: int = 512
@@ -305,8 +306,8 @@ class Controller:
                 self.lock = False
 
     # COARSE SEARCH
-    # A window of more than 64 divided edges means a fast ring, which needs more capacitance, so
-    # the trial bit is kept.
+    # A window of 64 divided edges or more means a ring at or above the target, which needs more
+    # capacitance, so the trial bit is kept.
     def _coarse_step(self, o, div_edges):
         self.sequence_count = o.sequence_count + 1
         if o.sequence_count >= COARSE_SETTLE:
@@ -316,7 +317,7 @@ class Controller:
 
         count = o.edge_count + div_edges
         mask = 1 << o.search_bit
-        code = (o.coarse if count > COARSE_WINDOW else o.coarse & ~mask) | mask >> 1
+        code = (o.coarse if count >= COARSE_WINDOW else o.coarse & ~mask) | mask >> 1
         self.coarse = code
         self.sequence_count = 0
         self.edge_count = 0

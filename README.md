@@ -184,32 +184,39 @@ the noise, bank lag and divider delay, and are test inputs, not measurements.
 | rj_ps | An estimate from linearised transfers over 10 kHz to 125 MHz: the ring's L(f) high-passed by the injection (the discrete form of a corner at about beta f_ref / 2 pi) and by the tracking loop, the reference noise low-passed by the injection, and the detector noise low-passed by the tracking loop. |
 
 `model.figures.step_response_ps` gives the phase error a cycle after a 20 ps reference phase step from lock,
-for comparison with the transistor loop. With the typed-in files (model, not a measurement):
+for comparison with the transistor loop. The calibration port takes the RTL's coarse rule, frame limits and
+cal_fail rule, but each frame's sign from the detector, as the plan has it. With the typed-in files (model,
+not a measurement):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Tracking bandwidth (MHz) | 0.39 | 0.47 | 0.37 |
 | Random jitter, estimate (ps rms) | 1.22 | 1.53 | 1.09 |
-| Cold start, worst (µs) | nan: 6 of 28 starts stay unlocked | nan: 2 of 28 | nan: 11 of 28 |
+| Cold start, worst (µs) | nan: 5 of 28 starts stay unlocked | nan: 2 of 28 | nan: 9 of 28 |
 
 The cold starts that do not lock are described in `doc/failures/cold-start-stranded-code.md`.
 
 The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
 `rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
-cycle, at the edge times the plant gives. It prints each case and `failures = N`. At the merge of the automatic
-calibration, with the typed-in files, it took 154 s of CPU and 6 of its 15 cases failed:
+cycle, at the edge times the plant gives. It prints each case and `failures = N`. With the typed-in files, on
+the RTL whose frames take their sign from the divided-edge count, it took 217 s of CPU and 7 of its 15 cases
+failed:
 
 | Case | Result |
 |---|---|
 | tracking_port (manual start at tt, N = 16, port against RTL every cycle) | pass |
-| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail at tt (N = 12, 13) and ff (N = 12, 15, 16, 17), pass at ss (slowest 4.53 µs) |
+| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail: 4 ratios missed at each corner |
 | cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | fail: no cal_fail, lock flagged |
 | dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | fail: no cal_fail, lock flagged |
-| dr6_ss_n18, dr6_ff_n12 | pass at ss (3.58 µs), fail at ff |
+| dr6_ss_n18, dr6_ff_n12 | pass at ss (4.65 µs), fail at ff |
 | ratio_write_in_lock (manual, 16 to 13), dr7_ratio_17 (automatic, 16 to 17) | pass |
 | refused_writes, count_slip | pass |
-| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | fail: all 208 starts inside the fine reach end within 4.02 ps (lock range 8.1 ps), but 16 of the 32 outside it get no cal_fail |
+| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | fail: 148 of the 208 starts inside the fine reach end outside the lock range, all slow, and 16 of the 32 outside it get no cal_fail |
 | dr4_coarse (every ratio, corner and 4 window phases) | pass |
 | rtl_reset (`make test-rtl-reset`) | pass |
 
-The two cal_fail misses are described in `doc/failures/frames-alias-out-of-reach.md`.
+On the RTL before that change, whose frames took the detector's sign, the same bench took 154 s of CPU and
+6 cases failed: every DR3 start inside the fine reach ended within 4.02 ps of drift a cycle (lock range
+8.1 ps), cold start missed N = 12 and 13 at tt and N = 12, 15, 16 and 17 at ff, and the other misses were the
+same. The misses are described in `doc/failures/frame-count-sign.md`,
+`doc/failures/cold-start-stranded-code.md` and `doc/failures/frames-alias-out-of-reach.md`.
