@@ -1,10 +1,13 @@
-import sys
+import importlib.util
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import logic  # noqa: E402
+# Loaded by path so that benches/ does not go on the import path ahead of the model package.
+_SPEC = importlib.util.spec_from_file_location(
+    "logic_bench", Path(__file__).resolve().parent.parent / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(logic)
 
 
 def result(name, passed=True):
