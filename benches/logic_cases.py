@@ -211,6 +211,27 @@ async def tracking_port(dut):
     record("tracking_port", passed, f"lock at cycle {locked}, lol {lol}, mismatches {h.mismatches or 'none'}")
 
 
+# DR5: MANUAL STARTS OFF CODE AND PHASE
+@cocotb.test()
+async def dr5_starts(dut):
+    # Lock within 150 cycles of INJ_EN (130 of tracking after the 16-cycle delay to DIV_SYNC and the
+    # hold), and no lol in the 300 cycles after lock.
+    h = harness(dut)
+    params = CORNERS["tt"]
+    coarse, fine = locked_codes(params, 16)
+    problems = []
+    for offset in (-4, 4):
+        for phase in (-60e-12, 60e-12):
+            await h.start(params, 16, ring_phase=phase / params.period(32, 512))
+            locked = await h.manual_lock(coarse, fine + offset, 16)
+            start = next(number for number, row in enumerate(h.history) if row["inj_en"])
+            await h.cycles(300)
+            lost = any(row["lol"] for row in h.history)
+            if locked is None or locked - start > 150 or lost or not h.history[-1]["lock"]:
+                problems.append(f"{offset:+d} LSB, {phase * 1e12:+.0f} ps: lock {locked}, lol {lost}")
+    record("dr5_starts", not problems, problems or "all four lock within 150 cycles of INJ_EN, no lol")
+
+
 # COLD START
 async def cold_start_case(h, corner, ratios=RATIOS, name=None):
     params = CORNERS[corner]
@@ -253,10 +274,11 @@ async def cal_fail_case(h, name, params, ratio, scale):
     await h.automatic_start(ratio)
     failed = await h.until("cal_fail", 2 * COLD_START_CYCLES)
     await h.cycles(200)
-    locked = any(row["lock"] for row in h.history)
+    locked = next((number for number, row in enumerate(h.history) if row["lock"]), None)
+    lost = next((number for number, row in enumerate(h.history) if row["lol"]), None)
     injected = h.history[-1]["inj_en"]
-    record(name, failed is not None and not locked and not injected,
-           f"cal_fail at cycle {failed}, lock seen {locked}, INJ_EN at the end {injected}")
+    record(name, failed is not None and locked is None and not injected,
+           f"cal_fail at cycle {failed}, lock at cycle {locked}, lol at cycle {lost}, INJ_EN at the end {injected}")
 
 
 @cocotb.test()

@@ -188,3 +188,42 @@ def test_gear_zero_runs_one_lsb_a_cycle():
     steps = np.diff(codes)
     assert set(steps[steps != 0]) == {1}
     assert codes[-1] - 500 == 9
+
+
+# PLANT AGAINST THE REFERENCE-RATE EQUATIONS
+
+def test_plant_settles_where_the_equations_do():
+    from model.plant import Plant
+
+    params = model_params.from_dict(linear_table(beta=0.5, offset=2 * PS))
+    writes = loop.manual_start(0, 520, 16)
+    controller = Controller()
+    plant = Plant(params, ratio=16, ring_noise=False, reference_noise=False, detector_noise=False)
+    pins = [(False, 0), (False, 0)]
+    codes, phases = [], []
+    for cycle in range(1200):
+        controller.tick(pins[0][0], pins[0][1], writes[cycle] if cycle < len(writes) else None)
+        result = plant.step(controller.coarse, controller.fine, controller.ratio, controller.inj_en,
+                            controller.div_sync)
+        pins = [pins[1], (result["early"], len(result["divided"]))]
+        codes.append(controller.fine)
+        phases.append(result["phase_after"])
+        if cycle > 30:
+            assert len(result["divided"]) == 1
+
+    trace = loop.track(params, 16, 0, 520, 1200, noise=False)
+    assert np.mean(codes[-256:]) == pytest.approx(trace["fine"][-256:].mean(), abs=0.5)
+    assert np.mean(phases[-256:]) == pytest.approx(trace["phase"][-256:].mean(), abs=0.3 * PS)
+    drift = 16 * np.array([params.period(0, int(code)) for code in codes[-256:]]) - T_REF
+    assert drift.mean() == pytest.approx(2 * PS, abs=0.15 * PS)
+
+
+def test_detector_aliases_past_half_a_reference_period():
+    from model.plant import Plant
+
+    params = model_params.from_dict(linear_table())
+    plant = Plant(params, ratio=16, ring_noise=False, reference_noise=False, detector_noise=False,
+                  period_shift=300 * PS / 16)
+    decisions = [plant.step(0, 512, 16, False, cycle == 0)["early"] for cycle in range(9)]
+    assert decisions[4] is False                 # 1.2 ns late
+    assert decisions[8] is True                  # 2.4 ns late reads as early
