@@ -8,6 +8,7 @@ def figures(params, plot_path=None):
     bandwidth, _, _ = loop.tracking_bandwidth(params)
     (worst_time, worst_key), times = loop.cold_start_worst(params)
     jitter, parts = noise.random_jitter(params, bandwidth)
+    ripple = loop.supply_jitter(params)
     if plot_path is not None:
         noise.plot(params, bandwidth, plot_path)
 
@@ -20,6 +21,7 @@ def figures(params, plot_path=None):
         "rj_ring_ps": parts["ring"] * 1e12,
         "rj_reference_ps": parts["reference"] * 1e12,
         "rj_detector_ps": parts["detector"] * 1e12,
+        "supply_jitter_pp_ps": ripple * 1e12,
     }, missed
 
 

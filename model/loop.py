@@ -49,12 +49,12 @@ def automatic_start(ratio, gear=control.GEAR_TOP):
 # TRACKING IN LOCK
 # The reference-rate loop with the divider counting the injected edge. The phase is taken modulo the
 # ring period about the null, and a wrap under injection is a count slip. Each cycle:
-#   drift  = N * period(codes) - T_ref + supply + noise
+#   drift  = N * period(codes) - T_ref - N * period * sensitivity * ripple + noise
 #   phase += drift
 #   phase -= correction(phase)                 (injection, measured curve)
 #   early  = phase < null + offset + noise     (detector, registered by the logic next edge)
 def track(params, ratio, coarse, fine, cycles, phase=None, writes=(), drift=None, reference_step=None,
-          noise=True, seed=1):
+          supply=None, noise=True, seed=1):
     rng = np.random.default_rng(seed)
     ring_sigma = ring_jitter_per_cycle(params) if noise else 0.0
     detector_sigma = params.detector_noise if noise else 0.0
@@ -73,6 +73,8 @@ def track(params, ratio, coarse, fine, cycles, phase=None, writes=(), drift=None
         target = params.period(controller.coarse, controller.fine)
         period = target + (period - target) * lag
         step = ratio * period - params.t_ref
+        if supply is not None:
+            step -= ratio * period * params.supply_sensitivity * supply(cycle / params.f_ref)
         if drift is not None:
             step += drift(cycle)
         if noise:
@@ -124,6 +126,26 @@ def _settle(params, ratio, coarse, fine, limit=4000):
     if locked is None:
         raise ValueError(f"no lock at N = {ratio} from codes {coarse}, {fine} within {limit} cycles")
     return locked
+
+
+# SUPPLY RIPPLE
+def supply_jitter(params, ratio=16, ripple_pp=5e-3, frequency=20e6, cycles=600, noise=False):
+    """Peak-to-peak phase error under a sinusoidal supply ripple with tracking frozen in lock."""
+    coarse, fine = locked_codes(params, ratio)
+    settle = _settle(params, ratio, coarse, fine)
+    freeze = [None] * settle + [Bus(True, True, control.ADDR_CONTROL, control.CONTROL_ENABLE
+                                    | control.CONTROL_MANUAL | control.CONTROL_FREEZE | control.GEAR_TOP << 4)]
+    start = settle + 8
+
+    def ripple(time):
+        return ripple_pp / 2 * math.sin(2 * math.pi * frequency * (time - start / params.f_ref)) \
+            if time >= start / params.f_ref else 0.0
+
+    trace = track(params, ratio, coarse, fine, start + cycles, writes=freeze, supply=ripple, noise=noise)
+    window = trace["phase"][start + cycles // 4:]
+    if np.any(trace["slip"][start:]):
+        raise ValueError("the ring slipped a cycle under the ripple")
+    return float(np.ptp(window))
 
 
 # TRACKING BANDWIDTH

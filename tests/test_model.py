@@ -227,3 +227,12 @@ def test_detector_aliases_past_half_a_reference_period():
     decisions = [plant.step(0, 512, 16, False, cycle == 0)["early"] for cycle in range(9)]
     assert decisions[4] is False                 # 1.2 ns late
     assert decisions[8] is True                  # 2.4 ns late reads as early
+
+
+# SUPPLY
+
+@pytest.mark.parametrize("volts", [1e-3, -2e-3])
+def test_supply_step_moves_the_drift_by_the_sensitivity(volts):
+    params = model_params.from_dict(linear_table(bits=[0.0] * 10))
+    trace = loop.track(params, 16, 0, 512, 20, supply=lambda time: volts, noise=False)
+    assert trace["drift"][10] == pytest.approx(-16 * T_REF / 16 * 1.4 * volts, rel=1e-9)

@@ -181,7 +181,8 @@ the noise, bank lag and divider delay, and are test inputs, not measurements.
 |---|---|
 | tracking_bw_mhz | Lock at N = 16 and gear 5 with the corner's noise. A sinusoidal drift of one fine LSB a cycle is swept from 50 kHz to 20 MHz, and the bandwidth is the frequency at which the loop's own correction (N times the period change the fine code makes) falls to -3 dB against it. A bang-bang loop's bandwidth depends on the disturbance, so it holds for one LSB. |
 | cold_start_us | Control write to the lock flag, worst of N = 12 to 18 and four start phases each, with noise. A start that does not lock within 20 µs makes it nan. |
-| rj_ps | An estimate from linearised transfers over 10 kHz to 125 MHz: the ring's L(f) high-passed by the injection (the discrete form of a corner at about beta f_ref / 2 pi) and by the tracking loop, the reference noise low-passed by the injection, and the detector noise low-passed by the tracking loop. |
+| rj_ps | An estimate from linearised transfers over 10 kHz to 125 MHz: the ring's L(f) high-passed by the injection (the discrete form of a corner at about beta f_ref / 2 pi, for the phase just before the pulse) and by the tracking loop, the reference noise low-passed by the injection, and the detector noise low-passed by the tracking loop. `--plot` draws these by source. |
+| supply_jitter_pp_ps | Peak-to-peak phase error for 5 mV pp of supply ripple at 20 MHz, tracking frozen in lock at N = 16, without noise. It is a model estimate beside the supply bench's transistor row. |
 
 `model.figures.step_response_ps` gives the phase error a cycle after a 20 ps reference phase step from lock,
 for comparison with the transistor loop. The calibration port takes the RTL's coarse rule, frame limits and
@@ -192,6 +193,7 @@ not a measurement):
 |---|---|---|---|
 | Tracking bandwidth (MHz) | 0.39 | 0.47 | 0.37 |
 | Random jitter, estimate (ps rms) | 1.22 | 1.53 | 1.09 |
+| Supply ripple, tracking frozen (ps pp) | 26.3 | 28.8 | 32.9 |
 | Cold start, worst (µs) | nan: 5 of 28 starts stay unlocked | nan: 2 of 28 | nan: 9 of 28 |
 
 The cold starts that do not lock are described in `doc/failures/cold-start-stranded-code.md`.
@@ -199,15 +201,16 @@ The cold starts that do not lock are described in `doc/failures/cold-start-stran
 The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
 `rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
 cycle, at the edge times the plant gives. It prints each case and `failures = N`. With the typed-in files, on
-the RTL whose frames take their sign from the divided-edge count, it took 217 s of CPU and 7 of its 15 cases
+the RTL whose frames take their sign from the divided-edge count, it took 218 s of CPU and 7 of its 16 cases
 failed:
 
 | Case | Result |
 |---|---|
 | tracking_port (manual start at tt, N = 16, port against RTL every cycle) | pass |
+| dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | pass |
 | cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail: 4 ratios missed at each corner |
-| cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | fail: no cal_fail, lock flagged |
-| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | fail: no cal_fail, lock flagged |
+| cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | fail: no cal_fail, lock flagged at cycle 1541 and lol at 2502 |
+| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | fail: no cal_fail, lock flagged at cycle 1542 and lol at 2503 |
 | dr6_ss_n18, dr6_ff_n12 | pass at ss (4.65 µs), fail at ff |
 | ratio_write_in_lock (manual, 16 to 13), dr7_ratio_17 (automatic, 16 to 17) | pass |
 | refused_writes, count_slip | pass |
@@ -215,8 +218,8 @@ failed:
 | dr4_coarse (every ratio, corner and 4 window phases) | pass |
 | rtl_reset (`make test-rtl-reset`) | pass |
 
-On the RTL before that change, whose frames took the detector's sign, the same bench took 154 s of CPU and
-6 cases failed: every DR3 start inside the fine reach ended within 4.02 ps of drift a cycle (lock range
+On the RTL before that change, whose frames took the detector's sign, the same bench (without dr5_starts)
+took 154 s of CPU and 6 cases failed: every DR3 start inside the fine reach ended within 4.02 ps of drift a cycle (lock range
 8.1 ps), cold start missed N = 12 and 13 at tt and N = 12, 15, 16 and 17 at ff, and the other misses were the
 same. The misses are described in `doc/failures/frame-count-sign.md`,
 `doc/failures/cold-start-stranded-code.md` and `doc/failures/frames-alias-out-of-reach.md`.
