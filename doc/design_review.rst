@@ -53,21 +53,26 @@ Findings
      - Frame search without redundancy ends outside the lock range in 12 to 35% of modelled cold
        starts.
      - Step halves only on a sign reversal, schedule (64, 8), (32, 16), (16, 32), (8, 64), (8, 128).
-     - Logic bench around the model (not built).
-     - open
+     - Logic bench around the model (``signoff sim signoff/alginjectclock.toml logic``), case
+       dr3_frames, with typed-in model parameters.
+     - open: with the frame sign from the detector every start inside the fine reach ended within
+       4.02 ps of drift a cycle (lock range 8.1 ps); with the sign from the divided-edge count 148 of
+       208 end outside it, and 16 of 32 targets outside the reach get no cal_fail
    * - DR4
      - high
      - Coarse windows of 8 cycles leave the search 400 MHz off at N = 13.
      - 64-cycle windows on every coarse step.
-     - Logic bench over every ratio (not built).
-     - open
+     - Logic bench over every ratio, corner and four window phases, case dr4_coarse.
+     - met in the logic bench with typed-in model parameters (84 runs, every coarse end point inside
+       the fine reach); open until the model bench's measured parameters are used
    * - DR5
      - high
      - Gear 0 limit-cycles, and a jump to gear 5 strands the code, so lock comes late and loss of
        lock rises falsely.
      - Gear 0 for 16 cycles, then up by one every 8 cycles to 5. Lock window and loss of lock start
        at gear 5, one-sign threshold 128 cycles.
-     - RTL sequence test (gear schedule, lock window). Loop run lock row.
+     - RTL sequence test (gear schedule, lock window). Loop run lock row. Logic bench case
+       dr5_starts (passes: starts at ±4 LSB and ±60 ps lock and keep lol low).
      - open: the RTL sequence test passes, and at tt the loop locks (``make loop`` and CI: settling
        run locked in 24 ns with the lock flag at 538 ns, and the transistor run from lock passed its
        count and sign checks), but the lock row is not met at ss (the run from lock fails its sign
@@ -78,14 +83,17 @@ Findings
        the target (ss, N = 18).
      - A coarse rail is no failure. cal_fail only when the fine code ends within 8 LSB of a rail
        with the sign pointing outward.
-     - Logic bench with the ss and ff models (not built). Ring bench range rows.
-     - open
+     - Logic bench with the ss and ff models, cases dr6_ss_n18, dr6_ff_n12 and
+       dr6_ring_below_target. Ring bench range rows.
+     - open: ss at N = 18 locks, ff at N = 12 does not, and a ring topping out at 4.4 GHz gets lock
+       instead of cal_fail (logic bench, typed-in model parameters)
    * - DR7
      - medium
      - A ratio write while locked keeps the ring at the old frequency with lock asserted.
      - An accepted ratio write while enabled drops INJ_EN and lock and restarts the sequence.
-     - RTL sequence test (ratio write while enabled).
-     - closed (RTL sequence test passes)
+     - RTL sequence test (ratio write while enabled). Logic bench case dr7_ratio_17.
+     - closed (RTL sequence test passes; in the logic bench lock falls and returns at N = 17 with
+       the free ring 3.4 ps a cycle off 4.25 GHz, inside the lock range)
    * - DR8
      - medium
      - The whole transistor loop may exceed 30 minutes a corner.
