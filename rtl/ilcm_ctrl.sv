@@ -40,8 +40,8 @@ module ilcm_ctrl #(
     localparam int HOLD_CYCLES = 3;        // div_sync fall to first accumulator step
 
     // CALIBRATION
-    localparam int COUNT_BITS      = 12;
-    localparam int COARSE_SETTLE   = 4;    // code change to window start, covers the synchroniser
+    localparam int COUNT_BITS      = 12;   // no wrap inside a window below 4 divided edges a cycle
+    localparam int COARSE_SETTLE   = 6;    // covers the divider restart, the bank and the synchroniser
     localparam int COARSE_WINDOW   = 64;
     localparam int FINE_MIDSCALE   = 512;
     localparam int FRAME_STAGES    = 5;
@@ -125,7 +125,7 @@ module ilcm_ctrl #(
     logic [7:0] one_sign_count;
 
     logic [COUNT_BITS-1:0] lock_mark;
-    logic [9:0]            lock_cycle;
+    logic [$clog2(LOCK_COUNT)-1:0] lock_cycle;
     logic                  lock_marked;
 
     // BUS DECODE
@@ -290,9 +290,12 @@ module ilcm_ctrl #(
     logic                  frame_fast;
     logic [7:0] frame_cycles;
     logic [9:0] frame_step;
+    logic [9:0] frame_next_step;
+    logic [9:0] frame_move;
     logic [2:0] frame_limit;
     logic       frame_end;
     logic       frame_reversal;
+    logic       frame_turn;
     logic       frame_last;
     logic [10:0] frame_raised;
     logic [9:0] frame_fine;
@@ -300,25 +303,32 @@ module ilcm_ctrl #(
 
     always_comb begin
         case (frame_stage)
-            3'd0:    begin frame_step = 10'd64; frame_cycles = 8'd8;   end
-            3'd1:    begin frame_step = 10'd32; frame_cycles = 8'd16;  end
-            3'd2:    begin frame_step = 10'd16; frame_cycles = 8'd32;  end
-            3'd3:    begin frame_step = 10'd8;  frame_cycles = 8'd64;  end
-            default: begin frame_step = 10'd8;  frame_cycles = 8'd128; end
+            3'd0:    begin frame_step = 10'd64; frame_next_step = 10'd32; frame_cycles = 8'd8;   end
+            3'd1:    begin frame_step = 10'd32; frame_next_step = 10'd16; frame_cycles = 8'd16;  end
+            3'd2:    begin frame_step = 10'd16; frame_next_step = 10'd8;  frame_cycles = 8'd32;  end
+            3'd3:    begin frame_step = 10'd8;  frame_next_step = 10'd8;  frame_cycles = 8'd64;  end
+            default: begin frame_step = 10'd8;  frame_next_step = 10'd4;  frame_cycles = 8'd128; end
         endcase
     end
+
+    // A reversal puts the target between this code and the last, so the move that follows it
+    // already takes the next step. At the last stage only a reversal between two of its own frames
+    // counts, because the 64-cycle frames before it carry twice the restart error. That reversal
+    // moves half a step and ends the frames.
 
     assign frame_limit    = frame_stage == 3'd0 ? 3'(FIRST_FRAMES - 1) : 3'(LATER_FRAMES - 1);
     assign frame_end      = state == FRAME && calibration_count == frame_cycles + 8'd2;
     assign frame_edges    = count_now - count_mark;
     assign frame_fast     = frame_edges >= COUNT_BITS'(frame_cycles);
     assign frame_reversal = frame_sign_seen && frame_fast != frame_sign;
+    assign frame_turn     = frame_reversal && (frame_stage != 3'(FRAME_STAGES - 1) || frame_repeat != '0);
     assign frame_last     = frame_stage == 3'(FRAME_STAGES - 1)
-                            && (frame_reversal || frame_repeat == frame_limit);
-    assign frame_raised   = {1'b0, fine} + {1'b0, frame_step};
+                            && (frame_turn || frame_repeat == frame_limit);
+    assign frame_move     = frame_turn ? frame_next_step : frame_step;
+    assign frame_raised   = {1'b0, fine} + {1'b0, frame_move};
 
     assign frame_fine = frame_fast ? (frame_raised[10] ? 10'd1023 : frame_raised[9:0])
-                                   : (fine < frame_step ? 10'd0 : fine - frame_step);
+                                   : (fine < frame_move ? 10'd0 : fine - frame_move);
 
     assign frame_outward = frame_fast ? frame_fine > 10'(1023 - RAIL_MARGIN)
                                       : frame_fine < 10'(RAIL_MARGIN);
@@ -411,7 +421,7 @@ module ilcm_ctrl #(
 
                         if (!frame_last) begin
                             div_sync <= 1'b1;
-                            if (frame_reversal || frame_repeat == frame_limit) begin
+                            if (frame_turn || frame_repeat == frame_limit) begin
                                 frame_stage  <= frame_stage + 1'b1;
                                 frame_repeat <= '0;
                             end else begin

@@ -190,10 +190,12 @@ module tb_calibration;
     endfunction
 
     // FRAME MONITOR
-    // Every frame must last M + 3 cycles and move the code by its step, and the step may change
-    // only after a sign reversal or once the frames allowed at a step are used up.
+    // Every frame must last M + 3 cycles and move the code by its step, or by the next step after
+    // a sign reversal (half a step at the last stage, where only a reversal between two of its own
+    // frames counts). The stage must advance after a reversal or once the frames allowed at a
+    // stage are used up, and only then.
     int   frame_lengths [5] = '{11, 19, 35, 67, 131};
-    int   frame_steps   [5] = '{64, 32, 16, 8, 8};
+    int   frame_steps   [6] = '{64, 32, 16, 8, 8, 4};
     int   frame_limits  [5] = '{8, 4, 4, 4, 4};
     int   frame_total;
     int   frame_stage;
@@ -213,6 +215,7 @@ module tb_calibration;
         int length;
         int stage;
         int move;
+        int expected_move;
         length = edge_number - frame_start;
         stage  = -1;
         foreach (frame_lengths[index])
@@ -225,8 +228,6 @@ module tb_calibration;
         move = int'(fine_after) - int'(fine_before);
         if (move != 0) frame_sign = move > 0 ? 1 : -1;
         else           frame_sign = fine_before == 10'd0 ? -1 : 1;
-        if (move != frame_steps[stage] * frame_sign && fine_after != 10'd0 && fine_after != 10'd1023)
-            frame_error($sformatf("move %0d in a frame of %0d cycles", move, length));
 
         if (frame_total > 0) begin
             if (stage == frame_stage && frame_reversal)
@@ -244,9 +245,22 @@ module tb_calibration;
         if (frame_repeats > frame_limits[frame_stage])
             frame_error($sformatf("%0d frames at stage %0d", frame_repeats, frame_stage));
 
-        frame_reversal    = frame_total > 0 && frame_sign != frame_sign_before;
+        frame_reversal    = frame_total > 0 && frame_sign != frame_sign_before
+                            && !(stage == 4 && frame_repeats == 1);
         frame_sign_before = frame_sign;
         frame_total++;
+
+        expected_move = frame_steps[frame_reversal ? stage + 1 : stage] * frame_sign;
+        if (move != expected_move && fine_after != 10'd0 && fine_after != 10'd1023)
+            frame_error($sformatf("move %0d in a frame of %0d cycles, expected %0d", move, length,
+                                  expected_move));
+    endtask
+
+    // The frames may end only at the last stage, on a reversal or with its frames used up.
+    task automatic frames_ended();
+        if (frame_stage != 4 || !(frame_reversal || frame_repeats == frame_limits[4]))
+            frame_error($sformatf("frames ended at stage %0d after %0d frames there, reversal %b",
+                                  frame_stage, frame_repeats, frame_reversal));
     endtask
 
     // CALIBRATION RUN
@@ -286,7 +300,7 @@ module tb_calibration;
             tick();
         end
         coarse_edges = edge_number - start_edge;
-        check(coarse_edges == 6 * 68, "coarse search takes 6 windows of 68 cycles",
+        check(coarse_edges == 6 * 70, "coarse search takes 6 windows of 70 cycles",
               $sformatf("%0d cycles", coarse_edges));
         check(div_sync === 1'b1, "first frame starts as the coarse search ends");
 
@@ -313,6 +327,7 @@ module tb_calibration;
             end
             fine_before = fine;
         end
+        frames_ended();
         check(frame_errors == 0, "frame schedule", $sformatf("%0d errors", frame_errors));
         check(frame_total >= 2 && frame_total <= 24, "frames bounded",
               $sformatf("%0d frames", frame_total));
