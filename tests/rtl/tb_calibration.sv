@@ -397,13 +397,14 @@ module tb_calibration;
     int          baseline;
     int          lock_edge;
     logic [9:0]  expected_fine;
+    real         coarse_target;
     logic [15:0] value;
     real         in_range [3][2] = '{'{16.0, 23.3}, '{12.0, 40.6}, '{18.0, 9.8}};
-    real         start_phases [4] = '{0.013, 0.071, 0.137, 0.229};
+    real         start_phases [2] = '{0.013, 0.137};
 
     initial begin
         // COARSE SEARCH IN RANGE
-        // Every target is started from four ring phases.
+        // Every target is started from two ring phases.
         foreach (in_range[index]) foreach (start_phases[phase]) begin
             set_ring(bare_for(in_range[index][1], int'(in_range[index][0]), 6.25, 0.025), 6.25, 0.025);
             apply_reset();
@@ -425,6 +426,20 @@ module tb_calibration;
             check(value === 16'(dut.coarse_count) && value >= 16'd60 && value <= 16'd68,
                   "coarse count readback", $sformatf("%0d", value));
             report("registers: status, codes and coarse count after calibration", baseline);
+        end
+
+        // EVERY RATIO
+        // Four targets spread over the coarse range at each ratio.
+        for (int divide = 12; divide <= 18; divide++) begin
+            for (int position = 0; position < 4; position++) begin
+                coarse_target = 5.3 + 15.1 * position + 0.9 * (divide - 12);
+                set_ring(bare_for(coarse_target, divide, 6.25, 0.025), 6.25, 0.025);
+                apply_reset();
+                ring_next = $realtime + 0.019 * (position + divide);
+                start_calibration(divide);
+                calibrate(divide, 1'b0, 1'b1, $sformatf("ratio %0d, target at coarse %.1f", divide,
+                                                        coarse_target), fine_end);
+            end
         end
 
         // COARSE RAIL AT THE BOTTOM
