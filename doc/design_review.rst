@@ -53,14 +53,23 @@ Findings
      - Frame search without redundancy ends outside the lock range in 12 to 35% of modelled cold
        starts.
      - Step halves only on a sign reversal, schedule (64, 8), (32, 16), (16, 32), (8, 64), (8, 128).
-     - Logic bench around the model (not built).
-     - open
+       In ilcm_ctrl the move after a reversal already takes the next step, the last stage ends on a
+       reversal between two of its own frames, and the sign comes from the count of divided edges
+       (``doc/failures/frame-sign-alias.md``, ``doc/failures/frame-restart-bias.md``).
+     - ``make test-rtl-calibration`` (behavioural ring linear in the codes, every ratio). Logic bench
+       around the model (not built).
+     - open: in ``make test-rtl-calibration`` the frames of all 39 runs that lock end within 8 LSB
+       of the target, but the sweep of the start error over ±150 MHz with 16 restart phases and each
+       corner's bank weights has not been run
    * - DR4
      - high
      - Coarse windows of 8 cycles leave the search 400 MHz off at N = 13.
-     - 64-cycle windows on every coarse step.
-     - Logic bench over every ratio (not built).
-     - open
+     - 64-cycle windows on every coarse step, each after 6 cycles for the divider restart, the bank
+       and the synchroniser.
+     - ``make test-rtl-calibration`` (four targets at every ratio, behavioural ring). Logic bench over
+       every ratio, corner model and window phase (not built).
+     - open: in ``make test-rtl-calibration`` every coarse end point is within a count of the target
+       and inside the fine reach, but no corner model has been run
    * - DR5
      - high
      - Gear 0 limit-cycles, and a jump to gear 5 strands the code, so lock comes late and loss of
@@ -78,14 +87,19 @@ Findings
        the target (ss, N = 18).
      - A coarse rail is no failure. cal_fail only when the fine code ends within 8 LSB of a rail
        with the sign pointing outward.
-     - Logic bench with the ss and ff models (not built). Ring bench range rows.
-     - open
+     - ``make test-rtl-calibration``: coarse rails at 0 and 63 that still lock, and a ring 1 ps a
+       period short of the target and one topping out at 4.4 GHz (N = 18) that set cal_fail
+       (behavioural ring). Logic bench with the ss and ff models (not built). Ring bench range rows.
+     - open: the behavioural cases pass, the ss and ff model cases have not been run
    * - DR7
      - medium
      - A ratio write while locked keeps the ring at the old frequency with lock asserted.
-     - An accepted ratio write while enabled drops INJ_EN and lock and restarts the sequence.
-     - RTL sequence test (ratio write while enabled).
-     - closed (RTL sequence test passes)
+     - An accepted ratio write while enabled drops INJ_EN and lock and restarts the sequence, from
+       the coarse search when it was started by calibration.
+     - RTL sequence test (ratio write in manual mode). ``make test-rtl-calibration``: lock at 16,
+       write 17, lock falls, calibration restarts and locks again with the ring at 4.25 GHz
+       (behavioural ring).
+     - closed (both tests pass)
    * - DR8
      - medium
      - The whole transistor loop may exceed 30 minutes a corner.
@@ -108,10 +122,12 @@ Findings
      - A supply step makes the ring slip by more than the lock range. The detector sign then
        reverses every 44 cycles, so the one-sign rule never fires and lock stays asserted while the
        output is 46 MHz off.
-     - None yet. Planned: count DIVCLK while injection is enabled and flag loss of lock when the
-       count over 1024 reference cycles is off by two or more.
-     - Logic bench case (not built).
-     - open
+     - ilcm_ctrl counts DIVCLK and, after an automatic calibration, flags loss of lock when the
+       count over 1024 reference cycles differs from 1024 by two or more. The window is armed at
+       gear 5 with the other rules.
+     - ``make test-rtl-calibration``: in lock, three windows pass without lol, one lost DIVCLK pulse
+       raises none and three raise lol (behavioural ring and divider).
+     - closed (RTL calibration test passes). A supply step has not been run in a model.
    * - R3
      - high
      - Gear 0 runs its 16 cycles while the divider is still one ring period off, so it drives the

@@ -73,8 +73,8 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## Running it
 
-The project needs ngspice 45 (with the OSDI BSIM-CMG model of the PDK), Icarus Verilog 13, Python 3 with NumPy
-and Matplotlib, GNU make, the ASAP7 PDK under `PDK_ROOT`, and the sign-off tool `signoff`. `signoff` is the
+The project needs ngspice 45 (with the OSDI BSIM-CMG model of the PDK), Icarus Verilog 13, Yosys 0.69 (with its
+built-in `read_slang`), Python 3 with NumPy and Matplotlib, GNU make, the ASAP7 PDK under `PDK_ROOT`, and the sign-off tool `signoff`. `signoff` is the
 project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failure is on the pending list.
 
@@ -83,7 +83,7 @@ On a fresh machine, from the repository root:
 | What | Command |
 |---|---|
 | Main job: the closed loop at the typical corner, printing its figures | `make loop` |
-| Tests (measurements, RTL reset and sequence tests, d_cosim smoke run) | `make test` |
+| Tests (measurements, RTL reset, sequence and calibration tests, Yosys lint, d_cosim smoke run) | `make test` |
 
 `.ci/run` installs the Python packages, builds the RTL image, runs `make test`, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. Other targets: `make ring`, `make inject`,
@@ -147,6 +147,91 @@ settling run, second core probe and run from lock) needed about 95 minutes and s
 without the second probe and with the shorter code search it took 80.
 In CI the spec check (ring and loop benches at three corners, side by side) took about 1,660 s of wall time
 before the settling run moved to the 1 ps step.
+
+## Controller
+
+ilcm_ctrl (`rtl/ilcm_ctrl.sv`) runs on clk_ref. A start with manual cleared calibrates the ring before
+injection:
+
+- Coarse search. A DIV_SYNC pulse clears the divider, injection is off and the fine code is held at 512. Each
+  of the six binary-search steps waits 6 cycles and then counts DIVCLK rising edges over 64 reference cycles. A
+  count of 64 or more keeps the trial bit, because a larger code means more capacitance and a slower ring. The
+  search takes 420 cycles, and a result on a rail is not a failure.
+- Fine frames. DIV_SYNC restarts the divider, the ring runs free for M cycles, and the frame closes M + 3
+  cycles after DIV_SYNC rose. M or more divided edges over the M cycles mean a fast ring and raise the fine
+  code. The schedule of step and M is (64, 8), (32, 16), (16, 32), (8, 64), (8, 128). A frame whose sign
+  reverses against the previous one moves by the next step and advances the stage. Otherwise the stage
+  repeats, for at most 8 frames at the first stage and 4 at the others. The frames end on a reversal between
+  two frames of the last stage, which moves 4 LSB, or after its fourth frame.
+- If the fine code then lies within 8 LSB of a rail with the sign pointing outward, cal_fail is set,
+  injection stays off and lock is never asserted. Otherwise INJ_EN rises and the sequence of a manual start
+  follows: DIV_SYNC 16 cycles later, the hold, gear 0 and the gear ramp, the lock window and loss of lock.
+
+The frame's sign is taken from the count of divided edges and not from the detector. Both agree to within the
+skew between clk_ref and the detector clock, but the detector aliases once the drift over a frame passes half
+a reference period, and at a rail with an unreachable target it then moved the code off the rail
+(`doc/failures/frame-sign-alias.md`).
+
+DIVCLK is counted in its own clock domain by a 12-bit Gray counter, which two flops synchronise into clk_ref,
+so every sample is the count at the clk_ref edge or one less. After an automatic calibration, loss of lock is
+also flagged when the count over a 1024-cycle window, armed at gear 5 with the other rules, differs from 1024
+by 2 or more. A manual start loads the presets and skips both the calibration and the count rule, because
+manual mode may run with the divider stopped. An accepted ratio write while the sequence runs drops INJ_EN and
+lock, and the sequence starts again on the next cycle, from the coarse search unless manual is set.
+
+In `make test-rtl-calibration` (behavioural ring with 6.25 ps a coarse step and 0.025 ps a fine LSB, every
+ratio) a calibration from start to INJ_EN takes 906 to 1,404 cycles in the 39 runs that lock, and their frames
+end within 8 LSB of the target. The two runs with an unreachable target set cal_fail after 1,516 cycles. These
+figures come from that behavioural model, not from transistors.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | 250 MHz reference, clocks every register except the DIVCLK counter |
+| rst_n | in | 1 | asynchronous reset, active low |
+| div_clk | in | 1 | DIVCLK from the divider, asynchronous to clk_ref |
+| early | in | 1 | detector decision, high when DIVCLK is early (ring fast), sampled on clk_ref |
+| sel | in | 1 | register access in this cycle |
+| write | in | 1 | high for a write, low for a read |
+| addr | in | 4 | register address |
+| wdata | in | 16 | write data |
+| rdata | out | 16 | read data, registered on the clk_ref edge of the read |
+| coarse | out | 6 | coarse bank code |
+| fine | out | 10 | fine bank code |
+| ratio | out | 5 | divide ratio N, taken from the ratio register at each start |
+| inj_en | out | 1 | injection enable |
+| div_sync | out | 1 | divider restart, one cycle |
+| lock | out | 1 | lock |
+| lol | out | 1 | loss of lock, cleared by the next start |
+| cal_fail | out | 1 | calibration failed, cleared by the next start or by clearing enable |
+
+The parameters COARSE_RESET (32), FINE_RESET (512) and RATIO_RESET (16) set the reset values of the coarse
+and fine outputs, of their presets and of the ratio.
+
+### Registers
+
+A write takes effect on the clk_ref edge at which sel and write are high. Addresses 8 to 15 and unlisted bits
+read 0, and writes to them and to read-only registers are ignored.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | RW | 0 | enable, clearing it drops INJ_EN, lock, lol and cal_fail on the next edge |
+| 0x0 | CONTROL | 1 | W, reads 0 | 0 | start, begins calibration (manual 0) or the manual sequence (manual 1) on the next edge if enable is set |
+| 0x0 | CONTROL | 2 | RW | 0 | manual, start from the presets without calibration |
+| 0x0 | CONTROL | 3 | RW | 0 | freeze, holds the tracking loop's code and gear |
+| 0x0 | CONTROL | 6:4 | RW | 5 | gear limit, a value above 5 is stored as 5 |
+| 0x1 | RATIO | 4:0 | RW | 16 | divide ratio, 12 to 18; a write outside that range or with bits 15:5 set is refused and sets the ratio error, an accepted one clears it |
+| 0x2 | COARSE_PRESET | 5:0 | RW | 32 | coarse code of a manual start |
+| 0x3 | FINE_PRESET | 9:0 | RW | 512 | fine code of a manual start |
+| 0x4 | STATUS | 0 | R | 0 | lock |
+| 0x4 | STATUS | 1 | R | 0 | lol |
+| 0x4 | STATUS | 2 | R | 0 | cal_fail |
+| 0x4 | STATUS | 3 | R | 0 | inj_en |
+| 0x4 | STATUS | 4 | R | 0 | ratio error, the last ratio write was refused |
+| 0x4 | STATUS | 7:5 | R | 0 | calibration state: 0 idle or manual sequence, 1 coarse search, 2 frames, 3 calibrated (injection sequence or tracking), 4 failed |
+| 0x4 | STATUS | 10:8 | R | 0 | gear |
+| 0x5 | FINE | 9:0 | R | 512 | fine code applied |
+| 0x6 | COARSE | 5:0 | R | 32 | coarse code applied |
+| 0x7 | COARSE_COUNT | 11:0 | R | 0 | DIVCLK rising edges in the last 64-cycle window of the coarse search |
 
 ## Documents
 

@@ -25,6 +25,8 @@ These notes record the design failures met while building the first loop, with t
 | cosim-outputs-stuck.md | RTL, cosim | Late reset, a missing image and an unknown ratio left logic outputs stuck |
 | tb-sequence-false-failures.md | RTL testbench | An Icarus `$isunknown` fault and two wrong expectations gave false failures |
 | gear-limit-write.md | RTL, cosim | A control write of 0x0007 would have set the gear limit to 0 |
+| frame-sign-alias.md | RTL | The detector's frame sign aliased at a rail, so an unreachable target did not set cal_fail |
+| frame-restart-bias.md | RTL | The divider restart's delay biased the frames, which ended 16 LSB off at N = 12 |
 | wrdata-tables.md | Measurement | wrdata tables with repeated time columns or repeated instants |
 | hann-window.md | Measurement | The Hann main lobe hid the reference spur in short windows |
 | loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
