@@ -278,9 +278,9 @@ module ilcm_ctrl #(
     assign coarse_window_end = calibration_count == 8'(COARSE_SETTLE - 1 + COARSE_WINDOW);
 
     // FINE FRAMES
-    // DIV_SYNC rises on edge S and divided edge k is compared with reference edge S + 1 + k, whose
-    // detector decision is in early_decision from edge S + 2 + k and whose count is in count_now
-    // on edge S + 3 + k. A frame of M cycles therefore closes on edge S + 3 + M.
+    // DIV_SYNC rises on edge S, and divided edge k falls due at reference edge S + 1 + k. The count
+    // of divided edges up to that reference edge is in count_now on edge S + 3 + k, so a frame of M
+    // cycles closes on edge S + 3 + M.
     //
     // The frame's sign is the count of divided edges between reference edges S + 1 and S + 1 + M
     // (M or more means a fast ring). The detector gives the same sign to within the skew between
@@ -288,18 +288,18 @@ module ilcm_ctrl #(
     // reference period, which a frame at a rail reaches when the target is out of reach.
     logic [COUNT_BITS-1:0] frame_edges;
     logic                  frame_fast;
-    logic [7:0] frame_cycles;
-    logic [9:0] frame_step;
-    logic [9:0] frame_next_step;
-    logic [9:0] frame_move;
-    logic [2:0] frame_limit;
-    logic       frame_end;
-    logic       frame_reversal;
-    logic       frame_turn;
-    logic       frame_last;
-    logic [10:0] frame_raised;
-    logic [9:0] frame_fine;
-    logic       frame_outward;
+    logic [7:0]            frame_cycles;
+    logic [9:0]            frame_step;
+    logic [9:0]            frame_next_step;
+    logic [9:0]            frame_move;
+    logic [2:0]            frame_limit;
+    logic                  frame_end;
+    logic                  frame_reversal;
+    logic                  frame_turn;
+    logic                  frame_last;
+    logic [10:0]           frame_raised;
+    logic [9:0]            frame_fine;
+    logic                  frame_outward;
 
     always_comb begin
         case (frame_stage)
@@ -341,12 +341,12 @@ module ilcm_ctrl #(
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= IDLE;
-            sequence_count <= '0;
-            inj_en         <= 1'b0;
-            div_sync       <= 1'b0;
-            coarse         <= 6'(COARSE_RESET);
-            ratio          <= 5'(RATIO_RESET);
+            state             <= IDLE;
+            sequence_count    <= '0;
+            inj_en            <= 1'b0;
+            div_sync          <= 1'b0;
+            coarse            <= 6'(COARSE_RESET);
+            ratio             <= 5'(RATIO_RESET);
             cal_fail          <= 1'b0;
             automatic_run     <= 1'b0;
             calibration_count <= '0;

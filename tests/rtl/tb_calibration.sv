@@ -274,7 +274,6 @@ module tb_calibration;
         real  count_expected;
         logic [15:0] value;
         logic [9:0]  fine_before;
-        logic        in_frames;
         int   inject_edge;
         int   baseline;
 
