@@ -37,8 +37,9 @@ FRACTION_HALF = 1 << (FRACTION_BITS - 1)
 # CALIBRATION
 COARSE_BITS = 6
 COARSE_WINDOW = 64
-COARSE_SETTLE = 4
+COARSE_SETTLE = 6
 FRAMES = ((64, 8), (32, 16), (16, 32), (8, 64), (8, 128))
+NEXT_STEPS = (32, 16, 8, 8, 4)
 FIRST_FRAMES = 8
 LATER_FRAMES = 4
 FINE_START = 512
@@ -59,7 +60,8 @@ class Bus:
 @dataclass
 class Controller:
     """Cycle model of ilcm_ctrl. The tracking path is exact. The calibration takes the RTL's coarse
-    rule, frame limits and cal_fail rule, but each frame's sign from the detector, as the plan has it."""
+    rule, frame schedule and cal_fail rule, but each frame's sign from the detector, as the plan has
+    it, where the RTL counts divided edges."""
 
     coarse_reset: int = 32
     fine_reset: int = 512
@@ -207,7 +209,7 @@ class Controller:
         elif auto_start:
             self.state = COARSE
             self.sequence_count = 0
-            self.inj_en = self.div_sync = False
+            self.inj_en, self.div_sync = False, True
             self.cal_fail = False
             self.search_bit = COARSE_BITS - 1
             self.coarse = 1 << self.search_bit
@@ -309,6 +311,7 @@ class Controller:
     # A window of 64 divided edges or more means a ring at or above the target, which needs more
     # capacitance, so the trial bit is kept.
     def _coarse_step(self, o, div_edges):
+        self.div_sync = False
         self.sequence_count = o.sequence_count + 1
         if o.sequence_count >= COARSE_SETTLE:
             self.edge_count = o.edge_count + div_edges
@@ -332,8 +335,9 @@ class Controller:
 
     # FRAME CALIBRATION
     # div_sync set at count 0 reloads the divider on the next injection instant, so the decision
-    # on the divided edge M cycles later is registered M + 2 edges after it. Each frame moves the
-    # code by its own step; a reversal or the frame limit moves to the next step.
+    # on the divided edge M cycles later is registered M + 2 edges after it. A reversal puts the
+    # target between the last two codes, so its move already takes the next step. At the last stage
+    # only a reversal between two of its own frames counts, and it ends the frames.
     def _frame_step(self, o, early_decision):
         self.div_sync = False
         self.sequence_count = o.sequence_count + 1
@@ -343,17 +347,20 @@ class Controller:
 
         fine = o.accumulator >> FRACTION_BITS
         sign = bool(early_decision)
+        final = o.frame_stage == len(FRAMES) - 1
         reversal = o.frame_sign is not None and sign != o.frame_sign
+        turn = reversal and (not final or o.frame_repeat != 0)
         limit = FIRST_FRAMES - 1 if o.frame_stage == 0 else LATER_FRAMES - 1
-        last = o.frame_stage == len(FRAMES) - 1 and (reversal or o.frame_repeat == limit)
-        code = min(fine + step, 1023) if sign else max(fine - step, 0)
+        last = final and (turn or o.frame_repeat == limit)
+        move = NEXT_STEPS[o.frame_stage] if turn else step
+        code = min(fine + move, 1023) if sign else max(fine - move, 0)
         outward = code > 1023 - RAIL_MARGIN if sign else code < RAIL_MARGIN
 
         self.sequence_count = 0
         self.frame_sign = sign
         if not last:
             self.div_sync = True
-            if reversal or o.frame_repeat == limit:
+            if turn or o.frame_repeat == limit:
                 self.frame_stage = o.frame_stage + 1
                 self.frame_repeat = 0
             else:

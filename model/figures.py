@@ -13,10 +13,13 @@ def figures(params, plot_path=None):
         noise.plot(params, bandwidth, plot_path)
 
     missed = sorted(key for key, value in times.items() if value is None)
+    locked = [value for value in times.values() if value is not None]
     return {
         "tracking_bw_mhz": bandwidth / 1e6,
         "cold_start_us": math.nan if worst_time is None else worst_time * 1e6,
         "cold_start_worst_ratio": worst_key[0],
+        "cold_start_unlocked": len(missed),
+        "cold_start_locked_worst_us": max(locked) * 1e6 if locked else math.nan,
         "rj_ps": jitter * 1e12,
         "rj_ring_ps": parts["ring"] * 1e12,
         "rj_reference_ps": parts["reference"] * 1e12,

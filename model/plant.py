@@ -68,11 +68,13 @@ class Plant:
         after = edge - reference
 
         # divider reload on the injected edge
+        # The arming latch keeps DIVCLK low through the reload edge, so the first divided edge
+        # comes N ring edges after it.
         divided = []
         for early_edge in edges:
             divided += self._count(early_edge, ratio)
         if div_sync:
-            self.countdown = 1
+            self.countdown = ratio + 1
         while edge < window_stop:
             divided += self._count(edge, ratio)
             edge += period

@@ -190,10 +190,12 @@ module tb_calibration;
     endfunction
 
     // FRAME MONITOR
-    // Every frame must last M + 3 cycles and move the code by its step, and the step may change
-    // only after a sign reversal or once the frames allowed at a step are used up.
+    // Every frame must last M + 3 cycles and move the code by its step, or by the next step after
+    // a sign reversal (half a step at the last stage, where only a reversal between two of its own
+    // frames counts). The stage must advance after a reversal or once the frames allowed at a
+    // stage are used up, and only then.
     int   frame_lengths [5] = '{11, 19, 35, 67, 131};
-    int   frame_steps   [5] = '{64, 32, 16, 8, 8};
+    int   frame_steps   [6] = '{64, 32, 16, 8, 8, 4};
     int   frame_limits  [5] = '{8, 4, 4, 4, 4};
     int   frame_total;
     int   frame_stage;
@@ -213,6 +215,7 @@ module tb_calibration;
         int length;
         int stage;
         int move;
+        int expected_move;
         length = edge_number - frame_start;
         stage  = -1;
         foreach (frame_lengths[index])
@@ -225,8 +228,6 @@ module tb_calibration;
         move = int'(fine_after) - int'(fine_before);
         if (move != 0) frame_sign = move > 0 ? 1 : -1;
         else           frame_sign = fine_before == 10'd0 ? -1 : 1;
-        if (move != frame_steps[stage] * frame_sign && fine_after != 10'd0 && fine_after != 10'd1023)
-            frame_error($sformatf("move %0d in a frame of %0d cycles", move, length));
 
         if (frame_total > 0) begin
             if (stage == frame_stage && frame_reversal)
@@ -244,9 +245,22 @@ module tb_calibration;
         if (frame_repeats > frame_limits[frame_stage])
             frame_error($sformatf("%0d frames at stage %0d", frame_repeats, frame_stage));
 
-        frame_reversal    = frame_total > 0 && frame_sign != frame_sign_before;
+        frame_reversal    = frame_total > 0 && frame_sign != frame_sign_before
+                            && !(stage == 4 && frame_repeats == 1);
         frame_sign_before = frame_sign;
         frame_total++;
+
+        expected_move = frame_steps[frame_reversal ? stage + 1 : stage] * frame_sign;
+        if (move != expected_move && fine_after != 10'd0 && fine_after != 10'd1023)
+            frame_error($sformatf("move %0d in a frame of %0d cycles, expected %0d", move, length,
+                                  expected_move));
+    endtask
+
+    // The frames may end only at the last stage, on a reversal or with its frames used up.
+    task automatic frames_ended();
+        if (frame_stage != 4 || !(frame_reversal || frame_repeats == frame_limits[4]))
+            frame_error($sformatf("frames ended at stage %0d after %0d frames there, reversal %b",
+                                  frame_stage, frame_repeats, frame_reversal));
     endtask
 
     // CALIBRATION RUN
@@ -260,7 +274,6 @@ module tb_calibration;
         real  count_expected;
         logic [15:0] value;
         logic [9:0]  fine_before;
-        logic        in_frames;
         int   inject_edge;
         int   baseline;
 
@@ -286,7 +299,7 @@ module tb_calibration;
             tick();
         end
         coarse_edges = edge_number - start_edge;
-        check(coarse_edges == 6 * 68, "coarse search takes 6 windows of 68 cycles",
+        check(coarse_edges == 6 * 70, "coarse search takes 6 windows of 70 cycles",
               $sformatf("%0d cycles", coarse_edges));
         check(div_sync === 1'b1, "first frame starts as the coarse search ends");
 
@@ -313,6 +326,7 @@ module tb_calibration;
             end
             fine_before = fine;
         end
+        frames_ended();
         check(frame_errors == 0, "frame schedule", $sformatf("%0d errors", frame_errors));
         check(frame_total >= 2 && frame_total <= 24, "frames bounded",
               $sformatf("%0d frames", frame_total));
@@ -382,13 +396,14 @@ module tb_calibration;
     int          baseline;
     int          lock_edge;
     logic [9:0]  expected_fine;
+    real         coarse_target;
     logic [15:0] value;
     real         in_range [3][2] = '{'{16.0, 23.3}, '{12.0, 40.6}, '{18.0, 9.8}};
-    real         start_phases [4] = '{0.013, 0.071, 0.137, 0.229};
+    real         start_phases [2] = '{0.013, 0.137};
 
     initial begin
         // COARSE SEARCH IN RANGE
-        // Every target is started from four ring phases.
+        // Every target is started from two ring phases.
         foreach (in_range[index]) foreach (start_phases[phase]) begin
             set_ring(bare_for(in_range[index][1], int'(in_range[index][0]), 6.25, 0.025), 6.25, 0.025);
             apply_reset();
@@ -410,6 +425,20 @@ module tb_calibration;
             check(value === 16'(dut.coarse_count) && value >= 16'd60 && value <= 16'd68,
                   "coarse count readback", $sformatf("%0d", value));
             report("registers: status, codes and coarse count after calibration", baseline);
+        end
+
+        // EVERY RATIO
+        // Four targets spread over the coarse range at each ratio.
+        for (int divide = 12; divide <= 18; divide++) begin
+            for (int position = 0; position < 4; position++) begin
+                coarse_target = 5.3 + 15.1 * position + 0.9 * (divide - 12);
+                set_ring(bare_for(coarse_target, divide, 6.25, 0.025), 6.25, 0.025);
+                apply_reset();
+                ring_next = $realtime + 0.019 * (position + divide);
+                start_calibration(divide);
+                calibrate(divide, 1'b0, 1'b1, $sformatf("ratio %0d, target at coarse %.1f", divide,
+                                                        coarse_target), fine_end);
+            end
         end
 
         // COARSE RAIL AT THE BOTTOM

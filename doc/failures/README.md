@@ -25,6 +25,8 @@ These notes record the design failures met while building the first loop, with t
 | cosim-outputs-stuck.md | RTL, cosim | Late reset, a missing image and an unknown ratio left logic outputs stuck |
 | tb-sequence-false-failures.md | RTL testbench | An Icarus `$isunknown` fault and two wrong expectations gave false failures |
 | gear-limit-write.md | RTL, cosim | A control write of 0x0007 would have set the gear limit to 0 |
+| frame-sign-alias.md | RTL | The detector's frame sign aliased at a rail, so an unreachable target did not set cal_fail |
+| frame-restart-bias.md | RTL | The divider restart's delay biased the frames, which ended 16 LSB off at N = 12 |
 | wrdata-tables.md | Measurement | wrdata tables with repeated time columns or repeated instants |
 | hann-window.md | Measurement | The Hann main lobe hid the reference spur in short windows |
 | loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
@@ -33,5 +35,4 @@ These notes record the design failures met while building the first loop, with t
 | settling-run-offset.md | Loop bench | The settling run balanced about 10 LSB below the transistors until its model divider took the bridges' delay into account (open at ss) |
 | dr1-start-phases.md | Loop bench | Settling runs from -60, +100, -100 and +125 ps do not lock at tt (open) |
 | cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows (open) |
-| frames-alias-out-of-reach.md | RTL, model | Frames alias for a ring out of reach, so cal_fail is not set and lock is flagged (open) |
-| frame-count-sign.md | RTL | A frame sign from the divided-edge count reads every slow ring as fast, because the divided edge lands just after the logic's clock edge (open) |
+| logic-bench-divider-edge-zero.md | Logic bench | The plant's divider rose on the reload edge, so every slow ring counted as fast in the frames |
