@@ -111,6 +111,7 @@ class Harness:
             self.port.tick(bool(dut.early.value), 0, bus)
             await FallingEdge(dut.clk_ref)
             state = self.outputs()
+            state["rdata"] = int(dut.rdata.value)
             for name, value in state.items():
                 mirrored = int(getattr(self.port, name))
                 if mirrored != value and len(self.mismatches) < 5:
@@ -205,6 +206,8 @@ async def tracking_port(dut):
     coarse, fine = locked_codes(params, 16)
     await h.start(params, 16, ring_phase=60e-12 / params.period(32, 512), port=True)
     locked = await h.manual_lock(coarse, fine + 4, 16)
+    for address in range(8):
+        await h.read(address)
     await h.cycles(200)
     lol = any(row["lol"] for row in h.history)
     passed = locked is not None and not lol and not h.mismatches and h.history[-1]["lock"]

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 # REGISTER MAP
 ADDR_CONTROL = 0x0
@@ -8,6 +8,7 @@ ADDR_FINE_PRESET = 0x3
 ADDR_STATUS = 0x4
 ADDR_FINE = 0x5
 ADDR_COARSE = 0x6
+ADDR_COARSE_COUNT = 0x7
 
 CONTROL_ENABLE = 1 << 0
 CONTROL_START = 1 << 1
@@ -110,9 +111,10 @@ class Controller:
     frame_sign: object = None
     lol_count: int = 0
     lol_edges: int = 0
+    automatic_run: bool = False
+    coarse_count: int = 0
 
     rdata: int = 0
-    events: list = field(default_factory=list)
 
     def __post_init__(self):
         self.reset()
@@ -135,6 +137,8 @@ class Controller:
         self.gear = self.gear_count = 0
         self.settled = False
         self.lock = self.lol = self.cal_fail = False
+        self.automatic_run = False
+        self.coarse_count = 0
         self.window_low = self.window_high = self.window_count = 0
         self.window_early = self.window_late = False
         self.one_sign_count = 0
@@ -145,8 +149,7 @@ class Controller:
         return self.accumulator >> FRACTION_BITS
 
     def status(self):
-        return (self.gear << 8 | self.ratio_error << 4 | self.inj_en << 3 | self.cal_fail << 2
-                | self.lol << 1 | self.lock)
+        return _status(self)
 
     # ONE CLK_REF EDGE
     # Every right-hand side reads the state before the edge, as the flops do.
@@ -187,9 +190,10 @@ class Controller:
                 ADDR_RATIO: o.ratio_setting,
                 ADDR_COARSE_PRESET: o.coarse_preset,
                 ADDR_FINE_PRESET: o.fine_preset,
-                ADDR_STATUS: _Status(o).value,
+                ADDR_STATUS: _status(o),
                 ADDR_FINE: o.accumulator >> FRACTION_BITS,
                 ADDR_COARSE: o.coarse,
+                ADDR_COARSE_COUNT: o.coarse_count,
             }.get(bus.addr, 0)
 
         # sequencer
@@ -199,18 +203,22 @@ class Controller:
         if not o.enable or restart:
             self.state = IDLE
             self.inj_en = self.div_sync = False
+            self.cal_fail = False
         elif manual_start:
             self.state = INJECT
             self.sequence_count = 0
             self.inj_en, self.div_sync = True, False
             self.coarse = o.coarse_preset
             self.ratio = o.ratio_setting
+            self.cal_fail = False
+            self.automatic_run = False
             fine_load = o.fine_preset
         elif auto_start:
             self.state = COARSE
             self.sequence_count = 0
             self.inj_en, self.div_sync = False, True
             self.cal_fail = False
+            self.automatic_run = True
             self.search_bit = COARSE_BITS - 1
             self.coarse = 1 << self.search_bit
             self.ratio = o.ratio_setting
@@ -302,7 +310,7 @@ class Controller:
                     self.lock = True
 
             self.one_sign_count = (o.one_sign_count + 1) & 0xFF if same_sign else 1
-            count_slip = self._count_step(o, div_edges)
+            count_slip = self._count_step(o, div_edges) if o.automatic_run else False
             if near_rail or (same_sign and o.one_sign_count == ONE_SIGN_LIMIT - 1) or count_slip:
                 self.lol = True
                 self.lock = False
@@ -319,6 +327,7 @@ class Controller:
             return None
 
         count = o.edge_count + div_edges
+        self.coarse_count = count
         mask = 1 << o.search_bit
         code = (o.coarse if count >= COARSE_WINDOW else o.coarse & ~mask) | mask >> 1
         self.coarse = code
@@ -389,7 +398,16 @@ class _Old:
         self.__dict__.update(table)
 
 
-class _Status:
-    def __init__(self, o):
-        self.value = (o.gear << 8 | o.ratio_error << 4 | o.inj_en << 3 | o.cal_fail << 2
-                      | o.lol << 1 | o.lock)
+def _status(state):
+    if state.state == COARSE:
+        calibration = 1
+    elif state.state == FRAME:
+        calibration = 2
+    elif state.state == FAILED:
+        calibration = 4
+    elif state.state in (INJECT, SYNC, HOLD, TRACK) and state.automatic_run:
+        calibration = 3
+    else:
+        calibration = 0
+    return (state.gear << 8 | calibration << 5 | state.ratio_error << 4 | state.inj_en << 3
+            | state.cal_fail << 2 | state.lol << 1 | state.lock)
