@@ -45,7 +45,7 @@ def run_reset_test():
             "detail": "make test-rtl-reset " + ("passed" if completed.returncode == 0 else "failed")}
 
 
-EXPECTED = ("tracking_port", "dr5_starts", "cold_start_tt", "cold_start_ss", "cold_start_ff", "cal_fail_unreachable",
+EXPECTED = ("tracking_port", "calibration_port", "dr5_starts", "cold_start_tt", "cold_start_ss", "cold_start_ff", "cal_fail_unreachable",
             "dr6_ring_below_target", "dr6_ss_n18", "dr6_ff_n12", "ratio_write_in_lock", "dr7_ratio_17",
             "refused_writes", "count_slip", "dr3_frames", "dr4_coarse", "rtl_reset")
 

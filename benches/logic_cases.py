@@ -64,10 +64,11 @@ class Harness:
         self.events = []
         self.history = []
         self.mismatches = []
-        self.port = Controller() if port else None
+        self.port = None
         await FallingEdge(dut.clk_ref)
         await FallingEdge(dut.clk_ref)
         dut.rst_n.value = 1
+        self.port = Controller() if port else None
         self.params = params
         self.cycle = 0
         period = params.period(32, 512)
@@ -105,15 +106,19 @@ class Harness:
         dut = self.dut
         while True:
             await RisingEdge(dut.clk_ref)
-            if self.port is None or not dut.rst_n.value:
+            port = self.port
+            if port is None or not dut.rst_n.value:
                 continue
             bus = Bus(bool(dut.sel.value), bool(dut.write.value), int(dut.addr.value), int(dut.wdata.value))
-            self.port.tick(bool(dut.early.value), 0, bus)
+            counts = (int(dut.count_now.value), int(dut.divided_count.value))
+            port.tick(bool(dut.early.value), counts, bus)
             await FallingEdge(dut.clk_ref)
+            if self.port is not port:
+                continue
             state = self.outputs()
             state["rdata"] = int(dut.rdata.value)
             for name, value in state.items():
-                mirrored = int(getattr(self.port, name))
+                mirrored = int(getattr(port, name))
                 if mirrored != value and len(self.mismatches) < 5:
                     self.mismatches.append(f"cycle {self.cycle} {name}: rtl {value}, port {mirrored}")
 
@@ -212,6 +217,22 @@ async def tracking_port(dut):
     lol = any(row["lol"] for row in h.history)
     passed = locked is not None and not lol and not h.mismatches and h.history[-1]["lock"]
     record("tracking_port", passed, f"lock at cycle {locked}, lol {lol}, mismatches {h.mismatches or 'none'}")
+
+
+# CALIBRATION AGAINST THE PORT
+@cocotb.test()
+async def calibration_port(dut):
+    h = harness(dut)
+    notes = []
+    for corner, ratio in (("tt", 16), ("ss", 13), ("ff", 18)):
+        await h.start(CORNERS[corner], ratio, ring_phase=0.3, seed=ratio, port=True)
+        await h.automatic_start(ratio)
+        locked = await h.until("lock", COLD_START_CYCLES)
+        await h.cycles(100)
+        notes.append(f"{corner} N = {ratio}: lock {locked}, mismatches {h.mismatches or 'none'}")
+        if h.mismatches:
+            break
+    record("calibration_port", not h.mismatches, "; ".join(notes))
 
 
 # DR5: MANUAL STARTS OFF CODE AND PHASE

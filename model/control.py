@@ -44,8 +44,9 @@ NEXT_STEPS = (32, 16, 8, 8, 4)
 FIRST_FRAMES = 8
 LATER_FRAMES = 4
 FINE_START = 512
-COUNT_WINDOW = 1024
+LOCK_COUNT = 1024
 COUNT_TOLERANCE = 1
+COUNT_MASK = (1 << 12) - 1
 
 IDLE, COARSE, FRAME, INJECT, SYNC, HOLD, TRACK, FAILED = range(8)
 
@@ -60,9 +61,7 @@ class Bus:
 
 @dataclass
 class Controller:
-    """Cycle model of ilcm_ctrl. The tracking path is exact. The calibration takes the RTL's coarse
-    rule, frame schedule and cal_fail rule, but each frame's sign from the detector, as the plan has
-    it, where the RTL counts divided edges."""
+    """Cycle model of ilcm_ctrl, register for register."""
 
     coarse_reset: int = 32
     fine_reset: int = 512
@@ -105,12 +104,13 @@ class Controller:
 
     # calibration state, not in the RTL of this revision
     search_bit: int = 0
-    edge_count: int = 0
     frame_stage: int = 0
     frame_repeat: int = 0
     frame_sign: object = None
-    lol_count: int = 0
-    lol_edges: int = 0
+    count_mark: int = 0
+    lock_cycle: int = 0
+    lock_mark: int = 0
+    lock_marked: bool = False
     automatic_run: bool = False
     coarse_count: int = 0
 
@@ -154,10 +154,13 @@ class Controller:
     # ONE CLK_REF EDGE
     # Every right-hand side reads the state before the edge, as the flops do.
 
-    def tick(self, early, div_edges=0, bus=None):
+    def tick(self, early, counts=(0, 0), bus=None):
+        """counts: count_now and divided_count before the edge, the divided-edge count at the
+        reference edges two and three back (see divided_counts)."""
         bus = bus or Bus()
         old = dict(self.__dict__)
         o = _Old(old)
+        count_now, divided_count = counts
 
         # bus decode
         control_write = bus.sel and bus.write and bus.addr == ADDR_CONTROL
@@ -222,12 +225,11 @@ class Controller:
             self.search_bit = COARSE_BITS - 1
             self.coarse = 1 << self.search_bit
             self.ratio = o.ratio_setting
-            self.edge_count = 0
             fine_load = FINE_START
         elif o.state == COARSE:
-            fine_load = self._coarse_step(o, div_edges)
+            fine_load = self._coarse_step(o, divided_count)
         elif o.state == FRAME:
-            fine_load = self._frame_step(o, early_decision=o.early_decision)
+            fine_load = self._frame_step(o, count_now)
         elif o.state == INJECT:
             self.sequence_count = o.sequence_count + 1
             if o.sequence_count == SYNC_DELAY - 1:
@@ -293,8 +295,10 @@ class Controller:
             self.lock = self.lol = False
             self.window_count = 0
             self.one_sign_count = 0
-            self.lol_count = self.lol_edges = 0
-        elif monitor:
+            self.lock_cycle = 0
+            self.lock_marked = False
+            return
+        if monitor:
             if o.window_count == 0 or window_break:
                 self.window_low = self.window_high = fine
                 self.window_early = o.early_decision
@@ -310,29 +314,38 @@ class Controller:
                     self.lock = True
 
             self.one_sign_count = (o.one_sign_count + 1) & 0xFF if same_sign else 1
-            count_slip = self._count_step(o, div_edges) if o.automatic_run else False
-            if near_rail or (same_sign and o.one_sign_count == ONE_SIGN_LIMIT - 1) or count_slip:
+            if near_rail or (same_sign and o.one_sign_count == ONE_SIGN_LIMIT - 1):
                 self.lol = True
                 self.lock = False
+
+        # divided clock count, after an automatic calibration only
+        if o.automatic_run:
+            self.lock_cycle = (o.lock_cycle + 1) % LOCK_COUNT
+            if o.lock_cycle == 0:
+                self.lock_mark = divided_count
+                self.lock_marked = True
+                window = (divided_count - o.lock_mark) & COUNT_MASK
+                if o.lock_marked and abs(window - LOCK_COUNT) > COUNT_TOLERANCE:
+                    self.lol = True
+                    self.lock = False
 
     # COARSE SEARCH
     # A window of 64 divided edges or more means a ring at or above the target, which needs more
     # capacitance, so the trial bit is kept.
-    def _coarse_step(self, o, div_edges):
+    def _coarse_step(self, o, divided_count):
         self.div_sync = False
         self.sequence_count = o.sequence_count + 1
-        if o.sequence_count >= COARSE_SETTLE:
-            self.edge_count = o.edge_count + div_edges
-        if o.sequence_count < COARSE_SETTLE + COARSE_WINDOW - 1:
+        if o.sequence_count == COARSE_SETTLE - 1:
+            self.count_mark = divided_count
+        if o.sequence_count < COARSE_SETTLE - 1 + COARSE_WINDOW:
             return None
 
-        count = o.edge_count + div_edges
+        count = (divided_count - o.count_mark) & COUNT_MASK
         self.coarse_count = count
         mask = 1 << o.search_bit
         code = (o.coarse if count >= COARSE_WINDOW else o.coarse & ~mask) | mask >> 1
         self.coarse = code
         self.sequence_count = 0
-        self.edge_count = 0
         self.search_bit = o.search_bit - 1
         if o.search_bit == 0:
             self.state = FRAME
@@ -343,19 +356,22 @@ class Controller:
         return None
 
     # FRAME CALIBRATION
-    # div_sync set at count 0 reloads the divider on the next injection instant, so the decision
-    # on the divided edge M cycles later is registered M + 2 edges after it. A reversal puts the
+    # div_sync set on edge S reloads the divider, and divided edge k falls due at reference edge
+    # S + 1 + k. The count up to that edge is in count_now on edge S + 3 + k, so a frame of M cycles
+    # closes on edge S + 3 + M, and M or more divided edges in it mean a fast ring. A reversal puts the
     # target between the last two codes, so its move already takes the next step. At the last stage
     # only a reversal between two of its own frames counts, and it ends the frames.
-    def _frame_step(self, o, early_decision):
+    def _frame_step(self, o, count_now):
         self.div_sync = False
         self.sequence_count = o.sequence_count + 1
+        if o.sequence_count == 2:
+            self.count_mark = count_now
         step, length = FRAMES[o.frame_stage]
         if o.sequence_count < length + 2:
             return None
 
         fine = o.accumulator >> FRACTION_BITS
-        sign = bool(early_decision)
+        sign = ((count_now - o.count_mark) & COUNT_MASK) >= length
         final = o.frame_stage == len(FRAMES) - 1
         reversal = o.frame_sign is not None and sign != o.frame_sign
         turn = reversal and (not final or o.frame_repeat != 0)
@@ -382,17 +398,6 @@ class Controller:
             self.inj_en = True
         return code
 
-    # COUNT-BASED LOSS OF LOCK
-    def _count_step(self, o, div_edges):
-        self.lol_count = o.lol_count + 1
-        self.lol_edges = o.lol_edges + div_edges
-        if self.lol_count < COUNT_WINDOW:
-            return False
-        slip = abs(self.lol_edges - COUNT_WINDOW) > COUNT_TOLERANCE
-        self.lol_count = self.lol_edges = 0
-        return slip
-
-
 class _Old:
     def __init__(self, table):
         self.__dict__.update(table)
@@ -411,3 +416,19 @@ def _status(state):
         calibration = 0
     return (state.gear << 8 | calibration << 5 | state.ratio_error << 4 | state.inj_en << 3
             | state.cal_fail << 2 | state.lol << 1 | state.lock)
+
+
+# DIVIDED-EDGE COUNT
+# The logic counts DIVCLK in its own domain behind a two-flop reset synchroniser and samples the
+# Gray count twice on clk_ref, so on reference edge j it sees the edges before edge j - 2
+# (count_now) and before edge j - 3 (divided_count).
+def divided_counts(rises, edge_times, cycle):
+    """counts for tick at reference edge `cycle`: rises and edge_times are ascending absolute times."""
+    import bisect
+
+    def counter(index):
+        if index < 0:
+            return 0
+        return max(0, bisect.bisect_left(rises, edge_times[index]) - 2) & COUNT_MASK
+
+    return counter(cycle - 2), counter(cycle - 3)

@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import numpy as np
@@ -201,11 +202,14 @@ def cold_start(params, ratio, ring_phase=0.0, divider_state=1, limit_us=20.0, se
                   detector_noise=noise, period_scale=period_scale, period_shift=period_shift)
     controller = Controller()
     writes = automatic_start(ratio) if writes is None else writes
-    pins = [(False, 0), (False, 0)]
+    pins = [False, False]
+    rises = []
     log = {"cal_fail": None, "inj_en": None, "coarse": None, "fine_end": None}
     cycles = int(limit_us * 1e-6 * params.f_ref)
+    edges = params.t_ref * np.arange(cycles + 1)
     for cycle in range(cycles):
-        controller.tick(pins[0][0], pins[0][1], writes[cycle] if cycle < len(writes) else None)
+        counts = control.divided_counts(rises, edges, cycle)
+        controller.tick(pins[0], counts, writes[cycle] if cycle < len(writes) else None)
         if controller.cal_fail and log["cal_fail"] is None:
             log["cal_fail"] = cycle
         if controller.inj_en and log["inj_en"] is None:
@@ -215,7 +219,9 @@ def cold_start(params, ratio, ring_phase=0.0, divider_state=1, limit_us=20.0, se
             return cycle * params.t_ref, log
         result = plant.step(controller.coarse, controller.fine, controller.ratio, controller.inj_en,
                             controller.div_sync)
-        pins = [pins[1], (result["early"], len(result["divided"]))]
+        for rise in result["divided"]:
+            bisect.insort(rises, edges[cycle + 1] + rise)
+        pins = [pins[1], result["early"]]
     return None, log
 
 

@@ -199,13 +199,13 @@ def test_plant_settles_where_the_equations_do():
     writes = loop.manual_start(0, 520, 16)
     controller = Controller()
     plant = Plant(params, ratio=16, ring_noise=False, reference_noise=False, detector_noise=False)
-    pins = [(False, 0), (False, 0)]
+    pins = [False, False]
     codes, phases = [], []
     for cycle in range(1200):
-        controller.tick(pins[0][0], pins[0][1], writes[cycle] if cycle < len(writes) else None)
+        controller.tick(pins[0], bus=writes[cycle] if cycle < len(writes) else None)
         result = plant.step(controller.coarse, controller.fine, controller.ratio, controller.inj_en,
                             controller.div_sync)
-        pins = [pins[1], (result["early"], len(result["divided"]))]
+        pins = [pins[1], result["early"]]
         codes.append(controller.fine)
         phases.append(result["phase_after"])
         if cycle > 30:
