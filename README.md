@@ -247,13 +247,14 @@ read 0, and writes to them and to read-only registers are ignored.
 before injection, the fine accumulator and the detector's decision pipeline. Each reference cycle the ring
 drifts by N times its free period minus the reference period, plus the supply term and ring noise, the pulse
 removes the correction read from the measured curve at that phase, and the detector's sign (phase against null
-plus detector offset, with its noise) goes through the logic's own two-register pipeline. The tracking path,
-gear schedule and lock rules are a cycle-exact port of `rtl/ilcm_ctrl.sv`, and the logic bench checks the port
-against the RTL cycle by cycle. The calibration port follows the RTL's rules (64-cycle coarse windows, frames
-with their repeat limits, cal_fail on the last frame). Codes map to periods through the coarse table and the
-measured fine bit weights, and the bank reaches a new code through a first-order lag. For cold start, the same
-equations run on a plant that keeps the ring's edges and the divider's count as times, so the coarse windows,
-the divider restart's one-ring-period uncertainty and the detector's aliasing come out of the edge times.
+plus detector offset, with its noise) goes through the logic's own two-register pipeline. The logic is a
+register-for-register port of `rtl/ilcm_ctrl.sv`: tracking, gear schedule, lock rules, registers, and the
+calibration with its divided-edge count as the logic samples it. The logic bench checks the port against the RTL
+cycle by cycle, in manual mode and through calibration and lock at every corner. Codes map to periods through
+the coarse table and the measured fine bit weights, and the bank reaches a new code through a first-order lag.
+For cold start, the same equations run on a plant that keeps the ring's edges and the divider's count as times,
+so the coarse windows, the divider restart's one-ring-period uncertainty and the detector's aliasing come out of
+the edge times.
 
 The model reads one parameter file per corner (`tests/cases/model_params_<corner>.json`, written by the model
 bench). Until those exist, `tests/cases/model_params_typed_<corner>.json` stand in. They are written by
@@ -270,28 +271,27 @@ the noise, bank lag and divider delay, and are test inputs, not measurements.
 | supply_jitter_pp_ps | Peak-to-peak phase error for 5 mV pp of supply ripple at 20 MHz, tracking frozen in lock at N = 16, without noise. It is a model estimate beside the supply bench's transistor row. |
 
 `model.figures.step_response_ps` gives the phase error a cycle after a 20 ps reference phase step from lock,
-for comparison with the transistor loop. The calibration port takes the RTL's coarse rule, frame schedule and
-cal_fail rule, but each frame's sign from the detector, as the plan has it, where the RTL counts divided
-edges. With the typed-in files (model, not a measurement):
+for comparison with the transistor loop. With the typed-in files (model, not a measurement):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Tracking bandwidth (MHz) | 0.39 | 0.47 | 0.37 |
 | Random jitter, estimate (ps rms) | 1.22 | 1.53 | 1.09 |
 | Supply ripple, tracking frozen (ps pp) | 26.3 | 28.8 | 32.9 |
-| Cold start, worst (µs) | nan: 3 of 28 starts stay unlocked | nan: 4 of 28 | nan: 9 of 28 |
-| Cold start, worst of the starts that lock (µs) | 5.26 | 4.92 | 5.39 |
+| Cold start, worst (µs) | nan: 8 of 28 starts stay unlocked | nan: 6 of 28 | nan: 6 of 28 |
+| Cold start, worst of the starts that lock (µs) | 5.24 | 5.24 | 6.11 |
 
 The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
 `rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
 cycle, at the edge times the plant gives. The plant's divider keeps DIVCLK low through the reload edge, as the
 transistor divider's arming latch does. The bench prints each case and `failures = N`. With the typed-in files,
-on the RTL whose frames take their sign from the divided-edge count, it took 186 s of CPU and 4 of its 16 cases
+on the RTL whose frames take their sign from the divided-edge count, it took 223 s of CPU and 4 of its 17 cases
 failed:
 
 | Case | Result |
 |---|---|
-| tracking_port (manual start at tt, N = 16, port against RTL every cycle) | pass |
+| tracking_port (manual start at tt, N = 16, port against RTL every cycle, register reads) | pass |
+| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass |
 | dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | pass |
 | cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail: N = 12, 13, 17 and 18 at tt, 13 and 14 at ss, 12, 13 and 15 at ff stay unlocked; the slowest lock is 5.47 µs |
 | cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | pass: cal_fail at cycle 1522, no lock |
