@@ -236,3 +236,13 @@ def test_supply_step_moves_the_drift_by_the_sensitivity(volts):
     params = model_params.from_dict(linear_table(bits=[0.0] * 10))
     trace = loop.track(params, 16, 0, 512, 20, supply=lambda time: volts, noise=False)
     assert trace["drift"][10] == pytest.approx(-16 * T_REF / 16 * 1.4 * volts, rel=1e-9)
+
+
+def test_divided_counts_follow_the_synchroniser():
+    edges = [0.0, 4.0, 8.0, 12.0, 16.0, 20.0]
+    rises = [1.0, 2.0, 3.0, 5.0, 9.0, 9.5, 13.0]
+    # edge 5 sees the edges before edge 3 (count_now) and before edge 2 (divided_count), less the
+    # two that the reset synchroniser takes
+    assert control.divided_counts(rises, edges, 5) == (6 - 2, 4 - 2)
+    assert control.divided_counts(rises, edges, 4) == (4 - 2, 3 - 2)
+    assert control.divided_counts(rises, edges, 2) == (0, 0)
