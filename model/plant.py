@@ -32,8 +32,7 @@ class Plant:
         self.countdown = max(1, min(int(divider_state), ratio))
         self.next_edge = params.null + ring_phase     # seconds after the current reference edge
         self.last_rise = -math.inf                    # seconds after the current reference edge
-        self.last_divided = -math.inf
-        self.kick = 0.0
+        self.kick = 0.0                               # one-off phase step, for slip cases
 
     def code_period(self, coarse, fine):
         if self.fixed_coarse is not None:
