@@ -1,3 +1,4 @@
+import bisect
 from dataclasses import dataclass
 
 # REGISTER MAP
@@ -424,8 +425,6 @@ def _status(state):
 # (count_now) and before edge j - 3 (divided_count).
 def divided_counts(rises, edge_times, cycle):
     """counts for tick at reference edge `cycle`: rises and edge_times are ascending absolute times."""
-    import bisect
-
     def counter(index):
         if index < 0:
             return 0
