@@ -73,8 +73,8 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## Running it
 
-The project needs ngspice 45 (with the OSDI BSIM-CMG model of the PDK), Icarus Verilog 13, Python 3 with NumPy
-and Matplotlib, GNU make, the ASAP7 PDK under `PDK_ROOT`, and the sign-off tool `signoff`. `signoff` is the
+The project needs ngspice 45 (with the OSDI BSIM-CMG model of the PDK), Icarus Verilog 13, Yosys 0.69 (with its
+built-in `read_slang`), Python 3 with NumPy and Matplotlib, GNU make, the ASAP7 PDK under `PDK_ROOT`, and the sign-off tool `signoff`. `signoff` is the
 project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failure is on the pending list.
 
@@ -83,7 +83,7 @@ On a fresh machine, from the repository root:
 | What | Command |
 |---|---|
 | Main job: the closed loop at the typical corner, printing its figures | `make loop` |
-| Tests (measurements, RTL reset and sequence tests, d_cosim smoke run) | `make test` |
+| Tests (measurements, RTL reset, sequence and calibration tests, Yosys lint, d_cosim smoke run) | `make test` |
 
 `.ci/run` installs the Python packages, builds the RTL image, runs `make test`, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. Other targets: `make ring`, `make inject`,
@@ -148,6 +148,91 @@ without the second probe and with the shorter code search it took 80.
 In CI the spec check (ring and loop benches at three corners, side by side) took about 1,660 s of wall time
 before the settling run moved to the 1 ps step.
 
+## Controller
+
+ilcm_ctrl (`rtl/ilcm_ctrl.sv`) runs on clk_ref. A start with manual cleared calibrates the ring before
+injection:
+
+- Coarse search. A DIV_SYNC pulse clears the divider, injection is off and the fine code is held at 512. Each
+  of the six binary-search steps waits 6 cycles and then counts DIVCLK rising edges over 64 reference cycles. A
+  count of 64 or more keeps the trial bit, because a larger code means more capacitance and a slower ring. The
+  search takes 420 cycles, and a result on a rail is not a failure.
+- Fine frames. DIV_SYNC restarts the divider, the ring runs free for M cycles, and the frame closes M + 3
+  cycles after DIV_SYNC rose. M or more divided edges over the M cycles mean a fast ring and raise the fine
+  code. The schedule of step and M is (64, 8), (32, 16), (16, 32), (8, 64), (8, 128). A frame whose sign
+  reverses against the previous one moves by the next step and advances the stage. Otherwise the stage
+  repeats, for at most 8 frames at the first stage and 4 at the others. The frames end on a reversal between
+  two frames of the last stage, which moves 4 LSB, or after its fourth frame.
+- If the fine code then lies within 8 LSB of a rail with the sign pointing outward, cal_fail is set,
+  injection stays off and lock is never asserted. Otherwise INJ_EN rises and the sequence of a manual start
+  follows: DIV_SYNC 16 cycles later, the hold, gear 0 and the gear ramp, the lock window and loss of lock.
+
+The frame's sign is taken from the count of divided edges and not from the detector. Both agree to within the
+skew between clk_ref and the detector clock, but the detector aliases once the drift over a frame passes half
+a reference period, and at a rail with an unreachable target it then moved the code off the rail
+(`doc/failures/frame-sign-alias.md`).
+
+DIVCLK is counted in its own clock domain by a 12-bit Gray counter, which two flops synchronise into clk_ref,
+so every sample is the count at the clk_ref edge or one less. After an automatic calibration, loss of lock is
+also flagged when the count over a 1024-cycle window, armed at gear 5 with the other rules, differs from 1024
+by 2 or more. A manual start loads the presets and skips both the calibration and the count rule, because
+manual mode may run with the divider stopped. An accepted ratio write while the sequence runs drops INJ_EN and
+lock, and the sequence starts again on the next cycle, from the coarse search unless manual is set.
+
+In `make test-rtl-calibration` (behavioural ring with 6.25 ps a coarse step and 0.025 ps a fine LSB, every
+ratio) a calibration from start to INJ_EN takes 906 to 1,404 cycles in the 39 runs that lock, and their frames
+end within 8 LSB of the target. The two runs with an unreachable target set cal_fail after 1,516 cycles. These
+figures come from that behavioural model, not from transistors.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | 250 MHz reference, clocks every register except the DIVCLK counter |
+| rst_n | in | 1 | asynchronous reset, active low |
+| div_clk | in | 1 | DIVCLK from the divider, asynchronous to clk_ref |
+| early | in | 1 | detector decision, high when DIVCLK is early (ring fast), sampled on clk_ref |
+| sel | in | 1 | register access in this cycle |
+| write | in | 1 | high for a write, low for a read |
+| addr | in | 4 | register address |
+| wdata | in | 16 | write data |
+| rdata | out | 16 | read data, registered on the clk_ref edge of the read |
+| coarse | out | 6 | coarse bank code |
+| fine | out | 10 | fine bank code |
+| ratio | out | 5 | divide ratio N, taken from the ratio register at each start |
+| inj_en | out | 1 | injection enable |
+| div_sync | out | 1 | divider restart, one cycle |
+| lock | out | 1 | lock |
+| lol | out | 1 | loss of lock, cleared by the next start |
+| cal_fail | out | 1 | calibration failed, cleared by the next start or by clearing enable |
+
+The parameters COARSE_RESET (32), FINE_RESET (512) and RATIO_RESET (16) set the reset values of the coarse
+and fine outputs, of their presets and of the ratio.
+
+### Registers
+
+A write takes effect on the clk_ref edge at which sel and write are high. Addresses 8 to 15 and unlisted bits
+read 0, and writes to them and to read-only registers are ignored.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | RW | 0 | enable, clearing it drops INJ_EN, lock, lol and cal_fail on the next edge |
+| 0x0 | CONTROL | 1 | W, reads 0 | 0 | start, begins calibration (manual 0) or the manual sequence (manual 1) on the next edge if enable is set |
+| 0x0 | CONTROL | 2 | RW | 0 | manual, start from the presets without calibration |
+| 0x0 | CONTROL | 3 | RW | 0 | freeze, holds the tracking loop's code and gear |
+| 0x0 | CONTROL | 6:4 | RW | 5 | gear limit, a value above 5 is stored as 5 |
+| 0x1 | RATIO | 4:0 | RW | 16 | divide ratio, 12 to 18; a write outside that range or with bits 15:5 set is refused and sets the ratio error, an accepted one clears it |
+| 0x2 | COARSE_PRESET | 5:0 | RW | 32 | coarse code of a manual start |
+| 0x3 | FINE_PRESET | 9:0 | RW | 512 | fine code of a manual start |
+| 0x4 | STATUS | 0 | R | 0 | lock |
+| 0x4 | STATUS | 1 | R | 0 | lol |
+| 0x4 | STATUS | 2 | R | 0 | cal_fail |
+| 0x4 | STATUS | 3 | R | 0 | inj_en |
+| 0x4 | STATUS | 4 | R | 0 | ratio error, the last ratio write was refused |
+| 0x4 | STATUS | 7:5 | R | 0 | calibration state: 0 idle or manual sequence, 1 coarse search, 2 frames, 3 calibrated (injection sequence or tracking), 4 failed |
+| 0x4 | STATUS | 10:8 | R | 0 | gear |
+| 0x5 | FINE | 9:0 | R | 512 | fine code applied |
+| 0x6 | COARSE | 5:0 | R | 32 | coarse code applied |
+| 0x7 | COARSE_COUNT | 11:0 | R | 0 | DIVCLK rising edges in the last 64-cycle window of the coarse search |
+
 ## Documents
 
 - `doc/design_review.rst`: the design review's findings, their fixes and the runs that cover them.
@@ -155,3 +240,68 @@ before the settling run moved to the 1 ps step.
 - `doc/lock_transient.png`: phase error and fine code of the loop bench's settling run at tt (`make loop`,
   then `make plots`). The phase is pulled in within 24 ns, the code rises to 460 and dips to 452 under the
   first gears and settles at 455 and 456 by about 220 ns, and the lock flag rises at 538 ns.
+
+## Loop model and logic bench
+
+`model/` is a reference-rate model of the loop in Python (NumPy only). Its state is the ring's phase error
+before injection, the fine accumulator and the detector's decision pipeline. Each reference cycle the ring
+drifts by N times its free period minus the reference period, plus the supply term and ring noise, the pulse
+removes the correction read from the measured curve at that phase, and the detector's sign (phase against null
+plus detector offset, with its noise) goes through the logic's own two-register pipeline. The logic is a
+register-for-register port of `rtl/ilcm_ctrl.sv`: tracking, gear schedule, lock rules, registers, and the
+calibration with its divided-edge count as the logic samples it. The logic bench checks the port against the RTL
+cycle by cycle, in manual mode and through calibration and lock at every corner. Codes map to periods through
+the coarse table and the measured fine bit weights, and the bank reaches a new code through a first-order lag.
+For cold start, the same equations run on a plant that keeps the ring's edges and the divider's count as times,
+so the coarse windows, the divider restart's one-ring-period uncertainty and the detector's aliasing come out of
+the edge times.
+
+The model reads one parameter file per corner (`tests/cases/model_params_<corner>.json`, written by the model
+bench). Until those exist, `tests/cases/model_params_typed_<corner>.json` stand in. They are written by
+`tests/cases/typed_params.py` from figures in this README and the design review, with stated assumptions for
+the noise, bank lag and divider delay, and are test inputs, not measurements.
+
+`python3 -m model PARAMS [--plot FILE.png]` prints the model's figures:
+
+| Figure | How it is found |
+|---|---|
+| tracking_bw_mhz | Lock at N = 16 and gear 5 with the corner's noise. A sinusoidal drift of one fine LSB a cycle is swept from 50 kHz to 20 MHz, and the bandwidth is the frequency at which the loop's own correction (N times the period change the fine code makes) falls to -3 dB against it. A bang-bang loop's bandwidth depends on the disturbance, so it holds for one LSB. |
+| cold_start_us | Control write to the lock flag, worst of N = 12 to 18 and four start phases each, with noise. A start that does not lock within 20 µs makes it nan. |
+| rj_ps | An estimate from linearised transfers over 10 kHz to 125 MHz: the ring's L(f) high-passed by the injection (the discrete form of a corner at about beta f_ref / 2 pi, for the phase just before the pulse) and by the tracking loop, the reference noise low-passed by the injection, and the detector noise low-passed by the tracking loop. `--plot` draws these by source. |
+| supply_jitter_pp_ps | Peak-to-peak phase error for 5 mV pp of supply ripple at 20 MHz, tracking frozen in lock at N = 16, without noise. It is a model estimate beside the supply bench's transistor row. |
+
+`model.figures.step_response_ps` gives the phase error a cycle after a 20 ps reference phase step from lock,
+for comparison with the transistor loop. With the typed-in files (model, not a measurement):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Tracking bandwidth (MHz) | 0.39 | 0.47 | 0.37 |
+| Random jitter, estimate (ps rms) | 1.22 | 1.53 | 1.09 |
+| Supply ripple, tracking frozen (ps pp) | 26.3 | 28.8 | 32.9 |
+| Cold start, worst (µs) | nan: 8 of 28 starts stay unlocked | nan: 6 of 28 | nan: 6 of 28 |
+| Cold start, worst of the starts that lock (µs) | 5.24 | 5.24 | 6.11 |
+
+The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
+`rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
+cycle, at the edge times the plant gives. The plant's divider keeps DIVCLK low through the reload edge, as the
+transistor divider's arming latch does. The bench prints each case and `failures = N`. With the typed-in files,
+on the RTL whose frames take their sign from the divided-edge count, it took 223 s of CPU and 4 of its 17 cases
+failed:
+
+| Case | Result |
+|---|---|
+| tracking_port (manual start at tt, N = 16, port against RTL every cycle, register reads) | pass |
+| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass |
+| dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | pass |
+| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail: N = 12, 13, 17 and 18 at tt, 13 and 14 at ss, 12, 13 and 15 at ff stay unlocked; the slowest lock is 5.47 µs |
+| cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | pass: cal_fail at cycle 1522, no lock |
+| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | pass: cal_fail at cycle 1522, no lock |
+| dr6_ss_n18, dr6_ff_n12 | pass at ss (4.67 µs), fail at ff |
+| ratio_write_in_lock (manual, 16 to 13), dr7_ratio_17 (automatic, 16 to 17) | pass |
+| refused_writes, count_slip | pass |
+| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | pass: the 208 starts inside the fine reach end within 2.70 ps of drift a cycle (lock range 8.1 ps), the 32 outside it set cal_fail |
+| dr4_coarse (every ratio, corner and 4 window phases) | pass |
+| rtl_reset (`make test-rtl-reset`) | pass |
+
+In every cold start that stays unlocked the frames end within 1.6 ps of drift a cycle and lol follows a few
+hundred cycles after INJ_EN (`doc/failures/cold-start-stranded-code.md`).

@@ -25,6 +25,8 @@ These notes record the design failures met while building the first loop, with t
 | cosim-outputs-stuck.md | RTL, cosim | Late reset, a missing image and an unknown ratio left logic outputs stuck |
 | tb-sequence-false-failures.md | RTL testbench | An Icarus `$isunknown` fault and two wrong expectations gave false failures |
 | gear-limit-write.md | RTL, cosim | A control write of 0x0007 would have set the gear limit to 0 |
+| frame-sign-alias.md | RTL | The detector's frame sign aliased at a rail, so an unreachable target did not set cal_fail |
+| frame-restart-bias.md | RTL | The divider restart's delay biased the frames, which ended 16 LSB off at N = 12 |
 | wrdata-tables.md | Measurement | wrdata tables with repeated time columns or repeated instants |
 | hann-window.md | Measurement | The Hann main lobe hid the reference spur in short windows |
 | loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
@@ -32,3 +34,5 @@ These notes record the design failures met while building the first loop, with t
 | settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |
 | settling-run-offset.md | Loop bench | The settling run balanced about 10 LSB below the transistors until its model divider took the bridges' delay into account (open at ss) |
 | dr1-start-phases.md | Loop bench | Settling runs from -60, +100, -100 and +125 ps do not lock at tt (open) |
+| cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows (open) |
+| logic-bench-divider-edge-zero.md | Logic bench | The plant's divider rose on the reload edge, so every slow ring counted as fast in the frames |
