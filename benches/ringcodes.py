@@ -65,12 +65,14 @@ def bits(code, width):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def simulate(coarse, fine, header, netlist, folder, expected_ghz=4.0, dvdd=0.0, cycles=CYCLES, step_ps=STEP_PS):
+def simulate(coarse, fine, header, netlist, folder, expected_ghz=4.0, dvdd=0.0, cycles=CYCLES, step_ps=STEP_PS,
+             template=TEMPLATE):
     """Run the ring free at one code for about `cycles` cycles after the settling time, at least half of them.
     Returns (frequency in GHz, ring power in mW). A ring slower than expected is rerun once, longer."""
     for attempt in range(2):
         stop_ns = SETTLE_NS + cycles / expected_ghz
-        times, values, power_mw, vring = run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps)
+        times, values, power_mw, vring = run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps,
+                                                  template)
         crossings = [t for t in crossing_times(times, values, vring / 2) if t >= SETTLE_NS * 1e-9]
         if len(crossings) > cycles // 2 or attempt:
             return frequency_ghz(times, values, vring / 2, start=SETTLE_NS * 1e-9), power_mw
@@ -80,7 +82,7 @@ def simulate(coarse, fine, header, netlist, folder, expected_ghz=4.0, dvdd=0.0, 
             expected_ghz = 0.9 * (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e9
 
 
-def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps):
+def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, template=TEMPLATE):
     vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -90,7 +92,7 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps):
     fields.update({f"fine{k}": value for k, value in enumerate(bits(fine, FINE_BITS))})
     fields.update(header=header, netlist=netlist, ring=RING, dvdd=dvdd, step=f"{step_ps}p",
                   stop=f"{stop_ns:.4f}n", settle=f"{SETTLE_NS}n", wave=wave)
-    deck.write_text(Template(TEMPLATE.read_text()).substitute(fields))
+    deck.write_text(Template(Path(template).read_text()).substitute(fields))
     wave.unlink(missing_ok=True)
 
     # Under signoff, ngspice finds osdi and num_threads through SPICE_USERINIT_DIR. A bare call needs a start-up file.
@@ -117,21 +119,23 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps):
 class Ring:
     """Ring runs at one corner, each code simulated once."""
 
-    def __init__(self, header, netlist, folder, expected_ghz=4.0):
+    def __init__(self, header, netlist, folder, expected_ghz=4.0, template=TEMPLATE, cycles=CYCLES):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.expected_ghz = expected_ghz
+        self.template, self.cycles = template, cycles
         self.runs = {}
 
     def __call__(self, coarse, fine):
         if (coarse, fine) not in self.runs:
             self.runs[coarse, fine] = simulate(coarse, fine, self.header, self.netlist, self.folder,
-                                               expected_ghz=self.expected_ghz)
+                                               expected_ghz=self.expected_ghz, cycles=self.cycles,
+                                               template=self.template)
         return self.runs[coarse, fine][0]
 
     def at_supply(self, coarse, fine, dvdd):
         """Frequency with the ring's supply raised by dvdd volts (not kept)."""
         return simulate(coarse, fine, self.header, self.netlist, self.folder, expected_ghz=self.expected_ghz,
-                        dvdd=dvdd)[0]
+                        dvdd=dvdd, cycles=self.cycles, template=self.template)[0]
 
     def power_mw(self, coarse, fine):
         self(coarse, fine)

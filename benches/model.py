@@ -1,0 +1,584 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import inject  # noqa: E402
+import measure  # noqa: E402
+import modelfit  # noqa: E402
+import ringcodes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "model_ring_template.sp"
+
+F_REF = 250e6
+RATIO = 16
+TARGET_HZ = RATIO * F_REF
+BAND_HZ = (3.0e9, 4.5e9)
+STEP = 1e-12
+
+# BANK TABLES
+TABLE_CODES = (0, 21, 42, 63)
+TABLE_CYCLES = 4
+FINE_CYCLES = 6
+SUPPLY_STEP_V = 0.01
+
+# CORRECTION CURVE
+PULSE_GAP_PERIODS = 4          # ring periods between pulses, where the loop has 16
+PULSES = 6
+DRIFT = 0.6e-12                # ring drift between pulses, so the phase settles within 2 ps of the null
+FIRST_OFFSET = 60e-12          # first pulse this far from the expected null
+NULL_GUESS = 45e-12            # crossing after the reference edge where the pulse centre falls
+RECOVER = 0.6e-9
+GUARD = 0.05e-9
+FREE_START = 0.35e-9
+NULL_REACH = 10e-12
+NULL_GRID = 5e-12
+
+# IMPULSE SENSITIVITY AND NOISE
+KICKS = 24
+KICK_CHARGE = 1e-15
+KICK_START = 0.8e-9
+KICK_SETTLE_PERIODS = 0.5
+BIAS_POINTS = 16
+NOISE_SWEEP = "dec 5 1e3 1e10"
+WHITE_FROM = 1e9
+OFFSETS = np.geomspace(1e4, 1e9, 16)
+
+# BANK LAG AND DIVIDER
+SYNC_RELEASE = 0.6e-9
+CODE_STEP = 1.0e-9
+LAG_STOP = 6.0e-9
+LAG_FROM = (511, 512)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model: {name} is not set; run this bench through signoff")
+    return value
+
+
+# SIMULATION
+
+class Runs:
+    """ngspice runs of one corner, one at a time, with their CPU time."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def __call__(self, name, text, marker="model_run_complete"):
+        deck, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        output = done.stdout + done.stderr
+        log.write_text(output)
+        # An aborted ASAP7 run can exit with 0, so the marker echoed after the analyses is required.
+        if done.returncode != 0 or marker not in output or re.search(
+                r"(?im)^\s*(error|fatal)\b|timestep too small|aborted|singular matrix", output):
+            raise SystemExit(f"model: ngspice failed in {name}; see {log}")
+        return output
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ring_text(coarse, fine, header, netlist, stop, wave, dvdd=0.0):
+    """The loaded ring deck of the ring runs, with the fine bits given as code nets or 0 and 1."""
+    fine_bits = fine if isinstance(fine, (list, tuple)) else ringcodes.bits(fine, ringcodes.FINE_BITS)
+    fields = {f"coarse{k}": value for k, value in enumerate(ringcodes.bits(coarse, ringcodes.COARSE_BITS))}
+    fields.update({f"fine{k}": value for k, value in enumerate(fine_bits)})
+    fields.update(header=header, netlist=netlist, ring=ROOT / "spice" / "ring.sp", dvdd=dvdd, step=f"{STEP * 1e12:g}p",
+                  stop=f"{stop * 1e9:.4f}n", settle=f"{ringcodes.SETTLE_NS}n", wave=wave)
+    return Template(TEMPLATE.read_text()).substitute(fields)
+
+
+def netlist_part(text):
+    """The circuit of a ring deck without its start conditions and analysis."""
+    return text[:text.index("* START")]
+
+
+def nodes_table(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 10:
+        raise SystemExit(f"model: {path} is not a table of time and three ring nodes")
+    return data[:, 0], data[:, 1:]
+
+
+# HELD-BIAS NOISE
+
+def held_noise(runs, name, circuit, holds, probes, input_source):
+    """Noise current density and DC current into probe nodes, each bias set holding the given nodes.
+
+    holds: list of dicts {node: volts}, one for each bias set, every dict with the same nodes. probes:
+    the held nodes whose current is read. Returns (frequencies, psd[set][probe], current[set][probe]).
+    """
+    nodes = list(holds[0])
+    lines = [circuit, "* HELD NODES"]
+    for index, node in enumerate(nodes):
+        lines.append(f"Vhold{index} {node} 0 dc {holds[0][node]:.6f}")
+    for index, node in enumerate(probes):
+        lines.append(f"Hsense{index} sense{index} 0 Vhold{nodes.index(node)} 1")
+    lines += [".options sparse", ".control"]
+    count = 0
+    for number, bias in enumerate(holds):
+        lines += [f"alter Vhold{index} dc = {bias[node]:.6f}" for index, node in enumerate(nodes)]
+        lines += ["op", f"wrdata {name}_{number}_op.txt " + " ".join(
+            f"i(Vhold{nodes.index(node)})" for node in probes)]
+        for index in range(len(probes)):
+            count += 1
+            lines += [f"noise v(sense{index}) {input_source} {NOISE_SWEEP}",
+                      f"wrdata {name}_{number}_{index}.txt noise{2 * count - 1}.onoise_spectrum"]
+    lines += ["echo model_run_complete", ".endc", ".end"]
+    runs(name, "\n".join(lines) + "\n")
+
+    psd, current, frequencies = [], [], None
+    for number in range(len(holds)):
+        op = np.loadtxt(runs.folder / f"{name}_{number}_op.txt", ndmin=2)
+        if op.shape != (1, 2 * len(probes)):
+            raise SystemExit(f"model: {name}: operating point {number} is garbled")
+        current.append(list(op[0, 1::2]))
+        row = []
+        for index in range(len(probes)):
+            data = np.loadtxt(runs.folder / f"{name}_{number}_{index}.txt", ndmin=2)
+            if data.shape[1] != 2 or data.shape[0] < 10:
+                raise SystemExit(f"model: {name}: noise run {number}, {index} is garbled")
+            if frequencies is None:
+                frequencies = data[:, 0]
+            row.append(data[:, 1] ** 2)   # V/sqrt(Hz) across 1 ohm, so A^2/Hz
+        psd.append(row)
+    return frequencies, np.array(psd), np.array(current)
+
+
+def values_at(time, table, nodes, instant):
+    return {node: float(np.interp(instant, time, table[f"v({node})"])) for node in nodes}
+
+
+# BANK TABLES
+
+def bank_tables(ring, vdd):
+    expected = {code: 1 / (1 / 8.0 + (1 / 1.5 - 1 / 8.0) * code / 63) for code in TABLE_CODES}
+    ring.cycles = TABLE_CYCLES
+    table = {}
+    for code in TABLE_CODES:
+        ring.expected_ghz = expected[code]
+        table[code] = 1e-9 / ring(code, ringcodes.FINE_MID)
+
+    # coarse code for 4.0 GHz read off the period line, then its fine weights
+    codes = sorted(table)
+    estimate = np.interp(1 / TARGET_HZ, [table[c] for c in codes], codes)
+    coarse = int(np.clip(round(estimate), 0, 62))
+    ring.cycles, ring.expected_ghz = FINE_CYCLES, TARGET_HZ / 1e9
+    base = 1e-9 / ring(coarse, ringcodes.FINE_MID)
+    table[coarse] = base
+    time, nodes = nodes_table(ring.folder / f"ring_c{coarse:02d}_f{ringcodes.FINE_MID:04d}.txt.nodes")
+    grid = measure.crossings(time, nodes[:, 2] - nodes[:, 1], 0.0, "rise")[-1]
+    toggled = [1e-9 / ring(coarse, ringcodes.FINE_MID ^ (1 << bit)) for bit in range(ringcodes.FINE_BITS)]
+    weights = modelfit.bit_weights(ringcodes.FINE_MID, base, toggled)
+    codes, periods = modelfit.coarse_table(list(table), [table[c] for c in table], *BAND_HZ)
+
+    # supply, on the ring and its neighbours alike
+    f_up = ring.at_supply(coarse, ringcodes.FINE_MID, SUPPLY_STEP_V)
+    sensitivity = (f_up * 1e9 * base - 1) / SUPPLY_STEP_V
+    return dict(coarse=coarse, period=base, grid=grid, codes=codes, periods=periods, weights=weights,
+                supply=sensitivity)
+
+
+# CORRECTION CURVE
+
+def correction_run(runs, name, codes, period, grid, first_phase, drift, vdd):
+    """One run of PULSES injection pulses, the first at first_phase and each gap drifting by drift.
+
+    grid is a crossing of the free ring from a ring run with the same start, which places the first
+    pulse. Every phase is then measured from the run's own crossings.
+    """
+    target = FREE_START + ringcodes.SETTLE_NS * 1e-9
+    edges = [grid + period * np.round((target - grid) / period) - first_phase]
+    for _ in range(PULSES - 1):
+        edges.append(edges[-1] + PULSE_GAP_PERIODS * period + drift)
+    edges = np.array(edges)
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - inject.EDGE / 2:.6e} 0", f"{edge + inject.EDGE / 2:.6e} {{vdd}}",
+                   f"{edge + 0.4e-9:.6e} {{vdd}}", f"{edge + 0.4e-9 + inject.EDGE:.6e} 0"]
+    stop = edges[-1] + RECOVER + 0.4e-9
+    start = {"n1": 0.92 * vdd, "n2": 0.88 * vdd, "n3": 0.9 * vdd}
+    nodes = ["ref", "pulse", "n1", "n2", "n3", "dclk", "refb", "xrefbuf.mid", "xpulse.pb", "xpulse.w1", "xpulse.w2",
+             "xpulse.dlyb"]
+    control = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(f"v({n})" for n in nodes)]
+    text = inject.deck(codes, f"pwl({' '.join(points)})", 1, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                       control, start)
+    runs(name, text, marker="analysis done")
+    table = measure.read_table(runs.folder / f"{name}.txt")
+    if table["time"][-1] < 0.999 * stop:
+        raise SystemExit(f"model: {name} stopped early")
+
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    rise = measure.crossings(time, table["v(pulse)"], vdd / 2, "rise")
+    fall = measure.crossings(time, table["v(pulse)"], vdd / 2, "fall")
+    if not (ref.size == rise.size == fall.size == PULSES):
+        raise SystemExit(f"model: {name}: expected {PULSES} edges on REF and PULSE")
+    aim = float(np.mean((rise + fall) / 2 - ref))
+    ring = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
+    ring = ring[ring > ringcodes.SETTLE_NS * 1e-9]
+    before, after = modelfit.pulse_phases(ref, ring, period, aim, RECOVER, GUARD)
+    return before, after, aim, table
+
+
+def correction_curve(runs, coarse, period, grid, vdd):
+    codes = (coarse, ringcodes.FINE_MID)
+
+    # The first run comes in from the late side and settles a little late of the null, and the second
+    # comes in from the early side of where the first one settled.
+    late_before, late_after, aim, table = correction_run(runs, "correction_late", codes, period, grid,
+                                                         NULL_GUESS + FIRST_OFFSET, DRIFT, vdd)
+    early_before, early_after, _, _ = correction_run(runs, "correction_early", codes, period, grid,
+                                                     late_before[-1] - FIRST_OFFSET, -DRIFT, vdd)
+
+    before = np.concatenate((late_before, early_before))
+    after = np.concatenate((late_after, early_after))
+    null, beta = inject.correction_fit(before, after, period)
+    hold = inject.lock_range(before, after - before, null)
+    gap = modelfit.largest_gap(before, null, NULL_REACH)
+    order = np.argsort(before)
+    return dict(phase=before[order], correction=(before - after)[order], null=null, beta=beta, lock_range=hold,
+                gap=gap, aim=aim, table=table)
+
+
+# RING NOISE
+
+def ring_noise(runs, coarse, period, header, netlist, vdd):
+    gap = period * (1 + 1 / KICKS)
+    kicks = np.round((KICK_START + gap * np.arange(KICKS)) / STEP) * STEP
+    stop = kicks[-1] + 1.5 * period
+    nodes = ("n1", "n2", "n3")
+
+    def kicked(scale):
+        # Kicks sit on the time grid, so both runs take the same steps and differ only by the charge.
+        lines = []
+        for index, node in enumerate(nodes):
+            mine = kicks[index::3]
+            points = ["0 0"] + [f"{t - STEP:.6e} 0 {t:.6e} {{{scale}*{KICK_CHARGE / STEP:.6e}}} {t + STEP:.6e} 0"
+                                for t in mine]
+            lines.append(f"Ikick{index} 0 {node} pwl({' '.join(points)})")
+        wave = f"isf_{scale}.txt"
+        text = ring_text(coarse, ringcodes.FINE_MID, header, netlist, stop, wave)
+        text = text.replace("* START", "* KICKS\n" + "\n".join(lines) + "\n\n* START")
+        runs(f"isf_{scale}", text)
+        return nodes_table(runs.folder / f"{wave}.nodes")
+
+    time, base = kicked(0)
+    time_kicked, moved = kicked(1)
+    series_base, series_kicked, rising = [], [], []
+    for column in range(3):
+        for edge in ("rise", "fall"):
+            plain = measure.crossings(time, base[:, column], vdd / 2, edge)
+            shifted = measure.crossings(time_kicked, moved[:, column], vdd / 2, edge)
+            series_base.append(plain)
+            series_kicked.append(shifted)
+        rising.append(series_base[-2])
+    shifts = modelfit.kick_shifts(kicks, series_base, series_kicked, KICK_SETTLE_PERIODS * period)
+    isf = shifts / KICK_CHARGE
+    isf_phase = np.concatenate([modelfit.phase_of(kicks[index::3], rising[index], period) for index in range(3)])
+    isf = np.concatenate([isf[index::3] for index in range(3)])
+
+    # BIAS POINTS OF ONE CYCLE
+    # The last whole cycle of the unkicked run, read in each node's own phase.
+    start = rising[0][-3]
+    instants = start + period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    holds = [{node: float(np.interp(t, time, base[:, column])) for column, node in enumerate(nodes)}
+             for t in instants]
+    circuit = netlist_part(ring_text(coarse, ringcodes.FINE_MID, header, netlist, 1e-9, "unused.txt"))
+    circuit += "Vnoise noise_in 0 dc 0 ac 1\nRnoise noise_in 0 {1k*rscale}\n"
+    frequencies, psd, _ = held_noise(runs, "ring_noise", circuit, holds, list(nodes), "Vnoise")
+
+    bias_phase, white, flicker = [], [], []
+    for column in range(3):
+        bias_phase.append(modelfit.phase_of(instants, rising[column], period))
+        for point in range(BIAS_POINTS):
+            level = modelfit.white_level(frequencies, psd[point, column], WHITE_FROM)
+            white.append(level)
+            slow = np.interp(np.log(OFFSETS), np.log(frequencies), psd[point, column]) - level
+            flicker.append(np.clip(slow, 0, None))
+    bias_phase = np.concatenate(bias_phase)
+
+    # The three stages are alike, so their samples are pooled in each node's own phase and counted thrice.
+    dbc = modelfit.phase_noise(OFFSETS, 1 / period, isf_phase, isf, bias_phase, np.array(white), np.array(flicker),
+                               copies=3)
+    return dict(dbc=dbc, isf_rms=float(np.sqrt(np.mean(isf ** 2))), white=float(np.mean(white)))
+
+
+# BANK LAG AND DIVIDER
+
+def lag_and_divider(runs, coarse, header, netlist, vdd):
+    old, new = LAG_FROM
+    changed = old ^ new
+    fine = [("up" if (new >> bit) & 1 else "down") if (changed >> bit) & 1 else (old >> bit) & 1
+            for bit in range(ringcodes.FINE_BITS)]
+    text = ring_text(coarse, fine, header, netlist, LAG_STOP, "lag.txt")
+    ratio = ringcodes.bits(RATIO, 5)
+    step = f"{CODE_STEP * 1e9:.4f}n"
+    extra = [
+        "* FINE CODE STEP AND DIVIDER",
+        f"Vup up_src 0 pwl(0 0 {step} 0 {CODE_STEP * 1e9 + 0.015:.4f}n {{vdd}})",
+        "Rup up_src up_in {1k*rscale}",
+        "Xup up_in code_up vlogic 0 codebuf",
+        f"Vdown down_src 0 pwl(0 {{vdd}} {step} {{vdd}} {CODE_STEP * 1e9 + 0.015:.4f}n 0)",
+        "Rdown down_src down_in {1k*rscale}",
+        "Xdown down_in code_down vlogic 0 codebuf",
+        f"Vsync sync_src 0 pwl(0 {{vdd}} {SYNC_RELEASE * 1e9:.4f}n {{vdd}} {SYNC_RELEASE * 1e9 + 0.015:.4f}n 0)",
+        "Rsync sync_src sync_in {1k*rscale}",
+        "Xsync sync_in sync vlogic 0 codebuf",
+        "Xdiv n2 n3 " + " ".join(f"code_{bit}" for bit in ratio) + " sync divclk divclkb vlogic 0 divider",
+        "Xdet 0 divclk divclkb early vlogic 0 detector",
+        "",
+    ]
+    # the whole divider replaces its input comparator
+    text = re.sub(r"(?m)^Xcross .*$", "", text)
+    text = text.replace("* START", "\n".join(extra) + "\n* START")
+    text = re.sub(r"(?m)^wrdata lag\.txt\.nodes .*$",
+                  "set wr_vecnames\nwrdata lag_all.txt v(n2) v(n3) v(divclk) v(divclkb)", text)
+    runs("lag", text)
+    table = measure.read_table(runs.folder / "lag_all.txt")
+    time = table["time"]
+
+    crossing = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
+    crossing = crossing[crossing > ringcodes.SETTLE_NS * 1e-9]
+    periods = np.diff(crossing)
+    tau, amplitude, final = modelfit.fit_lag(crossing[1:], periods, CODE_STEP)
+
+    divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
+    divclk = divclk[divclk > SYNC_RELEASE]
+    if divclk.size < 1:
+        raise SystemExit("model: the divider gave no DIVCLK edge")
+    counted = crossing[np.searchsorted(crossing, divclk[0]) - 1]
+    differential = table["v(divclk)"] - table["v(divclkb)"]
+    at = measure.crossings(time, differential, 0.0, "rise")
+    at = at[at > SYNC_RELEASE][0]
+    slew = float(np.interp(at + 0.5e-12, time, differential) - np.interp(at - 0.5e-12, time, differential)) / 1e-12
+    level = float(np.interp(at, time, table["v(divclk)"]))
+    return dict(lag=tau, lag_amplitude=amplitude, lag_final=final, divider=float(divclk[0] - counted),
+                divider_differential=float(at - counted), divclk_slew=slew, divclk_level=level)
+
+
+# DETECTOR AND REFERENCE PATH NOISE
+
+def detector_balance(runs, header, netlist, slew, vdd, steps=7):
+    """Delay from CLK to the DIVCLK crossing at which the detector's decision flips, by bisection.
+
+    DIVCLK and DIVCLKB come from 100 ohm with ramps of the divider's measured differential slew.
+    """
+    ramp = 2 * vdd / abs(slew)
+    clk_at = 50e-12
+
+    def decision(delay, number):
+        cross = clk_at + delay
+        rise = f"pwl(0 0 {cross - ramp / 2:.5e} 0 {cross + ramp / 2:.5e} {{vdd}})"
+        fall = f"pwl(0 {{vdd}} {cross - ramp / 2:.5e} {{vdd}} {cross + ramp / 2:.5e} 0)"
+        text = "\n".join([
+            "detector decision", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
+            f"Vclk clk_src 0 pwl(0 0 {clk_at - 7.5e-12:.5e} 0 {clk_at + 7.5e-12:.5e} {{vdd}})",
+            "Rclk clk_src clk {100*rscale}",
+            f"Vinp inp_src 0 {rise}", "Rinp inp_src inp {100*rscale}",
+            f"Vinn inn_src 0 {fall}", "Rinn inn_src inn {100*rscale}",
+            "Xdet clk inp inn early vdd 0 detector",
+            ".options method=trap", ".tran 0.2p 250p 0 0.2p", ".control", "run",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata detector_balance{number}.txt v(clk) v(early)",
+            "echo model_run_complete", ".endc", ".end"]) + "\n"
+        runs(f"detector_balance{number}", text)
+        table = measure.read_table(runs.folder / f"detector_balance{number}.txt")
+        clk = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+        if clk.size != 1:
+            raise SystemExit("model: the detector's CLK did not rise once")
+        return bool(table["v(early)"][-1] > vdd / 2), float(clk[0] - clk_at)
+
+    low, high = -40e-12, 60e-12
+    early_low, lag = decision(low, 0)
+    early_high, _ = decision(high, 1)
+    if early_low == early_high:
+        raise SystemExit("model: the detector gives the same decision 40 ps before and 60 ps after CLK")
+    for number in range(steps):
+        middle = (low + high) / 2
+        if decision(middle, number + 2)[0] == early_low:
+            low = middle
+        else:
+            high = middle
+    # against the CLK node's own crossing, which lags its source
+    return (low + high) / 2 - lag
+
+
+def detector_noise(runs, header, netlist, level, slew, vdd):
+    circuit = "\n".join([
+        "detector at the balance point", f".include {header}", f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Vclk clk_src 0 pulse(0 {vdd} 20p 15p 15p 200p 400p)",
+        "Rclk clk_src clk {100*rscale}",
+        f"Vinp inp 0 dc {level:.6f} ac 1",
+        f"Vinn inn 0 dc {level:.6f}",
+        "Xdet clk inp inn early vdd 0 detector", ""])
+    nodes = ["xdet.xp", "xdet.xn", "xdet.outa", "xdet.outb"]
+    text = circuit + "\n".join([".options method=trap", ".tran 0.2p 120p 0 0.2p", ".control", "run",
+                                "set wr_singlescale", "set wr_vecnames",
+                                "wrdata detector_tran.txt v(clk) " + " ".join(f"v({n})" for n in nodes),
+                                "echo model_run_complete", ".endc", ".end"]) + "\n"
+    runs("detector_tran", text)
+    table = measure.read_table(runs.folder / "detector_tran.txt")
+    time = table["time"]
+    clk = measure.crossings(time, table["v(clk)"], vdd / 2, "rise")
+    xp = measure.crossings(time, table["v(xdet.xp)"], vdd / 2, "fall")
+    if clk.size < 1 or xp.size < 1 or xp[0] <= clk[0]:
+        raise SystemExit("model: the detector's integrating nodes never fell after CLK")
+    window = float(xp[0] - clk[0])
+    middle = clk[0] + window / 2
+    bias = values_at(time, table, nodes, middle)
+
+    # transconductance of the pair from the currents into the held nodes, with INP moved by 1 mV
+    circuit_dc = circuit.replace("pulse(0 {vdd} 20p 15p 15p 200p 400p)", "dc {vdd}")
+    frequencies, psd, current = held_noise(runs, "detector_noise", circuit_dc, [bias], nodes[:2], "Vinp")
+    shifted = circuit_dc.replace(f"Vinp inp 0 dc {level:.6f}", f"Vinp inp 0 dc {level + 1e-3:.6f}")
+    _, _, current_up = held_noise(runs, "detector_gm", shifted, [bias], nodes[:2], "Vinp")
+    gm = ((current_up[0, 0] - current_up[0, 1]) - (current[0, 0] - current[0, 1])) / 1e-3
+    white = [modelfit.white_level(frequencies, psd[0, k], WHITE_FROM) for k in range(2)]
+    return dict(noise=modelfit.sampler_jitter(white, gm, window, slew), window=window, gm=gm)
+
+
+def reference_noise(runs, header, netlist, table, vdd):
+    """Timing noise of the injection pulse's centre from refbuf and the pulse generator."""
+    time = table["time"]
+    first = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")[0]
+    path = ["xrefbuf.mid", "refb", "xpulse.w1", "xpulse.w2", "xpulse.dlyb", "xpulse.pb", "pulse"]
+    # (node, edge, share): the refbuf nodes move both pulse edges, the others one edge of the centre
+    edges = [("xrefbuf.mid", "fall", 1.0), ("refb", "rise", 1.0), ("xpulse.pb", "fall", 0.5),
+             ("pulse", "rise", 0.5), ("xpulse.w1", "fall", 0.5), ("xpulse.w2", "rise", 0.5),
+             ("xpulse.dlyb", "fall", 0.5), ("xpulse.pb", "rise", 0.5), ("pulse", "fall", 0.5)]
+    holds, transitions = [], []
+    for node, edge, _ in edges:
+        wave = table[f"v({node})"]
+        cross = measure.crossings(time, wave, vdd / 2, edge)
+        cross = cross[(cross > first) & (cross < first + 0.3e-9)]
+        if not cross.size:
+            raise SystemExit(f"model: no {edge} of {node} after the first reference edge")
+        slope = abs(np.interp(cross[0] + 0.5e-12, time, wave) - np.interp(cross[0] - 0.5e-12, time, wave)) / 1e-12
+        transitions.append(vdd / slope)
+        bias = values_at(time, table, path, cross[0])
+        bias["ref"] = float(np.interp(cross[0], time, table["v(ref)"]))
+        bias.update(values_at(time, table, ["n1", "n2", "n3"], cross[0]))
+        holds.append(bias)
+    circuit = "\n".join([
+        "reference path at its switching points", f".include {header}", f".include {netlist}",
+        "Vdd vdd 0 {vdd}", "Ven en 0 dc {vdd}", "Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 {1k*rscale}",
+        "Xrefbuf ref refb vdd 0 refbuf", "Xpulse refb en pulse vdd 0 pulsegen",
+        "Xsw n2 n3 pulse n1 0 injsw",
+        "Xrep refb dref vdd 0 pulsereplica", "Xflop dref dclk dclkb vdd 0 flopreplica", ""])
+    total = 0.0
+    for number, ((node, _, share), bias, transition) in enumerate(zip(edges, holds, transitions)):
+        frequencies, psd, current = held_noise(runs, f"reference_noise{number}", circuit, [bias], [node], "Vnoise")
+        white = modelfit.white_level(frequencies, psd[0, 0], WHITE_FROM)
+        total += (share * modelfit.edge_jitter(white, current[0, 0], transition)) ** 2
+    return float(np.sqrt(total))
+
+
+# BENCH
+
+def main():
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    folder, vdd = Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD"))
+    corner, temp = environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_TEMP"))
+    runs = Runs(folder)
+    # inject's deck takes the ring from the run folder
+    shutil.copyfile(ROOT / "spice" / "ring.sp", folder / "ring.sp")
+    cpu = {}
+
+    def lap(name, since):
+        cpu[name] = cpu_seconds() - since
+        return cpu_seconds()
+
+    mark = cpu_seconds()
+    ring = ringcodes.Ring(header, netlist, folder / "ring", template=TEMPLATE)
+    banks = bank_tables(ring, vdd)
+    mark = lap("banks", mark)
+    print(f"coarse_4g = {banks['coarse']}\nperiod_4g_ps = {banks['period'] * 1e12:.4f}")
+
+    curve = correction_curve(runs, banks["coarse"], banks["period"], banks["grid"], vdd)
+    mark = lap("correction", mark)
+    noise = ring_noise(runs, banks["coarse"], banks["period"], header, netlist, vdd)
+    mark = lap("ring_noise", mark)
+    lag = lag_and_divider(runs, banks["coarse"], header, netlist, vdd)
+    mark = lap("lag", mark)
+    detector = detector_noise(runs, header, netlist, lag["divclk_level"], lag["divclk_slew"], vdd)
+    balance = detector_balance(runs, header, netlist, lag["divclk_slew"], vdd)
+    table = curve["table"]
+    ref_edge = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")[0]
+    dclk = measure.crossings(table["time"], table["v(dclk)"], vdd / 2, "rise")
+    dclk = dclk[dclk > ref_edge]
+    if not dclk.size or dclk[0] > ref_edge + 0.3e-9:
+        raise SystemExit("model: DCLK did not rise after the first reference edge")
+    # ring phase at which DIVCLK meets the detector's balance point, against the injection null
+    offset = float(dclk[0] - ref_edge + balance - lag["divider_differential"] - curve["null"])
+    reference = reference_noise(runs, header, netlist, curve["table"], vdd)
+    mark = lap("path_noise", mark)
+
+    params = {
+        "corner": corner, "vdd": vdd, "temp": temp,
+        "generated_by": f"benches/model.py under signoff sim ... model --corner {corner}",
+        "f_ref_hz": F_REF,
+        "coarse_codes": banks["codes"], "coarse_periods_s": banks["periods"],
+        "fine_weights": [{"coarse": banks["coarse"], "period_s": banks["period"], "bits_s": banks["weights"]}],
+        "correction": {"phase_s": [float(x) for x in curve["phase"]],
+                       "correction_s": [float(x) for x in curve["correction"]]},
+        "beta": float(curve["beta"]), "null_s": float(curve["null"]), "lock_range_s": float(curve["lock_range"]),
+        "supply_sensitivity_per_v": float(banks["supply"]),
+        "detector": {"offset_s": offset, "noise_rms_s": detector["noise"]},
+        "reference_noise_rms_s": reference,
+        "ring_noise": {"offset_hz": [float(f) for f in OFFSETS], "dbc_hz": [float(x) for x in noise["dbc"]]},
+        "bank_lag_s": lag["lag"],
+        "divider_delay_s": lag["divider"],
+    }
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    figures = {
+        "beta": curve["beta"], "null_ps": curve["null"] * 1e12, "lock_range_ps": curve["lock_range"] * 1e12,
+        "null_grid_ps": curve["gap"] * 1e12, "supply_pct_per_mv": banks["supply"] / 10,
+        "fine_bit0_fs": banks["weights"][0] * 1e15, "fine_bit9_fs": banks["weights"][9] * 1e15,
+        "isf_rms_s_per_c": noise["isf_rms"], "ring_white_a2_per_hz": noise["white"],
+        "ring_noise_1mhz_dbc": float(np.interp(6.0, np.log10(OFFSETS), noise["dbc"])),
+        "detector_noise_fs": detector["noise"] * 1e15, "detector_offset_ps": offset * 1e12,
+        "detector_balance_ps": balance * 1e12, "detector_window_ps": detector["window"] * 1e12,
+        "reference_noise_fs": reference * 1e15, "bank_lag_ps": lag["lag"] * 1e12,
+        "bank_lag_amplitude_ps": lag["lag_amplitude"] * 1e12, "divider_delay_ps": lag["divider"] * 1e12,
+    }
+    figures.update({f"cpu_{name}_s": value for name, value in cpu.items()})
+    figures["cpu_s"] = sum(cpu.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if curve["gap"] > NULL_GRID:
+        raise SystemExit(f"model: the correction curve has a gap of {curve['gap'] * 1e12:.1f} ps near the null")
+
+    # LOOP MODEL
+    if not (ROOT / "model" / "__main__.py").is_file():
+        raise SystemExit("model: the loop model (model/) is not in this tree, so its figures are missing")
+    done = subprocess.run([sys.executable, "-m", "model", str(folder / "model_params.json")], cwd=ROOT,
+                          capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"(?m)^model\.(\w+) = (\S+)$", done.stdout)
+    if done.returncode != 0 or not found:
+        raise SystemExit(f"model: the loop model failed; see {folder / 'model.log'}")
+    for name, value in found:
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,284 @@
+import numpy as np
+
+FINE_BITS = 10
+
+
+# INPUT CHECKS
+
+def _series(values, name, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} points, needs at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinity")
+    return array
+
+
+def _increasing(values, name, minimum=1):
+    array = _series(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _positive(value, name):
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive, got {value}")
+    return float(value)
+
+
+# BANK TABLES
+
+def coarse_table(codes, periods, f_low, f_high):
+    """Coarse codes in ascending order with their periods, checked to bracket f_low to f_high."""
+    codes = np.asarray(codes)
+    periods = _series(periods, "coarse periods", 2)
+    if codes.shape != periods.shape:
+        raise ValueError("coarse codes and periods differ in length")
+    order = np.argsort(codes)
+    codes, periods = codes[order], periods[order]
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError("a coarse code is repeated")
+    if np.any(periods <= 0):
+        raise ValueError("a coarse period is not positive")
+    if not (periods[0] <= 1 / f_high and periods[-1] >= 1 / f_low):
+        raise ValueError(f"coarse periods {periods[0]:.4g} to {periods[-1]:.4g} s do not bracket "
+                         f"{f_low / 1e9:g} to {f_high / 1e9:g} GHz")
+    return [int(code) for code in codes], [float(period) for period in periods]
+
+
+def bit_weights(base_code, base_period, toggled_periods):
+    """Period change for setting each fine bit, from runs with that one bit of base_code flipped.
+
+    toggled_periods[k] is the period at base_code ^ (1 << k). A positive weight slows the ring.
+    """
+    if not 0 <= base_code < 1 << FINE_BITS:
+        raise ValueError(f"fine code {base_code} does not fit in {FINE_BITS} bits")
+    toggled = _series(toggled_periods, "toggled periods", FINE_BITS)
+    if toggled.size != FINE_BITS:
+        raise ValueError(f"{toggled.size} toggled periods for {FINE_BITS} bits")
+    base_period = _positive(base_period, "base period")
+    weights = []
+    for bit, period in enumerate(toggled):
+        set_in_base = (base_code >> bit) & 1
+        weights.append(float(base_period - period if set_in_base else period - base_period))
+    return weights
+
+
+# CORRECTION CURVE
+
+def window_phase(crossings, period, lo, hi):
+    """Mean offset of the crossings between lo and hi on a grid of the given period."""
+    crossings = _series(crossings, "crossings")
+    inside = crossings[(crossings > lo) & (crossings < hi)]
+    if inside.size == 0:
+        raise ValueError(f"no ring crossing between {lo:.4g} and {hi:.4g} s")
+    # relative to the first one, so that the rounding never splits the window
+    reference = inside[0]
+    return reference + np.mean((inside - reference) - period * np.round((inside - reference) / period))
+
+
+def pulse_phases(ref_edges, crossings, period, aim, recover, guard):
+    """Ring phase before and after each injection pulse, against its reference edge.
+
+    The ring runs at the given period between pulses, so one crossing in each gap places it. A crossing
+    sooner than `recover` after a pulse, or later than `guard` before the next one, is left out.
+    Positive phase means the ring is late. Returns (before, after) arrays.
+    """
+    ref_edges = _increasing(ref_edges, "reference edges")
+    crossings = _increasing(crossings, "ring crossings", 2)
+    period = _positive(period, "period")
+    starts = [crossings[0] - 1e-15] + list(ref_edges + recover)
+    ends = list(ref_edges - guard) + [crossings[-1] + 1e-15]
+    offsets = [window_phase(crossings, period, lo, hi) for lo, hi in zip(starts, ends)]
+    before, after = [], []
+    for k, edge in enumerate(ref_edges):
+        target = edge + aim
+        pre = offsets[k] + period * np.round((target - offsets[k]) / period)
+        post = offsets[k + 1] + period * np.round((pre - offsets[k + 1]) / period)
+        before.append(pre - edge)
+        after.append(post - edge)
+    return np.array(before), np.array(after)
+
+
+def largest_gap(phases, centre, reach):
+    """Largest spacing of the measured phases, with the centre, over centre - reach to centre + reach.
+
+    The ends of the span count as gaps too, so a side without points gives a gap as wide as the reach.
+    """
+    phases = _series(phases, "phases")
+    inside = np.sort(np.concatenate((phases[np.abs(phases - centre) < reach], [centre])))
+    edges = np.concatenate(([centre - reach], inside, [centre + reach]))
+    return float(np.max(np.diff(edges)))
+
+
+# IMPULSE SENSITIVITY
+
+def kick_shifts(kick_times, base, kicked, settle):
+    """Time shift of the ring caused by each charge kick.
+
+    base and kicked are lists of crossing arrays (one per node and edge) of the same deck without and
+    with the kicks. The shift accumulated up to a time is the mean crossing difference between the
+    kick that came before it plus `settle` and the next kick. Positive means the kick delayed the ring.
+    """
+    kicks = _increasing(kick_times, "kick times", 1)
+    if len(base) != len(kicked) or not base:
+        raise ValueError("base and kicked runs give different sets of crossings")
+    times, differences = [], []
+    for plain, moved in zip(base, kicked):
+        plain, moved = _series(plain, "base crossings"), _series(moved, "kicked crossings")
+        if plain.size != moved.size:
+            raise ValueError(f"{plain.size} base crossings against {moved.size} kicked ones")
+        times.append(plain)
+        differences.append(moved - plain)
+    times, differences = np.concatenate(times), np.concatenate(differences)
+
+    starts = np.concatenate(([-np.inf], kicks + settle))
+    ends = np.concatenate((kicks, [np.inf]))
+    accumulated = []
+    for lo, hi in zip(starts, ends):
+        inside = (times > lo) & (times < hi)
+        if not np.any(inside):
+            raise ValueError(f"no crossing between {lo:.4g} and {hi:.4g} s to read a kick from")
+        accumulated.append(np.mean(differences[inside]))
+    return np.diff(accumulated)
+
+
+def phase_of(times, rising, period):
+    """Phase in [0, 1) of each time after the last rising crossing before it."""
+    times = _series(times, "times")
+    rising = _increasing(rising, "rising crossings")
+    index = np.searchsorted(rising, times) - 1
+    if np.any(index < 0):
+        raise ValueError("a time comes before the first rising crossing")
+    return np.mod((times - rising[index]) / _positive(period, "period"), 1.0)
+
+
+# NOISE
+
+def white_level(frequencies, psd, floor_from):
+    """White part of a noise density: its mean over the frequencies from floor_from up."""
+    frequencies = _increasing(frequencies, "frequencies", 2)
+    psd = _series(psd, "noise density", frequencies.size)
+    if psd.size != frequencies.size or np.any(psd < 0):
+        raise ValueError("noise density is negative or does not match its frequencies")
+    top = frequencies >= floor_from
+    if np.count_nonzero(top) < 2:
+        raise ValueError(f"fewer than two noise points from {floor_from:g} Hz up")
+    return float(np.mean(psd[top]))
+
+
+def integrate_psd(frequencies, psd, f_low, f_high):
+    """Integral of a one-sided density (units squared per Hz) from f_low to f_high.
+
+    Each interval is integrated as a power law between its end points, which is exact for white and 1/f
+    segments on a logarithmic grid.
+    """
+    frequencies = _increasing(frequencies, "frequencies", 2)
+    psd = _series(psd, "noise density", frequencies.size)
+    if psd.size != frequencies.size or np.any(psd <= 0):
+        raise ValueError("noise density is not positive or does not match its frequencies")
+    if not frequencies[0] <= f_low < f_high <= frequencies[-1]:
+        raise ValueError(f"band {f_low:g} to {f_high:g} Hz lies outside the data")
+    grid = np.concatenate(([f_low], frequencies[(frequencies > f_low) & (frequencies < f_high)], [f_high]))
+    values = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(psd)))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        slope = np.log(s2 / s1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * np.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return float(total)
+
+
+def edge_jitter(current_psd, current, transition):
+    """Timing noise of one edge from the white noise current of its driver.
+
+    The noise charge gathered over the transition, divided by the drive current, moves the crossing.
+    """
+    current_psd = float(current_psd)
+    if not np.isfinite(current_psd) or current_psd < 0:
+        raise ValueError(f"noise current density must be zero or more, got {current_psd}")
+    current = _positive(abs(current), "drive current")
+    transition = _positive(transition, "transition time")
+    return float(np.sqrt(current_psd / 2 * transition) / current)
+
+
+def sampler_jitter(current_psds, gm, window, slew):
+    """Input-referred timing noise of a clocked comparator.
+
+    The two integrating nodes gather noise charge over the window, which is referred to the input through
+    the pair's differential transconductance and to time through the input's slew.
+    """
+    charge = np.sqrt(sum(float(s) for s in current_psds) / 2 * _positive(window, "window"))
+    volts = charge / (_positive(abs(gm), "transconductance") * window)
+    return float(volts / _positive(abs(slew), "slew"))
+
+
+def phase_noise(offsets, f0, isf_phase, isf, bias_phase, white, flicker, copies=1):
+    """Single-sideband phase noise L(f) in dBc/Hz of a free-running oscillator.
+
+    isf: time shift per unit charge (s/C) at isf_phase (fractions of a cycle). white: one-sided white
+    noise current density (A^2/Hz) into the node at bias_phase. flicker: array of (bias points, offsets)
+    with the 1/f part at each offset. The white noise adds over the cycle through the square of the
+    sensitivity, and the slow noise through the cycle mean of sensitivity times noise amplitude, as it
+    moves every cycle alike. copies counts alike nodes (the stages of a ring).
+    """
+    offsets = _increasing(offsets, "offsets")
+    f0 = _positive(f0, "carrier frequency")
+    isf_phase, isf = _series(isf_phase, "ISF phases", 4), _series(isf, "ISF", 4)
+    bias_phase, white = _series(bias_phase, "bias phases", 4), _series(white, "white noise", 4)
+    flicker = np.asarray(flicker, dtype=float)
+    if isf.size != isf_phase.size or white.size != bias_phase.size:
+        raise ValueError("ISF or noise values do not match their phases")
+    if flicker.shape != (bias_phase.size, offsets.size) or not np.all(np.isfinite(flicker)):
+        raise ValueError(f"flicker must be {bias_phase.size} by {offsets.size} and finite")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise ValueError("a noise density is negative")
+    if np.any((isf_phase < 0) | (isf_phase >= 1)) or np.any((bias_phase < 0) | (bias_phase >= 1)):
+        raise ValueError("phases must lie in [0, 1)")
+
+    grid = (np.arange(512) + 0.5) / 512
+    sensitivity = _periodic(grid, isf_phase, isf)
+    diffusion = np.mean(sensitivity ** 2 * _periodic(grid, bias_phase, white))
+    slow = np.array([np.mean(sensitivity * _periodic(grid, bias_phase, np.sqrt(column))) ** 2
+                     for column in flicker.T])
+    rate = copies * (diffusion + slow)
+    return 10 * np.log10(f0 ** 2 * rate / (2 * offsets ** 2))
+
+
+def _periodic(grid, phase, values):
+    order = np.argsort(phase)
+    return np.interp(grid, phase[order], values[order], period=1.0)
+
+
+# BANK LAG
+
+def fit_lag(times, periods, t_step, taus=None):
+    """Time constant of the period's settling after a code step at t_step.
+
+    Fits period = final + amplitude * exp(-(t - t_step) / tau) to the cycles after the step, by a
+    search over tau with the other two terms solved linearly at each. Returns (tau, amplitude, final).
+    """
+    times = _increasing(times, "cycle times", 4)
+    periods = _series(periods, "cycle periods", times.size)
+    if periods.size != times.size:
+        raise ValueError("cycle periods do not match their times")
+    after = times > t_step
+    if np.count_nonzero(after) < 4:
+        raise ValueError("fewer than four cycles after the step")
+    t, p = times[after] - t_step, periods[after]
+    if taus is None:
+        taus = np.geomspace(2e-12, 1e-7, 400)
+    best = None
+    for tau in taus:
+        basis = np.column_stack((np.ones_like(t), np.exp(-t / tau)))
+        solution, *_ = np.linalg.lstsq(basis, p, rcond=None)
+        error = np.sum((basis @ solution - p) ** 2)
+        if best is None or error < best[0]:
+            best = (error, tau, solution[1], solution[0])
+    _, tau, amplitude, final = best
+    return float(tau), float(amplitude), float(final)
