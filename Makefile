@@ -5,7 +5,7 @@ CORNER  ?= tt
 SIM      = signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence cosim-smoke rtl loop ring inject divider detector clkbuf slice dr1 plots signoff clean
+.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence cosim-smoke rtl loop ring inject divider detector clkbuf slice dr1 plots signoff clean model model-params
 
 all: build test
 
@@ -64,6 +64,19 @@ loop:
 
 ring inject divider detector clkbuf:
 	$(SIM) $@ --corner $(CORNER)
+
+# LOOP MODEL AT ONE CORNER
+# model-params keeps the corner's fitted parameters for the logic bench in tests/cases, even when the
+# bench fails later for want of the model's figures, and then returns the bench's own status.
+MODEL_RUN = build/signoff/alginjectclock.sim.model/spec/model/$(CORNER)
+
+model:
+	$(SIM) model --corner $(CORNER)
+
+model-params:
+	$(SIM) model --corner $(CORNER); status=$$?; \
+	    $(PYTHON) benches/keep_params.py $(MODEL_RUN)/model_params.json tests/cases/model_params_$(CORNER).json \
+	        "make model-params CORNER=$(CORNER)" && exit $$status
 
 # RUN TIME OF A 1 NS SLICE OF THE LOOP DECK
 slice:

@@ -111,7 +111,10 @@ def netlist_part(text):
 
 
 def nodes_table(path):
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"model: {path} can't be read: {error}")
     if data.shape[1] != 4 or data.shape[0] < 10:
         raise SystemExit(f"model: {path} is not a table of time and three ring nodes")
     return data[:, 0], data[:, 1:]
@@ -533,7 +536,7 @@ def main():
 
     params = {
         "corner": corner, "vdd": vdd, "temp": temp,
-        "generated_by": f"benches/model.py under signoff sim ... model --corner {corner}",
+        "generated_by": f"benches/model.py, signoff sim signoff/alginjectclock.toml model --corner {corner}",
         "f_ref_hz": F_REF,
         "coarse_codes": banks["codes"], "coarse_periods_s": banks["periods"],
         "fine_weights": [{"coarse": banks["coarse"], "period_s": banks["period"], "bits_s": banks["weights"]}],

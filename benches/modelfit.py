@@ -150,7 +150,7 @@ def phase_of(times, rising, period):
     """Phase in [0, 1) of each time after the last rising crossing before it."""
     times = _series(times, "times")
     rising = _increasing(rising, "rising crossings")
-    index = np.searchsorted(rising, times) - 1
+    index = np.searchsorted(rising, times, side="right") - 1
     if np.any(index < 0):
         raise ValueError("a time comes before the first rising crossing")
     return np.mod((times - rising[index]) / _positive(period, "period"), 1.0)
