@@ -11,7 +11,9 @@ from string import Template
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# Appended, not prepended, because this file's name is also the name of the model package.
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.append(str(Path(__file__).resolve().parent))
 import inject  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402

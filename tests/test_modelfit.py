@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import sys
@@ -6,9 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import model  # noqa: E402
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+if str(BENCHES) not in sys.path:
+    sys.path.append(str(BENCHES))
 import modelfit  # noqa: E402
+
+# The bench is loaded by path, so that the name model stays with the model package.
+_spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 250e-12

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 from ringcodes import bits, crossing_times, fine_on_line, frequency_ghz, last_at_or_above, read_wave  # noqa: E402
 
 
