@@ -29,8 +29,8 @@ BAND_HZ = (3.0e9, 4.5e9)
 STEP = 1e-12
 
 # BANK TABLES
-TABLE_CODES = (0, 32, 63)
-TABLE_CYCLES = 4
+TABLE_CODES = (0, 16, 32, 48, 63)
+TABLE_CYCLES = 3
 FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
 
@@ -184,20 +184,29 @@ def bank_tables(ring, vdd):
         ring.expected_ghz = expected[code]
         table[code] = 1e-9 / ring(code, ringcodes.FINE_MID)
 
-    # coarse code for 4.0 GHz read off the period line, then its fine weights
+    # COARSE CODE FOR 4.0 GHZ
+    # Read off the table, then the neighbour on the far side of 4.0 GHz is run too and the nearer one kept.
     codes = sorted(table)
     estimate = np.interp(1 / TARGET_HZ, [table[c] for c in codes], codes)
-    coarse = int(np.clip(round(estimate), 0, 62))
+    coarse = int(np.clip(round(estimate), 1, 62))
+    # A table code is run again with as many cycles as the fine-weight runs.
     ring.cycles, ring.expected_ghz = FINE_CYCLES, TARGET_HZ / 1e9
-    base = 1e-9 / ring(coarse, ringcodes.FINE_MID)
-    table[coarse] = base
+    ring.runs.pop((coarse, ringcodes.FINE_MID), None)
+    table[coarse] = 1e-9 / ring(coarse, ringcodes.FINE_MID)
+    other = coarse + 1 if table[coarse] < 1 / TARGET_HZ else coarse - 1
+    ring.runs.pop((other, ringcodes.FINE_MID), None)
+    table[other] = 1e-9 / ring(other, ringcodes.FINE_MID)
+    coarse = min((coarse, other), key=lambda code: abs(table[code] * TARGET_HZ - 1))
+    base = table[coarse]
+
+    # FINE WEIGHTS
     time, nodes = nodes_table(ring.folder / f"ring_c{coarse:02d}_f{ringcodes.FINE_MID:04d}.txt.nodes")
     grid = measure.crossings(time, nodes[:, 2] - nodes[:, 1], 0.0, "rise")[-1]
     toggled = [1e-9 / ring(coarse, ringcodes.FINE_MID ^ (1 << bit)) for bit in range(ringcodes.FINE_BITS)]
     weights = modelfit.bit_weights(ringcodes.FINE_MID, base, toggled)
     codes, periods = modelfit.coarse_table(list(table), [table[c] for c in table], *BAND_HZ)
 
-    # supply, on the ring and its neighbours alike
+    # SUPPLY
     f_up = ring.at_supply(coarse, ringcodes.FINE_MID, SUPPLY_STEP_V)
     sensitivity = (f_up * 1e9 * base - 1) / SUPPLY_STEP_V
     return dict(coarse=coarse, period=base, grid=grid, codes=codes, periods=periods, weights=weights,
