@@ -30,7 +30,7 @@ STEP = 1e-12
 
 # BANK TABLES
 TABLE_CODES = (0, 16, 32, 48, 63)
-TABLE_CYCLES = 3
+TABLE_CYCLES = 3.5
 FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
 
@@ -176,13 +176,35 @@ def values_at(time, table, nodes, instant):
 
 # BANK TABLES
 
+def table_period(ring, code, expected_period):
+    """Free period at one coarse code and mid-scale fine code, from a run of a few cycles.
+
+    The run is sized from the expected period, and rerun twice as long if it holds too few crossings.
+    """
+    for attempt in range(2):
+        stop_ns = ringcodes.SETTLE_NS + TABLE_CYCLES * expected_period * 1e9 * (2 if attempt else 1)
+        times, values, _, vring = ringcodes.run_deck(code, ringcodes.FINE_MID, ring.header, ring.netlist, ring.folder,
+                                                     stop_ns, 0.0, ringcodes.STEP_PS, ring.template)
+        try:
+            return 1e-9 / ringcodes.frequency_ghz(times, values, vring / 2, ringcodes.SETTLE_NS * 1e-9, 2)
+        except ValueError:
+            if attempt:
+                raise
+
+
 def bank_tables(ring, vdd):
-    expected = {code: 1 / (1 / 8.0 + (1 / 1.5 - 1 / 8.0) * code / 63) for code in TABLE_CODES}
-    ring.cycles = TABLE_CYCLES
+    # COARSE TABLE
+    # The period is close to linear in the coarse code, so each run is sized from the two before it.
     table = {}
     for code in TABLE_CODES:
-        ring.expected_ghz = expected[code]
-        table[code] = 1e-9 / ring(code, ringcodes.FINE_MID)
+        if not table:
+            expected = 1 / 6e9
+        elif len(table) == 1:
+            expected = 2.5 * table[0]
+        else:
+            (c0, p0), (c1, p1) = sorted(table.items())[-2:]
+            expected = p1 + (p1 - p0) * (code - c1) / (c1 - c0)
+        table[code] = table_period(ring, code, 1.15 * expected)
 
     # COARSE CODE FOR 4.0 GHZ
     # Read off the table, then the neighbour on the far side of 4.0 GHz is run too and the nearer one kept.
