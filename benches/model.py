@@ -31,7 +31,7 @@ STEP = 1e-12
 # BANK TABLES
 TABLE_CODES = (0, 16, 32, 48, 63)
 TABLE_CYCLES = 3.5
-FINE_CYCLES = 5
+FINE_CYCLES = 4
 SUPPLY_STEP_V = 0.01
 
 # CORRECTION CURVE
@@ -41,7 +41,7 @@ DRIFT = 0.6e-12                # ring drift between pulses of the first run
 FIRST_OFFSET = 60e-12          # first pulse this far late of the expected null
 EARLY_TARGETS = np.array([-60, -30, -16, -11, -7, -3, 1, 5]) * 1e-12   # against the first run's null
 EARLY_FADE = 16e-12
-FILL_PULSES = 5
+FILL_PULSES = 3
 NULL_GUESS = 45e-12            # crossing after the reference edge where the pulse centre falls
 RECOVER = 0.6e-9
 GUARD = 0.05e-9
@@ -60,9 +60,9 @@ WHITE_FROM = 1e9
 OFFSETS = np.geomspace(1e4, 1e9, 16)
 
 # BANK LAG AND DIVIDER
-SYNC_RELEASE = 0.6e-9
+SYNC_RELEASE = 0.3e-9
 CODE_STEP = 1.0e-9
-LAG_STOP = 5.0e-9
+LAG_STOP = 4.7e-9
 LAG_FROM = (511, 512)
 
 
