@@ -31,7 +31,7 @@ STEP = 1e-12
 # BANK TABLES
 TABLE_CODES = (0, 16, 32, 48, 63)
 TABLE_CYCLES = 3.5
-FINE_CYCLES = 4
+FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
 
 # CORRECTION CURVE
@@ -212,7 +212,8 @@ def bank_tables(ring, vdd):
     estimate = np.interp(1 / TARGET_HZ, [table[c] for c in codes], codes)
     coarse = int(np.clip(round(estimate), 1, 62))
     # A table code is run again with as many cycles as the fine-weight runs.
-    ring.cycles, ring.expected_ghz = FINE_CYCLES, TARGET_HZ / 1e9
+    # Sized for a ring 10% slow, so that every run holds at least the cycles it asks for.
+    ring.cycles, ring.expected_ghz = FINE_CYCLES, 0.9 * TARGET_HZ / 1e9
     ring.runs.pop((coarse, ringcodes.FINE_MID), None)
     table[coarse] = 1e-9 / ring(coarse, ringcodes.FINE_MID)
     other = coarse + 1 if table[coarse] < 1 / TARGET_HZ else coarse - 1
