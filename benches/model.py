@@ -437,7 +437,12 @@ def lag_and_divider(runs, coarse, header, netlist, vdd):
     text = text.replace("* START", "\n".join(extra) + "\n* START")
     text = re.sub(r"(?m)^wrdata lag\.txt\.nodes .*$",
                   "set wr_vecnames\nwrdata lag_all.txt v(n2) v(n3) v(divclk) v(divclkb)", text)
-    runs("lag", text)
+    # At ff the operating point of this deck fails every DC method, and a short transient operating
+    # point is tried next.
+    try:
+        runs("lag", text)
+    except SystemExit:
+        runs("lag_optran", text.replace("\nrun\n", "\noptran 1 1 1 1p 300p 0\nrun\n"))
     table = measure.read_table(runs.folder / "lag_all.txt")
     time = table["time"]
 
