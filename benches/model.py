@@ -42,6 +42,7 @@ FIRST_OFFSET = 60e-12          # first pulse this far late of the expected null
 EARLY_TARGETS = np.array([-60, -30, -16, -11, -7, -3, 1, 5]) * 1e-12   # against the first run's null
 EARLY_FADE = 16e-12
 FILL_PULSES = 3
+FILL_RUNS = 2
 NULL_GUESS = 45e-12            # crossing after the reference edge where the pulse centre falls
 RECOVER = 0.6e-9
 GUARD = 0.05e-9
@@ -319,15 +320,17 @@ def correction_curve(runs, coarse, period, grid, vdd):
     before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
 
     # GAPS NEAR THE NULL
-    # Once more, aimed at the middles of the gaps wider than the grid, from the measured curve.
-    null, _ = inject.correction_fit(before, after, period)
-    if modelfit.largest_gap(before, null, NULL_REACH) > NULL_GRID:
+    # Up to twice more, aimed at the middles of the gaps wider than the grid, from the measured curve.
+    for attempt in range(FILL_RUNS):
+        null, _ = inject.correction_fit(before, after, period)
+        if modelfit.largest_gap(before, null, NULL_REACH) <= NULL_GRID:
+            break
         points = np.sort(np.concatenate((before[np.abs(before - null) < NULL_REACH], [null - NULL_REACH, null + NULL_REACH])))
         middles = [(a + b) / 2 for a, b in zip(points[:-1], points[1:]) if b - a > NULL_GRID][:FILL_PULSES]
         order = np.argsort(before)
         measured = lambda phase: float(np.interp(phase, before[order], (before - after)[order]))  # noqa: E731
-        more_before, more_after, _, _ = correction_run(runs, "correction_fill", codes, period, grid, middles[0],
-                                                       planned_drifts(middles, measured), vdd)
+        more_before, more_after, _, _ = correction_run(runs, f"correction_fill{attempt}", codes, period, grid,
+                                                       middles[0], planned_drifts(middles, measured), vdd)
         before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
 
     null, beta = inject.correction_fit(before, after, period)
