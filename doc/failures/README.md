@@ -35,3 +35,4 @@ These notes record the design failures met while building the first loop, with t
 | cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows (open) |
 | frames-alias-out-of-reach.md | RTL, model | Frames alias for a ring out of reach, so cal_fail is not set and lock is flagged (open) |
 | frame-count-sign.md | RTL | A frame sign from the divided-edge count reads every slow ring as fast, because the divided edge lands just after the logic's clock edge (open) |
+| tracking-bandwidth-tt.md | Loop model | The model on the measured tt parameters gives 2.14 MHz of tracking bandwidth against 2 MHz |
