@@ -77,7 +77,7 @@ def environment(name):
 # SIMULATION
 
 class Runs:
-    """ngspice runs of one corner, one at a time, with their CPU time."""
+    """ngspice runs of one corner, one at a time, in the run folder."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
