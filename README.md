@@ -132,7 +132,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | divider | 155 to 200 a corner | divider bench runs at tt, ss and ff while the divider was designed |
 | detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
-| model (18 short ring runs, 2 to 4 correction runs, 2 kick runs, 1 divider run, held-bias .noise) | 594 at tt, 535 at ss, FF_CPU at ff | `make model-params` at each corner |
+| model (18 short ring runs, 2 to 4 correction runs, 2 kick runs, 1 divider run, held-bias .noise) | 594 at tt, 535 at ss, 642 at ff (its divider deck needed the transient operating point) | `make model-params` at each corner |
 | loop, settling run (180 reference cycles, 2 ps step, soft ring model) | 800 to 830 | settling runs of the loop bench at tt |
 | loop, settling run (180 reference cycles, 1 ps step, sharp ring model) | 3,037 | `make loop` at tt |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns | `make slice` at tt |
@@ -257,26 +257,31 @@ model's on those parameters. Rows marked estimate rest on the small-signal noise
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | 10, 248.93 | FF_CODE | transistors |
-| Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | 38.8, 19370 | FF_BITS | transistors |
-| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | FF_SUPPLY | transistors |
-| beta | 0.540 | 0.557 | FF_BETA | transistors |
-| Injection null, ring crossing after the REF crossing (ps) | 41.1 | 54.6 | FF_NULL | transistors |
-| Lock range, weaker (early) side (ps) | 6.67 | 8.76 | FF_LOCK | transistors |
-| Largest gap of the curve within 10 ps of the null (ps) | 4.89 | 3.99 | FF_GAP | transistors |
-| Detector offset against the null (ps) | -10.6 | -1.5 | FF_OFFSET | transistors |
-| Detector noise, estimate (fs rms) | 10.4 | 20.5 | FF_DET | transistors |
-| Reference path noise, estimate (fs rms) | 176 | 300 | FF_REF | transistors |
-| Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | -88.7 | FF_RING | transistors |
-| Bank lag after the 511 to 512 step (ps) | 196 | 365 | FF_LAG | transistors |
-| Divider delay (ps) | 54.7 | 73.5 | FF_DIV | transistors |
-| Tracking bandwidth (MHz, limit 2) | 2.14 | 1.22 | FF_BW | model |
-| Random jitter, estimate (ps rms, limit 4) | 0.41 | 0.62 | FF_RJ | model |
-| Cold start, worst (µs, limit 8) | nan, starts left unlocked | nan, two N = 13 starts left unlocked | FF_COLD | model |
-| CPU of the bench (s) | 594 | 535 | FF_CPU | |
+| Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | 10, 248.93 | 43, 250.04 | transistors |
+| Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | 38.8, 19370 | 14.3, 7614 | transistors |
+| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | transistors |
+| beta | 0.540 | 0.557 | 0.491 | transistors |
+| Injection null, ring crossing after the REF crossing (ps) | 41.1 | 54.6 | 32.1 | transistors |
+| Lock range, weaker (early) side (ps) | 6.67 | 8.76 | 4.32 | transistors |
+| Largest gap of the curve within 10 ps of the null (ps) | 4.89 | 3.99 | 4.47 | transistors |
+| Detector offset against the null (ps) | -10.6 | -1.5 | -14.2 | transistors |
+| Detector noise, estimate (fs rms) | 10.4 | 20.5 | 6.5 | transistors |
+| Reference path noise, estimate (fs rms) | 176 | 300 | 113 | transistors |
+| Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | -88.7 | -94.7 | transistors |
+| Bank lag after the 511 to 512 step (ps) | 196 | 365 | 108 | transistors |
+| Divider delay (ps) | 54.7 | 73.5 | 42.5 | transistors |
+| Tracking bandwidth (MHz, limit 2) | 2.14 | 1.22 | none: the model stopped | model |
+| Random jitter, estimate (ps rms, limit 4) | 0.41 | 0.62 | none: the model stopped | model |
+| Cold start, worst (µs, limit 8) | nan, starts left unlocked | nan, two N = 13 starts left unlocked | none: the model stopped | model |
+| CPU of the bench (s) | 594 | 535 | 642 | |
 
 The detector offset moves from -10.6 ps at tt to -1.5 ps at ss. It is built from three separate runs (the
 replica path's DCLK in the correction run, the detector alone between ideal ramps through 100 ohm, and the
 divider's delay), so a skew between those benches and the whole core enters it directly. The loop bench's run
 from lock at tt drifts 2.81 ps a cycle, less than the 5.7 ps (beta times 10.6 ps) that a lock 10.6 ps early
 of the null would need, so the offset at tt needs a check against the whole transistor core.
+
+At ff the bench measured every parameter, but the model stopped with no lock at N = 16 from codes 43 and 511
+within 4,000 cycles, so the bench failed there and printed no model figures. There the detector offset
+(-14.2 ps) asks for more correction (beta times 14.2 ps, 7.0 ps) than the early side gives (4.32 ps). The ff
+CPU time is over the 10-minute aim because of the second divider run and two gap-filling correction runs.
