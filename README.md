@@ -132,6 +132,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | divider | 155 to 200 a corner | divider bench runs at tt, ss and ff while the divider was designed |
 | detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
+| model (18 short ring runs, 2 to 4 correction runs, 2 kick runs, 1 divider run, held-bias .noise) | 594 at tt, 535 at ss, 642 at ff (its divider deck needed the transient operating point) | `make model-params` at each corner |
 | loop, settling run (180 reference cycles, 2 ps step, soft ring model) | 800 to 830 | settling runs of the loop bench at tt |
 | loop, settling run (180 reference cycles, 1 ps step, sharp ring model) | 3,037 | `make loop` at tt |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns | `make slice` at tt |
@@ -305,3 +306,67 @@ failed:
 
 In every cold start that stays unlocked the frames end within 1.6 ps of drift a cycle and lol follows a few
 hundred cycles after INJ_EN (`doc/failures/cold-start-stranded-code.md`).
+
+## Model bench
+
+The model bench (`benches/model.py`) measures the loop model's parameters on transistors at one corner, writes
+them to `model_params.json` in its run folder and then prints the figures of `python3 -m model` on that file.
+Every circuit is the one on this branch, with the cells from signoff's netlist and the corner from its header.
+
+| Target | Does |
+|---|---|
+| `make model CORNER=tt` | the bench at one corner (`signoff sim signoff/alginjectclock.toml model --corner tt`) |
+| `make model-params CORNER=tt` | the same, then copies the parameter file to `tests/cases/model_params_tt.json` for the logic bench, with `generated_by` naming the command, and returns the bench's status |
+
+The parameters come from these runs, all with trap at a 1 ps step unless stated:
+
+| Parameter | Run |
+|---|---|
+| coarse_codes, coarse_periods_s | The ring with its real neighbours (the injection switch with PULSE held low by the pulse generator, clkbuf with the 100 fF spine, the divider's input comparator, code buffers) at fine code 512 and coarse codes 0, 16, 32, 48 and 63, each over three to four cycles after 0.5 ns. The two codes on either side of 4.0 GHz are run over five cycles and added. |
+| fine_weights | The same ring at the one of those two codes nearer 4.0 GHz, with each bit of fine code 512 flipped in turn. |
+| supply_sensitivity_per_v | The same ring and neighbours with their supply 10 mV up. |
+| correction, beta, null_s, lock_range_s | The injection bench's deck at that code. The first run sends six pulses from 60 ps late of the expected null, drifting 0.6 ps late between pulses. The second sends eight pulses aimed from 60 ps early to 5 ps late of the null that the first run gives. Up to two more runs of up to three pulses aim at the middles of any gaps wider than 5 ps within 10 ps of the null. Each phase is read from the ring's crossings before and after its pulse. beta and the null come from the injection bench's own fit, and the lock range is the weaker side's largest correction. |
+| ring_noise | An estimate. 21 charge kicks of 1 fC, one every 23/22 of a period and the three nodes in turn, in one transient of the loaded ring, against the same deck without the charge, give the time shift per coulomb at 21 phases. .noise with the sparse solver, at 16 bias points of one cycle of that transient with N1, N2 and N3 held, gives each node's noise current. The stages are alike, so both sets are pooled in each node's own phase. The white part adds through the square of the sensitivity and the 1/f part through its cycle mean, which gives L(f) from 10 kHz to 1 GHz. |
+| detector | The offset is the ring phase at which DIVCLK meets the detector's balance point, against the null. It adds the REF to DCLK delay of the second correction run, the detector's balance found by bisection in nine short runs with DIVCLK and DIVCLKB ramped at the divider's slew, and the divider's delay to the DIVCLK crossing. The noise is an estimate: the noise current into the held integrating nodes at mid-integration, gathered over the integration window (CLK to the nodes' mid-swing) and referred to the input through the pair's transconductance and to time through DIVCLK's slew. |
+| reference_noise_rms_s | An estimate. For each node of refbuf and the pulse generator, the white noise current of its driver, held at the bias of its switching instant in the correction run, is gathered over the node's transition and divided by the drive current. The nodes that move both pulse edges count whole, the others half, into the pulse centre. |
+| bank_lag_s | The loaded ring with the whole divider at ratio 16, with the fine code stepped from 511 to 512 through code buffers at 1 ns. The ring's cycle periods after the step are fitted with one exponential. |
+| divider_delay_s | The same run: DIVCLK rising after the N2/N3 crossing that the divider counted, from SYNC released at 0.3 ns. |
+
+Note that the correction pulses come four ring periods apart, where the loop has sixteen, to keep the bench
+within its CPU budget. At tt the ring's period was back within 0.1 ps of its free value from the third period after a pulse,
+and no crossing sooner than 0.6 ns after a pulse is read.
+
+The figures below come from `make model-params CORNER=...` on this branch, one corner at a time, with the
+schematic on the PDK's predictive models. Parameters are measured on transistors, and the last rows are the
+model's on those parameters. Rows marked estimate rest on the small-signal noise of held bias points.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | 10, 248.93 | 43, 250.04 | transistors |
+| Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | 38.8, 19370 | 14.3, 7614 | transistors |
+| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | transistors |
+| beta | 0.540 | 0.557 | 0.491 | transistors |
+| Injection null, ring crossing after the REF crossing (ps) | 41.1 | 54.6 | 32.1 | transistors |
+| Lock range, weaker (early) side (ps) | 6.67 | 8.76 | 4.32 | transistors |
+| Largest gap of the curve within 10 ps of the null (ps) | 4.89 | 3.99 | 4.47 | transistors |
+| Detector offset against the null (ps) | -10.6 | -1.5 | -14.2 | transistors |
+| Detector noise, estimate (fs rms) | 10.4 | 20.5 | 6.5 | transistors |
+| Reference path noise, estimate (fs rms) | 176 | 300 | 113 | transistors |
+| Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | -88.7 | -94.7 | transistors |
+| Bank lag after the 511 to 512 step (ps) | 196 | 365 | 108 | transistors |
+| Divider delay (ps) | 54.7 | 73.5 | 42.5 | transistors |
+| Tracking bandwidth (MHz, limit 2) | 2.14 | 1.22 | none: the model stopped | model |
+| Random jitter, estimate (ps rms, limit 4) | 0.41 | 0.62 | none: the model stopped | model |
+| Cold start, worst (µs, limit 8) | nan, starts left unlocked | nan, two N = 13 starts left unlocked | none: the model stopped | model |
+| CPU of the bench (s) | 594 | 535 | 642 | |
+
+The detector offset moves from -10.6 ps at tt to -1.5 ps at ss. It is built from three separate runs (the
+replica path's DCLK in the correction run, the detector alone between ideal ramps through 100 ohm, and the
+divider's delay), so a skew between those benches and the whole core enters it directly. The loop bench's run
+from lock at tt drifts 2.81 ps a cycle, less than the 5.7 ps (beta times 10.6 ps) that a lock 10.6 ps early
+of the null would need, so the offset at tt needs a check against the whole transistor core.
+
+At ff the bench measured every parameter, but the model stopped with no lock at N = 16 from codes 43 and 511
+within 4,000 cycles, so the bench failed there and printed no model figures. There the detector offset
+(-14.2 ps) asks for more correction (beta times 14.2 ps, 7.0 ps) than the early side gives (4.32 ps). The ff
+CPU time is over the 10-minute aim because of the second divider run and two gap-filling correction runs.

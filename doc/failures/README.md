@@ -36,3 +36,4 @@ These notes record the design failures met while building the first loop, with t
 | dr1-start-phases.md | Loop bench | Settling runs from -60, +100, -100 and +125 ps do not lock at tt (open) |
 | cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows (open) |
 | logic-bench-divider-edge-zero.md | Logic bench | The plant's divider rose on the reload edge, so every slow ring counted as fast in the frames |
+| tracking-bandwidth-tt.md | Loop model | The model on the measured tt parameters gives 2.14 MHz of tracking bandwidth against 2 MHz |
