@@ -10,12 +10,13 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def parameter_files():
-    """Measured parameter files where the model bench has written them, else the typed-in test inputs."""
+    """Each corner's parameters as the model bench measured them (make model-params)."""
     files = {}
     for corner in CORNERS:
         measured = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
-        typed = ROOT / "tests" / "cases" / f"model_params_typed_{corner}.json"
-        files[corner] = str(measured if measured.is_file() else typed)
+        if not measured.is_file():
+            raise SystemExit(f"logic: {measured.name} is missing; make model-params CORNER={corner} writes it")
+        files[corner] = str(measured)
     return files
 
 

@@ -15,7 +15,7 @@ def locked_codes(params, ratio):
     """Coarse and fine codes whose free period is nearest T_ref / N, with the fine code nearest mid-scale."""
     target = params.t_ref / ratio
     best = None
-    for coarse in params.coarse_codes.astype(int):
+    for coarse in range(64):
         middle = params.period(coarse, 512)
         lsb = params.bit_weights(middle)[0]
         guess = int(round(512 + (target - middle) / lsb))

@@ -257,10 +257,10 @@ For cold start, the same equations run on a plant that keeps the ring's edges an
 so the coarse windows, the divider restart's one-ring-period uncertainty and the detector's aliasing come out of
 the edge times.
 
-The model reads one parameter file per corner (`tests/cases/model_params_<corner>.json`, written by the model
-bench). Until those exist, `tests/cases/model_params_typed_<corner>.json` stand in. They are written by
-`tests/cases/typed_params.py` from figures in this README and the design review, with stated assumptions for
-the noise, bank lag and divider delay, and are test inputs, not measurements.
+The model reads one parameter file per corner (`tests/cases/model_params_<corner>.json`), which the model bench
+writes (`make model-params CORNER=...`) and which is committed with the generating command in its
+`generated_by` field. `tests/cases/model_params_typed_<corner>.json` are typed-in test inputs for the model's
+own tests, written by `tests/cases/typed_params.py`, and are never read by a bench.
 
 `python3 -m model PARAMS [--plot FILE.png]` prints the model's figures:
 
@@ -272,40 +272,38 @@ the noise, bank lag and divider delay, and are test inputs, not measurements.
 | supply_jitter_pp_ps | Peak-to-peak phase error for 5 mV pp of supply ripple at 20 MHz, tracking frozen in lock at N = 16, without noise. It is a model estimate beside the supply bench's transistor row. |
 
 `model.figures.step_response_ps` gives the phase error a cycle after a 20 ps reference phase step from lock,
-for comparison with the transistor loop. With the typed-in files (model, not a measurement):
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Tracking bandwidth (MHz) | 0.39 | 0.47 | 0.37 |
-| Random jitter, estimate (ps rms) | 1.22 | 1.53 | 1.09 |
-| Supply ripple, tracking frozen (ps pp) | 26.3 | 28.8 | 32.9 |
-| Cold start, worst (µs) | nan: 8 of 28 starts stay unlocked | nan: 6 of 28 | nan: 6 of 28 |
-| Cold start, worst of the starts that lock (µs) | 5.24 | 5.24 | 6.11 |
+for comparison with the transistor loop. The model's figures on the measured parameters are in the model
+bench's table below.
 
 The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
 `rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
 cycle, at the edge times the plant gives. The plant's divider keeps DIVCLK low through the reload edge, as the
-transistor divider's arming latch does. The bench prints each case and `failures = N`. With the typed-in files,
-on the RTL whose frames take their sign from the divided-edge count, it took 223 s of CPU and 4 of its 17 cases
-failed:
+transistor divider's arming latch does. The bench prints each case and `failures = N`. On the measured parameter files (tt, ss and
+ff from `make model-params`) and the RTL of this revision it took 214 s of CPU and 7 of its 17 cases failed
+(`signoff sim signoff/alginjectclock.toml logic`):
 
 | Case | Result |
 |---|---|
-| tracking_port (manual start at tt, N = 16, port against RTL every cycle, register reads) | pass |
-| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass |
-| dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | pass |
-| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail: N = 12, 13, 17 and 18 at tt, 13 and 14 at ss, 12, 13 and 15 at ff stay unlocked; the slowest lock is 5.47 µs |
+| tracking_port (manual start at tt, N = 16, port against RTL every cycle, register reads) | fail: no lock, lol raised; the port and the RTL agree every cycle |
+| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass: no mismatch (lock only at ss) |
+| dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | fail: lol in all four |
+| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail at tt (N = 13, 14, 16, 17, 18 stay unlocked) and ff (every ratio), pass at ss (slowest 4.72 µs) |
 | cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | pass: cal_fail at cycle 1522, no lock |
-| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | pass: cal_fail at cycle 1522, no lock |
-| dr6_ss_n18, dr6_ff_n12 | pass at ss (4.67 µs), fail at ff |
+| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | fail: no cal_fail, lock at cycle 1581 and lol at 2542 |
+| dr6_ss_n18, dr6_ff_n12 | pass at ss (3.88 µs), fail at ff |
 | ratio_write_in_lock (manual, 16 to 13), dr7_ratio_17 (automatic, 16 to 17) | pass |
-| refused_writes, count_slip | pass |
-| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | pass: the 208 starts inside the fine reach end within 2.70 ps of drift a cycle (lock range 8.1 ps), the 32 outside it set cal_fail |
+| refused_writes | pass |
+| count_slip | fail: lol not raised |
+| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | pass: the 208 starts inside the fine reach end within 3.30 ps of drift a cycle (lock range 6.67 ps), the 32 outside it set cal_fail |
 | dr4_coarse (every ratio, corner and 4 window phases) | pass |
 | rtl_reset (`make test-rtl-reset`) | pass |
 
-In every cold start that stays unlocked the frames end within 1.6 ps of drift a cycle and lol follows a few
-hundred cycles after INJ_EN (`doc/failures/cold-start-stranded-code.md`).
+Most misses share one cause in the measured parameters. The model bench's detector offset (-10.6 ps at tt,
+-14.2 ps at ff) asks for more correction than the measured early side gives (6.67 and 4.32 ps), so the model
+cannot hold lock there, while the transistor run from lock at tt holds with 2.81 ps of drift a cycle. The
+offset is built from three separate runs and is the first suspect (see the model bench below). With the
+typed-in parameters the same bench failed 4 cases, all cold starts stranded on the weak side of the
+correction curve after calibration (`doc/failures/cold-start-stranded-code.md`).
 
 ## Model bench
 
