@@ -9,8 +9,12 @@ import numpy as np
 
 RATIO = 16
 TARGET_HZ = 4.0e9
-PHASES = 8              # first-pulse phases over one ring period
-PULSES = 3
+PHASES = 8              # first pass, evenly over one ring period
+PULSES = 1
+FINE_STEP = 5e-12       # grid step within FINE_SPAN of the null
+FINE_SPAN = 45e-12
+WIDE_STEP = 10e-12      # grid step out to WIDE_SPAN, past the peaks of the correction
+WIDE_SPAN = 75e-12
 T_SETTLE = 12e-9        # the bank nodes take about 10 ns to settle after the ring starts
 T_KEEP = 1.6e-9         # end of the free run that is stored, fitted and taken as the start state
 T_FIRST = 1.3e-9        # earliest first reference edge, after at least four free ring crossings
@@ -182,17 +186,36 @@ def phase_track(ref_edges, ring_cross, aim, t_first_gap):
     return np.array(before), np.array(after)
 
 
-def correction_fit(before, after, period):
-    """Injection null and strength from (phase before, phase after) pairs of all runs."""
-    correction = after - before
-    order = np.argsort(before)
-    e, c = before[order], correction[order]
-    # the null is the steepest change of sign from retarding to advancing
+def rough_null(phase, correction):
+    """Steepest change of sign of the correction from retarding to advancing, interpolated."""
+    order = np.argsort(phase)
+    e, c = np.asarray(phase)[order], np.asarray(correction)[order]
     nulls = [i for i in range(len(e) - 1) if c[i] > 0 >= c[i + 1]]
     if not nulls:
         raise ValueError("correction never changes sign from positive to negative")
     i = max(nulls, key=lambda j: c[j] - c[j + 1])
-    null = e[i] - c[i] * (e[i + 1] - e[i]) / (c[i + 1] - c[i])
+    return e[i] - c[i] * (e[i + 1] - e[i]) / (c[i + 1] - c[i])
+
+
+def phase_grid(null, period):
+    """First-pulse phases of the second pass: fine near the null, wider out to the peaks of the correction."""
+    fine = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
+    wide = np.arange(FINE_SPAN + WIDE_STEP, WIDE_SPAN + WIDE_STEP / 2, WIDE_STEP)
+    offsets = np.concatenate((-wide[::-1], fine, wide))
+    if WIDE_SPAN >= period / 2:
+        raise ValueError("phase grid wider than half a ring period")
+    return null + offsets
+
+
+def first_edge(phase, crossing, period):
+    """Time of the first reference edge that puts the ring crossing at the given phase against it."""
+    return T_FIRST + np.mod(crossing - phase - T_FIRST, period)
+
+
+def correction_fit(before, after, period):
+    """Injection null and strength from (phase before, phase after) pairs of all runs."""
+    correction = after - before
+    null = rough_null(before, correction)
     for _ in range(3):
         near = np.abs(before - null) < NEAR * period
         if np.count_nonzero(near) < 3:
@@ -211,13 +234,18 @@ def stable_points(phase, correction):
     return sum(1 for a, b in zip(signs, signs[1:] + signs[:1]) if a > 0 > b)
 
 
-def lock_range(phase, correction, null):
-    """Largest drift per reference period that the injection can hold, on the weaker side of the null."""
+def lock_sides(phase, correction, null):
+    """Largest drift per reference period that the injection can hold with the ring early, and late."""
     phase, correction = np.asarray(phase), np.asarray(correction)
     early, late = correction[phase < null], correction[phase > null]
     if not len(early) or not len(late):
         raise ValueError("phase points on one side of the null only")
-    return min(np.max(early), -np.min(late))
+    return np.max(early), -np.min(late)
+
+
+def lock_range(phase, correction, null):
+    """Lock range on the weaker side of the null."""
+    return min(lock_sides(phase, correction, null))
 
 
 def settle_points(phase, correction, period, starts):
@@ -237,14 +265,15 @@ def settle_points(phase, correction, period, starts):
 def self_test():
     period = 250e-12
     t_ref = RATIO * period
+    pulses = 3
     for beta_true, null_true in ((0.5, 31e-12), (0.3, -12e-12)):
-        ref_edges = T_FIRST + t_ref * np.arange(PULSES)
+        ref_edges = T_FIRST + t_ref * np.arange(pulses)
         before, after = [], []
         for start in (null_true - 14e-12, null_true + 10e-12):
             phases = [start]
-            for _ in range(PULSES):
+            for _ in range(pulses):
                 phases.append(phases[-1] - beta_true * (phases[-1] - null_true))
-            nominal = T_FIRST + period * np.arange(-4, RATIO * PULSES + 8)
+            nominal = T_FIRST + period * np.arange(-4, RATIO * pulses + 8)
             gap = np.searchsorted(ref_edges, nominal)
             track = phase_track(ref_edges, nominal + np.array(phases)[gap], 0.0, 0.05e-9)
             before += list(track[0])
@@ -335,13 +364,12 @@ def main():
     start = start_state(free)
     t_ref = RATIO * period
 
-    # FIRST PULSE STEPPED OVER ONE RING PERIOD
-    before_all, after_all, actual_all, first = [], [], [], []
-    widths, starts, drefs, energy = [], [], [], []
-    for n in range(args.phases):
-        t_first = T_FIRST + period * n / args.phases
+    # ONE RUN A FIRST-PULSE PHASE
+    before_all, after_all, actual_all = [], [], []
+    widths, starts, drefs, energy, ring_phase = [], [], [], [], []
+
+    def pulse_run(name, t_first):
         t_stop = t_first + (PULSES - 1) * t_ref + RECOVER + 1.4e-9
-        name = f"phase{n}"
         path = run(name, deck(codes, ref_pulses(t_first, t_ref), 1, tran.format(stop=t_stop, keep=0), [
             "let e_ref = -integ(i(vdd_ref))*v(vdd_ref)",
             "set wr_singlescale",
@@ -359,34 +387,53 @@ def main():
             sys.exit(f"{name}: expected {PULSES} edges on REF, PULSE and DREF")
         widths.append(fall[-1] - rise[-1])
         starts.append(rise[-1] - ref_edges[-1])
-        drefs += list(dref_edges - ref_edges)
+        drefs.extend(dref_edges - ref_edges)
         energy.append(e_ref[-1] / PULSES)
         aim = np.mean((rise + fall) / 2 - ref_edges)
         ring_cross = crossings(t, n3 - n2, 0.0)
         before, after = phase_track(ref_edges, ring_cross, aim, 0.05e-9)
         actual = [ring_cross[np.argmin(np.abs(ring_cross - edge - b))] - edge
                   for edge, b in zip(ref_edges, before)]
-        before_all += list(before)
-        after_all += list(after)
-        actual_all += actual
-        first.append((before[0], after[0] - before[0]))
+        before_all.extend(before)
+        after_all.extend(after)
+        actual_all.extend(actual)
+        ring_phase.append(np.mod(before[0] + t_first, period))
         with open(path + ".csv", "w") as f:
             f.write("pulse,before_ps,after_ps,crossing_ps,width_ps,dref_ps\n")
             for k in range(PULSES):
                 f.write(f"{k},{before[k] * 1e12:.3f},{after[k] * 1e12:.3f},{actual[k] * 1e12:.3f},"
                         f"{(fall[k] - rise[k]) * 1e12:.3f},{(dref_edges[k] - ref_edges[k]) * 1e12:.3f}\n")
 
+    # FIRST PASS, EVENLY OVER ONE RING PERIOD
+    for n in range(args.phases):
+        pulse_run(f"phase{n}", T_FIRST + period * n / args.phases)
+
+    # SECOND PASS, FINE NEAR THE NULL
+    # Every run starts from the same state, so the free ring crosses at one phase of the period,
+    # and a first edge can be placed for any phase of the crossing against it.
+    rough = rough_null(np.array(before_all), np.array(after_all) - np.array(before_all))
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(ring_phase) / period)))
+    crossing_phase = np.mod(angle / (2 * np.pi) * period, period)
+    for k, target in enumerate(phase_grid(rough, period)):
+        pulse_run(f"grid{k:02d}", first_edge(target, crossing_phase, period))
+
     # INJECTION NULL AND STRENGTH
     before_all, after_all, actual_all = map(np.array, (before_all, after_all, actual_all))
     null, beta = correction_fit(before_all, after_all, period)
     near = np.abs(before_all - null) < NEAR * period
     crossing = np.polyval(np.polyfit(before_all[near] - null, actual_all[near], 1), 0.0)
-    stable = stable_points([b for b, _ in first], [c for _, c in first])
     correction = after_all - before_all
-    hold = lock_range(before_all, correction, null)
-    settle = settle_points(before_all, correction, period, [b for b, _ in first])
+    stable = stable_points(before_all, correction)
+    early, late = lock_sides(before_all, correction, null)
+    settle = settle_points(before_all, correction, period, before_all)
+    inner = np.sort(before_all[np.abs(before_all - null) <= FINE_SPAN - FINE_STEP])
+    gap = np.max(np.diff(inner))
     dref = np.mean(drefs)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "curve.csv"), "w") as f:
+        f.write("phase_ps,correction_ps\n")
+        for i in np.argsort(before_all):
+            f.write(f"{(before_all[i] - null) * 1e12:.3f},{correction[i] * 1e12:.3f}\n")
 
     # FIGURES
     print(f"coarse_code = {coarse}")
@@ -400,7 +447,11 @@ def main():
     print(f"dref_ps = {dref * 1e12:.2f}")
     print(f"dref_minus_null_ps = {(dref - crossing) * 1e12:.2f}")
     print(f"stable_points = {stable}")
-    print(f"lock_range_ps = {hold * 1e12:.2f}")
+    print(f"phase_points = {len(before_all)}")
+    print(f"grid_gap_near_null_ps = {gap * 1e12:.2f}")
+    print(f"lock_early_ps = {early * 1e12:.2f}")
+    print(f"lock_late_ps = {late * 1e12:.2f}")
+    print(f"lock_range_ps = {min(early, late) * 1e12:.2f}")
     print(f"settle_points = {settle}")
     print(f"refpath_power_uw = {np.mean(energy) / t_ref * 1e6:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
