@@ -368,9 +368,12 @@ def main():
     before_all, after_all, actual_all = [], [], []
     widths, starts, drefs, energy, ring_phase = [], [], [], [], []
 
+    # A pulse run starts from the stored ring state without an operating point, which takes over half
+    # of its time in gmin and source stepping. The nodes left out (reference path, code buffers and the
+    # devices' own inner nodes) settle before the first ring crossing that the phase fit uses.
     def pulse_run(name, t_first):
         t_stop = t_first + (PULSES - 1) * t_ref + RECOVER + 1.4e-9
-        path = run(name, deck(codes, ref_pulses(t_first, t_ref), 1, tran.format(stop=t_stop, keep=0), [
+        path = run(name, deck(codes, ref_pulses(t_first, t_ref), 1, tran.format(stop=t_stop, keep=0) + " uic", [
             "let e_ref = -integ(i(vdd_ref))*v(vdd_ref)",
             "set wr_singlescale",
             f"wrdata {name}.dat v(ref) v(pulse) v(dref) v(n2) v(n3) e_ref",
