@@ -29,7 +29,9 @@ Findings
        falling and N3 rising is injected. INJ_EN comes first and DIV_SYNC 16 cycles later.
      - Injection bench (first pulse stepped over one ring period, one settling point). ``make dr1``:
        loop runs from +60, -60, +100, -100 and +125 ps.
-     - open: the injection bench finds one restoring null at tt, ss and ff. Of the five ``make dr1``
+     - open: on the 5 ps grid the injection bench finds one restoring null at tt and ff, but
+       at ss also a weak second one about 83 ps early, where the correction stays within 0.43 ps
+       (``doc/failures/injection-early-side.md``). Of the five ``make dr1``
        settling runs at tt (sharp ring model at 1 ps, divider path corrected; recorded in
        ``doc/dr1_runs.csv``) only the one from +60 ps locked (24 ns). In those from -60 and +100 ps,
        read from their waveforms, the ring drifted further early, the first gears lowered the fine

@@ -128,7 +128,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | Bench | CPU | Run that measured it |
 |---|---|---|
 | ring (33 short ring runs) | 420 to 460 a corner | ring bench runs at tt, ss and ff while the ring was designed |
-| inject (coarse search, 12 ns free run, 8 phases of 3 pulses) | 680 to 730 a corner | injection bench runs at tt, ss and ff while the injection path was designed |
+| inject (coarse search, 12 ns free run, 8 even phases and 25 grid phases of one pulse each) | 1,234 at tt, 1,181 at ss, 1,067 at ff | injection bench at tt, ss and ff on the 5 ps grid |
 | divider | 155 to 200 a corner | divider bench runs at tt, ss and ff while the divider was designed |
 | detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |

@@ -11,6 +11,7 @@ These notes record the design failures met while building the first loop, with t
 | code-buffer-runtime.md | Ring and injection benches | Code buffers and a 0.5 ps step made the block benches too slow |
 | injection-switch-weak.md | Injection path | The first 16-fin switch gave beta = 0.27 |
 | gated-half-starts.md | Injection path, loop bench | Starts in the N1-gated half of the period settle slowly |
+| injection-early-side.md | Injection path | The early side holds 8.2 ps at tt against 15 ps, and two attempts fell short (open) |
 | stale-ring-data.md | Injection and loop benches | Benches ran on ring netlists or codes from another ring version |
 | crossing-comparator.md | Divider | The crossing comparator was slow and its delay followed the ring edge rate |
 | replica-offset.md | Injection path, divider | The pulse replica, flop replica and divider outputs did not match the divider path |
