@@ -28,10 +28,12 @@ Each attempt was run at tt (coarse 23) with the injection bench's own code on a 
 | None (full bench) | 0.543 | 8.21 ps | 16.42 ps | -0.48 ps | 1 |
 | Five-cell width chain (72 ps pulse) | 0.450 | 7.68 ps | 16.75 ps | -6.88 ps | 1 |
 | Second branch in parallel, 40 fins, conducting only from N3 to N2 | 0.532 | 10.73 ps | 15.36 ps | -5.19 ps | 2 |
+| Both together | 0.543 | 11.51 ps | 14.66 ps | -15.33 ps | 1 zero, 2 settle points |
 
 - The wider pulse lowers beta but not the early lobe. Restoring beta to 0.6 with more fins would give about 10 ps early (hand estimate from the ratio of lobe to beta).
 - The one-way branch (N3-gated, pulse-gated and N1-gated devices in series from N3 to N2) adds only retarding charge and only after the crossing, so it leaves beta nearly unchanged. It raised the early lobe by 2.5 ps but weakened the late one by 1 ps and gave a retarding correction of 0.34 ps about 100 ps late, where the ring should see none. That makes a second restoring zero near the other crossing, which DR1 forbids.
-- Both changes move the null by 5 to 7 ps against the pulse replica, which would have to be aimed again at every corner.
+- Together they gave the best early side (11.5 ps) at the same beta, still short of 15 ps, with the late side under 15 ps and two settle points.
+- Every change moved the null by 5 to 15 ps against the pulse replica, which would have to be aimed again at every corner.
 
 No circuit change was kept. The weak side remains at 8.2 ps at tt, 9.8 ps at ss and 6.15 ps at ff, against 15 ps.
 
