@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work started, by reading and by hand calculation with short
 reference-rate models of its own rules. No circuit was simulated in that review, so its figures are
-estimates. A second reading of the plan and the specification later added cases R1 to R4. The table
+estimates. A second reading of the plan and the specification later added cases R1 to R4, and a review
+of the first transistor loop added RV1 to RV9 from block benches rerun on the landed netlists. The table
 below keeps each finding, what was done about it, and the test or run that covers it. A status of
 open means that the covering test or run does not exist yet or has not passed.
 
@@ -157,3 +158,96 @@ Findings
        injection pulse selects the edge that reloads it.
      - Divider bench at ratios 12 to 18 with the shortest and longest SYNC delays (not built).
      - open
+   * - RV1
+     - high
+     - On its early side the injection holds at most 8.1, 8.5 and 6.1 ps of drift a reference cycle at
+       tt, ss and ff, against the 15 ps budget, while ripple, the code offset of the core and the
+       loop's own equilibrium drift ask for more.
+     - Raise the weak side to 15 ps at every corner (switch conductance, pulse width, lower supply
+       sensitivity), measured on a grid of at most 5 ps near the null.
+     - Injection bench (lock range each side, beta, null at every corner). Supply bench (not built).
+     - open: the injection bench now reads the curve on a 5 ps grid near the null and gives 8.21, 9.80
+       and 6.15 ps on the early side at tt, ss and ff, with 14.44 ps on the late side at ff and a weak
+       second restoring zero about 83 ps early at ss. Three attempts at tt (a wider pulse, a one-way
+       branch from N3 to N2, both) reached at most 11.5 ps and none was kept (doc/failures/injection-
+       early-side.md).
+   * - RV2
+     - high
+     - The detector balances 6.8, 8.5 and 5.1 ps after its clock at tt, ss and ff, and the replica path
+       was aimed at tt, so the loop settles with a drift that moves with the corner.
+     - Cancel the detector's aperture by construction, with the StrongARM kept.
+     - Detector-and-replica bench at every corner over 8 fixed seeds (not in this revision). Loop
+       residual row at every corner.
+     - open: a detector that compares DIVCLK with the flop replica's edge on its input pair cancelled
+       the aperture in a trial (skew at balance at most 0.1 ps at tt, ss and ff), but showed the flop
+       replica running 11.9, 7.8 and 4.8 ps ahead of the divider's last flop, so balance minus null
+       became -15.3, -10.5 and -6.2 ps. The trial is not in this revision.
+   * - RV3
+     - high
+     - SYNC's fall comes from the logic's clock-to-output, which at ss lands after the injected
+       crossing, so the divider counts from the next crossing.
+     - SYNC only arms the divider, and the reference edge that fires the injection reloads it.
+     - Divider bench inside the core at N = 12, 16, 18 with SYNC from a kit flip-flop on REFB, ring at
+       3.0, 4.0 and 4.5 GHz (not in this revision).
+     - open: in a trial divider bench the present divider counted one crossing late at tt, N = 16, and
+       an arming divider counted the injected crossing at N = 12, 16 and 18 at tt and N = 12 and 16 at
+       ss. ff did not reach an operating point with the kit flip-flop. The trial is not in this
+       revision, and the loop has not been run on it.
+   * - RV4
+     - high
+     - The settling run's ring model takes the injection differently from the transistor ring, and its
+       divider fit lacked the bridges' delay.
+     - Fit the model at each corner to the transistor benches (slope within 5%, beta within 0.05, null
+       within 1 ps, lock range within 10%, divider delay through the bridges) and check it against the
+       whole transistor loop.
+     - Loop bench fit figures. Whole transistor loop as a make target (not built).
+     - open: the loop bench prints the period and slope fit errors and stops beyond 0.1% and 5%, and
+       the divider delay is taken through the bridges (7.20 ps at tt in CI). Beta, null and lock range
+       are not compared, and the whole-loop target is not built.
+   * - RV5
+     - high
+     - Block benches do not load their blocks with the next stage, so the whole core ran 40 LSB off the
+       ring bench's codes.
+     - Drive and load every block bench with its real neighbours, and take the preset codes from the
+       loaded ring.
+     - Ring bench codes within 4 LSB of the core's free-running code at every corner.
+     - open: the model bench's ring runs carry the injection switch, clock buffer, divider input and
+       code buffers. A trial ring bench with those loads found 4.00003 GHz at coarse 23 and fine 447,
+       within about 1 LSB of the core, read 17.5 to 20 ns after the start, but its short runs read 15
+       LSB high because the off cells' bank nodes were still drifting. Not in this revision.
+   * - RV6
+     - high
+     - The fine carries trimmed at tt reach 1.68 MHz with passives against transistors (ss, 125 C,
+       0.665 V, cscale = rscale = 0.9).
+     - Build the upper fine bits from identical unit cells, trimming only below the unit.
+     - Ring bench at the crossings (outside CI) and the fine_step row at every corner.
+     - open: a trial bank with bits 5 to 9 from one unit cell gave 0.70 MHz at the 511 to 512 carry at
+       that crossing and 0.64 MHz as the widest step at ss. Not in this revision; fine_step is met at
+       tt, ss and ff in CI on the present bank.
+   * - RV7
+     - medium
+     - A bank cell's X node recovers through one subthreshold pull-up in tens of ns, while gear 0
+       changes the code every 4 ns.
+     - Let X settle within a reference cycle, or measure the lag and put it in the model.
+     - Ring bench case stepping the fine code every 4 ns across the bit-9 carry.
+     - open: the model bench measures the lag after a 511 to 512 step (196, 365 and 108 ps at tt, ss
+       and ff, one-exponential fit) and the model applies it. A trial with the cell bias raised to
+       about 1.9 uA showed the ring slow by about 8 LSB for one reference cycle after bit 9 turned off.
+       The ring-bench case is not in this revision.
+   * - RV8
+     - medium
+     - Statements that the files contradicted: DR5's status, DR1's start phases, DR2's replica aim, and
+       the widest fine step at ss.
+     - Correct them, and write each status from the run that made it.
+     - Reading this table and the failure notes against the runs.
+     - closed for the four statements named: DR5 and DR1 now give their runs, DR2 gives the replica's aim at the crossing, and the
+       fine-step note names both runs.
+   * - RV9
+     - low
+     - The detector, divider and clock buffer decks set supply and passive spread again after signoff's
+       header.
+     - Take supply, temperature and passive spread from the header alone, and print the supply
+       measured.
+     - The benches print the supply that they measured.
+     - open: the clock buffer bench is fixed and prints 0.665 V at ss. The detector and divider decks
+       still set their own values.
