@@ -8,7 +8,10 @@ def figures(params, plot_path=None):
     bandwidth, _, _ = loop.tracking_bandwidth(params)
     (worst_time, worst_key), times = loop.cold_start_worst(params)
     jitter, parts = noise.random_jitter(params, bandwidth)
-    ripple = loop.supply_jitter(params)
+    try:
+        ripple, slipped = loop.supply_jitter(params), 0
+    except loop.RingSlip:
+        ripple, slipped = math.nan, 1
     if plot_path is not None:
         noise.plot(params, bandwidth, plot_path)
 
@@ -25,6 +28,7 @@ def figures(params, plot_path=None):
         "rj_reference_ps": parts["reference"] * 1e12,
         "rj_detector_ps": parts["detector"] * 1e12,
         "supply_jitter_pp_ps": ripple * 1e12,
+        "supply_ripple_slipped": slipped,
     }, missed
 
 

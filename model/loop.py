@@ -130,6 +130,10 @@ def _settle(params, ratio, coarse, fine, limit=4000):
 
 
 # SUPPLY RIPPLE
+class RingSlip(ValueError):
+    """The ring slipped a whole cycle, so a peak-to-peak phase error has no meaning."""
+
+
 def supply_jitter(params, ratio=16, ripple_pp=5e-3, frequency=20e6, cycles=600, noise=False):
     """Peak-to-peak phase error under a sinusoidal supply ripple with tracking frozen in lock."""
     coarse, fine = locked_codes(params, ratio)
@@ -145,7 +149,7 @@ def supply_jitter(params, ratio=16, ripple_pp=5e-3, frequency=20e6, cycles=600, 
     trace = track(params, ratio, coarse, fine, start + cycles, writes=freeze, supply=ripple, noise=noise)
     window = trace["phase"][start + cycles // 4:]
     if np.any(trace["slip"][start:]):
-        raise ValueError("the ring slipped a cycle under the ripple")
+        raise RingSlip("the ring slipped a cycle under the ripple")
     return float(np.ptp(window))
 
 

@@ -133,6 +133,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
 | model (18 short ring runs, 2 to 4 correction runs, 2 kick runs, 1 divider run, held-bias .noise) | 594 at tt, 535 at ss, 642 at ff (its divider deck needed the transient operating point) | `make model-params` at each corner |
+| logic (cocotb with Icarus, 17 cases, and the Icarus reset test) | 214 | `signoff sim ... logic` on the measured parameter files |
 | loop, settling run (180 reference cycles, 2 ps step, soft ring model) | 800 to 830 | settling runs of the loop bench at tt |
 | loop, settling run (180 reference cycles, 1 ps step, sharp ring model) | 3,037 | `make loop` at tt |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns | `make slice` at tt |
