@@ -1,27 +1,11 @@
 import numpy as np
 
+from measure import _increasing, _series
+
 FINE_BITS = 10
 
 
 # INPUT CHECKS
-
-def _series(values, name, minimum=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if array.size < minimum:
-        raise ValueError(f"{name} has {array.size} points, needs at least {minimum}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} contains NaN or infinity")
-    return array
-
-
-def _increasing(values, name, minimum=1):
-    array = _series(values, name, minimum)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} is not strictly increasing")
-    return array
-
 
 def _positive(value, name):
     if not np.isfinite(value) or value <= 0:
@@ -71,7 +55,7 @@ def bit_weights(base_code, base_period, toggled_periods):
 
 def window_phase(crossings, period, lo, hi):
     """Mean offset of the crossings between lo and hi on a grid of the given period."""
-    crossings = _series(crossings, "crossings")
+    crossings = _series(crossings, "crossings", 1)
     inside = crossings[(crossings > lo) & (crossings < hi)]
     if inside.size == 0:
         raise ValueError(f"no ring crossing between {lo:.4g} and {hi:.4g} s")
@@ -87,7 +71,7 @@ def pulse_phases(ref_edges, crossings, period, aim, recover, guard):
     sooner than `recover` after a pulse, or later than `guard` before the next one, is left out.
     Positive phase means the ring is late. Returns (before, after) arrays.
     """
-    ref_edges = _increasing(ref_edges, "reference edges")
+    ref_edges = _increasing(ref_edges, "reference edges", 1)
     crossings = _increasing(crossings, "ring crossings", 2)
     period = _positive(period, "period")
     starts = [crossings[0] - 1e-15] + list(ref_edges + recover)
@@ -108,7 +92,7 @@ def largest_gap(phases, centre, reach):
 
     The ends of the span count as gaps too, so a side without points gives a gap as wide as the reach.
     """
-    phases = _series(phases, "phases")
+    phases = _series(phases, "phases", 1)
     inside = np.sort(np.concatenate((phases[np.abs(phases - centre) < reach], [centre])))
     edges = np.concatenate(([centre - reach], inside, [centre + reach]))
     return float(np.max(np.diff(edges)))
@@ -128,7 +112,7 @@ def kick_shifts(kick_times, base, kicked, settle):
         raise ValueError("base and kicked runs give different sets of crossings")
     times, differences = [], []
     for plain, moved in zip(base, kicked):
-        plain, moved = _series(plain, "base crossings"), _series(moved, "kicked crossings")
+        plain, moved = _series(plain, "base crossings", 1), _series(moved, "kicked crossings", 1)
         if plain.size != moved.size:
             raise ValueError(f"{plain.size} base crossings against {moved.size} kicked ones")
         times.append(plain)
@@ -148,8 +132,8 @@ def kick_shifts(kick_times, base, kicked, settle):
 
 def phase_of(times, rising, period):
     """Phase in [0, 1) of each time after the last rising crossing before it."""
-    times = _series(times, "times")
-    rising = _increasing(rising, "rising crossings")
+    times = _series(times, "times", 1)
+    rising = _increasing(rising, "rising crossings", 1)
     index = np.searchsorted(rising, times, side="right") - 1
     if np.any(index < 0):
         raise ValueError("a time comes before the first rising crossing")
@@ -227,7 +211,7 @@ def phase_noise(offsets, f0, isf_phase, isf, bias_phase, white, flicker, copies=
     sensitivity, and the slow noise through the cycle mean of sensitivity times noise amplitude, as it
     moves every cycle alike. copies counts alike nodes (the stages of a ring).
     """
-    offsets = _increasing(offsets, "offsets")
+    offsets = _increasing(offsets, "offsets", 1)
     f0 = _positive(f0, "carrier frequency")
     isf_phase, isf = _series(isf_phase, "ISF phases", 4), _series(isf, "ISF", 4)
     bias_phase, white = _series(bias_phase, "bias phases", 4), _series(white, "white noise", 4)
