@@ -38,6 +38,19 @@ models. None comes from an extracted layout. Block-bench figures from the design
 | Codes for 4.0 GHz, coarse and fine | 23, 487 | 10, 567 | 43, 582 | | ring bench | transistors |
 | Free-running core period at the 4.0 GHz codes of the ring bench (ps) | 250.92 | 250.49 | | | loop bench | transistors |
 
+The model bench and the logic bench ran in CI (`.ci/run` on a clean clone of the commit that brought them,
+spec check 5,131 s of wall time). Parameters come from transistors, and the figures from the model on them.
+
+| Model figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Injection beta | 0.540 | 0.557 | 0.491 | | model bench | transistors |
+| Lock range, early side (ps) | 6.67 | 8.76 | 4.32 | | model bench | transistors |
+| Detector offset against the null (ps) | -10.6 | -1.5 | -14.2 | | model bench | transistors (three separate runs) |
+| Tracking bandwidth (MHz) | 2.14 | 1.22 | none, the model found no lock | at most 2 | model bench | model |
+| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.41 | 0.62 | none | at most 4 | model bench | model |
+| Cold start (µs) | nan, 15 of 28 starts unlocked | nan, 4 of 28 unlocked | none | at most 8 | model bench | model |
+| Failed cases of the logic bench | 7 of 17 | | | at most 0 | logic bench | RTL and model |
+
 That CI run came before the loop bench's last change. The loop figures below come from a run of `.ci/run` on a
 clean clone of the commit that brought the change (84 minutes for the spec check, with a sweep of five other
 loop runs on the same machine for most of it). A run of `make loop` at tt before the last fix to the reference
