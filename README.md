@@ -323,7 +323,7 @@ correction curve after calibration (`doc/failures/cold-start-stranded-code.md`).
 
 The model bench (`benches/model.py`) measures the loop model's parameters on transistors at one corner, writes
 them to `model_params.json` in its run folder and then prints the figures of `python3 -m model` on that file.
-Every circuit is the one on this branch, with the cells from signoff's netlist and the corner from its header.
+Every circuit is the one in this revision, with the cells from signoff's netlist and the corner from its header.
 
 | Target | Does |
 |---|---|
@@ -348,7 +348,7 @@ Note that the correction pulses come four ring periods apart, where the loop has
 within its CPU budget. At tt the ring's period was back within 0.1 ps of its free value from the third period after a pulse,
 and no crossing sooner than 0.6 ns after a pulse is read.
 
-The figures below come from `make model-params CORNER=...` on this branch, one corner at a time, with the
+The figures below come from `make model-params CORNER=...` one corner at a time, before the logic bench moved to the measured files, with the
 schematic on the PDK's predictive models. Parameters are measured on transistors, and the last rows are the
 model's on those parameters. Rows marked estimate rest on the small-signal noise of held bias points.
 
