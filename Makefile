@@ -32,9 +32,9 @@ build/rtl/ilcm_cosim.vvp: benches/ilcm_cosim.sv rtl/ilcm_ctrl.sv
 	$(IVERILOG) $(RTL_FLAGS) -DCOARSE_PRESET=$(COARSE_PRESET) -DFINE_PRESET=$(FINE_PRESET) \
 	    -DRATIO=$(RATIO) -o $@ $^
 
-build/rtl/tb_%.vvp: tests/rtl/tb_%.sv rtl/ilcm_ctrl.sv
+build/rtl/tb_%.vvp: tests/rtl/tb_%.sv rtl/ilcm_ctrl.sv tests/rtl/testbench_tasks.svh
 	mkdir -p $(@D)
-	$(IVERILOG) $(RTL_FLAGS) -o $@ $^
+	$(IVERILOG) $(RTL_FLAGS) -I tests/rtl -o $@ $(filter %.sv,$^)
 
 # RTL TESTS
 # A test passes only on a zero exit, its own PASS line and no FAIL line.

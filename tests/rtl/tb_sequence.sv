@@ -45,28 +45,7 @@ module tb_sequence;
     // BOOKKEEPING
     // Every step of the test waits for a falling edge, so edge counts one rising edge per call
     // and the outputs read after it are those of that rising edge.
-    int edge_number = 0;
-    int failures    = 0;
-    int checks      = 0;
-
-    task automatic tick(input int count = 1);
-        repeat (count) begin
-            @(negedge clk_ref);
-            edge_number++;
-        end
-    endtask
-
-    task automatic check(input logic condition, input string name, input string detail = "");
-        checks++;
-        if (condition !== 1'b1) begin
-            failures++;
-            if (failures <= 40) $display("FAIL %s at edge %0d %s", name, edge_number, detail);
-        end
-    endtask
-
-    task automatic report(input string name, input int failures_before);
-        if (failures == failures_before) $display("PASS %s", name);
-    endtask
+    `include "testbench_tasks.svh"
 
     // STEP SIZE AND CONSTANTS
     // The fine code may jump only when a start loads the preset.
@@ -93,27 +72,6 @@ module tb_sequence;
         end
         fine_before = fine;
     end
-
-    // BUS
-    task automatic bus_write(input logic [3:0] address, input logic [15:0] data);
-        sel = 1'b1; write = 1'b1; addr = address; wdata = data;
-        tick();
-        sel = 1'b0; write = 1'b0;
-    endtask
-
-    task automatic bus_read(input logic [3:0] address, output logic [15:0] data);
-        sel = 1'b1; write = 1'b0; addr = address;
-        tick();
-        sel = 1'b0;
-        data = rdata;
-    endtask
-
-    task automatic apply_reset();
-        rst_n = 1'b0;
-        tick(2);
-        rst_n = 1'b1;
-        tick();
-    endtask
 
     // Starts the manual sequence and returns the edge on which inj_en rose.
     task automatic manual_start(input int fine_preset, input int coarse_preset,
