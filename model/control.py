@@ -103,7 +103,7 @@ class Controller:
     window_late: bool = False
     one_sign_count: int = 0
 
-    # calibration state, not in the RTL of this revision
+    # calibration state
     search_bit: int = 0
     frame_stage: int = 0
     frame_repeat: int = 0
