@@ -38,3 +38,4 @@ These notes record the design failures met while building the first loop, with t
 | cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows (open) |
 | logic-bench-divider-edge-zero.md | Logic bench | The plant's divider rose on the reload edge, so every slow ring counted as fast in the frames |
 | tracking-bandwidth-tt.md | Loop model | The model on the measured tt parameters gives 2.14 MHz of tracking bandwidth against 2 MHz |
+| model-measured-table.md | Loop model | The lock-code search saw only the measured coarse codes, and a ripple slip stopped the model bench (fixed; the slip itself open) |
