@@ -65,9 +65,10 @@ Findings
        around the model (``signoff sim signoff/alginjectclock.toml logic``), case dr3_frames, with
        typed-in model parameters.
      - open: in ``make test-rtl-calibration`` the frames of all 39 runs that lock end within 8 LSB
-       of the target. In the logic bench with typed-in model parameters the 208 starts inside the
-       fine reach end within 2.70 ps of drift a cycle (lock range 8.1 ps) and the 32 outside it set
-       cal_fail, at the tt bank weights only
+       of the target. In the logic bench in CI, on the measured parameters, the 208 starts inside the
+       fine reach end within 3.30 ps of drift a cycle (early-side lock range 6.67 ps) and the 32
+       outside it set cal_fail, at the tt bank weights only. The model bench's cold starts still
+       miss (cold_start row)
    * - DR4
      - high
      - Coarse windows of 8 cycles leave the search 400 MHz off at N = 13.
@@ -76,8 +77,8 @@ Findings
      - ``make test-rtl-calibration`` (four targets at every ratio, behavioural ring). Logic bench over
        every ratio, corner model and four window phases, case dr4_coarse.
      - open: in ``make test-rtl-calibration`` every coarse end point is within a count of the target
-       and inside the fine reach, and so is every one of the logic bench's 84 runs with typed-in
-       model parameters; measured parameters have not been run
+       and inside the fine reach, and so is every one of the logic bench's 84 runs in CI on the
+       measured parameters; the cold starts that follow still miss at tt and ff
    * - DR5
      - high
      - Gear 0 limit-cycles, and a jump to gear 5 strands the code, so lock comes late and loss of
@@ -100,9 +101,10 @@ Findings
        period short of the target and one topping out at 4.4 GHz (N = 18) that set cal_fail
        (behavioural ring). Logic bench with the ss and ff models, cases dr6_ss_n18, dr6_ff_n12 and
        dr6_ring_below_target. Ring bench range rows.
-     - open: the behavioural cases pass. In the logic bench with typed-in model parameters ss at
-       N = 18 locks and the ring topping out at 4.4 GHz sets cal_fail, but ff at N = 12 raises lol
-       after its frames (``doc/failures/cold-start-stranded-code.md``)
+     - open: the behavioural cases pass. In the logic bench in CI, on the measured parameters, ss at
+       N = 18 locks (3.88 us), but the ring topping out at 4.4 GHz locks and then raises lol instead
+       of setting cal_fail, and ff at N = 12 raises lol after its frames
+       (``doc/failures/cold-start-stranded-code.md``)
    * - DR7
      - medium
      - A ratio write while locked keeps the ring at the old frequency with lock asserted.
@@ -111,8 +113,9 @@ Findings
      - RTL sequence test (ratio write in manual mode). ``make test-rtl-calibration``: lock at 16,
        write 17, lock falls, calibration restarts and locks again with the ring at 4.25 GHz
        (behavioural ring). Logic bench case dr7_ratio_17.
-     - closed (both tests pass; in the logic bench lock falls and returns at N = 17 with the free
-       ring 3.5 ps a cycle off 4.25 GHz, inside the lock range)
+     - closed (both tests pass; in the logic bench in CI, on the measured parameters, lock falls and
+       returns at N = 17 with the free ring at 4.256 GHz, 5.79 ps a cycle off, inside the 6.67 ps
+       lock range)
    * - DR8
      - medium
      - The whole transistor loop may exceed 30 minutes a corner.
