@@ -92,14 +92,6 @@ N54 QI ZL VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} pse
 N55 DIVCLKB QI VSS VSS nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
 N56 DIVCLKB QI VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
 
-* DETECTOR CLOCK BALANCE
-* DIVCLK and DIVCLKB drive the detector inputs (4 fins), the replica drives its clock (6 + 4 x 1 fins).
-* These two inverters make up the difference, so the last flop and the replica see the same load.
-N57 DUMP DIVCLK VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
-N58 DUMP DIVCLK VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
-N59 DUMN DIVCLKB VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
-N60 DUMN DIVCLKB VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)}
-
 * REPLICA RESET LOAD
 N61 QID QI DN VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)} ; same gate load on QI as the reset chain of the replica
 N62 DN QI VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
@@ -143,8 +135,6 @@ C33 QI VSS {cwire*cscale}
 C34 QID VSS {cwire*cscale}
 C35 DN VSS {cwire*cscale}
 C36 DP VSS {cwire*cscale}
-C37 DUMP VSS {cwire*cscale}
-C38 DUMN VSS {cwire*cscale}
 C39 DIVCLK VSS {cwire*cscale}
 C40 DIVCLKB VSS {cwire*cscale}
 

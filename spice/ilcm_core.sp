@@ -43,6 +43,14 @@ Xrep REFB DREF VDD VSS pulsereplica
 Xflop DREF DCLK DCLKB VDD VSS flopreplica
 Xdet DCLK DIVCLK DIVCLKB EARLY VDD VSS detector
 
+* DETECTOR CLOCK BALANCE
+* The dummy detector mirrors Xdet, so DCLK and DIVCLK each carry one detector clock and one input
+* gate, and DCLKB and DIVCLKB one input gate each, whatever the detector's sizes.
+Xdetdummy DIVCLK DCLK DCLKB EARLYDUMMY VDD VSS detector
+N4 EARLYDUMMYB EARLYDUMMY VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)} ; logic input load, as on EARLY
+N5 EARLYDUMMYB EARLYDUMMY VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+C1 EARLYDUMMYB VSS {cwire*cscale}
+
 * OUTPUT
 Xclk N1 CLKOUT VDD VSS clkbuf
 Cspine CLKOUT VSS {100f*cscale}

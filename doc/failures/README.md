@@ -15,6 +15,7 @@ These notes record the design failures met while building the first loop, with t
 | stale-ring-data.md | Injection and loop benches | Benches ran on ring netlists or codes from another ring version |
 | crossing-comparator.md | Divider | The crossing comparator was slow and its delay followed the ring edge rate |
 | replica-offset.md | Injection path, divider | The pulse replica, flop replica and divider outputs did not match the divider path |
+| detector-clock-load.md | Detector, divider | DCLK carried the detector clock and DIVCLK only its input pair and dummies sized for an older detector |
 | divclk-edge-zero.md | Divider | DIVCLK would rise on edge 0 without an arming latch |
 | signoff-timestep-aborts.md | Divider and detector benches | Runs voided by "timestep too small" at the operating point and at the stop time |
 | deck-temperature.md | Divider and detector benches | A `.temp` line in the deck overrode the corner temperature |
