@@ -1,10 +1,5 @@
 detector decision, offset, clock-to-EARLY delay and power
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../spice/wireload.sp
-.include ../spice/detector.sp
-.param vdd=0.7 cscale=1 rscale=1
-
 * EDGE TIMING
 * offset and preset are DIVCLK minus CLK at the sources, in seconds. pol=1 turns DIVCLK
 * into a falling edge at the decision, for the symmetry check.
@@ -15,11 +10,15 @@ detector decision, offset, clock-to-EARLY delay and power
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vload vddload 0 {vdd}
+Vdummy vdummy 0 {vdd}
 
 * CLOCK AND INPUTS
 Vclk clksrc 0 pwl(0 0 {t1-tedge/2} 0 {t1+tedge/2} {vdd} {t2-tedge/2} {vdd} {t2+tedge/2} 0
 + {t3-tedge/2} 0 {t3+tedge/2} {vdd} {t4-tedge/2} {vdd} {t4+tedge/2} 0)
 Rclk clksrc clk {1k*rscale}
+Vclkb clkbsrc 0 pwl(0 {vdd} {t1-tedge/2} {vdd} {t1+tedge/2} 0 {t2-tedge/2} 0 {t2+tedge/2} {vdd}
++ {t3-tedge/2} {vdd} {t3+tedge/2} 0 {t4-tedge/2} 0 {t4+tedge/2} {vdd})
+Rclkb clkbsrc clkb {1k*rscale}
 Vdiv divsrc 0 pwl(0 {low} {t1+preset-tedge/2} {low} {t1+preset+tedge/2} {high} {t2-tedge/2} {high} {t2+tedge/2} {low}
 + {t3+offset-tedge/2} {low} {t3+offset+tedge/2} {high} {t4-tedge/2} {high} {t4+tedge/2} {low})
 Rdiv divsrc divclk {1k*rscale}
@@ -29,9 +28,19 @@ Rdivb divbsrc divclkb {1k*rscale}
 C1 clk 0 {cwire*cscale}
 C2 divclk 0 {cwire*cscale}
 C3 divclkb 0 {cwire*cscale}
+C6 clkb 0 {cwire*cscale}
 
 * DEVICE UNDER TEST
 Xdut clk divclk divclkb early vdd 0 detector
+
+* DUMMY DETECTOR
+* Wired as Xdetdummy in the core, so each clock pin carries the other detector's clock or input gate.
+* It has its own supply to keep it out of the power figure.
+Xdummy divclk clk clkb earlydummy vdummy 0 detector
+N3 earlydummyb earlydummy 0 0 nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N4 earlydummyb earlydummy vdummy vdummy pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+C7 earlydummy 0 {cwire*cscale}
+C8 earlydummyb 0 {cwire*cscale}
 
 * LOGIC INPUT LOAD
 N1 earlyb early 0 0 nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
@@ -45,6 +54,9 @@ C5 earlyb 0 {cwire*cscale}
 
 .control
 set num_threads=1
+op
+let supply_v = v(vdd)
+print supply_v
 
 * BALANCE POINT
 * Bisection on the source offset, 12 runs from a bracket of +-20 ps, EARLY preset low by the

@@ -19,6 +19,7 @@ These notes record the design failures met while building the first loop, with t
 | divclk-edge-zero.md | Divider | DIVCLK would rise on edge 0 without an arming latch |
 | signoff-timestep-aborts.md | Divider and detector benches | Runs voided by "timestep too small" at the operating point and at the stop time |
 | deck-temperature.md | Divider and detector benches | A `.temp` line in the deck overrode the corner temperature |
+| deck-parameters.md | Detector and clock buffer benches | vdd, cscale and rscale were defined again after the header |
 | edge-counts.md | Measurement | Start-up pulses, failed measures and a zero-crossing phase shifted edge counts |
 | strongarm-late-input.md | Detector | A late input overturned the StrongARM decision |
 | detector-balance-point.md | Detector | The balance point lies several picoseconds after the CLK edge |
