@@ -252,5 +252,5 @@ Findings
      - Take supply, temperature and passive spread from the header alone, and print the supply
        measured.
      - The benches print the supply that they measured.
-     - open: the clock buffer bench is fixed and prints 0.665 V at ss. The detector and divider decks
-       still set their own values.
+     - open: the clock buffer and detector benches take them from the header alone and print 0.665 V
+       at ss (``signoff sim`` of each bench at ss). The divider deck still sets its own values.
