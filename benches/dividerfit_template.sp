@@ -18,7 +18,7 @@ Xring n1 n2 n3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vdd 0
 + cnode={$cnode*cscale} idrive=$idrive
 Xinj n2 n3 0 n1 0 injsw
 Cclk n1 0 {$clkbuf_load*cscale}
-Xdiv n2 n3 ratio0 ratio1 ratio2 ratio3 ratio4 sync divclk divclkb vdd 0 divider
+Xdiv n2 n3 ratio0 ratio1 ratio2 ratio3 ratio4 sync divclk divclkb vdd 0 0 divider
 Xdet 0 divclk divclkb early vdd 0 detector
 
 .ic v(n1)={vdd} v(n2)=0 v(n3)={vdd/2}

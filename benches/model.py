@@ -429,7 +429,7 @@ def lag_and_divider(runs, coarse, header, netlist, vdd):
         f"Vsync sync_src 0 pwl(0 {{vdd}} {SYNC_RELEASE * 1e9:.4f}n {{vdd}} {SYNC_RELEASE * 1e9 + 0.015:.4f}n 0)",
         "Rsync sync_src sync_in {1k*rscale}",
         "Xsync sync_in sync vlogic 0 codebuf",
-        "Xdiv n2 n3 " + " ".join(f"code_{bit}" for bit in ratio) + " sync divclk divclkb vlogic 0 divider",
+        "Xdiv n2 n3 " + " ".join(f"code_{bit}" for bit in ratio) + " sync divclk divclkb vlogic 0 0 divider",
         "Xdet 0 divclk divclkb early vlogic 0 detector",
         "",
     ]

@@ -1,4 +1,4 @@
-.subckt divider N2 N3 RATIO0 RATIO1 RATIO2 RATIO3 RATIO4 SYNC DIVCLK DIVCLKB VDD VSS
+.subckt divider N2 N3 RATIO0 RATIO1 RATIO2 RATIO3 RATIO4 SYNC DIVCLK DIVCLKB VDD VSS REFB
 
 * CROSSING CLOCK
 Xcross N3 N2 CKL VDD VSS divider_cross
@@ -9,16 +9,38 @@ N2 CKCB CKL VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} p
 N3 CKC CKCB VSS VSS nmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={2*(8*27n+54n)} pdej={2*(8*27n+54n)}
 N4 CKC CKCB VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={2*(8*27n+54n)} pdej={2*(8*27n+54n)}
 
+* RESTART WINDOW
+* SYNC is taken while REFB is low, far from the injected crossing, and the count is held clear until REFB
+* rises. The first crossing after that is edge 0, so the reference path, not the logic's clock-to-output,
+* picks it. SAMP stays set until SYNC falls, which keeps CLR from pulsing again when REFB falls. With REFB
+* held low, CLR simply follows SYNC.
+N5 REFN REFB VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)} ; the only load on REFB
+N6 REFN REFB VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N65 SAMPN SYNC SN VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N66 SN REFN VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N67 SN SAMP VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N68 SAMPN SYNC VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N69 SAMPN REFN SP VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N70 SP SAMP VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N71 SAMP SAMPN VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N72 SAMP SAMPN VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+
+* CLEAR DRIVER
+N73 SYNCB REFN VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={2*(4*27n+54n)} pdej={2*(4*27n+54n)} ; release edge
+N74 SYNCB SAMP VDD VDD pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N75 SYNCB SAMP CN VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N76 CN REFN VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*(2*27n+54n)} pdej={2*(2*27n+54n)}
+N77 CLR SYNCB VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N78 CLR SYNCB VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+
 * CONTROL INVERSES
-N5 SYNCB SYNC VSS VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
-N6 SYNCB SYNC VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
 N7 R1B RATIO1 VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N8 R1B RATIO1 VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N9 R2B RATIO2 VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N10 R2B RATIO2 VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 
 * JOHNSON COUNTER
-* Every stage is cleared while SYNC is high. Feeding back the inverse of stage K = RATIO[4:1] gives N = 2K.
+* Every stage is cleared while SYNCB is low. Feeding back the inverse of stage K = RATIO[4:1] gives N = 2K.
 * With RATIO0 high the feedback is the NOR of stages K and K+1, which skips one state for N = 2K+1.
 * RATIO3 and RATIO4 are left open, because RATIO2 and RATIO1 already tell K = 6 to 9 apart.
 Xq1 D1 SYNCB CKC Q1 VDD VSS divider_count
@@ -64,7 +86,7 @@ N36 NF RATIO0 VSS VSS nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15}
 
 * ARMING LATCH
 * ARM rises after edge K, when Q2 is high and Q1 low for the first time, and lets the last flop
-* follow D1 from then on. Without it DIVCLK would also rise on edge 0.
+* follow D1 from then on. Without it DIVCLK would also rise on edge 0. CLR resets it.
 N37 Q1B Q1 VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N38 Q1B Q1 VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N39 PA ARM VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
@@ -73,9 +95,9 @@ N41 ARMN Q1B PA VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} p
 N42 ARMN ARM VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N43 ARMN Q2 NA VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N44 NA Q1B VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
-N45 PB SYNC VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N45 PB CLR VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N46 ARM ARMN PB VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
-N47 ARM SYNC VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N47 ARM CLR VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 N48 ARM ARMN VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
 
 * LAST FLOP
@@ -147,6 +169,13 @@ C37 DUMP VSS {cwire*cscale}
 C38 DUMN VSS {cwire*cscale}
 C39 DIVCLK VSS {cwire*cscale}
 C40 DIVCLKB VSS {cwire*cscale}
+C41 REFN VSS {cwire*cscale}
+C42 SAMPN VSS {cwire*cscale}
+C43 SAMP VSS {cwire*cscale}
+C44 SN VSS {cwire*cscale}
+C45 SP VSS {cwire*cscale}
+C46 CN VSS {cwire*cscale}
+C47 CLR VSS {cwire*cscale}
 
 .ends
 

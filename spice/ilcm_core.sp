@@ -38,7 +38,7 @@ Xr4 RATIO4 R4 VDD VSS codebuf
 Xsync SYNC SYNC_B VDD VSS codebuf
 
 * DIVIDER AND DETECTOR
-Xdiv N2 N3 R0 R1 R2 R3 R4 SYNC_B DIVCLK DIVCLKB VDD VSS divider
+Xdiv N2 N3 R0 R1 R2 R3 R4 SYNC_B DIVCLK DIVCLKB VDD VSS REFB divider
 Xrep REFB DREF VDD VSS pulsereplica
 Xflop DREF DCLK DCLKB VDD VSS flopreplica
 Xdet DCLK DIVCLK DIVCLKB EARLY VDD VSS detector
