@@ -3,14 +3,12 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import ringcodes  # noqa: E402
+import measure
+import ringcodes
 
 ROOT = Path(__file__).resolve().parent.parent
 T_REF = 4e-9
