@@ -142,7 +142,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 |---|---|---|
 | ring (33 short ring runs) | 420 to 460 a corner | ring bench runs at tt, ss and ff while the ring was designed |
 | inject (coarse search, 12 ns free run, 8 even phases and 25 grid phases of one pulse each) | 1,234 at tt, 1,181 at ss, 1,067 at ff | injection bench at tt, ss and ff on the 5 ps grid |
-| divider | 155 to 200 a corner | divider bench runs at tt, ss and ff while the divider was designed |
+| divider (8 short ring runs for the codes, then a 2 ns free run and three reference cycles of the core at each of N = 12, 16 and 18) | 898 at tt, 917 at ss, 924 at ff | `signoff sim signoff/alginjectclock.toml divider` at each corner |
 | detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
 | model (18 short ring runs, 2 to 4 correction runs, 2 kick runs, 1 divider run, held-bias .noise) | 594 at tt, 535 at ss, 642 at ff (its divider deck needed the transient operating point) | `make model-params` at each corner |

@@ -16,6 +16,7 @@ These notes record the design failures met while building the first loop, with t
 | crossing-comparator.md | Divider | The crossing comparator was slow and its delay followed the ring edge rate |
 | replica-offset.md | Injection path, divider | The pulse replica, flop replica and divider outputs did not match the divider path |
 | divclk-edge-zero.md | Divider | DIVCLK would rise on edge 0 without an arming latch |
+| divider-restart-edge.md | Divider | SYNC's fall raced the injected crossing, so the divider counted from the next one |
 | signoff-timestep-aborts.md | Divider and detector benches | Runs voided by "timestep too small" at the operating point and at the stop time |
 | deck-temperature.md | Divider and detector benches | A `.temp` line in the deck overrode the corner temperature |
 | edge-counts.md | Measurement | Start-up pulses, failed measures and a zero-crossing phase shifted edge counts |
