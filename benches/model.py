@@ -2,8 +2,6 @@
 import json
 import os
 import re
-import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +12,8 @@ import numpy as np
 # Appended, not prepended, because this file's name is also the name of the model package.
 if str(Path(__file__).resolve().parent) not in sys.path:
     sys.path.append(str(Path(__file__).resolve().parent))
-import inject  # noqa: E402
+import correction  # noqa: E402
+from correction import Runs, cpu_seconds  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402
 import ringcodes  # noqa: E402
@@ -33,22 +32,6 @@ TABLE_CODES = (0, 16, 32, 48, 63)
 TABLE_CYCLES = 3.5
 FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
-
-# CORRECTION CURVE
-PULSE_GAP_PERIODS = 4          # ring periods between pulses, where the loop has 16
-LATE_PULSES = 6
-DRIFT = 0.6e-12                # ring drift between pulses of the first run
-FIRST_OFFSET = 60e-12          # first pulse this far late of the expected null
-EARLY_TARGETS = np.array([-60, -30, -16, -11, -7, -3, 1, 5]) * 1e-12   # against the first run's null
-EARLY_FADE = 16e-12
-FILL_PULSES = 3
-FILL_RUNS = 2
-NULL_GUESS = 45e-12            # crossing after the reference edge where the pulse centre falls
-RECOVER = 0.6e-9
-GUARD = 0.05e-9
-FREE_START = 0.35e-9
-NULL_REACH = 10e-12
-NULL_GRID = 5e-12
 
 # IMPULSE SENSITIVITY AND NOISE
 KICKS = 21
@@ -72,33 +55,6 @@ def environment(name):
     if not value:
         raise SystemExit(f"model: {name} is not set; run this bench through signoff")
     return value
-
-
-# SIMULATION
-
-class Runs:
-    """ngspice runs of one corner, one at a time, in the run folder."""
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-
-    def __call__(self, name, text, marker="model_run_complete"):
-        deck, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        output = done.stdout + done.stderr
-        log.write_text(output)
-        # An aborted ASAP7 run can exit with 0, so the marker echoed after the analyses is required.
-        if done.returncode != 0 or marker not in output or re.search(
-                r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", output):
-            raise SystemExit(f"model: ngspice failed in {name}; see {log}")
-        return output
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def ring_text(coarse, fine, header, netlist, stop, wave, dvdd=0.0):
@@ -235,110 +191,6 @@ def bank_tables(ring, vdd):
     sensitivity = (f_up * 1e9 * base - 1) / SUPPLY_STEP_V
     return dict(coarse=coarse, period=base, grid=grid, codes=codes, periods=periods, weights=weights,
                 supply=sensitivity)
-
-
-# CORRECTION CURVE
-
-def correction_run(runs, name, codes, period, grid, first_phase, drifts, vdd):
-    """Injection pulses four ring periods apart, the first at first_phase and each gap drifting by drifts[k].
-
-    grid is a crossing of the free ring from a ring run with the same start, which places the first
-    pulse. Every phase is then measured from the run's own crossings.
-    """
-    target = FREE_START + ringcodes.SETTLE_NS * 1e-9
-    edges = [grid + period * np.round((target - grid) / period) - first_phase]
-    for drift in drifts:
-        edges.append(edges[-1] + PULSE_GAP_PERIODS * period + drift)
-    edges = np.array(edges)
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge - inject.EDGE / 2:.6e} 0", f"{edge + inject.EDGE / 2:.6e} {{vdd}}",
-                   f"{edge + 0.4e-9:.6e} {{vdd}}", f"{edge + 0.4e-9 + inject.EDGE:.6e} 0"]
-    stop = edges[-1] + RECOVER + 0.4e-9
-    start = {"n1": 0.92 * vdd, "n2": 0.88 * vdd, "n3": 0.9 * vdd}
-    nodes = ["ref", "pulse", "n1", "n2", "n3", "dclk", "refb", "xrefbuf.mid", "xpulse.pb", "xpulse.w1", "xpulse.w2",
-             "xpulse.dlyb"]
-    control = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(f"v({n})" for n in nodes)]
-    text = inject.deck(codes, f"pwl({' '.join(points)})", 1, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                       control, start)
-    runs(name, text, marker="analysis done")
-    table = measure.read_table(runs.folder / f"{name}.txt")
-    if table["time"][-1] < 0.999 * stop:
-        raise SystemExit(f"model: {name} stopped early")
-
-    time = table["time"]
-    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
-    rise = measure.crossings(time, table["v(pulse)"], vdd / 2, "rise")
-    fall = measure.crossings(time, table["v(pulse)"], vdd / 2, "fall")
-    if not (ref.size == rise.size == fall.size == edges.size):
-        raise SystemExit(f"model: {name}: expected {edges.size} edges on REF and PULSE")
-    aim = float(np.mean((rise + fall) / 2 - ref))
-    ring = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
-    ring = ring[ring > ringcodes.SETTLE_NS * 1e-9]
-    before, after = modelfit.pulse_phases(ref, ring, period, aim, RECOVER, GUARD)
-    return before, after, aim, table
-
-
-def prior_correction(phase, null, slope, largest):
-    """Correction expected before it is measured: linear about the null, fading on the early side.
-
-    Early of the null the crossing has passed before the pulse and N1 closes the switch, so the pulse
-    moves the ring little there.
-    """
-    error = phase - null
-    if error >= 0:
-        return min(slope * error, largest)
-    return slope * error * max(0.0, 1 + error / EARLY_FADE)
-
-
-def planned_drifts(targets, estimate):
-    """Drift of each gap that brings the next pulse onto its target, from the estimated correction.
-
-    A miss in one pulse shrinks by the slope of the curve at the next.
-    """
-    return [(now - estimate(now)) - following for now, following in zip(targets[:-1], targets[1:])]
-
-
-def correction_curve(runs, coarse, period, grid, vdd):
-    codes = (coarse, ringcodes.FINE_MID)
-
-    # LATE SIDE
-    # The first run comes in from the late side with a small drift, and its last two points give a
-    # first null and slope.
-    before, after, aim, table = correction_run(runs, "correction_late", codes, period, grid,
-                                               NULL_GUESS + FIRST_OFFSET, [DRIFT] * (LATE_PULSES - 1), vdd)
-    removed = before - after
-    slope = (removed[-2] - removed[-1]) / (before[-2] - before[-1])
-    slope = float(np.clip(slope if np.isfinite(slope) else 0.5, 0.2, 1.0))
-    null_estimate = before[-1] - removed[-1] / slope
-    largest = float(np.max(np.abs(removed)))
-
-    # EARLY SIDE AND NULL
-    targets = null_estimate + EARLY_TARGETS
-    drifts = planned_drifts(targets, lambda phase: prior_correction(phase, null_estimate, slope, largest))
-    more_before, more_after, _, _ = correction_run(runs, "correction_null", codes, period, grid, targets[0], drifts, vdd)
-    before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
-
-    # GAPS NEAR THE NULL
-    # Up to twice more, aimed at the middles of the gaps wider than the grid, from the measured curve.
-    for attempt in range(FILL_RUNS):
-        null, _ = inject.correction_fit(before, after, period)
-        if modelfit.largest_gap(before, null, NULL_REACH) <= NULL_GRID:
-            break
-        points = np.sort(np.concatenate((before[np.abs(before - null) < NULL_REACH], [null - NULL_REACH, null + NULL_REACH])))
-        middles = [(a + b) / 2 for a, b in zip(points[:-1], points[1:]) if b - a > NULL_GRID][:FILL_PULSES]
-        order = np.argsort(before)
-        measured = lambda phase: float(np.interp(phase, before[order], (before - after)[order]))  # noqa: E731
-        more_before, more_after, _, _ = correction_run(runs, f"correction_fill{attempt}", codes, period, grid,
-                                                       middles[0], planned_drifts(middles, measured), vdd)
-        before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
-
-    null, beta = inject.correction_fit(before, after, period)
-    hold = inject.lock_range(before, after - before, null)
-    gap = modelfit.largest_gap(before, null, NULL_REACH)
-    order = np.argsort(before)
-    return dict(phase=before[order], correction=(before - after)[order], null=null, beta=beta, lock_range=hold,
-                gap=gap, aim=aim, table=table)
 
 
 # RING NOISE
@@ -592,8 +444,6 @@ def main():
     folder, vdd = Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD"))
     corner, temp = environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_TEMP"))
     runs = Runs(folder)
-    # inject's deck takes the ring from the run folder
-    shutil.copyfile(ROOT / "spice" / "ring.sp", folder / "ring.sp")
     cpu = {}
 
     def lap(name, since):
@@ -606,7 +456,9 @@ def main():
     mark = lap("banks", mark)
     print(f"coarse_4g = {banks['coarse']}\nperiod_4g_ps = {banks['period'] * 1e12:.4f}")
 
-    curve = correction_curve(runs, banks["coarse"], banks["period"], banks["grid"], vdd)
+    fine = modelfit.zero_drift_fine(ringcodes.FINE_MID, banks["period"], banks["weights"], 1 / TARGET_HZ)
+    print(f"fine_4g = {fine}")
+    curve = correction.correction_curve(header, netlist, folder, (banks["coarse"], fine), vdd)
     mark = lap("correction", mark)
     noise = ring_noise(runs, banks["coarse"], banks["period"], header, netlist, vdd)
     mark = lap("ring_noise", mark)
@@ -658,7 +510,7 @@ def main():
     figures["cpu_s"] = sum(cpu.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if curve["gap"] > NULL_GRID:
+    if curve["gap"] > correction.NULL_GRID:
         raise SystemExit(f"model: the correction curve has a gap of {curve['gap'] * 1e12:.1f} ps near the null")
 
     # LOOP MODEL

@@ -51,37 +51,60 @@ def bit_weights(base_code, base_period, toggled_periods):
     return weights
 
 
+def zero_drift_fine(base_code, base_period, weights, target_period):
+    """Fine code whose period, from the base period and the bit weights, is nearest the target."""
+    if not 0 <= base_code < 1 << FINE_BITS:
+        raise ValueError(f"fine code {base_code} does not fit in {FINE_BITS} bits")
+    weights = _series(weights, "bit weights", FINE_BITS)
+    if weights.size != FINE_BITS:
+        raise ValueError(f"{weights.size} bit weights for {FINE_BITS} bits")
+    codes = np.arange(1 << FINE_BITS)
+    bits = (codes[:, None] >> np.arange(FINE_BITS)) & 1
+    base = (base_code >> np.arange(FINE_BITS)) & 1
+    periods = _positive(base_period, "base period") + (bits - base) @ weights
+    return int(codes[np.argmin(np.abs(periods - _positive(target_period, "target period")))])
+
+
 # CORRECTION CURVE
 
-def window_phase(crossings, period, lo, hi):
-    """Mean offset of the crossings between lo and hi on a grid of the given period."""
+def window_phase(crossings, period, lo, hi, least=4):
+    """Line through the crossings between lo and hi, as (offset, period).
+
+    A window with at least `least` crossings gets its own fitted period, so that a ring whose period
+    differs a little from the given one is still extrapolated correctly over a long gap. A shorter window
+    keeps the given period.
+    """
     crossings = _series(crossings, "crossings", 1)
     inside = crossings[(crossings > lo) & (crossings < hi)]
     if inside.size == 0:
         raise ValueError(f"no ring crossing between {lo:.4g} and {hi:.4g} s")
     # relative to the first one, so that the rounding never splits the window
     reference = inside[0]
-    return reference + np.mean((inside - reference) - period * np.round((inside - reference) / period))
+    count = np.round((inside - reference) / period)
+    if inside.size >= least and np.unique(count).size == inside.size:
+        local, offset = np.polyfit(count, inside - reference, 1)
+        return reference + offset, float(local)
+    return reference + np.mean((inside - reference) - period * count), period
 
 
 def pulse_phases(ref_edges, crossings, period, aim, recover, guard):
     """Ring phase before and after each injection pulse, against its reference edge.
 
-    The ring runs at the given period between pulses, so one crossing in each gap places it. A crossing
-    sooner than `recover` after a pulse, or later than `guard` before the next one, is left out.
-    Positive phase means the ring is late. Returns (before, after) arrays.
+    Each gap between pulses is a line through its crossings, extrapolated forward to the pulse after it
+    and back to the pulse before it. A crossing sooner than `recover` after a pulse, or later than `guard`
+    before the next one, is left out. Positive phase means the ring is late. Returns (before, after) arrays.
     """
     ref_edges = _increasing(ref_edges, "reference edges", 1)
     crossings = _increasing(crossings, "ring crossings", 2)
     period = _positive(period, "period")
     starts = [crossings[0] - 1e-15] + list(ref_edges + recover)
     ends = list(ref_edges - guard) + [crossings[-1] + 1e-15]
-    offsets = [window_phase(crossings, period, lo, hi) for lo, hi in zip(starts, ends)]
+    lines = [window_phase(crossings, period, lo, hi) for lo, hi in zip(starts, ends)]
     before, after = [], []
     for k, edge in enumerate(ref_edges):
-        target = edge + aim
-        pre = offsets[k] + period * np.round((target - offsets[k]) / period)
-        post = offsets[k + 1] + period * np.round((pre - offsets[k + 1]) / period)
+        (offset, local), (next_offset, next_local) = lines[k], lines[k + 1]
+        pre = offset + local * np.round((edge + aim - offset) / local)
+        post = next_offset + next_local * np.round((pre - next_offset) / next_local)
         before.append(pre - edge)
         after.append(post - edge)
     return np.array(before), np.array(after)
