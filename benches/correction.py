@@ -82,12 +82,13 @@ def signoff_paths(header, netlist, folder):
 
 # PULSE PLAN
 
-def pulse_edges(grid, period, first_phase, drifts, gap_periods=PULSE_GAP_PERIODS):
+def pulse_edges(grid, period, first_phase, drifts, gap_periods=PULSE_GAP_PERIODS, start=None):
     """Reference edges of a pulse train, the first one first_phase early of a free crossing on grid.
 
-    Each later edge comes gap_periods ring periods after the one before, plus that gap's drift.
+    The first edge falls near start. Each later edge comes gap_periods ring periods after the one
+    before, plus that gap's drift.
     """
-    target = FREE_START + ringcodes.SETTLE_NS * 1e-9
+    target = FREE_START + ringcodes.SETTLE_NS * 1e-9 if start is None else start
     edges = [grid + period * np.round((target - grid) / period) - first_phase]
     for drift in drifts:
         edges.append(edges[-1] + gap_periods * period + drift)
@@ -146,7 +147,8 @@ def free_ring(runs, codes, vdd):
 
 
 def correction_run(runs, name, codes, period, grid, first_phase, drifts, vdd):
-    """One pulse train. Returns the phases before and after each pulse, the pulse centre and the table."""
+    """One pulse train. Returns the phases before and after each pulse, the pulse centre, REF's lag
+    behind its source and the table."""
     edges = pulse_edges(grid, period, first_phase, drifts)
     points = ["0 0"]
     for edge in edges:
@@ -173,7 +175,7 @@ def correction_run(runs, name, codes, period, grid, first_phase, drifts, vdd):
     ring = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
     ring = ring[ring > ringcodes.SETTLE_NS * 1e-9]
     before, after = modelfit.pulse_phases(ref, ring, period, aim, RECOVER, GUARD)
-    return before, after, aim, table
+    return before, after, aim, float(np.mean(ref - edges)), table
 
 
 def summary(before, after, period):
@@ -195,7 +197,7 @@ def correction_curve(header, netlist, folder, codes, vdd, period=None, grid=None
     free run of the same deck measures them when either is missing. Phases are REF's 50% crossing to the
     N2/N3 crossing and the correction is phase before minus phase after. Returns a dict with phase and
     correction (sorted by phase), null, beta, lock_range, gap, aim, period, table (the run through the
-    null) and cpu_s.
+    null), ref_lag (REF's crossing after its source's edge) and cpu_s.
     """
     start_cpu = cpu_seconds()
     runs = Runs(folder)
@@ -207,7 +209,7 @@ def correction_curve(header, netlist, folder, codes, vdd, period=None, grid=None
         # LATE SIDE
         # The first run comes in from the late side with a small drift, and its last two points give a
         # first null and slope.
-        before, after, aim, _ = correction_run(runs, "correction_late", codes, period, grid,
+        before, after, aim, ref_lag, _ = correction_run(runs, "correction_late", codes, period, grid,
                                                NULL_GUESS + FIRST_OFFSET, [DRIFT] * (LATE_PULSES - 1), vdd)
         removed = before - after
         slope = (removed[-2] - removed[-1]) / (before[-2] - before[-1])
@@ -218,7 +220,7 @@ def correction_curve(header, netlist, folder, codes, vdd, period=None, grid=None
         # EARLY SIDE AND NULL
         targets = null_estimate + EARLY_TARGETS
         drifts = planned_drifts(targets, lambda phase: prior_correction(phase, null_estimate, slope, largest))
-        more_before, more_after, _, table = correction_run(runs, "correction_null", codes, period, grid, targets[0],
+        more_before, more_after, _, _, table = correction_run(runs, "correction_null", codes, period, grid, targets[0],
                                                            drifts, vdd)
         before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
 
@@ -231,10 +233,10 @@ def correction_curve(header, netlist, folder, codes, vdd, period=None, grid=None
             middles = gap_middles(before, null)
             order = np.argsort(before)
             measured = lambda phase: float(np.interp(phase, before[order], (before - after)[order]))  # noqa: E731
-            more_before, more_after, _, _ = correction_run(runs, f"correction_fill{attempt}", codes, period, grid,
+            more_before, more_after, _, _, _ = correction_run(runs, f"correction_fill{attempt}", codes, period, grid,
                                                            middles[0], planned_drifts(middles, measured), vdd)
             before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
 
     curve = summary(before, after, period)
-    curve.update(aim=aim, period=period, table=table, cpu_s=cpu_seconds() - start_cpu)
+    curve.update(aim=aim, period=period, table=table, ref_lag=ref_lag, cpu_s=cpu_seconds() - start_cpu)
     return curve

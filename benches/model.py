@@ -20,10 +20,12 @@ import ringcodes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "model_ring_template.sp"
+CORE_TEMPLATE = ROOT / "benches" / "model_core_template.sp"
 
 F_REF = 250e6
 RATIO = 16
 TARGET_HZ = RATIO * F_REF
+T_REF = 1 / F_REF
 BAND_HZ = (3.0e9, 4.5e9)
 STEP = 1e-12
 
@@ -32,6 +34,16 @@ TABLE_CODES = (0, 16, 32, 48, 63)
 TABLE_CYCLES = 3.5
 FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
+
+# DETECTOR BALANCE ON THE CORE
+PROBE_STOP = 3.0e-9
+FIRST_EDGE = 3.6e-9
+FIT_FROM = 1.5e-9              # crossings of the probe that give the free period
+BALANCE_TARGETS = np.array([-6, 8, -3, 5, -1, 3, 0.5, 2, 1.5]) * 1e-12   # phase after injection, against the null
+EARLY_READ = 1.0e-9            # after each reference edge, once the SR latch holds the decision
+TAIL = 1.7e-9
+SYNC_LEAD = 90e-12
+REF_EDGE = 15e-12
 
 # IMPULSE SENSITIVITY AND NOISE
 KICKS = 21
@@ -193,6 +205,144 @@ def bank_tables(ring, vdd):
                 supply=sensitivity)
 
 
+# DETECTOR BALANCE ON THE CORE
+
+def injected_targets(post_targets, phase, correction):
+    """Phases before injection whose measured corrections leave the ring at each phase after injection."""
+    order = np.argsort(phase)
+    phase, correction = np.asarray(phase)[order], np.asarray(correction)[order]
+    grid = np.linspace(phase[0], phase[-1], 4001)
+    after = grid - np.interp(grid, phase, correction)
+    if np.any(np.diff(after) <= 0):
+        raise SystemExit("model: the phase after injection does not rise with the phase before it")
+    return np.interp(post_targets, after, grid)
+
+
+def balance_phase(after, early):
+    """Phase after injection at which the detector's decisions turn from early to late.
+
+    The threshold is the midpoint of the gap that misclassifies the fewest cycles, so a single odd
+    decision moves it no further than its neighbours. More than one misclassified cycle fails, because
+    the decisions then do not split at one phase. Returns (balance, low, high, misses).
+    """
+    after = np.asarray(after, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if after.shape != early.shape or after.size < 2 or not np.all(np.isfinite(after)):
+        raise ValueError("phases and decisions are garbled")
+    if early.all() or not early.any():
+        raise ValueError("every decision is the same, so the balance lies outside the phases swept")
+    order = np.argsort(after)
+    after, early = after[order], early[order]
+    misses = [int(np.count_nonzero(~early[:k]) + np.count_nonzero(early[k:])) for k in range(1, after.size)]
+    best = int(np.argmin(misses)) + 1
+    if misses[best - 1] > 1:
+        raise ValueError(f"the decisions leave {misses[best - 1]} cycles on the wrong side of any one phase")
+    return (after[best - 1] + after[best]) / 2, after[best - 1], after[best], misses[best - 1]
+
+
+def core_controls(coarse, fine, vdd, sync_at):
+    """Codes held from drivers of 1 kohm, INJ_EN high and SYNC released ahead of the first reference edge."""
+    def held(name, value):
+        return f"V{name} {name}_src 0 {vdd * value:.4f}\nR{name} {name}_src {name} {{1k*rscale}}"
+
+    lines = [held("inj_en", 1),
+             f"Vdiv_sync div_sync_src 0 pwl(0 {vdd:.4f} {sync_at * 1e9:.4f}n {vdd:.4f} {(sync_at + 15e-12) * 1e9:.4f}n 0)",
+             "Rdiv_sync div_sync_src div_sync {1k*rscale}"]
+    lines += [held(f"ratio{bit}", value) for bit, value in enumerate(ringcodes.bits(RATIO, 5))]
+    lines += [held(f"coarse{bit}", value) for bit, value in enumerate(ringcodes.bits(coarse, ringcodes.COARSE_BITS))]
+    lines += [held(f"fine{bit}", value) for bit, value in enumerate(ringcodes.bits(fine, ringcodes.FINE_BITS))]
+    return "\n".join(lines)
+
+
+def core_text(coarse, fine, header, netlist, vdd, edges, stop, wave, uic):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - REF_EDGE / 2:.6e} 0", f"{edge + REF_EDGE / 2:.6e} {{vdd}}",
+                   f"{edge + T_REF / 2 - REF_EDGE / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + REF_EDGE / 2:.6e} 0"]
+    fields = dict(header=header, netlist=netlist, root=ROOT, ref_wave=f"pwl({' '.join(points)})",
+                  controls=core_controls(coarse, fine, vdd, FIRST_EDGE - SYNC_LEAD), step=f"{STEP * 1e12:g}p",
+                  stop=f"{stop * 1e9:.4f}n", wave=wave, uic="uic" if uic else "")
+    return Template(CORE_TEMPLATE.read_text()).substitute(fields)
+
+
+def core_crossings(table, since):
+    crossing = measure.crossings(table["time"], table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
+    return crossing[crossing > since]
+
+
+def detector_offset(runs, coarse, fine, curve, header, netlist, vdd):
+    """Detector offset against the null: the phase after injection at which the core's detector balances.
+
+    The whole core runs with its codes held. A probe of the same deck, stopped before the first reference
+    edge, gives the free ring's crossings, and the reference edges are then planned so that the phases
+    after injection sweep BALANCE_TARGETS about the null. Each cycle gives its phase after injection and
+    its EARLY decision.
+    """
+    # PROBE OF THE FREE CORE
+    # The whole core has no operating point at ff. There the deck starts from uic with the ring's .ic,
+    # and the probe's crossings before FIT_FROM are left out while the bias and code nets settle.
+    uic = False
+    try:
+        runs("core_probe", core_text(coarse, fine, header, netlist, vdd, [], PROBE_STOP, "core_probe.txt", uic))
+    except SystemExit:
+        uic = True
+        runs("core_probe_uic", core_text(coarse, fine, header, netlist, vdd, [], PROBE_STOP, "core_probe.txt", uic))
+    probe = measure.read_table(runs.folder / "core_probe.txt")
+    free = core_crossings(probe, FIT_FROM)
+    if free.size < 4 or probe["time"][-1] < 0.999 * PROBE_STOP:
+        raise SystemExit("model: the core's ring did not run in the probe")
+    period, grid = np.polyfit(np.arange(free.size), free, 1)
+    if np.max(np.abs(grid + period * np.arange(free.size) - free)) > 0.02 * period:
+        raise SystemExit("model: the core's ring is not periodic at the end of the probe")
+
+    # PLANNED REFERENCE EDGES
+    targets = injected_targets(curve["null"] + BALANCE_TARGETS, curve["phase"], curve["correction"])
+    order = np.argsort(curve["phase"])
+    measured = lambda phase: float(np.interp(phase, curve["phase"][order], curve["correction"][order]))  # noqa: E731
+    drifts = correction.planned_drifts(targets, measured)
+    # The REF pin lags its source by the edge and the source resistance, as in the correction runs.
+    edges = correction.pulse_edges(grid, period, targets[0] + curve["ref_lag"], drifts, start=FIRST_EDGE)
+    stop = edges[-1] + TAIL
+    runs("core_balance", core_text(coarse, fine, header, netlist, vdd, edges, stop, "core_balance.txt", uic))
+    table = measure.read_table(runs.folder / "core_balance.txt")
+    if table["time"][-1] < 0.999 * stop:
+        raise SystemExit("model: core_balance stopped early")
+
+    # PHASES AND DECISIONS
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    rise = measure.crossings(time, table["v(xcore.pulse)"], vdd / 2, "rise")
+    fall = measure.crossings(time, table["v(xcore.pulse)"], vdd / 2, "fall")
+    divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
+    if not (ref.size == rise.size == fall.size == edges.size):
+        raise SystemExit(f"model: core_balance: expected {edges.size} edges on REF and PULSE")
+    aim = float(np.mean((rise + fall) / 2 - ref))
+    ring = core_crossings(table, FIT_FROM)
+    before, after = modelfit.pulse_phases(ref, ring, period, aim, correction.RECOVER, correction.GUARD)
+    early = np.interp(ref + EARLY_READ, time, table["v(early)"]) > vdd / 2
+
+    # The divider must count the injected crossing, which SYNC sets, so each DIVCLK edge follows one
+    # within a ring period.
+    injected = ring[np.argmin(np.abs(ring[None, :] - (ref + aim)[:, None]), axis=1)]
+    following = np.searchsorted(divclk, injected)
+    if np.any(following >= divclk.size):
+        raise SystemExit("model: core_balance: no DIVCLK edge after the last injected crossing")
+    counted = divclk[following]
+    if np.any(counted - injected > period):
+        raise SystemExit("model: core_balance: DIVCLK does not follow the injected crossing in every cycle")
+
+    try:
+        balance, low, high, misses = balance_phase(after, early)
+    except ValueError as error:
+        raise SystemExit(f"model: core_balance: {error}")
+    with open(runs.folder / "core_balance.csv", "w") as out:
+        out.write("cycle,before_ps,after_ps,early,divclk_ps\n")
+        for k in range(ref.size):
+            out.write(f"{k},{before[k] * 1e12:.3f},{after[k] * 1e12:.3f},{int(early[k])},"
+                      f"{(counted[k] - ref[k]) * 1e12:.3f}\n")
+    return dict(offset=float(balance - curve["null"]), balance=float(balance), bracket=float(high - low),
+                misses=misses, period=float(period), uic=uic)
+
 # RING NOISE
 
 def ring_noise(runs, coarse, period, header, netlist, vdd):
@@ -317,54 +467,10 @@ def lag_and_divider(runs, coarse, header, netlist, vdd):
     slew = float(np.interp(at + 0.5e-12, time, differential) - np.interp(at - 0.5e-12, time, differential)) / 1e-12
     level = float(np.interp(at, time, table["v(divclk)"]))
     return dict(lag=tau, lag_amplitude=amplitude, lag_final=final, divider=float(divclk[0] - counted),
-                divider_differential=float(at - counted), divclk_slew=slew, divclk_level=level)
+                divclk_slew=slew, divclk_level=level)
 
 
 # DETECTOR AND REFERENCE PATH NOISE
-
-def detector_balance(runs, header, netlist, slew, vdd, steps=7):
-    """Delay from CLK to the DIVCLK crossing at which the detector's decision flips, by bisection.
-
-    DIVCLK and DIVCLKB come from 100 ohm with ramps of the divider's measured differential slew.
-    """
-    ramp = 2 * vdd / abs(slew)
-    clk_at = 50e-12
-
-    def decision(delay, number):
-        cross = clk_at + delay
-        rise = f"pwl(0 0 {cross - ramp / 2:.5e} 0 {cross + ramp / 2:.5e} {{vdd}})"
-        fall = f"pwl(0 {{vdd}} {cross - ramp / 2:.5e} {{vdd}} {cross + ramp / 2:.5e} 0)"
-        text = "\n".join([
-            "detector decision", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
-            f"Vclk clk_src 0 pwl(0 0 {clk_at - 7.5e-12:.5e} 0 {clk_at + 7.5e-12:.5e} {{vdd}})",
-            "Rclk clk_src clk {100*rscale}",
-            f"Vinp inp_src 0 {rise}", "Rinp inp_src inp {100*rscale}",
-            f"Vinn inn_src 0 {fall}", "Rinn inn_src inn {100*rscale}",
-            "Xdet clk inp inn early vdd 0 detector",
-            ".options method=trap", ".tran 0.2p 250p 0 0.2p", ".control", "run",
-            "set wr_singlescale", "set wr_vecnames", f"wrdata detector_balance{number}.txt v(clk) v(early)",
-            "echo model_run_complete", ".endc", ".end"]) + "\n"
-        runs(f"detector_balance{number}", text)
-        table = measure.read_table(runs.folder / f"detector_balance{number}.txt")
-        clk = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
-        if clk.size != 1:
-            raise SystemExit("model: the detector's CLK did not rise once")
-        return bool(table["v(early)"][-1] > vdd / 2), float(clk[0] - clk_at)
-
-    low, high = -40e-12, 60e-12
-    early_low, lag = decision(low, 0)
-    early_high, _ = decision(high, 1)
-    if early_low == early_high:
-        raise SystemExit("model: the detector gives the same decision 40 ps before and 60 ps after CLK")
-    for number in range(steps):
-        middle = (low + high) / 2
-        if decision(middle, number + 2)[0] == early_low:
-            low = middle
-        else:
-            high = middle
-    # against the CLK node's own crossing, which lags its source
-    return (low + high) / 2 - lag
-
 
 def detector_noise(runs, header, netlist, level, slew, vdd):
     circuit = "\n".join([
@@ -460,20 +566,17 @@ def main():
     print(f"fine_4g = {fine}")
     curve = correction.correction_curve(header, netlist, folder, (banks["coarse"], fine), vdd)
     mark = lap("correction", mark)
+    print(f"null_ps = {curve['null'] * 1e12:.4f}\nbeta = {curve['beta']:.4f}")
+    if curve["gap"] > correction.NULL_GRID:
+        raise SystemExit(f"model: the correction curve has a gap of {curve['gap'] * 1e12:.1f} ps near the null")
+    offset = detector_offset(runs, banks["coarse"], fine, curve, header, netlist, vdd)
+    mark = lap("detector_offset", mark)
+    print(f"detector_offset_ps = {offset['offset'] * 1e12:.4f}")
     noise = ring_noise(runs, banks["coarse"], banks["period"], header, netlist, vdd)
     mark = lap("ring_noise", mark)
     lag = lag_and_divider(runs, banks["coarse"], header, netlist, vdd)
     mark = lap("lag", mark)
     detector = detector_noise(runs, header, netlist, lag["divclk_level"], lag["divclk_slew"], vdd)
-    balance = detector_balance(runs, header, netlist, lag["divclk_slew"], vdd)
-    table = curve["table"]
-    ref_edge = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")[0]
-    dclk = measure.crossings(table["time"], table["v(dclk)"], vdd / 2, "rise")
-    dclk = dclk[dclk > ref_edge]
-    if not dclk.size or dclk[0] > ref_edge + 0.3e-9:
-        raise SystemExit("model: DCLK did not rise after the first reference edge")
-    # ring phase at which DIVCLK meets the detector's balance point, against the injection null
-    offset = float(dclk[0] - ref_edge + balance - lag["divider_differential"] - curve["null"])
     reference = reference_noise(runs, header, netlist, curve["table"], vdd)
     mark = lap("path_noise", mark)
 
@@ -487,7 +590,7 @@ def main():
                        "correction_s": [float(x) for x in curve["correction"]]},
         "beta": float(curve["beta"]), "null_s": float(curve["null"]), "lock_range_s": float(curve["lock_range"]),
         "supply_sensitivity_per_v": float(banks["supply"]),
-        "detector": {"offset_s": offset, "noise_rms_s": detector["noise"]},
+        "detector": {"offset_s": offset["offset"], "noise_rms_s": detector["noise"]},
         "reference_noise_rms_s": reference,
         "ring_noise": {"offset_hz": [float(f) for f in OFFSETS], "dbc_hz": [float(x) for x in noise["dbc"]]},
         "bank_lag_s": lag["lag"],
@@ -501,8 +604,10 @@ def main():
         "fine_bit0_fs": banks["weights"][0] * 1e15, "fine_bit9_fs": banks["weights"][9] * 1e15,
         "isf_rms_s_per_c": noise["isf_rms"], "ring_white_a2_per_hz": noise["white"],
         "ring_noise_1mhz_dbc": float(np.interp(6.0, np.log10(OFFSETS), noise["dbc"])),
-        "detector_noise_fs": detector["noise"] * 1e15, "detector_offset_ps": offset * 1e12,
-        "detector_balance_ps": balance * 1e12, "detector_window_ps": detector["window"] * 1e12,
+        "detector_noise_fs": detector["noise"] * 1e15, "detector_offset_ps": offset["offset"] * 1e12,
+        "detector_balance_ps": offset["balance"] * 1e12, "detector_bracket_ps": offset["bracket"] * 1e12,
+        "detector_misses": offset["misses"], "core_period_ps": offset["period"] * 1e12,
+        "core_uic": float(offset["uic"]), "detector_window_ps": detector["window"] * 1e12,
         "reference_noise_fs": reference * 1e15, "bank_lag_ps": lag["lag"] * 1e12,
         "bank_lag_amplitude_ps": lag["lag_amplitude"] * 1e12, "divider_delay_ps": lag["divider"] * 1e12,
     }
@@ -510,8 +615,6 @@ def main():
     figures["cpu_s"] = sum(cpu.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if curve["gap"] > correction.NULL_GRID:
-        raise SystemExit(f"model: the correction curve has a gap of {curve['gap'] * 1e12:.1f} ps near the null")
 
     # LOOP MODEL
     if not (ROOT / "model" / "__main__.py").is_file():

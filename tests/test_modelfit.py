@@ -268,3 +268,48 @@ def test_keep_params_marks_the_copy_and_needs_every_key(tmp_path):
     source.write_text("{garbled")
     with pytest.raises(ValueError):
         keep_params.keep(source, target, "make model-params CORNER=tt")
+
+
+# DETECTOR BALANCE ON THE CORE
+
+def test_injected_targets_invert_a_linear_curve():
+    phase = np.linspace(-60, 60, 25) * 1e-12
+    targets = model.injected_targets(np.array([-6, 0, 8]) * 1e-12, phase, 0.5 * phase)
+    # half the error is removed, so the phase before is twice the phase after
+    assert np.allclose(targets, np.array([-12, 0, 16]) * 1e-12, rtol=0, atol=1e-15)
+    assert np.allclose(model.injected_targets(np.array([4e-12]), phase[::-1], 0.5 * phase[::-1]), [8e-12],
+                       rtol=0, atol=1e-15)
+
+
+def test_injected_targets_refuse_a_folding_curve():
+    phase = np.linspace(-60, 60, 25) * 1e-12
+    with pytest.raises(SystemExit):
+        model.injected_targets(np.array([0.0]), phase, 1.5 * phase)
+
+
+def test_balance_between_the_last_early_and_the_first_late():
+    after = np.array([-6, 8, -3, 5, -1, 3, 0.5, 2, 1.5]) * 1e-12
+    early = after < 1.8e-12
+    balance, low, high, misses = model.balance_phase(after, early)
+    assert balance == pytest.approx(1.75e-12) and (low, high, misses) == (1.5e-12, 2e-12, 0)
+    # the early side is the lower phase, so swapped decisions split nowhere
+    with pytest.raises(ValueError):
+        model.balance_phase(after, ~early)
+
+
+def test_balance_takes_one_odd_decision_in_both_orders():
+    after = np.array([-4, -2, -1, 0, 1, 2, 4]) * 1e-12
+    early = np.array([True, True, False, True, False, False, False])
+    for order in (slice(None), slice(None, None, -1)):
+        balance, low, high, misses = model.balance_phase(after[order], early[order])
+        assert misses == 1 and balance in (pytest.approx(-1.5e-12), pytest.approx(0.5e-12))
+
+
+def test_balance_needs_both_decisions_and_clean_input():
+    after = np.array([-2, 0, 2]) * 1e-12
+    with pytest.raises(ValueError):
+        model.balance_phase(after, [True, True, True])
+    with pytest.raises(ValueError):
+        model.balance_phase(after, [True, False])
+    with pytest.raises(ValueError):
+        model.balance_phase(np.array([-2e-12, np.nan, 2e-12]), [True, False, False])
