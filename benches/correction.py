@@ -18,9 +18,9 @@ STEP = 1e-12
 
 # PULSE TRAINS
 PULSE_GAP_PERIODS = 16         # ring periods between pulses, one reference cycle as in the loop
-LATE_PULSES = 6
+LATE_PULSES = 5
 DRIFT = 0.6e-12                # ring drift between pulses of the first run
-FIRST_OFFSET = 60e-12          # first pulse this far late of the expected null
+FIRST_OFFSET = 35e-12          # first pulse this far late of the expected null, near the late peak
 EARLY_TARGETS = np.array([-60, -30, -16, -11, -7, -3, 1, 5]) * 1e-12   # against the first run's null
 EARLY_FADE = 16e-12
 FILL_PULSES = 3
@@ -34,9 +34,15 @@ TAIL = 1.0e-9                  # ring crossings read after the last pulse
 NULL_REACH = 10e-12
 NULL_GRID = 5e-12
 START = {"n1": 0.92, "n2": 0.88, "n3": 0.9}   # share of VDD, as in the ring runs
+NUDGE = 0.5e-12
+REF_HIGH = 2.0e-9              # half the reference period, as REF's own duty
 
 
 # RUNS
+
+class TimestepAbort(SystemExit):
+    """ngspice stopped with a time step too small."""
+
 
 class Runs:
     """ngspice runs of one corner, one at a time, in the run folder."""
@@ -52,8 +58,9 @@ class Runs:
         output = done.stdout + done.stderr
         log.write_text(output)
         # An aborted ASAP7 run can exit with 0, so the marker echoed after the analyses is required.
-        if done.returncode != 0 or marker not in output or re.search(
-                r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", output):
+        if re.search(r"(?i)timestep too small", output):
+            raise TimestepAbort(f"ngspice stopped with a time step too small in {name}; see {log}")
+        if done.returncode != 0 or marker not in output or re.search(r"(?im)^\s*(error|fatal)\b|aborted", output):
             raise SystemExit(f"ngspice failed in {name}; see {log}")
         return output
 
@@ -150,17 +157,26 @@ def correction_run(runs, name, codes, period, grid, first_phase, drifts, vdd):
     """One pulse train. Returns the phases before and after each pulse, the pulse centre, REF's lag
     behind its source and the table."""
     edges = pulse_edges(grid, period, first_phase, drifts)
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge - inject.EDGE / 2:.6e} 0", f"{edge + inject.EDGE / 2:.6e} {{vdd}}",
-                   f"{edge + 0.4e-9:.6e} {{vdd}}", f"{edge + 0.4e-9 + inject.EDGE:.6e} 0"]
     stop = edges[-1] + RECOVER + TAIL
     nodes = ["ref", "pulse", "n1", "n2", "n3", "dclk", "refb", "xrefbuf.mid", "xpulse.pb", "xpulse.w1", "xpulse.w2",
              "xpulse.dlyb"]
     control = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(f"v({n})" for n in nodes)]
-    text = inject.deck(codes, f"pwl({' '.join(points)})", 1, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                       control, deck_start(vdd))
-    runs(name, text, marker="analysis done")
+
+    def text():
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{edge - inject.EDGE / 2:.6e} 0", f"{edge + inject.EDGE / 2:.6e} {{vdd}}",
+                       f"{edge + REF_HIGH:.6e} {{vdd}}", f"{edge + REF_HIGH + inject.EDGE:.6e} 0"]
+        return inject.deck(codes, f"pwl({' '.join(points)})", 1, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                           control, deck_start(vdd))
+
+    # A run that stops with a time step too small at a REF corner is run once more with every REF edge
+    # NUDGE later, which has cleared it. The phases are measured, so the shift only moves the targets.
+    try:
+        runs(name, text(), marker="analysis done")
+    except TimestepAbort:
+        edges = edges + NUDGE
+        runs(name, text(), marker="analysis done")
     table = measure.read_table(runs.folder / f"{name}.txt")
     if table["time"][-1] < 0.999 * stop:
         raise SystemExit(f"{name} stopped early")

@@ -173,3 +173,8 @@ def test_failed_run_is_never_a_pass(tmp_path, monkeypatch):
     Done.stdout = "no marker here\n"
     with pytest.raises(SystemExit):
         correction.Runs(tmp_path)("short", "deck\n.end\n", marker="analysis done")
+    Done.stdout = "Timestep too small; time = 9.1447e-09\nanalysis done\n"
+    with pytest.raises(correction.TimestepAbort):
+        correction.Runs(tmp_path)("stopped", "deck\n.end\n", marker="analysis done")
+    Done.stdout = "analysis done\n"
+    assert "analysis done" in correction.Runs(tmp_path)("clean", "deck\n.end\n", marker="analysis done")
