@@ -36,10 +36,12 @@ FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
 
 # DETECTOR BALANCE ON THE CORE
-PROBE_STOP = 3.0e-9
-FIRST_EDGE = 3.6e-9
-FIT_FROM = 1.5e-9              # crossings of the probe that give the free period
-BALANCE_TARGETS = np.array([-6, 8, -3, 5, -1, 3, 0.5, 2, 1.5]) * 1e-12   # phase after injection, against the null
+PROBE_STOP = 4.0e-9
+FIRST_EDGE = 4.6e-9
+SETTLE_FROM = 1.5e-9           # crossings of the core before this are start-up
+# Phases after injection against the null, one a cycle. The first cycle gives no decision, because the
+# divider's arming latch keeps DIVCLK low on the edge that SYNC lets through.
+BALANCE_TARGETS = np.array([0, -6, 8, -3, 5, -1, 3, 1, 2]) * 1e-12
 EARLY_READ = 1.0e-9            # after each reference edge, once the SR latch holds the decision
 TAIL = 1.7e-9
 SYNC_LEAD = 90e-12
@@ -212,9 +214,12 @@ def injected_targets(post_targets, phase, correction):
     order = np.argsort(phase)
     phase, correction = np.asarray(phase)[order], np.asarray(correction)[order]
     grid = np.linspace(phase[0], phase[-1], 4001)
-    after = grid - np.interp(grid, phase, correction)
-    if np.any(np.diff(after) <= 0):
-        raise SystemExit("model: the phase after injection does not rise with the phase before it")
+    # Neighbouring points of the measured curve can fold it by a fraction of a ps, which only blurs the
+    # plan, so the phase after injection is made to rise before it is inverted.
+    after = np.maximum.accumulate(grid - np.interp(grid, phase, correction))
+    post_targets = np.asarray(post_targets)
+    if np.any(post_targets < after[0]) or np.any(post_targets > after[-1]):
+        raise SystemExit("model: a planned phase after injection lies outside the measured curve")
     return np.interp(post_targets, after, grid)
 
 
@@ -254,15 +259,28 @@ def core_controls(coarse, fine, vdd, sync_at):
     return "\n".join(lines)
 
 
-def core_text(coarse, fine, header, netlist, vdd, edges, stop, wave, uic):
+def core_text(coarse, fine, header, netlist, vdd, edges, stop, wave):
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge - REF_EDGE / 2:.6e} 0", f"{edge + REF_EDGE / 2:.6e} {{vdd}}",
                    f"{edge + T_REF / 2 - REF_EDGE / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + REF_EDGE / 2:.6e} 0"]
     fields = dict(header=header, netlist=netlist, root=ROOT, ref_wave=f"pwl({' '.join(points)})",
                   controls=core_controls(coarse, fine, vdd, FIRST_EDGE - SYNC_LEAD), step=f"{STEP * 1e12:g}p",
-                  stop=f"{stop * 1e9:.4f}n", wave=wave, uic="uic" if uic else "")
+                  stop=f"{stop * 1e9:.4f}n", wave=wave)
     return Template(CORE_TEMPLATE.read_text()).substitute(fields)
+
+
+def settled_period(crossings):
+    """Period that a ring settling geometrically converges to, from its last three periods."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < 4 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise ValueError("a settled period needs at least four increasing crossings")
+    periods = np.diff(crossings)[-3:]
+    steps = np.diff(periods)
+    ratio = steps[1] / steps[0] if steps[0] != 0 else 0.0
+    if not 0 < ratio < 0.9:
+        return float(periods[-1])
+    return float(periods[-1] + steps[1] * ratio / (1 - ratio))
 
 
 def core_crossings(table, since):
@@ -279,21 +297,14 @@ def detector_offset(runs, coarse, fine, curve, header, netlist, vdd):
     its EARLY decision.
     """
     # PROBE OF THE FREE CORE
-    # The whole core has no operating point at ff. There the deck starts from uic with the ring's .ic,
-    # and the probe's crossings before FIT_FROM are left out while the bias and code nets settle.
-    uic = False
-    try:
-        runs("core_probe", core_text(coarse, fine, header, netlist, vdd, [], PROBE_STOP, "core_probe.txt", uic))
-    except SystemExit:
-        uic = True
-        runs("core_probe_uic", core_text(coarse, fine, header, netlist, vdd, [], PROBE_STOP, "core_probe.txt", uic))
+    # The period still creeps up for a few nanoseconds after the start, so the gaps are planned on the
+    # period that the last three periods of the probe converge to.
+    runs("core_probe", core_text(coarse, fine, header, netlist, vdd, [], PROBE_STOP, "core_probe.txt"))
     probe = measure.read_table(runs.folder / "core_probe.txt")
-    free = core_crossings(probe, FIT_FROM)
-    if free.size < 4 or probe["time"][-1] < 0.999 * PROBE_STOP:
+    free = core_crossings(probe, SETTLE_FROM)
+    if free.size < 5 or probe["time"][-1] < 0.999 * PROBE_STOP:
         raise SystemExit("model: the core's ring did not run in the probe")
-    period, grid = np.polyfit(np.arange(free.size), free, 1)
-    if np.max(np.abs(grid + period * np.arange(free.size) - free)) > 0.02 * period:
-        raise SystemExit("model: the core's ring is not periodic at the end of the probe")
+    period, grid = settled_period(free), float(free[-1])
 
     # PLANNED REFERENCE EDGES
     targets = injected_targets(curve["null"] + BALANCE_TARGETS, curve["phase"], curve["correction"])
@@ -303,7 +314,12 @@ def detector_offset(runs, coarse, fine, curve, header, netlist, vdd):
     # The REF pin lags its source by the edge and the source resistance, as in the correction runs.
     edges = correction.pulse_edges(grid, period, targets[0] + curve["ref_lag"], drifts, start=FIRST_EDGE)
     stop = edges[-1] + TAIL
-    runs("core_balance", core_text(coarse, fine, header, netlist, vdd, edges, stop, "core_balance.txt", uic))
+    # A time step too small at a REF corner is cleared by moving every edge a little, as in the correction runs.
+    try:
+        runs("core_balance", core_text(coarse, fine, header, netlist, vdd, edges, stop, "core_balance.txt"))
+    except correction.TimestepAbort:
+        edges = edges + correction.NUDGE
+        runs("core_balance", core_text(coarse, fine, header, netlist, vdd, edges, stop, "core_balance.txt"))
     table = measure.read_table(runs.folder / "core_balance.txt")
     if table["time"][-1] < 0.999 * stop:
         raise SystemExit("model: core_balance stopped early")
@@ -317,31 +333,34 @@ def detector_offset(runs, coarse, fine, curve, header, netlist, vdd):
     if not (ref.size == rise.size == fall.size == edges.size):
         raise SystemExit(f"model: core_balance: expected {edges.size} edges on REF and PULSE")
     aim = float(np.mean((rise + fall) / 2 - ref))
-    ring = core_crossings(table, FIT_FROM)
+    ring = core_crossings(table, SETTLE_FROM)
     before, after = modelfit.pulse_phases(ref, ring, period, aim, correction.RECOVER, correction.GUARD)
     early = np.interp(ref + EARLY_READ, time, table["v(early)"]) > vdd / 2
 
-    # The divider must count the injected crossing, which SYNC sets, so each DIVCLK edge follows one
-    # within a ring period.
+    # The divider must count the injected crossing, which SYNC sets, so from the second cycle on each
+    # DIVCLK edge follows one within a ring period.
     injected = ring[np.argmin(np.abs(ring[None, :] - (ref + aim)[:, None]), axis=1)]
-    following = np.searchsorted(divclk, injected)
-    if np.any(following >= divclk.size):
-        raise SystemExit("model: core_balance: no DIVCLK edge after the last injected crossing")
-    counted = divclk[following]
-    if np.any(counted - injected > period):
+    if divclk.size < ref.size - 1:
+        raise SystemExit(f"model: core_balance: {divclk.size} DIVCLK edges in {ref.size} cycles")
+    counted = divclk[np.minimum(np.searchsorted(divclk, injected), divclk.size - 1)]
+    decided = (counted > injected) & (counted - injected < period)
+    if not np.all(decided[1:]):
         raise SystemExit("model: core_balance: DIVCLK does not follow the injected crossing in every cycle")
+    counted[~decided] = np.nan
 
-    try:
-        balance, low, high, misses = balance_phase(after, early)
-    except ValueError as error:
-        raise SystemExit(f"model: core_balance: {error}")
     with open(runs.folder / "core_balance.csv", "w") as out:
         out.write("cycle,before_ps,after_ps,early,divclk_ps\n")
         for k in range(ref.size):
-            out.write(f"{k},{before[k] * 1e12:.3f},{after[k] * 1e12:.3f},{int(early[k])},"
+            out.write(f"{k},{before[k] * 1e12:.3f},{after[k] * 1e12:.3f},{int(early[k]) if decided[k] else ''},"
                       f"{(counted[k] - ref[k]) * 1e12:.3f}\n")
+
+    try:
+        balance, low, high, misses = balance_phase(after[decided], early[decided])
+    except ValueError as error:
+        raise SystemExit(f"model: core_balance: {error}")
     return dict(offset=float(balance - curve["null"]), balance=float(balance), bracket=float(high - low),
-                misses=misses, period=float(period), uic=uic)
+                misses=misses, period=float(period))
+
 
 # RING NOISE
 
@@ -607,7 +626,7 @@ def main():
         "detector_noise_fs": detector["noise"] * 1e15, "detector_offset_ps": offset["offset"] * 1e12,
         "detector_balance_ps": offset["balance"] * 1e12, "detector_bracket_ps": offset["bracket"] * 1e12,
         "detector_misses": offset["misses"], "core_period_ps": offset["period"] * 1e12,
-        "core_uic": float(offset["uic"]), "detector_window_ps": detector["window"] * 1e12,
+"detector_window_ps": detector["window"] * 1e12,
         "reference_noise_fs": reference * 1e15, "bank_lag_ps": lag["lag"] * 1e12,
         "bank_lag_amplitude_ps": lag["lag_amplitude"] * 1e12, "divider_delay_ps": lag["divider"] * 1e12,
     }

@@ -22,12 +22,14 @@ Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
 + refb divclk early clkout vdd 0 ilcm_core
 
 * START
-* One stage is mid-swing so that the ring starts at once. The operating point of the whole core does not
-* converge with every ring node near the top of its swing.
-.ic v(xcore.n1)={vdd} v(xcore.n2)=0 v(xcore.n3)={vdd/2}
+* The whole core has no operating point at ff, nor at tt with the ring nodes near the top of their swing.
+* From the mid-swing start whose operating point converges at tt, the bank X nodes leave the period
+* drifting by several ps for over 10 ns. The deck therefore starts from uic with the ring nodes near the
+* top, and the crossings of the first 1.5 ns, while the bias and code nets settle, are left out.
+.ic v(xcore.n1)={0.92*vdd} v(xcore.n2)={0.88*vdd} v(xcore.n3)={0.9*vdd}
 
-.options method=trap
-.tran $step $stop 0 $step $uic
+.options method=trap klu
+.tran $step $stop 0 $step uic
 
 .control
 set num_threads=1

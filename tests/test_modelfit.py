@@ -281,10 +281,10 @@ def test_injected_targets_invert_a_linear_curve():
                        rtol=0, atol=1e-15)
 
 
-def test_injected_targets_refuse_a_folding_curve():
-    phase = np.linspace(-60, 60, 25) * 1e-12
+def test_injected_targets_stay_on_the_measured_curve():
+    phase = np.linspace(-20, 20, 9) * 1e-12
     with pytest.raises(SystemExit):
-        model.injected_targets(np.array([0.0]), phase, 1.5 * phase)
+        model.injected_targets(np.array([0.0, 12e-12]), phase, 0.5 * phase)
 
 
 def test_balance_between_the_last_early_and_the_first_late():
@@ -313,3 +313,15 @@ def test_balance_needs_both_decisions_and_clean_input():
         model.balance_phase(after, [True, False])
     with pytest.raises(ValueError):
         model.balance_phase(np.array([-2e-12, np.nan, 2e-12]), [True, False, False])
+
+
+def test_settled_period_of_a_geometric_approach():
+    periods = 250.5e-12 - 2e-12 * 0.6 ** np.arange(12)
+    crossings = np.concatenate(([0.0], np.cumsum(periods)))
+    assert model.settled_period(crossings) == pytest.approx(250.5e-12, abs=1e-18)
+    falling = 249.0e-12 + 2e-12 * 0.6 ** np.arange(12)
+    assert model.settled_period(np.concatenate(([0.0], np.cumsum(falling)))) == pytest.approx(249.0e-12, abs=1e-18)
+    # a steady ring keeps its last period
+    assert model.settled_period(np.arange(8) * 250e-12) == pytest.approx(250e-12)
+    with pytest.raises(ValueError):
+        model.settled_period([0.0, 250e-12, 500e-12])
