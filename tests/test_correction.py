@@ -60,10 +60,12 @@ def test_planned_drifts_land_on_each_target():
 
 
 def test_prior_correction_fades_early_and_caps_late():
+    fade = correction.EARLY_FADE
     assert correction.prior_correction(50 * PS, 40 * PS, 0.5, 20 * PS) == pytest.approx(5 * PS)
     assert correction.prior_correction(100 * PS, 40 * PS, 0.5, 20 * PS) == pytest.approx(20 * PS)
-    assert correction.prior_correction(32 * PS, 40 * PS, 0.5, 20 * PS) == pytest.approx(-4 * PS * 0.5)
-    assert correction.prior_correction(20 * PS, 40 * PS, 0.5, 20 * PS) == 0.0
+    assert correction.prior_correction(32 * PS, 40 * PS, 0.5, 20 * PS) == pytest.approx(-4 * PS * (1 - 8 * PS / fade))
+    assert correction.prior_correction(40 * PS - fade, 40 * PS, 0.5, 20 * PS) == 0.0
+    assert correction.prior_correction(40 * PS - 2 * fade, 40 * PS, 0.5, 20 * PS) == 0.0
 
 
 def test_gap_middles_fill_the_widest_gaps_first_from_the_early_side():

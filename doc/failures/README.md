@@ -39,3 +39,4 @@ These notes record the design failures met while building the first loop, with t
 | logic-bench-divider-edge-zero.md | Logic bench | The plant's divider rose on the reload edge, so every slow ring counted as fast in the frames |
 | tracking-bandwidth-tt.md | Loop model | The model on the measured tt parameters gives 2.14 MHz of tracking bandwidth against 2 MHz |
 | model-measured-table.md | Loop model | The lock-code search saw only the measured coarse codes, and a ripple slip stopped the model bench (fixed; the slip itself open) |
+| model-detector-offset.md | Model bench | The detector offset summed three partial runs and sat 10 ps early of the null, and the null came from pulses four periods apart |
