@@ -346,37 +346,41 @@ The parameters come from these runs, all with trap at a 1 ps step unless stated:
 
 The core deck starts from uic with the ring nodes near the top of their swing, because the whole core has no operating point at ff and none at tt from that start, and the mid-swing start whose operating point converges leaves the period drifting for tens of nanoseconds. Its first 1.5 ns are left out. The first injected cycle gives no decision, because the divider's arming latch keeps DIVCLK low on the edge that SYNC lets through.
 
-The figures below come from `make model-params CORNER=...` one corner at a time, before the logic bench moved to the measured files, with the
-schematic on the PDK's predictive models. Parameters are measured on transistors, and the last rows are the
+The figures below come from `signoff sim signoff/alginjectclock.toml model --corner ...`, one corner at a time,
+with the schematic on the PDK's predictive models. Parameters are measured on transistors, and the last rows are the
 model's on those parameters. Rows marked estimate rest on the small-signal noise of held bias points.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | 10, 248.93 | 43, 250.04 | transistors |
-| Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | 38.8, 19370 | 14.3, 7614 | transistors |
-| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | transistors |
-| beta | 0.540 | 0.557 | 0.491 | transistors |
-| Injection null, ring crossing after the REF crossing (ps) | 41.1 | 54.6 | 32.1 | transistors |
-| Lock range, weaker (early) side (ps) | 6.67 | 8.76 | 4.32 | transistors |
-| Largest gap of the curve within 10 ps of the null (ps) | 4.89 | 3.99 | 4.47 | transistors |
-| Detector offset against the null (ps) | -10.6 | -1.5 | -14.2 | transistors |
-| Detector noise, estimate (fs rms) | 10.4 | 20.5 | 6.5 | transistors |
-| Reference path noise, estimate (fs rms) | 176 | 300 | 113 | transistors |
-| Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | -88.7 | -94.7 | transistors |
-| Bank lag after the 511 to 512 step (ps) | 196 | 365 | 108 | transistors |
-| Divider delay (ps) | 54.7 | 73.5 | 42.5 | transistors |
-| Tracking bandwidth (MHz, limit 2) | 2.14 | 1.22 | none: the model stopped | model |
-| Random jitter, estimate (ps rms, limit 4) | 0.41 | 0.62 | none: the model stopped | model |
-| Cold start, worst (µs, limit 8) | nan, starts left unlocked | nan, two N = 13 starts left unlocked | none: the model stopped | model |
-| CPU of the bench (s) | 594 | 535 | 642 | |
+| Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | not run | 43, 250.04 | transistors |
+| Fine code of the correction curve (4.0 GHz from the bit weights) | 444 | not run | 511 | transistors |
+| Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | not run | 14.3, 7614 | transistors |
+| Ring supply sensitivity (%/mV) | 0.144 | not run | 0.130 | transistors |
+| beta | 0.532 | not run | 0.494 | transistors |
+| Injection null, ring crossing after the REF crossing (ps) | 41.6 | not run | 32.4 | transistors |
+| Lock range, weaker side (ps) | 6.92 | not run | 5.15 | transistors |
+| Largest gap of the curve within 10 ps of the null (ps) | 4.13 | not run | 4.05 | transistors |
+| Detector offset against the null (ps) | 3.32 | not run | 2.76 | transistors |
+| Spacing of the two phases that bracket the balance (ps) | 2.67 | not run | 2.53 | transistors |
+| Free period of the whole core at those codes (ps) | 250.58 | not run | 250.29 | transistors |
+| Detector noise, estimate (fs rms) | 10.4 | not run | 6.5 | transistors |
+| Reference path noise, estimate (fs rms) | 176 | not run | 113 | transistors |
+| Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | not run | -94.7 | transistors |
+| Bank lag after the 511 to 512 step (ps) | 196 | not run | 108 | transistors |
+| Divider delay (ps) | 54.7 | not run | 42.5 | transistors |
+| Tracking bandwidth (MHz, limit 2) | 1.09 | not run | 1.09 | model |
+| Random jitter, estimate (ps rms, limit 4) | 0.42 | not run | 0.31 | model |
+| Cold start, worst (µs, limit 8) | nan, 2 starts left unlocked, worst locked 5.65 | not run | nan, 8 starts left unlocked, worst locked 6.25 | model |
+| CPU of the bench, of it the core deck (s) | 1336, 654 | not run | 1380, 677 |  |
 
-The detector offset moves from -10.6 ps at tt to -1.5 ps at ss. It is built from three separate runs (the
-replica path's DCLK in the correction run, the detector alone between ideal ramps through 100 ohm, and the
-divider's delay), so a skew between those benches and the whole core enters it directly. The loop bench's run
-from lock at tt drifts 2.81 ps a cycle, less than the 5.7 ps (beta times 10.6 ps) that a lock 10.6 ps early
-of the null would need, so the offset at tt needs a check against the whole transistor core.
+The detector balances late of the null at every corner measured. The loop bench's run from lock at tt drifts
+2.81 ps a cycle, which with beta 0.532 puts the phase after injection 2.47 ps late of the null, inside the
+bracket of the tt balance (1.98 to 4.66 ps late). On these parameters the model holds lock at ff, where the
+three-run offset had left it with none, and tracking bandwidth and random jitter meet their rows. Cold start
+still leaves starts unlocked, so cold_start is nan.
 
-At ff the bench measured every parameter, but the model stopped with no lock at N = 16 from codes 43 and 511
-within 4,000 cycles, so the bench failed there and printed no model figures. There the detector offset
-(-14.2 ps) asks for more correction (beta times 14.2 ps, 7.0 ps) than the early side gives (4.32 ps). The ff
-CPU time is over the 10-minute aim because of the second divider run and two gap-filling correction runs.
+The tt and ff columns were measured before the null run gained its targets at 32 and 22 ps early of the null.
+Their early sides are sampled at about 31 ps and 11 to 13 ps early of the null and miss the peak, which a trial
+correction curve at tt put at -8.0 ps, 21.7 ps early of the null. Their lock ranges can therefore be about 1 ps
+short. The bench takes
+about 22 minutes of CPU a corner, of which the core deck takes 11.
