@@ -43,12 +43,12 @@ spec check 5,131 s of wall time). Parameters come from transistors, and the figu
 
 | Model figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Injection beta | 0.540 | 0.557 | 0.491 | | model bench | transistors |
-| Lock range, early side (ps) | 6.67 | 8.76 | 4.32 | | model bench | transistors |
-| Detector offset against the null (ps) | -10.6 | -1.5 | -14.2 | | model bench | transistors (three separate runs) |
-| Tracking bandwidth (MHz) | 2.14 | 1.22 | none, the model found no lock | at most 2 | model bench | model |
-| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.41 | 0.62 | none | at most 4 | model bench | model |
-| Cold start (µs) | nan, 15 of 28 starts unlocked | nan, 4 of 28 unlocked | none | at most 8 | model bench | model |
+| Injection beta | 0.532 | 0.542 | 0.494 | | model bench | transistors |
+| Lock range, weaker side (ps) | 6.92 | 8.64 | 5.15 | | model bench | transistors |
+| Detector offset against the null (ps) | 3.32 | 3.17 | 2.76 | | model bench | transistors (whole core) |
+| Tracking bandwidth (MHz) | 1.09 | 1.00 | 1.09 | at most 2 | model bench | model |
+| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.42 | 0.63 | 0.31 | at most 4 | model bench | model |
+| Cold start (µs) | nan, 2 of 28 starts unlocked | nan, 4 of 28 unlocked | nan, 8 of 28 unlocked | at most 8 | model bench | model |
 | Failed cases of the logic bench | 7 of 17 | | | at most 0 | logic bench | RTL and model |
 
 That CI run came before the loop bench's last change. The loop figures below come from a run of `.ci/run` on a
@@ -352,26 +352,26 @@ model's on those parameters. Rows marked estimate rest on the small-signal noise
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | not run | 43, 250.04 | transistors |
-| Fine code of the correction curve (4.0 GHz from the bit weights) | 444 | not run | 511 | transistors |
-| Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | not run | 14.3, 7614 | transistors |
-| Ring supply sensitivity (%/mV) | 0.144 | not run | 0.130 | transistors |
-| beta | 0.532 | not run | 0.494 | transistors |
-| Injection null, ring crossing after the REF crossing (ps) | 41.6 | not run | 32.4 | transistors |
-| Lock range, weaker side (ps) | 6.92 | not run | 5.15 | transistors |
-| Largest gap of the curve within 10 ps of the null (ps) | 4.13 | not run | 4.05 | transistors |
-| Detector offset against the null (ps) | 3.32 | not run | 2.76 | transistors |
-| Spacing of the two phases that bracket the balance (ps) | 2.67 | not run | 2.53 | transistors |
-| Free period of the whole core at those codes (ps) | 250.58 | not run | 250.29 | transistors |
-| Detector noise, estimate (fs rms) | 10.4 | not run | 6.5 | transistors |
-| Reference path noise, estimate (fs rms) | 176 | not run | 113 | transistors |
-| Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | not run | -94.7 | transistors |
-| Bank lag after the 511 to 512 step (ps) | 196 | not run | 108 | transistors |
-| Divider delay (ps) | 54.7 | not run | 42.5 | transistors |
-| Tracking bandwidth (MHz, limit 2) | 1.09 | not run | 1.09 | model |
-| Random jitter, estimate (ps rms, limit 4) | 0.42 | not run | 0.31 | model |
-| Cold start, worst (µs, limit 8) | nan, 2 starts left unlocked, worst locked 5.65 | not run | nan, 8 starts left unlocked, worst locked 6.25 | model |
-| CPU of the bench, of it the core deck (s) | 1336, 654 | not run | 1380, 677 |  |
+| Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | 10, 248.93 | 43, 250.04 | transistors |
+| Fine code of the correction curve (4.0 GHz from the bit weights) | 444 | 540 | 511 | transistors |
+| Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | 38.8, 19370 | 14.3, 7614 | transistors |
+| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | transistors |
+| beta | 0.532 | 0.542 | 0.494 | transistors |
+| Injection null, ring crossing after the REF crossing (ps) | 41.6 | 55.0 | 32.4 | transistors |
+| Lock range, weaker side (ps) | 6.92 | 8.64 | 5.15 | transistors |
+| Largest gap of the curve within 10 ps of the null (ps) | 4.13 | 3.37 | 4.05 | transistors |
+| Detector offset against the null (ps) | 3.32 | 3.17 | 2.76 | transistors |
+| Spacing of the two phases that bracket the balance (ps) | 2.67 | 1.81 | 2.53 | transistors |
+| Free period of the whole core at those codes (ps) | 250.58 | 250.29 | 250.29 | transistors |
+| Detector noise, estimate (fs rms) | 10.4 | 20.5 | 6.5 | transistors |
+| Reference path noise, estimate (fs rms) | 176 | 299 | 113 | transistors |
+| Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | -88.7 | -94.7 | transistors |
+| Bank lag after the 511 to 512 step (ps) | 196 | 365 | 108 | transistors |
+| Divider delay (ps) | 54.7 | 73.5 | 42.5 | transistors |
+| Tracking bandwidth (MHz, limit 2) | 1.09 | 1.00 | 1.09 | model |
+| Random jitter, estimate (ps rms, limit 4) | 0.42 | 0.63 | 0.31 | model |
+| Cold start, worst (µs, limit 8) | nan, 2 starts left unlocked, worst locked 5.65 | nan, 4 starts left unlocked, worst locked 4.82 | nan, 8 starts left unlocked, worst locked 6.25 | model |
+| CPU of the bench, of it the core deck (s) | 1336, 654 | 1165, 568 | 1380, 677 |  |
 
 The detector balances late of the null at every corner measured. The loop bench's run from lock at tt drifts
 2.81 ps a cycle, which with beta 0.532 puts the phase after injection 2.47 ps late of the null, inside the
@@ -379,7 +379,7 @@ bracket of the tt balance (1.98 to 4.66 ps late). On these parameters the model 
 three-run offset had left it with none, and tracking bandwidth and random jitter meet their rows. Cold start
 still leaves starts unlocked, so cold_start is nan.
 
-The tt and ff columns were measured before the null run gained its targets at 32 and 22 ps early of the null.
+The tt and ff columns were measured before the null run gained its targets at 32 and 22 ps early of the null, and the ss column after.
 Their early sides are sampled at about 31 ps and 11 to 13 ps early of the null and miss the peak, which a trial
 correction curve at tt put at -8.0 ps, 21.7 ps early of the null. Their lock ranges can therefore be about 1 ps
 short. The bench takes
