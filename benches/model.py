@@ -2,8 +2,6 @@
 import json
 import os
 import re
-import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,17 +12,20 @@ import numpy as np
 # Appended, not prepended, because this file's name is also the name of the model package.
 if str(Path(__file__).resolve().parent) not in sys.path:
     sys.path.append(str(Path(__file__).resolve().parent))
-import inject  # noqa: E402
+import correction  # noqa: E402
+from correction import Runs, cpu_seconds  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402
 import ringcodes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "model_ring_template.sp"
+CORE_TEMPLATE = ROOT / "benches" / "model_core_template.sp"
 
 F_REF = 250e6
 RATIO = 16
 TARGET_HZ = RATIO * F_REF
+T_REF = 1 / F_REF
 BAND_HZ = (3.0e9, 4.5e9)
 STEP = 1e-12
 
@@ -34,21 +35,17 @@ TABLE_CYCLES = 3.5
 FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
 
-# CORRECTION CURVE
-PULSE_GAP_PERIODS = 4          # ring periods between pulses, where the loop has 16
-LATE_PULSES = 6
-DRIFT = 0.6e-12                # ring drift between pulses of the first run
-FIRST_OFFSET = 60e-12          # first pulse this far late of the expected null
-EARLY_TARGETS = np.array([-60, -30, -16, -11, -7, -3, 1, 5]) * 1e-12   # against the first run's null
-EARLY_FADE = 16e-12
-FILL_PULSES = 3
-FILL_RUNS = 2
-NULL_GUESS = 45e-12            # crossing after the reference edge where the pulse centre falls
-RECOVER = 0.6e-9
-GUARD = 0.05e-9
-FREE_START = 0.35e-9
-NULL_REACH = 10e-12
-NULL_GRID = 5e-12
+# DETECTOR BALANCE ON THE CORE
+PROBE_STOP = 4.0e-9
+FIRST_EDGE = 4.6e-9
+SETTLE_FROM = 1.5e-9           # crossings of the core before this are start-up
+# Phases after injection against the null, one a cycle. The first cycle gives no decision, because the
+# divider's arming latch keeps DIVCLK low on the edge that SYNC lets through.
+BALANCE_TARGETS = np.array([0, -6, 8, -3, 5, -1, 3, 1, 2]) * 1e-12
+EARLY_READ = 1.0e-9            # after each reference edge, once the SR latch holds the decision
+TAIL = 1.7e-9
+SYNC_LEAD = 90e-12
+REF_EDGE = 15e-12
 
 # IMPULSE SENSITIVITY AND NOISE
 KICKS = 21
@@ -72,33 +69,6 @@ def environment(name):
     if not value:
         raise SystemExit(f"model: {name} is not set; run this bench through signoff")
     return value
-
-
-# SIMULATION
-
-class Runs:
-    """ngspice runs of one corner, one at a time, in the run folder."""
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-
-    def __call__(self, name, text, marker="model_run_complete"):
-        deck, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        output = done.stdout + done.stderr
-        log.write_text(output)
-        # An aborted ASAP7 run can exit with 0, so the marker echoed after the analyses is required.
-        if done.returncode != 0 or marker not in output or re.search(
-                r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", output):
-            raise SystemExit(f"model: ngspice failed in {name}; see {log}")
-        return output
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def ring_text(coarse, fine, header, netlist, stop, wave, dvdd=0.0):
@@ -237,108 +207,159 @@ def bank_tables(ring, vdd):
                 supply=sensitivity)
 
 
-# CORRECTION CURVE
+# DETECTOR BALANCE ON THE CORE
 
-def correction_run(runs, name, codes, period, grid, first_phase, drifts, vdd):
-    """Injection pulses four ring periods apart, the first at first_phase and each gap drifting by drifts[k].
+def injected_targets(post_targets, phase, correction):
+    """Phases before injection whose measured corrections leave the ring at each phase after injection."""
+    order = np.argsort(phase)
+    phase, correction = np.asarray(phase)[order], np.asarray(correction)[order]
+    grid = np.linspace(phase[0], phase[-1], 4001)
+    # Neighbouring points of the measured curve can fold it by a fraction of a ps, which only blurs the
+    # plan, so the phase after injection is made to rise before it is inverted.
+    after = np.maximum.accumulate(grid - np.interp(grid, phase, correction))
+    post_targets = np.asarray(post_targets)
+    if np.any(post_targets < after[0]) or np.any(post_targets > after[-1]):
+        raise SystemExit("model: a planned phase after injection lies outside the measured curve")
+    return np.interp(post_targets, after, grid)
 
-    grid is a crossing of the free ring from a ring run with the same start, which places the first
-    pulse. Every phase is then measured from the run's own crossings.
+
+def balance_phase(after, early):
+    """Phase after injection at which the detector's decisions turn from early to late.
+
+    The threshold is the midpoint of the gap that misclassifies the fewest cycles, so a single odd
+    decision moves it no further than its neighbours. More than one misclassified cycle fails, because
+    the decisions then do not split at one phase. Returns (balance, low, high, misses).
     """
-    target = FREE_START + ringcodes.SETTLE_NS * 1e-9
-    edges = [grid + period * np.round((target - grid) / period) - first_phase]
-    for drift in drifts:
-        edges.append(edges[-1] + PULSE_GAP_PERIODS * period + drift)
-    edges = np.array(edges)
+    after = np.asarray(after, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if after.shape != early.shape or after.size < 2 or not np.all(np.isfinite(after)):
+        raise ValueError("phases and decisions are garbled")
+    if early.all() or not early.any():
+        raise ValueError("every decision is the same, so the balance lies outside the phases swept")
+    order = np.argsort(after)
+    after, early = after[order], early[order]
+    misses = [int(np.count_nonzero(~early[:k]) + np.count_nonzero(early[k:])) for k in range(1, after.size)]
+    best = int(np.argmin(misses)) + 1
+    if misses[best - 1] > 1:
+        raise ValueError(f"the decisions leave {misses[best - 1]} cycles on the wrong side of any one phase")
+    return (after[best - 1] + after[best]) / 2, after[best - 1], after[best], misses[best - 1]
+
+
+def core_controls(coarse, fine, vdd, sync_at):
+    """Codes held from drivers of 1 kohm, INJ_EN high and SYNC released ahead of the first reference edge."""
+    def held(name, value):
+        return f"V{name} {name}_src 0 {vdd * value:.4f}\nR{name} {name}_src {name} {{1k*rscale}}"
+
+    lines = [held("inj_en", 1),
+             f"Vdiv_sync div_sync_src 0 pwl(0 {vdd:.4f} {sync_at * 1e9:.4f}n {vdd:.4f} {(sync_at + 15e-12) * 1e9:.4f}n 0)",
+             "Rdiv_sync div_sync_src div_sync {1k*rscale}"]
+    lines += [held(f"ratio{bit}", value) for bit, value in enumerate(ringcodes.bits(RATIO, 5))]
+    lines += [held(f"coarse{bit}", value) for bit, value in enumerate(ringcodes.bits(coarse, ringcodes.COARSE_BITS))]
+    lines += [held(f"fine{bit}", value) for bit, value in enumerate(ringcodes.bits(fine, ringcodes.FINE_BITS))]
+    return "\n".join(lines)
+
+
+def core_text(coarse, fine, header, netlist, vdd, edges, stop, wave):
     points = ["0 0"]
     for edge in edges:
-        points += [f"{edge - inject.EDGE / 2:.6e} 0", f"{edge + inject.EDGE / 2:.6e} {{vdd}}",
-                   f"{edge + 0.4e-9:.6e} {{vdd}}", f"{edge + 0.4e-9 + inject.EDGE:.6e} 0"]
-    stop = edges[-1] + RECOVER + 0.4e-9
-    start = {"n1": 0.92 * vdd, "n2": 0.88 * vdd, "n3": 0.9 * vdd}
-    nodes = ["ref", "pulse", "n1", "n2", "n3", "dclk", "refb", "xrefbuf.mid", "xpulse.pb", "xpulse.w1", "xpulse.w2",
-             "xpulse.dlyb"]
-    control = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(f"v({n})" for n in nodes)]
-    text = inject.deck(codes, f"pwl({' '.join(points)})", 1, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                       control, start)
-    runs(name, text, marker="analysis done")
-    table = measure.read_table(runs.folder / f"{name}.txt")
-    if table["time"][-1] < 0.999 * stop:
-        raise SystemExit(f"model: {name} stopped early")
+        points += [f"{edge - REF_EDGE / 2:.6e} 0", f"{edge + REF_EDGE / 2:.6e} {{vdd}}",
+                   f"{edge + T_REF / 2 - REF_EDGE / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + REF_EDGE / 2:.6e} 0"]
+    fields = dict(header=header, netlist=netlist, root=ROOT, ref_wave=f"pwl({' '.join(points)})",
+                  controls=core_controls(coarse, fine, vdd, FIRST_EDGE - SYNC_LEAD), step=f"{STEP * 1e12:g}p",
+                  stop=f"{stop * 1e9:.4f}n", wave=wave)
+    return Template(CORE_TEMPLATE.read_text()).substitute(fields)
 
+
+def settled_period(crossings):
+    """Period that a ring settling geometrically converges to, from its last three periods."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < 4 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise ValueError("a settled period needs at least four increasing crossings")
+    periods = np.diff(crossings)[-3:]
+    steps = np.diff(periods)
+    ratio = steps[1] / steps[0] if steps[0] != 0 else 0.0
+    if not 0 < ratio < 0.9:
+        return float(periods[-1])
+    return float(periods[-1] + steps[1] * ratio / (1 - ratio))
+
+
+def core_crossings(table, since):
+    crossing = measure.crossings(table["time"], table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
+    return crossing[crossing > since]
+
+
+def detector_offset(runs, coarse, fine, curve, header, netlist, vdd):
+    """Detector offset against the null: the phase after injection at which the core's detector balances.
+
+    The whole core runs with its codes held. A probe of the same deck, stopped before the first reference
+    edge, gives the free ring's crossings, and the reference edges are then planned so that the phases
+    after injection sweep BALANCE_TARGETS about the null. Each cycle gives its phase after injection and
+    its EARLY decision.
+    """
+    # PROBE OF THE FREE CORE
+    # The period still creeps up for a few nanoseconds after the start, so the gaps are planned on the
+    # period that the last three periods of the probe converge to.
+    runs("core_probe", core_text(coarse, fine, header, netlist, vdd, [], PROBE_STOP, "core_probe.txt"))
+    probe = measure.read_table(runs.folder / "core_probe.txt")
+    free = core_crossings(probe, SETTLE_FROM)
+    if free.size < 5 or probe["time"][-1] < 0.999 * PROBE_STOP:
+        raise SystemExit("model: the core's ring did not run in the probe")
+    period, grid = settled_period(free), float(free[-1])
+
+    # PLANNED REFERENCE EDGES
+    targets = injected_targets(curve["null"] + BALANCE_TARGETS, curve["phase"], curve["correction"])
+    order = np.argsort(curve["phase"])
+    measured = lambda phase: float(np.interp(phase, curve["phase"][order], curve["correction"][order]))  # noqa: E731
+    drifts = correction.planned_drifts(targets, measured)
+    # The REF pin lags its source by the edge and the source resistance, as in the correction runs.
+    edges = correction.pulse_edges(grid, period, targets[0] + curve["ref_lag"], drifts, start=FIRST_EDGE)
+    stop = edges[-1] + TAIL
+    # A time step too small at a REF corner is cleared by moving every edge a little, as in the correction runs.
+    try:
+        runs("core_balance", core_text(coarse, fine, header, netlist, vdd, edges, stop, "core_balance.txt"))
+    except correction.TimestepAbort:
+        edges = edges + correction.NUDGE
+        runs("core_balance", core_text(coarse, fine, header, netlist, vdd, edges, stop, "core_balance.txt"))
+    table = measure.read_table(runs.folder / "core_balance.txt")
+    if table["time"][-1] < 0.999 * stop:
+        raise SystemExit("model: core_balance stopped early")
+
+    # PHASES AND DECISIONS
     time = table["time"]
     ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
-    rise = measure.crossings(time, table["v(pulse)"], vdd / 2, "rise")
-    fall = measure.crossings(time, table["v(pulse)"], vdd / 2, "fall")
+    rise = measure.crossings(time, table["v(xcore.pulse)"], vdd / 2, "rise")
+    fall = measure.crossings(time, table["v(xcore.pulse)"], vdd / 2, "fall")
+    divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
     if not (ref.size == rise.size == fall.size == edges.size):
-        raise SystemExit(f"model: {name}: expected {edges.size} edges on REF and PULSE")
+        raise SystemExit(f"model: core_balance: expected {edges.size} edges on REF and PULSE")
     aim = float(np.mean((rise + fall) / 2 - ref))
-    ring = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
-    ring = ring[ring > ringcodes.SETTLE_NS * 1e-9]
-    before, after = modelfit.pulse_phases(ref, ring, period, aim, RECOVER, GUARD)
-    return before, after, aim, table
+    ring = core_crossings(table, SETTLE_FROM)
+    before, after = modelfit.pulse_phases(ref, ring, period, aim, correction.RECOVER, correction.GUARD)
+    early = np.interp(ref + EARLY_READ, time, table["v(early)"]) > vdd / 2
 
+    # The divider must count the injected crossing, which SYNC sets, so from the second cycle on each
+    # DIVCLK edge follows one within a ring period.
+    injected = ring[np.argmin(np.abs(ring[None, :] - (ref + aim)[:, None]), axis=1)]
+    if divclk.size < ref.size - 1:
+        raise SystemExit(f"model: core_balance: {divclk.size} DIVCLK edges in {ref.size} cycles")
+    counted = divclk[np.minimum(np.searchsorted(divclk, injected), divclk.size - 1)]
+    decided = (counted > injected) & (counted - injected < period)
+    if not np.all(decided[1:]):
+        raise SystemExit("model: core_balance: DIVCLK does not follow the injected crossing in every cycle")
+    counted[~decided] = np.nan
 
-def prior_correction(phase, null, slope, largest):
-    """Correction expected before it is measured: linear about the null, fading on the early side.
+    with open(runs.folder / "core_balance.csv", "w") as out:
+        out.write("cycle,before_ps,after_ps,early,divclk_ps\n")
+        for k in range(ref.size):
+            out.write(f"{k},{before[k] * 1e12:.3f},{after[k] * 1e12:.3f},{int(early[k]) if decided[k] else ''},"
+                      f"{(counted[k] - ref[k]) * 1e12:.3f}\n")
 
-    Early of the null the crossing has passed before the pulse and N1 closes the switch, so the pulse
-    moves the ring little there.
-    """
-    error = phase - null
-    if error >= 0:
-        return min(slope * error, largest)
-    return slope * error * max(0.0, 1 + error / EARLY_FADE)
-
-
-def planned_drifts(targets, estimate):
-    """Drift of each gap that brings the next pulse onto its target, from the estimated correction.
-
-    A miss in one pulse shrinks by the slope of the curve at the next.
-    """
-    return [(now - estimate(now)) - following for now, following in zip(targets[:-1], targets[1:])]
-
-
-def correction_curve(runs, coarse, period, grid, vdd):
-    codes = (coarse, ringcodes.FINE_MID)
-
-    # LATE SIDE
-    # The first run comes in from the late side with a small drift, and its last two points give a
-    # first null and slope.
-    before, after, aim, table = correction_run(runs, "correction_late", codes, period, grid,
-                                               NULL_GUESS + FIRST_OFFSET, [DRIFT] * (LATE_PULSES - 1), vdd)
-    removed = before - after
-    slope = (removed[-2] - removed[-1]) / (before[-2] - before[-1])
-    slope = float(np.clip(slope if np.isfinite(slope) else 0.5, 0.2, 1.0))
-    null_estimate = before[-1] - removed[-1] / slope
-    largest = float(np.max(np.abs(removed)))
-
-    # EARLY SIDE AND NULL
-    targets = null_estimate + EARLY_TARGETS
-    drifts = planned_drifts(targets, lambda phase: prior_correction(phase, null_estimate, slope, largest))
-    more_before, more_after, _, _ = correction_run(runs, "correction_null", codes, period, grid, targets[0], drifts, vdd)
-    before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
-
-    # GAPS NEAR THE NULL
-    # Up to twice more, aimed at the middles of the gaps wider than the grid, from the measured curve.
-    for attempt in range(FILL_RUNS):
-        null, _ = inject.correction_fit(before, after, period)
-        if modelfit.largest_gap(before, null, NULL_REACH) <= NULL_GRID:
-            break
-        points = np.sort(np.concatenate((before[np.abs(before - null) < NULL_REACH], [null - NULL_REACH, null + NULL_REACH])))
-        middles = [(a + b) / 2 for a, b in zip(points[:-1], points[1:]) if b - a > NULL_GRID][:FILL_PULSES]
-        order = np.argsort(before)
-        measured = lambda phase: float(np.interp(phase, before[order], (before - after)[order]))  # noqa: E731
-        more_before, more_after, _, _ = correction_run(runs, f"correction_fill{attempt}", codes, period, grid,
-                                                       middles[0], planned_drifts(middles, measured), vdd)
-        before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
-
-    null, beta = inject.correction_fit(before, after, period)
-    hold = inject.lock_range(before, after - before, null)
-    gap = modelfit.largest_gap(before, null, NULL_REACH)
-    order = np.argsort(before)
-    return dict(phase=before[order], correction=(before - after)[order], null=null, beta=beta, lock_range=hold,
-                gap=gap, aim=aim, table=table)
+    try:
+        balance, low, high, misses = balance_phase(after[decided], early[decided])
+    except ValueError as error:
+        raise SystemExit(f"model: core_balance: {error}")
+    return dict(offset=float(balance - curve["null"]), balance=float(balance), bracket=float(high - low),
+                misses=misses, period=float(period))
 
 
 # RING NOISE
@@ -465,54 +486,10 @@ def lag_and_divider(runs, coarse, header, netlist, vdd):
     slew = float(np.interp(at + 0.5e-12, time, differential) - np.interp(at - 0.5e-12, time, differential)) / 1e-12
     level = float(np.interp(at, time, table["v(divclk)"]))
     return dict(lag=tau, lag_amplitude=amplitude, lag_final=final, divider=float(divclk[0] - counted),
-                divider_differential=float(at - counted), divclk_slew=slew, divclk_level=level)
+                divclk_slew=slew, divclk_level=level)
 
 
 # DETECTOR AND REFERENCE PATH NOISE
-
-def detector_balance(runs, header, netlist, slew, vdd, steps=7):
-    """Delay from CLK to the DIVCLK crossing at which the detector's decision flips, by bisection.
-
-    DIVCLK and DIVCLKB come from 100 ohm with ramps of the divider's measured differential slew.
-    """
-    ramp = 2 * vdd / abs(slew)
-    clk_at = 50e-12
-
-    def decision(delay, number):
-        cross = clk_at + delay
-        rise = f"pwl(0 0 {cross - ramp / 2:.5e} 0 {cross + ramp / 2:.5e} {{vdd}})"
-        fall = f"pwl(0 {{vdd}} {cross - ramp / 2:.5e} {{vdd}} {cross + ramp / 2:.5e} 0)"
-        text = "\n".join([
-            "detector decision", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
-            f"Vclk clk_src 0 pwl(0 0 {clk_at - 7.5e-12:.5e} 0 {clk_at + 7.5e-12:.5e} {{vdd}})",
-            "Rclk clk_src clk {100*rscale}",
-            f"Vinp inp_src 0 {rise}", "Rinp inp_src inp {100*rscale}",
-            f"Vinn inn_src 0 {fall}", "Rinn inn_src inn {100*rscale}",
-            "Xdet clk inp inn early vdd 0 detector",
-            ".options method=trap", ".tran 0.2p 250p 0 0.2p", ".control", "run",
-            "set wr_singlescale", "set wr_vecnames", f"wrdata detector_balance{number}.txt v(clk) v(early)",
-            "echo model_run_complete", ".endc", ".end"]) + "\n"
-        runs(f"detector_balance{number}", text)
-        table = measure.read_table(runs.folder / f"detector_balance{number}.txt")
-        clk = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
-        if clk.size != 1:
-            raise SystemExit("model: the detector's CLK did not rise once")
-        return bool(table["v(early)"][-1] > vdd / 2), float(clk[0] - clk_at)
-
-    low, high = -40e-12, 60e-12
-    early_low, lag = decision(low, 0)
-    early_high, _ = decision(high, 1)
-    if early_low == early_high:
-        raise SystemExit("model: the detector gives the same decision 40 ps before and 60 ps after CLK")
-    for number in range(steps):
-        middle = (low + high) / 2
-        if decision(middle, number + 2)[0] == early_low:
-            low = middle
-        else:
-            high = middle
-    # against the CLK node's own crossing, which lags its source
-    return (low + high) / 2 - lag
-
 
 def detector_noise(runs, header, netlist, level, slew, vdd):
     circuit = "\n".join([
@@ -592,8 +569,6 @@ def main():
     folder, vdd = Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD"))
     corner, temp = environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_TEMP"))
     runs = Runs(folder)
-    # inject's deck takes the ring from the run folder
-    shutil.copyfile(ROOT / "spice" / "ring.sp", folder / "ring.sp")
     cpu = {}
 
     def lap(name, since):
@@ -606,22 +581,21 @@ def main():
     mark = lap("banks", mark)
     print(f"coarse_4g = {banks['coarse']}\nperiod_4g_ps = {banks['period'] * 1e12:.4f}")
 
-    curve = correction_curve(runs, banks["coarse"], banks["period"], banks["grid"], vdd)
+    fine = modelfit.zero_drift_fine(ringcodes.FINE_MID, banks["period"], banks["weights"], 1 / TARGET_HZ)
+    print(f"fine_4g = {fine}")
+    curve = correction.correction_curve(header, netlist, folder, (banks["coarse"], fine), vdd)
     mark = lap("correction", mark)
+    print(f"null_ps = {curve['null'] * 1e12:.4f}\nbeta = {curve['beta']:.4f}")
+    if curve["gap"] > correction.NULL_GRID:
+        raise SystemExit(f"model: the correction curve has a gap of {curve['gap'] * 1e12:.1f} ps near the null")
+    offset = detector_offset(runs, banks["coarse"], fine, curve, header, netlist, vdd)
+    mark = lap("detector_offset", mark)
+    print(f"detector_offset_ps = {offset['offset'] * 1e12:.4f}")
     noise = ring_noise(runs, banks["coarse"], banks["period"], header, netlist, vdd)
     mark = lap("ring_noise", mark)
     lag = lag_and_divider(runs, banks["coarse"], header, netlist, vdd)
     mark = lap("lag", mark)
     detector = detector_noise(runs, header, netlist, lag["divclk_level"], lag["divclk_slew"], vdd)
-    balance = detector_balance(runs, header, netlist, lag["divclk_slew"], vdd)
-    table = curve["table"]
-    ref_edge = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")[0]
-    dclk = measure.crossings(table["time"], table["v(dclk)"], vdd / 2, "rise")
-    dclk = dclk[dclk > ref_edge]
-    if not dclk.size or dclk[0] > ref_edge + 0.3e-9:
-        raise SystemExit("model: DCLK did not rise after the first reference edge")
-    # ring phase at which DIVCLK meets the detector's balance point, against the injection null
-    offset = float(dclk[0] - ref_edge + balance - lag["divider_differential"] - curve["null"])
     reference = reference_noise(runs, header, netlist, curve["table"], vdd)
     mark = lap("path_noise", mark)
 
@@ -635,7 +609,7 @@ def main():
                        "correction_s": [float(x) for x in curve["correction"]]},
         "beta": float(curve["beta"]), "null_s": float(curve["null"]), "lock_range_s": float(curve["lock_range"]),
         "supply_sensitivity_per_v": float(banks["supply"]),
-        "detector": {"offset_s": offset, "noise_rms_s": detector["noise"]},
+        "detector": {"offset_s": offset["offset"], "noise_rms_s": detector["noise"]},
         "reference_noise_rms_s": reference,
         "ring_noise": {"offset_hz": [float(f) for f in OFFSETS], "dbc_hz": [float(x) for x in noise["dbc"]]},
         "bank_lag_s": lag["lag"],
@@ -649,8 +623,10 @@ def main():
         "fine_bit0_fs": banks["weights"][0] * 1e15, "fine_bit9_fs": banks["weights"][9] * 1e15,
         "isf_rms_s_per_c": noise["isf_rms"], "ring_white_a2_per_hz": noise["white"],
         "ring_noise_1mhz_dbc": float(np.interp(6.0, np.log10(OFFSETS), noise["dbc"])),
-        "detector_noise_fs": detector["noise"] * 1e15, "detector_offset_ps": offset * 1e12,
-        "detector_balance_ps": balance * 1e12, "detector_window_ps": detector["window"] * 1e12,
+        "detector_noise_fs": detector["noise"] * 1e15, "detector_offset_ps": offset["offset"] * 1e12,
+        "detector_balance_ps": offset["balance"] * 1e12, "detector_bracket_ps": offset["bracket"] * 1e12,
+        "detector_misses": offset["misses"], "core_period_ps": offset["period"] * 1e12,
+"detector_window_ps": detector["window"] * 1e12,
         "reference_noise_fs": reference * 1e15, "bank_lag_ps": lag["lag"] * 1e12,
         "bank_lag_amplitude_ps": lag["lag_amplitude"] * 1e12, "divider_delay_ps": lag["divider"] * 1e12,
     }
@@ -658,8 +634,6 @@ def main():
     figures["cpu_s"] = sum(cpu.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if curve["gap"] > NULL_GRID:
-        raise SystemExit(f"model: the correction curve has a gap of {curve['gap'] * 1e12:.1f} ps near the null")
 
     # LOOP MODEL
     if not (ROOT / "model" / "__main__.py").is_file():

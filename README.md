@@ -43,12 +43,12 @@ spec check 5,131 s of wall time). Parameters come from transistors, and the figu
 
 | Model figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Injection beta | 0.540 | 0.557 | 0.491 | | model bench | transistors |
-| Lock range, early side (ps) | 6.67 | 8.76 | 4.32 | | model bench | transistors |
-| Detector offset against the null (ps) | -10.6 | -1.5 | -14.2 | | model bench | transistors (three separate runs) |
-| Tracking bandwidth (MHz) | 2.14 | 1.22 | none, the model found no lock | at most 2 | model bench | model |
-| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.41 | 0.62 | none | at most 4 | model bench | model |
-| Cold start (µs) | nan, 15 of 28 starts unlocked | nan, 4 of 28 unlocked | none | at most 8 | model bench | model |
+| Injection beta | 0.532 | 0.542 | 0.494 | | model bench | transistors |
+| Lock range, weaker side (ps) | 6.92 | 8.64 | 5.15 | | model bench | transistors |
+| Detector offset against the null (ps) | 3.32 | 3.17 | 2.76 | | model bench | transistors (whole core) |
+| Tracking bandwidth (MHz) | 1.09 | 1.00 | 1.09 | at most 2 | model bench | model |
+| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.42 | 0.63 | 0.31 | at most 4 | model bench | model |
+| Cold start (µs) | nan, 2 of 28 starts unlocked | nan, 4 of 28 unlocked | nan, 8 of 28 unlocked | at most 8 | model bench | model |
 | Failed cases of the logic bench | 7 of 17 | | | at most 0 | logic bench | RTL and model |
 
 That CI run came before the loop bench's last change. The loop figures below come from a run of `.ci/run` on a
@@ -337,48 +337,50 @@ The parameters come from these runs, all with trap at a 1 ps step unless stated:
 | coarse_codes, coarse_periods_s | The ring with its real neighbours (the injection switch with PULSE held low by the pulse generator, clkbuf with the 100 fF spine, the divider's input comparator, code buffers) at fine code 512 and coarse codes 0, 16, 32, 48 and 63, each over three to four cycles after 0.5 ns. The two codes on either side of 4.0 GHz are run over five cycles and added. |
 | fine_weights | The same ring at the one of those two codes nearer 4.0 GHz, with each bit of fine code 512 flipped in turn. |
 | supply_sensitivity_per_v | The same ring and neighbours with their supply 10 mV up. |
-| correction, beta, null_s, lock_range_s | The injection bench's deck at that code. The first run sends six pulses from 60 ps late of the expected null, drifting 0.6 ps late between pulses. The second sends eight pulses aimed from 60 ps early to 5 ps late of the null that the first run gives. Up to two more runs of up to three pulses aim at the middles of any gaps wider than 5 ps within 10 ps of the null. Each phase is read from the ring's crossings before and after its pulse. beta and the null come from the injection bench's own fit, and the lock range is the weaker side's largest correction. |
+| correction, beta, null_s, lock_range_s | The injection bench's deck at that coarse code and at the fine code that the bit weights give for 4.0 GHz, with one pulse every 16 ring periods as in the loop (`benches/correction.py`). A free run of the same deck places the pulses. The first run sends five pulses from 35 ps late of the expected null, drifting 0.6 ps late between pulses. The second sends nine pulses aimed from 60 ps early to 5 ps late of the null that the first run gives, three of them over the early side's peak about 22 ps early. Up to two more runs of up to three pulses aim at the middles of any gaps wider than 5 ps within 10 ps of the null. Each phase is the line through the ring's crossings in the gap before or after its pulse, taken to the pulse. beta and the null come from the injection bench's own fit, and the lock range is the weaker side's largest correction. |
 | ring_noise | An estimate. 21 charge kicks of 1 fC, one every 23/22 of a period and the three nodes in turn, in one transient of the loaded ring, against the same deck without the charge, give the time shift per coulomb at 21 phases. .noise with the sparse solver, at 16 bias points of one cycle of that transient with N1, N2 and N3 held, gives each node's noise current. The stages are alike, so both sets are pooled in each node's own phase. The white part adds through the square of the sensitivity and the 1/f part through its cycle mean, which gives L(f) from 10 kHz to 1 GHz. |
-| detector | The offset is the ring phase at which DIVCLK meets the detector's balance point, against the null. It adds the REF to DCLK delay of the second correction run, the detector's balance found by bisection in nine short runs with DIVCLK and DIVCLKB ramped at the divider's slew, and the divider's delay to the DIVCLK crossing. The noise is an estimate: the noise current into the held integrating nodes at mid-integration, gathered over the integration window (CLK to the nodes' mid-swing) and referred to the input through the pair's transconductance and to time through DIVCLK's slew. |
+| detector | The offset is the phase after injection at which the detector balances, against the null. It is measured on the whole transistor core (`spice/ilcm_core.sp`) with the codes of the correction curve held through the code buffers, injection on and SYNC released just before the first reference edge, so the real divider counts the injected crossing and the real detector compares DIVCLK against DCLK from refbuf and the replicas. A probe of the same deck gives the free core's period, and the reference edges are then planned from the correction curve so that the phase after injection takes eight values from 6 ps early to 8 ps late of the null, one a cycle. The balance lies midway between the latest phase that gave EARLY and the earliest that did not. The noise is an estimate: the noise current into the held integrating nodes at mid-integration, gathered over the integration window (CLK to the nodes' mid-swing) and referred to the input through the pair's transconductance and to time through DIVCLK's slew. |
 | reference_noise_rms_s | An estimate. For each node of refbuf and the pulse generator, the white noise current of its driver, held at the bias of its switching instant in the correction run, is gathered over the node's transition and divided by the drive current. The nodes that move both pulse edges count whole, the others half, into the pulse centre. |
 | bank_lag_s | The loaded ring with the whole divider at ratio 16, with the fine code stepped from 511 to 512 through code buffers at 1 ns. The ring's cycle periods after the step are fitted with one exponential. |
 | divider_delay_s | The same run: DIVCLK rising after the N2/N3 crossing that the divider counted, from SYNC released at 0.3 ns. |
 
-Note that the correction pulses come four ring periods apart, where the loop has sixteen, to keep the bench
-within its CPU budget. At tt the ring's period was back within 0.1 ps of its free value from the third period after a pulse,
-and no crossing sooner than 0.6 ns after a pulse is read.
+The core deck starts from uic with the ring nodes near the top of their swing, because the whole core has no operating point at ff and none at tt from that start, and the mid-swing start whose operating point converges leaves the period drifting for tens of nanoseconds. Its first 1.5 ns are left out. The first injected cycle gives no decision, because the divider's arming latch keeps DIVCLK low on the edge that SYNC lets through.
 
-The figures below come from `make model-params CORNER=...` one corner at a time, before the logic bench moved to the measured files, with the
-schematic on the PDK's predictive models. Parameters are measured on transistors, and the last rows are the
+The figures below come from `signoff sim signoff/alginjectclock.toml model --corner ...`, one corner at a time,
+with the schematic on the PDK's predictive models. Parameters are measured on transistors, and the last rows are the
 model's on those parameters. Rows marked estimate rest on the small-signal noise of held bias points.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Coarse code nearest 4.0 GHz, free period at fine code 512 (ps) | 23, 251.68 | 10, 248.93 | 43, 250.04 | transistors |
+| Fine code of the correction curve (4.0 GHz from the bit weights) | 444 | 540 | 511 | transistors |
 | Fine bit 0 and bit 9 at that code (fs) | 24.0, 12288 | 38.8, 19370 | 14.3, 7614 | transistors |
 | Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | transistors |
-| beta | 0.540 | 0.557 | 0.491 | transistors |
-| Injection null, ring crossing after the REF crossing (ps) | 41.1 | 54.6 | 32.1 | transistors |
-| Lock range, weaker (early) side (ps) | 6.67 | 8.76 | 4.32 | transistors |
-| Largest gap of the curve within 10 ps of the null (ps) | 4.89 | 3.99 | 4.47 | transistors |
-| Detector offset against the null (ps) | -10.6 | -1.5 | -14.2 | transistors |
+| beta | 0.532 | 0.542 | 0.494 | transistors |
+| Injection null, ring crossing after the REF crossing (ps) | 41.6 | 55.0 | 32.4 | transistors |
+| Lock range, weaker side (ps) | 6.92 | 8.64 | 5.15 | transistors |
+| Largest gap of the curve within 10 ps of the null (ps) | 4.13 | 3.37 | 4.05 | transistors |
+| Detector offset against the null (ps) | 3.32 | 3.17 | 2.76 | transistors |
+| Spacing of the two phases that bracket the balance (ps) | 2.67 | 1.81 | 2.53 | transistors |
+| Free period of the whole core at those codes (ps) | 250.58 | 250.29 | 250.29 | transistors |
 | Detector noise, estimate (fs rms) | 10.4 | 20.5 | 6.5 | transistors |
-| Reference path noise, estimate (fs rms) | 176 | 300 | 113 | transistors |
+| Reference path noise, estimate (fs rms) | 176 | 299 | 113 | transistors |
 | Ring L(f) at 1 MHz, estimate (dBc/Hz) | -92.0 | -88.7 | -94.7 | transistors |
 | Bank lag after the 511 to 512 step (ps) | 196 | 365 | 108 | transistors |
 | Divider delay (ps) | 54.7 | 73.5 | 42.5 | transistors |
-| Tracking bandwidth (MHz, limit 2) | 2.14 | 1.22 | none: the model stopped | model |
-| Random jitter, estimate (ps rms, limit 4) | 0.41 | 0.62 | none: the model stopped | model |
-| Cold start, worst (µs, limit 8) | nan, starts left unlocked | nan, two N = 13 starts left unlocked | none: the model stopped | model |
-| CPU of the bench (s) | 594 | 535 | 642 | |
+| Tracking bandwidth (MHz, limit 2) | 1.09 | 1.00 | 1.09 | model |
+| Random jitter, estimate (ps rms, limit 4) | 0.42 | 0.63 | 0.31 | model |
+| Cold start, worst (µs, limit 8) | nan, 2 starts left unlocked, worst locked 5.65 | nan, 4 starts left unlocked, worst locked 4.82 | nan, 8 starts left unlocked, worst locked 6.25 | model |
+| CPU of the bench, of it the core deck (s) | 1336, 654 | 1165, 568 | 1380, 677 |  |
 
-The detector offset moves from -10.6 ps at tt to -1.5 ps at ss. It is built from three separate runs (the
-replica path's DCLK in the correction run, the detector alone between ideal ramps through 100 ohm, and the
-divider's delay), so a skew between those benches and the whole core enters it directly. The loop bench's run
-from lock at tt drifts 2.81 ps a cycle, less than the 5.7 ps (beta times 10.6 ps) that a lock 10.6 ps early
-of the null would need, so the offset at tt needs a check against the whole transistor core.
+The detector balances late of the null at every corner measured. The loop bench's run from lock at tt drifts
+2.81 ps a cycle, which with beta 0.532 puts the phase after injection 2.47 ps late of the null, inside the
+bracket of the tt balance (1.98 to 4.66 ps late). On these parameters the model holds lock at ff, where the
+three-run offset had left it with none, and tracking bandwidth and random jitter meet their rows. Cold start
+still leaves starts unlocked, so cold_start is nan.
 
-At ff the bench measured every parameter, but the model stopped with no lock at N = 16 from codes 43 and 511
-within 4,000 cycles, so the bench failed there and printed no model figures. There the detector offset
-(-14.2 ps) asks for more correction (beta times 14.2 ps, 7.0 ps) than the early side gives (4.32 ps). The ff
-CPU time is over the 10-minute aim because of the second divider run and two gap-filling correction runs.
+The tt and ff columns were measured before the null run gained its targets at 32 and 22 ps early of the null, and the ss column after.
+Their early sides are sampled at about 31 ps and 11 to 13 ps early of the null and miss the peak, which a trial
+correction curve at tt put at -8.0 ps, 21.7 ps early of the null. Their lock ranges can therefore be about 1 ps
+short. The bench takes
+about 22 minutes of CPU a corner, of which the core deck takes 11.
