@@ -1,16 +1,25 @@
 #!/usr/bin/env python3
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
+from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ringcodes import COARSE_BITS, FINE_BITS, FINE_MID, Ring, find_codes  # noqa: E402
+from ringcodes import (COARSE_BITS, FINE_BITS, FINE_MID, Ring, bits, crossing_times, find_codes,  # noqa: E402
+                       read_wave, write_spiceinit)
+
+ROOT = Path(__file__).resolve().parent.parent
 
 TARGET_GHZ = 4.0
 BAND_EDGES_GHZ = (3.0, 4.5)
 SUPPLY_STEP_V = 0.01
 FINE_TOP = (1 << FINE_BITS) - 1
 COARSE_TOP = (1 << COARSE_BITS) - 1
+FINE_UNIT_BIT = 5
+CORE_NS = 20.0
+CORE_PERIODS = 10
 
 
 def coarse_for(ring, target_ghz):
@@ -32,6 +41,49 @@ def fine_span_steps(ring, coarse):
     return fine_range / coarse_step
 
 
+def core_period_ps(coarse, fine, header, netlist, folder, vdd):
+    """Mean period of the whole core running free at one code, over its last periods."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"core_c{coarse:02d}_f{fine:04d}"
+    deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
+    levels = {"ref": 0, "inj_en": 0, "sync": 0}
+    levels.update({f"ratio{k}": value for k, value in enumerate(bits(16, 5))})
+    levels.update({f"coarse{k}": value for k, value in enumerate(bits(coarse, COARSE_BITS))})
+    levels.update({f"fine{k}": value for k, value in enumerate(bits(fine, FINE_BITS))})
+    controls = "\n".join(f"V{net} {net}_src 0 {vdd * level:.4f}\nR{net} {net}_src {net} {{{100 if net == 'ref' else 1000}*rscale}}"
+                         for net, level in levels.items())
+    fields = dict(header=header, netlist=netlist, root=ROOT, controls=controls, step="1p", stop=f"{CORE_NS}n",
+                  wave=wave.name)
+    deck.write_text(Template((ROOT / "benches" / "ring_core_template.sp").read_text()).substitute(fields))
+    wave.unlink(missing_ok=True)
+    write_spiceinit(folder)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or "core_run_complete" not in text or re.search(
+            r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text):
+        raise RuntimeError(f"ngspice failed in the core run; see {log}")
+    times, values = read_wave(wave)
+    if times[-1] < 0.999 * CORE_NS * 1e-9:
+        raise RuntimeError(f"core run ended at {times[-1]:.4g} s; see {log}")
+    crossings = crossing_times(times, values, vdd / 2)
+    if len(crossings) < CORE_PERIODS + 1:
+        raise RuntimeError(f"the core ring gave {len(crossings)} rising crossings; see {log}")
+    return (crossings[-1] - crossings[-CORE_PERIODS - 1]) / CORE_PERIODS * 1e12
+
+
+def compare_core(coarse, fine):
+    """Whole core against the ring bench at one code, run by hand outside CI."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ring_ps = 1e3 / Ring(header, netlist, folder)(coarse, fine)
+    core_ps = core_period_ps(coarse, fine, header, netlist, folder, vdd)
+    print(f"ring_period_ps = {ring_ps:.6g}")
+    print(f"core_period_ps = {core_ps:.6g}")
+
+
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ring = Ring(header, netlist, os.environ["SIGNOFF_DIR"])
@@ -47,9 +99,9 @@ def main():
     coarse, fine, f_4g = find_codes(TARGET_GHZ, header, netlist, ring.folder, ring)
 
     # FINE STEP
-    # The widest steps sit at the carries into the upper bits, so those are checked along with the preset code.
+    # The widest steps sit at the carries into the unit bits, so those are checked along with the preset code.
     codes = [code for code in (fine - 1, fine, fine + 1) if 0 < code <= FINE_TOP]
-    codes += [1 << k for k in range(FINE_BITS - 3, FINE_BITS)]
+    codes += [1 << k for k in (FINE_UNIT_BIT, *range(FINE_BITS - 3, FINE_BITS))]
     steps = [ring(coarse, code - 1) - ring(coarse, code) for code in sorted(set(codes))]
     fine_lsb = (ring(coarse, 0) - ring(coarse, FINE_TOP)) / FINE_TOP
 
@@ -83,4 +135,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["--core"]:
+        compare_core(int(sys.argv[2]), int(sys.argv[3]))
+    else:
+        main()

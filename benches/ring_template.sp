@@ -1,4 +1,4 @@
-ring oscillator at one bank code
+ring oscillator at one bank code, loaded by its neighbours in the core
 
 .include $header
 .include $netlist
@@ -62,15 +62,27 @@ Xfine9 fine9_in fine9 vlogic 0 codebuf
 Xbias vbp vring 0 cellbias
 Xring n1 n2 n3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring 0 ring
 
-* NEXT STAGES
-Cclkbuf n1 0 {1.5f*cscale} ; clock buffer input
-Cdivider2 n2 0 {1f*cscale} ; divider input
-Cdivider3 n3 0 {1f*cscale} ; divider input
+* INJECTION PATH
+* REF and INJ_EN are held low, so the real pulse generator keeps PULSE low and the switch only loads the ring.
+Vref ref_src 0 0
+Rref ref_src ref {100*rscale}
+Xrefbuf ref refb vlogic 0 refbuf
+Vinj inj_src 0 0
+Rinj inj_src inj_in {1k*rscale}
+Xinjbuf inj_in inj_en vlogic 0 codebuf
+Xpulse refb inj_en pulse vlogic 0 pulsegen
+Xsw n2 n3 pulse n1 0 injsw
+
+* OUTPUT AND DIVIDER
+Xclk n1 clkout vlogic 0 clkbuf
+Cspine clkout 0 {100f*cscale}
+Xcross n3 n2 divck vlogic 0 divider_cross ; the divider's input comparator, all of the divider that N2 and N3 see
 
 * START
-* All nodes start near the top of their swing, so the operating point leaves every off cell's X node
-* close to its settled level. A cold start would leave X to settle through the pull-up for tens of ns.
-.ic v(n1)={0.92*vdd} v(n2)={0.88*vdd} v(n3)={0.9*vdd}
+* The ring nodes start at 0.86 vdd, which leaves the X nodes of the off cells close to the level that they
+* reach while the ring runs. From 0.9 vdd the first cycles read about 3 MHz slow at tt and the error leaves
+* through the subthreshold pull-ups over tens of ns, and from 0.8 vdd they read about 4 MHz fast.
+.ic v(n1)={0.88*vdd} v(n2)={0.84*vdd} v(n3)={0.86*vdd}
 
 .options method=trap
 .tran $step $stop 0 $step

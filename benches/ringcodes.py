@@ -95,11 +95,7 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, temp
     deck.write_text(Template(Path(template).read_text()).substitute(fields))
     wave.unlink(missing_ok=True)
 
-    # Under signoff, ngspice finds osdi and num_threads through SPICE_USERINIT_DIR. A bare call needs a start-up file.
-    if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        (folder / ".spiceinit").write_text(
-            f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    write_spiceinit(folder)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
@@ -114,6 +110,15 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, temp
         raise RuntimeError(f"ring supply charge missing; see {log}")
     power_mw = -float(found.group(1)) / ((stop_ns - SETTLE_NS) * 1e-9) * (vdd + dvdd) * 1e3
     return times, values, power_mw, vdd + dvdd
+
+
+def write_spiceinit(folder):
+    """Under signoff, ngspice finds osdi and num_threads through SPICE_USERINIT_DIR. A bare call needs a start-up file."""
+    folder = Path(folder)
+    if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        (folder / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
 class Ring:

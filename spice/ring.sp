@@ -1,4 +1,5 @@
 .subckt ring N1 N2 N3 COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 VBP VDD VSS
+.param cunit=0.69499f ; fine unit cell, 32 LSB
 
 * STAGES
 X1 N3 N1 VDD VSS ringstage
@@ -28,9 +29,9 @@ XC5N2 N2 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=8
 XC5N3 N3 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=8
 
 * FINE BANK
-* Capacitors are trimmed on simulated carries at tt, because the wire and junction load on each X node does
-* not scale with the bit. Bits 4 to 9 carry 0.36 to 0.42 fF per switch fin, so the switch RC takes the same
-* share of each of them at every corner.
+* Bits 0 to 4 are trimmed at tt on simulated carries into bit 5. Bits 5 to 9 are built from
+* 1 to 16 copies of one unit cell, each with its own switch, pull-up and X node, so their weights are
+* binary at every corner whatever the passives do against the transistors.
 XF0N1 N1 FINE0 VBP VDD VSS bankcell cbank=0.072838f nswitch=1 npullup=1
 XF0N2 N2 FINE0 VBP VDD VSS bankcell cbank=0.072838f nswitch=1 npullup=1
 XF0N3 N3 FINE0 VBP VDD VSS bankcell cbank=0.072838f nswitch=1 npullup=1
@@ -46,21 +47,104 @@ XF3N3 N3 FINE3 VBP VDD VSS bankcell cbank=0.25567f nswitch=1 npullup=1
 XF4N1 N1 FINE4 VBP VDD VSS bankcell cbank=0.41399f nswitch=1 npullup=1
 XF4N2 N2 FINE4 VBP VDD VSS bankcell cbank=0.41399f nswitch=1 npullup=1
 XF4N3 N3 FINE4 VBP VDD VSS bankcell cbank=0.41399f nswitch=1 npullup=1
-XF5N1 N1 FINE5 VBP VDD VSS bankcell cbank=0.69499f nswitch=2 npullup=1
-XF5N2 N2 FINE5 VBP VDD VSS bankcell cbank=0.69499f nswitch=2 npullup=1
-XF5N3 N3 FINE5 VBP VDD VSS bankcell cbank=0.69499f nswitch=2 npullup=1
-XF6N1 N1 FINE6 VBP VDD VSS bankcell cbank=1.2214f nswitch=3 npullup=1
-XF6N2 N2 FINE6 VBP VDD VSS bankcell cbank=1.2214f nswitch=3 npullup=1
-XF6N3 N3 FINE6 VBP VDD VSS bankcell cbank=1.2214f nswitch=3 npullup=1
-XF7N1 N1 FINE7 VBP VDD VSS bankcell cbank=2.2471f nswitch=6 npullup=1
-XF7N2 N2 FINE7 VBP VDD VSS bankcell cbank=2.2471f nswitch=6 npullup=1
-XF7N3 N3 FINE7 VBP VDD VSS bankcell cbank=2.2471f nswitch=6 npullup=1
-XF8N1 N1 FINE8 VBP VDD VSS bankcell cbank=4.2648f nswitch=11 npullup=1
-XF8N2 N2 FINE8 VBP VDD VSS bankcell cbank=4.2648f nswitch=11 npullup=1
-XF8N3 N3 FINE8 VBP VDD VSS bankcell cbank=4.2648f nswitch=11 npullup=1
-XF9N1 N1 FINE9 VBP VDD VSS bankcell cbank=8.2973f nswitch=22 npullup=1
-XF9N2 N2 FINE9 VBP VDD VSS bankcell cbank=8.2973f nswitch=22 npullup=1
-XF9N3 N3 FINE9 VBP VDD VSS bankcell cbank=8.2973f nswitch=22 npullup=1
+
+XF5N1U1 N1 FINE5 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF5N2U1 N2 FINE5 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF5N3U1 N3 FINE5 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+
+XF6N1U1 N1 FINE6 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF6N1U2 N1 FINE6 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF6N2U1 N2 FINE6 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF6N2U2 N2 FINE6 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF6N3U1 N3 FINE6 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF6N3U2 N3 FINE6 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+
+XF7N1U1 N1 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N1U2 N1 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N1U3 N1 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N1U4 N1 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N2U1 N2 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N2U2 N2 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N2U3 N2 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N2U4 N2 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N3U1 N3 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N3U2 N3 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N3U3 N3 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF7N3U4 N3 FINE7 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+
+XF8N1U1 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N1U2 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N1U3 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N1U4 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N1U5 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N1U6 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N1U7 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N1U8 N1 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U1 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U2 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U3 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U4 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U5 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U6 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U7 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N2U8 N2 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U1 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U2 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U3 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U4 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U5 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U6 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U7 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF8N3U8 N3 FINE8 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+
+XF9N1U1 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U2 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U3 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U4 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U5 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U6 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U7 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U8 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U9 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U10 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U11 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U12 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U13 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U14 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U15 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N1U16 N1 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U1 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U2 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U3 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U4 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U5 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U6 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U7 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U8 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U9 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U10 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U11 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U12 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U13 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U14 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U15 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N2U16 N2 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U1 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U2 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U3 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U4 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U5 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U6 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U7 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U8 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U9 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U10 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U11 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U12 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U13 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U14 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U15 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
+XF9N3U16 N3 FINE9 VBP VDD VSS bankcell cbank={cunit} nswitch=2 npullup=1
 
 * FIXED LOAD
 * Linear capacitance that holds the bare ring near 11 GHz and lowers the supply sensitivity.
