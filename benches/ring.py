@@ -7,8 +7,8 @@ from pathlib import Path
 from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ringcodes import (COARSE_BITS, FINE_BITS, FINE_MID, Ring, bits, crossing_times, find_codes,  # noqa: E402
-                       read_wave, write_spiceinit)
+from ringcodes import (COARSE_BITS, FINE_BITS, FINE_MID, TEMPLATE, Ring, bits, crossing_times,  # noqa: E402
+                       find_codes, read_wave, run_deck, write_spiceinit)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,6 +18,8 @@ SUPPLY_STEP_V = 0.01
 FINE_TOP = (1 << FINE_BITS) - 1
 COARSE_TOP = (1 << COARSE_BITS) - 1
 FINE_UNIT_BIT = 5
+LAG_CODES = (511, 512, 511)  # across the bit-9 carry and back
+LAG_HOLD_NS = 4.0
 CORE_NS = 20.0
 CORE_PERIODS = 10
 
@@ -39,6 +41,40 @@ def fine_span_steps(ring, coarse):
     if coarse_step <= 0:
         raise RuntimeError(f"coarse step from {coarse} is not positive ({coarse_step * 1e3:.1f} MHz)")
     return fine_range / coarse_step
+
+
+def stepped_template(codes, hold_ns, vdd, folder):
+    """The ring deck with the fine code stepped through `codes`, one every hold_ns, as gear 0 steps it."""
+    text = TEMPLATE.read_text()
+    for k in range(FINE_BITS):
+        levels = [(code >> k) & 1 for code in codes]
+        points = [f"0 {vdd * levels[0]:.4f}"]
+        for index, (before, after) in enumerate(zip(levels, levels[1:]), 1):
+            points += [f"{index * hold_ns:.4f}n {vdd * before:.4f}", f"{index * hold_ns + 0.015:.4f}n {vdd * after:.4f}"]
+        line = "Vfine%d fine%d_src 0 {vdd*$fine%d}" % (k, k, k)
+        if line not in text:
+            raise RuntimeError(f"no source for fine bit {k} in {TEMPLATE}")
+        text = text.replace(line, f"Vfine{k} fine{k}_src 0 pwl({' '.join(points)})")
+    path = Path(folder) / "ring_stepped_template.sp"
+    path.write_text(text)
+    return path
+
+
+def lag_lsb(crossings, codes, hold_s, static_ghz, lsb_ghz):
+    """Frequency error against the static ring at each code, in LSB, over the first and the second half of
+    every hold after a step. Returns a list of (early, late) pairs, one for each step."""
+    errors = []
+    for index in range(1, len(codes)):
+        start = index * hold_s
+        halves = []
+        for low, high in ((start, start + hold_s / 2), (start + hold_s / 2, start + hold_s)):
+            inside = [t for t in crossings if low <= t < high]
+            if len(inside) < 3:
+                raise ValueError(f"{len(inside)} crossings from {low:.4g} to {high:.4g} s")
+            f_ghz = (len(inside) - 1) / (inside[-1] - inside[0]) / 1e9
+            halves.append((f_ghz - static_ghz[codes[index]]) / lsb_ghz)
+        errors.append(tuple(halves))
+    return errors
 
 
 def core_period_ps(coarse, fine, header, netlist, folder, vdd):
@@ -67,10 +103,16 @@ def core_period_ps(coarse, fine, header, netlist, folder, vdd):
     times, values = read_wave(wave)
     if times[-1] < 0.999 * CORE_NS * 1e-9:
         raise RuntimeError(f"core run ended at {times[-1]:.4g} s; see {log}")
-    crossings = crossing_times(times, values, vdd / 2)
-    if len(crossings) < CORE_PERIODS + 1:
-        raise RuntimeError(f"the core ring gave {len(crossings)} rising crossings; see {log}")
-    return (crossings[-1] - crossings[-CORE_PERIODS - 1]) / CORE_PERIODS * 1e12
+    return mean_period_ps(crossing_times(times, values, vdd / 2), CORE_PERIODS)
+
+
+def mean_period_ps(crossings, periods):
+    """Mean period over the last `periods` periods of a list of rising crossings in seconds."""
+    if periods < 1 or len(crossings) < periods + 1:
+        raise ValueError(f"{len(crossings)} rising crossings, need {periods + 1}")
+    if any(later <= earlier for earlier, later in zip(crossings, crossings[1:])):
+        raise ValueError("crossings do not increase")
+    return (crossings[-1] - crossings[-periods - 1]) / periods * 1e12
 
 
 def compare_core(coarse, fine):
@@ -115,6 +157,16 @@ def main():
     f_up = ring.at_supply(coarse, fine, SUPPLY_STEP_V)
     supply_sensitivity = (f_up - f_4g) / f_4g * 100 / (SUPPLY_STEP_V * 1e3)
 
+    # BANK LAG
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    static = {code: ring(coarse, code) for code in LAG_CODES}
+    lag_folder = ring.folder / "lag"
+    lag_folder.mkdir(parents=True, exist_ok=True)
+    template = stepped_template(LAG_CODES, LAG_HOLD_NS, vdd, lag_folder)
+    stop_ns = LAG_HOLD_NS * len(LAG_CODES)
+    times, values, _, _ = run_deck(coarse, LAG_CODES[0], header, netlist, lag_folder, stop_ns, 0.0, 1.0, template)
+    lag = lag_lsb(crossing_times(times, values, vdd / 2), LAG_CODES, LAG_HOLD_NS * 1e-9, static, fine_lsb)
+
     figures = {
         "f_high_ghz": f_high,
         "f_low_ghz": f_low,
@@ -128,6 +180,8 @@ def main():
         "f_4g_ghz": f_4g,
         "power_mw": ring.power_mw(coarse, fine),
         "supply_pct_per_mv": supply_sensitivity,
+        "lag_early_lsb": max(abs(early) for early, _ in lag),
+        "lag_late_lsb": max(abs(late) for _, late in lag),
         "runs": len(ring.runs),
     }
     for name, value in figures.items():
