@@ -7,6 +7,8 @@ These notes record the design failures met while building the first loop, with t
 | ring-start-drift.md | Ring | Slowly settling bank nodes moved the ring period for nanoseconds after start-up |
 | ring-supply-sensitivity.md | Ring | The stacked stage gave 0.169 %/mV, and single devices still miss the 0.12 %/mV budget |
 | bank-carries.md | Ring | Carries estimated from bit weights came out wide in the coarse and fine banks |
+| ring-bench-loads.md | Ring bench | Ideal loads and a high start put the ring bench's codes 40 LSB off the whole core |
+| fine-carries-crossings.md | Ring | Fine carries trimmed at tt reached 1.68 MHz with passives against transistors |
 | ring-range-ff.md | Ring | With every cell on, the ring ran at 3.51 GHz at ff, above the 3.0 GHz lower limit |
 | code-buffer-runtime.md | Ring and injection benches | Code buffers and a 0.5 ps step made the block benches too slow |
 | injection-switch-weak.md | Injection path | The first 16-fin switch gave beta = 0.27 |
