@@ -8,7 +8,7 @@ from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ringcodes import (COARSE_BITS, FINE_BITS, FINE_MID, TEMPLATE, Ring, bits, crossing_times,  # noqa: E402
-                       find_codes, read_wave, run_deck, write_spiceinit)
+                       find_codes, find_coarse, fine_on_line, read_wave, run_deck, write_spiceinit)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -41,6 +41,27 @@ def fine_span_steps(ring, coarse):
     if coarse_step <= 0:
         raise RuntimeError(f"coarse step from {coarse} is not positive ({coarse_step * 1e3:.1f} MHz)")
     return fine_range / coarse_step
+
+
+def fine_steps(ring, coarse, fine):
+    """Fine steps around the preset code and at the carries into the unit bits, where the widest steps sit,
+    and the mean LSB over the whole fine range."""
+    codes = [code for code in (fine - 1, fine, fine + 1) if 0 < code <= FINE_TOP]
+    codes += [1 << k for k in (FINE_UNIT_BIT, *range(FINE_BITS - 3, FINE_BITS))]
+    steps = [ring(coarse, code - 1) - ring(coarse, code) for code in sorted(set(codes))]
+    return steps, (ring(coarse, 0) - ring(coarse, FINE_TOP)) / FINE_TOP
+
+
+def carries_only():
+    """Fine steps alone, for corners outside CI. The fine code is read off the period line."""
+    ring = Ring(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    coarse = find_coarse(TARGET_GHZ, ring)
+    fine, f_ghz = fine_on_line(TARGET_GHZ, ring, coarse)
+    steps, fine_lsb = fine_steps(ring, coarse, fine)
+    figures = {"fine_step_mhz": max(steps) * 1e3, "fine_step_min_mhz": min(steps) * 1e3, "fine_lsb_mhz": fine_lsb * 1e3,
+               "coarse_4g": coarse, "fine_4g": fine, "f_4g_ghz": f_ghz, "runs": len(ring.runs)}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def stepped_template(codes, hold_ns, vdd, folder):
@@ -141,11 +162,7 @@ def main():
     coarse, fine, f_4g = find_codes(TARGET_GHZ, header, netlist, ring.folder, ring)
 
     # FINE STEP
-    # The widest steps sit at the carries into the unit bits, so those are checked along with the preset code.
-    codes = [code for code in (fine - 1, fine, fine + 1) if 0 < code <= FINE_TOP]
-    codes += [1 << k for k in (FINE_UNIT_BIT, *range(FINE_BITS - 3, FINE_BITS))]
-    steps = [ring(coarse, code - 1) - ring(coarse, code) for code in sorted(set(codes))]
-    fine_lsb = (ring(coarse, 0) - ring(coarse, FINE_TOP)) / FINE_TOP
+    steps, fine_lsb = fine_steps(ring, coarse, fine)
 
     # FINE SPAN
     # Measured at the preset band and at the bands nearest 3.0 and 4.5 GHz, not at every band in between.
@@ -191,5 +208,7 @@ def main():
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--core"]:
         compare_core(int(sys.argv[2]), int(sys.argv[3]))
+    elif sys.argv[1:2] == ["--carries"]:
+        carries_only()
     else:
         main()
