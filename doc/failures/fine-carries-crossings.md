@@ -14,9 +14,10 @@ The ring gains 78 bank cells, from 102 to 258 BSIM-CMG devices, and the whole co
 
 ## Results
 
-Ring bench, schematic-level ngspice. The corner runs are `signoff sim` of the ring bench. The crossings were run once outside CI with the same bench.
+Ring bench, schematic-level ngspice. The corner runs are `signoff sim` of the ring bench. The crossing was run once outside CI with `python3 benches/ring.py --carries` on a copy of the ss header (ss models, 125 C, 0.665 V, cscale = rscale = 0.9). That mode reads the fine code off the period line and measures the same steps as the bench (20 runs, 631 s of CPU). The crossing at ff, 125 C, 0.665 V was not run.
 
 | Corner | Widest fine step before (MHz) | Widest fine step after (MHz) | Fine LSB after (MHz) | Fine span after (coarse steps) |
 |---|---|---|---|---|
 | tt | 0.41 | 0.419 | 0.376 | 3.52 |
 | ss | 0.93 | 0.731 | 0.599 | 3.75 |
+| ss, 125 C, 0.665 V, cscale = rscale = 0.9 | 1.68 | 0.752 | 0.482 | not measured |

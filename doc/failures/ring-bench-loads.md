@@ -15,7 +15,7 @@ The ring bench now drives and loads the ring as the core does:
 - The clock buffer drives the 100 fF spine ({100f*cscale}) from N1.
 - Every code bit goes through its own code buffer from a 1 kohm source, as before.
 
-The ring nodes start at 0.84 to 0.88 of VDD. That start read 3.8744 to 3.8741 GHz from 0.5 to 4.5 ns at the same code, within about 2 LSB of the settled value and flat over the bench's window.
+The ring nodes first started at 0.84 to 0.88 of VDD. That start read 3.8744 to 3.8741 GHz from 0.5 to 4.5 ns at the same code, within about 2 LSB of the settled value and flat over the bench's window. With N2 and N3 only 2% of VDD apart the operating point failed at ff (coarse 42, fine 470), so they now start at 0.82 and 0.90 of VDD with N1 at 0.86, which keeps the mean. That run converged. The tt and ss runs of the ring bench and the check below were made with the first start.
 
 ## Check against the whole core
 
