@@ -82,8 +82,7 @@ Xcross n3 n2 divck vlogic 0 divider_cross ; the divider's input comparator, all 
 * The ring nodes start at 0.86 vdd on average, which leaves the X nodes of the off cells close to the level
 * that they reach while the ring runs. From 0.9 vdd the first cycles read about 3 MHz slow at tt and the error
 * leaves through the subthreshold pull-ups over tens of ns, and from 0.8 vdd they read about 4 MHz fast.
-* N2 and N3 start 8% of vdd apart, because with 2% the operating point at ff failed with the crossing
-* comparator's inputs nearly equal.
+* N2 and N3 start 8% of vdd apart, because with 2% the operating point failed at ff (coarse 42, fine 470).
 .ic v(n1)={0.86*vdd} v(n2)={0.82*vdd} v(n3)={0.9*vdd}
 
 .options method=trap
