@@ -13,6 +13,7 @@ At ss (`signoff sim` of the ring bench, schematic-level ngspice, coarse 9) the 5
 | Corner | lag_early_lsb | lag_late_lsb |
 |---|---|---|
 | ss | 17.65 | 5.13 |
+| ff | 14.05 | 9.81 |
 
 ## Status
 

@@ -10,7 +10,7 @@ Bits 5 to 9 are built from one unit cell (bankcell with 0.695 fF, two switch fin
 
 We kept a pull-up in every unit. A unit's X node then recovers as fast as the former bit 5, where the single pull-up of the former bit 9 had to charge 8.3 fF.
 
-The ring gains 78 bank cells, from 102 to 258 BSIM-CMG devices, and the whole core grows from about 540 to about 700 devices. With its new loads as well, the ring bench takes about 28 s of CPU a run at tt and 33 s at ss, against 9 to 16 s before. The whole bench took 1,024 s of CPU at tt and 1,314 s at ss (the latter with the bank lag run), against 420 to 460 s before.
+The ring gains 78 bank cells, from 102 to 258 BSIM-CMG devices, and the whole core grows from about 540 to about 700 devices. With its new loads as well, the ring bench takes about 28 s of CPU a run at tt and 33 s at ss, against 9 to 16 s before. The whole bench took 1,024 s of CPU at tt, and 1,314 s at ss and 1,131 s at ff with the bank lag run, against 420 to 460 s before.
 
 ## Results
 
@@ -20,4 +20,5 @@ Ring bench, schematic-level ngspice. The corner runs are `signoff sim` of the ri
 |---|---|---|---|---|
 | tt | 0.41 | 0.419 | 0.376 | 3.52 |
 | ss | 0.93 | 0.731 | 0.599 | 3.75 |
+| ff | 0.40 | 0.293 | 0.236 | 3.43 |
 | ss, 125 C, 0.665 V, cscale = rscale = 0.9 | 1.68 | 0.752 | 0.482 | not measured |
