@@ -21,11 +21,15 @@ Cclk n1 0 {$clkbuf_load*cscale}
 Xdiv n2 n3 ratio0 ratio1 ratio2 ratio3 ratio4 sync divclk divclkb vdd 0 divider
 Xdet 0 divclk divclkb early vdd 0 detector
 
+* START
+* The operating point fails at ff on the divider's code inputs, so the run starts from the ring's
+* initial state with uic. SYNC holds the divider until 3 ns and the delay is read after 6 ns.
 .ic v(n1)={vdd} v(n2)=0 v(n3)={vdd/2}
 .options method=trap
-.tran $step $stop 0 $step
+.tran $step $stop 0 $step uic
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
