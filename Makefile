@@ -5,7 +5,7 @@ CORNER  ?= tt
 SIM      = signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence test-rtl-calibration test-rtl-yosys cosim-smoke rtl loop logic ring inject divider detector clkbuf slice dr1 plots signoff clean model model-params
+.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence test-rtl-calibration test-rtl-yosys cosim-smoke rtl loop loop-whole logic ring inject divider detector clkbuf slice dr1 plots signoff clean model model-params
 
 all: build test
 
@@ -96,6 +96,19 @@ logic:
 # RUN TIME OF A 1 NS SLICE OF THE LOOP DECK
 slice:
 	LOOP_SLICE_NS=1 $(SIM) loop --corner $(CORNER)
+
+# WHOLE TRANSISTOR LOOP AT ONE CORNER
+# It takes about 95 minutes of CPU, beyond the loop bench's time-out, so signoff only writes the deck
+# from the bench's presets and ngspice runs it here. signoff's own verdict is ignored because the rows
+# of the loop bench have no figures in this mode; the deck and the log are checked instead.
+WHOLE_NS  ?= 700
+WHOLE_OUT  = build/loop-whole/$(CORNER)
+
+loop-whole:
+	-LOOP_WHOLE_NS=$(WHOLE_NS) $(SIM) loop --corner $(CORNER) --out $(WHOLE_OUT)
+	deck=$$(find $(WHOLE_OUT) -name whole.sp | head -1); test -n "$$deck" || { echo "no whole loop deck"; exit 1; }; \
+	    whole=$$(dirname $$deck); (cd $$whole && $(NGSPICE) -b whole.sp > whole.log 2>&1); \
+	    $(PYTHON) benches/loop.py --read-whole $$whole
 
 # DESIGN REVIEW DR1: START PHASES, RESULTS RECORDED IN doc/dr1_runs.csv
 dr1:

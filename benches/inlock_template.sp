@@ -28,15 +28,16 @@ Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
 * converge with every ring node near the top of its swing.
 .ic v(xcore.n1)={vdd} v(xcore.n2)=0 v(xcore.n3)={vdd/2}
 
-.options method=trap
+.options method=trap klu
 .tran $step $stop 0 $step
 
 .control
-save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync)
+set num_threads=1
+save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync) v(xcore.pulse)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $wave v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync)
+wrdata $wave v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync) v(xcore.pulse)
 echo loop_run_complete
 .endc
 

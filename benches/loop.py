@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
+import shutil
 import resource
 import subprocess
 import sys
@@ -10,7 +12,9 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import correction  # noqa: E402
 import measure  # noqa: E402
+import modelfit  # noqa: E402
 import ringcodes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,13 +45,14 @@ PROBE_LOCK_CYCLES = 10        # six injected cycles close to within 0.2 ps, and 
 PROBE_LATE_S = 30e-12
 
 # RUN IN LOCK
-PROBE_NS = 20.0              # free run of the core, for the bank nodes to settle
+PROBE_NS = 14.0              # free run of the core, for the bank nodes to settle
 PERIODS_AVERAGED = 8
 INLOCK_CYCLES = 12
 STEP_LSB = 10                 # fine step for the sign check, about 4 ps of drift a period, inside the lock range
 SYNC_LEAD_S = 90e-12          # SYNC released this far ahead of the first reference edge, mid-way between crossings
 SETTLED = range(2, 6)         # cycles for residual, spur and power
 AFTER_UP, AFTER_DOWN = (7, 8), (10, 11)
+CODE_CHECK_LSB = 2
 
 
 def environment(name):
@@ -65,16 +70,23 @@ def bits(code, width):
 
 # SIMULATION
 
-def run(folder, name, template, fields, stop_s, step_ps=STEP_PS):
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None):
+    """One ngspice run. end_s, when given, is read off the table and is the earliest time at which the
+    run may have ended; the run must otherwise reach stop_s."""
     deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
     fields = dict(fields, root=ROOT, step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
                   logic_delay=LOGIC_DELAY)
     deck.write_text(Template((BENCHES / template).read_text()).substitute(fields))
     wave.unlink(missing_ok=True)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = cpu_seconds() - before
     text = done.stdout + done.stderr
     log.write_text(text)
 
@@ -83,9 +95,10 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS):
             r"(?im)^\s*(error|fatal)\b|timestep too small|aborted|mismatched XSPICE|Unable to open", text):
         raise SystemExit(f"loop: ngspice failed in {name}; see {log}")
     table = measure.read_table(wave)
-    if table["time"][-1] < 0.999 * stop_s:
-        raise SystemExit(f"loop: {name} stopped at {table['time'][-1]:.4g} s of {stop_s:.4g} s")
-    return table, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    least_s = stop_s if end_s is None else min(end_s(table), stop_s)
+    if table["time"][-1] < least_s - 0.001 * T_REF:
+        raise SystemExit(f"loop: {name} stopped at {table['time'][-1]:.4g} s of {least_s:.4g} s")
+    return table, cpu_s
 
 
 def compile_image(folder, name, sources, defines):
@@ -126,7 +139,7 @@ def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
     """
     low, high = max(fine - FIT_SPAN_LSB, 0), min(fine + FIT_SPAN_LSB, (1 << FINE_BITS) - 1)
     period_per_lsb = (1 / ring(coarse, high) - 1 / ring(coarse, low)) / 1e9 / (high - low)
-    crossings = core_probe(coarse, fine, header, netlist, folder, vdd, "core_probe")
+    crossings, probe_cpu_s = core_probe(coarse, fine, header, netlist, folder, vdd, "core_probe")
     period_center = np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean()
     fields = dict(header=header, netlist=netlist, period_center=f"{period_center:.6e}", fine_center=fine,
                   cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}")
@@ -151,7 +164,8 @@ def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
         slope *= period_per_lsb / model_slope(f"ringfit{attempt}", idrive, slope)
     period = model_period("ringfit_check", fine, idrive, slope)
     return dict(period_center=period_center, period_per_lsb=period_per_lsb, fine_center=fine, idrive=idrive,
-                slope=slope, probe_crossings=crossings, period_error=abs(period / period_center - 1),
+                slope=slope, probe_crossings=crossings, probe_cpu_s=probe_cpu_s,
+                period_error=abs(period / period_center - 1),
                 slope_error=abs(model_slope("ringfit_check", idrive, slope) / period_per_lsb - 1))
 
 
@@ -235,6 +249,65 @@ def locked_phase(probe, vdd):
     return errors[-1] + steps[1] * ratio / (1 - ratio) if 0 < ratio < 0.9 else errors[-1]
 
 
+def hold_lines(vdd, stop_s):
+    """Control lines that end the run FINAL_CYCLES reference cycles after the lock flag rises.
+
+    A resume after the analysis has finished starts it again, hence the test on the end time.
+    """
+    return "\n".join([f"stop when v(lock) > {vdd / 2:.4f}", "run",
+                      f"let hold_end = time[length(time)-1] + {FINAL_CYCLES * T_REF:.6e}",
+                      f"if time[length(time)-1] < {stop_s - 1e-12:.6e}", "delete all",
+                      "stop when time > $&hold_end", "resume", "end"])
+
+
+def hold_end(table, vdd):
+    """Earliest end of a run held after the lock flag: FINAL_CYCLES cycles after it rose, or never."""
+    rise = measure.crossings(table["time"], table["v(lock)"], vdd / 2, "rise")
+    return rise[0] + FINAL_CYCLES * T_REF if rise.size else np.inf
+
+
+def pulse_phases(table, vdd, crossing, pulse, first, last):
+    """Phase before and after the pulses on reference edges first to last, from the N2/N3 crossing.
+
+    Each is extrapolated from the free crossings on its side of the pulse, as in the correction curve.
+    """
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    ring = measure.crossings(time, table[crossing[1]] - table[crossing[0]], 0.0, "rise")
+    rise = measure.crossings(time, table[pulse], vdd / 2, "rise")
+    fall = measure.crossings(time, table[pulse], vdd / 2, "fall")
+    edges = ref[first:last + 1]
+    if edges.size != last + 1 - first:
+        raise SystemExit(f"loop: {edges.size} reference edges where pulses {first} to {last} were expected")
+    centres = []
+    for edge in edges:
+        after_rise, after_fall = rise[rise > edge], fall[fall > edge]
+        if not after_rise.size or not after_fall.size or after_fall[0] < after_rise[0]:
+            raise SystemExit(f"loop: no injection pulse after the reference edge at {edge:.4g} s")
+        centres.append((after_rise[0] + after_fall[0]) / 2 - edge)
+    # Only the gaps next to these pulses, because a line across an earlier pulse would bend.
+    ring = ring[(ring > edges[0] - T_REF + correction.RECOVER) & (ring < edges[-1] + T_REF - correction.GUARD)]
+    return modelfit.pulse_phases(edges, ring, T_REF / N_RATIO, float(np.mean(centres)), correction.RECOVER,
+                                 correction.GUARD)
+
+
+def lock_offset(before, after, drift, null, beta):
+    """Detector offset in lock, read two ways.
+
+    In lock the detector sits at its balance, so the phase after the pulse less the null is the offset.
+    The linear curve also gives it from the drift D a cycle as D (1 - beta) / beta.
+    """
+    offset = float(np.mean(after)) - null
+    from_drift = float(np.mean(drift)) * (1 - beta) / beta
+    return dict(offset=offset, phase_before=float(np.mean(before)) - null, from_drift=from_drift,
+                difference=offset - from_drift)
+
+
+def code_for_offset(fine_core, offset, beta, period_per_lsb):
+    """Fine code that drifts D = offset beta / (1 - beta) a reference cycle, from the zero-drift code."""
+    return fine_core + offset * beta / (1 - beta) / (N_RATIO * period_per_lsb)
+
+
 def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder):
     def image(model_tcq_s):
         compile_image(folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ilcm_cosim.sv",
@@ -251,8 +324,10 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
     # A short probe finds the pulse centre, and a second one, started a little late against it where the
     # pulse pulls hardest, closes in on the locked phase that the start error is taken from.
     pulse_delay = off_grid(2e-9)
-    pulse_probe, _ = run(folder, "settle_probe0", "settle_template.sp", dict(fields, ref_delay=f"{pulse_delay * 1e12:.4f}p"),
-                         pulse_delay + PROBE_CYCLES * T_REF, MODEL_STEP_PS)
+    fields["run_lines"] = "run"
+    pulse_probe, probe0_cpu_s = run(folder, "settle_probe0", "settle_template.sp",
+                                    dict(fields, ref_delay=f"{pulse_delay * 1e12:.4f}p"),
+                                    pulse_delay + PROBE_CYCLES * T_REF, MODEL_STEP_PS)
 
     # DIVIDER PATH
     # The bridges out of the logic and the series resistor add their own delay to DIVCLK at the detector,
@@ -260,16 +335,24 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
     bridges_s = divider_delay(pulse_probe, vdd, pulse_delay + 2.5 * T_REF, "the first probe") - tcq_s
     image(tcq_s - bridges_s)
     lock_delay = delay_for(PROBE_LATE_S, pulse_probe, vdd, pulse_delay)
-    lock_probe, _ = run(folder, "settle_probe1", "settle_template.sp", dict(fields, ref_delay=f"{lock_delay * 1e12:.4f}p"),
-                        lock_delay + PROBE_LOCK_CYCLES * T_REF, MODEL_STEP_PS)
+    lock_probe, probe1_cpu_s = run(folder, "settle_probe1", "settle_template.sp",
+                                   dict(fields, ref_delay=f"{lock_delay * 1e12:.4f}p"),
+                                   lock_delay + PROBE_LOCK_CYCLES * T_REF, MODEL_STEP_PS)
     delay = delay_for(phase_ps * 1e-12, lock_probe, vdd, lock_delay, locked_phase(lock_probe, vdd))
-    table, cpu_s = run(folder, "settle", "settle_template.sp", dict(fields, ref_delay=f"{delay * 1e12:.4f}p"),
-                       delay + cycles * T_REF, MODEL_STEP_PS)
+
+    # RUN TO LOCK
+    # The run ends FINAL_CYCLES cycles after the lock flag rises, so the final cycles that set the phase
+    # and the settled code lie in lock. Without the flag it runs all its cycles and fails below.
+    stop_s = delay + cycles * T_REF
+    table, cpu_s = run(folder, "settle", "settle_template.sp",
+                       dict(fields, ref_delay=f"{delay * 1e12:.4f}p", run_lines=hold_lines(vdd, stop_s)),
+                       stop_s, MODEL_STEP_PS, end_s=lambda table: hold_end(table, vdd))
 
     ref, ring = edges(table, vdd, "v(n3)")
     first = injection_start(table, vdd, ref)
     _, errors = measure.phase_errors(ref, ring, N_RATIO)
     final_phase = errors[-FINAL_CYCLES:].mean()
+    before, after = pulse_phases(table, vdd, ("v(n2)", "v(n3)"), "v(pulse)", ref.size - FINAL_CYCLES - 1, ref.size - 2)
     try:
         lock_ns = (measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9
     except ValueError:
@@ -279,7 +362,9 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
                 start_phase_ps=wrapped(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
-                locked_phase=final_phase, ref_lag=ref[0] - delay, settle_cpu_s=cpu_s), table
+                locked_phase=final_phase, ref_lag=ref[0] - delay, phase_before=float(np.mean(before)),
+                phase_after=float(np.mean(after)), cycles=ref.size - 1, settle_cpu_s=cpu_s,
+                settle_probes_cpu_s=probe0_cpu_s + probe1_cpu_s), table
 
 
 # TEN CYCLES ON TRANSISTORS
@@ -307,16 +392,16 @@ def controls(coarse, fine, vdd, ref_delay):
 
 def core_probe(coarse, fine, header, netlist, folder, vdd, name):
     """The whole transistor core running free at one code. Returns its last crossings of N3."""
-    probe, _ = run(folder, name, "inlock_template.sp",
-                   dict(header=header, netlist=netlist, ref_delay="1u", controls=controls(coarse, fine, vdd, 1e-6)),
-                   PROBE_NS * 1e-9)
+    probe, cpu_s = run(folder, name, "inlock_template.sp",
+                       dict(header=header, netlist=netlist, ref_delay="1u", controls=controls(coarse, fine, vdd, 1e-6)),
+                       PROBE_NS * 1e-9)
     ring = measure.crossings(probe["time"], probe["v(xcore.n3)"], vdd / 2, "rise")
     if ring.size < PERIODS_AVERAGED + 2:
         raise SystemExit(f"loop: the transistor ring did not start in {name}")
-    return ring
+    return ring, cpu_s
 
 
-def in_lock(coarse, fine, locked_phase, ref_lag, model, header, netlist, folder, vdd):
+def in_lock(coarse, fine, locked_phase, ref_lag, model, curve, header, netlist, folder, vdd):
     # REFERENCE PLACEMENT
     # The reference is placed so that one edge lands on the locked phase of the free-running core. The core
     # probe ran at the model's centre code from the same start, and at another code every period is longer
@@ -340,6 +425,13 @@ def in_lock(coarse, fine, locked_phase, ref_lag, model, header, netlist, folder,
     drift = measure.drift_per_period(ref, ring, N_RATIO)
     early = np.interp(ref[:-1] + T_REF / 2, time, table["v(early)"]) > vdd / 2
     window = slice(SETTLED.start, SETTLED.stop)
+
+    # DETECTOR OFFSET
+    before, after = pulse_phases(table, vdd, ("v(xcore.n2)", "v(xcore.n3)"), "v(xcore.pulse)", SETTLED.start,
+                                 SETTLED.stop - 1)
+    crossing = measure.crossings(time, table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
+    offset = lock_offset(before, after, measure.drift_per_period(ref, crossing, N_RATIO)[window], curve["null"],
+                         curve["beta"])
     return dict(
         residual_ps=float(np.max(np.abs(drift[window]))) * 1e12,
         spur_dbc=measure.spur_dbc(time, table["v(clkout)"], F_REF, TARGET_GHZ * 1e9, ref[SETTLED.start], ref[SETTLED.stop]),
@@ -350,7 +442,62 @@ def in_lock(coarse, fine, locked_phase, ref_lag, model, header, netlist, folder,
         drift_up_ps=float(np.mean(drift[list(AFTER_UP)])) * 1e12,
         drift_down_ps=float(np.mean(drift[list(AFTER_DOWN)])) * 1e12,
         inlock_phase_ps=float(wrapped(errors[0] - locked_phase)) * 1e12,   # ring at the first edge, against lock
+        offset_ps=offset["offset"] * 1e12,
+        phase_before_ps=offset["phase_before"] * 1e12,
+        offset_from_drift_ps=offset["from_drift"] * 1e12,
+        offset_difference_ps=offset["difference"] * 1e12,
         inlock_cpu_s=cpu_s)
+
+
+# WHOLE TRANSISTOR LOOP
+
+def write_whole(coarse, preset, stop_s, header, netlist, folder, vdd):
+    """The whole transistor loop deck from the bench's presets, to be run outside signoff's time-out."""
+    whole = folder / "whole"
+    whole.mkdir(exist_ok=True)
+    compile_image(whole, "ilcm_cosim", ["benches/ilcm_cosim.sv", "rtl/ilcm_ctrl.sv"],
+                  dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO))
+    fields = dict(header=header, netlist=netlist, ref_delay="2n", root=ROOT, step=f"{STEP_PS}p",
+                  stop=f"{stop_s * 1e9:.4f}n", wave="whole.txt", logic_delay=LOGIC_DELAY)
+    (whole / "whole.sp").write_text(Template((BENCHES / "loop_template.sp").read_text()).substitute(fields))
+    shutil.copyfile(Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit", whole / ".spiceinit")
+    (whole / "whole.json").write_text(json.dumps(dict(vdd=vdd, stop_s=stop_s, coarse=coarse, preset=preset)))
+    print(f"whole_stop_ns = {stop_s * 1e9:g}")
+
+
+def whole_figures(table, vdd):
+    """Lock time, settled code, residual, spur and power of a whole transistor loop run.
+
+    Residual, settled code and lock time use the final FINAL_CYCLES cycles, spur and power the last four.
+    """
+    time = table["time"]
+    ref, ring = edges(table, vdd, "v(xcore.n3)")
+    first = injection_start(table, vdd, ref)
+    try:
+        lock_ns = (measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9
+    except ValueError as error:
+        raise SystemExit(f"loop: the whole loop gives no lock time ({error})") from None
+    final = time > ref[-FINAL_CYCLES - 1]
+    start, stop = ref[-5], ref[-1]
+    return dict(lock_ns=lock_ns,
+                fine_settled=float(np.median(fine_code(table, vdd)[final])),
+                residual_ps=measure.residual(ref, ring, N_RATIO, FINAL_CYCLES) * 1e12,
+                spur_dbc=measure.spur_dbc(time, table["v(clkout)"], F_REF, TARGET_GHZ * 1e9, start, stop),
+                power_mw=measure.power_mw(time, table["i(vdd)"], vdd, start, stop),
+                lock_flag=float(table["v(lock)"][-1] > vdd / 2))
+
+
+def read_whole(folder):
+    folder = Path(folder)
+    settings = json.loads((folder / "whole.json").read_text())
+    text = (folder / "whole.log").read_text()
+    if "loop_run_complete" not in text or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text):
+        raise SystemExit(f"loop: the whole loop run failed; see {folder / 'whole.log'}")
+    table = measure.read_table(folder / "whole.txt")
+    if table["time"][-1] < settings["stop_s"] - 0.001 * T_REF:
+        raise SystemExit(f"loop: the whole loop run stopped at {table['time'][-1]:.4g} s")
+    for name, value in whole_figures(table, settings["vdd"]).items():
+        print(f"whole_{name} = {value:.4f}")
 
 
 def main():
@@ -362,10 +509,12 @@ def main():
     # PRESET CODES
     # The coarse code is bisected as the sequencer does. The fine code only centres the model and the core
     # probe, which then gives the whole core's own code for 4.0 GHz, so it is read off the period line.
+    started = cpu_seconds()
     ring = ringcodes.Ring(header, netlist, folder / "codes")
     coarse = ringcodes.find_coarse(TARGET_GHZ, ring)
     fine, f_ghz = ringcodes.fine_on_line(TARGET_GHZ, ring, coarse)
     print(f"coarse_4g = {coarse}\nfine_4g = {fine}\nf_4g_ghz = {f_ghz:.6f}")
+    print(f"codes_cpu_s = {cpu_seconds() - started:.1f}")
 
     # SLICE OF THE WHOLE TRANSISTOR LOOP, FOR RUN TIME
     if os.environ.get("LOOP_SLICE_NS"):
@@ -377,33 +526,61 @@ def main():
         return
 
     # MODELS FITTED AT THIS CORNER
+    started = cpu_seconds()
     model = fit_ring(ring, coarse, fine, header, netlist, folder, vdd)
-    tcq_s = fit_divider(model, header, netlist, folder, vdd)
     fine_core = fine + int(np.round((T_REF / N_RATIO - model["period_center"]) / model["period_per_lsb"]))
     preset = fine_core + PRESET_OFFSET_LSB
+    print(f"core_period_ps = {model['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\nfine_preset = {preset}")
+    print(f"probe_cpu_s = {model['probe_cpu_s']:.1f}")
+    if os.environ.get("LOOP_WHOLE_NS"):
+        write_whole(coarse, preset, float(os.environ["LOOP_WHOLE_NS"]) * 1e-9, header, netlist, folder, vdd)
+        return
+    tcq_s = fit_divider(model, header, netlist, folder, vdd)
     print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}")
     print(f"model_period_fit_pct = {model['period_error'] * 100:.3f}\nmodel_slope_fit_pct = {model['slope_error'] * 100:.3f}")
     if model["period_error"] > PERIOD_FIT_LIMIT or model["slope_error"] > SLOPE_FIT_LIMIT:
         raise SystemExit("loop: the ring model does not reproduce the transistor ring's period or slope")
-    print(f"core_period_ps = {model['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\nfine_preset = {preset}")
     print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}")
+    print(f"fit_cpu_s = {cpu_seconds() - started - model['probe_cpu_s']:.1f}")
+
+    # CORRECTION CURVE
+    # At the core's zero-drift code, one pulse a reference cycle. The settled code is a few LSB away,
+    # which moves the null by far less than the 1 ps that the offset is read to.
+    curve = correction.correction_curve(header, netlist, folder / "correction", (coarse, fine_core), vdd)
+    print(f"null_ps = {curve['null'] * 1e12:.3f}\nbeta_16 = {curve['beta']:.4f}")
+    print(f"lock_range_ps = {curve['lock_range'] * 1e12:.3f}\ncorrection_cpu_s = {curve['cpu_s']:.1f}")
 
     # SETTLING RUN
     settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
     print(f"settle_lock_flag = {settled['lock_flag']:.0f}\nfine_settled = {settled['fine_settled']}")
-    print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cpu_s = {settled['settle_cpu_s']:.1f}")
+    print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cycles = {settled['cycles']}")
+    print(f"settle_cpu_s = {settled['settle_cpu_s']:.1f}\nsettle_probes_cpu_s = {settled['settle_probes_cpu_s']:.1f}")
     print(f"divider_bridges_ps = {settled['bridges_ps']:.2f}\ndivider_fit_ps = {settled['divider_fit_ps']:.2f}")
     if settled["lock_ns"] is None:
         raise SystemExit("loop: the ring's phase never settled in the settling run")
     if settled["lock_flag"] != 1:
         raise SystemExit("loop: the logic's lock flag was not asserted by the end of the settling run")
     print(f"settle_lock_ns = {settled['lock_ns']:.2f}")
+
+    # SETTLED CODE AGAINST THE CORE
+    # The offset is taken before the run from lock from the settling run's own phase after the pulse over
+    # its final cycles (transistor detector, fitted divider model) less the transistor curve's null. The
+    # drift it implies uses the curve's beta, the zero-drift code is the core probe's and the LSB is the
+    # ring bench's slope.
+    settle_offset = settled["phase_after"] - curve["null"]
+    expected = code_for_offset(fine_core, settle_offset, curve["beta"], model["period_per_lsb"])
+    print(f"settle_offset_ps = {settle_offset * 1e12:.3f}\nsettle_phase_before_ps = "
+          f"{(settled['phase_before'] - curve['null']) * 1e12:.3f}")
+    print(f"fine_expected = {expected:.2f}\nfine_settled_error_lsb = {settled['fine_settled'] - expected:.2f}")
+    if abs(settled["fine_settled"] - expected) > CODE_CHECK_LSB:
+        raise SystemExit(f"loop: the settling run settled at {settled['fine_settled']}, more than {CODE_CHECK_LSB} "
+                         f"LSB from the {expected:.1f} that the core's zero-drift code and the offset give")
     if os.environ.get("LOOP_SETTLE_ONLY"):
         return
 
     # TEN CYCLES ON TRANSISTORS
-    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], settled["ref_lag"], model, header, netlist,
-                    folder, vdd)
+    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], settled["ref_lag"], model, curve, header,
+                    netlist, folder, vdd)
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     if found["count_ok"] != 1 or found["sign_ok"] != 1:
@@ -412,4 +589,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["--read-whole"]:
+        read_whole(sys.argv[2])
+    else:
+        main()

@@ -44,10 +44,11 @@ Aout [d_cal_fail d_lol d_lock d_div_sync d_inj_en
 * converge with every ring node near the top of its swing.
 .ic v(xcore.n1)={vdd} v(xcore.n2)=0 v(xcore.n3)={vdd/2}
 
-.options method=trap
+.options method=trap klu
 .tran $step $stop 0 $step
 
 .control
+set num_threads=1
 save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
 run

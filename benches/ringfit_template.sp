@@ -21,6 +21,7 @@ Cclk n1 0 {$clkbuf_load*cscale}
 .tran $step $stop 0 $step
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

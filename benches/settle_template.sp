@@ -61,9 +61,10 @@ Rinj_en inj_en_logic inj_en {1k*rscale}
 .tran $step $stop 0 $step
 
 .control
+set num_threads=1
 save v(ref) v(n2) v(n3) v(pulse) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
-run
+$run_lines
 set wr_singlescale
 set wr_vecnames
 wrdata $wave v(ref) v(n2) v(n3) v(pulse) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)

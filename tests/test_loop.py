@@ -1,0 +1,162 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+VDD = 0.7
+PERIOD = loop.T_REF / loop.N_RATIO
+STEP = 1e-12
+
+
+def knots_to_table(stop, **signals):
+    time = np.arange(0.0, stop, STEP)
+    table = {"time": time}
+    for name, (knot_times, knot_values) in signals.items():
+        table[name] = np.interp(time, knot_times, knot_values)
+    return table
+
+
+def square(rises, width, low, high, rise_time=15e-12):
+    """Knots of a pulse train whose rising 50% crossings fall exactly on rises."""
+    times, values = [0.0], [low]
+    for rise in rises:
+        times += [rise - rise_time / 2, rise + rise_time / 2, rise + width - rise_time / 2, rise + width + rise_time / 2]
+        values += [low, high, high, low]
+    return np.array(times), np.array(values)
+
+
+def ring_knots(crossings):
+    """Knots of N3 - N2 rising through zero exactly at the given crossings."""
+    times, values = [], []
+    for crossing in crossings:
+        times += [crossing - PERIOD / 4, crossing + PERIOD / 4]
+        values += [-VDD, VDD]
+    return np.array(times), np.array(values)
+
+
+# PULSE PHASES IN LOCK
+
+def locked_table(after_ps, drift_ps, pulses=8, centre_ps=45.0):
+    """A ring set after_ps late of each reference edge by its pulse, then drifting drift_ps a cycle."""
+    edges = 2e-9 + loop.T_REF * np.arange(pulses)
+    crossings = list(edges[0] - PERIOD * np.arange(8, 0, -1) + (after_ps - drift_ps) * 1e-12)
+    for edge in edges:
+        crossings += list(edge + after_ps * 1e-12 + np.arange(16) * (PERIOD + drift_ps * 1e-12 / 16))
+    stop = edges[-1] + loop.T_REF
+    ref = square(edges, loop.T_REF / 2, 0.0, VDD)
+    pulse = square(edges + (centre_ps - 10) * 1e-12, 20e-12, 0.0, VDD, 4e-12)
+    table = knots_to_table(stop, **{"v(ref)": ref, "v(n3)": ring_knots(crossings), "v(pulse)": pulse})
+    table["v(n2)"] = np.zeros_like(table["time"])
+    return table
+
+
+@pytest.mark.parametrize("after_ps, drift_ps", [(3.0, 2.0), (-1.5, 4.0)])
+def test_pulse_phases_in_lock(after_ps, drift_ps):
+    table = locked_table(after_ps, drift_ps)
+    before, after = loop.pulse_phases(table, VDD, ("v(n2)", "v(n3)"), "v(pulse)", 2, 5)
+    assert before.size == after.size == 4
+    assert np.allclose(before, (after_ps + drift_ps) * 1e-12, atol=0.02e-12)
+    assert np.allclose(after, after_ps * 1e-12, atol=0.02e-12)
+
+
+def test_pulse_phases_needs_pulses():
+    table = locked_table(3.0, 2.0)
+    table["v(pulse)"] = np.zeros_like(table["time"])
+    with pytest.raises(SystemExit):
+        loop.pulse_phases(table, VDD, ("v(n2)", "v(n3)"), "v(pulse)", 2, 5)
+
+
+def test_pulse_phases_needs_the_edges():
+    with pytest.raises(SystemExit):
+        loop.pulse_phases(locked_table(3.0, 2.0, pulses=4), VDD, ("v(n2)", "v(n3)"), "v(pulse)", 2, 5)
+
+
+# OFFSET AND CODE
+
+def test_lock_offset_both_ways():
+    # beta 0.4 and 2 ps of drift: the ring is 5 ps late of the null before the pulse and 3 ps after
+    null, beta = 40e-12, 0.4
+    found = loop.lock_offset(np.full(4, 45e-12), np.full(4, 43e-12), np.full(4, 2e-12), null, beta)
+    assert found["offset"] == pytest.approx(3e-12)
+    assert found["phase_before"] == pytest.approx(5e-12)
+    assert found["from_drift"] == pytest.approx(3e-12)
+    assert found["difference"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_lock_offset_early_ring():
+    found = loop.lock_offset(np.array([35e-12]), np.array([37e-12]), np.array([-2e-12]), 40e-12, 0.4)
+    assert found["offset"] == pytest.approx(-3e-12)
+    assert found["from_drift"] == pytest.approx(-3e-12)
+
+
+def test_code_for_offset():
+    # 3 ps of offset at beta 0.4 is 2 ps of drift a cycle, 5 LSB at 25 fs a period and 16 periods
+    assert loop.code_for_offset(450, 3e-12, 0.4, 25e-15) == pytest.approx(455.0)
+    assert loop.code_for_offset(450, -3e-12, 0.4, 25e-15) == pytest.approx(445.0)
+
+
+# SETTLING RUN HELD AFTER LOCK
+
+def test_hold_end():
+    table = knots_to_table(200e-9, **{"v(lock)": (np.array([0, 100e-9, 100.01e-9, 200e-9]), np.array([0, 0, VDD, VDD]))})
+    assert loop.hold_end(table, VDD) == pytest.approx(100.005e-9 + loop.FINAL_CYCLES * loop.T_REF, abs=2e-12)
+    table["v(lock)"] = np.zeros_like(table["time"])
+    assert loop.hold_end(table, VDD) == np.inf
+
+
+def test_hold_lines_end_test():
+    lines = loop.hold_lines(VDD, 720e-9).splitlines()
+    assert lines[0] == "stop when v(lock) > 0.3500"
+    assert lines[2].endswith(f"+ {loop.FINAL_CYCLES * loop.T_REF:.6e}")
+    assert "resume" in lines and lines[-1] == "end"
+
+
+# WHOLE LOOP FIGURES
+
+def whole_table(code=455, lock_cycle=10, drift_ps=1.5, spur_dbc=-40.0, current_ma=2.0, cycles=46):
+    edges = 2e-9 + loop.T_REF * np.arange(cycles)
+    inj_en = (np.array([0, 1e-9, 1.01e-9, 1.0]), np.array([0, 0, VDD, VDD]))   # rises ahead of the first edge
+    crossings = []
+    for index, edge in enumerate(edges[:-1]):
+        start = edge + (30e-12 * (1 - index / lock_cycle) if index < lock_cycle else 0.0) + 1e-12
+        crossings += list(start + np.arange(16) * (PERIOD + drift_ps * 1e-12 / 16))
+    stop = edges[-1] + 0.5e-9
+    knots = ring_knots(crossings)
+    table = knots_to_table(stop, **{"v(ref)": square(edges, loop.T_REF / 2, 0.0, VDD), "v(xcore.n3)": knots,
+                                    "v(inj_en)": inj_en})
+    table["v(xcore.n3)"] = table["v(xcore.n3)"] / 2 + VDD / 2
+    time = table["time"]
+    depth = 2 * 10 ** (spur_dbc / 20)
+    table["v(clkout)"] = VDD / 2 * (1 + 0.5 * (1 + depth * np.cos(2 * np.pi * loop.F_REF * time))
+                                    * np.sin(2 * np.pi * loop.TARGET_GHZ * 1e9 * time))
+    table["i(vdd)"] = np.full_like(time, -current_ma * 1e-3)
+    table["v(lock)"] = np.full_like(time, VDD)
+    for bit in range(loop.FINE_BITS):
+        table[f"v(fine{bit})"] = np.full_like(time, VDD * ((code >> bit) & 1))
+    return table
+
+
+def test_whole_figures():
+    found = loop.whole_figures(whole_table(), VDD)
+    assert found["fine_settled"] == 455
+    assert found["residual_ps"] == pytest.approx(1.5, abs=0.02)
+    assert found["spur_dbc"] == pytest.approx(-40.0, abs=0.5)
+    assert found["power_mw"] == pytest.approx(1.4, rel=1e-3)
+    assert found["lock_flag"] == 1
+    # the phase is within 5 ps of its final mean from cycle 9 on, the first injected edge is cycle 0
+    assert found["lock_ns"] == pytest.approx(9 * loop.T_REF * 1e9, abs=1e-3)
+
+
+def test_whole_figures_without_lock():
+    table = whole_table(lock_cycle=60)
+    with pytest.raises(SystemExit):
+        loop.whole_figures(table, VDD)
+
+
+def test_whole_figures_short_run():
+    with pytest.raises((SystemExit, ValueError)):
+        loop.whole_figures(whole_table(cycles=20), VDD)
