@@ -6,6 +6,7 @@ import shutil
 import resource
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -27,11 +28,14 @@ TARGET_GHZ = N_RATIO * F_REF / 1e9
 PRESET_OFFSET_LSB = 4
 FINE_BITS, COARSE_BITS, RATIO_BITS = 10, 6, 5
 FINAL_CYCLES = 32
+HOLD_CYCLES = 8               # settling run kept going after the lock flag rose
 STEP_PS = 1.0                 # transistor decks
 # At 2 ps the settling run ended 7 LSB higher than at 1 ps with the same fitted model, because the
 # transistor detector path moves with the step, so the model decks keep the transistors' step.
 MODEL_STEP_PS = 1.0
 LOGIC_DELAY = "1p"            # 5 ps here stalled ngspice on a reference breakpoint; the code buffers add the real delay
+KLU = ".options method=trap klu"
+SPARSE = ".options method=trap"
 
 # RING AND DIVIDER MODELS
 FIT_SPAN_LSB = 64
@@ -81,13 +85,22 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None):
     deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
     fields = dict(fields, root=ROOT, step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
                   logic_delay=LOGIC_DELAY)
-    deck.write_text(Template((BENCHES / template).read_text()).substitute(fields))
+    source = Template((BENCHES / template).read_text()).substitute(fields)
+    deck.write_text(source)
     wave.unlink(missing_ok=True)
 
     before = cpu_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    cpu_s = cpu_seconds() - before
     text = done.stdout + done.stderr
+
+    # KLU's operating point of the whole core failed at ff (core probe at coarse 43, fine 582) where the
+    # sparse solver's converges, so such a run is repeated once without KLU.
+    if KLU in source and "Transient op failed" in text:
+        (folder / f"{name}_klu.log").write_text(text)
+        deck.write_text(source.replace(KLU, SPARSE))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+    cpu_s = cpu_seconds() - before
     log.write_text(text)
 
     # ngspice exits 0 when d_cosim cannot load its image, and an aborted ASAP7 run can too.
@@ -131,8 +144,8 @@ def injection_start(table, vdd, ref):
 
 # MODEL FIT
 
-def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
-    """Line through the transistor ring's period against the fine code, and the model's drive and slope.
+def period_line(ring, coarse, fine, header, netlist, folder, vdd):
+    """Line through the transistor ring's period against the fine code.
 
     The slope comes from the ring bench. The period itself is the whole core's, free running, because the
     core's loads and slowly settling bank nodes leave it about 1 ps a period slower than the ring bench.
@@ -140,7 +153,14 @@ def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
     low, high = max(fine - FIT_SPAN_LSB, 0), min(fine + FIT_SPAN_LSB, (1 << FINE_BITS) - 1)
     period_per_lsb = (1 / ring(coarse, high) - 1 / ring(coarse, low)) / 1e9 / (high - low)
     crossings, probe_cpu_s = core_probe(coarse, fine, header, netlist, folder, vdd, "core_probe")
-    period_center = np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean()
+    return dict(period_center=np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean(), period_per_lsb=period_per_lsb,
+                fine_center=fine, low=low, high=high, probe_crossings=crossings, probe_cpu_s=probe_cpu_s)
+
+
+def fit_ring(line, header, netlist, folder, vdd):
+    """The ring model's drive and slope for the period line."""
+    period_center, period_per_lsb, fine = line["period_center"], line["period_per_lsb"], line["fine_center"]
+    low, high = line["low"], line["high"]
     fields = dict(header=header, netlist=netlist, period_center=f"{period_center:.6e}", fine_center=fine,
                   cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}")
 
@@ -163,9 +183,7 @@ def fit_ring(ring, coarse, fine, header, netlist, folder, vdd):
         idrive *= model_period(f"ringfit{attempt}", fine, idrive, slope) / period_center
         slope *= period_per_lsb / model_slope(f"ringfit{attempt}", idrive, slope)
     period = model_period("ringfit_check", fine, idrive, slope)
-    return dict(period_center=period_center, period_per_lsb=period_per_lsb, fine_center=fine, idrive=idrive,
-                slope=slope, probe_crossings=crossings, probe_cpu_s=probe_cpu_s,
-                period_error=abs(period / period_center - 1),
+    return dict(line, idrive=idrive, slope=slope, period_error=abs(period / period_center - 1),
                 slope_error=abs(model_slope("ringfit_check", idrive, slope) / period_per_lsb - 1))
 
 
@@ -250,20 +268,20 @@ def locked_phase(probe, vdd):
 
 
 def hold_lines(vdd, stop_s):
-    """Control lines that end the run FINAL_CYCLES reference cycles after the lock flag rises.
+    """Control lines that end the run HOLD_CYCLES reference cycles after the lock flag rises.
 
     A resume after the analysis has finished starts it again, hence the test on the end time.
     """
     return "\n".join([f"stop when v(lock) > {vdd / 2:.4f}", "run",
-                      f"let hold_end = time[length(time)-1] + {FINAL_CYCLES * T_REF:.6e}",
+                      f"let hold_end = time[length(time)-1] + {HOLD_CYCLES * T_REF:.6e}",
                       f"if time[length(time)-1] < {stop_s - 1e-12:.6e}", "delete all",
                       "stop when time > $&hold_end", "resume", "end"])
 
 
 def hold_end(table, vdd):
-    """Earliest end of a run held after the lock flag: FINAL_CYCLES cycles after it rose, or never."""
+    """Earliest end of a run held after the lock flag: HOLD_CYCLES cycles after it rose, or never."""
     rise = measure.crossings(table["time"], table["v(lock)"], vdd / 2, "rise")
-    return rise[0] + FINAL_CYCLES * T_REF if rise.size else np.inf
+    return rise[0] + HOLD_CYCLES * T_REF if rise.size else np.inf
 
 
 def pulse_phases(table, vdd, crossing, pulse, first, last):
@@ -341,8 +359,9 @@ def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, fold
     delay = delay_for(phase_ps * 1e-12, lock_probe, vdd, lock_delay, locked_phase(lock_probe, vdd))
 
     # RUN TO LOCK
-    # The run ends FINAL_CYCLES cycles after the lock flag rises, so the final cycles that set the phase
-    # and the settled code lie in lock. Without the flag it runs all its cycles and fails below.
+    # The run ends HOLD_CYCLES cycles after the lock flag rises. The flag needs 64 cycles within 4 LSB,
+    # so the final cycles that set the phase and the settled code lie in that window. Without the flag the
+    # run goes on to its full length and fails below.
     stop_s = delay + cycles * T_REF
     table, cpu_s = run(folder, "settle", "settle_template.sp",
                        dict(fields, ref_delay=f"{delay * 1e12:.4f}p", run_lines=hold_lines(vdd, stop_s)),
@@ -459,7 +478,9 @@ def write_whole(coarse, preset, stop_s, header, netlist, folder, vdd):
                   dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO))
     fields = dict(header=header, netlist=netlist, ref_delay="2n", root=ROOT, step=f"{STEP_PS}p",
                   stop=f"{stop_s * 1e9:.4f}n", wave="whole.txt", logic_delay=LOGIC_DELAY)
-    (whole / "whole.sp").write_text(Template((BENCHES / "loop_template.sp").read_text()).substitute(fields))
+    source = Template((BENCHES / "loop_template.sp").read_text()).substitute(fields)
+    (whole / "whole.sp").write_text(source)
+    (whole / "whole_sparse.sp").write_text(source.replace(KLU, SPARSE))
     shutil.copyfile(Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit", whole / ".spiceinit")
     (whole / "whole.json").write_text(json.dumps(dict(vdd=vdd, stop_s=stop_s, coarse=coarse, preset=preset)))
     print(f"whole_stop_ns = {stop_s * 1e9:g}")
@@ -525,33 +546,41 @@ def main():
         print(f"slice_ns = {slice_s * 1e9:g}\nslice_cpu_s = {cpu_s:.1f}")
         return
 
-    # MODELS FITTED AT THIS CORNER
-    started = cpu_seconds()
-    model = fit_ring(ring, coarse, fine, header, netlist, folder, vdd)
-    fine_core = fine + int(np.round((T_REF / N_RATIO - model["period_center"]) / model["period_per_lsb"]))
+    # CORE PERIOD AND ZERO-DRIFT CODE
+    line = period_line(ring, coarse, fine, header, netlist, folder, vdd)
+    fine_core = fine + int(np.round((T_REF / N_RATIO - line["period_center"]) / line["period_per_lsb"]))
     preset = fine_core + PRESET_OFFSET_LSB
-    print(f"core_period_ps = {model['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\nfine_preset = {preset}")
-    print(f"probe_cpu_s = {model['probe_cpu_s']:.1f}")
+    print(f"core_period_ps = {line['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\nfine_preset = {preset}")
+    print(f"probe_cpu_s = {line['probe_cpu_s']:.1f}")
     if os.environ.get("LOOP_WHOLE_NS"):
         write_whole(coarse, preset, float(os.environ["LOOP_WHOLE_NS"]) * 1e-9, header, netlist, folder, vdd)
         return
-    tcq_s = fit_divider(model, header, netlist, folder, vdd)
-    print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}")
-    print(f"model_period_fit_pct = {model['period_error'] * 100:.3f}\nmodel_slope_fit_pct = {model['slope_error'] * 100:.3f}")
-    if model["period_error"] > PERIOD_FIT_LIMIT or model["slope_error"] > SLOPE_FIT_LIMIT:
-        raise SystemExit("loop: the ring model does not reproduce the transistor ring's period or slope")
-    print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}")
-    print(f"fit_cpu_s = {cpu_seconds() - started - model['probe_cpu_s']:.1f}")
 
-    # CORRECTION CURVE
+    # CORRECTION CURVE, IN A SECOND PROCESS
     # At the core's zero-drift code, one pulse a reference cycle. The settled code is a few LSB away,
-    # which moves the null by far less than the 1 ps that the offset is read to.
-    curve = correction.correction_curve(header, netlist, folder / "correction", (coarse, fine_core), vdd)
+    # which moves the null by far less than the 1 ps that the offset is read to. The curve needs no
+    # model, so it runs alongside the fits and the settling run, and the bench uses two cores meanwhile.
+    with ProcessPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(correction.correction_curve, header, netlist, folder / "correction", (coarse, fine_core),
+                              vdd)
+
+        # MODELS FITTED AT THIS CORNER
+        started = cpu_seconds()
+        model = fit_ring(line, header, netlist, folder, vdd)
+        tcq_s = fit_divider(model, header, netlist, folder, vdd)
+        print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}")
+        print(f"model_period_fit_pct = {model['period_error'] * 100:.3f}\n"
+              f"model_slope_fit_pct = {model['slope_error'] * 100:.3f}")
+        if model["period_error"] > PERIOD_FIT_LIMIT or model["slope_error"] > SLOPE_FIT_LIMIT:
+            raise SystemExit("loop: the ring model does not reproduce the transistor ring's period or slope")
+        print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}\nfit_cpu_s = {cpu_seconds() - started:.1f}")
+
+        # SETTLING RUN
+        settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
+        curve = pending.result()
+
     print(f"null_ps = {curve['null'] * 1e12:.3f}\nbeta_16 = {curve['beta']:.4f}")
     print(f"lock_range_ps = {curve['lock_range'] * 1e12:.3f}\ncorrection_cpu_s = {curve['cpu_s']:.1f}")
-
-    # SETTLING RUN
-    settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
     print(f"settle_lock_flag = {settled['lock_flag']:.0f}\nfine_settled = {settled['fine_settled']}")
     print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cycles = {settled['cycles']}")
     print(f"settle_cpu_s = {settled['settle_cpu_s']:.1f}\nsettle_probes_cpu_s = {settled['settle_probes_cpu_s']:.1f}")

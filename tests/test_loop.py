@@ -103,7 +103,7 @@ def test_code_for_offset():
 
 def test_hold_end():
     table = knots_to_table(200e-9, **{"v(lock)": (np.array([0, 100e-9, 100.01e-9, 200e-9]), np.array([0, 0, VDD, VDD]))})
-    assert loop.hold_end(table, VDD) == pytest.approx(100.005e-9 + loop.FINAL_CYCLES * loop.T_REF, abs=2e-12)
+    assert loop.hold_end(table, VDD) == pytest.approx(100.005e-9 + loop.HOLD_CYCLES * loop.T_REF, abs=2e-12)
     table["v(lock)"] = np.zeros_like(table["time"])
     assert loop.hold_end(table, VDD) == np.inf
 
@@ -111,7 +111,7 @@ def test_hold_end():
 def test_hold_lines_end_test():
     lines = loop.hold_lines(VDD, 720e-9).splitlines()
     assert lines[0] == "stop when v(lock) > 0.3500"
-    assert lines[2].endswith(f"+ {loop.FINAL_CYCLES * loop.T_REF:.6e}")
+    assert lines[2].endswith(f"+ {loop.HOLD_CYCLES * loop.T_REF:.6e}")
     assert "resume" in lines and lines[-1] == "end"
 
 
