@@ -79,7 +79,37 @@ corrected for the 7.20 ps that the bridges and the series resistor add to DIVCLK
 the settling run balanced 10 LSB below the transistors (`doc/failures/settling-run-offset.md`). At ss the
 settling run locks too, but from its code the transistor ring still drifts late after the 10 LSB step down, so
 the sign check fails and the bench prints no lock time; the residual and spur there come from that code. At ff
-the divider fit deck's operating point does not converge. The lock, residual and spur rows therefore stay open.
+the divider-fit deck now runs (`doc/failures/loop-decks-ff.md`), but the settling run settles 13.9 LSB away
+from the code that the core and the detector offset ask for, and the bench stops there (below). The lock,
+residual and spur rows therefore stay open.
+
+A later loop bench run at tt (commit bc30329) and a run at ff up to the settled-code check (`LOOP_SETTLE_ONLY`,
+commit 0d59e53) gave these figures. The curve's figures come from transistors (ring, injection path and
+replicas in the injection bench's deck), the settling run's from the behavioural ring and divider with the
+transistor injection and detector path, and the rest from the transistor run from lock.
+
+| Loop figure | tt | ff | Run | Source |
+|---|---|---|---|---|
+| Core's zero-drift fine code, preset | 451, 455 | 513, 517 | core probe | transistors |
+| Null (ps after REF) and beta, pulses 16 periods apart at the zero-drift code | 41.757, 0.518 | 32.563, 0.512 | correction curve | transistors |
+| Lock range, weaker side (ps) | 6.94 | 6.18 | correction curve | transistors |
+| Settling run: lock time (ns), cycles run | 24, 166 | 24, 146 | settling run | behavioural ring and divider |
+| Settling run: phase before and after the pulse, against the null (ps) | 5.792, 2.534 | 4.163, 2.916 | settling run | same |
+| Settled fine code, and the code that the offset asks for | 458, 458.11 | 512, 525.88 (bench stopped) | settling run and curve | same |
+| Drift a cycle, cycles 2 to 5 (ps) | 3.60 | | run from lock | transistors |
+| Reference spur, cycles 2 to 5 (dBc) | -36.9 | | run from lock | transistors |
+| Supply power, cycles 2 to 5 (mW) | 1.48 | | run from lock | transistors |
+| Drift a cycle after the +10 and -10 LSB steps (ps) | 7.14 late, 0.62 early (sign check passed) | | run from lock | transistors |
+| Detector offset, phase after the pulse less the null (ps) | 2.547 | | run from lock | transistors |
+| Phase before the pulse less the null (ps) | 6.008 | | run from lock | transistors |
+| Detector offset from the drift, D (1 - beta) / beta (ps) | 3.302 (difference -0.75) | | run from lock | transistors |
+
+At tt the settling run now lands on 458, where the whole transistor loop of the design review settled (457
+and 458), and the run from lock drifts 3.60 ps a cycle, as that loop did (3.35 to 3.75 ps). The two readings of
+the offset agree within 0.75 ps. At ff the settling run corrects 1.25 ps a cycle with the ring 4.16 ps after the
+transistor null, which would mean a model beta of about 0.3 against the transistor curve's 0.51 if the model's
+null were the transistor's. The ring model keeps its fixed 150 fF node at every corner, and its beta and null
+are not fitted yet.
 The reasons, and every other row that is not met or not built, are in `signoff/pending`.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
@@ -101,7 +131,7 @@ On a fresh machine, from the repository root:
 `.ci/run` installs the Python packages, builds the RTL image, runs `make test`, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. Other targets: `make ring`, `make inject`,
 `make divider`, `make detector`, `make clkbuf` (one bench at `CORNER`, default tt), `make slice` (run time of a
-1 ns slice of the whole transistor loop), `make dr1` (the start phases of design review finding DR1) and
+1 ns slice of the whole transistor loop), `make loop-whole` (the whole transistor loop for 700 ns), `make dr1` (the start phases of design review finding DR1) and
 `make plots`.
 
 ## The loop run
@@ -115,24 +145,49 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
   behavioural models fitted at the corner. The code search bisects the coarse code as the sequencer does and
   reads the fine code off the line of the period through two ring-bench runs. The ring model's slope against the fine code comes from the ring
   bench at the codes for 4.0 GHz and 64 LSB either side, and its period from the whole transistor core running
-  free for 20 ns at those codes (the core runs about 1 ps a period slower than the ring bench). Its drive and
+  free for 14 ns at those codes (the core runs about 1 ps a period slower than the ring bench). Its drive and
   slope are then corrected by free runs of the model at the run's own 1 ps step, and the bench stops if the
   period is off by more than 0.1% or the slope by more than 5%. The divider model
   uses the clock-to-output of the transistor divider clocked by the ring model, less the delay that the
   bridges out of the logic and the 1 kohm series resistor add at the detector, which the first short probe
   of the settling deck measures. It starts from codes 4 LSB off with a 60 ps phase error and
-  runs 180 reference cycles. Lock time is read from its waveforms (every later reference cycle has 16 ring
-  cycles and a phase error within 5 ps of its final mean), and the logic's lock flag must be asserted by the end.
+  runs until 8 reference cycles after the logic's lock flag rises, or 180 cycles without it. Lock time is read
+  from its waveforms (every later reference cycle has 16 ring cycles and a phase error within 5 ps of the mean
+  of the final 32), and the lock flag must be asserted by the end.
+- The correction curve of the transistor ring (`benches/correction.py`, pulses 16 ring periods apart) is
+  measured at the core's zero-drift code in a second process while the models are fitted and the settling
+  run goes on, so the bench uses two cores for that time.
+- Before the run from lock, the settled code is checked against the code that the detector offset asks for.
+  The offset is the settling run's phase after the pulse, over its final 32 cycles, less the transistor
+  curve's null. With the curve's beta it gives a drift D = t_os beta / (1 - beta) a cycle, and the expected
+  code is the core's zero-drift code plus D / (16 LSB), with the LSB from the ring bench's slope. The bench
+  stops when the settled code is more than 2 LSB from it.
 - Twelve reference cycles on transistors alone, started in lock at the settled code, give the count, the
   residual drift, the reference spur (over four cycles) and the supply power. After six cycles the fine code is
   raised by 10 LSB and three cycles later lowered by 10 LSB from the settled code, and the detector must call late
   after the first step and early after the second. The reference is placed so that its first REF crossing
   meets the free-running core at the settling run's locked phase, from the core probe's crossings moved to the
-  settled code along the period slope.
+  settled code along the period slope. Over cycles 2 to 5 the same run gives the detector offset twice: as
+  the phase after the pulse less the curve's null (`offset_ps`), and from its own drift as D (1 - beta) / beta
+  (`offset_from_drift_ps`). Both are printed with their difference, which is not judged.
 
-The whole bench took 80 minutes at tt (`make loop`), over the 45-minute aim for CI, and its limit is 110
-minutes. With every loop deck at a 2 ps step it took 53 minutes, but the run from lock then failed its sign
-check (`doc/failures/loop-runtime.md`), so the decks stay at 1 ps.
+Phases are those of the N2/N3 crossing that the divider counts, against REF's 50% crossing at the core.
+The decks of the whole core use KLU, and a run whose KLU operating point fails is repeated with the sparse
+solver. The settling deck keeps the sparse solver (`doc/failures/loop-decks-ff.md`).
+
+`make loop-whole CORNER=ss` runs the whole transistor loop deck for 700 ns at one corner from the presets
+that the loop bench uses, and prints lock time, settled fine code, residual (final 32 cycles), spur and power
+(last four cycles) with the bench's own measurement code. It takes about 95 minutes of CPU, beyond the loop
+bench's time-out, so signoff only writes the deck and ngspice runs it outside signoff.
+
+The whole bench took 61.7 minutes of wall time at tt (`signoff sim signoff/alginjectclock.toml loop --corner tt`
+at commit bc30329, alongside four to five other simulations), against 80 minutes before. That run still had
+the correction curve in line and held the settling run 32 cycles after the lock flag. Running the curve beside
+the settling run and holding it 8 cycles take about 340 s and 245 s of CPU off the same run, which puts the
+bench at about 51 minutes at tt on that machine (estimate, not yet measured). The bench's limit stays at 110
+minutes until a whole run of the bench as it stands has been timed at every corner. With every loop deck at a
+2 ps step the run from lock failed its sign check (`doc/failures/loop-runtime.md`), so the decks stay at 1 ps.
+
 
 ## CPU time per bench
 
@@ -155,6 +210,14 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | loop, run from lock (20 ns free, then 12 reference cycles) | 1,189 | `make loop` at tt |
 | loop, run from lock, with six other runs on the 8 cores | 2,055 at tt, 2,018 at ss | `.ci/run` of the commit that brought the change |
 | loop, whole bench | 80 minutes of wall time | `make loop` at tt, alongside one other run for its first 53 minutes |
+| loop, code search | 101 at tt, 91 at ff | loop bench at tt (commit bc30329) and at ff (`LOOP_SETTLE_ONLY`, commit 0d59e53) |
+| loop, core probe (14 ns, KLU) | 225.6 at tt, 295.5 at ff (KLU operating point failed, run again without it) | same runs |
+| loop, ring and divider fits | 105.1 at tt, 93.3 at ff | same runs |
+| loop, transistor correction curve at 16-period spacing | 340.8 at tt, 367.6 at ff | same runs |
+| loop, settling probes | 172.6 at tt, 164.6 at ff | same runs |
+| loop, settling run to the lock flag and after | 1,696.9 at tt (166 cycles, 32 after the flag), 1,486.3 at ff (146 cycles, 8 after the flag) | same runs, four to five other simulations on the machine |
+| loop, run from lock (14 ns free, then 12 reference cycles, KLU) | 988 at tt | loop bench at tt (commit bc30329) |
+| loop, whole bench | 61.7 minutes of wall time at tt | same run |
 
 The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last six
 were measured it cost about 19 s (399 s for 20 ns), so the two sets do not compare directly. There the whole loop bench at tt (code search, core probe, model fit,

@@ -6,4 +6,4 @@ With the d_cosim delay at 5 ps, the settling deck stopped with "timestep too sma
 
 ## Fix
 
-The d_cosim delay is 1 ps, and the code buffers give the real delay. A 1 kohm series resistor is placed between each dac_bridge output and the transistor input it drives. It is also the real source impedance. The settling deck has it. The deck of the whole transistor loop, which is only run as a 1 ns slice for its run time, does not have it yet.
+The d_cosim delay is 1 ps, and the code buffers give the real delay. A 1 kohm series resistor is placed between each dac_bridge output and the transistor input it drives. It is also the real source impedance. The settling deck has it, and so does the deck of the whole transistor loop (`make slice`, `make loop-whole`).

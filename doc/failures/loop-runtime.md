@@ -34,3 +34,30 @@ stay at 1 ps.
 CPU time grows when the machine is full. In a run of `.ci/run` on this change, with a sweep of five settling
 runs (`make dr1`) started on the same 8 cores, the run from lock took 2,055 s of CPU at tt against 1,189 s
 alone, and the spec check took 84 minutes.
+
+We then cut the bench further:
+
+- `.options klu` in the decks of the whole core (core probe, run from lock, whole loop). The settling deck
+  keeps the sparse solver, because KLU stopped it with "timestep too small" (`loop-decks-ff.md`).
+- The core probe runs 14 ns instead of 20, which also shortens the free start of the run from lock. The
+  bank nodes settle in about 10 ns.
+- The settling run ends 8 reference cycles after the logic's lock flag rises instead of running 180 cycles.
+  The flag needs 64 cycles with the fine code within 4 LSB, so the final 32 cycles lie in lock.
+- The transistor correction curve, new in the bench for the detector offset, runs in a second process
+  beside the model fits and the settling run.
+
+In a loop bench run at tt with the curve still in line and the settling run held 32 cycles after the flag,
+the parts took, in CPU seconds: code search 101, core probe 225.6, fits 105.1, correction curve 340.8,
+settling probes 172.6, settling run 1,696.9 (166 cycles, the flag at 134) and run from lock 988.0. The
+machine ran four to five other simulations meanwhile, and the bench took 61.7 minutes of wall time
+(`signoff sim` at tt, commit bc30329). Without the curve in line and with 8 cycles after the flag, the same
+run would have taken about 51 minutes (estimate).
+
+At ff the bench as it stands (`LOOP_SETTLE_ONLY`, commit 0d59e53) took 91 s for the code search, 295.5 s for
+the core probe (KLU's operating point failed and the run was repeated), 93.3 s for the fits, 367.6 s for the
+curve, 164.6 s for the settling probes and 1,486.3 s for the settling run (146 cycles). It reached the
+settled-code check after 42 minutes of wall time, of which about 5 minutes were spent with one run paused.
+
+With the run from lock the bench therefore needs about 51 to 55 minutes a corner on a machine running four
+to five other simulations. Under 60 minutes is not yet shown at ss or on a fuller machine, where the run from
+lock alone took 1.7 times its CPU, so the bench's limit stays at 110 minutes.
