@@ -12,7 +12,8 @@ from string import Template
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.append(str(Path(__file__).resolve().parent))
 import correction  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402
@@ -557,9 +558,9 @@ def main():
         return
 
     # CORRECTION CURVE, IN A SECOND PROCESS
-    # At the core's zero-drift code, one pulse a reference cycle. The settled code is a few LSB away,
-    # which moves the null by far less than the 1 ps that the offset is read to. The curve needs no
-    # model, so it runs alongside the fits and the settling run, and the bench uses two cores meanwhile.
+    # At the core's zero-drift code, one pulse a reference cycle. At tt the settled code came 7 LSB higher,
+    # about 0.17 ps of ring period. The curve needs no model, so it runs alongside the fits and the
+    # settling run, and the bench uses two cores meanwhile.
     with ProcessPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(correction.correction_curve, header, netlist, folder / "correction", (coarse, fine_core),
                               vdd)
