@@ -31,6 +31,7 @@ These notes record the design failures met while building the first loop, with t
 | wrdata-tables.md | Measurement | wrdata tables with repeated time columns or repeated instants |
 | hann-window.md | Measurement | The Hann main lobe hid the reference spur in short windows |
 | loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
+| ring-model-injection.md | Loop bench | The settling run's ring model gives beta 0.21 against the transistors' 0.52 at tt (open) |
 | loop-decks-ff.md | Loop bench | The divider-fit deck had no operating point at ff, and KLU failed in the settling deck and in one whole-core operating point |
 | bridge-stall.md | Loop bench | ngspice stalled at the bridges from the logic to the transistor inputs |
 | settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |

@@ -1,0 +1,19 @@
+# Ring model takes the injection too weakly
+
+## Cause
+
+The settling run's ring model has a fixed node capacitance of 150 fF times cscale at every corner, and nothing in it is fitted to the transistor ring's response to the pulse. We measured its correction curve with the procedure of `benches/correction.py` (pulses 16 ring periods apart, 1 ps step, refbuf, pulse generator, switch and replicas on transistors) and the ring model in place of the ring, at tt with the loop bench's fitted model and fine code 451. These were copies of the deck outside the bench, with the drive scaled with the capacitance.
+
+| Node capacitance (fF) | Null (ps after REF) | Beta | Lock range, weaker side (ps) | Period (ps) |
+| --- | --- | --- | --- | --- |
+| 150 (the bench's) | 36.62 | 0.213 | 1.71 | 250.06 |
+| 112 | 39.88 | 0.444 | 3.20 | 250.95 |
+| 105 | 40.94 | 0.446 | 3.78 | 251.18 |
+| 62 | 47.20 | 0.970 | 16.01 | 253.77 |
+| transistor ring (loop bench at tt) | 41.76 | 0.518 | 6.94 | |
+
+At 150 fF the model's beta is 0.21 against the transistors' 0.52, and its null is 5.1 ps early. Beta and the null both rise as the node shrinks, but not smoothly, and at the capacitance that brings the null within 1 ps the lock range is still about half the transistors'. At tt the settled code still landed on the code that the offset asks for (458 against 458.11). At ff the settling run settled at 512 against 525.9, and its own correction in lock points to a model beta of about 0.3 against 0.51, so the bench stops at the settled-code check there.
+
+## Fix
+
+Not fixed. The node capacitance alone cannot match beta, null and lock range together, so the model needs a second parameter for the shape of its response, fitted at each corner against the transistor curve that the loop bench already measures.
