@@ -20,6 +20,7 @@ Xinj n2 n3 0 n1 0 injsw
 Cclk n1 0 {$clkbuf_load*cscale}
 Xdiv n2 n3 ratio0 ratio1 ratio2 ratio3 ratio4 sync divclk divclkb vdd 0 0 divider
 Xdet 0 divclk divclkb early vdd 0 detector
+Xdetdummy divclk 0 0 earlydummy vdd 0 detector ; the core's dummy detector clocks from DIVCLK
 
 * START
 * The operating point fails at ff on the divider's code inputs, so the run starts from the ring's

@@ -28,6 +28,7 @@ Cclk n1 0 {$clkbuf_load*cscale}
 Xrep refb dref vdd 0 pulsereplica
 Xflop dref dclk dclkb vdd 0 flopreplica
 Xdet dclk divclk divclkb early vdd 0 detector
+Xdetdummy divclk dclk dclkb earlydummy vdd 0 detector ; as in the core, so DCLK and DIVCLK carry equal loads
 
 * LOGIC AND DIVIDER MODEL
 Bcross crossing 0 V = v(n3) - v(n2) + v(vdd)/2
