@@ -33,7 +33,8 @@ FREE_STOP = 3.0e-9
 TAIL = 1.0e-9                  # ring crossings read after the last pulse
 NULL_REACH = 10e-12
 NULL_GRID = 5e-12
-START = {"n1": 0.92, "n2": 0.88, "n3": 0.9}   # share of VDD, as in the ring runs
+# The ring bench's start. N2 and N3 only 2% apart left the ff corner without an operating point.
+START = {"n1": 0.86, "n2": 0.82, "n3": 0.90}   # share of VDD
 NUDGE = 0.5e-12
 REF_HIGH = 2.0e-9              # half the reference period, as REF's own duty
 
