@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work started, by reading and by hand calculation with short
 reference-rate models of its own rules. No circuit was simulated in that review, so its figures are
 estimates. A second reading of the plan and the specification later added cases R1 to R4, and a review
-of the first transistor loop added RV1 to RV9 from block benches rerun on the landed netlists. The table
+of the first transistor loop added RV1 to RV9 from block benches rerun on the landed netlists, and a
+review of the landed calibration and model added RV10 to RV14. The table
 below keeps each finding, what was done about it, and the test or run that covers it. A status of
 open means that the covering test or run does not exist yet or has not passed.
 
@@ -156,11 +157,11 @@ Findings
      - high
      - SYNC reaches the divider through routed logic, so its delay differs across corners by more
        than a ring period can absorb, and one corner counts from the wrong ring edge.
-     - None yet. The divider's rule was measured at tt (SYNC must fall after the previous crossing
-       plus 35 ps and at most at the injected crossing). Planned: SYNC only arms the divider and the
-       injection pulse selects the edge that reloads it.
-     - Divider bench at ratios 12 to 18 with the shortest and longest SYNC delays (not built).
-     - open
+     - SYNC only arms the divider. It is taken while REFB is low, and the counter reloads on the
+       first N2 and N3 crossing after REFB rises, so the reference path picks the counted edge (RV3).
+     - Divider bench (``divider_wrong_starts``, a project row).
+     - closed at N = 12, 16 and 18 at tt, ss and ff (see RV3). The SYNC delay is the kit flip-flop's
+       own, and routed delays have not been swept.
    * - RV1
      - high
      - On its early side the injection holds at most 8.1, 8.5 and 6.1 ps of drift a reference cycle at
@@ -190,12 +191,12 @@ Findings
      - SYNC's fall comes from the logic's clock-to-output, which at ss lands after the injected
        crossing, so the divider counts from the next crossing.
      - SYNC only arms the divider, and the reference edge that fires the injection reloads it.
-     - Divider bench inside the core at N = 12, 16, 18 with SYNC from a kit flip-flop on REFB, ring at
-       3.0, 4.0 and 4.5 GHz (not in this revision).
-     - open: in a trial divider bench the present divider counted one crossing late at tt, N = 16, and
-       an arming divider counted the injected crossing at N = 12, 16 and 18 at tt and N = 12 and 16 at
-       ss. ff did not reach an operating point with the kit flip-flop. The trial is not in this
-       revision, and the loop has not been run on it.
+     - Divider bench inside the whole core at N = 12, 16 and 18 with SYNC from a kit flip-flop on
+       REFB, ring at 3.0, 4.0 and 4.5 GHz (``divider_wrong_starts``, at most 0).
+     - closed: 0 wrong starts of 3 at tt, ss and ff (``signoff sim`` of the divider bench at each
+       corner, 898 to 924 s of CPU). The clear is released 22.1, 36.5 and 15.3 ps ahead of the
+       reload crossing. The old divider, run once in the same deck at tt and N = 16, counted from
+       the crossing after the injected one. The bench makes one start a ratio, not several.
    * - RV4
      - high
      - The settling run's ring model takes the injection differently from the transistor ring, and its
@@ -214,19 +215,22 @@ Findings
      - Drive and load every block bench with its real neighbours, and take the preset codes from the
        loaded ring.
      - Ring bench codes within 4 LSB of the core's free-running code at every corner.
-     - open: the model bench's ring runs carry the injection switch, clock buffer, divider input and
-       code buffers. A trial ring bench with those loads found 4.00003 GHz at coarse 23 and fine 447,
-       within about 1 LSB of the core, read 17.5 to 20 ns after the start, but its short runs read 15
-       LSB high because the off cells' bank nodes were still drifting. Not in this revision.
+     - met at tt: the ring bench now carries refbuf, the pulse generator with INJ_EN low, the
+       injection switch, clkbuf with the 100 fF spine, the divider's input comparator and the code
+       buffers, and starts its nodes where the bank nodes settle fastest. At codes 22 and 401 the
+       whole core runs 249.981 ps and the ring bench 250.010 ps, about 1.2 LSB apart
+       (``ring.py --core 22 401``, tt). Not compared at ss and ff.
    * - RV6
      - high
      - The fine carries trimmed at tt reach 1.68 MHz with passives against transistors (ss, 125 C,
        0.665 V, cscale = rscale = 0.9).
      - Build the upper fine bits from identical unit cells, trimming only below the unit.
      - Ring bench at the crossings (outside CI) and the fine_step row at every corner.
-     - open: a trial bank with bits 5 to 9 from one unit cell gave 0.70 MHz at the 511 to 512 carry at
-       that crossing and 0.64 MHz as the widest step at ss. Not in this revision; fine_step is met at
-       tt, ss and ff in CI on the present bank.
+     - met at the ss crossing: fine bits 5 to 9 are 1 to 16 copies of one unit cell. The widest
+       fine step is 0.752 MHz at ss, 125 C, 0.665 V with cscale = rscale = 0.9 (``ring.py
+       --carries`` on that header, 631 s of CPU), against 1.68 MHz before, and 0.419, 0.731 and
+       0.293 MHz at tt, ss and ff (ring bench). The ff crossing at 125 C and 0.665 V has not been
+       run. The ring grew from 102 to 258 devices.
    * - RV7
      - medium
      - A bank cell's X node recovers through one subthreshold pull-up in tens of ns, while gear 0
@@ -236,7 +240,9 @@ Findings
      - open: the model bench measures the lag after a 511 to 512 step (196, 365 and 108 ps at tt, ss
        and ff, one-exponential fit) and the model applies it. A trial with the cell bias raised to
        about 1.9 uA showed the ring slow by about 8 LSB for one reference cycle after bit 9 turned off.
-       The ring-bench case is not in this revision.
+       The ring bench now steps the fine code 511, 512, 511 every 4 ns (``lag_early_lsb``,
+       ``lag_late_lsb``). At ss the carry moves the ring 5.6 ps early and it then runs 4.5 to 5.4
+       LSB slow, recovering about 0.5 LSB in 3.5 ns, so the lag is still open.
    * - RV8
      - medium
      - Statements that the files contradicted: DR5's status, DR1's start phases, DR2's replica aim, and
@@ -252,5 +258,6 @@ Findings
      - Take supply, temperature and passive spread from the header alone, and print the supply
        measured.
      - The benches print the supply that they measured.
-     - open: the clock buffer and detector benches take them from the header alone and print 0.665 V
-       at ss (``signoff sim`` of each bench at ss). The divider deck still sets its own values.
+     - closed: the clock buffer and detector benches take them from the header alone and print 0.665 V
+       at ss (``signoff sim`` of each bench at ss). The divider deck was replaced by a command bench
+       that writes its decks on the header and prints the header's supply.
