@@ -65,12 +65,13 @@ Rcoarse1 coarse1_logic coarse1 {1k*rscale}
 Rcoarse0 coarse0_logic coarse0 {1k*rscale}
 
 * START
-* One stage is mid-swing so that the ring starts at once. The operating point of the whole core does not
-* converge with every ring node near the top of its swing.
+* One stage is mid-swing so that the ring starts at once. The whole core's operating point failed at ss
+* with both solvers, so the run starts from this state with uic. The reference starts 2 ns later, and the
+* lock time is read from the first injected edge.
 .ic v(xcore.n1)={vdd} v(xcore.n2)=0 v(xcore.n3)={vdd/2}
 
 .options method=trap klu
-.tran $step $stop 0 $step
+.tran $step $stop 0 $step uic
 
 .control
 set num_threads=1
