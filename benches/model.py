@@ -327,8 +327,10 @@ def detector_offset(runs, coarse, fine, curve, header, netlist, vdd):
     # PHASES AND DECISIONS
     time = table["time"]
     ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    # At ff PULSE crosses mid-supply once as the uic start settles, so only later edges count.
     rise = measure.crossings(time, table["v(xcore.pulse)"], vdd / 2, "rise")
     fall = measure.crossings(time, table["v(xcore.pulse)"], vdd / 2, "fall")
+    rise, fall = rise[rise > SETTLE_FROM], fall[fall > SETTLE_FROM]
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
     if not (ref.size == rise.size == fall.size == edges.size):
         raise SystemExit(f"model: core_balance: expected {edges.size} edges on REF and PULSE")
