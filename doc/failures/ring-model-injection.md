@@ -17,3 +17,12 @@ At 150 fF the model's beta is 0.21 against the transistors' 0.52, and its null i
 ## Fix
 
 Not fixed. The node capacitance alone cannot match beta, null and lock range together, so the model needs a second parameter for the shape of its response, fitted at each corner against the transistor curve that the loop bench already measures.
+
+A trial fitted the node capacitance and the stage's switching threshold together (a plane through up to four model curves, then a check curve) against the transistor curve at each corner, and stopped the bench when beta was off by more than 0.05 or the null by more than 1 ps. It was run outside signoff on the probes and curves of the runs above.
+
+| Corner | Fitted node, threshold | Beta, model against transistors | Null (ps), model against transistors | CPU (s) |
+| --- | --- | --- | --- | --- |
+| tt | 83.95 fF, 0.479 of VDD | 0.476 against 0.518 | 41.84 against 41.76 | 725 |
+| ff | 66.44 fF, 0.450 of VDD | 1.068 against 0.512 | 37.51 against 32.56 | 665 |
+
+At tt the same setting gave 0.533 on its last search curve and 0.476 on the check curve, so one model curve's beta scatters by about 0.05, as much as the tolerance. At ff three nearly collinear curves threw the plane to half the capacitance. Both parameters move beta and the null in nearly the same ratio, so the trial is not in the bench. A second parameter that moves the null alone, and a search that stays between measured points, come next.
