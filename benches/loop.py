@@ -101,6 +101,14 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None):
         deck.write_text(source.replace(KLU, SPARSE))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         text = done.stdout + done.stderr
+
+    # With the unit-cell ring neither solver found the core's operating point at ff, so the run then starts
+    # from the deck's .ic with uic. The decks run the core free for PROBE_NS before anything is read.
+    if "Transient op failed" in text and re.search(r"(?m)^\.ic ", source):
+        (folder / f"{name}_op.log").write_text(text)
+        deck.write_text(re.sub(r"(?m)^(\.tran [^\n]*)$", r"\1 uic", source))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
     cpu_s = cpu_seconds() - before
     log.write_text(text)
 
