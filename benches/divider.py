@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 T_REF = 4e-9
 REF_EDGE = 15e-12
 FREE_RUN = 2.0e-9       # free run that places the first reference edge
+FREE_RUNS = 3           # free runs at most, each moving the fine code by the period error
+FREE_STEP_LSB = 64      # a larger step is run again before the starts
 FIRST_REF = 2.2e-9      # earliest first reference edge
 STEP_PS = 1.0
 KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -187,19 +189,27 @@ def run(folder, name, text, stop):
 def ratio_case(folder, header, netlist, flop, vdd, null, ratio, coarse, fine, slope, launches):
     name = f"divider_n{ratio}"
 
-    # FREE RUN
+    # FREE RUNS
     # The same deck with its reference edges after the stop. The fine code is moved by the period error,
-    # and the first REF edge goes one null before the crossing that then follows FIRST_REF.
-    table = run(folder, f"{name}_free", deck(header, netlist, flop, ratio, coarse, fine, 1.0, (), FREE_RUN,
-                                             "$wave"), FREE_RUN)
-    crossings = measure.crossings(table["time"], table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
-    crossings = crossings[crossings > 0.9e-9]
-    if crossings.size < 3:
-        raise SystemExit(f"divider: {crossings.size} ring crossings in the second half of the N = {ratio} free run")
-    period = float(np.polyfit(np.arange(crossings.size), crossings, 1)[0])
+    # and the first REF edge goes one null before the crossing that then follows FIRST_REF. At ff the
+    # ring bench's line put the unit-cell ring over 64 LSB off at N = 12, so a large step is run again.
     target = T_REF / ratio
-    step = round((target - period) / slope)
-    if abs(step) > 64:
+    for attempt in range(FREE_RUNS):
+        table = run(folder, f"{name}_free{attempt}", deck(header, netlist, flop, ratio, coarse, fine, 1.0, (),
+                                                          FREE_RUN, "$wave"), FREE_RUN)
+        crossings = measure.crossings(table["time"], table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
+        crossings = crossings[crossings > 0.9e-9]
+        if crossings.size < 3:
+            raise SystemExit(f"divider: {crossings.size} ring crossings in the second half of the N = {ratio} free run")
+        period = float(np.polyfit(np.arange(crossings.size), crossings, 1)[0])
+        step = round((target - period) / slope)
+        if abs(step) <= FREE_STEP_LSB:
+            break
+        moved = min(max(fine + step, 0), (1 << ringcodes.FINE_BITS) - 1)
+        if moved == fine:
+            break
+        fine = moved
+    if abs(step) > FREE_STEP_LSB:
         raise SystemExit(f"divider: the core runs {period * 1e12:.2f} ps against {target * 1e12:.2f} ps at N = {ratio}")
     fine = min(max(fine + step, 0), (1 << ringcodes.FINE_BITS) - 1)
     ahead = np.ceil((FIRST_REF + null - crossings[-1]) / period)
