@@ -261,3 +261,59 @@ Findings
      - closed: the clock buffer and detector benches take them from the header alone and print 0.665 V
        at ss (``signoff sim`` of each bench at ss). The divider deck was replaced by a command bench
        that writes its decks on the header and prints the header's supply.
+   * - RV10
+     - high
+     - DCLK clocks the detector while DIVCLK and DIVCLKB drove only its input pair and two dummy
+       inverters sized for an older detector, so the two clocks carried unequal loads.
+     - A second, dummy detector is clocked by DIVCLK with DCLK and DCLKB on its input pair, and the
+       divider's old dummies are gone. Each clock carries one detector clock and one input gate,
+       whatever the detector's sizes.
+     - Skew bench of two identical replica paths wired to the two detectors as in the core
+       (``detector_clock_skew``, a project row, at most 0.3 ps). Loop residual and spur rows.
+     - met: 6.8e-8, 2.1e-6 and 4.3e-6 ps at tt, ss and ff (CI), zero by symmetry. With the old loads
+       the same deck gave 0.97, 1.17 and 0.88 ps, not the 2.79, 3.71 and 2.31 ps of the review's deck,
+       so this load explains only about 1 ps of the loop's drift a cycle. The detector's balance
+       moved 0.8 to 1.0 ps later with the dummy (detector bench, tt, ss, ff).
+   * - RV11
+     - high
+     - The model's detector offset was assembled from three separate runs and sat 10.6 and 14.2 ps
+       early of the null at tt and ff, where the whole transistor loop settles late of it.
+     - The model bench finds the detector's balance in one deck of the whole transistor core (real
+       detector on DCLK, real divider counting the injected crossing, phases stepped over the null),
+       against the null of the correction curve at the loop's spacing. The run from lock prints the
+       same offset (``offset_ps``) and the offset that its drift and beta imply.
+     - Model bench offset at every corner. Loop bench run from lock at tt.
+     - open: the model bench gives +3.57, +4.28 and +3.46 ps at tt, ss and ff (CI, bracketed to
+       2.6, 1.6 and about 2.5 ps). The run from lock at tt before the blocks were merged gave 2.55 ps
+       as the phase after the pulse and 3.30 ps from its drift and beta, 0.75 ps apart. The two
+       benches have not yet been compared within 1 ps at every corner on one revision.
+   * - RV12
+     - high
+     - The settling run's ring model takes the injection more weakly than the transistor ring, so at
+       ss it settled at another code than the whole transistor loop.
+     - The loop bench stops before the run from lock when the settled code is more than 2 LSB from
+       the core's zero-drift code plus D / (16 LSB). Fitting the model's beta and null to the corner's
+       transistor curve was tried.
+     - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss``.
+     - open: the check is in the bench. The model ring's beta is 0.21 against the transistors' 0.52
+       at tt at its fixed 150 fF node. A fit of node capacitance and threshold met beta and the null
+       at tt but not at ff and is not in the bench (``doc/failures/ring-model-injection.md``).
+   * - RV13
+     - medium
+     - The injection null depended on the bench (single pulses or pulses four ring periods apart), which
+       left 2 to 4 ps of the residual budget ambiguous.
+     - One correction procedure (``benches/correction.py``) with pulses 16 ring periods apart at the
+       zero-drift code serves the model bench and the loop bench.
+     - Model bench and loop bench nulls.
+     - closed for the model and loop benches: the model bench's null is 41.51, 55.11 and 32.12 ps after REF at tt, ss and ff (CI),
+       against 38.2, 50.3 and 30.1 ps from single pulses and 41.1, 54.6 and 32.1 ps from pulses four
+       periods apart before. The injection bench still reads its own single-pulse curve.
+   * - RV14
+     - medium
+     - The supply row has about 20% margin at tt and ss on the whole core and no figure at ff or at the
+       crossings, and a start on the early side of the correction curve pulls in slowly with the
+       codes frozen.
+     - Measure the row from a settled lock at every corner and at ss, -40 C, 0.665 V. Where it misses,
+       lower the ring's supply sensitivity or widen the correction curve.
+     - Supply bench (not built).
+     - open
