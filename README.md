@@ -195,12 +195,12 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 
 | Bench | CPU | Run that measured it |
 |---|---|---|
-| ring (33 short ring runs) | 420 to 460 a corner | ring bench runs at tt, ss and ff while the ring was designed |
+| ring (short loaded-ring runs and the bank-lag run, unit-cell bank) | 1,024 at tt, 1,314 at ss, 1,131 at ff | `signoff sim signoff/alginjectclock.toml ring` at each corner, before the merge |
 | inject (coarse search, 12 ns free run, 8 even phases and 25 grid phases of one pulse each) | 1,234 at tt, 1,181 at ss, 1,067 at ff | injection bench at tt, ss and ff on the 5 ps grid |
-| divider (8 short ring runs for the codes, then a 2 ns free run and three reference cycles of the core at each of N = 12, 16 and 18) | 898 at tt, 917 at ss, 924 at ff | `signoff sim signoff/alginjectclock.toml divider` at each corner |
-| detector (31 transients) | about 115 a corner | detector bench runs at tt, ss and ff |
+| divider (8 short ring runs for the codes, then a 2 ns free run and three reference cycles of the core at each of N = 12, 16 and 18) | 1,129 at tt, 1,096 at ss (unit-cell ring) | CI run named under Results |
+| detector (31 transients, dummy detector on the clocks) | 225 to 252 a corner | `signoff sim signoff/alginjectclock.toml detector` at each corner |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
-| model (18 short ring runs, 2 to 4 correction runs, 2 kick runs, 1 divider run, held-bias .noise) | 594 at tt, 535 at ss, 642 at ff (its divider deck needed the transient operating point) | `make model-params` at each corner |
+| model (short ring runs, correction curve at 16-period spacing, whole-core offset deck, kick runs, lag run, held-bias .noise) | 2,266 at tt, 2,245 at ss, 2,301 at ff | CI run named under Results |
 | logic (cocotb with Icarus, 17 cases, and the Icarus reset test) | 214 | `signoff sim ... logic` on the measured parameter files |
 | loop, settling run (180 reference cycles, 2 ps step, soft ring model) | 800 to 830 | settling runs of the loop bench at tt |
 | loop, settling run (180 reference cycles, 1 ps step, sharp ring model) | 3,037 | `make loop` at tt |
@@ -355,32 +355,31 @@ bench's table below.
 The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
 `rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
 cycle, at the edge times the plant gives. The plant's divider keeps DIVCLK low through the reload edge, as the
-transistor divider's arming latch does. The bench prints each case and `failures = N`. On the measured parameter files (tt, ss and
-ff from `make model-params`) and the RTL of this revision it took 214 s of CPU and 7 of its 17 cases failed
-(`signoff sim signoff/alginjectclock.toml logic`):
+transistor divider's arming latch does. The bench prints each case and `failures = N`. In the CI run named under Results, 3 of its 17
+cases failed:
 
 | Case | Result |
 |---|---|
-| tracking_port (manual start at tt, N = 16, port against RTL every cycle, register reads) | fail: no lock, lol raised; the port and the RTL agree every cycle |
-| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass: no mismatch (lock only at ss) |
-| dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | fail: lol in all four |
-| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail at tt (N = 13, 14, 16, 17, 18 stay unlocked) and ff (every ratio), pass at ss (slowest 4.72 µs) |
+| tracking_port (manual start at tt, N = 16, port against RTL every cycle, register reads) | pass: lock at cycle 146, no mismatch |
+| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass: no mismatch (lock at tt and ss, none at ff) |
+| dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | pass |
+| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail at tt (N = 17, lol at cycle 1085, slowest lock 5.13 µs) and ff (every ratio), pass at ss (slowest 4.72 µs) |
 | cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | pass: cal_fail at cycle 1522, no lock |
-| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | fail: no cal_fail, lock at cycle 1581 and lol at 2542 |
-| dr6_ss_n18, dr6_ff_n12 | pass at ss (3.88 µs), fail at ff |
+| dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | pass: cal_fail at cycle 1522, no lock |
+| dr6_ss_n18, dr6_ff_n12 | pass at ss (4.48 µs), fail at ff |
 | ratio_write_in_lock (manual, 16 to 13), dr7_ratio_17 (automatic, 16 to 17) | pass |
 | refused_writes | pass |
-| count_slip | fail: lol not raised |
-| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | pass: the 208 starts inside the fine reach end within 3.30 ps of drift a cycle (lock range 6.67 ps), the 32 outside it set cal_fail |
+| count_slip | pass: lol at cycle 272 |
+| dr3_frames (±150 MHz, 16 restart phases, N = 12, 16, 18, tt weights) | pass: the 208 starts inside the fine reach end within 2.44 ps of drift a cycle (lock range 8.04 ps), the 32 outside it set cal_fail |
 | dr4_coarse (every ratio, corner and 4 window phases) | pass |
 | rtl_reset (`make test-rtl-reset`) | pass |
 
-Most misses share one cause in the measured parameters. The model bench's detector offset (-10.6 ps at tt,
--14.2 ps at ff) asks for more correction than the measured early side gives (6.67 and 4.32 ps), so the model
-cannot hold lock there, while the transistor run from lock at tt holds with 2.81 ps of drift a cycle. The
-offset is built from three separate runs and is the first suspect (see the model bench below). With the
-typed-in parameters the same bench failed 4 cases, all cold starts stranded on the weak side of the
-correction curve after calibration (`doc/failures/cold-start-stranded-code.md`).
+These results come from the CI run named under Results, on the parameter files of `make model-params` at tt and
+ss on the merged blocks and, at ff, on the file of the earlier blocks, whose three-run detector offset was
+-14.2 ps. The ff cases that fail all end their frames early of the null and lose lock on the weak early side
+of that file's correction curve. The ff file was made again on the merged blocks after the CI run
+(`make model-params CORNER=ff`), and the bench has not been run on it in CI. At tt one ratio (N = 17) ends its
+frames 0.65 ps early and raises lol (`doc/failures/cold-start-stranded-code.md`).
 
 ## Model bench
 
