@@ -157,7 +157,7 @@ def period_line(ring, coarse, fine, header, netlist, folder, vdd):
     """Line through the transistor ring's period against the fine code.
 
     The slope comes from the ring bench. The period itself is the whole core's, free running, because the
-    core's loads and slowly settling bank nodes leave it about 1 ps a period slower than the ring bench.
+    ring bench's short runs still differ from the core by several LSB at ss.
     """
     low, high = max(fine - FIT_SPAN_LSB, 0), min(fine + FIT_SPAN_LSB, (1 << FINE_BITS) - 1)
     period_per_lsb = (1 / ring(coarse, high) - 1 / ring(coarse, low)) / 1e9 / (high - low)

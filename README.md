@@ -145,7 +145,7 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
   behavioural models fitted at the corner. The code search bisects the coarse code as the sequencer does and
   reads the fine code off the line of the period through two ring-bench runs. The ring model's slope against the fine code comes from the ring
   bench at the codes for 4.0 GHz and 64 LSB either side, and its period from the whole transistor core running
-  free for 14 ns at those codes (the core runs about 1 ps a period slower than the ring bench). Its drive and
+  free for 14 ns at those codes (with the loaded ring bench the two differ by about 0.03 ps a period at tt). Its drive and
   slope are then corrected by free runs of the model at the run's own 1 ps step, and the bench stops if the
   period is off by more than 0.1% or the slope by more than 5%. The divider model
   uses the clock-to-output of the transistor divider clocked by the ring model, less the delay that the
