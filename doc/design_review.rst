@@ -294,9 +294,11 @@ Findings
      - The loop bench stops before the run from lock when the settled code is more than 2 LSB from
        the core's zero-drift code plus D / (16 LSB). Fitting the model's beta and null to the corner's
        transistor curve was tried.
-     - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss``.
-     - open: the check is in the bench. The model ring's beta is 0.21 against the transistors' 0.52
-       at tt at its fixed 150 fF node. A fit of node capacitance and threshold met beta and the null
+     - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss`` (not finished in
+       this revision).
+     - open: in CI the settled code is 0.42 LSB from the expected code at tt (411 against 411.4) and
+       9.27 LSB at ss (505 against 495.7), where the bench stops. The model ring's beta is 0.21 against
+       the transistors' 0.52 at tt at its fixed 150 fF node. A fit of node capacitance and threshold met beta and the null
        at tt but not at ff and is not in the bench (``doc/failures/ring-model-injection.md``).
    * - RV13
      - medium
