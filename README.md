@@ -22,95 +22,75 @@ unless it says otherwise, and none comes from an extracted layout.
 
 ## Results
 
-The figures in the first table come from `signoff run` in CI (`.ci/run`), on the schematic with the PDK's predictive
-models. None comes from an extracted layout. Block-bench figures from the design runs are in the notes under
-`doc/failures/` and are not repeated here.
+The block and model figures below come from one run of `.ci/run` on a clean clone (commit 91c8a1b, with an
+empty HOME), on the schematic with the PDK's predictive models. None comes from an extracted layout. Where a
+figure comes from a single bench run outside CI, the table says so. The run took 83 minutes (4,580 s for the
+spec check) and ended SIGNOFF FAIL on one row outside the pending list: at ff the divider bench stopped before
+its starts, because its free run left the unit-cell ring more than 64 LSB from 3.0 GHz. The bench now runs the
+free run again at the moved code, and a single run of it at ff gave 0 wrong starts of 3 (`signoff sim
+signoff/alginjectclock.toml divider --corner ff`). Every other miss is on the pending list.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Highest frequency, all banks off (GHz) | 10.92 | 7.34 | 16.07 | at least 4.5 | ring bench | transistors |
-| Lowest frequency, all banks on (GHz) | 1.84 | 1.17 | 2.89 | at most 3.0 | ring bench | transistors |
-| Largest fine step at 4.0 GHz (MHz) | 0.41 | 0.93 | 0.40 | at most 1.0 | ring bench | transistors |
-| Fine span over the adjacent coarse step (steps) | 3.59 | 3.68 | 3.38 | at least 1.5 | ring bench | transistors |
-| Coarse step at 4.0 GHz (MHz) | 106 | 163 | 69 | | ring bench | transistors |
-| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | | ring bench | transistors |
-| Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench | transistors |
-| Codes for 4.0 GHz, coarse and fine | 23, 487 | 10, 567 | 43, 582 | | ring bench | transistors |
-| Free-running core period at the 4.0 GHz codes of the ring bench (ps) | 250.92 | 250.49 | | | loop bench | transistors |
+| Highest frequency, all banks off (GHz) | 10.00 | 6.73 | 14.70 | at least 4.5 | ring bench | transistors |
+| Lowest frequency, all banks on (GHz) | 1.81 | 1.16 | 2.84 | at most 3.0 | ring bench | transistors |
+| Largest fine step at 4.0 GHz (MHz) | 0.42 | 0.73 | 0.29 | at most 1.0 | ring bench | transistors |
+| Fine span over the adjacent coarse step (steps) | 3.51 | 3.75 | 3.43 | at least 1.5 | ring bench | transistors |
+| Codes for 4.0 GHz, coarse and fine | 22, 401 | 9, 482 | 42, 472 | | ring bench | transistors |
+| Coarse step at 4.0 GHz (MHz) | 106.8 | 158.1 | 70.3 | | ring bench, single runs | transistors |
+| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | | ring bench, single runs | transistors |
+| Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench, single runs | transistors |
+| Whole core's zero-drift fine code at that coarse code | 403 | 496 | | | loop bench, core probe | transistors |
+| Skew between the detector's two clocks (ps) | 6.8e-8 | 2.1e-6 | 4.3e-6 | at most 0.3 (project row) | skew bench | transistors |
+| Divider starts counted from a wrong crossing | 0 of 3 | 0 of 3 | 0 of 3 (single bench run after the CI run) | at most 0 (project row) | divider bench | transistors |
 
-The model bench and the logic bench ran in CI (`.ci/run` on a clean clone of the commit that brought them,
-spec check 5,131 s of wall time). Parameters come from transistors, and the figures from the model on them.
+The ring bench loads the ring with the injection switch, the pulse generator, clkbuf and its spine, the
+divider's input and the code buffers, so its fine code for 4.0 GHz is 2 LSB from the whole core's at tt. At ss
+the core's zero-drift code is still 14 LSB above the ring bench's. The detector's two clocks are loaded alike
+by construction (a dummy detector), so the skew bench reads rounding error. With the old loads the same deck
+gave 0.97, 1.17 and 0.88 ps (`doc/failures/detector-clock-load.md`).
 
 | Model figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Injection beta | 0.532 | 0.542 | 0.494 | | model bench | transistors |
-| Lock range, weaker side (ps) | 6.92 | 8.64 | 5.15 | | model bench | transistors |
-| Detector offset against the null (ps) | 3.32 | 3.17 | 2.76 | | model bench | transistors (whole core) |
-| Tracking bandwidth (MHz) | 1.09 | 1.00 | 1.09 | at most 2 | model bench | model |
-| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.42 | 0.63 | 0.31 | at most 4 | model bench | model |
-| Cold start (µs) | nan, 2 of 28 starts unlocked | nan, 4 of 28 unlocked | nan, 8 of 28 unlocked | at most 8 | model bench | model |
-| Failed cases of the logic bench | 7 of 17 | | | at most 0 | logic bench | RTL and model |
+| Injection beta, pulses 16 ring periods apart | 0.531 | 0.541 | 0.476 | | model bench | transistors |
+| Injection null, ring crossing after REF (ps) | 41.51 | 55.11 | 32.12 | | model bench | transistors |
+| Lock range, weaker side (ps) | 8.04 | 8.59 | 6.05 | | model bench | transistors |
+| Detector offset against the null (ps) | 3.57 | 4.28 | 3.46 | | model bench | transistors (whole core) |
+| Tracking bandwidth (MHz) | 1.04 | 1.23 | 1.03 | at most 2 | model bench | model |
+| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.42 | 0.61 | 0.31 | at most 4 | model bench | model |
+| Cold start (µs) | nan, starts left unlocked | 4.73 | nan, starts left unlocked | at most 8 | model bench | model |
+| Supply ripple, 5 mV pp at 20 MHz (ps pp, estimate, tracking frozen) | 25.6 | 32.3 | 26.7 | | model bench | model |
+| Failed cases of the logic bench | 3 of 17 | | | at most 0 | logic bench | RTL and model |
 
-That CI run came before the loop bench's last change. The loop figures below come from a run of `.ci/run` on a
-clean clone of the commit that brought the change (84 minutes for the spec check, with a sweep of five other
-loop runs on the same machine for most of it). A run of `make loop` at tt before the last fix to the reference
-placement gave the same settling run; its run from lock started the ring 7.6 ps early against the locked
-phase and gave 2.81 ps, -39.6 dBc and 1.48 mW.
+The loop bench ran in the same CI run. Its settling run uses the behavioural ring and divider with the
+transistor injection and detector path and the logic in d_cosim. The correction curve and the run from lock
+are on transistors.
 
-| Loop figure | tt | ss | Limit | Run | Source |
-|---|---|---|---|---|---|
-| Phase within 5 ps of its final value, after the first injection (ns) | 24 | 84 | at most 400 | loop bench, settling run | behavioural ring and divider, transistor injection and detector path |
-| Start phase against the final phase (ps) | 59.3 | 54.9 | 60 wanted | loop bench, settling run | same |
-| Logic's lock flag asserted (ns from the start) | 538 (read from the `make loop` waveform of the same run) | asserted | | loop bench, settling run | same |
-| Fine code, preset and settled | 453, 456 | 558, 563 | | loop bench, settling run | same |
-| Model DIVCLK against the transistor divider's (ps) | 0.61 late | 0.47 late | | loop bench, settling run | same |
-| Reference cycles with 16 ring edges, run from lock | all 11 | all 11 | | transistor run from lock | transistors |
-| Ring at the first reference edge, against the locked phase (ps) | -0.98 | -0.67 | | transistor run from lock | transistors |
-| Drift a cycle after +10 and -10 LSB steps (ps) | 6.29 late, 1.37 early | 13.85 late, 1.93 late | | transistor run from lock | transistors |
-| Sign check after the +10 and -10 LSB steps | passed | failed | | transistor run from lock | transistors |
-| Drift a cycle, cycles 2 to 5 (ps) | 2.81 | 7.61 | at most 4 | transistor run from lock | transistors |
-| Reference spur, cycles 2 to 5 (dBc) | -39.0 | -31.1 | at most -35 | transistor run from lock | transistors |
-| Supply power of the analog blocks, cycles 2 to 5 (mW) | 1.48 | 1.07 | at most 6.5 | transistor run from lock | transistors |
+| Loop figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Core's zero-drift fine code, preset | 403, 407 | 496, 500 | no figure, the core probe found no operating point | | core probe | transistors |
+| Null (ps after REF), beta, lock range (ps), pulses 16 periods apart | 41.52, 0.530, 8.04 | 55.14, 0.542, 8.63 | | | correction curve | transistors |
+| Phase within 5 ps of its final value, after the first injection (ns) | 20 | 84 | | at most 400 | settling run | behavioural ring and divider |
+| Start phase against the final phase (ps) | 59.1 | 54.4 | | 60 wanted | settling run | same |
+| Settled fine code, and the code that the offset asks for | 411, 411.4 | 505, 495.7 (bench stopped) | | within 2 LSB | settling run and curve | same |
+| Detector offset in the settling run, phase after the pulse less the null (ps) | 2.85 | -0.14 | | | settling run and curve | same |
+| Reference cycles with 16 ring edges, run from lock | all | | | | run from lock | transistors |
+| Ring at the first reference edge, against the locked phase (ps) | -0.80 | | | | run from lock | transistors |
+| Drift a cycle after the +10 and -10 LSB steps (ps), sign check | 7.23 late, 0.50 early, passed | | | | run from lock | transistors |
+| Drift a cycle, cycles 2 to 5 (ps) | 3.64 | | | at most 4 | run from lock | transistors |
+| Reference spur, cycles 2 to 5 (dBc) | -36.8 | | | at most -35 | run from lock | transistors |
+| Supply power of the analog blocks, cycles 2 to 5 (mW) | 1.48 | | | at most 6.5 | run from lock | transistors |
+| Detector offset, phase after the pulse less the null (ps) | 3.12 | | | | run from lock | transistors |
+| Detector offset from the run's drift, D (1 - beta) / beta (ps) | 3.17 | | | | run from lock | transistors |
 
-At tt the loop now locks: the settling run pulls the phase in within 24 ns of the first injection and the
-logic asserts lock, and the run from lock on transistors keeps 16 ring edges in every cycle and passes the sign
-check. lock_typical and power are met there (power is set at tt alone). The settling run's model divider is
-corrected for the 7.20 ps that the bridges and the series resistor add to DIVCLK at the detector; without that
-the settling run balanced 10 LSB below the transistors (`doc/failures/settling-run-offset.md`). At ss the
-settling run locks too, but from its code the transistor ring still drifts late after the 10 LSB step down, so
-the sign check fails and the bench prints no lock time; the residual and spur there come from that code. At ff
-the divider-fit deck now runs (`doc/failures/loop-decks-ff.md`), but the settling run settles 13.9 LSB away
-from the code that the core and the detector offset ask for, and the bench stops there (below). The lock,
-residual and spur rows therefore stay open.
-
-A later loop bench run at tt (commit bc30329) and a run at ff up to the settled-code check (`LOOP_SETTLE_ONLY`,
-commit 0d59e53) gave these figures. The curve's figures come from transistors (ring, injection path and
-replicas in the injection bench's deck), the settling run's from the behavioural ring and divider with the
-transistor injection and detector path, and the rest from the transistor run from lock.
-
-| Loop figure | tt | ff | Run | Source |
-|---|---|---|---|---|
-| Core's zero-drift fine code, preset | 451, 455 | 513, 517 | core probe | transistors |
-| Null (ps after REF) and beta, pulses 16 periods apart at the zero-drift code | 41.757, 0.518 | 32.563, 0.512 | correction curve | transistors |
-| Lock range, weaker side (ps) | 6.94 | 6.18 | correction curve | transistors |
-| Settling run: lock time (ns), cycles run | 24, 166 | 24, 146 | settling run | behavioural ring and divider |
-| Settling run: phase before and after the pulse, against the null (ps) | 5.792, 2.534 | 4.163, 2.916 | settling run | same |
-| Settled fine code, and the code that the offset asks for | 458, 458.11 | 512, 525.88 (bench stopped) | settling run and curve | same |
-| Drift a cycle, cycles 2 to 5 (ps) | 3.60 | | run from lock | transistors |
-| Reference spur, cycles 2 to 5 (dBc) | -36.9 | | run from lock | transistors |
-| Supply power, cycles 2 to 5 (mW) | 1.48 | | run from lock | transistors |
-| Drift a cycle after the +10 and -10 LSB steps (ps) | 7.14 late, 0.62 early (sign check passed) | | run from lock | transistors |
-| Detector offset, phase after the pulse less the null (ps) | 2.547 | | run from lock | transistors |
-| Phase before the pulse less the null (ps) | 6.008 | | run from lock | transistors |
-| Detector offset from the drift, D (1 - beta) / beta (ps) | 3.302 (difference -0.75) | | run from lock | transistors |
-
-At tt the settling run now lands on 458, where the whole transistor loop of the design review settled (457
-and 458), and the run from lock drifts 3.60 ps a cycle, as that loop did (3.35 to 3.75 ps). The two readings of
-the offset agree within 0.75 ps. At ff the settling run corrects 1.25 ps a cycle with the ring 4.16 ps after the
-transistor null, which would mean a model beta of about 0.3 against the transistor curve's 0.51 if the model's
-null were the transistor's. The ring model keeps its fixed 150 fF node at every corner, and its beta and null
-are not fitted yet.
-The reasons, and every other row that is not met or not built, are in `signoff/pending`.
+At tt the settled code lands 0.4 LSB from the code that the transistor curve and the offset ask for, and the
+run from lock on transistors meets the residual, spur and power rows. Its two readings of the detector offset
+agree within 0.05 ps, and the model bench's offset at tt (3.57 ps) is 0.45 ps from them. At ss the settling run settles 9.3 LSB high, so the bench stops before
+the run from lock. The behavioural ring takes the injection with about 0.4 of the transistors' beta at its
+fixed 150 fF node (`doc/failures/ring-model-injection.md`), and a model that balances at a different phase
+settles at a different code. At ff the core probe had no operating point with either solver in this run.
+Since then a core deck whose operating point fails starts from its .ic with uic (checked on a 2 ns copy of
+that deck at ff, not yet through CI). The loop bench took 76 minutes of wall time at tt in this run.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -218,6 +198,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | loop, settling run to the lock flag and after | 1,696.9 at tt (166 cycles, 32 after the flag), 1,486.3 at ff (146 cycles, 8 after the flag) | same runs, four to five other simulations on the machine |
 | loop, run from lock (14 ns free, then 12 reference cycles, KLU) | 988 at tt | loop bench at tt (commit bc30329) |
 | loop, whole bench | 61.7 minutes of wall time at tt | same run |
+| loop, whole bench, unit-cell ring and arming divider | 76 minutes of wall time at tt (settling run 1,478, run from lock 1,062, correction curve 709), 58 at ss (stopped at the settled-code check) | CI run named under Results, beside the other benches |
 
 The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last six
 were measured it cost about 19 s (399 s for 20 ns), so the two sets do not compare directly. There the whole loop bench at tt (code search, core probe, model fit,
@@ -355,15 +336,16 @@ bench's table below.
 The logic bench (`signoff sim signoff/alginjectclock.toml logic`, or `make logic`) runs cocotb with Icarus on
 `rtl/ilcm_ctrl.sv`. cocotb drives clk_ref at 250 MHz and makes div_clk and early from the model's plant every
 cycle, at the edge times the plant gives. The plant's divider keeps DIVCLK low through the reload edge, as the
-transistor divider's arming latch does. The bench prints each case and `failures = N`. In the CI run named under Results, 3 of its 17
-cases failed:
+transistor divider's arming latch does. The bench prints each case and `failures = N`. On the parameter files of `make model-params` at
+tt, ss and ff on the merged blocks, 3 of its 17 cases failed (`signoff sim signoff/alginjectclock.toml
+logic`, run after the CI run named under Results):
 
 | Case | Result |
 |---|---|
 | tracking_port (manual start at tt, N = 16, port against RTL every cycle, register reads) | pass: lock at cycle 146, no mismatch |
-| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass: no mismatch (lock at tt and ss, none at ff) |
+| calibration_port (automatic start at tt N = 16, ss N = 13, ff N = 18, port against RTL every cycle) | pass: no mismatch, lock at every corner |
 | dr5_starts (manual starts at ±4 LSB and ±60 ps, lock within 150 cycles of INJ_EN, no lol for 300 cycles) | pass |
-| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail at tt (N = 17, lol at cycle 1085, slowest lock 5.13 µs) and ff (every ratio), pass at ss (slowest 4.72 µs) |
+| cold_start_tt, cold_start_ss, cold_start_ff (N = 12 to 18, lock within 8 µs) | fail at tt (N = 17, lol at cycle 1085, slowest lock 5.13 µs) and ff (N = 12 and 15, slowest lock 5.76 µs), pass at ss (slowest 4.72 µs) |
 | cal_fail_unreachable (ring at most 2.9 GHz, N = 12) | pass: cal_fail at cycle 1522, no lock |
 | dr6_ring_below_target (ss ring at most 4.4 GHz, N = 18) | pass: cal_fail at cycle 1522, no lock |
 | dr6_ss_n18, dr6_ff_n12 | pass at ss (4.48 µs), fail at ff |
@@ -374,12 +356,10 @@ cases failed:
 | dr4_coarse (every ratio, corner and 4 window phases) | pass |
 | rtl_reset (`make test-rtl-reset`) | pass |
 
-These results come from the CI run named under Results, on the parameter files of `make model-params` at tt and
-ss on the merged blocks and, at ff, on the file of the earlier blocks, whose three-run detector offset was
--14.2 ps. The ff cases that fail all end their frames early of the null and lose lock on the weak early side
-of that file's correction curve. The ff file was made again on the merged blocks after the CI run
-(`make model-params CORNER=ff`), and the bench has not been run on it in CI. At tt one ratio (N = 17) ends its
-frames 0.65 ps early and raises lol (`doc/failures/cold-start-stranded-code.md`).
+The three misses are calibrated cold starts that end their frames 0.6 to 2.2 ps early of the null and
+then raise lol on the weak early side of the correction curve (N = 17 at tt, N = 12 and 15 at ff). In the CI
+run itself, whose ff file still came from the earlier blocks, the count was also 3, with every ff ratio
+unlocked (`doc/failures/cold-start-stranded-code.md`).
 
 ## Model bench
 
