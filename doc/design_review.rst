@@ -273,7 +273,8 @@ Findings
      - met: 6.8e-8, 2.1e-6 and 4.3e-6 ps at tt, ss and ff (CI), zero by symmetry. With the old loads
        the same deck gave 0.97, 1.17 and 0.88 ps, not the 2.79, 3.71 and 2.31 ps of the review's deck,
        so this load explains only about 1 ps of the loop's drift a cycle. The detector's balance
-       moved 0.8 to 1.0 ps later with the dummy (detector bench, tt, ss, ff).
+       moved 0.8 to 1.0 ps later with the dummy (detector bench, tt, ss, ff). The run from lock at tt
+       drifts 3.64 ps a cycle (CI), as before.
    * - RV11
      - high
      - The model's detector offset was assembled from three separate runs and sat 10.6 and 14.2 ps
@@ -283,10 +284,10 @@ Findings
        against the null of the correction curve at the loop's spacing. The run from lock prints the
        same offset (``offset_ps``) and the offset that its drift and beta imply.
      - Model bench offset at every corner. Loop bench run from lock at tt.
-     - open: the model bench gives +3.57, +4.28 and +3.46 ps at tt, ss and ff (CI, bracketed to
-       2.6, 1.6 and about 2.5 ps). The run from lock at tt before the blocks were merged gave 2.55 ps
-       as the phase after the pulse and 3.30 ps from its drift and beta, 0.75 ps apart. The two
-       benches have not yet been compared within 1 ps at every corner on one revision.
+     - met at tt, open at ss and ff: in CI the run from lock at tt gives 3.12 ps as the phase after
+       the pulse and 3.17 ps from its drift and beta, and the model bench 3.57 ps, within 0.5 ps of
+       both. The model bench gives +4.28 and +3.46 ps at ss and ff, but the loop bench made no run
+       from lock there (RV12), so the two are not compared at those corners.
    * - RV12
      - high
      - The settling run's ring model takes the injection more weakly than the transistor ring, so at
