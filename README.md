@@ -164,7 +164,7 @@ The whole bench took 61.7 minutes of wall time at tt (`signoff sim signoff/algin
 at commit bc30329, alongside four to five other simulations), against 80 minutes before. That run still had
 the correction curve in line and held the settling run 32 cycles after the lock flag. Running the curve beside
 the settling run and holding it 8 cycles take about 340 s and 245 s of CPU off the same run, which puts the
-bench at about 51 minutes at tt on that machine (estimate, not yet measured). The bench's limit stays at 110
+bench at about 51 minutes at tt on that machine (estimate, not yet measured). In the CI run named under Results, on the unit-cell ring and beside the other benches, it took 76 minutes at tt, so the 60-minute aim is not met. The bench's limit stays at 110
 minutes until a whole run of the bench as it stands has been timed at every corner. With every loop deck at a
 2 ps step the run from lock failed its sign check (`doc/failures/loop-runtime.md`), so the decks stay at 1 ps.
 
