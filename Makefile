@@ -100,17 +100,14 @@ slice:
 # WHOLE TRANSISTOR LOOP AT ONE CORNER
 # It takes about 95 minutes of CPU, beyond the loop bench's time-out, so signoff only writes the deck
 # from the bench's presets and ngspice runs it here. signoff's own verdict is ignored because the rows
-# of the loop bench have no figures in this mode; the deck and the log are checked instead. A KLU
-# operating point that fails is repeated with the sparse solver, as the bench does.
+# of the loop bench have no figures in this mode; the deck and the log are checked instead.
 WHOLE_NS  ?= 700
 WHOLE_OUT  = build/loop-whole/$(CORNER)
 
 loop-whole:
 	-LOOP_WHOLE_NS=$(WHOLE_NS) $(SIM) loop --corner $(CORNER) --out $(WHOLE_OUT)
 	deck=$$(find $(WHOLE_OUT) -name whole.sp | head -1); test -n "$$deck" || { echo "no whole loop deck"; exit 1; }; \
-	    whole=$$(dirname $$deck); (cd $$whole && $(NGSPICE) -b whole.sp > whole.log 2>&1; \
-	    if grep -q "Transient op failed" whole.log; then mv whole.log whole_klu.log; \
-	        $(NGSPICE) -b whole_sparse.sp > whole.log 2>&1; fi); \
+	    whole=$$(dirname $$deck); (cd $$whole && $(NGSPICE) -b whole.sp > whole.log 2>&1); \
 	    $(PYTHON) benches/loop.py --read-whole $$whole
 
 # DESIGN REVIEW DR1: START PHASES, RESULTS RECORDED IN doc/dr1_runs.csv

@@ -87,28 +87,27 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None):
     fields = dict(fields, root=ROOT, step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
                   logic_delay=LOGIC_DELAY)
     source = Template((BENCHES / template).read_text()).substitute(fields)
-    deck.write_text(source)
     wave.unlink(missing_ok=True)
 
+    def simulate(text):
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        return done, done.stdout + done.stderr
+
     before = cpu_seconds()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    done, text = simulate(source)
 
     # KLU's operating point of the whole core failed at ff (core probe at coarse 43, fine 582) where the
     # sparse solver's converges, so such a run is repeated once without KLU.
     if KLU in source and "Transient op failed" in text:
         (folder / f"{name}_klu.log").write_text(text)
-        deck.write_text(source.replace(KLU, SPARSE))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        text = done.stdout + done.stderr
+        done, text = simulate(source.replace(KLU, SPARSE))
 
     # With the unit-cell ring neither solver found the core's operating point at ff, so the run then starts
     # from the deck's .ic with uic. The decks run the core free for PROBE_NS before anything is read.
     if "Transient op failed" in text and re.search(r"(?m)^\.ic ", source):
         (folder / f"{name}_op.log").write_text(text)
-        deck.write_text(re.sub(r"(?m)^(\.tran [^\n]*)$", r"\1 uic", source))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        text = done.stdout + done.stderr
+        done, text = simulate(re.sub(r"(?m)^(\.tran [^\n]*)$", r"\1 uic", source))
     cpu_s = cpu_seconds() - before
     log.write_text(text)
 
@@ -487,9 +486,7 @@ def write_whole(coarse, preset, stop_s, header, netlist, folder, vdd):
                   dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO))
     fields = dict(header=header, netlist=netlist, ref_delay="2n", root=ROOT, step=f"{STEP_PS}p",
                   stop=f"{stop_s * 1e9:.4f}n", wave="whole.txt", logic_delay=LOGIC_DELAY)
-    source = Template((BENCHES / "loop_template.sp").read_text()).substitute(fields)
-    (whole / "whole.sp").write_text(source)
-    (whole / "whole_sparse.sp").write_text(source.replace(KLU, SPARSE))
+    (whole / "whole.sp").write_text(Template((BENCHES / "loop_template.sp").read_text()).substitute(fields))
     shutil.copyfile(Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit", whole / ".spiceinit")
     (whole / "whole.json").write_text(json.dumps(dict(vdd=vdd, stop_s=stop_s, coarse=coarse, preset=preset)))
     print(f"whole_stop_ns = {stop_s * 1e9:g}")

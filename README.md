@@ -153,7 +153,9 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
 
 Phases are those of the N2/N3 crossing that the divider counts, against REF's 50% crossing at the core.
 The decks of the whole core use KLU, and a run whose KLU operating point fails is repeated with the sparse
-solver. The settling deck keeps the sparse solver (`doc/failures/loop-decks-ff.md`).
+solver. Where that fails too (the core probe at ff on the unit-cell ring), the run starts from the deck's
+.ic with uic. The whole-loop deck of `make loop-whole` always starts with uic, since its operating point
+failed at ss with both solvers. The settling deck keeps the sparse solver (`doc/failures/loop-decks-ff.md`).
 
 `make loop-whole CORNER=ss` runs the whole transistor loop deck for 700 ns at one corner from the presets
 that the loop bench uses, and prints lock time, settled fine code, residual (final 32 cycles), spur and power

@@ -48,3 +48,4 @@ These notes record the design failures met while building the first loop, with t
 | tracking-bandwidth-tt.md | Loop model | The model on the measured tt parameters gives 2.14 MHz of tracking bandwidth against 2 MHz |
 | model-measured-table.md | Loop model | The lock-code search saw only the measured coarse codes, and a ripple slip stopped the model bench (fixed; the slip itself open) |
 | model-detector-offset.md | Model bench | The detector offset summed three partial runs and sat 10 ps early of the null, and the null came from pulses four periods apart |
+| ff-unit-cell-ring.md | Model, loop and divider benches | Four ff decks failed on the unit-cell ring: two start-ups without an operating point, a start-up PULSE edge and a divider free run too far off |
