@@ -160,8 +160,8 @@ Findings
      - SYNC only arms the divider. It is taken while REFB is low, and the counter reloads on the
        first N2 and N3 crossing after REFB rises, so the reference path picks the counted edge (RV3).
      - Divider bench (``divider_wrong_starts``, a project row).
-     - closed at N = 12, 16 and 18 at tt, ss and ff (see RV3). The SYNC delay is the kit flip-flop's
-       own, and routed delays have not been swept.
+     - closed at tt and ss, open at ff until CI (see RV3). The SYNC delay is the kit flip-flop's own,
+       and routed delays have not been swept.
    * - RV1
      - high
      - On its early side the injection holds at most 8.1, 8.5 and 6.1 ps of drift a reference cycle at
@@ -193,9 +193,10 @@ Findings
      - SYNC only arms the divider, and the reference edge that fires the injection reloads it.
      - Divider bench inside the whole core at N = 12, 16 and 18 with SYNC from a kit flip-flop on
        REFB, ring at 3.0, 4.0 and 4.5 GHz (``divider_wrong_starts``, at most 0).
-     - closed: 0 wrong starts of 3 at tt, ss and ff (``signoff sim`` of the divider bench at each
-       corner, 898 to 924 s of CPU). The clear is released 22.1, 36.5 and 15.3 ps ahead of the
-       reload crossing. The old divider, run once in the same deck at tt and N = 16, counted from
+     - open at ff until CI: 0 wrong starts of 3 at tt and ss in the CI run of the merged blocks (clear
+       released 22.4 and 31.6 ps ahead of the reload crossing). At ff that run stopped before its
+       starts (``doc/failures/ff-unit-cell-ring.md``); after the fix a single ``signoff sim`` of the
+       bench at ff gave 0 of 3, 15.6 ps ahead, which CI has not yet repeated. The old divider, run once in the same deck at tt and N = 16, counted from
        the crossing after the injected one. The bench makes one start a ratio, not several.
    * - RV4
      - high
