@@ -31,9 +31,10 @@ FINE_BITS, COARSE_BITS, RATIO_BITS = 10, 6, 5
 FINAL_CYCLES = 32
 HOLD_CYCLES = 8               # settling run kept going after the lock flag rose
 STEP_PS = 1.0                 # transistor decks
-# At 2 ps the settling run ended 7 LSB higher than at 1 ps with the same fitted model, because the
-# transistor detector path moves with the step, so the model decks keep the transistors' step.
-MODEL_STEP_PS = 1.0
+MODEL_STEP_PS = 1.0           # ring and divider fits, which clock the transistor divider
+# The settling deck's ring is a phase and does not move with the step. At ss it settled on the same code
+# at 1 ps and 2 ps, with the phase after injection 0.34 ps apart, at 0.6 of the CPU.
+SETTLE_STEP_PS = 2.0
 LOGIC_DELAY = "1p"            # 5 ps here stalled ngspice on a reference breakpoint; the code buffers add the real delay
 KLU = ".options method=trap klu"
 SPARSE = ".options method=trap"
@@ -46,8 +47,13 @@ FIT_RUNS = 3
 PERIOD_FIT_LIMIT = 1e-3
 SLOPE_FIT_LIMIT = 0.05
 PROBE_CYCLES = 6              # the free ring, then the first injection pulse
-PROBE_LOCK_CYCLES = 10        # six injected cycles close to within 0.2 ps, and the rest is extrapolated
-PROBE_LATE_S = 30e-12
+
+# RING PHASE MODEL
+WINDOW_S = 4e-12              # injection window, ahead of the correction domain
+HOLD_MARGIN_S = 2e-12
+SOURCE_EDGE_S = 15e-12        # REF source's edges, as in the curve's runs
+CURVE_END_PS = 1000.0         # the table is flat beyond the measured phases
+CURVE_ERROR_PS = 0.5
 
 # RUN IN LOCK
 PROBE_NS = 14.0              # free run of the core, for the bank nodes to settle
@@ -245,34 +251,17 @@ def off_grid(delay):
     return (np.round(delay * 1e12) + 0.4) * 1e-12
 
 
-def delay_for(phase_s, probe, vdd, probe_delay, locked_at=None):
+def delay_for(phase_s, probe, vdd, probe_delay, locked_at):
     """Reference delay that puts the free ring phase_s late against a locked phase at the first injection.
 
     Moving the reference leaves the free ring where it is, so the start error moves by minus that delay.
-    Without a locked phase the first pulse's centre stands in for it.
     """
     ref, ring = edges(probe, vdd, "v(n3)")
     first = injection_start(probe, vdd, ref)
-    if locked_at is None:
-        rise = measure.crossings(probe["time"], probe["v(pulse)"], vdd / 2, "rise")
-        fall = measure.crossings(probe["time"], probe["v(pulse)"], vdd / 2, "fall")
-        rise, fall = rise[rise > ref[first]], fall[fall > ref[first]]
-        if not rise.size or not fall.size:
-            raise SystemExit("loop: the probe run gave no injection pulse")
-        locked_at = (rise[0] + fall[0]) / 2 - ref[first]
     _, errors = measure.phase_errors(ref, ring, N_RATIO)
     shift = (errors[first - 1] - locked_at) - phase_s
     ring_period = T_REF / N_RATIO
     return off_grid(probe_delay + shift - ring_period * np.floor(shift / ring_period))
-
-
-def locked_phase(probe, vdd):
-    """The phase that a probe closes in on, extrapolated from its last three cycles."""
-    ref, ring = edges(probe, vdd, "v(n3)")
-    _, errors = measure.phase_errors(ref, ring, N_RATIO)
-    steps = np.diff(errors[-3:])
-    ratio = steps[1] / steps[0] if abs(steps[0]) > 1e-15 else 0.0
-    return errors[-1] + steps[1] * ratio / (1 - ratio) if 0 < ratio < 0.9 else errors[-1]
 
 
 def hold_lines(vdd, stop_s):
@@ -292,29 +281,38 @@ def hold_end(table, vdd):
     return rise[0] + HOLD_CYCLES * T_REF if rise.size else np.inf
 
 
-def pulse_phases(table, vdd, crossing, pulse, first, last):
-    """Phase before and after the pulses on reference edges first to last, from the N2/N3 crossing.
-
-    Each is extrapolated from the free crossings on its side of the pulse, as in the correction curve.
-    """
-    time = table["time"]
-    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
-    ring = measure.crossings(time, table[crossing[1]] - table[crossing[0]], 0.0, "rise")
-    rise = measure.crossings(time, table[pulse], vdd / 2, "rise")
-    fall = measure.crossings(time, table[pulse], vdd / 2, "fall")
+def reference_edges(table, vdd, first, last):
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
     edges = ref[first:last + 1]
     if edges.size != last + 1 - first:
         raise SystemExit(f"loop: {edges.size} reference edges where pulses {first} to {last} were expected")
+    return edges
+
+
+def pulse_aim(table, vdd, pulse, edges):
+    """Mean centre of the injection pulses after the reference edges, against those edges."""
+    time = table["time"]
+    rise = measure.crossings(time, table[pulse], vdd / 2, "rise")
+    fall = measure.crossings(time, table[pulse], vdd / 2, "fall")
     centres = []
     for edge in edges:
         after_rise, after_fall = rise[rise > edge], fall[fall > edge]
         if not after_rise.size or not after_fall.size or after_fall[0] < after_rise[0]:
             raise SystemExit(f"loop: no injection pulse after the reference edge at {edge:.4g} s")
         centres.append((after_rise[0] + after_fall[0]) / 2 - edge)
+    return float(np.mean(centres))
+
+
+def pulse_phases(table, vdd, crossing, edges, aim, guard=correction.GUARD):
+    """Phase before and after the injections on the given reference edges, from the N2/N3 crossing.
+
+    Each is extrapolated from the free crossings on its side of the injection, as in the correction curve,
+    with the crossings within guard ahead of a reference edge left out.
+    """
+    ring = measure.crossings(table["time"], table[crossing[1]] - table[crossing[0]], 0.0, "rise")
     # Only the gaps next to these pulses, because a line across an earlier pulse would bend.
-    ring = ring[(ring > edges[0] - T_REF + correction.RECOVER) & (ring < edges[-1] + T_REF - correction.GUARD)]
-    return modelfit.pulse_phases(edges, ring, T_REF / N_RATIO, float(np.mean(centres)), correction.RECOVER,
-                                 correction.GUARD)
+    ring = ring[(ring > edges[0] - T_REF + correction.RECOVER) & (ring < edges[-1] + T_REF - guard)]
+    return modelfit.pulse_phases(edges, ring, T_REF / N_RATIO, aim, correction.RECOVER, guard)
 
 
 def lock_offset(before, after, drift, null, beta):
@@ -334,64 +332,103 @@ def code_for_offset(fine_core, offset, beta, period_per_lsb):
     return fine_core + offset * beta / (1 - beta) / (N_RATIO * period_per_lsb)
 
 
-def settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder):
+def ring_phase_fields(line, curve, ref_delay):
+    """The settling deck's ring phase model: the period line, the transistor curve and its window.
+
+    The window closes where the correction domain opens, at the null less half a nominal period after
+    REF's crossing. REF crosses half its source's edge and the curve runs' lag after the source's delay.
+    """
+    nominal = T_REF / N_RATIO
+    domain_start = curve["null"] - nominal / 2
+    window_end = ref_delay + SOURCE_EDGE_S / 2 + curve["ref_lag"] + domain_start
+    window_phase = (window_end / nominal) % 1.0
+    # pwl needs rising phases, so repeated phases take their mean correction
+    phase, index = np.unique(np.asarray(curve["phase"]) * 1e12, return_inverse=True)
+    removed = np.bincount(index, np.asarray(curve["correction"]) * 1e12) / np.bincount(index)
+    points = [(-CURVE_END_PS, removed[0])] + list(zip(phase, removed)) + [(CURVE_END_PS, removed[-1])]
+    return dict(nominal_ps=f"{nominal * 1e12:.6f}", period_center_ps=f"{line['period_center'] * 1e12:.6f}",
+                period_per_lsb_ps=f"{line['period_per_lsb'] * 1e12:.8f}", fine_center=line["fine_center"],
+                domain_start_ps=f"{domain_start * 1e12:.6f}", window_phase=f"{window_phase:.9f}",
+                correction_table=", ".join(f"{x:.4f},{y:.4f}" for x, y in points),
+                window_ps=f"{WINDOW_S * 1e12:g}", window_start=f"{(window_end - WINDOW_S) * 1e12:.4f}p",
+                window_flat=f"{(WINDOW_S - 1e-12) * 1e12:g}p",
+                hold_start=f"{(window_end - WINDOW_S - HOLD_MARGIN_S) * 1e12:.4f}p",
+                hold_flat=f"{(WINDOW_S + 2 * HOLD_MARGIN_S - 1e-12) * 1e12:g}p")
+
+
+def model_curve_error(before, after, curve):
+    """Largest distance of the phases after injection from what the curve gives at the phases before."""
+    order = np.argsort(curve["phase"])
+    expected = before - np.interp(before, curve["phase"][order], curve["correction"][order])
+    return float(np.max(np.abs(np.asarray(after) - expected)))
+
+
+def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder):
     def image(model_tcq_s):
         compile_image(folder, "settle_cosim", ["benches/settle_cosim.sv", "benches/ilcm_cosim.sv",
                                                "benches/divider_model.sv", "rtl/ilcm_ctrl.sv"],
                       dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO,
                            DIVIDER_TCQ_PS=f"{model_tcq_s * 1e12:.2f}"))
 
-    image(tcq_s)
-    fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
-                  **model_fields(model))
-    vdd = float(environment("SIGNOFF_VDD"))
+    def fields(delay, run_lines="run"):
+        return dict(header=header, netlist=netlist, ref_delay=f"{delay * 1e12:.4f}p", run_lines=run_lines,
+                    **ring_phase_fields(line, curve, delay))
 
-    # START PHASE
-    # A short probe finds the pulse centre, and a second one, started a little late against it where the
-    # pulse pulls hardest, closes in on the locked phase that the start error is taken from.
-    pulse_delay = off_grid(2e-9)
-    fields["run_lines"] = "run"
-    pulse_probe, probe0_cpu_s = run(folder, "settle_probe0", "settle_template.sp",
-                                    dict(fields, ref_delay=f"{pulse_delay * 1e12:.4f}p"),
-                                    pulse_delay + PROBE_CYCLES * T_REF, MODEL_STEP_PS)
+    image(tcq_s)
+    vdd = float(environment("SIGNOFF_VDD"))
 
     # DIVIDER PATH
     # The bridges out of the logic and the series resistor add their own delay to DIVCLK at the detector,
     # which the transistor divider does not have, so the model's clock-to-output gives it back.
-    bridges_s = divider_delay(pulse_probe, vdd, pulse_delay + 2.5 * T_REF, "the first probe") - tcq_s
+    probe_delay = off_grid(2e-9)
+    probe, probe_cpu_s = run(folder, "settle_probe", "settle_template.sp", fields(probe_delay),
+                             probe_delay + PROBE_CYCLES * T_REF, SETTLE_STEP_PS)
+    bridges_s = divider_delay(probe, vdd, probe_delay + 2.5 * T_REF, "the probe") - tcq_s
     image(tcq_s - bridges_s)
-    lock_delay = delay_for(PROBE_LATE_S, pulse_probe, vdd, pulse_delay)
-    lock_probe, probe1_cpu_s = run(folder, "settle_probe1", "settle_template.sp",
-                                   dict(fields, ref_delay=f"{lock_delay * 1e12:.4f}p"),
-                                   lock_delay + PROBE_LOCK_CYCLES * T_REF, MODEL_STEP_PS)
-    delay = delay_for(phase_ps * 1e-12, lock_probe, vdd, lock_delay, locked_phase(lock_probe, vdd))
+
+    # START PHASE
+    # The free ring is placed phase_ps late of the null at the first injection.
+    delay = delay_for(phase_ps * 1e-12, probe, vdd, probe_delay, curve["null"])
 
     # RUN TO LOCK
     # The run ends HOLD_CYCLES cycles after the lock flag rises. The flag needs 64 cycles within 4 LSB,
     # so the final cycles that set the phase and the settled code lie in that window. Without the flag the
     # run goes on to its full length and fails below.
     stop_s = delay + cycles * T_REF
-    table, cpu_s = run(folder, "settle", "settle_template.sp",
-                       dict(fields, ref_delay=f"{delay * 1e12:.4f}p", run_lines=hold_lines(vdd, stop_s)),
-                       stop_s, MODEL_STEP_PS, end_s=lambda table: hold_end(table, vdd))
+    table, cpu_s = run(folder, "settle", "settle_template.sp", fields(delay, hold_lines(vdd, stop_s)),
+                       stop_s, SETTLE_STEP_PS, end_s=lambda table: hold_end(table, vdd))
 
     ref, ring = edges(table, vdd, "v(n3)")
     first = injection_start(table, vdd, ref)
     _, errors = measure.phase_errors(ref, ring, N_RATIO)
     final_phase = errors[-FINAL_CYCLES:].mean()
-    before, after = pulse_phases(table, vdd, ("v(n2)", "v(n3)"), "v(pulse)", ref.size - FINAL_CYCLES - 1, ref.size - 2)
+    # The model moves the ring ahead of each reference edge, so the crossings there are left out.
+    window_lead = T_REF / N_RATIO / 2 - curve["null"] + WINDOW_S + HOLD_MARGIN_S
+    guard = window_lead + correction.GUARD
+    before, after = pulse_phases(table, vdd, ("v(n2)", "v(n3)"),
+                                 reference_edges(table, vdd, ref.size - FINAL_CYCLES - 1, ref.size - 2),
+                                 curve["null"], guard)
+
+    # MODEL AGAINST THE CURVE
+    # Every injected cycle after the first, against the transistor curve at its phase before injection.
+    every_before, every_after = pulse_phases(table, vdd, ("v(n2)", "v(n3)"),
+                                             reference_edges(table, vdd, first + 1, ref.size - 2), curve["null"],
+                                             guard)
+    curve_error = model_curve_error(every_before, every_after, curve)
     try:
         lock_ns = (measure.lock_time(ref, ring, N_RATIO, 5e-12, FINAL_CYCLES) - ref[first]) * 1e9
     except ValueError:
         lock_ns = None  # the ring never stays within 5 ps of its final phase
+    reference_lag = ref[0] - delay
     return dict(lock_ns=lock_ns, bridges_ps=bridges_s * 1e12,
                 divider_fit_ps=(divider_delay(table, vdd, 0.0, "the settling run") - tcq_s) * 1e12,
                 start_phase_ps=wrapped(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
-                locked_phase=final_phase, ref_lag=ref[0] - delay, phase_before=float(np.mean(before)),
-                phase_after=float(np.mean(after)), cycles=ref.size - 1, settle_cpu_s=cpu_s,
-                settle_probes_cpu_s=probe0_cpu_s + probe1_cpu_s), table
+                locked_phase=final_phase, ref_lag=reference_lag,
+                curve_error_ps=curve_error * 1e12, window_error_ps=(reference_lag - SOURCE_EDGE_S / 2 - curve["ref_lag"]) * 1e12,
+                phase_before=float(np.mean(before)), phase_after=float(np.mean(after)), cycles=ref.size - 1,
+                settle_cpu_s=cpu_s, settle_probes_cpu_s=probe_cpu_s), table
 
 
 # TEN CYCLES ON TRANSISTORS
@@ -418,11 +455,11 @@ def controls(coarse, fine, vdd, ref_delay):
 
 
 def core_probe(coarse, fine, header, netlist, folder, vdd, name):
-    """The whole transistor core running free at one code. Returns its last crossings of N3."""
+    """The whole transistor core running free at one code. Returns its N2/N3 crossings."""
     probe, cpu_s = run(folder, name, "inlock_template.sp",
                        dict(header=header, netlist=netlist, ref_delay="1u", controls=controls(coarse, fine, vdd, 1e-6)),
                        PROBE_NS * 1e-9)
-    ring = measure.crossings(probe["time"], probe["v(xcore.n3)"], vdd / 2, "rise")
+    ring = measure.crossings(probe["time"], probe["v(xcore.n3)"] - probe["v(xcore.n2)"], 0.0, "rise")
     if ring.size < PERIODS_AVERAGED + 2:
         raise SystemExit(f"loop: the transistor ring did not start in {name}")
     return ring, cpu_s
@@ -454,8 +491,9 @@ def in_lock(coarse, fine, locked_phase, ref_lag, model, curve, header, netlist, 
     window = slice(SETTLED.start, SETTLED.stop)
 
     # DETECTOR OFFSET
-    before, after = pulse_phases(table, vdd, ("v(xcore.n2)", "v(xcore.n3)"), "v(xcore.pulse)", SETTLED.start,
-                                 SETTLED.stop - 1)
+    pulses = reference_edges(table, vdd, SETTLED.start, SETTLED.stop - 1)
+    before, after = pulse_phases(table, vdd, ("v(xcore.n2)", "v(xcore.n3)"), pulses,
+                                 pulse_aim(table, vdd, "v(xcore.pulse)", pulses))
     crossing = measure.crossings(time, table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
     offset = lock_offset(before, after, measure.drift_per_period(ref, crossing, N_RATIO)[window], curve["null"],
                          curve["beta"])
@@ -552,23 +590,26 @@ def main():
         print(f"slice_ns = {slice_s * 1e9:g}\nslice_cpu_s = {cpu_s:.1f}")
         return
 
-    # CORE PERIOD AND ZERO-DRIFT CODE
-    line = period_line(ring, coarse, fine, header, netlist, folder, vdd)
-    fine_core = fine + int(np.round((T_REF / N_RATIO - line["period_center"]) / line["period_per_lsb"]))
-    preset = fine_core + PRESET_OFFSET_LSB
-    print(f"core_period_ps = {line['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\nfine_preset = {preset}")
-    print(f"probe_cpu_s = {line['probe_cpu_s']:.1f}")
-    if os.environ.get("LOOP_WHOLE_NS"):
-        write_whole(coarse, preset, float(os.environ["LOOP_WHOLE_NS"]) * 1e-9, header, netlist, folder, vdd)
-        return
-
     # CORRECTION CURVE, IN A SECOND PROCESS
-    # At the core's zero-drift code, one pulse a reference cycle. At tt the settled code came 7 LSB higher,
-    # about 0.17 ps of ring period. The curve needs no model, so it runs alongside the fits and the
-    # settling run, and the bench uses two cores meanwhile.
+    # One pulse a reference cycle, at the ring bench's code for 4.0 GHz, where the curve deck's own ring
+    # runs 16 periods a reference cycle as the core does at its settled code. The curve needs no model, so it
+    # runs alongside the core probe and the fits, and the bench uses two cores meanwhile. The settling run's
+    # ring takes its injection from this curve.
+    whole_ns = os.environ.get("LOOP_WHOLE_NS")
     with ProcessPoolExecutor(max_workers=1) as pool:
-        pending = pool.submit(correction.correction_curve, header, netlist, folder / "correction", (coarse, fine_core),
-                              vdd)
+        pending = None if whole_ns else pool.submit(correction.correction_curve, header, netlist,
+                                                    folder / "correction", (coarse, fine), vdd)
+
+        # CORE PERIOD AND ZERO-DRIFT CODE
+        line = period_line(ring, coarse, fine, header, netlist, folder, vdd)
+        fine_core = fine + int(np.round((T_REF / N_RATIO - line["period_center"]) / line["period_per_lsb"]))
+        preset = fine_core + PRESET_OFFSET_LSB
+        print(f"core_period_ps = {line['period_center'] * 1e12:.3f}\nfine_core_4g = {fine_core}\n"
+              f"fine_preset = {preset}")
+        print(f"probe_cpu_s = {line['probe_cpu_s']:.1f}")
+        if whole_ns:
+            write_whole(coarse, preset, float(whole_ns) * 1e-9, header, netlist, folder, vdd)
+            return
 
         # MODELS FITTED AT THIS CORNER
         started = cpu_seconds()
@@ -581,9 +622,10 @@ def main():
             raise SystemExit("loop: the ring model does not reproduce the transistor ring's period or slope")
         print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}\nfit_cpu_s = {cpu_seconds() - started:.1f}")
 
-        # SETTLING RUN
-        settled, _ = settle(model, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
         curve = pending.result()
+
+    # SETTLING RUN
+    settled, _ = settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
 
     print(f"null_ps = {curve['null'] * 1e12:.3f}\nbeta_16 = {curve['beta']:.4f}")
     print(f"lock_range_ps = {curve['lock_range'] * 1e12:.3f}\ncorrection_cpu_s = {curve['cpu_s']:.1f}")
@@ -591,6 +633,10 @@ def main():
     print(f"start_phase_ps = {settled['start_phase_ps']:.2f}\nsettle_cycles = {settled['cycles']}")
     print(f"settle_cpu_s = {settled['settle_cpu_s']:.1f}\nsettle_probes_cpu_s = {settled['settle_probes_cpu_s']:.1f}")
     print(f"divider_bridges_ps = {settled['bridges_ps']:.2f}\ndivider_fit_ps = {settled['divider_fit_ps']:.2f}")
+    print(f"settle_window_error_ps = {settled['window_error_ps']:.3f}\n"
+          f"settle_curve_error_ps = {settled['curve_error_ps']:.3f}")
+    if settled["curve_error_ps"] > CURVE_ERROR_PS:
+        raise SystemExit("loop: the settling run's ring does not take the injection as the transistor curve gives it")
     if settled["lock_ns"] is None:
         raise SystemExit("loop: the ring's phase never settled in the settling run")
     if settled["lock_flag"] != 1:

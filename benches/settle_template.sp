@@ -1,8 +1,7 @@
-settling run: behavioural ring and divider, transistor injection and detector path, ilcm_ctrl in d_cosim
+settling run: ring and divider in the phase domain, transistor reference and detector path, ilcm_ctrl in d_cosim
 
 .include $header
 .include $netlist
-.include $root/benches/ring_model.sp
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -12,17 +11,40 @@ Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p 1.985n 4n)
 Rref ref_src ref {100*rscale}
 
-* INJECTION PATH
+* REFERENCE BUFFER
 Xrefbuf ref refb vdd 0 refbuf
-Xinjbuf inj_en inj_en_b vdd 0 codebuf
-Xpulse refb inj_en_b pulse vdd 0 pulsegen
-Xinj n2 n3 pulse n1 0 injsw
 
-* RING MODEL
-Xring n1 n2 n3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vdd 0 ring_model
-+ period_center=$period_center period_per_lsb=$period_per_lsb fine_center=$fine_center
-+ cnode={$cnode*cscale} idrive=$idrive
-Cclk n1 0 {$clkbuf_load*cscale}
+* RING PHASE
+* The ring is a phase in periods of the nominal ring (a sixteenth of the reference period), less the
+* time over that period. The period line moves it between injections, and each injection advances it
+* by the transistor curve's correction of the first crossing after the window start (null less half a
+* period), as in the loop model.
+Bcode code 0 V = u(v(fine0)-v(vdd)/2) + 2*u(v(fine1)-v(vdd)/2) + 4*u(v(fine2)-v(vdd)/2)
++ + 8*u(v(fine3)-v(vdd)/2) + 16*u(v(fine4)-v(vdd)/2) + 32*u(v(fine5)-v(vdd)/2)
++ + 64*u(v(fine6)-v(vdd)/2) + 128*u(v(fine7)-v(vdd)/2) + 256*u(v(fine8)-v(vdd)/2)
++ + 512*u(v(fine9)-v(vdd)/2)
+Bperiod period 0 V = $period_center_ps + $period_per_lsb_ps*(v(code) - $fine_center)
+Bdomain domain 0 V = $domain_start_ps + (1 - (v(held) + $window_phase - floor(v(held) + $window_phase)))*v(period)
+Bcorrection correction 0 V = pwl(v(domain), $correction_table)
+
+* The run source keeps the phase still in the operating point, where its capacitor has no other path.
+Vrun run 0 pwl(0 0 1p 1)
+Bphase 0 phase I = v(run)*(1e12/v(period) - 1e12/$nominal_ps)
++ + v(gate)*u(v(inj_en) - v(vdd)/2)*v(correction)/v(period)*1e12/$window_ps
+Cphase phase 0 1
+Rphase phase 0 1e15
+
+* The correction is looked up from the phase held at the window's start, because the window moves it.
+Bheld 0 held I = 2e11*(v(phase) - v(held))*(1 - v(hold))
+Cheld held 0 1
+Rheld held 0 1e15
+Vgate gate 0 pulse(0 1 $window_start 1p 1p $window_flat 4n)
+Vhold hold 0 pulse(0 1 $hold_start 1p 1p $hold_flat 4n)
+
+* Ring nodes for the divider and the measurements, crossing where the phase is a whole period.
+Btheta theta 0 V = time*1e12/$nominal_ps + v(phase)
+Bn3 n3 0 V = v(vdd)/2*(1 + 0.9*sin(2*pi*v(theta)))
+Bn2 n2 0 V = v(vdd)/2*(1 - 0.9*sin(2*pi*v(theta)))
 
 * DETECTOR PATH
 Xrep refb dref vdd 0 pulsereplica
@@ -55,20 +77,17 @@ Rdivclk divclk_logic divclk {1k*rscale}
 Rdivclkb divclkb_logic divclkb {1k*rscale}
 Rinj_en inj_en_logic inj_en {1k*rscale}
 
-* START
-.ic v(n1)={vdd} v(n2)=0 v(n3)={vdd/2}
-
 .options method=trap
 .tran $step $stop 0 $step
 
 .control
 set num_threads=1
-save v(ref) v(n2) v(n3) v(pulse) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
+save v(ref) v(n2) v(n3) v(gate) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
 $run_lines
 set wr_singlescale
 set wr_vecnames
-wrdata $wave v(ref) v(n2) v(n3) v(pulse) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
+wrdata $wave v(ref) v(n2) v(n3) v(gate) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
 echo loop_run_complete
 .endc

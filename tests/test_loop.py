@@ -54,25 +54,82 @@ def locked_table(after_ps, drift_ps, pulses=8, centre_ps=45.0):
     return table
 
 
+def phases(table, guard=loop.correction.GUARD):
+    edges = loop.reference_edges(table, VDD, 2, 5)
+    return loop.pulse_phases(table, VDD, ("v(n2)", "v(n3)"), edges, loop.pulse_aim(table, VDD, "v(pulse)", edges),
+                             guard)
+
+
 @pytest.mark.parametrize("after_ps, drift_ps", [(3.0, 2.0), (-1.5, 4.0)])
 def test_pulse_phases_in_lock(after_ps, drift_ps):
-    table = locked_table(after_ps, drift_ps)
-    before, after = loop.pulse_phases(table, VDD, ("v(n2)", "v(n3)"), "v(pulse)", 2, 5)
+    before, after = phases(locked_table(after_ps, drift_ps))
     assert before.size == after.size == 4
     assert np.allclose(before, (after_ps + drift_ps) * 1e-12, atol=0.02e-12)
     assert np.allclose(after, after_ps * 1e-12, atol=0.02e-12)
+
+
+def test_pulse_phases_with_a_wide_guard():
+    # the settling run leaves out the crossings up to 140 ps ahead of each edge
+    before, after = phases(locked_table(3.0, 2.0), guard=140e-12)
+    assert np.allclose(before, 5e-12, atol=0.02e-12)
+    assert np.allclose(after, 3e-12, atol=0.02e-12)
+
+
+def test_pulse_aim():
+    table = locked_table(3.0, 2.0, centre_ps=45.0)
+    assert loop.pulse_aim(table, VDD, "v(pulse)", loop.reference_edges(table, VDD, 2, 5)) == pytest.approx(
+        45e-12, abs=0.05e-12)
 
 
 def test_pulse_phases_needs_pulses():
     table = locked_table(3.0, 2.0)
     table["v(pulse)"] = np.zeros_like(table["time"])
     with pytest.raises(SystemExit):
-        loop.pulse_phases(table, VDD, ("v(n2)", "v(n3)"), "v(pulse)", 2, 5)
+        phases(table)
 
 
 def test_pulse_phases_needs_the_edges():
     with pytest.raises(SystemExit):
-        loop.pulse_phases(locked_table(3.0, 2.0, pulses=4), VDD, ("v(n2)", "v(n3)"), "v(pulse)", 2, 5)
+        phases(locked_table(3.0, 2.0, pulses=4))
+
+
+# RING PHASE MODEL
+
+def curve(null=40e-12, beta=0.5):
+    phase = null + np.linspace(-60e-12, 40e-12, 11)
+    return dict(phase=phase, correction=beta * (phase - null), null=null, ref_lag=1e-12)
+
+
+def test_ring_phase_window():
+    # REF crosses at 2 ns + 7.5 ps + 1 ps, the domain opens 85 ps before the null's 40 ps
+    fields = loop.ring_phase_fields(dict(period_center=251e-12, period_per_lsb=30e-15, fine_center=480), curve(),
+                                    2e-9)
+    window_end = 2e-9 + 8.5e-12 - 85e-12
+    assert fields["domain_start_ps"] == "-85.000000"
+    assert float(fields["window_start"].rstrip("p")) == pytest.approx((window_end - 4e-12) * 1e12)
+    assert float(fields["hold_start"].rstrip("p")) == pytest.approx((window_end - 6e-12) * 1e12)
+    assert float(fields["window_phase"]) == pytest.approx((window_end / 250e-12) % 1.0)
+
+
+def test_ring_phase_table_is_flat_outside():
+    points = [float(x) for x in loop.ring_phase_fields(
+        dict(period_center=250e-12, period_per_lsb=30e-15, fine_center=480), curve(), 2e-9)["correction_table"]
+        .split(",")]
+    x, y = points[0::2], points[1::2]
+    assert x[0] == -loop.CURVE_END_PS and x[-1] == loop.CURVE_END_PS
+    assert y[0] == pytest.approx(-30.0) and y[1] == pytest.approx(-30.0)
+    assert y[-1] == pytest.approx(20.0) and y[-2] == pytest.approx(20.0)
+    assert all(b > a for a, b in zip(x, x[1:]))
+
+
+def test_model_curve_error():
+    measured = curve()
+    before = np.array([30e-12, 45e-12])
+    exact = before - 0.5 * (before - 40e-12)
+    assert loop.model_curve_error(before, exact, measured) == pytest.approx(0.0, abs=1e-18)
+    # a correction of the wrong sign or twice the size is caught
+    assert loop.model_curve_error(before, before + 0.5 * (before - 40e-12), measured) == pytest.approx(10e-12)
+    assert loop.model_curve_error(before, before - (before - 40e-12), measured) == pytest.approx(5e-12)
 
 
 # OFFSET AND CODE

@@ -120,23 +120,25 @@ A 1 ns slice of the whole transistor loop deck (about 540 BSIM-CMG devices with 
 36 s of CPU (`make slice`, tt), of which about 24 s is the operating point, and its transient costs about 11 s of CPU per
 simulated ns. 180 reference cycles would take over two hours a corner, so the loop bench uses the two-run form:
 
-- The settling run keeps refbuf, the pulse generator, the injection switch, the pulse and flop replicas and
-  the detector on transistors, with ilcm_ctrl in d_cosim, and replaces the ring and the divider with
-  behavioural models fitted at the corner. The code search bisects the coarse code as the sequencer does and
-  reads the fine code off the line of the period through two ring-bench runs. The ring model's slope against the fine code comes from the ring
-  bench at the codes for 4.0 GHz and 64 LSB either side, and its period from the whole transistor core running
-  free for 14 ns at those codes (with the loaded ring bench the two differ by about 0.03 ps a period at tt). Its drive and
-  slope are then corrected by free runs of the model at the run's own 1 ps step, and the bench stops if the
-  period is off by more than 0.1% or the slope by more than 5%. The divider model
-  uses the clock-to-output of the transistor divider clocked by the ring model, less the delay that the
-  bridges out of the logic and the 1 kohm series resistor add at the detector, which the first short probe
-  of the settling deck measures. It starts from codes 4 LSB off with a 60 ps phase error and
-  runs until 8 reference cycles after the logic's lock flag rises, or 180 cycles without it. Lock time is read
-  from its waveforms (every later reference cycle has 16 ring cycles and a phase error within 5 ps of the mean
-  of the final 32), and the lock flag must be asserted by the end.
-- The correction curve of the transistor ring (`benches/correction.py`, pulses 16 ring periods apart) is
-  measured at the core's zero-drift code in a second process while the models are fitted and the settling
-  run goes on, so the bench uses two cores for that time.
+- The code search bisects the coarse code as the sequencer does and reads the fine code off the line of the
+  period through two ring-bench runs. The correction curve of the transistor ring (`benches/correction.py`,
+  pulses 16 ring periods apart) is then measured at those codes, where the curve deck's own ring runs 16
+  periods a reference cycle, in a second process. Meanwhile the whole transistor core runs free for 14 ns at
+  the same codes (the core probe), which gives the period and the core's zero-drift code, and the divider is
+  fitted, so the bench uses two cores for that time.
+- The settling run keeps refbuf, the pulse and flop replicas and the detector on transistors, with ilcm_ctrl
+  in d_cosim. The ring and the divider are models. The ring is a phase in the deck: between injections it
+  runs at the period line (the core probe's period, and the ring bench's slope at the codes for 4.0 GHz and
+  64 LSB either side), and at each reference edge it takes the transistor curve's correction, looked up at
+  the phase of its first crossing after the null less half a period, as the loop model does. Beta, the null
+  and the lock range are then the curve's own at every corner, and the bench stops when a settled cycle's
+  phase after injection is more than 0.5 ps from what the curve gives at its phase before. The divider model
+  uses the clock-to-output of the transistor divider (fitted on a behavioural ring at 1 ps), less the delay
+  that the bridges out of the logic and the 1 kohm series resistor add at the detector, which a short probe
+  of the settling deck measures. It starts from codes 4 LSB off with a 60 ps phase error against the null and
+  runs at a 2 ps step until 8 reference cycles after the logic's lock flag rises, or 180 cycles without it.
+  Lock time is read from its waveforms (every later reference cycle has 16 ring cycles and a phase error
+  within 5 ps of the mean of the final 32), and the lock flag must be asserted by the end.
 - Before the run from lock, the settled code is checked against the code that the detector offset asks for.
   The offset is the settling run's phase after the pulse, over its final 32 cycles, less the transistor
   curve's null. With the curve's beta it gives a drift D = t_os beta / (1 - beta) a cycle, and the expected
@@ -156,6 +158,9 @@ The decks of the whole core use KLU, and a run whose KLU operating point fails i
 solver. Where that fails too (the core probe at ff on the unit-cell ring), the run starts from the deck's
 .ic with uic. The whole-loop deck of `make loop-whole` always starts with uic, since its operating point
 failed at ss with both solvers. The settling deck keeps the sparse solver (`doc/failures/loop-decks-ff.md`).
+At ss the settling run settled on the same code at 1 ps and 2 ps, with its phase after injection 0.34 ps
+apart, and the 2 ps run took 768 s of CPU against 1,296 s (settling decks of this revision outside signoff,
+on the ss netlist and curve of the CI run named under Results).
 
 `make loop-whole CORNER=ss` runs the whole transistor loop deck for 700 ns at one corner from the presets
 that the loop bench uses, and prints lock time, settled fine code, residual (final 32 cycles), spur and power
