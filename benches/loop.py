@@ -31,7 +31,6 @@ FINE_BITS, COARSE_BITS, RATIO_BITS = 10, 6, 5
 FINAL_CYCLES = 32
 HOLD_CYCLES = 8               # settling run kept going after the lock flag rose
 STEP_PS = 1.0                 # transistor decks
-MODEL_STEP_PS = 1.0           # ring and divider fits, which clock the transistor divider
 # The settling deck's ring is a phase and does not move with the step. At ss it settled on the same code
 # at 1 ps and 2 ps, with the phase after injection 0.34 ps apart, at 0.6 of the CPU.
 SETTLE_STEP_PS = 2.0
@@ -41,11 +40,6 @@ SPARSE = ".options method=trap"
 
 # RING AND DIVIDER MODELS
 FIT_SPAN_LSB = 64
-NODE_CAPACITANCE_F = 150e-15  # ring node at 4 GHz, banks included
-CLKBUF_LOAD_F = 0.7e-15
-FIT_RUNS = 3
-PERIOD_FIT_LIMIT = 1e-3
-SLOPE_FIT_LIMIT = 0.05
 PROBE_CYCLES = 6              # the free ring, then the first injection pulse
 
 # RING PHASE MODEL
@@ -57,6 +51,7 @@ CURVE_ERROR_PS = 0.5
 
 # RUN IN LOCK
 PROBE_NS = 14.0              # free run of the core, for the bank nodes to settle
+PROBE_REF_S = 4.5e-9          # the core probe's divider counts from here, two DIVCLK edges before its end
 PERIODS_AVERAGED = 8
 INLOCK_CYCLES = 12
 STEP_LSB = 10                 # fine step for the sign check, about 4 ps of drift a period, inside the lock range
@@ -166,72 +161,23 @@ def period_line(ring, coarse, fine, header, netlist, folder, vdd):
     """
     low, high = max(fine - FIT_SPAN_LSB, 0), min(fine + FIT_SPAN_LSB, (1 << FINE_BITS) - 1)
     period_per_lsb = (1 / ring(coarse, high) - 1 / ring(coarse, low)) / 1e9 / (high - low)
-    crossings, probe_cpu_s = core_probe(coarse, fine, header, netlist, folder, vdd, "core_probe")
+    probe = core_probe(coarse, fine, header, netlist, folder, vdd, "core_probe")
+    crossings = probe["crossings"]
     return dict(period_center=np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean(), period_per_lsb=period_per_lsb,
-                fine_center=fine, low=low, high=high, probe_crossings=crossings, probe_cpu_s=probe_cpu_s)
+                fine_center=fine, low=low, high=high, probe_crossings=crossings, probe_cpu_s=probe["cpu_s"],
+                divider_s=probe["divider_s"])
 
 
-def fit_ring(line, header, netlist, folder, vdd):
-    """The ring model's drive and slope for the period line."""
-    period_center, period_per_lsb, fine = line["period_center"], line["period_per_lsb"], line["fine_center"]
-    low, high = line["low"], line["high"]
-    fields = dict(header=header, netlist=netlist, period_center=f"{period_center:.6e}", fine_center=fine,
-                  cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}")
-
-    def model_period(name, code, idrive, slope):
-        table, _ = run(folder, name, "ringfit_template.sp",
-                       dict(fields, idrive=f"{idrive:.6e}", period_per_lsb=f"{slope:.6e}",
-                            fine_sources=sources("fine", bits(code, FINE_BITS), vdd)), 6e-9, MODEL_STEP_PS)
-        rises = measure.crossings(table["time"], table["v(n3)"], vdd / 2, "rise")
-        return np.diff(rises[rises > 2e-9]).mean()
-
-    def model_slope(name, idrive, slope):
-        return (model_period(f"{name}_high", high, idrive, slope)
-                - model_period(f"{name}_low", low, idrive, slope)) / (high - low)
-
-    # Time scales with 1/idrive, so each run corrects the drive by the period ratio. The switch's own
-    # capacitance does not scale, hence more than one run. The time step bends the model's slope, so the
-    # slope parameter is corrected the same way at the settling run's own step.
-    idrive, slope = NODE_CAPACITANCE_F * vdd / (period_center / 1.6), period_per_lsb
-    for attempt in range(FIT_RUNS):
-        idrive *= model_period(f"ringfit{attempt}", fine, idrive, slope) / period_center
-        slope *= period_per_lsb / model_slope(f"ringfit{attempt}", idrive, slope)
-    period = model_period("ringfit_check", fine, idrive, slope)
-    return dict(line, idrive=idrive, slope=slope, period_error=abs(period / period_center - 1),
-                slope_error=abs(model_slope("ringfit_check", idrive, slope) / period_per_lsb - 1))
-
-
-def fit_divider(model, header, netlist, folder, vdd):
-    """Clock-to-output of the transistor divider, from the crossing that it counts to DIVCLK rising."""
-    fields = dict(header=header, netlist=netlist, cnode=f"{NODE_CAPACITANCE_F:.4e}", clkbuf_load=f"{CLKBUF_LOAD_F:.4e}",
-                  fine_sources=sources("fine", bits(model["fine_center"], FINE_BITS), vdd),
-                  ratio_sources=sources("ratio", bits(N_RATIO, RATIO_BITS), vdd),
-                  **model_fields(model))
-    table, _ = run(folder, "dividerfit", "dividerfit_template.sp", fields, 14e-9, MODEL_STEP_PS)
-    return divider_delay(table, vdd, 6e-9, "the transistor divider's fit run")
-
-
-def divider_delay(table, vdd, after, name):
+def divider_delay(table, vdd, after, name, ring=("v(n2)", "v(n3)")):
     """Median delay from the crossing that the divider counts to DIVCLK rising at the detector."""
     time = table["time"]
-    crossing = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
+    crossing = measure.crossings(time, table[ring[1]] - table[ring[0]], 0.0, "rise")
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
     divclk = divclk[divclk > max(after, crossing[0] if crossing.size else np.inf)]
     if divclk.size < 2:
         raise SystemExit(f"loop: {name} gave no DIVCLK edges")
     before = crossing[np.searchsorted(crossing, divclk) - 1]
     return float(np.median(divclk - before))
-
-
-def model_fields(model):
-    """The ring model's parameters as the decks take them."""
-    return dict(period_center=f"{model['period_center']:.6e}", period_per_lsb=f"{model['slope']:.6e}",
-                idrive=f"{model['idrive']:.6e}", fine_center=model["fine_center"])
-
-
-def sources(name, values, vdd):
-    return "\n".join(f"V{name}{bit} {name}{bit}_src 0 {vdd * value:.4f}\nR{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}"
-                     for bit, value in enumerate(values))
 
 
 # SETTLING RUN
@@ -433,8 +379,8 @@ def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist
 
 # TEN CYCLES ON TRANSISTORS
 
-def controls(coarse, fine, vdd, ref_delay):
-    """Held codes, INJ_EN on, SYNC released ahead of the first injected crossing, and the fine steps."""
+def controls(coarse, fine, vdd, ref_delay, inject=True):
+    """Held codes, INJ_EN, SYNC released ahead of the first reference edge, and the fine steps."""
     def held(name, value):
         return f"V{name} {name}_src 0 {vdd * value:.4f}\nR{name} {name}_src {name} {{1k*rscale}}"
 
@@ -446,7 +392,7 @@ def controls(coarse, fine, vdd, ref_delay):
 
     times = [ref_delay + 6 * T_REF, ref_delay + 9 * T_REF]
     codes = [fine, fine + STEP_LSB, fine - STEP_LSB]
-    lines = [held("inj_en", 1), stepped("div_sync", [1, 0], [ref_delay - SYNC_LEAD_S])]
+    lines = [held("inj_en", int(inject)), stepped("div_sync", [1, 0], [ref_delay - SYNC_LEAD_S])]
     lines += [held(f"ratio{bit}", value) for bit, value in enumerate(bits(N_RATIO, RATIO_BITS))]
     lines += [held(f"coarse{bit}", value) for bit, value in enumerate(bits(coarse, COARSE_BITS))]
     columns = [bits(code, FINE_BITS) for code in codes]
@@ -455,17 +401,23 @@ def controls(coarse, fine, vdd, ref_delay):
 
 
 def core_probe(coarse, fine, header, netlist, folder, vdd, name):
-    """The whole transistor core running free at one code. Returns its N2/N3 crossings."""
+    """The whole transistor core running free at one code, its N2/N3 crossings and its divider's delay.
+
+    REF runs from PROBE_REF_S with INJ_EN low, so the divider counts the free ring in its real loads
+    and the ring is left alone.
+    """
     probe, cpu_s = run(folder, name, "inlock_template.sp",
-                       dict(header=header, netlist=netlist, ref_delay="1u", controls=controls(coarse, fine, vdd, 1e-6)),
+                       dict(header=header, netlist=netlist, ref_delay=f"{PROBE_REF_S * 1e9:g}n",
+                            controls=controls(coarse, fine, vdd, PROBE_REF_S, inject=False)),
                        PROBE_NS * 1e-9)
     ring = measure.crossings(probe["time"], probe["v(xcore.n3)"] - probe["v(xcore.n2)"], 0.0, "rise")
     if ring.size < PERIODS_AVERAGED + 2:
         raise SystemExit(f"loop: the transistor ring did not start in {name}")
-    return ring, cpu_s
+    divider_s = divider_delay(probe, vdd, PROBE_REF_S, f"the {name} run", ("v(xcore.n2)", "v(xcore.n3)"))
+    return dict(crossings=ring, divider_s=divider_s, cpu_s=cpu_s)
 
 
-def in_lock(coarse, fine, locked_phase, ref_lag, model, curve, header, netlist, folder, vdd):
+def in_lock(coarse, fine, locked_phase, ref_lag, line, curve, header, netlist, folder, vdd):
     # REFERENCE PLACEMENT
     # The reference is placed so that one edge lands on the locked phase of the free-running core. The core
     # probe ran at the model's centre code from the same start, and at another code every period is longer
@@ -474,8 +426,8 @@ def in_lock(coarse, fine, locked_phase, ref_lag, model, curve, header, netlist, 
     # is 0.5% below the core's), and a second probe took 10 minutes of the bench. The phase is taken at the
     # REF crossing, which lags the source's delay by ref_lag (half the 15 ps edge and the source resistance,
     # 7.6 ps at tt, measured in the settling run that has the same source and load).
-    probe = model["probe_crossings"]
-    crossing = probe[-1] + (fine - model["fine_center"]) * model["period_per_lsb"] * probe.size
+    probe = line["probe_crossings"]
+    crossing = probe[-1] + (fine - line["fine_center"]) * line["period_per_lsb"] * probe.size
     ref_delay = crossing - locked_phase - ref_lag
     fields = dict(header=header, netlist=netlist, controls=controls(coarse, fine, vdd, ref_delay))
     table, cpu_s = run(folder, "inlock", "inlock_template.sp", dict(fields, ref_delay=f"{ref_delay * 1e12:.3f}p"),
@@ -483,7 +435,7 @@ def in_lock(coarse, fine, locked_phase, ref_lag, model, curve, header, netlist, 
 
     time = table["time"]
     ref, ring = edges(table, vdd, "v(xcore.n3)")
-    counts, errors = measure.phase_errors(ref, ring, N_RATIO)
+    counts, _ = measure.phase_errors(ref, ring, N_RATIO)
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
     per_divided = np.diff(np.searchsorted(ring, divclk))
     drift = measure.drift_per_period(ref, ring, N_RATIO)
@@ -506,7 +458,7 @@ def in_lock(coarse, fine, locked_phase, ref_lag, model, curve, header, netlist, 
         sign_ok=float(not any(early[cycle] for cycle in AFTER_UP) and all(early[cycle] for cycle in AFTER_DOWN)),
         drift_up_ps=float(np.mean(drift[list(AFTER_UP)])) * 1e12,
         drift_down_ps=float(np.mean(drift[list(AFTER_DOWN)])) * 1e12,
-        inlock_phase_ps=float(wrapped(errors[0] - locked_phase)) * 1e12,   # ring at the first edge, against lock
+        inlock_phase_ps=float(wrapped(measure.phase_errors(ref, crossing, N_RATIO)[1][0] - locked_phase)) * 1e12,
         offset_ps=offset["offset"] * 1e12,
         phase_before_ps=offset["phase_before"] * 1e12,
         offset_from_drift_ps=offset["from_drift"] * 1e12,
@@ -611,17 +563,8 @@ def main():
             write_whole(coarse, preset, float(whole_ns) * 1e-9, header, netlist, folder, vdd)
             return
 
-        # MODELS FITTED AT THIS CORNER
-        started = cpu_seconds()
-        model = fit_ring(line, header, netlist, folder, vdd)
-        tcq_s = fit_divider(model, header, netlist, folder, vdd)
-        print(f"model_period_per_lsb_fs = {model['period_per_lsb'] * 1e15:.3f}")
-        print(f"model_period_fit_pct = {model['period_error'] * 100:.3f}\n"
-              f"model_slope_fit_pct = {model['slope_error'] * 100:.3f}")
-        if model["period_error"] > PERIOD_FIT_LIMIT or model["slope_error"] > SLOPE_FIT_LIMIT:
-            raise SystemExit("loop: the ring model does not reproduce the transistor ring's period or slope")
-        print(f"divider_tcq_ps = {tcq_s * 1e12:.2f}\nfit_cpu_s = {cpu_seconds() - started:.1f}")
-
+        tcq_s = line["divider_s"]
+        print(f"period_per_lsb_fs = {line['period_per_lsb'] * 1e15:.3f}\ndivider_tcq_ps = {tcq_s * 1e12:.2f}")
         curve = pending.result()
 
     # SETTLING RUN
@@ -649,7 +592,7 @@ def main():
     # drift it implies uses the curve's beta, the zero-drift code is the core probe's and the LSB is the
     # ring bench's slope.
     settle_offset = settled["phase_after"] - curve["null"]
-    expected = code_for_offset(fine_core, settle_offset, curve["beta"], model["period_per_lsb"])
+    expected = code_for_offset(fine_core, settle_offset, curve["beta"], line["period_per_lsb"])
     print(f"settle_offset_ps = {settle_offset * 1e12:.3f}\nsettle_phase_before_ps = "
           f"{(settled['phase_before'] - curve['null']) * 1e12:.3f}")
     print(f"fine_expected = {expected:.2f}\nfine_settled_error_lsb = {settled['fine_settled'] - expected:.2f}")
@@ -660,7 +603,7 @@ def main():
         return
 
     # TEN CYCLES ON TRANSISTORS
-    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], settled["ref_lag"], model, curve, header,
+    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], settled["ref_lag"], line, curve, header,
                     netlist, folder, vdd)
     for name, value in found.items():
         print(f"{name} = {value:.4f}")

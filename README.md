@@ -124,8 +124,8 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
   period through two ring-bench runs. The correction curve of the transistor ring (`benches/correction.py`,
   pulses 16 ring periods apart) is then measured at those codes, where the curve deck's own ring runs 16
   periods a reference cycle, in a second process. Meanwhile the whole transistor core runs free for 14 ns at
-  the same codes (the core probe), which gives the period and the core's zero-drift code, and the divider is
-  fitted, so the bench uses two cores for that time.
+  the same codes (the core probe), which gives the period and the core's zero-drift code, so the bench uses
+  two cores for that time.
 - The settling run keeps refbuf, the pulse and flop replicas and the detector on transistors, with ilcm_ctrl
   in d_cosim. The ring and the divider are models. The ring is a phase in the deck: between injections it
   runs at the period line (the core probe's period, and the ring bench's slope at the codes for 4.0 GHz and
@@ -133,9 +133,10 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
   the phase of its first crossing after the null less half a period, as the loop model does. Beta, the null
   and the lock range are then the curve's own at every corner, and the bench stops when a settled cycle's
   phase after injection is more than 0.5 ps from what the curve gives at its phase before. The divider model
-  uses the clock-to-output of the transistor divider (fitted on a behavioural ring at 1 ps), less the delay
-  that the bridges out of the logic and the 1 kohm series resistor add at the detector, which a short probe
-  of the settling deck measures. It starts from codes 4 LSB off with a 60 ps phase error against the null and
+  takes the delay from the counted crossing to DIVCLK at the detector that the core probe measures (REF runs
+  from 4.5 ns there with INJ_EN low, so the transistor divider counts the free ring in its real loads), less
+  the delay that the bridges out of the logic and the 1 kohm series resistor add, which a short probe of the
+  settling deck measures. It starts from codes 4 LSB off with a 60 ps phase error against the null and
   runs at a 2 ps step until 8 reference cycles after the logic's lock flag rises, or 180 cycles without it.
   Lock time is read from its waveforms (every later reference cycle has 16 ring cycles and a phase error
   within 5 ps of the mean of the final 32), and the lock flag must be asserted by the end.
