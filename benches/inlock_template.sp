@@ -33,11 +33,11 @@ Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
 
 .control
 set num_threads=1
-save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync) v(xcore.pulse)
+save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(xcore.divclkb) v(div_sync) v(xcore.pulse)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $wave v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(div_sync) v(xcore.pulse)
+wrdata $wave v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(xcore.divclkb) v(div_sync) v(xcore.pulse)
 echo loop_run_complete
 .endc
 

@@ -168,11 +168,17 @@ def period_line(ring, coarse, fine, header, netlist, folder, vdd):
                 divider_s=probe["divider_s"])
 
 
-def divider_delay(table, vdd, after, name, ring=("v(n2)", "v(n3)")):
-    """Median delay from the crossing that the divider counts to DIVCLK rising at the detector."""
+def divider_delay(table, vdd, after, name, ring=("v(n2)", "v(n3)"), complement=None):
+    """Median delay from the crossing that the divider counts to DIVCLK rising at the detector.
+
+    With complement, DIVCLK's crossing with DIVCLKB, which is what the detector's input pair compares.
+    """
     time = table["time"]
     crossing = measure.crossings(time, table[ring[1]] - table[ring[0]], 0.0, "rise")
-    divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
+    if complement is None:
+        divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
+    else:
+        divclk = measure.crossings(time, table["v(divclk)"] - table[complement], 0.0, "rise")
     divclk = divclk[divclk > max(after, crossing[0] if crossing.size else np.inf)]
     if divclk.size < 2:
         raise SystemExit(f"loop: {name} gave no DIVCLK edges")
@@ -413,7 +419,10 @@ def core_probe(coarse, fine, header, netlist, folder, vdd, name):
     ring = measure.crossings(probe["time"], probe["v(xcore.n3)"] - probe["v(xcore.n2)"], 0.0, "rise")
     if ring.size < PERIODS_AVERAGED + 2:
         raise SystemExit(f"loop: the transistor ring did not start in {name}")
-    divider_s = divider_delay(probe, vdd, PROBE_REF_S, f"the {name} run", ("v(xcore.n2)", "v(xcore.n3)"))
+    # At ss the core's DIVCLKB falls about 2 ps ahead of DIVCLK's rise. The model's two outputs switch
+    # together, so its delay is the one to their crossing.
+    divider_s = divider_delay(probe, vdd, PROBE_REF_S, f"the {name} run", ("v(xcore.n2)", "v(xcore.n3)"),
+                              "v(xcore.divclkb)")
     return dict(crossings=ring, divider_s=divider_s, cpu_s=cpu_s)
 
 

@@ -217,3 +217,28 @@ def test_whole_figures_without_lock():
 def test_whole_figures_short_run():
     with pytest.raises((SystemExit, ValueError)):
         loop.whole_figures(whole_table(cycles=20), VDD)
+
+
+# DIVIDER DELAY
+
+def divider_table(rise_ps, fall_ps):
+    crossings = 1e-9 + PERIOD * np.arange(40)
+    counted = crossings[[10, 26]]
+    divclk = square(counted + rise_ps * 1e-12, 2e-9, 0.0, VDD, 10e-12)
+    divclkb = square(counted + fall_ps * 1e-12, 2e-9, VDD, 0.0, 10e-12)
+    table = knots_to_table(crossings[-1], **{"v(n3)": ring_knots(crossings), "v(divclk)": divclk,
+                                             "v(divclkb)": divclkb})
+    table["v(n2)"] = np.zeros_like(table["time"])
+    return table
+
+
+def test_divider_delay_to_divclk_and_to_the_pair():
+    table = divider_table(75.0, 72.0)
+    assert loop.divider_delay(table, VDD, 0.0, "test") == pytest.approx(75e-12, abs=0.05e-12)
+    assert loop.divider_delay(table, VDD, 0.0, "test", complement="v(divclkb)") == pytest.approx(73.5e-12,
+                                                                                                abs=0.05e-12)
+
+
+def test_divider_delay_needs_two_edges():
+    with pytest.raises(SystemExit):
+        loop.divider_delay(divider_table(75.0, 72.0), VDD, 8e-9, "test")
