@@ -81,9 +81,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None):
+def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None, from_ic=False):
     """One ngspice run. end_s, when given, is read off the table and is the earliest time at which the
-    run may have ended; the run must otherwise reach stop_s."""
+    run may have ended; the run must otherwise reach stop_s. from_ic starts the run from the deck's .ic
+    with uic at once."""
     deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
     fields = dict(fields, root=ROOT, step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
                   logic_delay=LOGIC_DELAY)
@@ -95,7 +96,12 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         return done, done.stdout + done.stderr
 
+    def from_deck_ic(text):
+        return re.sub(r"(?m)^(\.tran [^\n]*)$", r"\1 uic", text)
+
     before = cpu_seconds()
+    if from_ic:
+        source = from_deck_ic(source)
     done, text = simulate(source)
 
     # KLU's operating point of the whole core failed at ff (core probe at coarse 43, fine 582) where the
@@ -108,7 +114,7 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None):
     # from the deck's .ic with uic. The decks run the core free for PROBE_NS before anything is read.
     if "Transient op failed" in text and re.search(r"(?m)^\.ic ", source):
         (folder / f"{name}_op.log").write_text(text)
-        done, text = simulate(re.sub(r"(?m)^(\.tran [^\n]*)$", r"\1 uic", source))
+        done, text = simulate(from_deck_ic(source))
     cpu_s = cpu_seconds() - before
     log.write_text(text)
 
@@ -165,7 +171,7 @@ def period_line(ring, coarse, fine, header, netlist, folder, vdd):
     crossings = probe["crossings"]
     return dict(period_center=np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean(), period_per_lsb=period_per_lsb,
                 fine_center=fine, low=low, high=high, probe_crossings=crossings, probe_cpu_s=probe["cpu_s"],
-                divider_s=probe["divider_s"])
+                divider_s=probe["divider_s"], probe_from_ic=probe["from_ic"])
 
 
 def divider_delay(table, vdd, after, name, ring=("v(n2)", "v(n3)"), complement=None):
@@ -423,7 +429,7 @@ def core_probe(coarse, fine, header, netlist, folder, vdd, name):
     # together, so its delay is the one to their crossing.
     divider_s = divider_delay(probe, vdd, PROBE_REF_S, f"the {name} run", ("v(xcore.n2)", "v(xcore.n3)"),
                               "v(xcore.divclkb)")
-    return dict(crossings=ring, divider_s=divider_s, cpu_s=cpu_s)
+    return dict(crossings=ring, divider_s=divider_s, cpu_s=cpu_s, from_ic=(folder / f"{name}_op.log").is_file())
 
 
 def in_lock(coarse, fine, locked_phase, ref_lag, line, curve, header, netlist, folder, vdd):
@@ -439,8 +445,10 @@ def in_lock(coarse, fine, locked_phase, ref_lag, line, curve, header, netlist, f
     crossing = probe[-1] + (fine - line["fine_center"]) * line["period_per_lsb"] * probe.size
     ref_delay = crossing - locked_phase - ref_lag
     fields = dict(header=header, netlist=netlist, controls=controls(coarse, fine, vdd, ref_delay))
+    # A probe that started from .ic leaves its bank nodes elsewhere at the reference's start than one from
+    # an operating point (0.4 ps of period at ff), so this run starts as the probe did.
     table, cpu_s = run(folder, "inlock", "inlock_template.sp", dict(fields, ref_delay=f"{ref_delay * 1e12:.3f}p"),
-                       ref_delay + (INLOCK_CYCLES + 0.1) * T_REF)
+                       ref_delay + (INLOCK_CYCLES + 0.1) * T_REF, from_ic=line["probe_from_ic"])
 
     time = table["time"]
     ref, ring = edges(table, vdd, "v(xcore.n3)")

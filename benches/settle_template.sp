@@ -11,8 +11,13 @@ Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p 1.985n 4n)
 Rref ref_src ref {100*rscale}
 
-* REFERENCE BUFFER
+* REFERENCE BUFFER AND INJECTION PATH
+* The pulse generator and the switch only load REFB and INJ_EN as in the core. The switch sits on the
+* model's ideal ring nodes, so it does not move the ring.
 Xrefbuf ref refb vdd 0 refbuf
+Xinjbuf inj_en inj_en_b vdd 0 codebuf
+Xpulse refb inj_en_b pulse vdd 0 pulsegen
+Xinj n2 n3 pulse n1 0 injsw
 
 * RING PHASE
 * The ring is a phase in periods of the nominal ring (a sixteenth of the reference period), less the
@@ -45,6 +50,7 @@ Vhold hold 0 pulse(0 1 $hold_start 1p 1p $hold_flat 4n)
 Btheta theta 0 V = time*1e12/$nominal_ps + v(phase)
 Bn3 n3 0 V = v(vdd)/2*(1 + 0.9*sin(2*pi*v(theta)))
 Bn2 n2 0 V = v(vdd)/2*(1 - 0.9*sin(2*pi*v(theta)))
+Bn1 n1 0 V = v(vdd)/2*(1 - 0.9*sin(2*pi*(v(theta) + 1/3)))
 
 * DETECTOR PATH
 Xrep refb dref vdd 0 pulsereplica
