@@ -37,7 +37,7 @@ These notes record the design failures met while building the first loop, with t
 | wrdata-tables.md | Measurement | wrdata tables with repeated time columns or repeated instants |
 | hann-window.md | Measurement | The Hann main lobe hid the reference spur in short windows |
 | loop-runtime.md | Loop bench | The whole transistor loop needed over two hours a corner |
-| ring-model-injection.md | Loop bench | The settling run's ring model gives beta 0.21 against the transistors' 0.52 at tt (open) |
+| ring-model-injection.md | Loop bench | The settling run's ring model gave beta 0.21 against the transistors' 0.52 at tt, until its ring became a phase that takes the transistor curve |
 | loop-decks-ff.md | Loop bench | The divider-fit deck had no operating point at ff, and KLU failed in the settling deck and in one whole-core operating point |
 | bridge-stall.md | Loop bench | ngspice stalled at the bridges from the logic to the transistor inputs |
 | settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |
@@ -49,3 +49,4 @@ These notes record the design failures met while building the first loop, with t
 | model-measured-table.md | Loop model | The lock-code search saw only the measured coarse codes, and a ripple slip stopped the model bench (fixed; the slip itself open) |
 | model-detector-offset.md | Model bench | The detector offset summed three partial runs and sat 10 ps early of the null, and the null came from pulses four periods apart |
 | ff-unit-cell-ring.md | Model, loop and divider benches | Four ff decks failed on the unit-cell ring: two start-ups without an operating point, a start-up PULSE edge and a divider free run too far off |
+| loop-handoff.md | Loop bench | The run from lock started off the settling run's lock at tt and ff, and the ring's period still creeps while it runs (creep open) |

@@ -1,0 +1,21 @@
+# Handoff from the settling run to the run from lock
+
+## Cause
+
+The run from lock starts the transistor core at the settling run's code and phase, so it only measures the lock if the two runs agree on the code that drifts D = t_os beta / (1 - beta) a cycle. Three things broke that agreement on the re-centred pulse replica. The figures come from loop bench runs outside CI (`signoff sim signoff/alginjectclock.toml loop` at each corner, schematic-level ngspice).
+
+- At ff the core probe found no operating point and started from its .ic with uic, while the run from lock found one. After the same 14 ns the probe ran 250.221 ps at fine 472 and the run from lock 249.815 ps at fine 457, which is 27 fs a LSB against the ring bench's 14.8. The settled code then drifted 3 ps a cycle early on transistors, the detector called early after the +10 LSB step, and the sign check failed.
+- The settling deck had lost the pulse generator and the switch when its ring became a phase, so REFB carried less load than in the core. At tt the settling run balanced at -1.06 ps from the null while the model bench's whole-core deck balanced at +1.29 ps, and the run from lock sat early of the core's balance. The +10 LSB step did not bring it past the balance in the first cycle, and the sign check failed.
+- At ss the core's DIVCLKB falls 1.9 ps before DIVCLK rises (core probe at fine 482), and the detector's input pair compares the two. The divider model's outputs switch together, so its delay is now taken to the crossing of DIVCLK and DIVCLKB (73.05 ps at ss, against 74.96 ps to DIVCLK's mid-point).
+
+## Fix
+
+- A run from lock starts as the core probe did, from .ic with uic when the probe needed it.
+- The settling deck carries the code buffer, the pulse generator and the injection switch again. The switch sits on the model's ideal ring nodes, so it loads PULSE and does not move the ring.
+- The core probe runs REF from 4.5 ns with INJ_EN low, so the transistor divider counts the free ring in its real loads, and the divider model takes its delay from there.
+
+## Not fixed
+
+The ring's period creeps for tens of nanoseconds after a start, as the bank cells that are off settle through their subthreshold pull-ups (`bank-lag.md`). At ss the run from lock, with its code held, drifted 0.26 ps a cycle at the first reference edge and 3.17 ps five cycles later, so its cycles 2 to 5 are read while the period still moves, and the core probe's period at 14 ns is short of the running ring's.
+
+The whole transistor loop at ss (`make loop-whole CORNER=ss`, old pulse replica, presets coarse 9 and fine 500) stopped at 252 ns with "timestep too small" on the gate of the INJ_EN code buffer. Up to there its fine code went from 500 to 490 and back to 498, still moving, the lock flag was not asserted, and it drifted 4.9 to 5.0 ps a cycle at fine 498. The two-run bench on the same netlist settled at fine 494 with the lock flag at 24 ns. The two forms therefore disagree at ss by at least 2 to 4 LSB, and the whole loop had not settled when it stopped.
