@@ -341,7 +341,8 @@ def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist
     probe_delay = off_grid(2e-9)
     probe, probe_cpu_s = run(folder, "settle_probe", "settle_template.sp", fields(probe_delay),
                              probe_delay + PROBE_CYCLES * T_REF, SETTLE_STEP_PS)
-    bridges_s = divider_delay(probe, vdd, probe_delay + 2.5 * T_REF, "the probe") - tcq_s
+    # Both are read at DIVCLK's crossing with DIVCLKB, as the core's delay is.
+    bridges_s = divider_delay(probe, vdd, probe_delay + 2.5 * T_REF, "the probe", complement="v(divclkb)") - tcq_s
     image(tcq_s - bridges_s)
 
     # START PHASE
@@ -379,7 +380,8 @@ def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist
         lock_ns = None  # the ring never stays within 5 ps of its final phase
     reference_lag = ref[0] - delay
     return dict(lock_ns=lock_ns, bridges_ps=bridges_s * 1e12,
-                divider_fit_ps=(divider_delay(table, vdd, 0.0, "the settling run") - tcq_s) * 1e12,
+                divider_fit_ps=(divider_delay(table, vdd, 0.0, "the settling run", complement="v(divclkb)") - tcq_s)
+                * 1e12,
                 start_phase_ps=wrapped(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),

@@ -79,8 +79,11 @@ Aout [d_divclkb d_divclk d_cal_fail d_lol d_lock d_div_sync d_inj_en
 .model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
 * The logic drives the transistor blocks through 1 kohm. Bridges straight onto gates stalled ngspice.
-Rdivclk divclk_logic divclk {1k*rscale}
-Rdivclkb divclkb_logic divclkb {1k*rscale}
+* The model's DIVCLKB has the polarity of the last flop's output, and the divider's own output stage
+* makes DIVCLK and DIVCLKB from it, so the detector sees the core's edges.
+Rzl divclkb_logic zl {1k*rscale}
+Czl zl 0 {cwire*cscale}
+Xdivout zl divclk divclkb vdd 0 divider_out
 Rinj_en inj_en_logic inj_en {1k*rscale}
 
 .options method=trap
@@ -88,12 +91,12 @@ Rinj_en inj_en_logic inj_en {1k*rscale}
 
 .control
 set num_threads=1
-save v(ref) v(n2) v(n3) v(gate) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
+save v(ref) v(n2) v(n3) v(gate) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk) v(divclkb)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
 $run_lines
 set wr_singlescale
 set wr_vecnames
-wrdata $wave v(ref) v(n2) v(n3) v(gate) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk)
+wrdata $wave v(ref) v(n2) v(n3) v(gate) v(inj_en) v(div_sync) v(lock) v(lol) v(early) v(divclk) v(divclkb)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
 echo loop_run_complete
 .endc

@@ -104,22 +104,7 @@ N48 ARM ARMN VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} 
 Xlast D1 ARM CKL VSS ZL VDD VSS divider_flop
 
 * OUTPUT SPLITTER
-* The pass gate stands in for the extra inverter of the other branch, so the two outputs cross near mid-supply.
-N49 ZL VDD ZD VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
-N50 ZL VSS ZD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
-N51 DIVCLK ZD VSS VSS nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)} ; 6 fins, so the detector load moves the delay little
-N52 DIVCLK ZD VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
-N53 QI ZL VSS VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
-N54 QI ZL VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
-N55 DIVCLKB QI VSS VSS nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
-N56 DIVCLKB QI VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
-
-* REPLICA RESET LOAD
-N61 QID QI DN VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)} ; same gate load on QI as the reset chain of the replica
-N62 DN QI VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
-N63 QID QI DP VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
-N64 DP QI VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
-C1 QID VSS {1f*cscale}
+Xout ZL DIVCLK DIVCLKB VDD VSS divider_out
 
 * WIRE LOAD
 C2 CKL VSS {cwire*cscale}
@@ -152,13 +137,6 @@ C28 ARMN VSS {cwire*cscale}
 C29 PB VSS {cwire*cscale}
 C30 ARM VSS {cwire*cscale}
 C31 ZL VSS {cwire*cscale}
-C32 ZD VSS {cwire*cscale}
-C33 QI VSS {cwire*cscale}
-C34 QID VSS {cwire*cscale}
-C35 DN VSS {cwire*cscale}
-C36 DP VSS {cwire*cscale}
-C39 DIVCLK VSS {cwire*cscale}
-C40 DIVCLKB VSS {cwire*cscale}
 C41 REFN VSS {cwire*cscale}
 C42 SAMPN VSS {cwire*cscale}
 C43 SAMP VSS {cwire*cscale}
@@ -166,6 +144,37 @@ C44 SN VSS {cwire*cscale}
 C45 SP VSS {cwire*cscale}
 C46 CN VSS {cwire*cscale}
 C47 CLR VSS {cwire*cscale}
+
+.ends
+
+.subckt divider_out ZL DIVCLK DIVCLKB VDD VSS
+
+* SPLITTER
+* The pass gate stands in for the extra inverter of the other branch, so the two outputs cross near mid-supply.
+N1 ZL VDD ZD VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N2 ZL VSS ZD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N3 DIVCLK ZD VSS VSS nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)} ; 6 fins, so the detector load moves the delay little
+N4 DIVCLK ZD VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
+N5 QI ZL VSS VSS nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N6 QI ZL VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={2*(3*27n+54n)} pdej={2*(3*27n+54n)}
+N7 DIVCLKB QI VSS VSS nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
+N8 DIVCLKB QI VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={2*(6*27n+54n)} pdej={2*(6*27n+54n)}
+
+* REPLICA RESET LOAD
+N9 QID QI DN VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)} ; same gate load on QI as the reset chain of the replica
+N10 DN QI VSS VSS nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N11 QID QI DP VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+N12 DP QI VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={2*(1*27n+54n)} pdej={2*(1*27n+54n)}
+C1 QID VSS {1f*cscale}
+
+* WIRE LOAD
+C2 ZD VSS {cwire*cscale}
+C3 QI VSS {cwire*cscale}
+C4 QID VSS {cwire*cscale}
+C5 DN VSS {cwire*cscale}
+C6 DP VSS {cwire*cscale}
+C7 DIVCLK VSS {cwire*cscale}
+C8 DIVCLKB VSS {cwire*cscale}
 
 .ends
 
