@@ -88,7 +88,7 @@ Rinj_en inj_en_logic inj_en {1k*rscale}
 
 * START
 * The phase starts at zero. At ff the deck with the divider's output stage has no operating point, and the
-* run then starts from here with uic. Nothing is read before the first injection, 12 ns later.
+* run then starts from here with uic. Nothing is read in the first 12 ns.
 .ic v(phase)=0 v(held)=0
 
 .options method=trap
