@@ -160,7 +160,7 @@ def correction_run(runs, name, codes, period, grid, first_phase, drifts, vdd):
     edges = pulse_edges(grid, period, first_phase, drifts)
     stop = edges[-1] + RECOVER + TAIL
     nodes = ["ref", "pulse", "n1", "n2", "n3", "dclk", "refb", "xrefbuf.mid", "xpulse.pb", "xpulse.w1", "xpulse.w2",
-             "xpulse.dlyb"]
+             "xpulse.dlyb", "divck"]
     control = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(f"v({n})" for n in nodes)]
 
     def text():

@@ -48,6 +48,7 @@ HOLD_MARGIN_S = 2e-12
 SOURCE_EDGE_S = 15e-12        # REF source's edges, as in the curve's runs
 CURVE_END_PS = 1000.0         # the table is flat beyond the measured phases
 CURVE_ERROR_PS = 0.5
+INJECTED_REACH_S = 10e-12
 
 # RUN IN LOCK
 PROBE_NS = 14.0              # free run of the core, for the bank nodes to settle
@@ -312,6 +313,34 @@ def ring_phase_fields(line, curve, ref_delay):
                 window_flat=f"{(WINDOW_S - 1e-12) * 1e12:g}p",
                 hold_start=f"{(window_end - WINDOW_S - HOLD_MARGIN_S) * 1e12:.4f}p",
                 hold_flat=f"{(WINDOW_S + 2 * HOLD_MARGIN_S - 1e-12) * 1e12:g}p")
+
+
+def injected_divider_shift(curve, vdd, reach=INJECTED_REACH_S):
+    """How much sooner the divider's input stage fires on an injected crossing than on a free one, at the null.
+
+    The switch pulls N2 and N3 together, so the injected crossing does not fall where the free line after
+    the pulse puts it. Read in the curve's run through the null (divck is the divider's input stage), from
+    its pulses within reach of the null on either side, against the free crossings of the same run.
+    """
+    table = curve["table"]
+    time, period = table["time"], curve["period"]
+    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    ring = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
+    ring = ring[ring > ringcodes.SETTLE_NS * 1e-9]
+    fired = measure.crossings(time, table["v(divck)"], vdd / 2, "rise")
+    _, after = modelfit.pulse_phases(ref, ring, period, curve["aim"], correction.RECOVER, correction.GUARD)
+    injected = np.array([fired[np.searchsorted(fired, edge + phase - period / 2)] - (edge + phase)
+                         for edge, phase in zip(ref, after)])
+    near = np.abs(after - curve["null"]) < reach
+    if not (np.any(near & (after <= curve["null"])) and np.any(near & (after >= curve["null"]))):
+        raise SystemExit("loop: the curve's run through the null has no pulse near the null on one side")
+    order = np.argsort(after[near])
+    at_null = float(np.interp(curve["null"], after[near][order], injected[near][order]))
+    free = [fired[np.searchsorted(fired, crossing)] - crossing for crossing in ring
+            if np.all(np.abs(crossing - ref) > correction.RECOVER) and crossing < fired[-1]]
+    if not free:
+        raise SystemExit("loop: the curve's run through the null has no free crossing")
+    return float(np.median(free)) - at_null
 
 
 def model_curve_error(before, after, curve):
@@ -582,9 +611,16 @@ def main():
             write_whole(coarse, preset, float(whole_ns) * 1e-9, header, netlist, folder, vdd)
             return
 
-        tcq_s = line["divider_s"]
-        print(f"period_per_lsb_fs = {line['period_per_lsb'] * 1e15:.3f}\ndivider_tcq_ps = {tcq_s * 1e12:.2f}")
+        print(f"period_per_lsb_fs = {line['period_per_lsb'] * 1e15:.3f}\n"
+              f"divider_free_ps = {line['divider_s'] * 1e12:.2f}")
         curve = pending.result()
+
+    # DIVIDER MODEL
+    # The model's crossing is the free line after the pulse, so its delay is the core's on a free crossing
+    # less what the injected crossing gains at the divider's input stage.
+    shift_s = injected_divider_shift(curve, vdd)
+    tcq_s = line["divider_s"] - shift_s
+    print(f"divider_injected_shift_ps = {shift_s * 1e12:.2f}\ndivider_tcq_ps = {tcq_s * 1e12:.2f}")
 
     # SETTLING RUN
     settled, _ = settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)

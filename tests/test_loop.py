@@ -242,3 +242,36 @@ def test_divider_delay_to_divclk_and_to_the_pair():
 def test_divider_delay_needs_two_edges():
     with pytest.raises(SystemExit):
         loop.divider_delay(divider_table(75.0, 72.0), VDD, 8e-9, "test")
+
+
+# INJECTED CROSSING AT THE DIVIDER'S INPUT
+
+def injected_table(free_ps=28.0, injected_ps=25.0, null_ps=40.0, afters_ps=(-2.0, 2.0, 0.5)):
+    """Ring crossings on the line after each pulse, the divider's input stage firing free_ps after a free
+    crossing and injected_ps after the first crossing of each pulse."""
+    edges = 6e-9 + loop.T_REF * np.arange(len(afters_ps))
+    crossings, fired = [], []
+    for edge, after in zip(edges, afters_ps):
+        first = edge + (null_ps + after) * 1e-12
+        crossings += list(first + PERIOD * np.arange(16))
+        fired += [first + injected_ps * 1e-12] + list(first + PERIOD * np.arange(1, 16) + free_ps * 1e-12)
+    lead = crossings[0] - PERIOD * np.arange(16, 0, -1)
+    crossings = list(lead) + crossings
+    fired = list(lead + free_ps * 1e-12) + fired
+    stop = edges[-1] + loop.T_REF
+    table = knots_to_table(stop, **{"v(ref)": square(edges, loop.T_REF / 2, 0.0, VDD),
+                                    "v(n3)": ring_knots(crossings),
+                                    "v(divck)": square(np.array(fired), 60e-12, 0.0, VDD, 4e-12)})
+    table["v(n2)"] = np.zeros_like(table["time"])
+    return dict(table=table, period=PERIOD, null=null_ps * 1e-12, aim=45e-12)
+
+
+def test_injected_divider_shift():
+    assert loop.injected_divider_shift(injected_table(), VDD) == pytest.approx(3e-12, abs=0.05e-12)
+    # an injected crossing that fires later than a free one gives a negative shift
+    assert loop.injected_divider_shift(injected_table(injected_ps=30.0), VDD) == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_injected_divider_shift_needs_both_sides():
+    with pytest.raises(SystemExit):
+        loop.injected_divider_shift(injected_table(afters_ps=(3.0, 5.0, 4.0)), VDD)
