@@ -133,10 +133,15 @@ simulated ns. 180 reference cycles would take over two hours a corner, so the lo
   the phase of its first crossing after the null less half a period, as the loop model does. Beta, the null
   and the lock range are then the curve's own at every corner, and the bench stops when a settled cycle's
   phase after injection is more than 0.5 ps from what the curve gives at its phase before. The divider model
-  takes the delay from the counted crossing to DIVCLK at the detector that the core probe measures (REF runs
-  from 4.5 ns there with INJ_EN low, so the transistor divider counts the free ring in its real loads), less
-  the delay that the bridges out of the logic and the 1 kohm series resistor add, which a short probe of the
-  settling deck measures. It starts from codes 4 LSB off with a 60 ps phase error against the null and
+  is the counter in the logic's image, whose output drives the divider's own output stage (`divider_out`),
+  so the detector sees the core's DIVCLK and DIVCLKB edges. Its delay is the core probe's, from a free
+  crossing to the crossing of DIVCLK and DIVCLKB that the detector compares (REF runs from 4.5 ns in the
+  probe with INJ_EN low, so the transistor divider counts the free ring in its real loads), less what an
+  injected crossing gains at the divider's input stage. The switch pulls N2 and N3 together, so the
+  divider fires 2.9 ps sooner after an injected crossing at the null than the free line after the pulse
+  implies (tt), which the curve's run through the null reads at the divider's input stage. The delay that
+  the bridges out of the logic, the 1 kohm resistor and the output stage add is taken back with a short probe
+  of the settling deck. It starts from codes 4 LSB off with a 60 ps phase error against the null and
   runs at a 2 ps step until 8 reference cycles after the logic's lock flag rises, or 180 cycles without it.
   Lock time is read from its waveforms (every later reference cycle has 16 ring cycles and a phase error
   within 5 ps of the mean of the final 32), and the lock flag must be asserted by the end.

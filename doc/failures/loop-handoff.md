@@ -2,17 +2,19 @@
 
 ## Cause
 
-The run from lock starts the transistor core at the settling run's code and phase, so it only measures the lock if the two runs agree on the code that drifts D = t_os beta / (1 - beta) a cycle. Three things broke that agreement on the re-centred pulse replica. The figures come from loop bench runs outside CI (`signoff sim signoff/alginjectclock.toml loop` at each corner, schematic-level ngspice).
+The run from lock starts the transistor core at the settling run's code and phase, so it only measures the lock if the two runs agree on the code that drifts D = t_os beta / (1 - beta) a cycle. Four things broke that agreement on the re-centred pulse replica. The figures come from loop bench runs outside CI (`signoff sim signoff/alginjectclock.toml loop` at each corner, schematic-level ngspice).
 
 - At ff the core probe found no operating point and started from its .ic with uic, while the run from lock found one. After the same 14 ns the probe ran 250.221 ps at fine 472 and the run from lock 249.815 ps at fine 457, which is 27 fs a LSB against the ring bench's 14.8. The settled code then drifted 3 ps a cycle early on transistors, the detector called early after the +10 LSB step, and the sign check failed.
-- The settling deck had lost the pulse generator and the switch when its ring became a phase, so REFB carried less load than in the core. At tt the settling run balanced at -1.06 ps from the null while the model bench's whole-core deck balanced at +1.29 ps, and the run from lock sat early of the core's balance. The +10 LSB step did not bring it past the balance in the first cycle, and the sign check failed.
+- The settling deck had lost the pulse generator and the switch when its ring became a phase, so REFB carried less load than in the core. At tt the settling run balanced at -1.06 ps from the null while the model bench's whole-core deck balanced at +1.29 ps, and in the run from lock the +10 LSB step did not bring the ring past the core's balance in the first cycle, so the sign check failed. Putting the two blocks back moved the settling run's balance by only 0.08 ps.
+- The settling run still balanced at -1.05 ps at tt, about 2.3 ps early of the core, with the divider's output stage in the deck. The divider's input stage fires 27.85 ps after a free crossing but 24.2 to 25.3 ps after an injected crossing within 1.2 ps of the null (the curve's run through the null at tt with the stage's output saved), because the switch pulls N2 and N3 together. The model's crossing is the free line after the pulse, so its DIVCLK came about 2.9 ps late.
 - At ss the core's DIVCLKB falls 1.9 ps before DIVCLK rises (core probe at fine 482), and the detector's input pair compares the two. The divider model's outputs switch together, so its delay is now taken to the crossing of DIVCLK and DIVCLKB (73.05 ps at ss, against 74.96 ps to DIVCLK's mid-point).
 
 ## Fix
 
 - A run from lock starts as the core probe did, from .ic with uic when the probe needed it.
 - The settling deck carries the code buffer, the pulse generator and the injection switch again. The switch sits on the model's ideal ring nodes, so it loads PULSE and does not move the ring.
-- The core probe runs REF from 4.5 ns with INJ_EN low, so the transistor divider counts the free ring in its real loads, and the divider model takes its delay from there.
+- The core probe runs REF from 4.5 ns with INJ_EN low, so the transistor divider counts the free ring in its real loads, and the divider model takes its delay from there, less what an injected crossing gains at the divider's input stage, read at the null in the curve's run through the null.
+- The divider model's output drives the divider's own output stage, now a subcircuit of its own (`divider_out`), so DIVCLK and DIVCLKB reach the detector with the core's edges.
 
 ## Not fixed
 
