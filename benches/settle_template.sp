@@ -12,12 +12,12 @@ Vref ref_src 0 pulse(0 {vdd} $ref_delay 15p 15p 1.985n 4n)
 Rref ref_src ref {100*rscale}
 
 * REFERENCE BUFFER AND INJECTION PATH
-* The pulse generator and the switch only load REFB and INJ_EN as in the core. The switch sits on the
-* model's ideal ring nodes, so it does not move the ring.
+* The pulse generator only loads REFB and INJ_EN as in the core. Its output drives the switch's gate alone,
+* because the switch itself between the model's ideal ring nodes stopped an ss run on a time step.
 Xrefbuf ref refb vdd 0 refbuf
 Xinjbuf inj_en inj_en_b vdd 0 codebuf
 Xpulse refb inj_en_b pulse vdd 0 pulsegen
-Xinj n2 n3 pulse n1 0 injsw
+Nswitch 0 pulse 0 0 nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={2*(24*27n+54n)} pdej={2*(24*27n+54n)} ; gate of the injection switch
 
 * RING PHASE
 * The ring is a phase in periods of the nominal ring (a sixteenth of the reference period), less the
@@ -50,7 +50,6 @@ Vhold hold 0 pulse(0 1 $hold_start 1p 1p $hold_flat 4n)
 Btheta theta 0 V = time*1e12/$nominal_ps + v(phase)
 Bn3 n3 0 V = v(vdd)/2*(1 + 0.9*sin(2*pi*v(theta)))
 Bn2 n2 0 V = v(vdd)/2*(1 - 0.9*sin(2*pi*v(theta)))
-Bn1 n1 0 V = v(vdd)/2*(1 - 0.9*sin(2*pi*(v(theta) + 1/3)))
 
 * DETECTOR PATH
 Xrep refb dref vdd 0 pulsereplica

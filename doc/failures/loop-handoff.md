@@ -12,7 +12,7 @@ The run from lock starts the transistor core at the settling run's code and phas
 ## Fix
 
 - A run from lock starts as the core probe did, from .ic with uic when the probe needed it.
-- The settling deck carries the code buffer, the pulse generator and the injection switch again. The switch sits on the model's ideal ring nodes, so it loads PULSE and does not move the ring.
+- The settling deck carries the code buffer and the pulse generator again, with the injection switch's gate on PULSE. With the whole switch between the model's ideal ring nodes, an ss run stopped on a time step.
 - The core probe runs REF from 4.5 ns with INJ_EN low, so the transistor divider counts the free ring in its real loads, and the divider model takes its delay from there, less what an injected crossing gains at the divider's input stage, read at the null in the curve's run through the null.
 - The divider model's output drives the divider's own output stage, now a subcircuit of its own (`divider_out`), so DIVCLK and DIVCLKB reach the detector with the core's edges.
 
