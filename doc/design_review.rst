@@ -206,9 +206,14 @@ Findings
        within 1 ps, lock range within 10%, divider delay through the bridges) and check it against the
        whole transistor loop.
      - Loop bench fit figures. Whole transistor loop as a make target (not built).
-     - open: the loop bench prints the period and slope fit errors and stops beyond 0.1% and 5%, and
-       the divider delay is taken through the bridges (7.20 ps at tt in CI). Beta, null and lock range
-       are not compared, and the whole-loop target is not built.
+     - open against the whole transistor loop: the settling run's ring is now a phase that takes the
+       transistor curve's correction, so beta, the null and the lock range are the curve's own, and its
+       settled cycles lie within 0.010 to 0.016 ps of the curve (``settle_curve_error_ps``, loop bench at
+       tt, ss and ff before CI). The divider model's delay is the core probe's own divider in its real
+       loads, less what an injected crossing gains at the divider's input stage (2.92, 4.12 and 1.97 ps at
+       tt, ss and ff), and its output drives the divider's own output stage. The whole-loop target ran at
+       ss on the earlier pulse replica and stopped at 252 ns on a time step, with its code still moving
+       (``doc/failures/loop-handoff.md``).
    * - RV5
      - high
      - Block benches do not load their blocks with the next stage, so the whole core ran 40 LSB off the
@@ -294,20 +299,23 @@ Findings
      - The settling run's ring model takes the injection more weakly than the transistor ring, so at
        ss it settled at another code than the whole transistor loop.
      - The loop bench stops before the run from lock when the settled code is more than 2 LSB from
-       the core's zero-drift code plus D / (16 LSB). Fitting the model's beta and null to the corner's
-       transistor curve was tried.
-     - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss`` (not finished in
-       this revision).
-     - open: in CI the settled code is 0.42 LSB from the expected code at tt (411 against 411.4) and
-       9.27 LSB at ss (505 against 495.7), where the bench stops. The model ring's beta is 0.21 against
-       the transistors' 0.52 at tt at its fixed 150 fF node. A fit of node capacitance and threshold met beta and the null
-       at tt but not at ff and is not in the bench (``doc/failures/ring-model-injection.md``).
+       the core's zero-drift code plus D / (16 LSB). A fit of the model's node and threshold to the
+       corner's curve was tried and dropped. The settling run's ring is now a phase that takes the
+       corner's transistor curve itself.
+     - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss`` (stopped at 252 ns
+       in this revision).
+     - open: the settled code is within 2 LSB of the expected code at every corner (tt 406 against
+       406.30, ff 465 against 465.75, loop bench before CI; ss 491 against 490.84 before the divider
+       model took the injected crossing). The whole transistor loop at ss did not settle before it stopped
+       at 252 ns (fine 498 and still moving), while the ring's period creeps for tens of nanoseconds as the
+       bank cells that are off settle, so the two forms are not yet compared at ss
+       (``doc/failures/loop-handoff.md``).
    * - RV13
      - medium
      - The injection null depended on the bench (single pulses or pulses four ring periods apart), which
        left 2 to 4 ps of the residual budget ambiguous.
      - One correction procedure (``benches/correction.py``) with pulses 16 ring periods apart at the
-       zero-drift code serves the model bench and the loop bench.
+       ring bench's code for 4.0 GHz serves the model bench and the loop bench.
      - Model bench and loop bench nulls.
      - closed for the model and loop benches: the model bench's null is 41.51, 55.11 and 32.12 ps after REF at tt, ss and ff (CI),
        against 38.2, 50.3 and 30.1 ps from single pulses and 41.1, 54.6 and 32.1 ps from pulses four
