@@ -164,22 +164,28 @@ The decks of the whole core use KLU, and a run whose KLU operating point fails i
 solver. Where that fails too (the core probe at ff on the unit-cell ring), the run starts from the deck's
 .ic with uic. The whole-loop deck of `make loop-whole` always starts with uic, since its operating point
 failed at ss with both solvers. The settling deck keeps the sparse solver (`doc/failures/loop-decks-ff.md`).
-At ss the settling run settled on the same code at 1 ps and 2 ps, with its phase after injection 0.34 ps
-apart, and the 2 ps run took 768 s of CPU against 1,296 s (settling decks of this revision outside signoff,
-on the ss netlist and curve of the CI run named under Results).
+The settling deck has no ring nodes to converge, and at ss it settled on the same code at 1 ps and 2 ps,
+with its phase after injection 0.34 ps apart, while the 2 ps run took 768 s of CPU against 1,296 s (settling
+decks outside signoff, on the ss netlist of the earlier CI run and the model bench's ss curve). It runs at
+2 ps, and every deck of the whole core at 1 ps.
 
 `make loop-whole CORNER=ss` runs the whole transistor loop deck for 700 ns at one corner from the presets
 that the loop bench uses, and prints lock time, settled fine code, residual (final 32 cycles), spur and power
 (last four cycles) with the bench's own measurement code. It takes about 95 minutes of CPU, beyond the loop
-bench's time-out, so signoff only writes the deck and ngspice runs it outside signoff.
+bench's time-out, so signoff only writes the deck and ngspice runs it outside signoff. Its one run at ss, on
+the pulse replica before the re-centring, stopped at 252 ns with a time step too small on the gate of the
+INJ_EN code buffer. Read up to there, its fine code went from the preset 500 down to 490 and back to 498,
+still moving, the lock flag had not risen, and the ring drifted 4.9 to 5.0 ps a cycle. The two-run bench on
+the same netlist settled at 494 with the lock flag after 24 ns and 3.17 ps of drift a cycle. The ring's
+period still creeps tens of nanoseconds after a start (`doc/failures/loop-handoff.md`), which the two-run
+form does not carry, so this comparison stays open.
 
-The whole bench took 61.7 minutes of wall time at tt (`signoff sim signoff/alginjectclock.toml loop --corner tt`
-at commit bc30329, alongside four to five other simulations), against 80 minutes before. That run still had
-the correction curve in line and held the settling run 32 cycles after the lock flag. Running the curve beside
-the settling run and holding it 8 cycles take about 340 s and 245 s of CPU off the same run, which puts the
-bench at about 51 minutes at tt on that machine (estimate, not yet measured). In the CI run named under Results, on the unit-cell ring and beside the other benches, it took 76 minutes at tt, so the 60-minute aim is not met. The bench's limit stays at 110
-minutes until a whole run of the bench as it stands has been timed at every corner. With every loop deck at a
-2 ps step the run from lock failed its sign check (`doc/failures/loop-runtime.md`), so the decks stay at 1 ps.
+With the correction curve beside the code search and the core probe, the settling run at 2 ps and the ring
+and divider fits gone, the whole bench took 30 minutes of wall time at tt and at ff, run beside two other
+loop benches (`signoff sim signoff/alginjectclock.toml loop` at commit 0268f69, whose decks differ from this
+revision's only in the settling deck's load on PULSE). Its time-out stays at 110 minutes. With every loop deck
+at a 2 ps step the run from lock failed its sign check (`doc/failures/loop-runtime.md`), so the decks of the
+whole core stay at 1 ps.
 
 
 ## CPU time per bench
