@@ -218,6 +218,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | loop, run from lock (14 ns free, then 12 reference cycles, KLU) | 988 at tt | loop bench at tt (commit bc30329) |
 | loop, whole bench | 61.7 minutes of wall time at tt | same run |
 | loop, whole bench, unit-cell ring and arming divider | 76 minutes of wall time at tt (settling run 1,478, run from lock 1,062, correction curve 709), 58 at ss (stopped at the settled-code check) | CI run named under Results, beside the other benches |
+| loop, whole bench, phase-model settling run at 2 ps (code search, core probe, correction curve beside them, settling probe, settling run, run from lock) | 127, 163, 320, 33, 631, 673 at tt; 125, 189, 307, 31, 628, 668 at ff; 30 minutes of wall time at each | loop bench at commit 0268f69, three corners at a time |
 
 The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last six
 were measured it cost about 19 s (399 s for 20 ns), so the two sets do not compare directly. There the whole loop bench at tt (code search, core probe, model fit,
