@@ -160,8 +160,8 @@ Findings
      - SYNC only arms the divider. It is taken while REFB is low, and the counter reloads on the
        first N2 and N3 crossing after REFB rises, so the reference path picks the counted edge (RV3).
      - Divider bench (``divider_wrong_starts``, a project row).
-     - closed at tt and ss, open at ff until CI (see RV3). The SYNC delay is the kit flip-flop's own,
-       and routed delays have not been swept.
+     - closed at tt, ss and ff (see RV3). The SYNC delay is the kit flip-flop's own, and routed
+       delays have not been swept.
    * - RV1
      - high
      - On its early side the injection holds at most 8.1, 8.5 and 6.1 ps of drift a reference cycle at
@@ -193,10 +193,9 @@ Findings
      - SYNC only arms the divider, and the reference edge that fires the injection reloads it.
      - Divider bench inside the whole core at N = 12, 16 and 18 with SYNC from a kit flip-flop on
        REFB, ring at 3.0, 4.0 and 4.5 GHz (``divider_wrong_starts``, at most 0).
-     - open at ff until CI: 0 wrong starts of 3 at tt and ss in the CI run of the merged blocks (clear
-       released 22.4 and 31.6 ps ahead of the reload crossing). At ff that run stopped before its
-       starts (``doc/failures/ff-unit-cell-ring.md``); after the fix a single ``signoff sim`` of the
-       bench at ff gave 0 of 3, 15.6 ps ahead, which CI has not yet repeated. The old divider, run once in the same deck at tt and N = 16, counted from
+     - met: 0 wrong starts of 3 at tt, ss and ff in the CI run named in the README. An earlier CI run
+       stopped before its ff starts (``doc/failures/ff-unit-cell-ring.md``), which the repeated free
+       run mended. The old divider, run once in the same deck at tt and N = 16, counted from
        the crossing after the injected one. The bench makes one start a ratio, not several.
    * - RV4
      - high
@@ -209,7 +208,7 @@ Findings
      - open against the whole transistor loop: the settling run's ring is now a phase that takes the
        transistor curve's correction, so beta, the null and the lock range are the curve's own, and its
        settled cycles lie within 0.010 to 0.016 ps of the curve (``settle_curve_error_ps``, loop bench at
-       tt, ss and ff before CI). The divider model's delay is the core probe's own divider in its real
+       tt, ss and ff in CI). The divider model's delay is the core probe's own divider in its real
        loads, less what an injected crossing gains at the divider's input stage (2.92, 4.12 and 1.97 ps at
        tt, ss and ff), and its output drives the divider's own output stage. The whole-loop target ran at
        ss on the earlier pulse replica and stopped at 252 ns on a time step, with its code still moving
@@ -290,10 +289,12 @@ Findings
        against the null of the correction curve at the loop's spacing. The run from lock prints the
        same offset (``offset_ps``) and the offset that its drift and beta imply.
      - Model bench offset at every corner. Loop bench run from lock at tt.
-     - met at tt, open at ss and ff: in CI the run from lock at tt gives 3.12 ps as the phase after
-       the pulse and 3.17 ps from its drift and beta, and the model bench 3.57 ps, within 0.5 ps of
-       both. The model bench gives +4.28 and +3.46 ps at ss and ff, but the loop bench made no run
-       from lock there (RV12), so the two are not compared at those corners.
+     - met at tt and ff, open at ss: in the CI run named in the README the run from lock gives 1.75
+       and 1.49 ps at tt (phase after the pulse, and from drift and beta) and 1.85 and 0.90 ps at ff,
+       against the model bench's 1.29 and 1.39 ps, each within 0.5 ps. At ss the run from lock reads
+       3.90 and 4.72 ps against 0.35 ps, but there its ring's period is still creeping with the code
+       held (``doc/failures/loop-handoff.md``). The model bench finds the balance between phases 0.8 to
+       2.2 ps apart, so its figure is good to about a picosecond.
    * - RV12
      - high
      - The settling run's ring model takes the injection more weakly than the transistor ring, so at
@@ -304,9 +305,9 @@ Findings
        corner's transistor curve itself.
      - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss`` (stopped at 252 ns
        in this revision).
-     - open: the settled code is within 2 LSB of the expected code at every corner (tt 406 against
-       406.30, ff 465 against 465.75, loop bench before CI; ss 491 against 490.84 before the divider
-       model took the injected crossing). The whole transistor loop at ss did not settle before it stopped
+     - open: the settled code is within 2 LSB of the expected code at every corner (406 against
+       406.31, 499 against 498.83 and 465 against 465.76 at tt, ss and ff in the CI run named in the
+       README). The whole transistor loop at ss did not settle before it stopped
        at 252 ns (fine 498 and still moving), while the ring's period creeps for tens of nanoseconds as the
        bank cells that are off settle, so the two forms are not yet compared at ss
        (``doc/failures/loop-handoff.md``).

@@ -22,13 +22,10 @@ unless it says otherwise, and none comes from an extracted layout.
 
 ## Results
 
-The block and model figures below come from one run of `.ci/run` on a clean clone (commit 91c8a1b, with an
-empty HOME), on the schematic with the PDK's predictive models. None comes from an extracted layout. Where a
-figure comes from a single bench run outside CI, the table says so. The run took 83 minutes (4,580 s for the
-spec check) and ended SIGNOFF FAIL on one row outside the pending list: at ff the divider bench stopped before
-its starts, because its free run left the unit-cell ring more than 64 LSB from 3.0 GHz. The bench now runs the
-free run again at the moved code, and a single run of it at ff gave 0 wrong starts of 3 (`signoff sim
-signoff/alginjectclock.toml divider --corner ff`). Every other miss is on the pending list.
+The figures below come from one run of `.ci/run` on a clean clone (commit 7ff565a, with an empty HOME), on the
+schematic with the PDK's predictive models. None comes from an extracted layout. The run took 38 minutes
+(2,242 s for the spec check) and ended SIGNOFF FAIL on the lock, residual and spur rows at ss, which were
+not on the pending list when it started and are on it since. Every other miss is on the pending list.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -37,60 +34,69 @@ signoff/alginjectclock.toml divider --corner ff`). Every other miss is on the pe
 | Largest fine step at 4.0 GHz (MHz) | 0.42 | 0.73 | 0.29 | at most 1.0 | ring bench | transistors |
 | Fine span over the adjacent coarse step (steps) | 3.51 | 3.75 | 3.43 | at least 1.5 | ring bench | transistors |
 | Codes for 4.0 GHz, coarse and fine | 22, 401 | 9, 482 | 42, 472 | | ring bench | transistors |
-| Coarse step at 4.0 GHz (MHz) | 106.8 | 158.1 | 70.3 | | ring bench, single runs | transistors |
-| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | | ring bench, single runs | transistors |
-| Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench, single runs | transistors |
-| Whole core's zero-drift fine code at that coarse code | 403 | 496 | | | loop bench, core probe | transistors |
-| Skew between the detector's two clocks (ps) | 6.8e-8 | 2.1e-6 | 4.3e-6 | at most 0.3 (project row) | skew bench | transistors |
-| Divider starts counted from a wrong crossing | 0 of 3 | 0 of 3 | 0 of 3 (single bench run after the CI run) | at most 0 (project row) | divider bench | transistors |
+| Coarse step at 4.0 GHz (MHz) | 106.8 | 158.1 | 70.3 | | ring bench, single runs before this revision | transistors |
+| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | | ring bench, single runs before this revision | transistors |
+| Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench, single runs before this revision | transistors |
+| Skew between the detector's two clocks (ps) | 7.6e-7 | 1.1e-6 | 1.2e-5 | at most 0.3 (project row) | skew bench | transistors |
+| Divider starts counted from a wrong crossing | 0 of 3 | 0 of 3 | 0 of 3 | at most 0 (project row) | divider bench | transistors |
 
 The ring bench loads the ring with the injection switch, the pulse generator, clkbuf and its spine, the
 divider's input and the code buffers, so its fine code for 4.0 GHz is 2 LSB from the whole core's at tt. At ss
 the core's zero-drift code is still 14 LSB above the ring bench's. The detector's two clocks are loaded alike
-by construction (a dummy detector), so the skew bench reads rounding error. With the old loads the same deck
-gave 0.97, 1.17 and 0.88 ps (`doc/failures/detector-clock-load.md`).
+by construction (a dummy detector), so the skew bench reads rounding error.
 
 | Model figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Injection beta, pulses 16 ring periods apart | 0.531 | 0.541 | 0.476 | | model bench | transistors |
 | Injection null, ring crossing after REF (ps) | 41.51 | 55.11 | 32.12 | | model bench | transistors |
 | Lock range, weaker side (ps) | 8.04 | 8.59 | 6.05 | | model bench | transistors |
-| Detector offset against the null (ps) | 3.57 | 4.28 | 3.46 | | model bench | transistors (whole core) |
-| Tracking bandwidth (MHz) | 1.04 | 1.23 | 1.03 | at most 2 | model bench | model |
+| Detector offset against the null (ps) | 1.29 | 0.35 | 1.39 | | model bench | transistors (whole core) |
+| Tracking bandwidth (MHz) | 1.00 | 1.16 | 1.13 | at most 2 | model bench | model |
 | Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.42 | 0.61 | 0.31 | at most 4 | model bench | model |
-| Cold start (µs) | nan, starts left unlocked | 4.73 | nan, starts left unlocked | at most 8 | model bench | model |
-| Supply ripple, 5 mV pp at 20 MHz (ps pp, estimate, tracking frozen) | 25.6 | 32.3 | 26.7 | | model bench | model |
-| Failed cases of the logic bench | 3 of 17 | | | at most 0 | logic bench | RTL and model |
+| Cold start (µs) | nan, 5 starts left unlocked | nan, 2 left unlocked | nan, 5 left unlocked | at most 8 | model bench | model |
+| Supply ripple, 5 mV pp at 20 MHz (ps pp, estimate, tracking frozen) | 26.9 | 30.2 | 29.1 | | model bench | model |
+| Failed cases of the logic bench | 4 of 17 | | | at most 0 | logic bench | RTL and model |
 
-The loop bench ran in the same CI run. Its settling run uses the behavioural ring and divider with the
-transistor injection and detector path and the logic in d_cosim. The correction curve and the run from lock
-are on transistors.
+The pulse replica was re-centred in this revision (`doc/failures/replica-offset.md`): the detector's offset
+against the null fell from 3.57, 4.28 and 3.46 ps to the figures above. The model bench finds the balance
+between two phases 0.8 to 2.2 ps apart near the null, so these figures are good to about a picosecond. On the
+new parameter files the logic bench fails one case more than before (count_slip, where lol is not raised after
+a 0.6-period kick), and every cold start that stays unlocked ends its frames early of the null
+(`doc/failures/cold-start-stranded-code.md`).
+
+The loop bench ran in the same CI run. Its settling run keeps the reference path, the replicas, the detector,
+the pulse generator's load and the divider's output stage on transistors, with the logic in d_cosim, a phase
+model of the ring that takes the transistor curve's correction, and the logic image's counter as the divider.
+The correction curve, the core probe and the run from lock are on transistors.
 
 | Loop figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Core's zero-drift fine code, preset | 403, 407 | 496, 500 | no figure, the core probe found no operating point | | core probe | transistors |
-| Null (ps after REF), beta, lock range (ps), pulses 16 periods apart | 41.52, 0.530, 8.04 | 55.14, 0.542, 8.63 | | | correction curve | transistors |
-| Phase within 5 ps of its final value, after the first injection (ns) | 20 | 84 | | at most 400 | settling run | behavioural ring and divider |
-| Start phase against the final phase (ps) | 59.1 | 54.4 | | 60 wanted | settling run | same |
-| Settled fine code, and the code that the offset asks for | 411, 411.4 | 505, 495.7 (bench stopped) | | within 2 LSB | settling run and curve | same |
-| Detector offset in the settling run, phase after the pulse less the null (ps) | 2.85 | -0.14 | | | settling run and curve | same |
-| Reference cycles with 16 ring edges, run from lock | all | | | | run from lock | transistors |
-| Ring at the first reference edge, against the locked phase (ps) | -0.80 | | | | run from lock | transistors |
-| Drift a cycle after the +10 and -10 LSB steps (ps), sign check | 7.23 late, 0.50 early, passed | | | | run from lock | transistors |
-| Drift a cycle, cycles 2 to 5 (ps) | 3.64 | | | at most 4 | run from lock | transistors |
-| Reference spur, cycles 2 to 5 (dBc) | -36.8 | | | at most -35 | run from lock | transistors |
-| Supply power of the analog blocks, cycles 2 to 5 (mW) | 1.48 | | | at most 6.5 | run from lock | transistors |
-| Detector offset, phase after the pulse less the null (ps) | 3.12 | | | | run from lock | transistors |
-| Detector offset from the run's drift, D (1 - beta) / beta (ps) | 3.17 | | | | run from lock | transistors |
+| Core's zero-drift fine code, preset | 403, 407 | 496, 500 | 457, 461 | | core probe | transistors |
+| Divider delay on a free crossing, and the injected crossing's gain at its input (ps) | 54.03, 2.92 | 73.05, 4.12 | 41.79, 1.97 | | core probe, curve's run through the null | transistors |
+| Null (ps after REF), beta, lock range (ps), pulses 16 periods apart | 41.51, 0.531, 8.04 | 55.12, 0.542, 8.60 | 32.12, 0.476, 6.05 | | correction curve | transistors |
+| Phase within 5 ps of its final value, after the first injection (ns) | 16 | 20 | 20 | at most 400 | settling run | phase model and transistor detector path |
+| Settled fine code, and the code that the offset asks for | 406, 406.31 | 499, 498.83 | 465, 465.76 | within 2 LSB | settling run and curve | same |
+| Settled cycles' largest distance from the transistor curve (ps) | 0.012 | 0.016 | 0.010 | at most 0.5 | settling run | same |
+| Detector offset in the settling run, phase after the pulse less the null (ps) | 1.12 | 1.44 | 2.29 | | settling run and curve | same |
+| Reference cycles with 16 ring edges, run from lock | all | all | all | | run from lock | transistors |
+| Drift a cycle after the +10 and -10 LSB steps (ps), sign check | 5.34 late, 2.44 early, passed | 12.34 and 0.62 late, failed | 2.53 late, 2.54 early, passed | | run from lock | transistors |
+| Drift a cycle, cycles 2 to 5 (ps) | 1.73 | 6.03, bench stopped | 1.10 | at most 4 | run from lock | transistors |
+| Reference spur, cycles 2 to 5 (dBc) | -43.6 | -34.1, bench stopped | -47.3 | at most -35 | run from lock | transistors |
+| Supply power of the analog blocks, cycles 2 to 5 (mW) | 1.48 | 1.07 | 2.12 | at most 6.5 (tt) | run from lock | transistors |
+| Detector offset, phase after the pulse less the null (ps) | 1.75 | 3.90 | 1.85 | | run from lock | transistors |
+| Detector offset from the run's drift, D (1 - beta) / beta (ps) | 1.49 | 4.72 | 0.90 | | run from lock | transistors |
 
-At tt the settled code lands 0.4 LSB from the code that the transistor curve and the offset ask for, and the
-run from lock on transistors meets the residual, spur and power rows. Its two readings of the detector offset
-agree within 0.05 ps, and the model bench's offset at tt (3.57 ps) is 0.45 ps from them. At ss the settling run settles 9.3 LSB high, so the bench stops before
-the run from lock. The behavioural ring takes the injection with about 0.4 of the transistors' beta at its
-fixed 150 fF node (`doc/failures/ring-model-injection.md`), and a model that balances at a different phase
-settles at a different code. At ff the core probe had no operating point with either solver in this run.
-Since then a core deck whose operating point fails starts from its .ic with uic (checked on a 2 ns copy of
-that deck at ff, not yet through CI). The loop bench took 76 minutes of wall time at tt in this run.
+At tt and ff the run from lock meets the residual, spur and power rows, its two readings of the detector
+offset agree within 0.27 and 0.96 ps, and each lies within 0.5 ps of the model bench's offset. The loop
+bench took 28, 28 and 26 minutes of wall time at tt, ss and ff in that run. At ss the settling run
+settles within 0.17 LSB of the expected code, but the transistor core at that code, with its code held, drifts
+3.1 ps a cycle at the first reference edge and 6.0 ps five cycles later. The ring's period is still creeping
+there as the bank cells that are off settle through their subthreshold pull-ups, so the readings at ss are
+taken while the ring moves, the -10 LSB step leaves it still late, and the bench stops on its sign check
+(`doc/failures/loop-handoff.md`). The same bench before the divider model took the injected crossing
+(`signoff sim` of the loop bench at ss, commit d7df308) settled at 491 and passed there with 1.36 ps and
+-56.5 dBc, its drift rising from -1.55 to 1.36 ps a cycle over the same cycles, so the ss figures move with
+where the creep leaves the ring rather than with the loop.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -219,6 +225,7 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | loop, whole bench | 61.7 minutes of wall time at tt | same run |
 | loop, whole bench, unit-cell ring and arming divider | 76 minutes of wall time at tt (settling run 1,478, run from lock 1,062, correction curve 709), 58 at ss (stopped at the settled-code check) | CI run named under Results, beside the other benches |
 | loop, whole bench, phase-model settling run at 2 ps (code search, core probe, correction curve beside them, settling probe, settling run, run from lock) | 127, 163, 320, 33, 631, 673 at tt; 125, 189, 307, 31, 628, 668 at ff; 30 minutes of wall time at each | loop bench at commit 0268f69, three corners at a time |
+| loop, the same parts at ss | 151, 141, 295, 25, 562, 595; 28 minutes of wall time | CI run named under Results |
 
 The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last six
 were measured it cost about 19 s (399 s for 20 ns), so the two sets do not compare directly. There the whole loop bench at tt (code search, core probe, model fit,
