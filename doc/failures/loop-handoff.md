@@ -20,4 +20,6 @@ The run from lock starts the transistor core at the settling run's code and phas
 
 The ring's period creeps for tens of nanoseconds after a start, as the bank cells that are off settle through their subthreshold pull-ups (`bank-lag.md`). At ss the run from lock, with its code held, drifted 0.26 ps a cycle at the first reference edge and 3.17 ps five cycles later, so its cycles 2 to 5 are read while the period still moves, and the core probe's period at 14 ns is short of the running ring's.
 
+With the fixes above, tt and ff met the loop rows in CI (commit 7ff565a). At ss the settling run settled at fine 499, 0.17 LSB from the expected code, and the run from lock drifted 3.12 ps a cycle at the first edge and 6.02 ps at the sixth, so the -10 LSB step still left it 0.62 ps late a cycle and the sign check stopped the bench. At commit d7df308, whose divider model lacked the injected crossing's gain, the same run settled at 491 and its drift rose from -1.55 to 1.36 ps over the same cycles, which passed. Whether the ss rows pass therefore depends on where the creep leaves the ring, not on the loop. The creep needs a circuit change (bank cells whose X node settles within a reference cycle) or a start of the core decks with the bank nodes at their running level.
+
 The whole transistor loop at ss (`make loop-whole CORNER=ss`, old pulse replica, presets coarse 9 and fine 500) stopped at 252 ns with "timestep too small" on the gate of the INJ_EN code buffer. Up to there its fine code went from 500 to 490 and back to 498, still moving, the lock flag was not asserted, and it drifted 4.9 to 5.0 ps a cycle at fine 498. The two-run bench on the same netlist settled at fine 494 with the lock flag at 24 ns. The two forms therefore disagree at ss by at least 2 to 4 LSB, and the whole loop had not settled when it stopped.
