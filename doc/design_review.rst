@@ -88,10 +88,10 @@ Findings
        at gear 5, one-sign threshold 128 cycles.
      - RTL sequence test (gear schedule, lock window). Loop run lock row. Logic bench case
        dr5_starts (passes: starts at ±4 LSB and ±60 ps lock and keep lol low).
-     - open: the RTL sequence test passes, and at tt the loop locks (``make loop`` and CI: settling
-       run locked in 24 ns with the lock flag at 538 ns, and the transistor run from lock passed its
-       count and sign checks), but the lock row is not met at ss (the run from lock fails its sign
-       check) nor at ff (the divider fit deck does not converge)
+     - open: the RTL sequence test passes, and the loop locks at tt and ff (CI run named in the README:
+       the settling run within 16 and 20 ns, and the transistor run from lock passed its count and
+       sign checks), but the lock row is not met at ss, where the run from lock fails its sign check
+       while the ring's period still creeps (``doc/failures/loop-handoff.md``)
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches
@@ -120,11 +120,12 @@ Findings
    * - DR8
      - medium
      - The whole transistor loop may exceed 30 minutes a corner.
-     - A 1 ns slice was timed first. The loop runs in two parts (settling run with behavioural ring
-       and divider fitted at the corner, and twelve reference cycles on transistors from lock).
+     - A 1 ns slice was timed first. The loop runs in two parts (a settling run with a phase model of
+       the ring and the divider, and twelve reference cycles on transistors from lock).
      - Recorded CPU times in the README.
-     - open: CPU times are in the README, but the loop bench at tt took 80 minutes (``make loop``)
-       where a nanosecond of the whole core costs 17 to 19 s of CPU, against the 45-minute aim for CI
+     - met for the aim of under 60 minutes a corner: the loop bench took 28, 28 and 26 minutes of wall
+       time at tt, ss and ff in the CI run named in the README, and the whole run 38 minutes. It was
+       80 minutes at tt before the settling run's ring became a phase
    * - R1
      - high
      - After calibration at 0.70 V the fine code may sit 100 MHz from mid-scale. A supply step to
