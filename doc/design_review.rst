@@ -123,7 +123,7 @@ Findings
      - A 1 ns slice was timed first. The loop runs in two parts (a settling run with a phase model of
        the ring and the divider, and twelve reference cycles on transistors from lock).
      - Recorded CPU times in the README.
-     - met for the aim of under 60 minutes a corner: the loop bench took 28, 28 and 26 minutes of wall
+     - met: the loop bench took 28, 28 and 26 minutes of wall
        time at tt, ss and ff in the CI run named in the README, and the whole run 38 minutes. It was
        80 minutes at tt before the settling run's ring became a phase
    * - R1
