@@ -54,4 +54,4 @@ Every size in the replica moves DCLK about 1.35 times as far at ss as at tt, and
 
 A second trim with an 8-fin stack moved DCLK 4.18, 5.64 and 3.38 ps earlier than the original sizes on the same deck. The model bench read the same offsets as above at tt and ss (the same decisions in every cycle), so the balance at tt still lies above +0.3 ps. At ff the operating point of the bench's free-running correction deck did not converge with the 8-fin stack and the bench stopped, so that trim was dropped.
 
-With the new parameter files the logic bench fails 4 of its 16 cases (cold_start_tt, cold_start_ff, dr6_ff_n12 and count_slip), against 3 with the old ones. cold_start_tt now misses N = 12 as well as N = 17. count_slip is new, because lol is no longer raised after the kick of 0.6 ring periods at tt. The cold starts were already open (`cold-start-stranded-code.md`).
+With the new parameter files the logic bench fails 4 of its 17 cases (cold_start_tt, cold_start_ff, dr6_ff_n12 and count_slip), against 3 with the old ones. cold_start_tt now misses N = 12 as well as N = 17. count_slip is new, because lol is no longer raised after the kick of 0.6 ring periods at tt. The cold starts were already open (`cold-start-stranded-code.md`).
