@@ -25,7 +25,9 @@ unless it says otherwise, and none comes from an extracted layout.
 The figures below come from one run of `.ci/run` on a clean clone (commit 7ff565a, with an empty HOME), on the
 schematic with the PDK's predictive models. None comes from an extracted layout. The run took 38 minutes
 (2,242 s for the spec check) and ended SIGNOFF FAIL on the lock, residual and spur rows at ss, which were
-not on the pending list when it started and are on it since. Every other miss is on the pending list.
+not on the pending list when it started and are on it since. Every other miss is on the pending list. A
+second clean-clone run of commit 3413a3a, which adds the pending rows and documents, gave the same figures and
+ended SIGNOFF OPEN (2,263 s for the spec check).
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
