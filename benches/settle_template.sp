@@ -86,8 +86,8 @@ Xdivout zl divclk divclkb vdd 0 divider_out
 Rinj_en inj_en_logic inj_en {1k*rscale}
 
 * START
-* The phase starts at zero. At ff the deck with the divider's output stage has no operating point, and the
-* run then starts from here with uic. Nothing is read in the first 12 ns.
+* The phase starts at zero. Where the operating point fails, as it did at ff while the whole switch sat on
+* the model's ring nodes, the run starts from here with uic. Nothing is read in the first 12 ns.
 .ic v(phase)=0 v(held)=0
 
 .options method=trap
