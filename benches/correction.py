@@ -29,12 +29,12 @@ NULL_GUESS = 45e-12            # crossing after the reference edge where the pul
 RECOVER = 0.6e-9
 GUARD = 0.05e-9
 FREE_START = 0.35e-9
-FREE_STOP = 3.0e-9
+FREE_STOP = 6.0e-9               # 2.65 ns of crossings after the settling time
 TAIL = 1.0e-9                  # ring crossings read after the last pulse
 NULL_REACH = 10e-12
 NULL_GRID = 5e-12
 # The ring bench's start. N2 and N3 only 2% apart left the ff corner without an operating point.
-START = {"n1": 0.86, "n2": 0.82, "n3": 0.90}   # share of VDD
+START = {"n1": 0.74, "n2": 0.70, "n3": 0.78}   # share of VDD
 NUDGE = 0.5e-12
 REF_HIGH = 2.0e-9              # half the reference period, as REF's own duty
 

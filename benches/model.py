@@ -59,8 +59,8 @@ OFFSETS = np.geomspace(1e4, 1e9, 16)
 
 # BANK LAG AND DIVIDER
 SYNC_RELEASE = 0.3e-9
-CODE_STEP = 1.0e-9
-LAG_STOP = 4.7e-9
+CODE_STEP = 3.5e-9             # after the ring's settling time
+LAG_STOP = 7.2e-9
 LAG_FROM = (511, 512)
 
 
@@ -456,10 +456,8 @@ def lag_and_divider(runs, coarse, header, netlist, vdd):
         "Xdet 0 divclk divclkb early vlogic 0 detector",
         "",
     ]
-    # The whole divider replaces its input comparator. With it the operating point does not converge
-    # with N2 and N3 both near the top, so N2 starts lower.
+    # The whole divider replaces its input comparator.
     text = re.sub(r"(?m)^Xcross .*$", "", text)
-    text = text.replace("v(n2)={0.88*vdd}", "v(n2)={0.8*vdd}")
     text = text.replace("* START", "\n".join(extra) + "\n* START")
     text = re.sub(r"(?m)^wrdata lag\.txt\.nodes .*$",
                   "set wr_vecnames\nwrdata lag_all.txt v(n2) v(n3) v(divclk) v(divclkb)", text)

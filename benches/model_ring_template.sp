@@ -37,9 +37,8 @@ Cspine clkout 0 {100f*cscale}
 Xcross n3 n2 divck vlogic 0 divider_cross ; the divider's input comparator, all that loads N2 and N3
 
 * START
-* All nodes start near the top of their swing, so the operating point leaves every off cell's X node
-* close to its settled level.
-.ic v(n1)={0.92*vdd} v(n2)={0.88*vdd} v(n3)={0.9*vdd}
+* The ring bench's start, which leaves every off cell's X node near its running level.
+.ic v(n1)={0.74*vdd} v(n2)={0.7*vdd} v(n3)={0.78*vdd}
 
 .options method=trap
 .tran $step $stop 0 $step

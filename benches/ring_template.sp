@@ -79,11 +79,11 @@ Cspine clkout 0 {100f*cscale}
 Xcross n3 n2 divck vlogic 0 divider_cross ; the divider's input comparator, all of the divider that N2 and N3 see
 
 * START
-* The ring nodes start at 0.86 vdd on average, which leaves the X nodes of the off cells close to the level
-* that they reach while the ring runs. From 0.9 vdd the first cycles read about 3 MHz slow at tt and the error
-* leaves through the subthreshold pull-ups over tens of ns, and from 0.8 vdd they read about 4 MHz fast.
+* The ring nodes start at 0.74 vdd on average, which leaves the X nodes of the off cells near the level that
+* they reach while the ring runs: the best start was 0.72 vdd at ss, 0.80 at tt and above 0.86 at ff, and
+* from 0.74 the period is within 0.06 ps of its running value after 3 ns at each corner.
 * N2 and N3 start 8% of vdd apart, because with 2% the operating point failed at ff (coarse 42, fine 470).
-.ic v(n1)={0.86*vdd} v(n2)={0.82*vdd} v(n3)={0.9*vdd}
+.ic v(n1)={0.74*vdd} v(n2)={0.7*vdd} v(n3)={0.78*vdd}
 
 .options method=trap
 .tran $step $stop 0 $step

@@ -8,25 +8,27 @@ X3 N2 N3 VDD VSS ringstage
 
 * COARSE BANK
 * Capacitors were trimmed on the carries inside the 3.0 to 4.5 GHz band at tt, then scaled with their
-* switches so that all cells on reach 3.0 GHz at ff.
+* switches so that all cells on reach 3.0 GHz at ff. Pull-ups are binary with the capacitors, one fin for
+* about 5 fF, so that every off cell's X settles within about 1 ns at ss (with one fin for 18.6 fF the
+* largest cells took 2.5 ns and the ring's period moved 0.8% after a start).
 XC0N1 N1 COARSE0 VBP VDD VSS bankcell cbank=4.97f nswitch=5 npullup=1
 XC0N2 N2 COARSE0 VBP VDD VSS bankcell cbank=4.97f nswitch=5 npullup=1
 XC0N3 N3 COARSE0 VBP VDD VSS bankcell cbank=4.97f nswitch=5 npullup=1
-XC1N1 N1 COARSE1 VBP VDD VSS bankcell cbank=9.59f nswitch=10 npullup=1
-XC1N2 N2 COARSE1 VBP VDD VSS bankcell cbank=9.59f nswitch=10 npullup=1
-XC1N3 N3 COARSE1 VBP VDD VSS bankcell cbank=9.59f nswitch=10 npullup=1
-XC2N1 N1 COARSE2 VBP VDD VSS bankcell cbank=18.81f nswitch=20 npullup=1
-XC2N2 N2 COARSE2 VBP VDD VSS bankcell cbank=18.81f nswitch=20 npullup=1
-XC2N3 N3 COARSE2 VBP VDD VSS bankcell cbank=18.81f nswitch=20 npullup=1
-XC3N1 N1 COARSE3 VBP VDD VSS bankcell cbank=37.28f nswitch=40 npullup=2
-XC3N2 N2 COARSE3 VBP VDD VSS bankcell cbank=37.28f nswitch=40 npullup=2
-XC3N3 N3 COARSE3 VBP VDD VSS bankcell cbank=37.28f nswitch=40 npullup=2
-XC4N1 N1 COARSE4 VBP VDD VSS bankcell cbank=74.23f nswitch=80 npullup=4
-XC4N2 N2 COARSE4 VBP VDD VSS bankcell cbank=74.23f nswitch=80 npullup=4
-XC4N3 N3 COARSE4 VBP VDD VSS bankcell cbank=74.23f nswitch=80 npullup=4
-XC5N1 N1 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=8
-XC5N2 N2 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=8
-XC5N3 N3 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=8
+XC1N1 N1 COARSE1 VBP VDD VSS bankcell cbank=9.59f nswitch=10 npullup=2
+XC1N2 N2 COARSE1 VBP VDD VSS bankcell cbank=9.59f nswitch=10 npullup=2
+XC1N3 N3 COARSE1 VBP VDD VSS bankcell cbank=9.59f nswitch=10 npullup=2
+XC2N1 N1 COARSE2 VBP VDD VSS bankcell cbank=18.81f nswitch=20 npullup=4
+XC2N2 N2 COARSE2 VBP VDD VSS bankcell cbank=18.81f nswitch=20 npullup=4
+XC2N3 N3 COARSE2 VBP VDD VSS bankcell cbank=18.81f nswitch=20 npullup=4
+XC3N1 N1 COARSE3 VBP VDD VSS bankcell cbank=37.28f nswitch=40 npullup=8
+XC3N2 N2 COARSE3 VBP VDD VSS bankcell cbank=37.28f nswitch=40 npullup=8
+XC3N3 N3 COARSE3 VBP VDD VSS bankcell cbank=37.28f nswitch=40 npullup=8
+XC4N1 N1 COARSE4 VBP VDD VSS bankcell cbank=74.23f nswitch=80 npullup=16
+XC4N2 N2 COARSE4 VBP VDD VSS bankcell cbank=74.23f nswitch=80 npullup=16
+XC4N3 N3 COARSE4 VBP VDD VSS bankcell cbank=74.23f nswitch=80 npullup=16
+XC5N1 N1 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=32
+XC5N2 N2 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=32
+XC5N3 N3 COARSE5 VBP VDD VSS bankcell cbank=148.1f nswitch=160 npullup=32
 
 * FINE BANK
 * Bits 0 to 4 are trimmed at tt on simulated carries into bit 5. Bits 5 to 9 are built from

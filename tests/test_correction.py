@@ -9,6 +9,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 if str(BENCHES) not in sys.path:
     sys.path.append(str(BENCHES))
 import correction  # noqa: E402
+import ringcodes  # noqa: E402
 import modelfit  # noqa: E402
 
 PS = 1e-12
@@ -44,7 +45,7 @@ def test_edges_one_reference_cycle_apart():
     # the first edge comes first_phase before a free crossing, near the end of the free start
     offset = np.mod(grid - (edges[0] + 60 * PS), PERIOD)
     assert min(offset, PERIOD - offset) < 1e-18
-    assert abs(edges[0] + 60 * PS - (correction.FREE_START + 0.5e-9)) <= PERIOD / 2
+    assert abs(edges[0] + 60 * PS - (correction.FREE_START + ringcodes.SETTLE_NS * 1e-9)) <= PERIOD / 2
 
 
 def test_planned_drifts_land_on_each_target():
