@@ -26,7 +26,7 @@ SETTLE_PERIODS = 3000   # long enough to walk out of the half period in which N1
 NEAR = 0.05             # share of a ring period either side of the null that sets beta
 DEAD = 0.3e-12
 RING = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "spice", "ring.sp")
-RING_NETS = ("n1", "n2", "n3", "vbp", "clkout", "divck", "code_high", "code_low")
+RING_NETS = ("n1", "n2", "n3", "vbpc", "vbpf", "clkout", "divck", "code_high", "code_low")
 RING_PARTS = ("xring.", "xbias.", "xclk.", "xcross.", "xsw.", "xcode_high.", "xcode_low.")
 
 
@@ -61,8 +61,8 @@ def deck(codes, ref_wave, enable, tran, control, start=None):
         "",
         "* RING AND ITS LOADS",
         "Xsw n2 n3 pulse n1 0 injsw",
-        "Xring n1 n2 n3 " + " ".join(code_nets) + " vbp vdd 0 ring",
-        "Xbias vbp vdd 0 cellbias",
+        "Xring n1 n2 n3 " + " ".join(code_nets) + " vbpc vbpf vdd 0 ring",
+        "Xbias vbpc vbpf vdd 0 cellbias",
         "Xclk n1 clkout vdd 0 clkbuf",
         "Cspine clkout 0 {100f*cscale}",
         # the divider's own input comparator stands in for the whole counter, which only loads N2 and N3 through it
@@ -134,7 +134,7 @@ def start_state(vectors):
         net = name[2:-1]
         if "#" not in net and (net in RING_NETS or net.startswith(RING_PARTS)):
             state[net] = values[-1]
-    if not {"n1", "n2", "n3", "vbp"} <= state.keys():
+    if not {"n1", "n2", "n3", "vbpc", "vbpf"} <= state.keys():
         raise ValueError("ring nodes missing from the free run")
     return state
 

@@ -18,10 +18,10 @@ Rcode0 code0_src code0_in {1k*rscale}
 Xcode0 code0_in code_0 vlogic 0 codebuf
 
 * BIAS AND RING
-Xbias vbp vring 0 cellbias
+Xbias vbpc vbpf vring 0 cellbias
 Xring n1 n2 n3 code_$coarse0 code_$coarse1 code_$coarse2 code_$coarse3 code_$coarse4 code_$coarse5
 + code_$fine0 code_$fine1 code_$fine2 code_$fine3 code_$fine4 code_$fine5 code_$fine6 code_$fine7 code_$fine8 code_$fine9
-+ vbp vring 0 ring
++ vbpc vbpf vring 0 ring
 
 * INJECTION PATH
 * REF and INJ_EN low keep PULSE low through the real pulse generator, so the switch only loads the ring.

@@ -59,8 +59,8 @@ Rfine9 fine9_src fine9_in {1k*rscale}
 Xfine9 fine9_in fine9 vlogic 0 codebuf
 
 * BIAS AND RING
-Xbias vbp vring 0 cellbias
-Xring n1 n2 n3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring 0 ring
+Xbias vbpc vbpf vring 0 cellbias
+Xring n1 n2 n3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbpc vbpf vring 0 ring
 
 * INJECTION PATH
 * REF and INJ_EN are held low, so the real pulse generator keeps PULSE low and the switch only loads the ring.
@@ -80,8 +80,8 @@ Xcross n3 n2 divck vlogic 0 divider_cross ; the divider's input comparator, all 
 
 * START
 * The ring nodes start at 0.74 vdd on average, which leaves the X nodes of the off cells near the level that
-* they reach while the ring runs: the best start was 0.72 vdd at ss, 0.80 at tt and above 0.86 at ff, and
-* from 0.74 the period is within 0.06 ps of its running value after 3 ns at each corner.
+* they reach while the ring runs. From there the period is within 0.04 ps of its running value after 3 ns at
+* tt, ss and ff (from 0.80 vdd it was 0.21 ps slow at ss after 3 ns).
 * N2 and N3 start 8% of vdd apart, because with 2% the operating point failed at ff (coarse 42, fine 470).
 .ic v(n1)={0.74*vdd} v(n2)={0.7*vdd} v(n3)={0.78*vdd}
 

@@ -13,8 +13,8 @@ FINE_BITS = 10
 FINE_MID = 1 << (FINE_BITS - 1)
 
 STEP_PS = 1.0
-# Crossings are read from 3 ns on. Started at 0.74 vdd, the ring's period is then within 0.06 ps of its
-# running value at tt, ss and ff, as the bank cells' X nodes settle with a time constant of about 1 ns.
+# Crossings are read from 3 ns on. Started at 0.74 vdd, the ring's period is then within 0.04 ps of its
+# running value at tt, ss and ff, as the coarse cells' X nodes settle with a time constant of about 1 ns.
 SETTLE_NS = 3.0
 CYCLES = 8
 

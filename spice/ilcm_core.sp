@@ -10,8 +10,8 @@ Xpulse REFB INJ_EN_B PULSE VDD VSS pulsegen
 Xinj N2 N3 PULSE N1 VSS injsw
 
 * RING
-Xring N1 N2 N3 C0 C1 C2 C3 C4 C5 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 VBP VDD VSS ring
-Xbias VBP VDD VSS cellbias
+Xring N1 N2 N3 C0 C1 C2 C3 C4 C5 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 VBPC VBPF VDD VSS ring
+Xbias VBPC VBPF VDD VSS cellbias
 
 * CODE DRIVERS
 Xc0 COARSE0 C0 VDD VSS codebuf
