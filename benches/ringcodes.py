@@ -84,6 +84,17 @@ def simulate(coarse, fine, header, netlist, folder, expected_ghz=4.0, dvdd=0.0, 
             expected_ghz = 0.9 * (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e9
 
 
+def run_ngspice(deck, log):
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr + ("" if done.returncode == 0 else f"\nerror: ngspice exited with {done.returncode}\n")
+    log.write_text(text)
+    return text
+
+
+def failed(text):
+    return bool(re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text))
+
+
 def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, template=TEMPLATE):
     vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
     folder = Path(folder)
@@ -98,11 +109,14 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, temp
     wave.unlink(missing_ok=True)
 
     write_spiceinit(folder)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text):
-        raise RuntimeError(f"ngspice failed at coarse {coarse} fine {fine}; see {log}")
+    text = run_ngspice(deck, log)
+    if failed(text):
+        # At ff a model ring deck (coarse 42, fine 576) found no operating point from the 0.74 vdd start, and
+        # a short transient operating point from the same start then converged.
+        deck.write_text(deck.read_text().replace("\nrun\n", "\noptran 1 1 1 1p 300p 0\nrun\n", 1))
+        text = run_ngspice(deck, log)
+        if failed(text):
+            raise RuntimeError(f"ngspice failed at coarse {coarse} fine {fine}, with and without optran; see {log}")
 
     times, values = read_wave(wave)
     if times[-1] < 0.999 * stop_ns * 1e-9:
