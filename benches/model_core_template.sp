@@ -23,10 +23,10 @@ Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
 
 * START
 * The whole core has no operating point at ff, nor at tt with the ring nodes near the top of their swing.
-* The deck therefore starts from uic with the ring nodes at the ring bench's start, and the crossings of the
-* first 1.5 ns, while the bias and code nets settle, are left out. From 0.92 vdd the coarse cells' X nodes
-* started far above their running level, and at ss DIVCLK missed injected crossings in the first cycles.
-.ic v(xcore.n1)={0.74*vdd} v(xcore.n2)={0.7*vdd} v(xcore.n3)={0.78*vdd}
+* From the mid-swing start whose operating point converges at tt, the bank X nodes leave the period
+* drifting by several ps for over 10 ns. The deck therefore starts from uic with the ring nodes near the
+* top, and the crossings of the first 1.5 ns, while the bias and code nets settle, are left out.
+.ic v(xcore.n1)={0.92*vdd} v(xcore.n2)={0.88*vdd} v(xcore.n3)={0.9*vdd}
 
 .options method=trap klu
 .tran $step $stop 0 $step uic
