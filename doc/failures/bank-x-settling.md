@@ -16,6 +16,8 @@ Three trials on the same deck, each for 30 ns (schematic-level ngspice, outside 
 | 100 kohm, same fins | 242.7 | 246.3 | 10 ns |
 | 50 kohm, same fins | 241.3 | 244.2 | 8 ns |
 
-The design takes the 50 kohm reference (about 0.9 uA a pull-up fin) and makes the coarse pull-ups binary with their capacitors, one fin for about 5 fF (1, 2, 4, 8, 16 and 32 fins). On the ring bench's deck at ss (coarse 9, fine 579) the period then settled with a time constant of about 1 ns, to 240.12 ps, against 248.03 ps with one fin for 18.6 fF. A pull-up draws its current through the switch while its cell is on: at tt near 4.0 GHz (coarse 23, fine 491) about 120 fins are on, or about 0.1 mA by hand estimate, which the loop bench's power row now includes.
+With the 50 kohm reference for every pull-up (about 0.9 uA a fin) and the coarse pull-ups binary with their capacitors, one fin for about 5 fF (1, 2, 4, 8, 16 and 32 fins), the period on the ring bench's deck at ss (coarse 9, fine 579) settled with a time constant of about 1 ns. The ring bench at ss (`make ring CORNER=ss` on that design) then met the range and span rows, read the lag after the bit-9 carry as 0.70 LSB late in each hold (5.13 before), and came 3 LSB from the core at 4.0 GHz (14 before). But its fine step reached 2.94 MHz against the 1 MHz row: at 0.9 uA a fin the pull-up conducts enough near the top of X's swing to shunt the small trimmed cells of fine bits 0 to 4, so their weights fell and the bit-5 carry widened.
 
-The short decks started the ring at 0.86 of VDD, which had put the X nodes near the old running level. The start that puts them nearest the new one depends on the corner: 0.72 of VDD at ss, 0.80 at tt and above 0.86 at ff (ring bench deck at the loop bench's 4.0 GHz band, 6 ns runs from 0.66, 0.72, 0.78 and 0.86). From 0.74 the period is within 0.06 ps of its running value after 3 ns at each corner, so the ring, correction and model decks now start there and read crossings from 3 ns on, and the model bench steps the fine code for its lag at 3.5 ns.
+The design therefore feeds the two banks from separate references in the cell bias: the coarse pull-ups from 50 kohm, binary with their capacitors, and the fine pull-ups from 1 Mohm as before, the bias with which fine bits 0 to 4 were trimmed. The fine cells' lag after a carry (`bank-lag.md`) is therefore unchanged. A coarse pull-up draws its current through its switch while its cell is on: at tt near 4.0 GHz (coarse 23) 23 fins a node, or about 60 uA by hand estimate, which the loop bench's power row includes.
+
+The short decks started the ring at 0.86 of VDD, which had put the X nodes near the old running level. With the split bias, runs of the ring bench's deck at the loop bench's 4.0 GHz band (8 ns from 0.74 and 0.80 of VDD) came within 0.04 ps of the running period after 3 ns from 0.74 at tt, ss and ff, while 0.80 was still 0.21 ps slow at ss. The ring and correction decks and the model bench's ring deck now start at 0.74 and read crossings from 3 ns on, the model bench steps the fine code for its lag at 3.5 ns, and a ring deck that finds no operating point from that start is run once more with a transient operating point.
