@@ -36,8 +36,10 @@ FINE_CYCLES = 5
 SUPPLY_STEP_V = 0.01
 
 # DETECTOR BALANCE ON THE CORE
-PROBE_STOP = 4.0e-9
-FIRST_EDGE = 4.6e-9
+# From the uic start, with every X node at ground, the core's period at ss fell from 264 to 250 ps over
+# 6 ns while the bias and bank nodes rose, and a 4 ns probe planned the edges 2 ps a period short.
+PROBE_STOP = 8.0e-9
+FIRST_EDGE = 8.6e-9
 SETTLE_FROM = 1.5e-9           # crossings of the core before this are start-up
 # Phases after injection against the null, one a cycle. The first cycle gives no decision, because the
 # divider's arming latch keeps DIVCLK low on the edge that SYNC lets through.
