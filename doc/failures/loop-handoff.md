@@ -16,10 +16,12 @@ The run from lock starts the transistor core at the settling run's code and phas
 - The core probe runs REF from 4.5 ns with INJ_EN low, so the transistor divider counts the free ring in its real loads, and the divider model takes its delay from there, less what an injected crossing gains at the divider's input stage, read at the null in the curve's run through the null.
 - The divider model's output drives the divider's own output stage, now a subcircuit of its own (`divider_out`), so DIVCLK and DIVCLKB reach the detector with the core's edges.
 
-## Not fixed
+## The creep at ss
 
-The ring's period creeps for tens of nanoseconds after a start, as the bank cells that are off settle through their subthreshold pull-ups (`bank-lag.md`). At ss the run from lock, with its code held, drifted 0.26 ps a cycle at the first reference edge and 3.17 ps five cycles later, so its cycles 2 to 5 are read while the period still moves, and the core probe's period at 14 ns is short of the running ring's.
+The ring's period crept for tens of nanoseconds after a start, as the coarse cells that are off settled through their subthreshold pull-ups. At ss the run from lock, with its code held, drifted 0.26 ps a cycle at the first reference edge and 3.17 ps five cycles later, so its cycles 2 to 5 were read while the period still moved, and the core probe's period at 14 ns was short of the running ring's.
 
-With the fixes above, tt and ff met the loop rows in CI (commit 7ff565a). At ss the settling run settled at fine 499, 0.17 LSB from the expected code, and the run from lock drifted 3.12 ps a cycle at the first edge and 6.02 ps at the sixth, so the -10 LSB step still left it 0.62 ps late a cycle and the sign check stopped the bench. At commit d7df308, whose divider model lacked the injected crossing's gain, the same run settled at 491 and its drift rose from -1.55 to 1.36 ps over the same cycles, which passed. Whether the ss rows pass therefore depends on where the creep leaves the ring, not on the loop. The creep needs a circuit change (bank cells whose X node settles within a reference cycle) or a start of the core decks with the bank nodes at their running level.
+With the fixes above, tt and ff met the loop rows in CI (commit 7ff565a). At ss the settling run settled at fine 499, 0.17 LSB from the expected code, and the run from lock drifted 3.12 ps a cycle at the first edge and 6.02 ps at the sixth, so the -10 LSB step still left it 0.62 ps late a cycle and the sign check stopped the bench. At commit d7df308, whose divider model lacked the injected crossing's gain, the same run settled at 491 and its drift rose from -1.55 to 1.36 ps over the same cycles, which passed. Whether the ss rows passed therefore depended on where the creep left the ring, not on the loop.
+
+The creep was mended in the circuit (`bank-x-settling.md`): the coarse pull-ups now carry about 0.9 uA a fin and are binary with their capacitors, so an off coarse cell's X settles with a time constant of about 1 ns. With that, the loop bench at ss (`make loop CORNER=ss`, schematic-level ngspice) settled at fine 548 against 548.57 expected, and the run from lock met the rows: lock in 20 ns, 0.64 ps of residual drift, -48.6 dBc of spur and 1.13 mW, with the drift after the +10 and -10 LSB steps at +6.32 and -5.06 ps a cycle, and its two readings of the detector offset at 1.43 and 0.84 ps. The ring bench's code at 4.0 GHz and the core probe's then agreed at ss (fine 546 for both).
 
 The whole transistor loop at ss (`make loop-whole CORNER=ss`, old pulse replica, presets coarse 9 and fine 500) stopped at 252 ns with "timestep too small" on the gate of the INJ_EN code buffer. Up to there its fine code went from 500 to 490 and back to 498, still moving, the lock flag was not asserted, and it drifted 4.9 to 5.0 ps a cycle at fine 498. The two-run bench on the same netlist settled at fine 494 with the lock flag at 24 ns. The two forms therefore disagree at ss by at least 2 to 4 LSB, and the whole loop had not settled when it stopped.
