@@ -21,3 +21,7 @@ With the 50 kohm reference for every pull-up (about 0.9 uA a fin) and the coarse
 The design therefore feeds the two banks from separate references in the cell bias: the coarse pull-ups from 50 kohm, binary with their capacitors, and the fine pull-ups from 1 Mohm as before, the bias with which fine bits 0 to 4 were trimmed. The fine cells' lag after a carry (`bank-lag.md`) is therefore unchanged. A coarse pull-up draws its current through its switch while its cell is on: at tt near 4.0 GHz (coarse 23) 23 fins a node, or about 60 uA by hand estimate, which the loop bench's power row includes.
 
 The short decks started the ring at 0.86 of VDD, which had put the X nodes near the old running level. With the split bias, runs of the ring bench's deck at the loop bench's 4.0 GHz band (8 ns from 0.74 and 0.80 of VDD) came within 0.04 ps of the running period after 3 ns from 0.74 at tt, ss and ff, while 0.80 was still 0.21 ps slow at ss. The ring and correction decks and the model bench's ring deck now start at 0.74 and read crossings from 3 ns on, the model bench steps the fine code for its lag at 3.5 ns, and a ring deck that finds no operating point from that start is run once more with a transient operating point.
+
+## Cost
+
+The stronger coarse pull-up weakens the injection at ss. The correction curve's weaker side (the lock range) at ss fell from 8.60 ps with beta 0.54 (CI run of commit 3413a3a) to 6.36 ps with beta 0.43 (loop bench at ss on this design). A trial with a 100 kohm coarse reference, run through the loop bench's correction curve at ss and stopped there, gave 7.60 ps and beta 0.49, but its ring moved 173 LSB against the 50 kohm design, and its X nodes settle about twice as slowly, so the decks' 3 ns start would no longer hold. The lock range bears on the supply-jitter row, whose bench is not built yet, and is left to that work.
