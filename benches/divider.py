@@ -13,10 +13,13 @@ import ringcodes
 ROOT = Path(__file__).resolve().parent.parent
 T_REF = 4e-9
 REF_EDGE = 15e-12
-FREE_RUN = 2.0e-9       # free run that places the first reference edge
+# From uic the core's period at ss moved from 264 to 250 ps over its first 6 ns while the bias and bank
+# nodes rose, so the free run lasts 8 ns and its period is fitted from 6 ns on.
+FREE_RUN = 8.0e-9       # free run that places the first reference edge
+FREE_FIT_FROM = 6.0e-9
 FREE_RUNS = 3           # free runs at most, each moving the fine code by the period error
 FREE_STEP_LSB = 64      # a larger step is run again before the starts
-FIRST_REF = 2.2e-9      # earliest first reference edge
+FIRST_REF = 8.2e-9      # earliest first reference edge
 STEP_PS = 1.0
 KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
 
@@ -198,9 +201,9 @@ def ratio_case(folder, header, netlist, flop, vdd, null, ratio, coarse, fine, sl
         table = run(folder, f"{name}_free{attempt}", deck(header, netlist, flop, ratio, coarse, fine, 1.0, (),
                                                           FREE_RUN, "$wave"), FREE_RUN)
         crossings = measure.crossings(table["time"], table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
-        crossings = crossings[crossings > 0.9e-9]
+        crossings = crossings[crossings > FREE_FIT_FROM]
         if crossings.size < 3:
-            raise SystemExit(f"divider: {crossings.size} ring crossings in the second half of the N = {ratio} free run")
+            raise SystemExit(f"divider: {crossings.size} ring crossings at the end of the N = {ratio} free run")
         period = float(np.polyfit(np.arange(crossings.size), crossings, 1)[0])
         step = round((target - period) / slope)
         if abs(step) <= FREE_STEP_LSB:
