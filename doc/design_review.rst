@@ -175,7 +175,10 @@ Findings
        and 6.15 ps on the early side at tt, ss and ff, with 14.44 ps on the late side at ff and a weak
        second restoring zero about 83 ps early at ss. Three attempts at tt (a wider pulse, a one-way
        branch from N3 to N2, both) reached at most 11.5 ps and none was kept (doc/failures/injection-
-       early-side.md).
+       early-side.md). Since the coarse pull-ups were strengthened (RV7) the correction curve at the
+       loop's 16-period spacing gives 6.85, 6.36 and 5.82 ps on its weaker side at tt, ss and ff, against
+       8.04, 8.60 and 6.05 ps before (loop bench in the CI run named in the README); the injection bench
+       has not been run on the new bank.
    * - RV2
      - high
      - The detector balances 6.8, 8.5 and 5.1 ps after its clock at tt, ss and ff, and the replica path
@@ -221,11 +224,10 @@ Findings
      - Drive and load every block bench with its real neighbours, and take the preset codes from the
        loaded ring.
      - Ring bench codes within 4 LSB of the core's free-running code at every corner.
-     - met at tt: the ring bench now carries refbuf, the pulse generator with INJ_EN low, the
-       injection switch, clkbuf with the 100 fF spine, the divider's input comparator and the code
-       buffers, and starts its nodes where the bank nodes settle fastest. At codes 22 and 401 the
-       whole core runs 249.981 ps and the ring bench 250.010 ps, about 1.2 LSB apart
-       (``ring.py --core 22 401``, tt). Not compared at ss and ff.
+     - met at every corner: with the coarse cells' X nodes settling in about 1 ns, the ring bench's
+       fine code for 4.0 GHz is 382, 546 and 650 at tt, ss and ff and the core probe's zero-drift code
+       at the same coarse code 381, 546 and 650 (ring bench and loop bench in the CI run named in the
+       README; ``doc/failures/bank-x-settling.md``).
    * - RV6
      - high
      - The fine carries trimmed at tt reach 1.68 MHz with passives against transistors (ss, 125 C,
@@ -243,12 +245,13 @@ Findings
        changes the code every 4 ns.
      - Let X settle within a reference cycle, or measure the lag and put it in the model.
      - Ring bench case stepping the fine code every 4 ns across the bit-9 carry.
-     - open: the model bench measures the lag after a 511 to 512 step (196, 365 and 108 ps at tt, ss
-       and ff, one-exponential fit) and the model applies it. A trial with the cell bias raised to
-       about 1.9 uA showed the ring slow by about 8 LSB for one reference cycle after bit 9 turned off.
-       The ring bench now steps the fine code 511, 512, 511 every 4 ns (``lag_early_lsb``,
-       ``lag_late_lsb``). At ss the carry moves the ring 5.6 ps early and it then runs 4.5 to 5.4
-       LSB slow, recovering about 0.5 LSB in 3.5 ns, so the lag is still open.
+     - open for the fine bank, mended for the coarse bank: the coarse pull-ups now carry about 0.9 uA
+       a fin, binary with their capacitors, and settle in about 1 ns. The fine bank keeps its 60 nA
+       pull-ups, because at 0.9 uA a fin the pull-up shunted the trimmed cells of fine bits 0 to 4 and
+       the bit-5 carry reached 2.94 MHz at ss (``doc/failures/bank-x-settling.md``). After the bit-9
+       carry the ring bench reads 12.4, 17.6 and 6.85 LSB of lag in the first half of a 4 ns hold and
+       7.21, 6.25 and 7.51 LSB in the second at tt, ss and ff (CI run named in the README), and the
+       model bench's fitted lag is 563, 519 and 196 ps.
    * - RV8
      - medium
      - Statements that the files contradicted: DR5's status, DR1's start phases, DR2's replica aim, and
@@ -290,12 +293,14 @@ Findings
        against the null of the correction curve at the loop's spacing. The run from lock prints the
        same offset (``offset_ps``) and the offset that its drift and beta imply.
      - Model bench offset at every corner. Loop bench run from lock at tt.
-     - met at tt and ff, open at ss: in the CI run named in the README the run from lock gives 1.75
-       and 1.49 ps at tt (phase after the pulse, and from drift and beta) and 1.85 and 0.90 ps at ff,
-       against the model bench's 1.29 and 1.39 ps, each within 0.5 ps. At ss the run from lock reads
-       3.90 and 4.72 ps against 0.35 ps, but there its ring's period is still creeping with the code
-       held (``doc/failures/loop-handoff.md``). The model bench finds the balance between phases 0.8 to
-       2.2 ps apart, so its figure is good to about a picosecond.
+     - met at tt, open at ss and ff: in the CI run named in the README the run from lock gives 1.63
+       and 1.15 ps at tt (phase after the pulse, and from drift and beta) against the model bench's
+       1.72 ps. At ss it gives 1.43 and 0.84 ps against 2.59 ps, 1.16 ps apart, where one LSB of the
+       held code moves the offset by 0.76 ps. At ff it gives 2.42 and 2.02 ps against 0.14 ps (bracket
+       -0.93 to 1.20 ps): the settling run's detector path balances 2.29 ps after the null, and the
+       whole core's about 2 ps earlier, so the run from lock stops on its sign check
+       (``doc/failures/loop-handoff.md``). A rerun of the ss balance deck with every edge 24 ns later
+       gave the same 2.59 ps, so the core's start state is not the cause there.
    * - RV12
      - high
      - The settling run's ring model takes the injection more weakly than the transistor ring, so at
@@ -306,12 +311,11 @@ Findings
        corner's transistor curve itself.
      - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss`` (stopped at 252 ns
        in this revision).
-     - open: the settled code is within 2 LSB of the expected code at every corner (406 against
-       406.31, 499 against 498.83 and 465 against 465.76 at tt, ss and ff in the CI run named in the
-       README). The whole transistor loop at ss did not settle before it stopped
-       at 252 ns (fine 498 and still moving), while the ring's period creeps for tens of nanoseconds as the
-       bank cells that are off settle, so the two forms are not yet compared at ss
-       (``doc/failures/loop-handoff.md``).
+     - open: the settled code is within 2 LSB of the expected code at every corner (385 against
+       385.20, 548 against 548.57 and 657 against 658.25 at tt, ss and ff in the CI run named in the
+       README), but at ff the expected code comes from the settling run's own detector balance, which
+       lies about 2 ps late of the whole core's (RV11). The whole transistor loop at ss on the earlier
+       bank stopped at 252 ns (``doc/failures/loop-handoff.md``); WHOLE_SS_SENTENCE
    * - RV13
      - medium
      - The injection null depended on the bench (single pulses or pulses four ring periods apart), which

@@ -24,4 +24,10 @@ With the fixes above, tt and ff met the loop rows in CI (commit 7ff565a). At ss 
 
 The creep was mended in the circuit (`bank-x-settling.md`): the coarse pull-ups now carry about 0.9 uA a fin and are binary with their capacitors, so an off coarse cell's X settles with a time constant of about 1 ns. With that, the loop bench at ss (`make loop CORNER=ss`, schematic-level ngspice) settled at fine 548 against 548.57 expected, and the run from lock met the rows: lock in 20 ns, 0.64 ps of residual drift, -48.6 dBc of spur and 1.13 mW, with the drift after the +10 and -10 LSB steps at +6.32 and -5.06 ps a cycle, and its two readings of the detector offset at 1.43 and 0.84 ps. The ring bench's code at 4.0 GHz and the core probe's then agreed at ss (fine 546 for both).
 
+## Open at ff
+
+In the CI run of commit b2cfbb0, with the mended coarse bank, tt and ss met the loop rows and ff stopped on the sign check. The settling run at ff balanced its detector 2.29 ps after the null and settled at fine 657 (658.25 expected from that balance). The model bench's whole-core deck at ff balanced the transistor detector at 0.14 ps, between phases at -0.93 and +1.20 ps, against 1.39 ps before the bank changed, while the settling run's balance stayed at 2.29 ps. The run from lock therefore sat 2.42 ps after the null, about 2 ps late of the core's balance; the -10 LSB step moved the drift by only 2.3 ps at ff's 14.6 fs LSB, and the detector still called late in the two cycles that the sign check reads.
+
+In the whole-core deck, DIVCLK rose 42.2 to 42.7 ps after the phase after the pulse near the balance, against 41.4 to 41.8 ps before the bank changed. One reading, not tested, is that the coarse cells' X nodes now recover from the injection within the window from which the phase after the pulse is extrapolated, so that phase and the crossing that the divider counts no longer differ by the same amount in the core as in the curve's runs from which the settling run's divider model takes its gain. The settling run's divider model would then need its gain from the whole core's own balance deck rather than from the curve's run through the null.
+
 The whole transistor loop at ss (`make loop-whole CORNER=ss`, old pulse replica, presets coarse 9 and fine 500) stopped at 252 ns with "timestep too small" on the gate of the INJ_EN code buffer. Up to there its fine code went from 500 to 490 and back to 498, still moving, the lock flag was not asserted, and it drifted 4.9 to 5.0 ps a cycle at fine 498. The two-run bench on the same netlist settled at fine 494 with the lock flag at 24 ns. The two forms therefore disagree at ss by at least 2 to 4 LSB, and the whole loop had not settled when it stopped.
