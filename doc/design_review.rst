@@ -315,7 +315,7 @@ Findings
        385.20, 548 against 548.57 and 657 against 658.25 at tt, ss and ff in the CI run named in the
        README), but at ff the expected code comes from the settling run's own detector balance, which
        lies about 2 ps late of the whole core's (RV11). The whole transistor loop at ss on the earlier
-       bank stopped at 252 ns (``doc/failures/loop-handoff.md``); WHOLE_SS_SENTENCE
+       bank stopped at 252 ns (``doc/failures/loop-handoff.md``), and it has not yet run to its end on the new bank.
    * - RV13
      - medium
      - The injection null depended on the bench (single pulses or pulses four ring periods apart), which
