@@ -21,6 +21,7 @@ FREE_RUNS = 3           # free runs at most, each moving the fine code by the pe
 FREE_STEP_LSB = 64      # a larger step is run again before the starts
 FIRST_REF = 8.2e-9      # earliest first reference edge
 STEP_PS = 1.0
+COARSE_TRIES = 4         # bands tried for each frequency, from the line's band outwards
 KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
 
 # ratio, ring frequency and the reference edges that launch SYNC (edge 0 is the first injection)
@@ -281,7 +282,18 @@ def main():
         coarse = (1 / target - 1 / fast) / (1 / slow - 1 / fast) * coarse_top
         coarse = min(max(round(coarse), 0), coarse_top)
         ring.expected_ghz = f_ghz
-        codes[ratio] = (coarse, *fine_and_slope(ring, coarse, target))
+        # The line is not straight in the coarse code: with the coarse pull-ups at 0.9 uA a fin it put
+        # 3.0 GHz at coarse 16 at ss, whose fine reach ends at 3.03 GHz. A band whose fine code ends at a
+        # rail is left for its neighbour towards the target.
+        for _ in range(COARSE_TRIES):
+            fine, slope = fine_and_slope(ring, coarse, target)
+            if 0 < fine < (1 << ringcodes.FINE_BITS) - 1:
+                break
+            moved = min(max(coarse + (1 if fine > 0 else -1), 0), coarse_top)
+            if moved == coarse:
+                break
+            coarse = moved
+        codes[ratio] = (coarse, fine, slope)
 
     # STARTS
     results = []

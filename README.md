@@ -227,7 +227,10 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 | loop, whole bench | 61.7 minutes of wall time at tt | same run |
 | loop, whole bench, unit-cell ring and arming divider | 76 minutes of wall time at tt (settling run 1,478, run from lock 1,062, correction curve 709), 58 at ss (stopped at the settled-code check) | CI run named under Results, beside the other benches |
 | loop, whole bench, phase-model settling run at 2 ps (code search, core probe, correction curve beside them, settling probe, settling run, run from lock) | 127, 163, 320, 33, 631, 673 at tt; 125, 189, 307, 31, 628, 668 at ff; 30 minutes of wall time at each | loop bench at commit 0268f69, three corners at a time |
-| loop, the same parts at ss | 151, 141, 295, 25, 562, 595; 28 minutes of wall time | CI run named under Results |
+| loop, the same parts at ss | 151, 141, 295, 25, 562, 595; 28 minutes of wall time | CI run of commit 3413a3a |
+| ring, runs read from 3 ns on (strengthened coarse pull-ups) | 1,307, 1,382 and 1,334 s of wall time at tt, ss and ff | CI run named under Results, beside the other benches |
+| model, core probe of 8 ns before the balance deck | 1,575, 1,540 and 1,700 s of wall time for the whole bench at tt, ss and ff | same run |
+| loop, whole bench (code search, core probe, correction curve, settling run, run from lock) | 228, 165, 345, 570, 625 at tt; 260, 156, 337, 569, 614 at ss; 226, 189, 403, 549, 597 at ff; 38, 38 and 31 minutes of wall time | same run |
 
 The earlier rows were measured where a nanosecond of the whole core cost about 11 s of CPU. Where the last six
 were measured it cost about 19 s (399 s for 20 ns), so the two sets do not compare directly. There the whole loop bench at tt (code search, core probe, model fit,
