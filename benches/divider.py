@@ -31,8 +31,9 @@ CASES = [(12, 3.0, (0,)), (16, 4.0, (0,)), (18, 4.5, (0,))]
 # free-running ring crosses there, which saves the pull-in cycles.
 NULL = {"tt": 41.1e-12, "ss": 54.6e-12, "ff": 32.1e-12}
 
-# The core ran about 1 ps a period slower than the ring bench at the same codes (loop bench core probe),
-# so the codes are found for a period 1 ps shorter than the target.
+# Before the coarse pull-ups were strengthened the core ran about 1 ps a period slower than the ring bench
+# at the same codes (loop bench core probe), so the codes are found for a period 1 ps shorter than the
+# target. The two now agree within 1 LSB at 4.0 GHz, and the free runs below correct what is left.
 CORE_PERIOD_OFFSET = 1e-12
 
 
