@@ -315,7 +315,10 @@ Findings
        385.20, 548 against 548.57 and 657 against 658.25 at tt, ss and ff in the CI run named in the
        README), but at ff the expected code comes from the settling run's own detector balance, which
        lies about 2 ps late of the whole core's (RV11). The whole transistor loop at ss on the earlier
-       bank stopped at 252 ns (``doc/failures/loop-handoff.md``), and it has not yet run to its end on the new bank.
+       bank stopped at 252 ns (``doc/failures/loop-handoff.md``). On the new bank (``make loop-whole
+       CORNER=ss``, presets coarse 10 and fine 550) it stopped at 264 ns on a time step at the INJ_EN
+       code buffer again. From 226 to 258 ns its fine code sat at 549, 1 LSB from the two-run bench's
+       548, with 0.7 to 1.2 ps of drift a cycle, and the lock flag was not yet asserted.
    * - RV13
      - medium
      - The injection null depended on the bench (single pulses or pulses four ring periods apart), which

@@ -31,3 +31,5 @@ In the CI run of commit b2cfbb0, with the mended coarse bank, tt and ss met the 
 In the whole-core deck, DIVCLK rose 42.2 to 42.7 ps after the phase after the pulse near the balance, against 41.4 to 41.8 ps before the bank changed. One reading, not tested, is that the coarse cells' X nodes now recover from the injection within the window from which the phase after the pulse is extrapolated, so that phase and the crossing that the divider counts no longer differ by the same amount in the core as in the curve's runs from which the settling run's divider model takes its gain. The settling run's divider model would then need its gain from the whole core's own balance deck rather than from the curve's run through the null.
 
 The whole transistor loop at ss (`make loop-whole CORNER=ss`, old pulse replica, presets coarse 9 and fine 500) stopped at 252 ns with "timestep too small" on the gate of the INJ_EN code buffer. Up to there its fine code went from 500 to 490 and back to 498, still moving, the lock flag was not asserted, and it drifted 4.9 to 5.0 ps a cycle at fine 498. The two-run bench on the same netlist settled at fine 494 with the lock flag at 24 ns. The two forms therefore disagree at ss by at least 2 to 4 LSB, and the whole loop had not settled when it stopped.
+
+On the strengthened coarse bank the same target (`make loop-whole CORNER=ss`, presets coarse 10 and fine 550) stopped at 264 ns with "timestep too small" on the gate node of the INJ_EN code buffer, the node class of the first stop. Read from its table up to there: the code was held at 550 until DIV_SYNC's release near 82 ns, then moved between 547 and 551, and from 226 to 258 ns it sat at 549 with 0.7 to 1.2 ps of drift a cycle, against 548 in the two-run bench; the lock flag was not asserted before the stop.
