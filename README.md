@@ -22,48 +22,57 @@ unless it says otherwise, and none comes from an extracted layout.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (commit 7ff565a, with an empty HOME), on the
-schematic with the PDK's predictive models. None comes from an extracted layout. The run took 38 minutes
-(2,242 s for the spec check) and ended SIGNOFF FAIL on the lock, residual and spur rows at ss, which were
-not on the pending list when it started and are on it since. Every other miss is on the pending list. A
-second clean-clone run of commit 3413a3a, which adds the pending rows and documents, gave the same figures and
-ended SIGNOFF OPEN (2,263 s for the spec check).
+The figures below come from one run of `.ci/run` on a clean clone (commit b2cfbb0, with an empty HOME), on the
+schematic with the PDK's predictive models. None comes from an extracted layout. The run took 3,145 s for the
+spec check, beside a whole-loop deck running on one more core, and ended SIGNOFF FAIL on two counts: the loop
+bench stopped on its sign check at ff, and the divider bench found no ring crossing inside its first pulse at
+any corner, because its 2 ns free run no longer placed the reference edges once the coarse cells settle fast.
+The divider bench's free run is now 8 ns long, and the lock, residual and spur rows at ff are on the pending
+list. A second clean-clone run of commit 6e30802, with those changes, gave the same figures
+for the ring, model, skew and loop benches, found no divider start counted from a wrong crossing at any corner
+(1,172, 1,221 and 1,496 s of CPU for the divider bench at tt, ss and ff), and ended SIGNOFF OPEN after
+3,052 s for the spec check, about 53 minutes in all.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Highest frequency, all banks off (GHz) | 10.00 | 6.73 | 14.70 | at least 4.5 | ring bench | transistors |
+| Highest frequency, all banks off (GHz) | 10.23 | 7.02 | 14.88 | at least 4.5 | ring bench | transistors |
 | Lowest frequency, all banks on (GHz) | 1.81 | 1.16 | 2.84 | at most 3.0 | ring bench | transistors |
-| Largest fine step at 4.0 GHz (MHz) | 0.42 | 0.73 | 0.29 | at most 1.0 | ring bench | transistors |
-| Fine span over the adjacent coarse step (steps) | 3.51 | 3.75 | 3.43 | at least 1.5 | ring bench | transistors |
-| Codes for 4.0 GHz, coarse and fine | 22, 401 | 9, 482 | 42, 472 | | ring bench | transistors |
-| Coarse step at 4.0 GHz (MHz) | 106.8 | 158.1 | 70.3 | | ring bench, single runs before this revision | transistors |
-| Ring supply sensitivity (%/mV) | 0.144 | 0.148 | 0.130 | | ring bench, single runs before this revision | transistors |
-| Ring power at 4.0 GHz (mW) | 0.97 | 0.63 | 1.49 | | ring bench, single runs before this revision | transistors |
+| Largest fine step at 4.0 GHz (MHz) | 0.45 | 0.78 | 0.32 | at most 1.0 | ring bench | transistors |
+| Fine span over the adjacent coarse step (steps) | 3.41 | 3.62 | 3.32 | at least 1.5 | ring bench | transistors |
+| Codes for 4.0 GHz, coarse and fine | 23, 382 | 10, 546 | 42, 650 | | ring bench | transistors |
+| Core's zero-drift fine code at the same coarse code | 381 | 546 | 650 | within 4 LSB of the ring bench (RV5) | loop bench core probe | transistors |
+| Coarse step at 4.0 GHz (MHz) | 102.9 | 157.5 | 73.3 | | ring bench | transistors |
+| Ring supply sensitivity (%/mV) | 0.145 | 0.149 | 0.131 | | ring bench | transistors |
+| Ring power at 4.0 GHz (mW) | 1.05 | 0.68 | 1.65 | | ring bench | transistors |
+| Frequency lag after the bit-9 carry, first and second half of a 4 ns hold (LSB) | 12.4, 7.21 | 17.6, 6.25 | 6.85, 7.51 | | ring bench | transistors |
 | Skew between the detector's two clocks (ps) | 7.6e-7 | 1.1e-6 | 1.2e-5 | at most 0.3 (project row) | skew bench | transistors |
-| Divider starts counted from a wrong crossing | 0 of 3 | 0 of 3 | 0 of 3 | at most 0 (project row) | divider bench | transistors |
+| Divider starts counted from a wrong crossing | 0 of 3 | 0 of 3 | 0 of 3 | at most 0 (project row) | divider bench, second run | transistors |
 
-The ring bench loads the ring with the injection switch, the pulse generator, clkbuf and its spine, the
-divider's input and the code buffers, so its fine code for 4.0 GHz is 2 LSB from the whole core's at tt. At ss
-the core's zero-drift code is still 14 LSB above the ring bench's. The detector's two clocks are loaded alike
-by construction (a dummy detector), so the skew bench reads rounding error.
+The coarse bank's pull-ups were strengthened in this revision (`doc/failures/bank-x-settling.md`): an off
+coarse cell's X node now settles with a time constant of about 1 ns instead of tens of ns, so the ring bench's
+short runs, which start near the running state and read from 3 ns on, give the same fine code for 4.0 GHz as
+the whole core at ss and ff and 1 LSB from it at tt (it was 14 LSB at ss). The fine bank keeps its weak bias,
+with which its low bits were trimmed, so its lag after a carry (`doc/failures/bank-lag.md`) is unchanged. The
+detector's two clocks are loaded alike by construction (a dummy detector), so the skew bench reads rounding
+error.
 
 | Model figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Injection beta, pulses 16 ring periods apart | 0.531 | 0.541 | 0.476 | | model bench | transistors |
-| Injection null, ring crossing after REF (ps) | 41.51 | 55.11 | 32.12 | | model bench | transistors |
-| Lock range, weaker side (ps) | 8.04 | 8.59 | 6.05 | | model bench | transistors |
-| Detector offset against the null (ps) | 1.29 | 0.35 | 1.39 | | model bench | transistors (whole core) |
-| Tracking bandwidth (MHz) | 1.00 | 1.16 | 1.13 | at most 2 | model bench | model |
-| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.42 | 0.61 | 0.31 | at most 4 | model bench | model |
-| Cold start (µs) | nan, 5 starts left unlocked | nan, 2 left unlocked | nan, 5 left unlocked | at most 8 | model bench | model |
-| Supply ripple, 5 mV pp at 20 MHz (ps pp, estimate, tracking frozen) | 26.9 | 30.2 | 29.1 | | model bench | model |
+| Injection beta, pulses 16 ring periods apart | 0.515 | 0.433 | 0.458 | | model bench | transistors |
+| Injection null, ring crossing after REF (ps) | 41.02 | 52.65 | 31.98 | | model bench | transistors |
+| Lock range, weaker side (ps) | 6.85 | 6.36 | 5.82 | | model bench | transistors |
+| Detector offset against the null (ps), and the bracket it lies in | 1.72, 1.07 | 2.59, 0.97 | 0.14, 2.13 | | model bench | transistors (whole core) |
+| Tracking bandwidth (MHz) | 1.09 | 1.21 | 0.86 | at most 2 | model bench | model |
+| Random jitter (ps rms, estimate from .noise and the impulse sensitivity function) | 0.44 | 0.73 | 0.32 | at most 4 | model bench | model |
+| Cold start (µs) | nan, 4 starts left unlocked | nan, 4 left unlocked | nan, 7 left unlocked | at most 8 | model bench | model |
+| Supply ripple, 5 mV pp at 20 MHz (ps pp, estimate, tracking frozen) | 29.8 | 33.9 | 35.6 | | model bench | model |
 | Failed cases of the logic bench | 4 of 17 | | | at most 0 | logic bench | RTL and model |
 
-The pulse replica was re-centred in this revision (`doc/failures/replica-offset.md`): the detector's offset
-against the null fell from 3.57, 4.28 and 3.46 ps to the figures above. The model bench finds the balance
-between two phases 0.8 to 2.2 ps apart near the null, so these figures are good to about a picosecond. On the
-new parameter files the logic bench fails one case more than before (count_slip, where lol is not raised after
-a 0.6-period kick), and every cold start that stays unlocked ends its frames early of the null
+The stronger coarse pull-ups cost injection strength: the lock range fell from 8.04, 8.60 and 6.05 ps to the
+figures above, most at ss, where beta fell from 0.54 to 0.43 (`doc/failures/bank-x-settling.md`, with a trial
+at half the coarse bias). The supply-jitter row, whose bench is not built yet, is where that counts. On the new
+parameter files the logic bench still fails four cases, now dr5_starts (-4 LSB, -60 ps), cold_start_ss at
+N = 12, cold_start_ff at N = 14 and count_slip, where lol is not raised after a 0.6-period kick
 (`doc/failures/cold-start-stranded-code.md`).
 
 The loop bench ran in the same CI run. Its settling run keeps the reference path, the replicas, the detector,
@@ -73,32 +82,32 @@ The correction curve, the core probe and the run from lock are on transistors.
 
 | Loop figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Core's zero-drift fine code, preset | 403, 407 | 496, 500 | 457, 461 | | core probe | transistors |
-| Divider delay on a free crossing, and the injected crossing's gain at its input (ps) | 54.03, 2.92 | 73.05, 4.12 | 41.79, 1.97 | | core probe, curve's run through the null | transistors |
-| Null (ps after REF), beta, lock range (ps), pulses 16 periods apart | 41.51, 0.531, 8.04 | 55.12, 0.542, 8.60 | 32.12, 0.476, 6.05 | | correction curve | transistors |
+| Core's zero-drift fine code, preset | 381, 385 | 546, 550 | 650, 654 | | core probe | transistors |
+| Divider delay on a free crossing, and the injected crossing's gain at its input (ps) | 54.24, 2.66 | 73.67, 3.24 | 41.83, 1.93 | | core probe, curve's run through the null | transistors |
+| Null (ps after REF), beta, lock range (ps), pulses 16 periods apart | 41.02, 0.515, 6.85 | 52.65, 0.433, 6.36 | 31.98, 0.458, 5.82 | | correction curve | transistors |
 | Phase within 5 ps of its final value, after the first injection (ns) | 16 | 20 | 20 | at most 400 | settling run | phase model and transistor detector path |
-| Settled fine code, and the code that the offset asks for | 406, 406.31 | 499, 498.83 | 465, 465.76 | within 2 LSB | settling run and curve | same |
-| Settled cycles' largest distance from the transistor curve (ps) | 0.012 | 0.016 | 0.010 | at most 0.5 | settling run | same |
-| Detector offset in the settling run, phase after the pulse less the null (ps) | 1.12 | 1.44 | 2.29 | | settling run and curve | same |
+| Settled fine code, and the code that the offset asks for | 385, 385.20 | 548, 548.57 | 657, 658.25 | within 2 LSB | settling run and curve | same |
+| Settled cycles' largest distance from the transistor curve (ps) | 0.012 | 0.014 | 0.010 | at most 0.5 | settling run | same |
+| Detector offset in the settling run, phase after the pulse less the null (ps) | 1.48 | 1.95 | 2.29 | | settling run and curve | same |
 | Reference cycles with 16 ring edges, run from lock | all | all | all | | run from lock | transistors |
-| Drift a cycle after the +10 and -10 LSB steps (ps), sign check | 5.34 late, 2.44 early, passed | 12.34 and 0.62 late, failed | 2.53 late, 2.54 early, passed | | run from lock | transistors |
-| Drift a cycle, cycles 2 to 5 (ps) | 1.73 | 6.03, bench stopped | 1.10 | at most 4 | run from lock | transistors |
-| Reference spur, cycles 2 to 5 (dBc) | -43.6 | -34.1, bench stopped | -47.3 | at most -35 | run from lock | transistors |
-| Supply power of the analog blocks, cycles 2 to 5 (mW) | 1.48 | 1.07 | 2.12 | at most 6.5 (tt) | run from lock | transistors |
-| Detector offset, phase after the pulse less the null (ps) | 1.75 | 3.90 | 1.85 | | run from lock | transistors |
-| Detector offset from the run's drift, D (1 - beta) / beta (ps) | 1.49 | 4.72 | 0.90 | | run from lock | transistors |
+| Drift a cycle after the +10 and -10 LSB steps (ps), sign check | 4.87 late, 2.21 early, passed | 6.32 late, 5.06 early, passed | 3.99 late, 0.65 early, failed | | run from lock | transistors |
+| Drift a cycle, cycles 2 to 5 (ps) | 1.22 | 0.64 | 1.71, bench stopped | at most 4 | run from lock | transistors |
+| Reference spur, cycles 2 to 5 (dBc) | -45.8 | -48.6 | -43.4, bench stopped | at most -35 | run from lock | transistors |
+| Supply power of the analog blocks, cycles 2 to 5 (mW) | 1.56 | 1.13 | 2.28 | at most 6.5 (tt) | run from lock | transistors |
+| Detector offset, phase after the pulse less the null (ps) | 1.63 | 1.43 | 2.42 | | run from lock | transistors |
+| Detector offset from the run's drift, D (1 - beta) / beta (ps) | 1.15 | 0.84 | 2.02 | | run from lock | transistors |
 
-At tt and ff the run from lock meets the residual, spur and power rows, its two readings of the detector
-offset agree within 0.27 and 0.96 ps, and each lies within 0.5 ps of the model bench's offset. The loop
-bench took 28, 28 and 26 minutes of wall time at tt, ss and ff in that run. At ss the settling run
-settles within 0.17 LSB of the expected code, but the transistor core at that code, with its code held, drifts
-3.1 ps a cycle at the first reference edge and 6.0 ps five cycles later. The ring's period is still creeping
-there as the bank cells that are off settle through their subthreshold pull-ups, so the readings at ss are
-taken while the ring moves, the -10 LSB step leaves it still late, and the bench stops on its sign check
-(`doc/failures/loop-handoff.md`). The same bench before the divider model took the injected crossing
-(`signoff sim` of the loop bench at ss, commit d7df308) settled at 491 and passed there with 1.36 ps and
--56.5 dBc, its drift rising from -1.55 to 1.36 ps a cycle over the same cycles, so the ss figures move with
-where the creep leaves the ring rather than with the loop.
+At tt and ss the run from lock meets the lock, residual, spur and power rows. With the coarse cells settled,
+the ss run no longer creeps: after the -10 LSB step its drift is 5.06 ps early a cycle, against 0.62 ps late
+before. At tt its two readings of the detector offset lie within 0.1 and 0.6 ps of the model bench's. At ss
+they lie 1.16 and 1.75 ps below it; the run from lock holds the settled integer code, and one LSB there moves
+the offset by 0.76 ps, so the comparison cannot resolve less than about 0.4 ps. At ff the settling run
+balances its detector 2.29 ps after the null, while the whole core's detector balances at 0.14 ps (bracket
+-0.93 to 1.20 ps), so the run from lock starts 2.4 ps late of the core's balance, the -10 LSB step moves the
+drift by only 2.3 ps at ff's 14.6 fs LSB, the detector still calls late, and the bench stops on its sign check
+(`doc/failures/loop-handoff.md`). Before the coarse pull-ups were strengthened the whole core balanced at
+1.39 ps at ff and the sign check passed, while ss failed it. The loop bench took 38, 38 and 31 minutes of wall
+time at tt, ss and ff in that run, beside the other benches and the whole-loop deck.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -204,7 +213,8 @@ Measured on this machine, in CPU seconds of ngspice (one thread a run).
 |---|---|---|
 | ring (short loaded-ring runs and the bank-lag run, unit-cell bank) | 1,024 at tt, 1,314 at ss, 1,131 at ff | `signoff sim signoff/alginjectclock.toml ring` at each corner, before the merge |
 | inject (coarse search, 12 ns free run, 8 even phases and 25 grid phases of one pulse each) | 1,234 at tt, 1,181 at ss, 1,067 at ff | injection bench at tt, ss and ff on the 5 ps grid |
-| divider (8 short ring runs for the codes, then a 2 ns free run and three reference cycles of the core at each of N = 12, 16 and 18) | 1,129 at tt, 1,096 at ss (unit-cell ring) | CI run named under Results |
+| divider (8 short ring runs for the codes, then a 2 ns free run and three reference cycles of the core at each of N = 12, 16 and 18) | 1,129 at tt, 1,096 at ss (unit-cell ring) | CI run of commit 3413a3a |
+| divider, 8 ns free runs and a band moved off a fine rail | 1,172 at tt, 1,221 at ss, 1,496 at ff | second CI run named under Results |
 | detector (31 transients, dummy detector on the clocks) | 225 to 252 a corner | `signoff sim signoff/alginjectclock.toml detector` at each corner |
 | clkbuf | about 2 a corner | clock buffer bench runs at tt, ss and ff |
 | model (short ring runs, correction curve at 16-period spacing, whole-core offset deck, kick runs, lag run, held-bias .noise) | 2,266 at tt, 2,245 at ss, 2,301 at ff | CI run named under Results |
