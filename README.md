@@ -26,8 +26,9 @@ The figures below come from one run of `.ci/run` on a clean clone (commit b2cfbb
 schematic with the PDK's predictive models. None comes from an extracted layout. The run took 3,145 s for the
 spec check, beside a whole-loop deck running on one more core, and ended SIGNOFF FAIL on two counts: the loop
 bench stopped on its sign check at ff, and the divider bench found no ring crossing inside its first pulse at
-any corner, because its 2 ns free run no longer placed the reference edges once the coarse cells settle fast.
-The divider bench's free run is now 8 ns long, and the lock, residual and spur rows at ff are on the pending
+any corner, because from its uic start the core's period now moves over the first 6 ns as the coarse cells'
+X nodes rise, and a 2 ns free run misplaced the reference edges. The divider bench's free run is now 8 ns long,
+a band whose fine code ends at a rail is left for its neighbour (3.0 GHz at ss had landed at coarse 16), and the lock, residual and spur rows at ff are on the pending
 list. A second clean-clone run of commit 6e30802, with those changes, gave the same figures
 for the ring, model, skew and loop benches, found no divider start counted from a wrong crossing at any corner
 (1,172, 1,221 and 1,496 s of CPU for the divider bench at tt, ss and ff), and ended SIGNOFF OPEN after
