@@ -33,8 +33,7 @@ FREE_STOP = 6.0e-9               # 2.65 ns of crossings after the settling time
 TAIL = 1.0e-9                  # ring crossings read after the last pulse
 NULL_REACH = 10e-12
 NULL_GRID = 5e-12
-# The ring bench's start. N2 and N3 only 2% apart left the ff corner without an operating point.
-START = {"n1": 0.74, "n2": 0.70, "n3": 0.78}   # share of VDD
+START = ringcodes.START         # the ring bench's start, shares of VDD
 NUDGE = 0.5e-12
 REF_HIGH = 2.0e-9              # half the reference period, as REF's own duty
 

@@ -80,6 +80,7 @@ def ring_text(coarse, fine, header, netlist, stop, wave, dvdd=0.0):
     fields.update({f"fine{k}": value for k, value in enumerate(fine_bits)})
     fields.update(header=header, netlist=netlist, ring=ROOT / "spice" / "ring.sp", dvdd=dvdd, step=f"{STEP * 1e12:g}p",
                   stop=f"{stop * 1e9:.4f}n", settle=f"{ringcodes.SETTLE_NS}n", wave=wave)
+    fields.update(ringcodes.start_fields())
     return Template(TEMPLATE.read_text()).substitute(fields)
 
 

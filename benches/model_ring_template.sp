@@ -38,7 +38,7 @@ Xcross n3 n2 divck vlogic 0 divider_cross ; the divider's input comparator, all 
 
 * START
 * The ring bench's start, which leaves every off cell's X node near its running level.
-.ic v(n1)={0.74*vdd} v(n2)={0.7*vdd} v(n3)={0.78*vdd}
+.ic v(n1)={$start_n1*vdd} v(n2)={$start_n2*vdd} v(n3)={$start_n3*vdd}
 
 .options method=trap
 .tran $step $stop 0 $step

@@ -79,11 +79,11 @@ Cspine clkout 0 {100f*cscale}
 Xcross n3 n2 divck vlogic 0 divider_cross ; the divider's input comparator, all of the divider that N2 and N3 see
 
 * START
-* The ring nodes start at 0.74 vdd on average, which leaves the X nodes of the off cells near the level that
+* The ring nodes start at 0.74 vdd on average (ringcodes.START), which leaves the X nodes of the off cells near the level that
 * they reach while the ring runs. From there the period is within 0.04 ps of its running value after 3 ns at
 * tt, ss and ff (from 0.80 vdd it was 0.21 ps slow at ss after 3 ns).
 * N2 and N3 start 8% of vdd apart, because with 2% the operating point failed at ff (coarse 42, fine 470).
-.ic v(n1)={0.74*vdd} v(n2)={0.7*vdd} v(n3)={0.78*vdd}
+.ic v(n1)={$start_n1*vdd} v(n2)={$start_n2*vdd} v(n3)={$start_n3*vdd}
 
 .options method=trap
 .tran $step $stop 0 $step

@@ -17,6 +17,9 @@ STEP_PS = 1.0
 # running value at tt, ss and ff, as the coarse cells' X nodes settle with a time constant of about 1 ns.
 SETTLE_NS = 3.0
 CYCLES = 8
+# The ring decks' start, as shares of vdd, set in the ring bench's and the model bench's ring templates and in
+# the correction curve's decks. N2 and N3 start 8% of vdd apart for the operating point at ff.
+START = {"n1": 0.74, "n2": 0.70, "n3": 0.78}
 
 
 # FREQUENCY FROM CROSSINGS
@@ -84,6 +87,11 @@ def simulate(coarse, fine, header, netlist, folder, expected_ghz=4.0, dvdd=0.0, 
             expected_ghz = 0.9 * (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e9
 
 
+def start_fields():
+    """Template fields start_n1 to start_n3 of the ring decks' .ic line."""
+    return {f"start_{node}": f"{share:g}" for node, share in START.items()}
+
+
 def run_ngspice(deck, log):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     text = done.stdout + done.stderr + ("" if done.returncode == 0 else f"\nerror: ngspice exited with {done.returncode}\n")
@@ -105,6 +113,7 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, temp
     fields.update({f"fine{k}": value for k, value in enumerate(bits(fine, FINE_BITS))})
     fields.update(header=header, netlist=netlist, ring=RING, dvdd=dvdd, step=f"{step_ps}p",
                   stop=f"{stop_ns:.4f}n", settle=f"{SETTLE_NS}n", wave=wave)
+    fields.update(start_fields())
     deck.write_text(Template(Path(template).read_text()).substitute(fields))
     wave.unlink(missing_ok=True)
 
