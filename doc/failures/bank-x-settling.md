@@ -24,4 +24,4 @@ The short decks started the ring at 0.86 of VDD, which had put the X nodes near 
 
 ## Cost
 
-The stronger coarse pull-up weakens the injection at ss. The correction curve's weaker side (the lock range) at ss fell from 8.60 ps with beta 0.54 (CI run of commit 3413a3a) to 6.36 ps with beta 0.43 (loop bench at ss on this design). A trial with a 100 kohm coarse reference, run through the loop bench's correction curve at ss and stopped there, gave 7.60 ps and beta 0.49, but its ring moved 173 LSB against the 50 kohm design, and its X nodes settle about twice as slowly, so the decks' 3 ns start would no longer hold. The lock range bears on the supply-jitter row, whose bench is not built yet, and is left to that work.
+The stronger coarse pull-up weakens the injection at ss. The correction curve's weaker side (the lock range) at ss fell from 8.60 ps with beta 0.54 (CI run of commit 3413a3a) to 6.36 ps with beta 0.43 (loop bench at ss on this design, schematic-level ngspice). A trial with a 100 kohm coarse reference, run through the loop bench's correction curve at ss and stopped there, gave 7.60 ps and beta 0.49, but its ring moved 173 LSB against the 50 kohm design, and its X nodes settle about twice as slowly, so the decks' 3 ns start would no longer hold. The lock range bears on the supply-jitter row, whose bench is not built yet, and is left to that work.
