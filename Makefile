@@ -5,7 +5,7 @@ CORNER  ?= tt
 SIM      = signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-sequence test-rtl-calibration test-rtl-yosys cosim-smoke rtl loop loop-whole logic ring inject divider detector clkbuf slice dr1 plots signoff clean model model-params
+.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-balance test-rtl-sequence test-rtl-calibration test-rtl-yosys cosim-smoke rtl loop loop-whole logic ring inject divider detector clkbuf slice dr1 plots signoff clean model model-params
 
 all: build test
 
@@ -38,12 +38,22 @@ build/rtl/tb_%.vvp: tests/rtl/tb_%.sv rtl/ilcm_ctrl.sv tests/rtl/testbench_tasks
 
 # RTL TESTS
 # A test passes only on a zero exit, its own PASS line and no FAIL line.
-test-rtl: test-rtl-reset test-rtl-sequence test-rtl-calibration test-rtl-yosys
+test-rtl: test-rtl-reset test-rtl-sequence test-rtl-calibration test-rtl-balance test-rtl-yosys
 
 test-rtl-reset test-rtl-sequence test-rtl-calibration: test-rtl-%: build/rtl/tb_%.vvp
 	$(VVP) -n $< > build/rtl/tb_$*.log 2>&1; status=$$?; cat build/rtl/tb_$*.log; \
 	    test $$status -eq 0 && grep -q '^PASS tb_$*:' build/rtl/tb_$*.log \
 	    && ! grep -q '^FAIL' build/rtl/tb_$*.log
+
+# The loop bench's staircase controller, against a linear plant.
+build/rtl/tb_balance_search.vvp: tests/rtl/tb_balance_search.sv benches/balance_search.sv
+	mkdir -p $(@D)
+	$(IVERILOG) $(RTL_FLAGS) -DFINE_START=500 -DSTEP_LSB=17 -o $@ benches/balance_search.sv $<
+
+test-rtl-balance: build/rtl/tb_balance_search.vvp
+	$(VVP) -n $< > build/rtl/tb_balance_search.log 2>&1; status=$$?; cat build/rtl/tb_balance_search.log; \
+	    test $$status -eq 0 && grep -q '^PASS tb_balance_search:' build/rtl/tb_balance_search.log \
+	    && ! grep -q '^FAIL' build/rtl/tb_balance_search.log
 
 # Yosys lint: any warning, latch or undriven output fails, as do a missing yosys and a log
 # without its normal end.

@@ -1,4 +1,4 @@
-ten reference cycles on transistors from lock, with a fine-code step each way
+whole transistor core from lock: fine-code staircase to the detector's balance, then a step each way
 
 .include $header
 .include $netlist
@@ -16,6 +16,7 @@ Rref ref_src ref {100*rscale}
 * Held codes from drivers of 1 kohm. SYNC falls between the last free crossing and the first
 * injected one, so that injected crossing is the divider's edge 0.
 $controls
+$logic
 
 * CORE
 Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
@@ -34,10 +35,12 @@ Xcore ref inj_en div_sync ratio0 ratio1 ratio2 ratio3 ratio4
 .control
 set num_threads=1
 save v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(xcore.divclkb) v(div_sync) v(xcore.pulse)
-run
++ $saved
+$run_lines
 set wr_singlescale
 set wr_vecnames
 wrdata $wave v(ref) v(xcore.n2) v(xcore.n3) v(clkout) i(vdd) v(early) v(divclk) v(xcore.divclkb) v(div_sync) v(xcore.pulse)
++ $saved
 echo loop_run_complete
 .endc
 

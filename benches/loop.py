@@ -54,12 +54,16 @@ INJECTED_REACH_S = 10e-12
 PROBE_NS = 14.0              # free run of the core, for the bank nodes to settle
 PROBE_REF_S = 4.5e-9          # the core probe's divider counts from here, two DIVCLK edges before its end
 PERIODS_AVERAGED = 8
-INLOCK_CYCLES = 12
-STEP_LSB = 10                 # fine step for the sign check, about 4 ps of drift a period, inside the lock range
 SYNC_LEAD_S = 90e-12          # SYNC released this far ahead of the first reference edge, mid-way between crossings
-SETTLED = range(2, 6)         # cycles for residual, spur and power
-AFTER_UP, AFTER_DOWN = (7, 8), (10, 11)
 CODE_CHECK_LSB = 2
+SIGN_STEP_S = 4e-12           # sign-check step as a drift a reference cycle, inside the lock range
+SEARCH_LIMIT = 24             # reference cycles of the staircase before the bench gives up
+SETTLED_CODE_CYCLES = 2       # cycles on the settling run's code, the first read
+HOLD_CYCLES_BALANCE = 5       # cycles on the balance code, all but the last read
+STEP_CYCLES = 4               # cycles after each sign-check step, the sign read in the last two
+
+# Stages of the staircase controller (benches/balance_search.sv)
+START, SEARCH, HOLD, UP, DOWN, DONE, FAILED = range(7)
 
 
 def environment(name):
@@ -408,7 +412,8 @@ def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist
     except ValueError:
         lock_ns = None  # the ring never stays within 5 ps of its final phase
     reference_lag = ref[0] - delay
-    return dict(lock_ns=lock_ns, bridges_ps=bridges_s * 1e12,
+    residual = np.max(np.abs(measure.drift_per_period(ref, ring, N_RATIO)[-FINAL_CYCLES:]))
+    return dict(lock_ns=lock_ns, bridges_ps=bridges_s * 1e12, residual_ps=residual * 1e12,
                 divider_fit_ps=(divider_delay(table, vdd, 0.0, "the settling run", complement="v(divclkb)") - tcq_s)
                 * 1e12,
                 start_phase_ps=wrapped(errors[first - 1] - final_phase) * 1e12,
@@ -423,24 +428,35 @@ def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist
 # TEN CYCLES ON TRANSISTORS
 
 def controls(coarse, fine, vdd, ref_delay, inject=True):
-    """Held codes, INJ_EN, SYNC released ahead of the first reference edge, and the fine steps."""
+    """Held codes, INJ_EN and SYNC released ahead of the first reference edge. fine None leaves the fine
+    code to the staircase controller."""
     def held(name, value):
         return f"V{name} {name}_src 0 {vdd * value:.4f}\nR{name} {name}_src {name} {{1k*rscale}}"
 
-    def stepped(name, levels, times):
-        points = [f"0 {vdd * levels[0]:.4f}"]
-        for time, before, after in zip(times, levels, levels[1:]):
-            points += [f"{time * 1e9:.4f}n {vdd * before:.4f}", f"{(time + 15e-12) * 1e9:.4f}n {vdd * after:.4f}"]
-        return f"V{name} {name}_src 0 pwl({' '.join(points)})\nR{name} {name}_src {name} {{1k*rscale}}"
-
-    times = [ref_delay + 6 * T_REF, ref_delay + 9 * T_REF]
-    codes = [fine, fine + STEP_LSB, fine - STEP_LSB]
-    lines = [held("inj_en", int(inject)), stepped("div_sync", [1, 0], [ref_delay - SYNC_LEAD_S])]
+    lines = [held("inj_en", int(inject)),
+             f"Vdiv_sync div_sync_src 0 pwl(0 {vdd:.4f} {(ref_delay - SYNC_LEAD_S) * 1e9:.4f}n {vdd:.4f} "
+             f"{(ref_delay - SYNC_LEAD_S + 15e-12) * 1e9:.4f}n 0)\nRdiv_sync div_sync_src div_sync {{1k*rscale}}"]
     lines += [held(f"ratio{bit}", value) for bit, value in enumerate(bits(N_RATIO, RATIO_BITS))]
     lines += [held(f"coarse{bit}", value) for bit, value in enumerate(bits(coarse, COARSE_BITS))]
-    columns = [bits(code, FINE_BITS) for code in codes]
-    lines += [stepped(f"fine{bit}", [column[bit] for column in columns], times) for bit in range(FINE_BITS)]
+    if fine is not None:
+        lines += [held(f"fine{bit}", value) for bit, value in enumerate(bits(fine, FINE_BITS))]
     return "\n".join(lines)
+
+
+def search_logic():
+    """The staircase controller in d_cosim, reading REFB and EARLY and driving the fine code through 1 kohm."""
+    fine = " ".join(f"d_fine{bit}" for bit in reversed(range(FINE_BITS)))
+    analog = " ".join(f"fine{bit}_logic" for bit in reversed(range(FINE_BITS)))
+    resistors = "\n".join(f"Rfine{bit} fine{bit}_logic fine{bit} {{1k*rscale}}" for bit in range(FINE_BITS))
+    return "\n".join([
+        "* STAIRCASE CONTROLLER",
+        "Ain [refb early] [d_refb d_early] in_bridge",
+        ".model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f"Asearch [d_early d_refb] [d_finished d_stage2 d_stage1 d_stage0 {fine}] search",
+        '.model search d_cosim simulation="ivlng" sim_args=["balance_search.vvp"] delay=' + LOGIC_DELAY,
+        f"Aout [d_finished d_stage2 d_stage1 d_stage0 {fine}] [finished stage2 stage1 stage0 {analog}] out_bridge",
+        ".model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
+        resistors])
 
 
 def core_probe(coarse, fine, header, netlist, folder, vdd, name):
@@ -451,7 +467,8 @@ def core_probe(coarse, fine, header, netlist, folder, vdd, name):
     """
     probe, cpu_s = run(folder, name, "inlock_template.sp",
                        dict(header=header, netlist=netlist, ref_delay=f"{PROBE_REF_S * 1e9:g}n",
-                            controls=controls(coarse, fine, vdd, PROBE_REF_S, inject=False)),
+                            controls=controls(coarse, fine, vdd, PROBE_REF_S, inject=False), logic="",
+                            saved="v(fine0)", run_lines="run"),
                        PROBE_NS * 1e-9)
     ring = measure.crossings(probe["time"], probe["v(xcore.n3)"] - probe["v(xcore.n2)"], 0.0, "rise")
     if ring.size < PERIODS_AVERAGED + 2:
@@ -463,7 +480,47 @@ def core_probe(coarse, fine, header, netlist, folder, vdd, name):
     return dict(crossings=ring, divider_s=divider_s, cpu_s=cpu_s, from_ic=(folder / f"{name}_op.log").is_file())
 
 
-def in_lock(coarse, fine, locked_phase, ref_lag, line, curve, header, netlist, folder, vdd):
+def walk(codes, calls, stages):
+    """The staircase read back from the run, one entry a reference cycle.
+
+    codes and stages hold in each cycle, calls are the detector's decision on that cycle's edge. The
+    controller moves one LSB toward the call and, on the second reversal of the call, holds the mean of the
+    codes at the two reversals, rounded up. Returns that mean, the held code and the cycles of each stage.
+    """
+    codes, calls, stages = (np.asarray(values) for values in (codes, calls, stages))
+    if not codes.size == calls.size == stages.size:
+        raise SystemExit("loop: the staircase's codes, calls and stages differ in length")
+    if np.any(stages == FAILED):
+        raise SystemExit(f"loop: the detector's call did not reverse twice within {SEARCH_LIMIT} cycles; "
+                         f"codes {codes.tolist()}")
+    searched = np.nonzero(stages == SEARCH)[0]
+    held = np.nonzero(stages == HOLD)[0]
+    if not searched.size or not held.size:
+        raise SystemExit("loop: the run from lock ended before the staircase found the balance")
+
+    # The first decision is the last cycle of START, and every decision to the first HOLD cycle is a step.
+    decisions = np.arange(searched[0] - 1, held[0])
+    reversals = [cycle for cycle in decisions[1:] if calls[cycle] != calls[cycle - 1]]
+    if len(reversals) != 2 or reversals[-1] != decisions[-1]:
+        raise SystemExit(f"loop: the staircase's calls {calls[decisions].astype(int).tolist()} do not end on "
+                         "their second reversal")
+    for cycle in decisions[:-1]:
+        if codes[cycle + 1] != codes[cycle] + (1 if calls[cycle] else -1):
+            raise SystemExit(f"loop: the staircase did not step toward the call after cycle {cycle}")
+    balance = float(np.mean(codes[reversals]))
+    if codes[held[0]] != int(np.floor(balance + 0.5)):
+        raise SystemExit(f"loop: the staircase held {codes[held[0]]} for a balance at {balance}")
+    return dict(balance=balance, held_code=int(codes[held[0]]), search_cycles=int(decisions.size),
+                start=np.nonzero(stages == START)[0], hold=held, up=np.nonzero(stages == UP)[0],
+                down=np.nonzero(stages == DOWN)[0])
+
+
+def full_cycles(cycles):
+    """The cycles of a stage that end before the code next moves, which happens half a cycle into its last."""
+    return cycles[:-1]
+
+
+def in_lock(coarse, fine, step_lsb, locked_phase, ref_lag, line, curve, header, netlist, folder, vdd):
     # REFERENCE PLACEMENT
     # The reference is placed so that one edge lands on the locked phase of the free-running core. The core
     # probe ran at the model's centre code from the same start, and at another code every period is longer
@@ -475,11 +532,27 @@ def in_lock(coarse, fine, locked_phase, ref_lag, line, curve, header, netlist, f
     probe = line["probe_crossings"]
     crossing = probe[-1] + (fine - line["fine_center"]) * line["period_per_lsb"] * probe.size
     ref_delay = crossing - locked_phase - ref_lag
-    fields = dict(header=header, netlist=netlist, controls=controls(coarse, fine, vdd, ref_delay))
+
+    # STAIRCASE, THEN THE SIGN-CHECK STEPS
+    # The run stops once the controller has read the second step, or has given up.
+    compile_image(folder, "balance_search", ["benches/balance_search.sv"],
+                  dict(FINE_START=fine, STEP_LSB=step_lsb, SEARCH_LIMIT=SEARCH_LIMIT, START_CYCLES=SETTLED_CODE_CYCLES,
+                       HOLD_CYCLES=HOLD_CYCLES_BALANCE, STEP_CYCLES=STEP_CYCLES))
+    most = SETTLED_CODE_CYCLES + SEARCH_LIMIT + HOLD_CYCLES_BALANCE + 2 * STEP_CYCLES + 1
+    saved = " ".join([f"v(fine{bit})" for bit in range(FINE_BITS)] + ["v(stage0) v(stage1) v(stage2) v(finished)"])
+    fields = dict(header=header, netlist=netlist, controls=controls(coarse, None, vdd, ref_delay),
+                  logic=search_logic(), saved=saved, run_lines=f"stop when v(finished) > {vdd / 2:.4f}\nrun")
+
+    def finished_at(table):
+        rise = measure.crossings(table["time"], table["v(finished)"], vdd / 2, "rise")
+        return rise[0] if rise.size else np.inf
+
     # A probe that started from .ic leaves its bank nodes elsewhere at the reference's start than one from
     # an operating point (0.4 ps of period at ff), so this run starts as the probe did.
     table, cpu_s = run(folder, "inlock", "inlock_template.sp", dict(fields, ref_delay=f"{ref_delay * 1e12:.3f}p"),
-                       ref_delay + (INLOCK_CYCLES + 0.1) * T_REF, from_ic=line["probe_from_ic"])
+                       ref_delay + most * T_REF, end_s=finished_at, from_ic=line["probe_from_ic"])
+    if not np.isfinite(finished_at(table)):
+        raise SystemExit(f"loop: the staircase controller had not finished after {most} reference cycles")
 
     time = table["time"]
     ref, ring = edges(table, vdd, "v(xcore.n3)")
@@ -487,30 +560,46 @@ def in_lock(coarse, fine, locked_phase, ref_lag, line, curve, header, netlist, f
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
     per_divided = np.diff(np.searchsorted(ring, divclk))
     drift = measure.drift_per_period(ref, ring, N_RATIO)
-    early = np.interp(ref[:-1] + T_REF / 2, time, table["v(early)"]) > vdd / 2
-    window = slice(SETTLED.start, SETTLED.stop)
 
-    # DETECTOR OFFSET
-    pulses = reference_edges(table, vdd, SETTLED.start, SETTLED.stop - 1)
+    # Codes and stages change half a cycle after each edge, and the decision is latched soon after it. The run
+    # stops half a cycle after its last edge, whose cycle is read too.
+    sample = ref[ref + T_REF / 4 < time[-1]] + T_REF / 4
+    codes = sum((np.interp(sample, time, table[f"v(fine{bit})"]) > vdd / 2).astype(int) << bit
+                for bit in range(FINE_BITS))
+    stages = sum((np.interp(sample, time, table[f"v(stage{bit})"]) > vdd / 2).astype(int) << bit for bit in range(3))
+    calls = np.interp(sample, time, table["v(early)"]) > vdd / 2
+    found = walk(codes, calls, stages)
+    if found["up"].size != STEP_CYCLES or found["down"].size != STEP_CYCLES:
+        raise SystemExit("loop: the run from lock ended before both sign-check steps were read")
+
+    # AT THE BALANCE
+    window = full_cycles(found["hold"])
+    first, last = window[0], window[-1] + 1
+    pulses = reference_edges(table, vdd, first, last - 1)
     before, after = pulse_phases(table, vdd, ("v(xcore.n2)", "v(xcore.n3)"), pulses,
                                  pulse_aim(table, vdd, "v(xcore.pulse)", pulses))
+    offset = lock_offset(before, after, drift[window], curve["null"], curve["beta"])
+    up, down = found["up"][-2:], found["down"][-2:]
     crossing = measure.crossings(time, table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
-    offset = lock_offset(before, after, measure.drift_per_period(ref, crossing, N_RATIO)[window], curve["null"],
-                         curve["beta"])
     return dict(
+        fine_balance=found["balance"],
+        fine_held=found["held_code"],
+        search_cycles=found["search_cycles"],
         residual_ps=float(np.max(np.abs(drift[window]))) * 1e12,
-        spur_dbc=measure.spur_dbc(time, table["v(clkout)"], F_REF, TARGET_GHZ * 1e9, ref[SETTLED.start], ref[SETTLED.stop]),
-        power_mw=measure.power_mw(time, table["i(vdd)"], vdd, ref[SETTLED.start], ref[SETTLED.stop]),
-        count_ok=float(np.all(counts[1:] == N_RATIO) and per_divided.size >= INLOCK_CYCLES - 3
+        residual_settled_code_ps=float(np.max(np.abs(drift[full_cycles(found["start"])]))) * 1e12,
+        spur_dbc=measure.spur_dbc(time, table["v(clkout)"], F_REF, TARGET_GHZ * 1e9, ref[first], ref[last]),
+        power_mw=measure.power_mw(time, table["i(vdd)"], vdd, ref[first], ref[last]),
+        count_ok=float(np.all(counts[1:] == N_RATIO) and per_divided.size >= ref.size - 4
                        and np.all(per_divided[1:] == N_RATIO)),
-        sign_ok=float(not any(early[cycle] for cycle in AFTER_UP) and all(early[cycle] for cycle in AFTER_DOWN)),
-        drift_up_ps=float(np.mean(drift[list(AFTER_UP)])) * 1e12,
-        drift_down_ps=float(np.mean(drift[list(AFTER_DOWN)])) * 1e12,
+        sign_ok=float(not np.any(calls[up]) and np.all(calls[down])),
+        drift_up_ps=float(np.mean(drift[full_cycles(found["up"])])) * 1e12,
+        drift_down_ps=float(np.mean(drift[full_cycles(found["down"])])) * 1e12,
         inlock_phase_ps=float(wrapped(measure.phase_errors(ref, crossing, N_RATIO)[1][0] - locked_phase)) * 1e12,
         offset_ps=offset["offset"] * 1e12,
         phase_before_ps=offset["phase_before"] * 1e12,
         offset_from_drift_ps=offset["from_drift"] * 1e12,
         offset_difference_ps=offset["difference"] * 1e12,
+        inlock_cycles=ref.size - 1,
         inlock_cpu_s=cpu_s)
 
 
@@ -657,11 +746,23 @@ def main():
     if os.environ.get("LOOP_SETTLE_ONLY"):
         return
 
-    # TEN CYCLES ON TRANSISTORS
-    found = in_lock(coarse, settled["fine_settled"], settled["locked_phase"], settled["ref_lag"], line, curve, header,
-                    netlist, folder, vdd)
+    # RUN FROM LOCK ON TRANSISTORS
+    # The staircase finds the code at which the whole core's own detector changes its call, and the rows are
+    # read there. The sign-check step is a drift of SIGN_STEP_S a cycle at the ring bench's slope.
+    step_lsb = int(np.round(SIGN_STEP_S / (N_RATIO * line["period_per_lsb"])))
+    print(f"sign_step_lsb = {step_lsb}\nsign_step_drift_ps = {step_lsb * N_RATIO * line['period_per_lsb'] * 1e12:.3f}")
+    found = in_lock(coarse, settled["fine_settled"], step_lsb, settled["locked_phase"], settled["ref_lag"], line,
+                    curve, header, netlist, folder, vdd)
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
+    off_lsb = settled["fine_settled"] - found["fine_balance"]
+    print(f"settle_residual_ps = {settled['residual_ps']:.4f}\nfine_settled_off_balance_lsb = {off_lsb:.2f}")
+    if abs(off_lsb) > CODE_CHECK_LSB:
+        # The settling run's detector path is transistors, but its ring and divider are models, so its balance
+        # can lie at another phase than the whole core's.
+        print(f"loop: the settling run settled {off_lsb:+.1f} LSB from the whole core's balance, because its detector "
+              f"balanced {settle_offset * 1e12:.2f} ps after the null and the core's {found['offset_ps']:.2f} ps",
+              file=sys.stderr)
     if found["count_ok"] != 1 or found["sign_ok"] != 1:
         raise SystemExit("loop: the transistor run from lock missed the count or the sign of the correction")
     print(f"lock_ns = {settled['lock_ns']:.2f}")

@@ -275,3 +275,73 @@ def test_injected_divider_shift():
 def test_injected_divider_shift_needs_both_sides():
     with pytest.raises(SystemExit):
         loop.injected_divider_shift(injected_table(afters_ps=(3.0, 5.0, 4.0)), VDD)
+
+
+# STAIRCASE TO THE DETECTOR'S BALANCE
+
+def staircase(start=500, calls_search=(False, False, True, True, False), step=10):
+    """Codes, calls and stages a cycle as the controller makes them, from its calls in the search."""
+    codes, calls, stages = [start, start], [False, calls_search[0]], [loop.START, loop.START]
+    code = start
+    for index, call in enumerate(calls_search):
+        code += 1 if call else -1
+        if index + 1 < len(calls_search):
+            codes.append(code)
+            calls.append(calls_search[index + 1])
+            stages.append(loop.SEARCH)
+    reversals = [codes[cycle] for cycle in range(2, len(codes)) if calls[cycle] != calls[cycle - 1]]
+    held = (sum(reversals) + 1) // 2
+    for stage, code, count in ((loop.HOLD, held, 5), (loop.UP, held + step, 4), (loop.DOWN, held - step, 4)):
+        codes += [code] * count
+        calls += [stage == loop.DOWN] * count
+        stages += [stage] * count
+    return np.array(codes), np.array(calls), np.array(stages)
+
+
+def test_walk_finds_the_mean_of_the_reversals():
+    # down from 500 to 498, where the call turns early, up to 500, where it turns late again
+    codes, calls, stages = staircase()
+    found = loop.walk(codes, calls, stages)
+    assert found["balance"] == 499.0 and found["held_code"] == 499
+    assert found["search_cycles"] == 5
+    assert found["start"].tolist() == [0, 1]
+    assert found["hold"].tolist() == [6, 7, 8, 9, 10]
+    assert found["up"].tolist() == [11, 12, 13, 14] and found["down"].tolist() == [15, 16, 17, 18]
+
+
+def test_walk_rounds_half_up_in_both_directions():
+    # reversals at 503 then 500, and at 497 then 500: means 501.5 and 498.5
+    up = loop.walk(*staircase(calls_search=(True, True, True, False, False, False, True)))
+    assert up["balance"] == 501.5 and up["held_code"] == 502
+    down = loop.walk(*staircase(calls_search=(False, False, False, True, True, True, False)))
+    assert down["balance"] == 498.5 and down["held_code"] == 499
+
+
+def test_walk_rejects_a_step_against_the_call():
+    codes, calls, stages = staircase()
+    codes[3] = codes[2] + 1
+    with pytest.raises(SystemExit):
+        loop.walk(codes, calls, stages)
+
+
+def test_walk_rejects_a_wrong_held_code():
+    codes, calls, stages = staircase()
+    codes[stages == loop.HOLD] += 1
+    with pytest.raises(SystemExit):
+        loop.walk(codes, calls, stages)
+
+
+def test_walk_needs_the_balance():
+    codes, calls, stages = staircase()
+    with pytest.raises(SystemExit):
+        loop.walk(codes[:6], calls[:6], stages[:6])
+    stages = stages.copy()
+    stages[6:] = loop.FAILED
+    with pytest.raises(SystemExit):
+        loop.walk(codes, calls, stages)
+    with pytest.raises(SystemExit):
+        loop.walk(codes[:-1], calls, stages)
+
+
+def test_full_cycles():
+    assert loop.full_cycles(np.array([6, 7, 8, 9, 10])).tolist() == [6, 7, 8, 9]
