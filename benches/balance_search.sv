@@ -19,6 +19,9 @@
 `ifndef STEP_CYCLES
 `define STEP_CYCLES 4
 `endif
+`ifndef ARM_NS
+`define ARM_NS 1.0
+`endif
 
 // din[0] REFB, din[1] EARLY. d_cosim lists the most significant bit first.
 // dout[9:0] fine code, dout[12:10] stage, dout[13] finished.
@@ -41,14 +44,11 @@ module balance_search (
     assign refb  = din[0];
     assign early = din[1];
 
-    // REFB falls on the first reference edge. Its rises before that are the start-up of the buffer.
-    logic running = 1'b0;
-
-    always @(negedge refb) running <= 1'b1;
-
     // STAIRCASE
-    // Each REFB rise lies half a reference cycle after the edge whose decision EARLY holds, so the code
-    // moves mid-cycle, away from the injection. An early ring is too fast and needs a higher code.
+    // REFB rises just after each reference edge, when EARLY still holds the decision on the edge before,
+    // and the new code holds for the cycle that the edge starts. A start-up glitch on REFB is ignored
+    // by arming the controller shortly before the first reference edge. An early ring is too fast and
+    // needs a higher code.
     logic [2:0]  stage    = START;
     logic [9:0]  fine     = `FINE_START;
     logic [9:0]  balance  = `FINE_START;
@@ -62,10 +62,10 @@ module balance_search (
         return code == 10'd0 ? code : code - 10'd1;
     endfunction
 
-    always @(posedge refb) if (running) begin
+    always @(posedge refb) if ($realtime >= `ARM_NS) begin
         cycles <= cycles + 8'd1;
         case (stage)
-            START: if (cycles == `START_CYCLES - 1) begin
+            START: if (cycles == `START_CYCLES) begin
                 last   <= early;
                 fine   <= toward(fine, early);
                 stage  <= SEARCH;

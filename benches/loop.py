@@ -58,9 +58,10 @@ SYNC_LEAD_S = 90e-12          # SYNC released this far ahead of the first refere
 CODE_CHECK_LSB = 2
 SIGN_STEP_S = 4e-12           # sign-check step as a drift a reference cycle, inside the lock range
 SEARCH_LIMIT = 24             # reference cycles of the staircase before the bench gives up
-SETTLED_CODE_CYCLES = 2       # cycles on the settling run's code, the first read
-HOLD_CYCLES_BALANCE = 5       # cycles on the balance code, all but the last read
-STEP_CYCLES = 4               # cycles after each sign-check step, the sign read in the last two
+SETTLED_CODE_CYCLES = 2       # cycles on the settling run's code, both read
+HOLD_CYCLES_BALANCE = 5       # cycles on the balance code, all but the first read
+STEP_CYCLES = 4               # cycles after each sign-check step
+READ_AFTER_S = 1.5e-9         # run kept going after the controller finishes, for the last decision
 
 # Stages of the staircase controller (benches/balance_search.sv)
 START, SEARCH, HOLD, UP, DOWN, DONE, FAILED = range(7)
@@ -227,15 +228,20 @@ def delay_for(phase_s, probe, vdd, probe_delay, locked_at):
     return off_grid(probe_delay + shift - ring_period * np.floor(shift / ring_period))
 
 
-def hold_lines(vdd, stop_s):
-    """Control lines that end the run HOLD_CYCLES reference cycles after the lock flag rises.
+def stop_after(node, vdd, extra_s, stop_s):
+    """Control lines that end the run extra_s after the node first rises, or at stop_s.
 
     A resume after the analysis has finished starts it again, hence the test on the end time.
     """
-    return "\n".join([f"stop when v(lock) > {vdd / 2:.4f}", "run",
-                      f"let hold_end = time[length(time)-1] + {HOLD_CYCLES * T_REF:.6e}",
+    return "\n".join([f"stop when v({node}) > {vdd / 2:.4f}", "run",
+                      f"let hold_end = time[length(time)-1] + {extra_s:.6e}",
                       f"if time[length(time)-1] < {stop_s - 1e-12:.6e}", "delete all",
                       "stop when time > $&hold_end", "resume", "end"])
+
+
+def hold_lines(vdd, stop_s):
+    """Control lines that end the run HOLD_CYCLES reference cycles after the lock flag rises."""
+    return stop_after("lock", vdd, HOLD_CYCLES * T_REF, stop_s)
 
 
 def hold_end(table, vdd):
@@ -515,9 +521,9 @@ def walk(codes, calls, stages):
                 down=np.nonzero(stages == DOWN)[0])
 
 
-def full_cycles(cycles):
-    """The cycles of a stage that end before the code next moves, which happens half a cycle into its last."""
-    return cycles[:-1]
+def after_first(cycles):
+    """The cycles of a stage but its first, in which the bank still settles from the code's move."""
+    return cycles[1:]
 
 
 def in_lock(coarse, fine, step_lsb, locked_phase, ref_lag, line, curve, header, netlist, folder, vdd):
@@ -537,15 +543,17 @@ def in_lock(coarse, fine, step_lsb, locked_phase, ref_lag, line, curve, header, 
     # The run stops once the controller has read the second step, or has given up.
     compile_image(folder, "balance_search", ["benches/balance_search.sv"],
                   dict(FINE_START=fine, STEP_LSB=step_lsb, SEARCH_LIMIT=SEARCH_LIMIT, START_CYCLES=SETTLED_CODE_CYCLES,
-                       HOLD_CYCLES=HOLD_CYCLES_BALANCE, STEP_CYCLES=STEP_CYCLES))
+                       HOLD_CYCLES=HOLD_CYCLES_BALANCE, STEP_CYCLES=STEP_CYCLES,
+                       ARM_NS=f"{(ref_delay - T_REF / 8) * 1e9:.4f}"))
     most = SETTLED_CODE_CYCLES + SEARCH_LIMIT + HOLD_CYCLES_BALANCE + 2 * STEP_CYCLES + 1
     saved = " ".join([f"v(fine{bit})" for bit in range(FINE_BITS)] + ["v(stage0) v(stage1) v(stage2) v(finished)"])
     fields = dict(header=header, netlist=netlist, controls=controls(coarse, None, vdd, ref_delay),
-                  logic=search_logic(), saved=saved, run_lines=f"stop when v(finished) > {vdd / 2:.4f}\nrun")
+                  logic=search_logic(), saved=saved,
+                  run_lines=stop_after("finished", vdd, READ_AFTER_S, ref_delay + most * T_REF))
 
     def finished_at(table):
         rise = measure.crossings(table["time"], table["v(finished)"], vdd / 2, "rise")
-        return rise[0] if rise.size else np.inf
+        return rise[0] + READ_AFTER_S if rise.size else np.inf
 
     # A probe that started from .ic leaves its bank nodes elsewhere at the reference's start than one from
     # an operating point (0.4 ps of period at ff), so this run starts as the probe did.
@@ -561,39 +569,43 @@ def in_lock(coarse, fine, step_lsb, locked_phase, ref_lag, line, curve, header, 
     per_divided = np.diff(np.searchsorted(ring, divclk))
     drift = measure.drift_per_period(ref, ring, N_RATIO)
 
-    # Codes and stages change half a cycle after each edge, and the decision is latched soon after it. The run
-    # stops half a cycle after its last edge, whose cycle is read too.
+    # Codes and stages move just after each edge, and the detector's decision on the edge is latched soon
+    # after it. The run goes on for READ_AFTER_S after its last edge, so that edge's decision is read too.
     sample = ref[ref + T_REF / 4 < time[-1]] + T_REF / 4
     codes = sum((np.interp(sample, time, table[f"v(fine{bit})"]) > vdd / 2).astype(int) << bit
                 for bit in range(FINE_BITS))
     stages = sum((np.interp(sample, time, table[f"v(stage{bit})"]) > vdd / 2).astype(int) << bit for bit in range(3))
     calls = np.interp(sample, time, table["v(early)"]) > vdd / 2
     found = walk(codes, calls, stages)
-    if found["up"].size != STEP_CYCLES or found["down"].size != STEP_CYCLES:
+    if found["up"].size != STEP_CYCLES or found["down"].size != STEP_CYCLES or calls.size < found["down"][-1] + 2:
         raise SystemExit("loop: the run from lock ended before both sign-check steps were read")
 
     # AT THE BALANCE
-    window = full_cycles(found["hold"])
+    window = after_first(found["hold"])
     first, last = window[0], window[-1] + 1
     pulses = reference_edges(table, vdd, first, last - 1)
     before, after = pulse_phases(table, vdd, ("v(xcore.n2)", "v(xcore.n3)"), pulses,
                                  pulse_aim(table, vdd, "v(xcore.pulse)", pulses))
     offset = lock_offset(before, after, drift[window], curve["null"], curve["beta"])
-    up, down = found["up"][-2:], found["down"][-2:]
+
+    # SIGN CHECK
+    # The decisions on the third and fourth edges after each step. The decision on the edge that moves the
+    # code belongs to the cycle before it.
+    up, down = found["up"][-1] + np.arange(2), found["down"][-1] + np.arange(2)
     crossing = measure.crossings(time, table["v(xcore.n3)"] - table["v(xcore.n2)"], 0.0, "rise")
     return dict(
         fine_balance=found["balance"],
         fine_held=found["held_code"],
         search_cycles=found["search_cycles"],
         residual_ps=float(np.max(np.abs(drift[window]))) * 1e12,
-        residual_settled_code_ps=float(np.max(np.abs(drift[full_cycles(found["start"])]))) * 1e12,
+        residual_settled_code_ps=float(np.max(np.abs(drift[found["start"]]))) * 1e12,
         spur_dbc=measure.spur_dbc(time, table["v(clkout)"], F_REF, TARGET_GHZ * 1e9, ref[first], ref[last]),
         power_mw=measure.power_mw(time, table["i(vdd)"], vdd, ref[first], ref[last]),
         count_ok=float(np.all(counts[1:] == N_RATIO) and per_divided.size >= ref.size - 4
                        and np.all(per_divided[1:] == N_RATIO)),
         sign_ok=float(not np.any(calls[up]) and np.all(calls[down])),
-        drift_up_ps=float(np.mean(drift[full_cycles(found["up"])])) * 1e12,
-        drift_down_ps=float(np.mean(drift[full_cycles(found["down"])])) * 1e12,
+        drift_up_ps=float(np.mean(drift[after_first(found["up"])])) * 1e12,
+        drift_down_ps=float(np.mean(drift[after_first(found["down"])])) * 1e12,
         inlock_phase_ps=float(wrapped(measure.phase_errors(ref, crossing, N_RATIO)[1][0] - locked_phase)) * 1e12,
         offset_ps=offset["offset"] * 1e12,
         phase_before_ps=offset["phase_before"] * 1e12,

@@ -5,7 +5,8 @@ The plan was reviewed before design work started, by reading and by hand calcula
 reference-rate models of its own rules. No circuit was simulated in that review, so its figures are
 estimates. A second reading of the plan and the specification later added cases R1 to R4, and a review
 of the first transistor loop added RV1 to RV9 from block benches rerun on the landed netlists, and a
-review of the landed calibration and model added RV10 to RV14. The table
+review of the landed calibration and model added RV10 to RV14, and a review of the loop at three
+corners added RV15 to RV18. The table
 below keeps each finding, what was done about it, and the test or run that covers it. A status of
 open means that the covering test or run does not exist yet or has not passed.
 
@@ -337,4 +338,44 @@ Findings
      - Measure the row from a settled lock at every corner and at ss, -40 C, 0.665 V. Where it misses,
        lower the ring's supply sensitivity or widen the correction curve.
      - Supply bench (not built).
+     - open
+   * - RV15
+     - high
+     - The supply row misses at the slow and cold crossing (65.1 ps pp at ss, -40 C, 0.665 V on a
+       ring-and-injection deck from a settled lock) and has 7% margin at ss. The model's supply figure
+       is the phase before injection once a cycle, not every CLKOUT edge.
+     - Build the supply bench as that ring-and-injection deck, and lower the ring's supply sensitivity
+       or strengthen the early side of the correction until the crossing holds with margin.
+     - Supply bench at tt, ss and ff, and once at the slow and cold crossing.
+     - open: the supply bench is not built.
+   * - RV16
+     - high
+     - The loop bench read the residual at the settling run's code, and its code check compared that
+       code with what the settling run's own detector balance asks for. At ff the settling run's
+       detector path balanced about 2 ps later than the whole core's, so the run from lock started off
+       the core's equilibrium and the 10 LSB sign-check step (2.3 ps of drift a cycle at ff) did not
+       bring the detector to early.
+     - The run from lock walks the fine code one LSB a cycle toward the whole core's own detector call
+       until the call has reversed twice, holds the mean of the two reversal codes and reads residual,
+       spur and power there. The settling run's code is compared with that balance code, and both
+       residuals are printed. The sign-check step is 4 ps of drift a cycle at the corner's measured
+       slope, and the sign is read three and four cycles after each step.
+     - Loop bench at tt, ss and ff.
+     - open
+   * - RV17
+     - high
+     - After calibration the fine reach cannot follow temperature. The ss codes of the loop move by
+       about 424 MHz between 125 C and -40 C, against about 280 MHz of fine reach above that code.
+     - A coarse hand-over in lock, which steps the coarse code when the fine code nears a rail and
+       moves the fine code by the coarse step's measured equivalent, with a model ramp case.
+     - Model ramp case (review case R1) in the logic bench, and the RTL calibration test.
+     - open: the hand-over is not built.
+   * - RV18
+     - medium
+     - The README gave several figures twice with other values, mixed runs in one table, and described
+       the lock-transient plot at a code that the loop no longer settles at.
+     - One results table per level from one CI run, each figure once with its run, limit and source.
+       Bench method is in the bench note (``doc/benches.md``), and run history stays in git and the
+       failure notes.
+     - Reading the README against the CI log of its named run.
      - open

@@ -343,5 +343,12 @@ def test_walk_needs_the_balance():
         loop.walk(codes[:-1], calls, stages)
 
 
-def test_full_cycles():
-    assert loop.full_cycles(np.array([6, 7, 8, 9, 10])).tolist() == [6, 7, 8, 9]
+def test_after_first():
+    assert loop.after_first(np.array([6, 7, 8, 9, 10])).tolist() == [7, 8, 9, 10]
+
+
+def test_stop_after():
+    lines = loop.stop_after("finished", VDD, 1.5e-9, 200e-9).splitlines()
+    assert lines[0] == "stop when v(finished) > 0.3500"
+    assert lines[2].endswith("+ 1.500000e-09")
+    assert lines[3].endswith("1.999990e-07")

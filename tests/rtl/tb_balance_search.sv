@@ -32,19 +32,24 @@ module tb_balance_search;
 
     task automatic search(input real balance);
         real beta, lsb_ps;
+        int code;
         beta = 0.46;
         lsb_ps = 0.23;
         phase = 0.0;
         cycles = 0;
         held = -1;
         while (!dout[13] && cycles < 64) begin
-            phase = (1.0 - beta) * (phase + lsb_ps * (real'(dout[9:0]) - balance));
-            early = phase < 0.0;
+            // REFB rises while EARLY still holds the decision on the edge before
+            code = dout[9:0];
             #2 refb = 1'b1;
             #0.1;
             stages[cycles] = dout[12:10];
-            calls[cycles] = early;
             if (dout[12:10] == 3'd2 && held < 0) held = dout[9:0];
+
+            // the pulse on this edge, after a cycle at the old code, and the detector's decision on it
+            phase = (1.0 - beta) * (phase + lsb_ps * (real'(code) - balance));
+            early = phase < 0.0;
+            calls[cycles] = early;
             cycles++;
             #1.9 refb = 1'b0;
         end
@@ -59,7 +64,7 @@ module tb_balance_search;
 
         // balance 6.7 LSB below the start, as at ff
         search(493.3);
-        check(held == 493, $sformatf("held %0d for a balance at 493.3", held));
+        check(held >= 493 && held <= 494, $sformatf("held %0d, more than 1 LSB from a balance at 493.3", held));
         check(dout[12:10] == 3'd5, $sformatf("ended in stage %0d", dout[12:10]));
         hold_count = 0; up_count = 0; down_count = 0;
         for (int k = 0; k < cycles; k++) begin
