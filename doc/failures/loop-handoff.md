@@ -33,3 +33,25 @@ In the whole-core deck, DIVCLK rose 42.2 to 42.7 ps after the phase after the pu
 The whole transistor loop at ss (`make loop-whole CORNER=ss`, old pulse replica, presets coarse 9 and fine 500) stopped at 252 ns with "timestep too small" on the gate of the INJ_EN code buffer. Up to there its fine code went from 500 to 490 and back to 498, still moving, the lock flag was not asserted, and it drifted 4.9 to 5.0 ps a cycle at fine 498. The two-run bench on the same netlist settled at fine 494 with the lock flag at 24 ns. The two forms therefore disagree at ss by at least 2 to 4 LSB, and the whole loop had not settled when it stopped.
 
 On the strengthened coarse bank the same target (`make loop-whole CORNER=ss`, presets coarse 10 and fine 550) stopped at 264 ns with "timestep too small" on the gate node of the INJ_EN code buffer, the node class of the first stop. Read from its table up to there: the code was held at 550 until DIV_SYNC's release near 82 ns, then moved between 547 and 551, and from 226 to 258 ns it sat at 549 with 0.7 to 1.2 ps of drift a cycle, against 548 in the two-run bench; the lock flag was not asserted before the stop.
+
+## Reading the rows at the core's own balance
+
+The cause of the ff stop lay in the bench. The run from lock held the settling run's code, so it read the
+residual at a code that the settling run's detector path chose, and the 2 LSB code check compared that code
+with what the same detector path asks for. Neither could see that the whole core's detector balances
+elsewhere.
+
+The run from lock now finds the core's balance itself. A small controller in d_cosim (`benches/balance_search.sv`)
+takes REFB and the core's EARLY, holds the settling run's code for two cycles, then moves the fine code one LSB
+a cycle toward the detector's call until the call has reversed twice, and holds the mean of the two reversal
+codes. Residual, spur and power are read there. The sign-check step is 4 ps of drift a cycle at the corner's
+measured slope (10, 6 and 17 LSB at tt, ss and ff on the slopes of the last CI run), and the sign is read three
+and four cycles after each step. On a linear plant with the ff figures the held code lies within 1 LSB of the
+balance (`make test-rtl-balance`).
+
+The first version of the controller assumed that REFB rises half a cycle after REF, as an inverting buffer
+would give. refbuf does not invert, so REFB rises just after the reference edge, while EARLY still holds the
+decision on the edge before, and the controller also counted REFB's start-up edge at time zero. A short run of
+the deck at tt with the search cut to three cycles showed the first step one cycle early. The controller is now
+armed just before the first reference edge, and the bench reads each step's decisions on the edges that follow
+it.
