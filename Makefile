@@ -108,7 +108,8 @@ slice:
 	LOOP_SLICE_NS=1 $(SIM) loop --corner $(CORNER)
 
 # WHOLE TRANSISTOR LOOP AT ONE CORNER
-# It takes about 95 minutes of CPU, beyond the loop bench's time-out, so signoff only writes the deck
+# 700 ns of the whole core at about 11 s of CPU a ns (make slice, tt) is over two hours, beyond the loop
+# bench's 110-minute time-out, so signoff only writes the deck
 # from the bench's presets and ngspice runs it here. signoff's own verdict is ignored because the rows
 # of the loop bench have no figures in this mode; the deck and the log are checked instead.
 WHOLE_NS  ?= 700
@@ -126,7 +127,7 @@ dr1:
 
 # PLOTS, FROM THE LAST LOOP RUN AT TT
 plots:
-	$(PYTHON) benches/plot_lock.py --wave build/signoff/alginjectclock.sim.loop/spec/loop/tt/settle.txt --out doc/lock_transient.png
+	$(PYTHON) benches/plot_lock.py --wave build/signoff/alginjectclock.sim.loop/spec/loop/tt/settle/settle.txt --out doc/lock_transient.png
 
 # SIGN-OFF
 signoff:

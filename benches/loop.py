@@ -58,7 +58,7 @@ SYNC_LEAD_S = 90e-12          # SYNC released this far ahead of the first refere
 CODE_CHECK_LSB = 2
 SIGN_STEP_S = 4e-12           # sign-check step as a drift a reference cycle, inside the lock range
 SEARCH_LIMIT = 24             # reference cycles of the staircase before the bench gives up
-SETTLED_CODE_CYCLES = 2       # cycles on the settling run's code, both read
+START_CYCLES = 2              # cycles on the zero-drift code, while the injection takes up the placement
 HOLD_CYCLES_BALANCE = 5       # cycles on the balance code, all but the first read
 STEP_CYCLES = 4               # cycles after each sign-check step
 READ_AFTER_S = 1.5e-9         # run kept going after the controller finishes, for the last decision
@@ -177,7 +177,7 @@ def period_line(ring, coarse, fine, header, netlist, folder, vdd):
     crossings = probe["crossings"]
     return dict(period_center=np.diff(crossings[-PERIODS_AVERAGED - 1:]).mean(), period_per_lsb=period_per_lsb,
                 fine_center=fine, low=low, high=high, probe_crossings=crossings, probe_cpu_s=probe["cpu_s"],
-                divider_s=probe["divider_s"], probe_from_ic=probe["from_ic"])
+                divider_s=probe["divider_s"], ref_lag=probe["ref_lag"], probe_from_ic=probe["from_ic"])
 
 
 def divider_delay(table, vdd, after, name, ring=("v(n2)", "v(n3)"), complement=None):
@@ -431,6 +431,11 @@ def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist
                 settle_cpu_s=cpu_s, settle_probes_cpu_s=probe_cpu_s), table
 
 
+def settle_figures(*args):
+    """The settling run's figures alone, for a second process (its table stays there)."""
+    return settle(*args)[0]
+
+
 # TEN CYCLES ON TRANSISTORS
 
 def controls(coarse, fine, vdd, ref_delay, inject=True):
@@ -483,7 +488,13 @@ def core_probe(coarse, fine, header, netlist, folder, vdd, name):
     # together, so its delay is the one to their crossing.
     divider_s = divider_delay(probe, vdd, PROBE_REF_S, f"the {name} run", ("v(xcore.n2)", "v(xcore.n3)"),
                               "v(xcore.divclkb)")
-    return dict(crossings=ring, divider_s=divider_s, cpu_s=cpu_s, from_ic=(folder / f"{name}_op.log").is_file())
+    # REF's crossing after its source's delay, through the same source and into the same core as the run
+    # from lock.
+    ref = measure.crossings(probe["time"], probe["v(ref)"], vdd / 2, "rise")
+    if not ref.size:
+        raise SystemExit(f"loop: REF never rose in {name}")
+    return dict(crossings=ring, divider_s=divider_s, ref_lag=float(ref[0] - PROBE_REF_S), cpu_s=cpu_s,
+                from_ic=(folder / f"{name}_op.log").is_file())
 
 
 def walk(codes, calls, stages):
@@ -526,26 +537,27 @@ def after_first(cycles):
     return cycles[1:]
 
 
-def in_lock(coarse, fine, step_lsb, locked_phase, ref_lag, line, curve, header, netlist, folder, vdd):
+def in_lock(coarse, fine, step_lsb, line, curve, header, netlist, folder, vdd):
     # REFERENCE PLACEMENT
-    # The reference is placed so that one edge lands on the locked phase of the free-running core. The core
-    # probe ran at the model's centre code from the same start, and at another code every period is longer
-    # by the slope for each LSB, so its n-th crossing moves by n periods' worth. Against a second probe at
-    # the settled code this was 0.4 ps off after 80 periods and 40 LSB at tt (the slope from the ring bench
-    # is 0.5% below the core's), and a second probe took 10 minutes of the bench. The phase is taken at the
-    # REF crossing, which lags the source's delay by ref_lag (half the 15 ps edge and the source resistance,
-    # 7.6 ps at tt, measured in the settling run that has the same source and load).
+    # The run needs nothing from the settling run, so the two run side by side. The reference is placed so
+    # that one edge lands on the curve's null, where the injection leaves the ring alone; the loop's own
+    # balance lies an offset of a picosecond or two from it, which the first injected cycles take up. The
+    # core probe ran at the ring bench's code from the same start, and at another code every period is
+    # longer by the slope for each LSB, so its n-th crossing moves by n periods' worth. Against a second
+    # probe 40 LSB away this was 0.4 ps off after 80 periods at tt (the slope from the ring bench is 0.5%
+    # below the core's). The phase is taken at the REF crossing, which lags the source's delay by the lag
+    # measured in the core probe, through the same source into the same core.
     probe = line["probe_crossings"]
     crossing = probe[-1] + (fine - line["fine_center"]) * line["period_per_lsb"] * probe.size
-    ref_delay = crossing - locked_phase - ref_lag
+    ref_delay = crossing - curve["null"] - line["ref_lag"]
 
     # STAIRCASE, THEN THE SIGN-CHECK STEPS
     # The run stops once the controller has read the second step, or has given up.
     compile_image(folder, "balance_search", ["benches/balance_search.sv"],
-                  dict(FINE_START=fine, STEP_LSB=step_lsb, SEARCH_LIMIT=SEARCH_LIMIT, START_CYCLES=SETTLED_CODE_CYCLES,
+                  dict(FINE_START=fine, STEP_LSB=step_lsb, SEARCH_LIMIT=SEARCH_LIMIT, START_CYCLES=START_CYCLES,
                        HOLD_CYCLES=HOLD_CYCLES_BALANCE, STEP_CYCLES=STEP_CYCLES,
                        ARM_NS=f"{(ref_delay - T_REF / 8) * 1e9:.4f}"))
-    most = SETTLED_CODE_CYCLES + SEARCH_LIMIT + HOLD_CYCLES_BALANCE + 2 * STEP_CYCLES + 1
+    most = START_CYCLES + SEARCH_LIMIT + HOLD_CYCLES_BALANCE + 2 * STEP_CYCLES + 1
     saved = " ".join([f"v(fine{bit})" for bit in range(FINE_BITS)] + ["v(stage0) v(stage1) v(stage2) v(finished)"])
     fields = dict(header=header, netlist=netlist, controls=controls(coarse, None, vdd, ref_delay),
                   logic=search_logic(), saved=saved,
@@ -598,7 +610,6 @@ def in_lock(coarse, fine, step_lsb, locked_phase, ref_lag, line, curve, header, 
         fine_held=found["held_code"],
         search_cycles=found["search_cycles"],
         residual_ps=float(np.max(np.abs(drift[window]))) * 1e12,
-        residual_settled_code_ps=float(np.max(np.abs(drift[found["start"]]))) * 1e12,
         spur_dbc=measure.spur_dbc(time, table["v(clkout)"], F_REF, TARGET_GHZ * 1e9, ref[first], ref[last]),
         power_mw=measure.power_mw(time, table["i(vdd)"], vdd, ref[first], ref[last]),
         count_ok=float(np.all(counts[1:] == N_RATIO) and per_divided.size >= ref.size - 4
@@ -606,7 +617,7 @@ def in_lock(coarse, fine, step_lsb, locked_phase, ref_lag, line, curve, header, 
         sign_ok=float(not np.any(calls[up]) and np.all(calls[down])),
         drift_up_ps=float(np.mean(drift[after_first(found["up"])])) * 1e12,
         drift_down_ps=float(np.mean(drift[after_first(found["down"])])) * 1e12,
-        inlock_phase_ps=float(wrapped(measure.phase_errors(ref, crossing, N_RATIO)[1][0] - locked_phase)) * 1e12,
+        inlock_phase_ps=float(wrapped(measure.phase_errors(ref, crossing, N_RATIO)[1][0] - curve["null"])) * 1e12,
         offset_ps=offset["offset"] * 1e12,
         phase_before_ps=offset["phase_before"] * 1e12,
         offset_from_drift_ps=offset["from_drift"] * 1e12,
@@ -713,18 +724,32 @@ def main():
             return
 
         print(f"period_per_lsb_fs = {line['period_per_lsb'] * 1e15:.3f}\n"
-              f"divider_free_ps = {line['divider_s'] * 1e12:.2f}")
+              f"divider_free_ps = {line['divider_s'] * 1e12:.2f}\nref_lag_ps = {line['ref_lag'] * 1e12:.3f}")
         curve = pending.result()
 
-    # DIVIDER MODEL
-    # The model's crossing is the free line after the pulse, so its delay is the core's on a free crossing
-    # less what the injected crossing gains at the divider's input stage.
-    shift_s = injected_divider_shift(curve, vdd)
-    tcq_s = line["divider_s"] - shift_s
-    print(f"divider_injected_shift_ps = {shift_s * 1e12:.2f}\ndivider_tcq_ps = {tcq_s * 1e12:.2f}")
+        # DIVIDER MODEL
+        # The model's crossing is the free line after the pulse, so its delay is the core's on a free crossing
+        # less what the injected crossing gains at the divider's input stage.
+        shift_s = injected_divider_shift(curve, vdd)
+        tcq_s = line["divider_s"] - shift_s
+        print(f"divider_injected_shift_ps = {shift_s * 1e12:.2f}\ndivider_tcq_ps = {tcq_s * 1e12:.2f}")
 
-    # SETTLING RUN
-    settled, _ = settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist, folder)
+        # SETTLING RUN, IN THE SECOND PROCESS, IN ITS OWN FOLDER
+        settle_folder = folder / "settle"
+        settle_folder.mkdir(exist_ok=True)
+        settling = pool.submit(settle_figures, line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist,
+                               settle_folder)
+
+        # RUN FROM LOCK ON TRANSISTORS, ALONGSIDE
+        # The staircase starts from the core probe's zero-drift code, finds the code at which the whole
+        # core's own detector changes its call, and the rows are read there. The sign-check step is a drift
+        # of SIGN_STEP_S a cycle at the ring bench's slope.
+        if not os.environ.get("LOOP_SETTLE_ONLY"):
+            step_lsb = int(np.round(SIGN_STEP_S / (N_RATIO * line["period_per_lsb"])))
+            print(f"sign_step_lsb = {step_lsb}\nsign_step_drift_ps = "
+                  f"{step_lsb * N_RATIO * line['period_per_lsb'] * 1e12:.3f}")
+            found = in_lock(coarse, fine_core, step_lsb, line, curve, header, netlist, folder, vdd)
+        settled = settling.result()
 
     print(f"null_ps = {curve['null'] * 1e12:.3f}\nbeta_16 = {curve['beta']:.4f}")
     print(f"lock_range_ps = {curve['lock_range'] * 1e12:.3f}\ncorrection_cpu_s = {curve['cpu_s']:.1f}")
@@ -743,10 +768,9 @@ def main():
     print(f"settle_lock_ns = {settled['lock_ns']:.2f}")
 
     # SETTLED CODE AGAINST THE CORE
-    # The offset is taken before the run from lock from the settling run's own phase after the pulse over
-    # its final cycles (transistor detector, fitted divider model) less the transistor curve's null. The
-    # drift it implies uses the curve's beta, the zero-drift code is the core probe's and the LSB is the
-    # ring bench's slope.
+    # The offset is taken from the settling run's own phase after the pulse over its final cycles
+    # (transistor detector, fitted divider model) less the transistor curve's null. The drift it implies
+    # uses the curve's beta, the zero-drift code is the core probe's and the LSB is the ring bench's slope.
     settle_offset = settled["phase_after"] - curve["null"]
     expected = code_for_offset(fine_core, settle_offset, curve["beta"], line["period_per_lsb"])
     print(f"settle_offset_ps = {settle_offset * 1e12:.3f}\nsettle_phase_before_ps = "
@@ -758,13 +782,7 @@ def main():
     if os.environ.get("LOOP_SETTLE_ONLY"):
         return
 
-    # RUN FROM LOCK ON TRANSISTORS
-    # The staircase finds the code at which the whole core's own detector changes its call, and the rows are
-    # read there. The sign-check step is a drift of SIGN_STEP_S a cycle at the ring bench's slope.
-    step_lsb = int(np.round(SIGN_STEP_S / (N_RATIO * line["period_per_lsb"])))
-    print(f"sign_step_lsb = {step_lsb}\nsign_step_drift_ps = {step_lsb * N_RATIO * line['period_per_lsb'] * 1e12:.3f}")
-    found = in_lock(coarse, settled["fine_settled"], step_lsb, settled["locked_phase"], settled["ref_lag"], line,
-                    curve, header, netlist, folder, vdd)
+    # THE ROWS AT THE CORE'S BALANCE
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     off_lsb = settled["fine_settled"] - found["fine_balance"]

@@ -16,7 +16,7 @@ from loop import N_RATIO, wrapped  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="Lock transient of the loop bench's settling run.")
-    parser.add_argument("--wave", default="build/signoff/alginjectclock.sim.loop/spec/loop/tt/settle.txt")
+    parser.add_argument("--wave", default="build/signoff/alginjectclock.sim.loop/spec/loop/tt/settle/settle.txt")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--out", default="doc/lock_transient.png")
     arguments = parser.parse_args()

@@ -99,7 +99,9 @@ A 1 ns slice of the whole transistor loop deck (about 540 BSIM-CMG devices with 
 simulated ns. A lock of 180 reference cycles would take over two hours a corner, beyond the bench's
 110-minute time-out, so we run the loop bench (`benches/loop.py`) in two parts
 (`doc/failures/loop-runtime.md`). A settling run with a phase model of the ring finds the lock, and a run on
-transistors alone starts from it.
+transistors alone finds the whole core's own balance. The two need nothing from each other, so they run side
+by side in two processes, the settling run in its own folder (`settle/`), and the bench uses two cores
+meanwhile (`doc/failures/ci-time.md`).
 
 ### Codes, correction curve and core probe
 
@@ -110,8 +112,9 @@ transistors alone starts from it.
   second process beside the core probe, so the bench uses two cores for that time.
 - The core probe runs the whole transistor core free for 14 ns at the same codes. REF runs from 4.5 ns with
   INJ_EN low, so the transistor divider counts the free ring in its real loads. The probe gives the core's
-  period, its zero-drift fine code and the divider's delay from a free crossing to the crossing of DIVCLK
-  and DIVCLKB that the detector compares. The preset is the zero-drift code plus 4 LSB.
+  period, its zero-drift fine code, the divider's delay from a free crossing to the crossing of DIVCLK
+  and DIVCLKB that the detector compares, and REF's lag behind its source through the core's own input.
+  The settling run's preset is the zero-drift code plus 4 LSB.
 
 ### Settling run
 
@@ -138,7 +141,7 @@ cycle has 16 ring cycles and a phase error within 5 ps of the mean of the final 
 asserted by the end. The bench stops when a settled cycle's phase after injection lies more than 0.5 ps from
 what the curve gives at its phase before.
 
-Before the run from lock, the settled code is checked against the code that the detector offset asks for.
+After both runs, the settled code is checked against the code that the detector offset asks for.
 The offset t_os is the settling run's phase after the pulse over its final 32 cycles, less the curve's null.
 With the curve's beta it gives a drift D = t_os beta / (1 - beta) a cycle, and the expected code is the
 core's zero-drift code plus D divided by 16 LSB, with the LSB from the ring bench's slope. The bench stops
@@ -151,10 +154,12 @@ d_cosim in place of ilcm_ctrl. The controller reads REFB and EARLY and drives th
 It moves the code on REFB's rise, half a reference cycle after the edge whose decision EARLY holds, away from
 the injection. The coarse code and the ratio are held, INJ_EN is high, and SYNC is released 90 ps ahead of
 the first reference edge. The reference is placed so that its first REF crossing meets the free-running core
-at the settling run's locked phase, from the core probe's crossings moved to the settled code along the
-period slope.
+at the correction curve's null, from the core probe's crossings moved to the start code along the period slope
+and the lag of REF measured in the probe. The whole core's balance lies a picosecond or two from the null,
+which the first injected cycles take up.
 
-1. The settling run's code is held for two reference cycles, over which the residual at that code is read.
+1. The core probe's zero-drift code is held for two reference cycles, while the injection takes up the
+   placement.
 2. The controller walks the fine code one LSB a reference cycle in the direction that the whole core's own
    detector calls. An early call means a fast ring and raises the code. The walk ends when the call has
    reversed twice, and the equilibrium code is the mean of the two codes at which it reversed. The bench
@@ -167,7 +172,8 @@ period slope.
    after it.
 
 Every reference cycle after the first must hold 16 ring edges, and every DIVCLK period 16 crossings. The bench
-stops when this count or the sign check fails. It prints the residual at both codes and the distance of the
+stops when this count or the sign check fails. It prints the residual at the equilibrium (`residual_ps`, the
+row) and the settling run's own over its final cycles (`settle_residual_ps`), and the distance of the
 settling run's code from the equilibrium in LSB. A distance of more than 2 LSB is reported as a warning with
 both detector balances, and the bench goes on. Over the hold it gives the detector offset twice, as the phase
 after the pulse less the curve's null (`offset_ps`) and from its own drift as D (1 - beta) / beta

@@ -42,7 +42,7 @@ with what the same detector path asks for. Neither could see that the whole core
 elsewhere.
 
 The run from lock now finds the core's balance itself. A small controller in d_cosim (`benches/balance_search.sv`)
-takes REFB and the core's EARLY, holds the settling run's code for two cycles, then moves the fine code one LSB
+takes REFB and the core's EARLY, holds its start code for two cycles, then moves the fine code one LSB
 a cycle toward the detector's call until the call has reversed twice, and holds the mean of the two reversal
 codes. Residual, spur and power are read there. The sign-check step is 4 ps of drift a cycle at the corner's
 measured slope (10, 6 and 17 LSB at tt, ss and ff on the slopes of the last CI run), and the sign is read three
@@ -55,3 +55,6 @@ decision on the edge before, and the controller also counted REFB's start-up edg
 the deck at tt with the search cut to three cycles showed the first step one cycle early. The controller is now
 armed just before the first reference edge, and the bench reads each step's decisions on the edges that follow
 it.
+
+The start code was first the settling run's. It is now the core probe's zero-drift code, so that the run from
+lock no longer waits for the settling run (`doc/failures/ci-time.md`).

@@ -1,0 +1,43 @@
+# CI past its two hours once the run from lock searched for the balance
+
+## Cause
+
+CI on commit 5ff17c2 did not finish within its 7,200 s. That commit's run from lock walks the fine code to the
+whole core's own detector balance before it reads the rows and checks the sign, which takes about 29
+reference cycles on transistors instead of the ten or so of the run it replaced. At ff the loop bench
+(`signoff sim`, schematic) then took 77 minutes of wall time, with 2,457 s of CPU in the run from lock alone,
+on a day when the machine ran about twice as slowly as in the CI run of commit b2cfbb0 (the code search took
+455 s of CPU against 226 s).
+
+The bench's parts ran one after another: code search, core probe (with the correction curve beside it),
+settling run, then the run from lock, which took its start code, the locked phase and the reference's lag from
+the settling run. In a clean-clone rehearsal of 5ff17c2 the first eight bench runs to start were the ring at
+tt, ss and ff, the model at tt, ss and ff and the loop at tt and ss, so the loop at ff began only when a ring
+run ended, about 40 minutes in on that day, and its whole chain came after that.
+
+## Fix
+
+The run from lock no longer needs the settling run:
+
+- It starts from the core probe's zero-drift code, which the staircase then walks to the balance as before.
+- Its reference is placed on the correction curve's null instead of the settling run's locked phase. The whole
+  core's balance lies a picosecond or two from the null, which the two cycles on the start code take up.
+- REF's lag behind its source is read in the core probe, which drives REF through the same source into the
+  same core, instead of in the settling run.
+
+So the settling run now runs in a second process, in its own folder, beside the run from lock, and the bench
+waits for both before it compares the settled code with the balance. The critical path of the bench loses the
+settling run (about 570 s of CPU at each corner in the CI run of b2cfbb0). The residual at the settling run's
+code, read over the run from lock's first two cycles, is no longer printed, because those cycles now hold the
+zero-drift code while the placement settles; the settling run's own residual over its final 32 cycles
+(`settle_residual_ps`) still is.
+
+## Check
+
+Loop bench at ff (`signoff sim signoff/alginjectclock.toml loop --corner ff`, schematic), on this machine
+with the ring and model benches at tt running beside it: 38 minutes of wall time from start to end, against 77
+before. The staircase found the same balance as before, 650.5, in 9 cycles instead of 15, because it starts 0.5
+LSB from it instead of 6.5; the run from lock took 23 reference cycles and 1,323 s of CPU. Residual 0.28 ps,
+spur -61.3 dBc, power 2.28 mW, sign check passed (4.22 ps late a cycle after the step up, 3.59 ps early after
+the step down). At the first REF edge the ring was 1.54 ps early of the null. The settling run, beside it, settled
+at 657 (6.5 LSB from the balance, as before) in 625 s of CPU.
