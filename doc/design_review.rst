@@ -1,14 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading and by hand calculation with short
-reference-rate models of its own rules. No circuit was simulated in that review, so its figures are
-estimates. A second reading of the plan and the specification later added cases R1 to R4, and a review
-of the first transistor loop added RV1 to RV9 from block benches rerun on the landed netlists, and a
-review of the landed calibration and model added RV10 to RV14, and a review of the loop at three
-corners added RV15 to RV18. The table
-below keeps each finding, what was done about it, and the test or run that covers it. A status of
-open means that the covering test or run does not exist yet or has not passed.
+The plan was first read before design work started and checked by hand calculation with short
+reference-rate models of its own rules. No circuit was simulated at that stage, so its figures are
+estimates. A second reading of the plan and the specification later added cases R1 to R4. A review of the
+first transistor loop added RV1 to RV9 from block benches rerun on the landed netlists, a review of the
+landed calibration and model added RV10 to RV14, and a review of the loop at three corners added RV15 to
+RV18. Every transistor figure below is schematic-level ngspice with no extracted layout, and the model and
+logic benches run on parameters measured that way. The CI run named in the README is the clean-clone CI run
+of commit f31f6db, which ended SIGNOFF OPEN. The table below keeps each finding, what was done about it, and
+the test or run that covers it. A status of open means that the covering test or run does not exist yet or
+has not passed.
 
 Findings
 --------
@@ -67,10 +69,10 @@ Findings
        around the model (``signoff sim signoff/alginjectclock.toml logic``), case dr3_frames, with
        typed-in model parameters.
      - open: in ``make test-rtl-calibration`` the frames of all 39 runs that lock end within 8 LSB
-       of the target. In the logic bench in CI, on the measured parameters, the 208 starts inside the
-       fine reach end within 3.30 ps of drift a cycle (early-side lock range 6.67 ps) and the 32
-       outside it set cal_fail, at the tt bank weights only. The model bench's cold starts still
-       miss (cold_start row)
+       of the target. In the logic bench in the CI run named in the README, on the measured
+       parameters, the 208 starts inside the fine reach end within 3.29 ps of drift a cycle, against
+       the 6.85 ps lock range of the tt parameters, and the 32 outside it set cal_fail. The case runs at
+       the tt bank weights only. The model bench's cold starts still miss (cold_start row)
    * - DR4
      - high
      - Coarse windows of 8 cycles leave the search 400 MHz off at N = 13.
@@ -79,8 +81,10 @@ Findings
      - ``make test-rtl-calibration`` (four targets at every ratio, behavioural ring). Logic bench over
        every ratio, corner model and four window phases, case dr4_coarse.
      - open: in ``make test-rtl-calibration`` every coarse end point is within a count of the target
-       and inside the fine reach, and so is every one of the logic bench's 84 runs in CI on the
-       measured parameters; the cold starts that follow still miss at tt and ff
+       and inside the fine reach. In the logic bench in the CI run named in the README, on the measured
+       parameters, all 84 coarse searches end inside the fine reach. Cold starts still miss in that
+       run. The logic bench's cold-start cases fail at N = 12 at ss and N = 14 at ff, and the model
+       bench leaves 4, 4 and 7 starts unlocked at tt, ss and ff
    * - DR5
      - high
      - Gear 0 limit-cycles, and a jump to gear 5 strands the code, so lock comes late and loss of
@@ -88,11 +92,13 @@ Findings
      - Gear 0 for 16 cycles, then up by one every 8 cycles to 5. Lock window and loss of lock start
        at gear 5, one-sign threshold 128 cycles.
      - RTL sequence test (gear schedule, lock window). Loop run lock row. Logic bench case
-       dr5_starts (passes: starts at ±4 LSB and ±60 ps lock and keep lol low).
-     - open: the RTL sequence test passes, and the loop locks at tt and ff (CI run named in the README:
-       the settling run within 16 and 20 ns, and the transistor run from lock passed its count and
-       sign checks), but the lock row is not met at ss, where the run from lock fails its sign check
-       while the ring's period still creeps (``doc/failures/loop-handoff.md``)
+       dr5_starts (it passes when the starts at ±4 LSB and ±60 ps lock and keep lol low).
+     - open: the RTL sequence test passes. In the CI run named in the README the lock row is met at
+       tt, ss and ff (the settling run locked in 16, 20 and 20 ns against at most 400 ns, with the lock
+       flag asserted at every corner), and the transistor run from lock passed its count and sign
+       checks at every corner. The logic bench's dr5_starts case fails in the same run, because the
+       start at -4 LSB and -60 ps does not lock and raises lol
+       (``doc/failures/cold-start-stranded-code.md``)
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches
@@ -103,10 +109,10 @@ Findings
        period short of the target and one topping out at 4.4 GHz (N = 18) that set cal_fail
        (behavioural ring). Logic bench with the ss and ff models, cases dr6_ss_n18, dr6_ff_n12 and
        dr6_ring_below_target. Ring bench range rows.
-     - open: the behavioural cases pass. In the logic bench in CI, on the measured parameters, ss at
-       N = 18 locks (3.88 us), but the ring topping out at 4.4 GHz locks and then raises lol instead
-       of setting cal_fail, and ff at N = 12 raises lol after its frames
-       (``doc/failures/cold-start-stranded-code.md``)
+     - closed: the behavioural cases pass. In the logic bench in the CI run named in the README, on
+       the measured parameters, ss at N = 18 locks (3.94 us) and so does ff at N = 12 (4.58 us). The
+       ring topping out at 4.4 GHz sets cal_fail at cycle 1522 without lock or lol. The ring bench's
+       range rows are met at tt, ss and ff in the same run.
    * - DR7
      - medium
      - A ratio write while locked keeps the ring at the old frequency with lock asserted.
@@ -115,18 +121,22 @@ Findings
      - RTL sequence test (ratio write in manual mode). ``make test-rtl-calibration``: lock at 16,
        write 17, lock falls, calibration restarts and locks again with the ring at 4.25 GHz
        (behavioural ring). Logic bench case dr7_ratio_17.
-     - closed (both tests pass; in the logic bench in CI, on the measured parameters, lock falls and
-       returns at N = 17 with the free ring at 4.256 GHz, 5.79 ps a cycle off, inside the 6.67 ps
-       lock range)
+     - closed: both tests pass. In the logic bench in the CI run named in the README, on the measured
+       parameters, lock falls and returns at N = 17. The case prints a free ring of 4.2482 GHz and a
+       drift of 1.69 ps, which is 17 free-ring periods less the reference period, averaged over the last
+       64 cycles. The case checks it against the 6.85 ps lock range of the tt parameters.
    * - DR8
      - medium
      - The whole transistor loop may exceed 30 minutes a corner.
-     - A 1 ns slice was timed first. The loop runs in two parts (a settling run with a phase model of
-       the ring and the divider, and twelve reference cycles on transistors from lock).
-     - Recorded CPU times in the README.
-     - met: the loop bench took 28, 28 and 26 minutes of wall
-       time at tt, ss and ff in the CI run named in the README, and the whole run 38 minutes. It was
-       80 minutes at tt before the settling run's ring became a phase
+     - A 1 ns slice was timed first. The loop runs in two parts in two processes beside each other: a
+       settling run with a phase model of the ring and the divider, and a run from lock on the whole
+       transistor core, which took 23 to 26 reference cycles in the CI run named in the README.
+     - Loop bench wall time and CPU times in the CI run named in the README.
+     - met against the CI aim of 60 minutes a corner, though not the 30 minutes first set. In the CI
+       run named in the README the loop bench took about 44, 47 and 38 minutes of wall time at tt, ss
+       and ff (first to last of its log files), beside the other benches, with 1,585, 1,680 and 1,464 s
+       of CPU in the run from lock. The spec check took 4,004 s and the whole CI run 67 minutes. The
+       bench took 80 minutes at tt before the settling run's ring became a phase.
    * - R1
      - high
      - After calibration at 0.70 V the fine code may sit 100 MHz from mid-scale. A supply step to
@@ -211,11 +221,12 @@ Findings
        whole transistor loop.
      - Loop bench fit figures. Whole transistor loop as a make target (not built).
      - open against the whole transistor loop: the settling run's ring is now a phase that takes the
-       transistor curve's correction, so beta, the null and the lock range are the curve's own, and its
-       settled cycles lie within 0.010 to 0.016 ps of the curve (``settle_curve_error_ps``, loop bench at
-       tt, ss and ff in CI). The divider model's delay is the core probe's own divider in its real
-       loads, less what an injected crossing gains at the divider's input stage (2.92, 4.12 and 1.97 ps at
-       tt, ss and ff), and its output drives the divider's own output stage. The whole-loop target ran at
+       transistor curve's correction, so beta, the null and the lock range are the curve's own. Its
+       settled cycles lie within 0.012, 0.014 and 0.010 ps of the curve at tt, ss and ff
+       (``settle_curve_error_ps``, loop bench in the CI run named in the README). The divider model's
+       delay is the core probe's own divider in its real loads, less what an injected crossing gains at
+       the divider's input stage (2.66, 3.24 and 1.93 ps at tt, ss and ff in the same run), and its
+       output drives the divider's own output stage. The whole-loop target ran at
        ss on the earlier pulse replica and stopped at 252 ns on a time step, with its code still moving
        (``doc/failures/loop-handoff.md``).
    * - RV5
@@ -237,9 +248,9 @@ Findings
      - Ring bench at the crossings (outside CI) and the fine_step row at every corner.
      - met at the ss crossing: fine bits 5 to 9 are 1 to 16 copies of one unit cell. The widest
        fine step is 0.752 MHz at ss, 125 C, 0.665 V with cscale = rscale = 0.9 (``ring.py
-       --carries`` on that header, 631 s of CPU), against 1.68 MHz before, and 0.419, 0.731 and
-       0.293 MHz at tt, ss and ff (ring bench). The ff crossing at 125 C and 0.665 V has not been
-       run. The ring grew from 102 to 258 devices.
+       --carries`` on that header, 631 s of CPU), against 1.68 MHz before. The ring bench gives 0.454,
+       0.778 and 0.324 MHz at tt, ss and ff in the CI run named in the README. The ff crossing at 125 C
+       and 0.665 V has not been run. The ring grew from 102 to 258 devices.
    * - RV7
      - medium
      - A bank cell's X node recovers through one subthreshold pull-up in tens of ns, while gear 0
@@ -280,11 +291,13 @@ Findings
        whatever the detector's sizes.
      - Skew bench of two identical replica paths wired to the two detectors as in the core
        (``detector_clock_skew``, a project row, at most 0.3 ps). Loop residual and spur rows.
-     - met: 6.8e-8, 2.1e-6 and 4.3e-6 ps at tt, ss and ff (CI), zero by symmetry. With the old loads
+     - met: 7.6e-7, 1.1e-6 and 1.2e-5 ps at tt, ss and ff in the CI run named in the README, zero by
+       symmetry. With the old loads
        the same deck gave 0.97, 1.17 and 0.88 ps, not the 2.79, 3.71 and 2.31 ps of the review's deck,
        so this load explains only about 1 ps of the loop's drift a cycle. The detector's balance
-       moved 0.8 to 1.0 ps later with the dummy (detector bench, tt, ss, ff). The run from lock at tt
-       drifts 3.64 ps a cycle (CI), as before.
+       moved 0.8 to 1.0 ps later with the dummy (detector bench, tt, ss, ff). The run from lock now
+       reads the residual at the whole core's own detector balance, and gives 1.40 ps a cycle at tt in
+       the CI run named in the README.
    * - RV11
      - high
      - The model's detector offset was assembled from three separate runs and sat 10.6 and 14.2 ps
@@ -293,32 +306,34 @@ Findings
        detector on DCLK, real divider counting the injected crossing, phases stepped over the null),
        against the null of the correction curve at the loop's spacing. The run from lock prints the
        same offset (``offset_ps``) and the offset that its drift and beta imply.
-     - Model bench offset at every corner. Loop bench run from lock at tt.
-     - met at tt, open at ss and ff: in the CI run named in the README the run from lock gives 1.63
-       and 1.15 ps at tt (phase after the pulse, and from drift and beta) against the model bench's
-       1.72 ps. At ss it gives 1.43 and 0.84 ps against 2.59 ps, 1.16 ps apart, where one LSB of the
-       held code moves the offset by 0.76 ps. At ff it gives 2.42 and 2.02 ps against 0.14 ps (bracket
-       -0.93 to 1.20 ps): the settling run's detector path balances 2.29 ps after the null, and the
-       whole core's about 2 ps earlier, so the run from lock stops on its sign check
-       (``doc/failures/loop-handoff.md``). A rerun of the ss balance deck with every edge 24 ns later
-       gave the same 2.59 ps, so the core's start state is not the cause there.
+     - Model bench offset at every corner. Loop bench run from lock at every corner.
+     - compared at every corner in the CI run named in the README. The run from lock gives 1.59, 2.38
+       and 0.94 ps at tt, ss and ff from the phase after the pulse less the null, and 0.94, 2.36 and
+       0.33 ps from its drift and beta. The model bench gives 1.72, 2.59 and 0.14 ps, each the middle
+       of a bracket 1.07, 0.97 and 2.13 ps wide. The phase readings lie 0.13, 0.21 and 0.80 ps from the
+       model bench's figures and inside its bracket at every corner. The readings from drift and beta
+       lie inside the bracket at ss and ff, and 0.24 ps below it at tt, where they differ from the
+       phase reading by 0.65 ps (0.61 ps at ff, 0.02 ps at ss). The settling run's detector path
+       balances 1.48, 1.95 and 2.29 ps after the null. An earlier rerun of the model bench's ss balance
+       deck with every edge 24 ns later gave the same 2.59 ps.
    * - RV12
      - high
      - The settling run's ring model takes the injection more weakly than the transistor ring, so at
        ss it settled at another code than the whole transistor loop.
-     - The loop bench stops before the run from lock when the settled code is more than 2 LSB from
-       the core's zero-drift code plus D / (16 LSB). A fit of the model's node and threshold to the
-       corner's curve was tried and dropped. The settling run's ring is now a phase that takes the
-       corner's transistor curve itself.
+     - The loop bench stops when the settled code is more than 2 LSB from the core's zero-drift code
+       plus D / (16 LSB), and warns when it lies more than 2 LSB from the whole core's balance (RV16).
+       A fit of the model's node and threshold to the corner's curve was tried and dropped. The
+       settling run's ring is now a phase that takes the corner's transistor curve itself.
      - Loop bench settled-code check at every corner. ``make loop-whole CORNER=ss`` (stopped at 252 ns
        in this revision).
-     - open: the settled code is within 2 LSB of the expected code at every corner (385 against
-       385.20, 548 against 548.57 and 657 against 658.25 at tt, ss and ff in the CI run named in the
-       README), but at ff the expected code comes from the settling run's own detector balance, which
-       lies about 2 ps late of the whole core's (RV11). The whole transistor loop at ss on the earlier
-       bank stopped at 252 ns (``doc/failures/loop-handoff.md``). On the new bank (``make loop-whole
-       CORNER=ss``, presets coarse 10 and fine 550) it stopped at 264 ns on a time step at the INJ_EN
-       code buffer again. From 226 to 258 ns its fine code sat at 549, 1 LSB from the two-run bench's
+     - open: in the CI run named in the README the settled code is within 2 LSB of the code that its
+       own detector offset gives at every corner (385 against 385.20, 548 against 548.57 and 657
+       against 658.25 at tt, ss and ff). It is within 2 LSB of the whole core's balance at tt and ss
+       (384.0 and 549.5) but 6.5 LSB off at ff (650.5), where the settling run's detector path balances
+       2.29 ps after the null and the whole core's 0.94 ps (RV11). The whole transistor loop at ss on
+       the earlier bank stopped at 252 ns (``doc/failures/loop-handoff.md``). On the new bank (``make
+       loop-whole CORNER=ss``, presets coarse 10 and fine 550) it stopped at 264 ns on a time step at
+       the INJ_EN code buffer again. From 226 to 258 ns its fine code sat at 549, 1 LSB from the two-run bench's
        548, with 0.7 to 1.2 ps of drift a cycle, and the lock flag was not yet asserted.
    * - RV13
      - medium
@@ -327,7 +342,8 @@ Findings
      - One correction procedure (``benches/correction.py``) with pulses 16 ring periods apart at the
        ring bench's code for 4.0 GHz serves the model bench and the loop bench.
      - Model bench and loop bench nulls.
-     - closed for the model and loop benches: the model bench's null is 41.51, 55.11 and 32.12 ps after REF at tt, ss and ff (CI),
+     - closed for the model and loop benches: the model bench's null is 41.02, 52.65 and 31.98 ps after
+       REF at tt, ss and ff in the CI run named in the README, the same as the loop bench's in that run,
        against 38.2, 50.3 and 30.1 ps from single pulses and 41.1, 54.6 and 32.1 ps from pulses four
        periods apart before. The injection bench still reads its own single-pulse curve.
    * - RV14
@@ -356,12 +372,24 @@ Findings
        the core's equilibrium and the 10 LSB sign-check step (2.3 ps of drift a cycle at ff) did not
        bring the detector to early.
      - The run from lock walks the fine code one LSB a cycle toward the whole core's own detector call
-       until the call has reversed twice, holds the mean of the two reversal codes and reads residual,
-       spur and power there. The settling run's code is compared with that balance code, and both
-       residuals are printed. The sign-check step is 4 ps of drift a cycle at the corner's measured
-       slope, and the sign is read three and four cycles after each step.
+       until the call has reversed twice, holds the mean of the two reversal codes (rounded half up)
+       for five cycles and reads residual, spur and power there. The settling run's code is compared
+       with that balance code, and both residuals are printed. The sign-check step is about 4 ps of
+       drift a cycle at the corner's measured slope, and the sign is read three and four cycles after
+       each step.
      - Loop bench at tt, ss and ff.
-     - open
+     - met: in the CI run named in the README the rows are read at the whole core's own balance at
+       every corner. The run from lock starts at the core probe's zero-drift code with REF on the
+       curve's null, and at the first reference edge the ring sat 4.8, 8.1 and 1.5 ps early of the null
+       at tt, ss and ff before the injection pulled it in. The search took 10, 12 and 9 cycles, the
+       balance lay at 384.0, 549.5 and 650.5, and the held code was 384, 550 and 651. There the
+       residual is 1.40, 1.82 and 0.28 ps (at most 4), the spur -46.5, -42.5 and -61.3 dBc (at most
+       -35) and the power 1.56, 1.13 and 2.28 mW (at most 6.5 at tt). The sign check passed at every
+       corner. Steps of 11, 7 and 17 LSB (4.12, 4.04 and 3.98 ps of drift a cycle) gave 4.87, 5.73 and
+       4.22 ps of late drift after the step up and 3.03, 2.22 and 3.59 ps of early drift after the
+       step down. The settling run settled +1.0, -1.5 and +6.5 LSB from the balance, with its own
+       residual at 1.71, 1.74 and 1.95 ps, and at ff the bench prints a warning that its detector
+       balanced 2.29 ps after the null and the core's 0.94 ps.
    * - RV17
      - high
      - After calibration the fine reach cannot follow temperature. The ss codes of the loop move by
@@ -377,5 +405,7 @@ Findings
      - One results table per level from one CI run, each figure once with its run, limit and source.
        Bench method is in the bench note (``doc/benches.md``), and run history stays in git and the
        failure notes.
-     - Reading the README against the CI log of its named run.
-     - open
+     - Reading the README against the bench logs of the CI run of commit f31f6db.
+     - met: the README has one results table each for the blocks, the loop and the model, all from the
+       CI run of commit f31f6db, and each figure in them was read against that run's bench logs. The
+       lock-transient plot is redrawn from that run's settling run at tt.

@@ -155,8 +155,10 @@ It moves the code on REFB's rise, half a reference cycle after the edge whose de
 the injection. The coarse code and the ratio are held, INJ_EN is high, and SYNC is released 90 ps ahead of
 the first reference edge. The reference is placed so that its first REF crossing meets the free-running core
 at the correction curve's null, from the core probe's crossings moved to the start code along the period slope
-and the lag of REF measured in the probe. The whole core's balance lies a picosecond or two from the null,
-which the first injected cycles take up.
+and the lag of REF measured in the probe. In CI the ring met the first edge 4.8, 8.1 and 1.5 ps early of the
+null at tt, ss and ff, so the probe's free run and the run from lock's do not end at quite the same phase. The
+injection pulls the ring in over the first cycles of the staircase, which then takes two or three cycles more
+than from a start on the balance.
 
 1. The core probe's zero-drift code is held for two reference cycles, while the injection takes up the
    placement.
@@ -311,16 +313,19 @@ benches share the 8 cores.
 
 | Bench or part | Time | Run that measured it |
 |---|---|---|
-| ring | 1,307 at tt, 1,382 at ss, 1,334 at ff, wall time | CI run of commit b2cfbb0, beside the other benches |
+| ring | 26 minutes at tt, 29 at ss, 28 at ff, wall time | CI run of commit f31f6db, beside the other benches |
 | inject | 1,234 at tt, 1,181 at ss, 1,067 at ff, CPU | `signoff sim` of the injection bench on the 5 ps grid, before the coarse pull-ups were strengthened |
-| divider | 1,172 at tt, 1,221 at ss, 1,496 at ff, CPU | CI run of commit 6e30802 |
+| divider | 1,564 at tt, 1,606 at ss, 2,033 at ff, CPU, and 26, 27 and 34 minutes of wall time | CI run of commit f31f6db |
 | detector | 225 to 252 a corner, CPU | `signoff sim` of the detector bench at each corner |
 | clkbuf | about 2 a corner, CPU | `signoff sim` of the clock buffer bench at tt, ss and ff |
-| model | 2,266 at tt, 2,245 at ss, 2,301 at ff, CPU, and 1,575, 1,540 and 1,700 of wall time | CI run of commit b2cfbb0 |
-| logic | 214, CPU | `signoff sim ... logic` on the measured parameter files |
-| loop, code search, core probe, correction curve, settling run, run from lock | 228, 165, 345, 570, 625 at tt, 260, 156, 337, 569, 614 at ss, 226, 189, 403, 549, 597 at ff, CPU | CI run of commit b2cfbb0 |
-| loop, whole bench | 38 minutes at tt, 38 at ss, 31 at ff, wall time | CI run of commit b2cfbb0 |
+| model | 1,760 at tt, 1,737 at ss, 1,956 at ff, CPU, and 33, 32 and 36 minutes of wall time | CI run of commit f31f6db |
+| logic | 87, CPU | CI run of commit f31f6db |
+| loop, code search, core probe, correction curve, settling run, run from lock | 293, 214, 428, 734, 1,585 at tt, 329, 199, 432, 722, 1,680 at ss, 299, 251, 458, 667, 1,464 at ff, CPU | CI run of commit f31f6db |
+| loop, whole bench | 44 minutes at tt, 47 at ss, 38 at ff, wall time | CI run of commit f31f6db |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns, CPU | `make slice` at tt |
+| `.ci/run`, whole | 67 minutes, of which signoff's spec check 4,004 s | CI run of commit f31f6db |
 
-The loop bench's times in this table come from the earlier form of the run from lock, which held the settling
-run's code and stepped it by +10 and -10 LSB.
+The correction curve runs beside the core probe, and the settling run beside the run from lock, so the loop
+bench's wall time follows the code search, the longer of the first pair and the run from lock. signoff starts
+the benches in the order of the specification's rows on eight workers, so the loop at ff starts only when the
+first of the ring runs ends (`doc/failures/ci-time.md`).

@@ -41,3 +41,16 @@ LSB from it instead of 6.5; the run from lock took 23 reference cycles and 1,323
 spur -61.3 dBc, power 2.28 mW, sign check passed (4.22 ps late a cycle after the step up, 3.59 ps early after
 the step down). At the first REF edge the ring was 1.54 ps early of the null. The settling run, beside it, settled
 at 657 (6.5 LSB from the balance, as before) in 625 s of CPU.
+
+`.ci/run` on a clean clone of commit f31f6db with an empty HOME then took 67 minutes on this machine and ended
+SIGNOFF OPEN with lock, residual and spur met at tt, ss and ff. The loop bench took 44, 47 and 38 minutes of
+wall time beside the other benches, and the loop at ff again started only when the ring at tt ended, 26
+minutes in, so the loop at ff and the divider at ff (34 minutes) closed the run together.
+
+The placement on the null is not exact. At the first reference edge the ring sat 4.8, 8.1 and 1.5 ps early of
+the null at tt, ss and ff. The core probe and the run from lock free-run from the same start, but the probe's
+divider counts from 4.4 ns while the run from lock holds it in SYNC until just before its first edge, which
+may account for the gap; this was not tested. At ss the staircase climbed while the ring pulled in and its
+first reversal came at 552, two codes above the held 550, where the call then settled late. A run from
+lock whose free run matches the probe's (REF running and the divider counting from the probe's time, INJ_EN
+rising just before the aimed edge) would remove this, and has not been tried.
