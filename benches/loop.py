@@ -425,7 +425,6 @@ def settle(line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist
                 start_phase_ps=wrapped(errors[first - 1] - final_phase) * 1e12,
                 lock_flag=float(table["v(lock)"][-1] > vdd / 2),
                 fine_settled=int(np.round(np.median(fine_code(table, vdd)[table["time"] > ref[-FINAL_CYCLES]]))),
-                locked_phase=final_phase, ref_lag=reference_lag,
                 curve_error_ps=curve_error * 1e12, window_error_ps=(reference_lag - SOURCE_EDGE_S / 2 - curve["ref_lag"]) * 1e12,
                 phase_before=float(np.mean(before)), phase_after=float(np.mean(after)), cycles=ref.size - 1,
                 settle_cpu_s=cpu_s, settle_probes_cpu_s=probe_cpu_s), table
@@ -539,9 +538,9 @@ def after_first(cycles):
 
 def in_lock(coarse, fine, step_lsb, line, curve, header, netlist, folder, vdd):
     # REFERENCE PLACEMENT
-    # The run needs nothing from the settling run, so the two run side by side. The reference is placed so
-    # that one edge lands on the curve's null, where the injection leaves the ring alone; the loop's own
-    # balance lies an offset of a picosecond or two from it, which the first injected cycles take up. The
+    # The run needs nothing from the settling run, so the two run side by side. The reference is aimed at
+    # the curve's null, where the injection leaves the ring alone. The ring still met the first edge 1.5 to
+    # 8 ps early of it in CI (inlock_phase_ps), which the injection pulls in during the first cycles. The
     # core probe ran at the ring bench's code from the same start, and at another code every period is
     # longer by the slope for each LSB, so its n-th crossing moves by n periods' worth. Against a second
     # probe 40 LSB away this was 0.4 ps off after 80 periods at tt (the slope from the ring bench is 0.5%

@@ -157,8 +157,7 @@ the first reference edge. The reference is placed so that its first REF crossing
 at the correction curve's null, from the core probe's crossings moved to the start code along the period slope
 and the lag of REF measured in the probe. In CI the ring met the first edge 4.8, 8.1 and 1.5 ps early of the
 null at tt, ss and ff, so the probe's free run and the run from lock's do not end at quite the same phase. The
-injection pulls the ring in over the first cycles of the staircase, which then takes two or three cycles more
-than from a start on the balance.
+injection pulls the ring in over the first cycles of the staircase.
 
 1. The core probe's zero-drift code is held for two reference cycles, while the injection takes up the
    placement.

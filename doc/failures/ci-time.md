@@ -20,8 +20,8 @@ run ended, about 40 minutes in on that day, and its whole chain came after that.
 The run from lock no longer needs the settling run:
 
 - It starts from the core probe's zero-drift code, which the staircase then walks to the balance as before.
-- Its reference is placed on the correction curve's null instead of the settling run's locked phase. The whole
-  core's balance lies a picosecond or two from the null, which the two cycles on the start code take up.
+- Its reference is aimed at the correction curve's null instead of the settling run's locked phase, and the
+  injection pulls the ring in from wherever the first edge finds it (see the placement error below).
 - REF's lag behind its source is read in the core probe, which drives REF through the same source into the
   same core, instead of in the settling run.
 
