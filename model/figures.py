@@ -9,7 +9,7 @@ def figures(params, plot_path=None):
     (worst_time, worst_key), times = loop.cold_start_worst(params)
     jitter, parts = noise.random_jitter(params, bandwidth)
     try:
-        ripple, slipped = loop.supply_jitter(params), 0
+        ripple, slipped = loop.ripple_phase(params), 0
     except loop.RingSlip:
         ripple, slipped = math.nan, 1
     if plot_path is not None:
@@ -27,8 +27,8 @@ def figures(params, plot_path=None):
         "rj_ring_ps": parts["ring"] * 1e12,
         "rj_reference_ps": parts["reference"] * 1e12,
         "rj_detector_ps": parts["detector"] * 1e12,
-        "supply_jitter_pp_ps": ripple * 1e12,
-        "supply_ripple_slipped": slipped,
+        "ripple_phase_pp_ps": ripple * 1e12,
+        "ripple_slipped": slipped,
     }, missed
 
 

@@ -134,8 +134,10 @@ class RingSlip(ValueError):
     """The ring slipped a whole cycle, so a peak-to-peak phase error has no meaning."""
 
 
-def supply_jitter(params, ratio=16, ripple_pp=5e-3, frequency=20e6, cycles=600, noise=False):
-    """Peak-to-peak phase error under a sinusoidal supply ripple with tracking frozen in lock."""
+def ripple_phase(params, ratio=16, ripple_pp=5e-3, frequency=20e6, cycles=600, noise=False):
+    """Peak-to-peak of the ring's phase before injection, once a reference cycle, under a sinusoidal supply
+    ripple with tracking frozen in lock. It leaves out the drift within the cycle and clkbuf's delay, so it
+    is not the supply row's figure, which the supply bench reads from every output edge."""
     coarse, fine = locked_codes(params, ratio)
     settle = _settle(params, ratio, coarse, fine)
     freeze = [None] * settle + [Bus(True, True, control.ADDR_CONTROL, control.CONTROL_ENABLE

@@ -86,7 +86,7 @@ final 32 cycles is 1.71, 1.74 and 1.95 ps. The lock transient of the settling ru
 | Tracking bandwidth (MHz) | 1.09 | 1.21 | 0.86 | at most 2 | model | model |
 | Random jitter, an estimate from .noise and the impulse sensitivity function (ps rms) | 0.44 | 0.73 | 0.32 | at most 4 | model | model |
 | Cold start (µs) | nan, 4 starts left unlocked | nan, 4 left unlocked | nan, 7 left unlocked | at most 8 | model | model |
-| Supply ripple of 5 mV pp at 20 MHz, tracking frozen, estimate (ps pp) | 29.8 | 33.9 | 35.6 | none | model | model |
+| Ring phase before injection, once a reference cycle, under 5 mV pp of ripple at 20 MHz, tracking frozen (ps pp; not the supply row's figure) | 29.8 | 33.9 | 35.6 | none | model | model |
 | Failed cases, one run over the three corners' parameter files | 4 of 17 | | | at most 0 | logic | RTL and model |
 
 Calibrated starts that end their frames early of the null are stranded on the weak early side of the

@@ -237,7 +237,7 @@ tests, written by `tests/cases/typed_params.py`, and are never read by a bench.
 | tracking_bw_mhz | Lock at N = 16 and gear 5 with the corner's noise. A sinusoidal drift of one fine LSB a cycle is swept from 50 kHz to 20 MHz, and the bandwidth is the frequency at which the loop's own correction (N times the period change the fine code makes) falls to -3 dB against it. A bang-bang loop's bandwidth depends on the disturbance, so it holds for one LSB. |
 | cold_start_us | Control write to the lock flag, worst of N = 12 to 18 and four start phases each, with noise. A start that does not lock within 20 µs makes it nan. |
 | rj_ps | An estimate from .noise and the impulse sensitivity function, through linearised transfers over 10 kHz to 125 MHz. The ring's L(f) is high-passed by the injection (the discrete form of a corner at about beta f_ref / 2 pi, for the phase just before the pulse) and by the tracking loop, the reference noise is low-passed by the injection, and the detector noise by the tracking loop. `--plot` draws these by source. |
-| supply_jitter_pp_ps | Peak-to-peak phase error for 5 mV pp of supply ripple at 20 MHz, tracking frozen in lock at N = 16, without noise. It is a model estimate beside the supply bench's transistor row. |
+| ripple_phase_pp_ps | Peak-to-peak of the ring's phase before injection, once a reference cycle, for 5 mV pp of supply ripple at 20 MHz, tracking frozen in lock at N = 16, without noise. It is not the supply row's figure, which the supply bench reads from every output edge. |
 
 `model.figures.step_response_ps` gives the phase error a cycle after a 20 ps reference phase step from lock,
 for comparison with the transistor loop.

@@ -15,6 +15,6 @@ Two faults of the model showed up only once it read the model bench's measured f
 
 - The search runs over every coarse code, with the period interpolated in the measured table. DR3 then ran
   its 240 starts (logic bench on the measured files).
-- A slip is printed as `supply_ripple_slipped = 1` with the peak-to-peak figure as nan, and the other figures
+- A slip is printed as `ripple_slipped = 1` with the peak-to-peak figure as nan, and the other figures
   are printed as before. The slip itself is open: it is the model's estimate, and the supply bench on
   transistors is not built.
