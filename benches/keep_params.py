@@ -5,7 +5,7 @@ from pathlib import Path
 
 KEYS = ("corner", "vdd", "temp", "f_ref_hz", "coarse_codes", "coarse_periods_s", "fine_weights", "correction", "beta",
         "null_s", "lock_range_s", "supply_sensitivity_per_v", "detector", "reference_noise_rms_s", "ring_noise",
-        "bank_lag_s", "divider_delay_s")
+        "bank_linger", "divider_delay_s")
 
 
 def keep(source, target, command):

@@ -62,7 +62,8 @@ OFFSETS = np.geomspace(1e4, 1e9, 16)
 # BANK LAG AND DIVIDER
 SYNC_RELEASE = 0.3e-9
 CODE_STEP = 3.5e-9             # after the ring's settling time
-LAG_STOP = 7.2e-9
+LINGER_CYCLES = 3              # the bank settles within about 10 ns of a bit-9 carry
+LAG_STOP = CODE_STEP + (LINGER_CYCLES + 1) * T_REF
 LAG_FROM = (511, 512)
 
 
@@ -436,7 +437,7 @@ def ring_noise(runs, coarse, period, header, netlist, vdd):
 
 # BANK LAG AND DIVIDER
 
-def lag_and_divider(runs, coarse, header, netlist, vdd):
+def lag_and_divider(runs, coarse, weights, header, netlist, vdd):
     old, new = LAG_FROM
     changed = old ^ new
     fine = [("up" if (new >> bit) & 1 else "down") if (changed >> bit) & 1 else (old >> bit) & 1
@@ -475,8 +476,8 @@ def lag_and_divider(runs, coarse, header, netlist, vdd):
 
     crossing = measure.crossings(time, table["v(n3)"] - table["v(n2)"], 0.0, "rise")
     crossing = crossing[crossing > ringcodes.SETTLE_NS * 1e-9]
-    periods = np.diff(crossing)
-    tau, amplitude, final = modelfit.fit_lag(crossing[1:], periods, CODE_STEP)
+    off_weight = sum(weights[bit] for bit in range(ringcodes.FINE_BITS) if (old >> bit) & 1 and not (new >> bit) & 1)
+    linger = modelfit.linger(crossing, CODE_STEP, T_REF, off_weight, LINGER_CYCLES)
 
     divclk = measure.crossings(time, table["v(divclk)"], vdd / 2, "rise")
     divclk = divclk[divclk > SYNC_RELEASE]
@@ -488,7 +489,7 @@ def lag_and_divider(runs, coarse, header, netlist, vdd):
     at = at[at > SYNC_RELEASE][0]
     slew = float(np.interp(at + 0.5e-12, time, differential) - np.interp(at - 0.5e-12, time, differential)) / 1e-12
     level = float(np.interp(at, time, table["v(divclk)"]))
-    return dict(lag=tau, lag_amplitude=amplitude, lag_final=final, divider=float(divclk[0] - counted),
+    return dict(linger=linger, divider=float(divclk[0] - counted),
                 divclk_slew=slew, divclk_level=level)
 
 
@@ -596,7 +597,7 @@ def main():
     print(f"detector_offset_ps = {offset['offset'] * 1e12:.4f}")
     noise = ring_noise(runs, banks["coarse"], banks["period"], header, netlist, vdd)
     mark = lap("ring_noise", mark)
-    lag = lag_and_divider(runs, banks["coarse"], header, netlist, vdd)
+    lag = lag_and_divider(runs, banks["coarse"], banks["weights"], header, netlist, vdd)
     mark = lap("lag", mark)
     detector = detector_noise(runs, header, netlist, lag["divclk_level"], lag["divclk_slew"], vdd)
     reference = reference_noise(runs, header, netlist, curve["table"], vdd)
@@ -615,7 +616,7 @@ def main():
         "detector": {"offset_s": offset["offset"], "noise_rms_s": detector["noise"]},
         "reference_noise_rms_s": reference,
         "ring_noise": {"offset_hz": [float(f) for f in OFFSETS], "dbc_hz": [float(x) for x in noise["dbc"]]},
-        "bank_lag_s": lag["lag"],
+        "bank_linger": lag["linger"],
         "divider_delay_s": lag["divider"],
     }
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
@@ -630,9 +631,9 @@ def main():
         "detector_balance_ps": offset["balance"] * 1e12, "detector_bracket_ps": offset["bracket"] * 1e12,
         "detector_misses": offset["misses"], "core_period_ps": offset["period"] * 1e12,
 "detector_window_ps": detector["window"] * 1e12,
-        "reference_noise_fs": reference * 1e15, "bank_lag_ps": lag["lag"] * 1e12,
-        "bank_lag_amplitude_ps": lag["lag_amplitude"] * 1e12, "divider_delay_ps": lag["divider"] * 1e12,
+        "reference_noise_fs": reference * 1e15, "divider_delay_ps": lag["divider"] * 1e12,
     }
+    figures.update({f"bank_linger{cycle}_pct": share * 100 for cycle, share in enumerate(lag["linger"], 1)})
     figures.update({f"cpu_{name}_s": value for name, value in cpu.items()})
     figures["cpu_s"] = sum(cpu.values())
     for name, value in figures.items():

@@ -264,28 +264,23 @@ def _periodic(grid, phase, values):
 
 # BANK LAG
 
-def fit_lag(times, periods, t_step, taus=None):
-    """Time constant of the period's settling after a code step at t_step.
+def linger(crossings, t_step, t_ref, off_weight, cycles=3):
+    """Share of the fine weight switched off at t_step that still holds the ring back, in each of the
+    reference cycles after the step.
 
-    Fits period = final + amplitude * exp(-(t - t_step) / tau) to the cycles after the step, by a
-    search over tau with the other two terms solved linearly at each. Returns (tau, amplitude, final).
+    A cycle's mean ring period is read from the crossings inside it and set against the mean period of
+    the next reference cycle after them, by which time the bank has settled. Returns `cycles` shares
+    (positive when the ring is still slow).
     """
-    times = _increasing(times, "cycle times", 4)
-    periods = _series(periods, "cycle periods", times.size)
-    if periods.size != times.size:
-        raise ValueError("cycle periods do not match their times")
-    after = times > t_step
-    if np.count_nonzero(after) < 4:
-        raise ValueError("fewer than four cycles after the step")
-    t, p = times[after] - t_step, periods[after]
-    if taus is None:
-        taus = np.geomspace(2e-12, 1e-7, 400)
-    best = None
-    for tau in taus:
-        basis = np.column_stack((np.ones_like(t), np.exp(-t / tau)))
-        solution, *_ = np.linalg.lstsq(basis, p, rcond=None)
-        error = np.sum((basis @ solution - p) ** 2)
-        if best is None or error < best[0]:
-            best = (error, tau, solution[1], solution[0])
-    _, tau, amplitude, final = best
-    return float(tau), float(amplitude), float(final)
+    crossings = _increasing(crossings, "ring crossings", 4)
+    off_weight = float(off_weight)
+    if not np.isfinite(off_weight) or off_weight <= 0:
+        raise ValueError(f"the weight switched off must be positive, got {off_weight}")
+    means = []
+    for cycle in range(cycles + 1):
+        low = t_step + cycle * t_ref
+        inside = crossings[(crossings >= low) & (crossings < low + t_ref)]
+        if inside.size < 4:
+            raise ValueError(f"{inside.size} ring crossings in reference cycle {cycle + 1} after the step")
+        means.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return [float((mean - means[-1]) / off_weight) for mean in means[:-1]]

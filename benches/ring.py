@@ -18,7 +18,7 @@ SUPPLY_STEP_V = 0.01
 FINE_TOP = (1 << FINE_BITS) - 1
 COARSE_TOP = (1 << COARSE_BITS) - 1
 FINE_UNIT_BIT = 5
-LAG_CODES = (511, 512, 511)  # across the bit-9 carry and back
+LAG_CODES = (511, 512, 511, 511, 511)  # across the bit-9 carry and back, then three reference cycles held
 LAG_HOLD_NS = 4.0
 CORE_NS = 20.0
 CORE_PERIODS = 10
@@ -82,19 +82,16 @@ def stepped_template(codes, hold_ns, vdd, folder):
 
 
 def lag_lsb(crossings, codes, hold_s, static_ghz, lsb_ghz):
-    """Frequency error against the static ring at each code, in LSB, over the first and the second half of
-    every hold after a step. Returns a list of (early, late) pairs, one for each step."""
+    """Mean frequency error against the static ring at each held code, in LSB, one for every hold after
+    the first (negative while the ring is slow)."""
     errors = []
     for index in range(1, len(codes)):
-        start = index * hold_s
-        halves = []
-        for low, high in ((start, start + hold_s / 2), (start + hold_s / 2, start + hold_s)):
-            inside = [t for t in crossings if low <= t < high]
-            if len(inside) < 3:
-                raise ValueError(f"{len(inside)} crossings from {low:.4g} to {high:.4g} s")
-            f_ghz = (len(inside) - 1) / (inside[-1] - inside[0]) / 1e9
-            halves.append((f_ghz - static_ghz[codes[index]]) / lsb_ghz)
-        errors.append(tuple(halves))
+        low, high = index * hold_s, (index + 1) * hold_s
+        inside = [t for t in crossings if low <= t < high]
+        if len(inside) < 3:
+            raise ValueError(f"{len(inside)} crossings from {low:.4g} to {high:.4g} s")
+        f_ghz = (len(inside) - 1) / (inside[-1] - inside[0]) / 1e9
+        errors.append((f_ghz - static_ghz[codes[index]]) / lsb_ghz)
     return errors
 
 
@@ -197,8 +194,10 @@ def main():
         "f_4g_ghz": f_4g,
         "power_mw": ring.power_mw(coarse, fine),
         "supply_pct_per_mv": supply_sensitivity,
-        "lag_early_lsb": max(abs(early) for early, _ in lag),
-        "lag_late_lsb": max(abs(late) for _, late in lag),
+        "lag_toggle_lsb": lag[0],
+        "lag_cycle1_lsb": lag[1],
+        "lag_cycle2_lsb": lag[2],
+        "lag_cycle3_lsb": lag[3],
         "runs": len(ring.runs),
     }
     for name, value in figures.items():

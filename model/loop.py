@@ -60,7 +60,8 @@ def track(params, ratio, coarse, fine, cycles, phase=None, writes=(), drift=None
     ring_sigma = ring_jitter_per_cycle(params) if noise else 0.0
     detector_sigma = params.detector_noise if noise else 0.0
     reference_sigma = params.reference_noise if noise else 0.0
-    lag = math.exp(-params.t_ref / params.bank_lag) if params.bank_lag > 0 else 0.0
+    released = [0.0] * params.bank_linger.size
+    fine_before = fine
     controller = Controller()
     writes = list(manual_start(coarse, fine, ratio)) + list(writes)
 
@@ -71,8 +72,9 @@ def track(params, ratio, coarse, fine, cycles, phase=None, writes=(), drift=None
     for cycle in range(cycles):
         controller.tick(pins[0], bus=writes[cycle] if cycle < len(writes) else None)
 
-        target = params.period(controller.coarse, controller.fine)
-        period = target + (period - target) * lag
+        released = [params.switched_off(controller.coarse, fine_before, controller.fine)] + released[:-1]
+        fine_before = controller.fine
+        period = params.period(controller.coarse, controller.fine) + float(np.dot(params.bank_linger, released))
         step = ratio * period - params.t_ref
         if supply is not None:
             step -= ratio * period * params.supply_sensitivity * supply(cycle / params.f_ref)

@@ -7,7 +7,7 @@ import numpy as np
 
 KEYS = ("corner", "vdd", "temp", "generated_by", "f_ref_hz", "coarse_codes", "coarse_periods_s",
         "fine_weights", "correction", "beta", "null_s", "lock_range_s", "supply_sensitivity_per_v",
-        "detector", "reference_noise_rms_s", "ring_noise", "bank_lag_s", "divider_delay_s")
+        "detector", "reference_noise_rms_s", "ring_noise", "bank_linger", "divider_delay_s")
 
 FINE_BITS = 10
 FINE_MID = 512
@@ -59,7 +59,7 @@ class Params:
     reference_noise: float
     noise_offsets: np.ndarray
     noise_dbc: np.ndarray
-    bank_lag: float
+    bank_linger: np.ndarray             # share of the fine weight switched off that still acts, by cycle
     divider_delay: float
 
     @property
@@ -90,6 +90,12 @@ class Params:
             if bits >> bit & 1:
                 step += weights[bit] if int(fine) >> bit & 1 else -weights[bit]
         return base + step
+
+    def switched_off(self, coarse, before, after):
+        """Period of the fine bits that go from on to off between two codes."""
+        weights = self.bit_weights(self.coarse_period(coarse))
+        off = int(before) & ~int(after)
+        return float(sum(weights[bit] for bit in range(FINE_BITS) if off >> bit & 1))
 
     # INJECTION
 
@@ -158,7 +164,7 @@ def from_dict(table, where="parameter file"):
         detector_noise=_positive(detector["noise_rms_s"], "detector.noise_rms_s", zero=True),
         reference_noise=_positive(table["reference_noise_rms_s"], "reference_noise_rms_s", zero=True),
         noise_offsets=offsets, noise_dbc=dbc,
-        bank_lag=_positive(table["bank_lag_s"], "bank_lag_s", zero=True),
+        bank_linger=_array(table["bank_linger"], "bank_linger", minimum=1),
         divider_delay=_positive(table["divider_delay_s"], "divider_delay_s", zero=True),
     )
 

@@ -25,7 +25,8 @@ class Plant:
         self.ring_sigma = ring_jitter_per_cycle(params) if ring_noise else 0.0
         self.reference_sigma = params.reference_noise if reference_noise else 0.0
         self.detector_sigma = params.detector_noise if detector_noise else 0.0
-        self.lag = math.exp(-params.t_ref / params.bank_lag) if params.bank_lag > 0 else 0.0
+        self.released = [0.0] * params.bank_linger.size   # fine weight switched off, this cycle first
+        self.fine = None
 
         self.cycle = 0
         self.period = None
@@ -44,8 +45,10 @@ class Plant:
     # decision, which the logic registers on the next reference edge.
     def step(self, coarse, fine, ratio, inj_en, div_sync):
         params = self.params
-        target = self.code_period(coarse, fine)
-        self.period = target if self.period is None else target + (self.period - target) * self.lag
+        released = 0.0 if self.fine is None else params.switched_off(coarse, self.fine, fine)
+        self.fine = fine
+        self.released = [released] + self.released[:-1]
+        self.period = self.code_period(coarse, fine) + float(np.dot(params.bank_linger, self.released))
         period = self.period
         if self.supply is not None:
             period *= 1.0 - params.supply_sensitivity * self.supply(self.cycle * params.t_ref)

@@ -26,7 +26,7 @@ def linear_table(beta=0.5, offset=0.0, lsb=0.02 * PS, bits=None):
         "detector": {"offset_s": offset, "noise_rms_s": 0.0},
         "reference_noise_rms_s": 0.0,
         "ring_noise": {"offset_hz": [1e6, 1e7], "dbc_hz": [-90.0, -110.0]},
-        "bank_lag_s": 0.0,
+        "bank_linger": [0.0, 0.0, 0.0],
         "divider_delay_s": 50 * PS,
     }
 
@@ -187,6 +187,35 @@ def test_gear_zero_runs_one_lsb_a_cycle():
     steps = np.diff(codes)
     assert set(steps[steps != 0]) == {1}
     assert codes[-1] - 500 == 9
+
+
+# BANK LINGER
+
+def test_switched_off_weight_lingers_by_cycle():
+    from model.plant import Plant
+
+    bits = [0.011, 0.023, 0.044, 0.09, 0.17, 0.35, 0.71, 1.38, 2.9, 5.6]
+    table = linear_table(bits=[bit * PS for bit in bits])
+    table["bank_linger"] = [0.0, 0.5, 0.1]
+    params = model_params.from_dict(table)
+    released = sum(bits[:9]) * PS
+    assert params.switched_off(0, 511, 512) == pytest.approx(released)
+    assert params.switched_off(0, 512, 511) == pytest.approx(bits[9] * PS)
+    assert params.switched_off(0, 511, 1023) == 0.0
+
+    plant = Plant(params, ring_noise=False, reference_noise=False, detector_noise=False)
+    periods = [plant.step(0, code, 16, False, False)["period"] for code in (511, 512, 512, 512, 512)]
+    settled = params.period(0, 512)
+    assert periods[1] == pytest.approx(settled)
+    assert periods[2] - settled == pytest.approx(0.5 * released)
+    assert periods[3] - settled == pytest.approx(0.1 * released)
+    assert periods[4] == pytest.approx(settled)
+
+    # the reference-rate loop carries the same delay: the ring runs slow on the cycle after a carry
+    trace = loop.track(params, 16, 0, 511, 40, noise=False, writes=[None] * 4)
+    still = loop.track(model_params.from_dict(linear_table(bits=[bit * PS for bit in bits])), 16, 0, 511, 40,
+                       noise=False, writes=[None] * 4)
+    assert np.any(trace["drift"] > still["drift"] + 0.1 * released)
 
 
 # PLANT AGAINST THE REFERENCE-RATE EQUATIONS

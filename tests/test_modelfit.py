@@ -222,22 +222,37 @@ def test_phase_noise_rejects_garbled_input():
 
 # BANK LAG
 
-def test_fit_lag_recovers_a_time_constant():
-    times = 1e-9 + PERIOD * np.arange(1, 24)
-    periods = 250e-12 + 3e-12 * np.exp(-(times - 1e-9) / 0.8e-9)
-    tau, amplitude, final = modelfit.fit_lag(times, periods, 1e-9)
-    assert tau == pytest.approx(0.8e-9, rel=0.03)
-    assert amplitude == pytest.approx(3e-12, rel=0.03)
-    assert final == pytest.approx(250e-12, abs=1e-15)
-    # a falling step gives the same time constant and a negative amplitude
-    tau, amplitude, _ = modelfit.fit_lag(times, 500e-12 - periods, 1e-9)
-    assert tau == pytest.approx(0.8e-9, rel=0.03) and amplitude < 0
+def _ring_after_step(step, t_ref, extra):
+    """Crossings of a 250 ps ring whose period grows by extra[k] in the k-th reference cycle after the step."""
+    times, time = [], 0.2e-9
+    while time < step + 4 * t_ref:
+        times.append(time)
+        cycle = int((time - step) // t_ref) if time >= step else None
+        time += 250e-12 + (0.0 if cycle is None or cycle >= len(extra) else extra[cycle])
+    return times
 
 
-def test_fit_lag_needs_cycles_after_the_step():
-    times = 1e-9 + PERIOD * np.arange(6)
+def test_linger_reads_each_reference_cycle_against_the_settled_one():
+    t_ref, step, off = 4e-9, 1e-9, 12e-12
+    shares = modelfit.linger(_ring_after_step(step, t_ref, [0.0, 0.011 * off, 0.002 * off]), step, t_ref, off)
+    # the crossing that opens a cycle's window carries the period before it, so allow a tenth
+    assert shares[1] == pytest.approx(0.011, rel=0.1)
+    assert shares[2] == pytest.approx(0.002, rel=0.1)
+    assert abs(shares[0]) < 0.001
+    # a ring that is fast after the step gives a negative share
+    fast = modelfit.linger(_ring_after_step(step, t_ref, [-0.011 * off, 0.0, 0.0]), step, t_ref, off)
+    assert fast[0] == pytest.approx(-0.011, rel=0.1) and abs(fast[1]) < 0.001
+
+
+def test_linger_needs_every_cycle_and_a_positive_weight():
+    times = 0.2e-9 + 250e-12 * np.arange(40)
     with pytest.raises(ValueError):
-        modelfit.fit_lag(times, np.full(6, 250e-12), 1e-9 + 3 * PERIOD)
+        modelfit.linger(times, 1e-9, 4e-9, 12e-12)
+    times = 0.2e-9 + 250e-12 * np.arange(80)
+    with pytest.raises(ValueError):
+        modelfit.linger(times, 1e-9, 4e-9, 0.0)
+    with pytest.raises(ValueError):
+        modelfit.linger(times[::-1], 1e-9, 4e-9, 12e-12)
 
 
 # RUN FILES
@@ -261,7 +276,7 @@ def test_keep_params_marks_the_copy_and_needs_every_key(tmp_path):
     source.write_text(json.dumps(params))
     keep_params.keep(source, target, "make model-params CORNER=tt")
     assert json.loads(target.read_text())["generated_by"].startswith("make model-params CORNER=tt")
-    del params["bank_lag_s"]
+    del params["bank_linger"]
     source.write_text(json.dumps(params))
     with pytest.raises(SystemExit):
         keep_params.keep(source, target, "make model-params CORNER=tt")

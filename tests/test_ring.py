@@ -46,20 +46,18 @@ def crossings_at(rates_ghz, window_s):
     return times
 
 
-def test_lag_signs_and_halves():
-    # each hold of 4 ns split in halves of 2 ns: the old rate lingers for one half after each step
+def test_lag_signs_by_hold():
+    # the ring runs 1 LSB fast on the hold at 512 and 2 LSB slow on the first hold back at 511
     static = {511: 4.0000, 512: 3.9996}
-    rates = [4.0, 4.0, 4.0, 3.9996, 3.9992, 4.0]
-    crossings = crossings_at(rates, 2e-9)
-    errors = lag_lsb(crossings, (511, 512, 511), 4e-9, static, 0.0004)
-    assert errors[0] == pytest.approx((1.0, 0.0), abs=0.05)
-    assert errors[1] == pytest.approx((-2.0, 0.0), abs=0.05)
+    crossings = crossings_at([4.0, 4.0, 3.9992, 4.0, 4.0], 4e-9)
+    errors = lag_lsb(crossings, (511, 512, 511, 511, 511), 4e-9, static, 0.0004)
+    assert errors == pytest.approx([1.0, -2.0, 0.0, 0.0], abs=0.05)
 
 
 def test_lag_needs_crossings():
     static = {511: 4.0, 512: 3.9996}
-    crossings = crossings_at([4.0, 4.0, 4.0], 2e-9)
+    crossings = crossings_at([4.0, 4.0], 4e-9)
     with pytest.raises(ValueError):
         lag_lsb(crossings, (511, 512, 511), 4e-9, static, 0.0004)
     with pytest.raises(KeyError):
-        lag_lsb(crossings_at([4.0] * 6, 2e-9), (511, 513, 511), 4e-9, static, 0.0004)
+        lag_lsb(crossings_at([4.0] * 3, 4e-9), (511, 513, 511), 4e-9, static, 0.0004)

@@ -35,7 +35,7 @@ FIGURE_OF_MERIT = -155.0              # dB, the plan's ring figure
 FLICKER_CORNER = 500e3
 DETECTOR_NOISE = 0.3 * PS
 REFERENCE_NOISE = 0.1 * PS
-BANK_LAG = 8e-9
+BANK_LINGER = [0.0005, 0.011, 0.002]   # assumed, of the size that the ring bench's bit-9 carry shows at tt
 DIVIDER_DELAY = 60 * PS
 
 
@@ -71,7 +71,7 @@ def corner_file(name, figures):
         "detector": {"offset_s": figures["offset"] * PS, "noise_rms_s": DETECTOR_NOISE},
         "reference_noise_rms_s": REFERENCE_NOISE,
         "ring_noise": {"offset_hz": offsets, "dbc_hz": levels},
-        "bank_lag_s": BANK_LAG,
+        "bank_linger": BANK_LINGER,
         "divider_delay_s": DIVIDER_DELAY,
     }
 

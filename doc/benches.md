@@ -27,8 +27,9 @@ buffers (`doc/failures/ring-bench-loads.md`). Each run is short. It starts near 
 - The fine span is the least of the preset band and the bands nearest 3.0 and 4.5 GHz, and is not taken at
   every band in between.
 - The supply sensitivity comes from a second run with the supply 10 mV up.
-- For the bank lag, the fine code steps from 511 to 512 and back, one step every 4 ns. The frequency error
-  against the static ring at each code is given in LSB over the first and the second half of each hold.
+- For the bank lag, the fine code steps from 511 to 512 and back 4 ns later, then holds 511 for three
+  reference cycles. The mean frequency error against the static ring at each held code is given in LSB for
+  each 4 ns hold (lag_toggle_lsb at 512, then lag_cycle1_lsb to lag_cycle3_lsb), negative while the ring is slow.
 
 `python3 benches/ring.py --carries` gives the fine steps alone, for corners outside CI, and
 `python3 benches/ring.py --core COARSE FINE` compares the whole core with the ring bench at one code.
@@ -220,7 +221,7 @@ pulse removes the correction read from the measured curve at that phase. The det
 null plus detector offset, with its noise) goes through the logic's own two-register pipeline. The logic is
 a register-for-register port of `rtl/ilcm_ctrl.sv`, with tracking, gear schedule, lock rules, registers, and
 the calibration with its divided-edge count as the logic samples it. Codes map to periods through the coarse
-table and the measured fine bit weights, and the bank reaches a new code through a first-order lag. For cold
+table and the measured fine bit weights, and the fine weight that a code change switches off still acts for a measured share in each of the next three cycles. For cold
 start, the same equations run on a plant that keeps the ring's edges and the divider's count as times, so the
 coarse windows, the divider restart's one-ring-period uncertainty and the detector's aliasing come out of the
 edge times.
@@ -264,7 +265,7 @@ The parameters come from these runs, all with trap at a 1 ps step unless stated:
 | ring_noise | An estimate. 21 charge kicks of 1 fC, one every 23/22 of a period and the three nodes in turn, in one transient of the loaded ring, against the same deck without the charge, give the time shift per coulomb at 21 phases. .noise with the sparse solver, at 16 bias points of one cycle of that transient with N1, N2 and N3 held, gives each node's noise current. The stages are alike, so both sets are pooled in each node's own phase. The white part adds through the square of the sensitivity and the 1/f part through its cycle mean, which gives L(f) from 10 kHz to 1 GHz. |
 | detector | The offset is the phase after injection at which the detector balances, against the null. It is measured on the whole transistor core (`spice/ilcm_core.sp`) with the codes of the correction curve held through the code buffers, injection on and SYNC released just before the first reference edge, so the real divider counts the injected crossing and the real detector compares DIVCLK against DCLK from refbuf and the replicas. An 8 ns probe of the same deck gives the free core's period, and the reference edges are then planned from the correction curve so that the phase after injection takes eight values from 6 ps early to 8 ps late of the null, one a cycle. The balance lies midway between the latest phase that gave EARLY and the earliest that did not. The noise is an estimate. The noise current into the held integrating nodes at mid-integration is gathered over the integration window (CLK to the nodes' mid-swing) and referred to the input through the pair's transconductance and to time through DIVCLK's slew. |
 | reference_noise_rms_s | An estimate. For each node of refbuf and the pulse generator, the white noise current of its driver, held at the bias of its switching instant in the correction run, is gathered over the node's transition and divided by the drive current. The nodes that move both pulse edges count whole, the others half, into the pulse centre. |
-| bank_lag_s | The loaded ring with the whole divider at ratio 16, with the fine code stepped from 511 to 512 through code buffers at 3.5 ns. The ring's cycle periods after the step are fitted with one exponential. |
+| bank_linger | The loaded ring with the whole divider at ratio 16, with the fine code stepped from 511 to 512 through code buffers at 3.5 ns. The mean ring period in each of the three reference cycles after the step, less the period of the fourth, over the weight of bits 0 to 8 that the step switches off (printed as bank_linger1_pct to bank_linger3_pct). |
 | divider_delay_s | The same run, DIVCLK rising after the N2/N3 crossing that the divider counted, from SYNC released at 0.3 ns. |
 
 The core deck starts from uic with the ring nodes near the top of their swing, because the whole core has no

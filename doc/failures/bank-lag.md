@@ -6,15 +6,19 @@ A bank cell's X node settles only through its subthreshold pull-up. When a switc
 
 ## Measurement
 
-The ring bench steps the fine code 511, 512, 511 every 4 ns at its preset coarse code and compares the frequency over each half of a hold with the static runs at the same codes. The figures are lag_early_lsb (first 2 ns after a step) and lag_late_lsb (last 2 ns), each the larger of the two steps.
+At tt (coarse 23, schematic-level ngspice, the ring bench's loaded ring deck run by hand with the header of a `signoff sim ... ring --corner tt` run) the fine code was held 32 ns and then stepped once, from 511 to 512 in one run and from 512 to 511 in the other, and held another 32 ns. Mean frequency error against the static runs, in LSB of 0.366 MHz, over 2 ns windows after the step:
 
-At ss (`signoff sim` of the ring bench, schematic-level ngspice, coarse 9) the 511 to 512 carry moved the ring 5.6 ps early within its first period, and the step back moved it 0.35 ps early. That kick gives most of lag_early_lsb. After the kick the ring ran 5.4 LSB slow at 512 and 4.5 LSB slow after the return to 511, and the error fell by only about 0.5 LSB in 3.5 ns.
+| Step | 0-2 ns | 2-4 | 4-6 | 6-8 | 8-10 | 10-12 | later |
+|---|---|---|---|---|---|---|---|
+| 511 to 512 (bits 0 to 8 off) | +6.4 | -7.2 | -6.5 | -4.8 | -2.0 | -0.5 | -0.2 |
+| 512 to 511 (bit 9 off) | +0.5 | -6.7 | -6.4 | -4.3 | -1.5 | -0.4 | -0.2 |
 
-| Corner | lag_early_lsb | lag_late_lsb |
-|---|---|---|
-| ss | 17.65 | 5.13 |
-| ff | 14.05 | 9.81 |
+Either way about 512 LSB of weight is switched off, and about 1.3% of it still acts 2 to 6 ns after the step. The bank has settled 10 ns after the step, well before the tens of ns that the pull-up's current alone suggests, so the ring lags its code for about three reference cycles, not several tens. The -0.2 LSB that remains is the offset between these long runs and the static runs (3 ns of settling and 8 cycles).
+
+## Fix
+
+The lag is kept in the circuit and carried by the model. The model bench steps the fine code from 511 to 512 and reads the mean ring period in each of the three reference cycles after the step against the fourth. Each, divided by the weight switched off, is a share of that weight that still acts in that cycle (bank_linger). The model adds these shares of every code change's switched-off weight to the ring's period in the next three cycles, in the plant and in the reference-rate loop alike. The ring bench's case now holds 511 for three cycles after the return step, and prints the mean error of each 4 ns hold.
 
 ## Status
 
-Open. Every fine unit has its own pull-up, and a lag of several LSB still lasts over more than a reference cycle. The loop model must take it, or the cell bias must be raised so that X settles within a reference cycle.
+The model takes the lag from the model bench's run at each corner. The cell bias is unchanged, because a stronger fine-bank pull-up shunted the trimmed low bits (`bank-x-settling.md`). Whether the lag moves the loop's limit cycle near a major carry is for the model against the transistors.
