@@ -34,6 +34,28 @@ buffers (`doc/failures/ring-bench-loads.md`). Each run is short. It starts near 
 `python3 benches/ring.py --carries` gives the fine steps alone, for corners outside CI, and
 `python3 benches/ring.py --core COARSE FINE` compares the whole core with the ring bench at one code.
 
+## Supply bench
+
+The supply bench (`benches/supply.py`) is the ring and injection bench that the supply row names. One
+rippled node feeds the ring with its banks, bias and code buffers, refbuf, the pulse generator, the injection
+switch, the divider's input stage and clkbuf with the 100 fF spine. The codes are frozen at the corner's codes
+for 4.0 GHz, found on the same loaded ring deck as in the ring bench (coarse bisected at mid-scale, fine read
+off the period line).
+
+- A 4.5 ns free run places the first REF edge so that the N2/N3 crossing falls 5 ps late of the correction
+  runs' null guess (45 ps after REF). The nulls that the model bench measures lie 32 to 53 ps after REF.
+- Injection runs ten reference cycles before the ripple. The bench stops when the mean phase of each of the
+  last four still spreads by more than 1 ps.
+- The supply then carries 5 mV pp at 20 MHz for 150 ns (three periods). The bench checks that the run saw the
+  header's supply with that ripple.
+- Every CLKOUT rising edge is set against the grid through REF's edges at a reference period over 16. The error
+  is unwrapped by counting edges, so a lost or extra edge is a jump of a ring period. jitter_pp_ps is its
+  peak-to-peak over the rippled window, and slips counts reference cycles without exactly 16 edges plus those
+  jumps.
+
+`make supply-crossing` runs the same bench at ss, -40 C and 0.665 V, outside CI, and writes
+`doc/supply_crossing.txt` from that run.
+
 ## Injection bench
 
 The injection bench (`benches/inject.py`) measures the correction of a single pulse against its phase. It
