@@ -5,7 +5,7 @@ CORNER  ?= tt
 SIM      = signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-balance test-rtl-sequence test-rtl-calibration test-rtl-yosys cosim-smoke rtl loop loop-whole logic ring inject divider detector clkbuf slice dr1 plots signoff clean model model-params
+.PHONY: all build test test-python test-rtl test-rtl-reset test-rtl-balance test-rtl-sequence test-rtl-calibration test-rtl-yosys cosim-smoke rtl loop loop-whole logic ring inject divider detector clkbuf slice dr1 plots tuning tuning-crossings supply supply-crossing mismatch signoff clean model model-params
 
 all: build test
 
@@ -83,21 +83,22 @@ test-python:
 loop:
 	$(SIM) loop --corner $(CORNER)
 
-ring inject divider detector clkbuf:
+ring inject divider detector clkbuf supply:
 	$(SIM) $@ --corner $(CORNER)
 
 # LOOP MODEL AT ONE CORNER
 # model-params keeps the corner's fitted parameters for the logic bench in tests/cases, even when the
-# bench fails later for want of the model's figures, and then returns the bench's own status.
-MODEL_RUN = build/signoff/alginjectclock.sim.model/spec/model/$(CORNER)
+# bench fails later for want of the model's figures, and then returns the bench's own status. Each corner
+# has its own folder, so corners can run side by side.
+MODEL_OUT = build/model-params/$(CORNER)
 
 model:
 	$(SIM) model --corner $(CORNER)
 
 model-params:
-	$(SIM) model --corner $(CORNER); status=$$?; \
-	    $(PYTHON) benches/keep_params.py $(MODEL_RUN)/model_params.json tests/cases/model_params_$(CORNER).json \
-	        "make model-params CORNER=$(CORNER)" && exit $$status
+	$(SIM) model --corner $(CORNER) --out $(MODEL_OUT); status=$$?; \
+	    $(PYTHON) benches/keep_params.py $(MODEL_OUT)/spec/model/$(CORNER)/model_params.json \
+	        tests/cases/model_params_$(CORNER).json "make model-params CORNER=$(CORNER)" && exit $$status
 
 # LOGIC BENCH, NO CORNERS
 logic:
@@ -128,6 +129,42 @@ dr1:
 # PLOTS, FROM THE LAST LOOP RUN AT TT
 plots:
 	$(PYTHON) benches/plot_lock.py --wave build/signoff/alginjectclock.sim.loop/spec/loop/tt/settle/settle.txt --out doc/lock_transient.png
+
+# TUNING CURVES AT TT, SS AND FF
+# TUNING_JOBS corners run side by side. tuning-crossings gives the ring's supply sensitivity alone at the
+# slow and cold and the fast and hot crossings, each in its own folder.
+TUNING_JOBS ?= 1
+TUNING_RUN   = build/signoff/alginjectclock.sim.tuning/spec/tuning
+
+tuning:
+	$(SIM) tuning --corner tt,ss,ff -j $(TUNING_JOBS)
+	$(PYTHON) benches/plot_tuning.py --runs $(TUNING_RUN) --corners tt,ss,ff --png doc/tuning_curves.png \
+	    --csv doc/tuning_curves.csv
+
+tuning-crossings:
+	TUNING_SUPPLY_ONLY=1 $(SIM) tuning --corner ss --at temp=-40 --at vdd=0.665 --out build/tuning-crossings/ss_cold
+	TUNING_SUPPLY_ONLY=1 $(SIM) tuning --corner ff --at temp=125 --at vdd=0.665 --out build/tuning-crossings/ff_hot
+
+# SUPPLY BENCH AT THE SLOW AND COLD CROSSING
+# Outside CI. The record is written whatever the bench's verdict, and fails only when the run's header
+# does not carry the crossing's temperature and supply.
+SUPPLY_CROSSING = build/supply-crossing
+
+supply-crossing:
+	rm -rf $(SUPPLY_CROSSING) $(SUPPLY_CROSSING).log
+	$(SIM) supply --corner ss --at temp=-40 --at vdd=0.665 --out $(SUPPLY_CROSSING) > $(SUPPLY_CROSSING).log 2>&1; \
+	    status=$$?; cat $(SUPPLY_CROSSING).log; \
+	    $(PYTHON) benches/supply.py --record $(SUPPLY_CROSSING) doc/supply_crossing.txt $$status -40 0.665 && exit $$status
+
+# FINE-STEP MISMATCH, 32 SEEDS AT TT, SS AND FF
+# The corners run one after another, each with the bench's own two ngspice runs at a time, about an hour
+# a corner. doc/mismatch.rst is written from whatever ran, so a failed corner shows there and fails the target.
+MISMATCH_SEEDS ?= 32
+MISMATCH_OUT    = build/mismatch
+
+mismatch:
+	MISMATCH_SEEDS=$(MISMATCH_SEEDS) $(SIM) ring_mismatch --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT); status=$$?; \
+	    $(PYTHON) benches/mismatch_doc.py $(MISMATCH_OUT) --out doc/mismatch.rst && exit $$status
 
 # SIGN-OFF
 signoff:

@@ -109,10 +109,12 @@ On a fresh machine, from the repository root:
 | Tests (measurements, RTL reset, sequence, calibration and balance-search tests, Yosys lint, d_cosim smoke run) | `make test` |
 | CI (Python packages, RTL image, `make test`, `signoff run` on every configuration in `signoff/`, then `signoff/pending`) | `.ci/run` |
 
-Other targets are `make ring`, `make inject`, `make divider`, `make detector`, `make clkbuf`, `make model`
-(one bench at `CORNER`, default tt), `make model-params`, `make logic`, `make slice` (run time of a 1 ns slice
-of the whole transistor loop), `make loop-whole` (the whole transistor loop for 700 ns), `make dr1` (the start
-phases of design review finding DR1) and `make plots`.
+Other targets are `make ring`, `make inject`, `make divider`, `make detector`, `make clkbuf`, `make supply`,
+`make model` (one bench at `CORNER`, default tt), `make model-params`, `make logic`, `make slice` (run time of a
+1 ns slice of the whole transistor loop), `make loop-whole` (the whole transistor loop for 700 ns), `make dr1`
+(the start phases of design review finding DR1), `make plots`, `make tuning` and `make tuning-crossings` (tuning
+curves and the ring's supply sensitivity at the crossings), `make supply-crossing` (the supply bench at ss,
+-40 C, 0.665 V) and `make mismatch` (32 seeds of the ring mismatch bench at tt, ss and ff).
 
 ## Controller
 

@@ -34,6 +34,31 @@ buffers (`doc/failures/ring-bench-loads.md`). Each run is short. It starts near 
 `python3 benches/ring.py --carries` gives the fine steps alone, for corners outside CI, and
 `python3 benches/ring.py --core COARSE FINE` compares the whole core with the ring bench at one code.
 
+## Ring mismatch bench
+
+The ring mismatch bench (`benches/ring_mismatch.py`) runs the ring bench's loaded deck with every one of its
+378 devices given its own delvtrand, drawn at 10 mV sigma from a generator seeded by the seed and the device's
+hierarchical name. ngspice expands one subcircuit definition for all its instances, so the bench writes a copy
+of every subcircuit that holds devices for each instance path. CI runs seeds 0 to 7, and `make mismatch` runs
+32 seeds at tt, ss and ff and writes `doc/mismatch.rst`.
+
+- The coarse code for 4.0 GHz is bisected on the nominal ring, and every seed runs at it.
+- Each seed runs the codes on both sides of the five major fine carries (31/32 to 511/512). Both codes of a
+  carry are read over the same six periods from the third rising crossing after the start, and the bench fails
+  when the two codes reach that crossing more than 0.1 period apart. On the nominal ring at tt these steps lie
+  within 0.011 MHz of steps read over 8 periods after 2.8 ns.
+- fine_step_min_mhz is the least step f(c - 1) - f(c) over the carries and the seeds, with its seed and carry,
+  and fine_step_max_mhz the largest.
+- Two ngspice runs go at a time, with `.options klu`.
+
+## Tuning bench
+
+The tuning bench (`benches/tuning.py`, `make tuning`) sweeps the fine code in steps of 128 at the 4.0 GHz band
+and at the bands nearest 3.0, 3.5 and 4.5 GHz on the ring bench's deck, and prints the supply sensitivity at
+the 4.0 GHz codes. `benches/plot_tuning.py` draws `doc/tuning_curves.png` and writes `doc/tuning_curves.csv`.
+`make tuning-crossings` gives the supply sensitivity alone at ss, -40 C, 0.665 V and at ff, 125 C, 0.665 V.
+It is not run in CI.
+
 ## Supply bench
 
 The supply bench (`benches/supply.py`) is the ring and injection bench that the supply row names. One
