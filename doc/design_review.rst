@@ -8,7 +8,7 @@ first transistor loop added RV1 to RV9 from block benches rerun on the landed ne
 landed calibration and model added RV10 to RV14, and a review of the loop at three corners added RV15 to
 RV18. Every transistor figure below is schematic-level ngspice with no extracted layout, and the model and
 logic benches run on parameters measured that way. The CI run named in the README is the clean-clone CI run
-of commit f31f6db, which ended SIGNOFF OPEN. The table below keeps each finding, what was done about it, and
+of commit 161055d, which ended SIGNOFF OPEN. The table below keeps each finding, what was done about it, and
 the test or run that covers it. A status of open means that the covering test or run does not exist yet or
 has not passed.
 
@@ -257,13 +257,17 @@ Findings
        changes the code every 4 ns.
      - Let X settle within a reference cycle, or measure the lag and put it in the model.
      - Ring bench case stepping the fine code every 4 ns across the bit-9 carry.
-     - open for the fine bank, mended for the coarse bank: the coarse pull-ups now carry about 0.9 uA
-       a fin, binary with their capacitors, and settle in about 1 ns. The fine bank keeps its 60 nA
-       pull-ups, because at 0.9 uA a fin the pull-up shunted the trimmed cells of fine bits 0 to 4 and
-       the bit-5 carry reached 2.94 MHz at ss (``doc/failures/bank-x-settling.md``). After the bit-9
-       carry the ring bench reads 12.4, 17.6 and 6.85 LSB of lag in the first half of a 4 ns hold and
-       7.21, 6.25 and 7.51 LSB in the second at tt, ss and ff (CI run named in the README), and the
-       model bench's fitted lag is 563, 519 and 196 ps.
+     - closed by measuring the lag and putting it in the model. The coarse pull-ups carry about 0.9 uA a
+       fin and settle in about 1 ns. The fine bank keeps its 60 nA pull-ups, because at 0.9 uA a fin the
+       pull-up shunted the trimmed cells of fine bits 0 to 4 (``doc/failures/bank-x-settling.md``).
+       After a bit-9 carry either way the ring runs 4 to 7 LSB slow from 2 to 8 ns and has settled 10 ns
+       after the step, not after tens of ns (tt, by hand, ``doc/failures/bank-lag.md``). The ring bench's
+       case steps 511, 512 and back 4 ns apart and holds 511 for three cycles. It reads +1.93, +4.90 and
+       -7.22 LSB on the 512 hold, and -4.97, -5.44 and -1.22 LSB at tt, -6.92, -5.49 and -1.76 at ss and
+       -6.96, -4.50 and -0.13 at ff in the three cycles after the return (CI run named in the README).
+       The model bench reads the share of the switched-off weight that still acts in each of the three
+       cycles after a 511 to 512 step, 0.96, 1.02 and 0.14% at tt, 0.33, 1.06 and 0.35% at ss and 1.35,
+       0.83 and 0.02% at ff, and the model adds it to the ring's period.
    * - RV8
      - medium
      - Statements that the files contradicted: DR5's status, DR1's start phases, DR2's replica aim, and
@@ -353,8 +357,10 @@ Findings
        codes frozen.
      - Measure the row from a settled lock at every corner and at ss, -40 C, 0.665 V. Where it misses,
        lower the ring's supply sensitivity or widen the correction curve.
-     - Supply bench (not built).
-     - open
+     - Supply bench at tt, ss and ff in CI, and once at ss, -40 C, 0.665 V.
+     - closed by the supply bench, which runs from a settled lock (the phase spreads by at most 0.26 ps
+       over the last four cycles before the ripple) and reads 52.73, 59.07 and 50.25 ps pp at tt,
+       ss and ff with no slip (CI run named in the README). The slow and cold crossing is RV15.
    * - RV15
      - high
      - The supply row misses at the slow and cold crossing (65.1 ps pp at ss, -40 C, 0.665 V on a
@@ -363,7 +369,15 @@ Findings
      - Build the supply bench as that ring-and-injection deck, and lower the ring's supply sensitivity
        or strengthen the early side of the correction until the crossing holds with margin.
      - Supply bench at tt, ss and ff, and once at the slow and cold crossing.
-     - open: the supply bench is not built.
+     - open: the supply bench gives 52.73, 59.07 and 50.25 ps pp at tt, ss and ff (CI run named in
+       the README), so the row holds there with 1.6% margin at ss, and 68.55 ps pp at ss, -40 C, 0.665 V
+       (``make supply-crossing``), against 60 ps. The stretch row is missed everywhere. The ring's supply
+       sensitivity there is 0.181 %/mV (``make tuning-crossings``). A ring fed through PMOS headers from a
+       bias that follows neither supply nor temperature reached 0.060, 0.096 and 0.060 %/mV at tt, ss and
+       ff and 0.076 %/mV at the crossing in trial decks, but broke the fine pull-up bias, CLKOUT's duty
+       cycle and the injection bench's start, and was not taken (attempt 1,
+       ``doc/failures/supply-crossing.md``). The model's ripple figure is now named as the ring's phase
+       before injection and kept out of the supply row.
    * - RV16
      - high
      - The loop bench read the residual at the settling run's code, and its code check compared that
@@ -397,7 +411,8 @@ Findings
      - A coarse hand-over in lock, which steps the coarse code when the fine code nears a rail and
        moves the fine code by the coarse step's measured equivalent, with a model ramp case.
      - Model ramp case (review case R1) in the logic bench, and the RTL calibration test.
-     - open: the hand-over is not built.
+     - open: the hand-over is not built. The header ring tried under RV15 moved by 1.1% between 125 C
+       and -40 C at its ss codes, against 10.6% for the ring in the design, but was not taken.
    * - RV18
      - medium
      - The README gave several figures twice with other values, mixed runs in one table, and described
@@ -405,7 +420,7 @@ Findings
      - One results table per level from one CI run, each figure once with its run, limit and source.
        Bench method is in the bench note (``doc/benches.md``), and run history stays in git and the
        failure notes.
-     - Reading the README against the bench logs of the CI run of commit f31f6db.
+     - Reading the README against the bench logs of the CI run named in the README.
      - met: the README has one results table each for the blocks, the loop and the model, all from the
-       CI run of commit f31f6db, and each figure in them was read against that run's bench logs. The
+       CI run of commit 161055d, and each figure in them was read against that run's bench logs. The
        lock-transient plot is redrawn from that run's settling run at tt.

@@ -24,9 +24,9 @@ not built is listed in `signoff/pending`, which CI prints. How each bench works 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f31f6db with an empty HOME on
-the project's machine (8 cores), which ended SIGNOFF OPEN after 67 minutes. Lock, residual and spur are met at
-tt, ss and ff, and power at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 161055d with an empty HOME on
+the project's machine (8 cores), which ended SIGNOFF OPEN after 94 minutes, unless it names another run.
+Lock, residual, spur, supply jitter and the monotonic fine bank are met at tt, ss and ff, and power at tt.
 
 ### Blocks
 
@@ -35,20 +35,31 @@ tt, ss and ff, and power at tt.
 | Highest frequency, all banks off (GHz) | 10.23 | 7.02 | 14.88 | at least 4.5 | ring | transistors |
 | Lowest frequency, all banks on (GHz) | 1.81 | 1.16 | 2.84 | at most 3.0 | ring | transistors |
 | Largest fine step at 4.0 GHz (MHz) | 0.45 | 0.78 | 0.32 | at most 1.0 | ring | transistors |
+| Least fine step at the five major carries, worst of 8 seeds at 10 mV delvtrand sigma a device (MHz) | 0.137 | 0.302 | 0.060 | at least 0 | ring_mismatch | transistors |
 | Fine span over the adjacent coarse step (steps) | 3.41 | 3.62 | 3.32 | at least 1.5 | ring | transistors |
 | Codes for 4.0 GHz, coarse and fine | 23, 382 | 10, 546 | 42, 650 | none | ring | transistors |
 | Whole core's zero-drift fine code at the same coarse code | 381 | 546 | 650 | within 4 LSB of the ring bench | loop (core probe) | transistors |
 | Coarse step at 4.0 GHz (MHz) | 102.9 | 157.5 | 73.3 | none | ring | transistors |
 | Ring supply sensitivity (%/mV) | 0.145 | 0.149 | 0.131 | none | ring | transistors |
+| CLKOUT jitter for 5 mV pp of ripple at 20 MHz, tracking frozen, every edge (ps pp) | 52.73 | 59.07 | 50.25 | at most 60 (stretch 40) | supply | transistors |
+| Slipped cycles under that ripple | 0 | 0 | 0 | none | supply | transistors |
 | Ring power at 4.0 GHz (mW) | 1.05 | 0.68 | 1.65 | none | ring | transistors |
-| Frequency lag after the bit-9 carry, first and second half of a 4 ns hold (LSB) | 12.4, 7.21 | 17.6, 6.25 | 6.85, 7.51 | none | ring | transistors |
+| Frequency error on a 4 ns hold at 512 between the bit-9 carry and its return (LSB) | +1.93 | +4.90 | -7.22 | none | ring | transistors |
+| Frequency error in the three cycles after the return to 511 (LSB) | -4.97, -5.44, -1.22 | -6.92, -5.49, -1.76 | -6.96, -4.50, -0.13 | none | ring | transistors |
 | Skew between the detector's two clocks (ps) | 7.6e-7 | 1.1e-6 | 1.2e-5 | at most 0.3 | skew | transistors |
 | Divider starts counted from a wrong crossing | 0 of 3 | 0 of 3 | 0 of 3 | at most 0 | divider | transistors |
 
 An off coarse cell's X node settles in about 1 ns, so the ring bench's short runs give the whole core's fine
 code for 4.0 GHz (`doc/failures/bank-x-settling.md`). The fine bank keeps the weak bias with which its low
-bits were trimmed, and the ring lags its code for more than a reference cycle after a carry
-(`doc/failures/bank-lag.md`). The detector's two clocks are loaded alike by construction (a dummy detector),
+bits were trimmed, and the ring runs slow for about three reference cycles after a carry, which the model
+carries (`doc/failures/bank-lag.md`).
+
+The supply row holds at tt, ss and ff, with 0.93 ps of margin at ss, and misses at the slow and cold crossing:
+68.55 ps pp at ss, -40 C, 0.665 V (`make supply-crossing`, `doc/supply_crossing.txt`), where the ring's supply
+sensitivity is 0.181 %/mV (0.146 %/mV at ff, 125 C, 0.665 V, `make tuning-crossings`). The stretch row is
+missed everywhere (`doc/failures/supply-crossing.md`). `make mismatch` has run 32 seeds at ss only, with a
+least step of 0.100 MHz (`doc/mismatch.rst`). The tuning curves at tt, ss and ff are in
+`doc/tuning_curves.png` (`make tuning`). The detector's two clocks are loaded alike by construction (a dummy detector),
 so the skew bench reads rounding error.
 
 ### Loop
@@ -83,16 +94,18 @@ final 32 cycles is 1.71, 1.74 and 1.95 ps. The lock transient of the settling ru
 | Injection null, ring crossing after REF (ps) | 41.02 | 52.65 | 31.98 | none | model | transistors |
 | Lock range, weaker side (ps) | 6.85 | 6.36 | 5.82 | none | model | transistors |
 | Detector offset against the null, and the width of the bracket it lies in (ps) | 1.72, 1.07 | 2.59, 0.97 | 0.14, 2.13 | none | model | transistors (whole core) |
-| Tracking bandwidth (MHz) | 1.09 | 1.21 | 0.86 | at most 2 | model | model |
+| Share of a carry's switched-off fine weight still acting, three cycles after the carry (%) | 0.96, 1.02, 0.14 | 0.33, 1.06, 0.35 | 1.35, 0.83, 0.02 | none | model | transistors |
+| Tracking bandwidth (MHz) | 1.08 | 1.22 | 0.85 | at most 2 | model | model |
 | Random jitter, an estimate from .noise and the impulse sensitivity function (ps rms) | 0.44 | 0.73 | 0.32 | at most 4 | model | model |
-| Cold start (µs) | nan, 4 starts left unlocked | nan, 4 left unlocked | nan, 7 left unlocked | at most 8 | model | model |
+| Cold start (µs) | nan, 6 starts left unlocked | nan, 4 left unlocked | nan, 5 left unlocked | at most 8 | model | model |
 | Ring phase before injection, once a reference cycle, under 5 mV pp of ripple at 20 MHz, tracking frozen (ps pp; not the supply row's figure) | 29.8 | 33.9 | 35.6 | none | model | model |
-| Failed cases, one run over the three corners' parameter files | 4 of 17 | | | at most 0 | logic | RTL and model |
+| Failed cases, one run over the three corners' parameter files | 2 of 17 | | | at most 0 | logic | RTL and model |
 
 Calibrated starts that end their frames early of the null are stranded on the weak early side of the
-correction curve (`doc/failures/cold-start-stranded-code.md`). This leaves cold starts unlocked and fails four
-cases of the logic bench: dr5_starts (-4 LSB, -60 ps), cold_start_ss at N = 12, cold_start_ff at N = 14 and
-count_slip, where lol is not raised after a 0.6-period kick.
+correction curve (`doc/failures/cold-start-stranded-code.md`). This leaves cold starts unlocked and fails two
+cases of the logic bench: cold_start_ff at N = 14, where lock is not held with 13.8 ps of drift, and
+count_slip, where lol is not raised after a 0.6-period kick. The parameter files were regenerated with the
+measured bank linger (`make model-params` at tt, ss and ff), and dr5_starts and cold_start_ss now pass.
 
 ## Running it
 

@@ -360,19 +360,24 @@ benches share the 8 cores.
 
 | Bench or part | Time | Run that measured it |
 |---|---|---|
-| ring | 26 minutes at tt, 29 at ss, 28 at ff, wall time | CI run of commit f31f6db, beside the other benches |
+| ring | 30 minutes at tt, 31 at ss, 31 at ff, wall time | CI run of commit 161055d, beside the other benches |
+| ring_mismatch | 21 minutes at each corner, wall time, two ngspice runs at a time; 2,007 s of CPU at tt | CI run of commit 161055d; CPU from a run by hand at tt |
+| supply | 35 minutes at tt, 35 at ss, 34 at ff, wall time; 1,758, 1,780 and 1,820 s of CPU | CI run of commit 161055d |
 | inject | 1,234 at tt, 1,181 at ss, 1,067 at ff, CPU | `signoff sim` of the injection bench on the 5 ps grid, before the coarse pull-ups were strengthened |
-| divider | 1,564 at tt, 1,606 at ss, 2,033 at ff, CPU, and 26, 27 and 34 minutes of wall time | CI run of commit f31f6db |
+| divider | 33, 31 and about 34 minutes of wall time at tt, ss and ff | CI run of commit 161055d |
 | detector | 225 to 252 a corner, CPU | `signoff sim` of the detector bench at each corner |
 | clkbuf | about 2 a corner, CPU | `signoff sim` of the clock buffer bench at tt, ss and ff |
-| model | 1,760 at tt, 1,737 at ss, 1,956 at ff, CPU, and 33, 32 and 36 minutes of wall time | CI run of commit f31f6db |
-| logic | 87, CPU | CI run of commit f31f6db |
+| model | 38, 36 and 41 minutes of wall time at tt, ss and ff | CI run of commit 161055d |
+| logic | about 100 s of wall time | CI run of commit 161055d |
+| tuning | 1,372 at tt, 1,310 at ss, 1,630 at ff, CPU | `make tuning` |
 | loop, code search, core probe, correction curve, settling run, run from lock | 293, 214, 428, 734, 1,585 at tt, 329, 199, 432, 722, 1,680 at ss, 299, 251, 458, 667, 1,464 at ff, CPU | CI run of commit f31f6db |
-| loop, whole bench | 44 minutes at tt, 47 at ss, 38 at ff, wall time | CI run of commit f31f6db |
+| loop, whole bench | 47 minutes at tt, 49 at ss, 46 at ff, wall time | CI run of commit 161055d |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns, CPU | `make slice` at tt |
-| `.ci/run`, whole | 67 minutes, of which signoff's spec check 4,004 s | CI run of commit f31f6db |
+| `.ci/run`, whole | 94 minutes, of which signoff's spec check 5,652 s | CI run of commit 161055d |
 
 The correction curve runs beside the core probe, and the settling run beside the run from lock, so the loop
 bench's wall time follows the code search, the longer of the first pair and the run from lock. signoff starts
-the benches in the order of the specification's rows on eight workers, so the loop at ff starts only when the
-first of the ring runs ends (`doc/failures/ci-time.md`).
+the benches in the order of the specification's rows on eight workers, so the ring, ring_mismatch and supply
+runs go first, the loop waits for the first of them to end, and the divider runs last
+(`doc/failures/ci-time.md`). The mismatch bench's two ngspice runs at a time put ten runs on the eight cores
+for its first 21 minutes.

@@ -54,3 +54,12 @@ may account for the gap; this was not tested. At ss the staircase climbed while 
 first reversal came at 552, two codes above the held 550, where the call then settled late. A run from
 lock whose free run matches the probe's (REF running and the divider counting from the probe's time, INJ_EN
 rising just before the aimed edge) would remove this, and has not been tried.
+
+## With the supply and mismatch benches
+
+CI on a clean clone of commit 161055d took 94 minutes, over the 90 that we aim at and under the 120-minute
+limit. The supply and ring_mismatch rows come right after the ring bench's rows, so their six runs take six of
+the eight workers first. ring_mismatch runs two ngspice processes at a time, so ten runs shared the eight cores
+for 21 minutes. The ring bench then took 30 to 31 minutes, the loop started 31 to 35 minutes in, and the divider
+at ff, last in line, started at 58 minutes. Open: the ring bench's fine bisection can read the period line (3
+runs for 10), and the mismatch and supply benches each repeat a code search of about 5 CPU minutes.
