@@ -61,23 +61,26 @@ def error_jumps(errors, spacing):
     return int(np.sum(np.abs(np.diff(errors)) > spacing / 2))
 
 
-def cycle_counts(ref_edges, out_edges, offset, n_ratio=N_RATIO):
-    """Output edges in each reference cycle. The windows sit half a grid spacing early of the settled
-    offset, so that an edge near its own grid point never falls on a window's boundary."""
+def window_starts(ref_edges, out_edges, offset, n_ratio=N_RATIO):
+    """Index of the first output edge of each reference cycle's window. The windows sit half a grid
+    spacing early of the settled offset, so that an edge near its own grid point never falls on a
+    window's boundary."""
     ref = measure._increasing(ref_edges, "ref_edges", minimum=2)
     out = measure._increasing(out_edges, "out_edges", minimum=1)
-    bounds = ref + offset - np.diff(ref).mean() / n_ratio / 2
-    return np.diff(np.searchsorted(out, bounds))
+    return np.searchsorted(out, ref + offset - np.diff(ref).mean() / n_ratio / 2)
+
+
+def cycle_counts(ref_edges, out_edges, offset, n_ratio=N_RATIO):
+    """Output edges in each reference cycle, windows placed as in window_starts."""
+    return np.diff(window_starts(ref_edges, out_edges, offset, n_ratio))
 
 
 def cycle_means(ref_edges, out_edges, errors, offset, n_ratio=N_RATIO):
-    """Mean error of the output edges in each reference cycle, windows placed as in cycle_counts."""
-    ref = measure._increasing(ref_edges, "ref_edges", minimum=2)
-    out = measure._increasing(out_edges, "out_edges", minimum=1)
+    """Mean error of the output edges in each reference cycle, windows placed as in window_starts."""
     errors = measure._series(errors, "errors", minimum=1)
-    if errors.size != out.size:
-        raise ValueError(f"{errors.size} errors for {out.size} edges")
-    bounds = np.searchsorted(out, ref + offset - np.diff(ref).mean() / n_ratio / 2)
+    if errors.size != np.size(out_edges):
+        raise ValueError(f"{errors.size} errors for {np.size(out_edges)} edges")
+    bounds = window_starts(ref_edges, out_edges, offset, n_ratio)
     means = []
     for low, high in zip(bounds[:-1], bounds[1:]):
         if high <= low:

@@ -66,7 +66,6 @@ def track(params, ratio, coarse, fine, cycles, phase=None, writes=(), drift=None
     writes = list(manual_start(coarse, fine, ratio)) + list(writes)
 
     phase = params.null if phase is None else phase
-    period = params.period(coarse, fine)
     pins = [False, False]
     trace = {name: np.zeros(cycles) for name in ("phase", "fine", "lock", "lol", "drift", "gear", "slip")}
     for cycle in range(cycles):

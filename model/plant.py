@@ -29,7 +29,6 @@ class Plant:
         self.fine = None
 
         self.cycle = 0
-        self.period = None
         self.countdown = max(1, min(int(divider_state), ratio))
         self.next_edge = params.null + ring_phase     # seconds after the current reference edge
         self.last_rise = -math.inf                    # seconds after the current reference edge
@@ -48,8 +47,7 @@ class Plant:
         released = 0.0 if self.fine is None else params.switched_off(coarse, self.fine, fine)
         self.fine = fine
         self.released = [released] + self.released[:-1]
-        self.period = self.code_period(coarse, fine) + float(np.dot(params.bank_linger, self.released))
-        period = self.period
+        period = self.code_period(coarse, fine) + float(np.dot(params.bank_linger, self.released))
         if self.supply is not None:
             period *= 1.0 - params.supply_sensitivity * self.supply(self.cycle * params.t_ref)
 
