@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -297,9 +298,12 @@ def main():
         codes[ratio] = (coarse, fine, slope)
 
     # STARTS
-    results = []
-    for ratio, f_ghz, launches in CASES:
-        results += ratio_case(folder, header, netlist, flop, vdd, null, ratio, *codes[ratio], launches)
+    # The three ratios run as three ngspice processes at once. The divider is the last bench that signoff starts,
+    # so its wall time, now that of its longest ratio, sets the end of the run.
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        cases = [pool.submit(ratio_case, folder, header, netlist, flop, vdd, null, ratio, *codes[ratio], launches)
+                 for ratio, f_ghz, launches in CASES]
+    results = [item for case in cases for item in case.result()]
 
     for item in results:
         print(f"# N = {item['ratio']}, SYNC from reference edge {item['launch']}: {item['offset']:+d} crossings, "

@@ -215,6 +215,26 @@ def fine_on_line(target_ghz, ring, coarse, reach=256):
     return fine, ring(coarse, fine)
 
 
+def walk_to_target(frequency, target_ghz, code, top, most=16):
+    """Largest code in [0, top] whose frequency is at least the target, walked one code at a time from a close
+    guess (frequency falls with the code). Returns -1 when even code 0 is below the target. Gives the same code
+    as bisection on a monotonic bank, in a few runs when the guess is within a few LSB."""
+    steps = 0
+    if frequency(code) >= target_ghz:
+        while code < top and frequency(code + 1) >= target_ghz:
+            code, steps = code + 1, steps + 1
+            if steps > most:
+                raise RuntimeError(f"no code near the guess reaches {target_ghz} GHz within {most} steps")
+        return code
+    while code > 0:
+        code, steps = code - 1, steps + 1
+        if steps > most:
+            raise RuntimeError(f"no code near the guess reaches {target_ghz} GHz within {most} steps")
+        if frequency(code) >= target_ghz:
+            return code
+    return -1
+
+
 def find_codes(target_ghz, header, netlist, folder, ring=None):
     """Find the bank codes that bring the free-running ring nearest to target_ghz.
 
@@ -222,14 +242,15 @@ def find_codes(target_ghz, header, netlist, folder, ring=None):
     ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) that the ring deck includes. folder: where the decks, logs and
     waveforms go. ring: a Ring to share runs with the caller (optional).
 
-    The coarse code is bisected with the fine code at mid-scale, as the sequencer does, then the fine
-    code is bisected at that coarse code. At most 18 codes are simulated, each in one short run (two
-    when the ring is much slower than expected). The supply is read from SIGNOFF_VDD.
-    Returns (coarse, fine, f_ghz), where f_ghz is the measured frequency at those codes.
+    The coarse code is bisected with the fine code at mid-scale, as the sequencer does. The fine code is read
+    off the period line at that coarse code and then walked to the last code at or above the target, which is
+    the code that bisection finds, and the nearer of it and the next is taken. The supply is read from
+    SIGNOFF_VDD. Returns (coarse, fine, f_ghz), where f_ghz is the measured frequency at those codes.
     """
     ring = ring or Ring(header, netlist, folder)
     fine_top = (1 << FINE_BITS) - 1
     coarse = find_coarse(target_ghz, ring)
-    fine = last_at_or_above(lambda f: ring(coarse, f), target_ghz, 0, fine_top)
+    guess, _ = fine_on_line(target_ghz, ring, coarse)
+    fine = walk_to_target(lambda f: ring(coarse, f), target_ghz, guess, fine_top)
     fine = nearest(lambda f: ring(coarse, f), target_ghz, max(fine, 0), fine_top)
     return coarse, fine, ring(coarse, fine)

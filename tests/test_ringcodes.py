@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
-from ringcodes import bits, crossing_times, fine_on_line, frequency_ghz, last_at_or_above, read_wave  # noqa: E402
+from ringcodes import (bits, crossing_times, fine_on_line, frequency_ghz, last_at_or_above, read_wave,  # noqa: E402
+                       walk_to_target)
 
 
 def sampled(wave, period_s, cycles, step_s=1e-12, phase=0.3):
@@ -135,6 +136,32 @@ def test_bisection_finds_last_code_above(target):
 def test_bisection_ends_below_the_rails():
     assert last_at_or_above(lambda c: 1.0, 4.0, 0, 63) == -1
     assert last_at_or_above(lambda c: 9.0, 4.0, 0, 63) == 63
+
+
+# WALK FROM A GUESS
+
+def falling_bank(code):
+    return 4.4 / (1 + code / 1000)  # 4.0 GHz lies between codes 100 and 101
+
+
+@pytest.mark.parametrize("guess", [96, 100, 101, 105])
+def test_walk_agrees_with_bisection(guess):
+    calls = []
+    code = walk_to_target(lambda c: calls.append(c) or falling_bank(c), 4.0, guess, 1023)
+    assert code == last_at_or_above(falling_bank, 4.0, 0, 1023) == 100
+    assert len(calls) == abs(guess - 100) + 1 + (guess <= 100)
+
+
+def test_walk_ends_at_the_rails():
+    assert walk_to_target(lambda c: 1.0, 4.0, 3, 1023) == -1
+    assert walk_to_target(lambda c: 9.0, 4.0, 1020, 1023) == 1023
+
+
+def test_walk_fails_far_from_the_guess():
+    with pytest.raises(RuntimeError):
+        walk_to_target(falling_bank, 4.0, 300, 1023)
+    with pytest.raises(RuntimeError):
+        walk_to_target(falling_bank, 4.0, 40, 1023, most=16)
 
 
 # FINE CODE FROM THE PERIOD LINE

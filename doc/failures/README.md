@@ -12,6 +12,7 @@ These notes record the design failures met while building the first loop, with t
 | fine-carries-crossings.md | Ring | Fine carries trimmed at tt reached 1.68 MHz with passives against transistors |
 | bank-x-settling.md | Ring | Off coarse cells' X nodes settled over tens of ns through a 60 nA pull-up, and the ring's period crept after every start |
 | bank-lag.md | Ring | After a fine carry the ring runs several LSB slow for about three reference cycles, and the model now carries it |
+| fine-carry-mismatch.md | Ring | Over 32 mismatch seeds the 511/512 carry falls to -0.012 MHz at tt and -0.058 MHz at ff (open) |
 | ring-range-ff.md | Ring | With every cell on, the ring ran at 3.51 GHz at ff, above the 3.0 GHz lower limit |
 | code-buffer-runtime.md | Ring and injection benches | Code buffers and a 0.5 ps step made the block benches too slow |
 | injection-switch-weak.md | Injection path | The first 16-fin switch gave beta = 0.27 |
