@@ -376,8 +376,13 @@ Findings
        bias that follows neither supply nor temperature reached 0.060, 0.096 and 0.060 %/mV at tt, ss and
        ff and 0.076 %/mV at the crossing in trial decks, but broke the fine pull-up bias, CLKOUT's duty
        cycle and the injection bench's start, and was not taken (attempt 1,
-       ``doc/failures/supply-crossing.md``). The model's ripple figure is now named as the ring's phase
-       before injection and kept out of the supply row.
+       ``doc/failures/supply-crossing.md``). With those neighbours moved onto the ring node the supply bench
+       gave 26.46 ps pp at the crossing, but the fine carries into the unit bits turned negative and the
+       injection's late side fell to 10.3 ps (attempt 2). A stage with MOS capacitors on each node, kept on
+       VDD, gave 0.132 %/mV and 48.36 ps pp at the crossing with the ring bench rows met at ss and ff, and
+       is to be taken into the design with the model and the injection nulls measured again (attempt 3).
+       The model's ripple figure is now named as the ring's phase before injection and kept out of the
+       supply row.
    * - RV16
      - high
      - The loop bench read the residual at the settling run's code, and its code check compared that

@@ -57,8 +57,11 @@ carries (`doc/failures/bank-lag.md`).
 The supply row holds at tt, ss and ff, with 0.93 ps of margin at ss, and misses at the slow and cold crossing:
 68.55 ps pp at ss, -40 C, 0.665 V (`make supply-crossing`, `doc/supply_crossing.txt`), where the ring's supply
 sensitivity is 0.181 %/mV (0.146 %/mV at ff, 125 C, 0.665 V, `make tuning-crossings`). The stretch row is
-missed everywhere (`doc/failures/supply-crossing.md`). `make mismatch` has run 32 seeds at ss only, with a
-least step of 0.100 MHz (`doc/mismatch.rst`). The tuning curves at tt, ss and ff are in
+missed everywhere. Of three recorded attempts at the crossing, a ring stage with MOS capacitors on each node
+gave 48.36 ps pp there in a trial supply bench run and is not yet part of the design
+(`doc/failures/supply-crossing.md`). `make mismatch` over 32 seeds finds the 511/512
+carry non-monotonic at tt (-0.012 MHz) and ff (-0.058 MHz), with 0.100 MHz least at ss (`doc/mismatch.rst`,
+`doc/failures/fine-carry-mismatch.md`). The tuning curves at tt, ss and ff are in
 `doc/tuning_curves.png` (`make tuning`). The detector's two clocks are loaded alike by construction (a dummy detector),
 so the skew bench reads rounding error.
 

@@ -6,7 +6,7 @@ These notes record the design failures met while building the first loop, with t
 | --- | --- | --- |
 | ring-start-drift.md | Ring | Slowly settling bank nodes moved the ring period for nanoseconds after start-up |
 | ring-supply-sensitivity.md | Ring | The stacked stage gave 0.169 %/mV, and single devices still miss the 0.12 %/mV budget |
-| supply-crossing.md | Ring, supply bench | 68.55 ps pp at ss, -40 C, 0.665 V against 60 ps, and a header ring that halved the sensitivity but broke three neighbours (open) |
+| supply-crossing.md | Ring, supply bench | 68.55 ps pp at ss, -40 C, 0.665 V against 60 ps; a header ring (26.46 ps) broke the fine bank and the injection, and a stage with MOS capacitors (48.36 ps) is to be taken in (open) |
 | bank-carries.md | Ring | Carries estimated from bit weights came out wide in the coarse and fine banks |
 | ring-bench-loads.md | Ring bench | Ideal loads and a high start put the ring bench's codes 40 LSB off the whole core |
 | fine-carries-crossings.md | Ring | Fine carries trimmed at tt reached 1.68 MHz with passives against transistors |
