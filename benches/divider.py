@@ -298,8 +298,8 @@ def main():
         codes[ratio] = (coarse, fine, slope)
 
     # STARTS
-    # The three ratios run as three ngspice processes at once. The divider is the last bench that signoff starts,
-    # so its wall time, now that of its longest ratio, sets the end of the run.
+    # The three ratios run as three ngspice processes at once. The divider comes late in signoff's order, so its
+    # wall time, now that of its longest ratio, can set the end of the run.
     with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
         cases = [pool.submit(ratio_case, folder, header, netlist, flop, vdd, null, ratio, *codes[ratio], launches)
                  for ratio, f_ghz, launches in CASES]
