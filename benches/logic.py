@@ -68,6 +68,25 @@ def tally(cases):
     return complete, [case["case"] for case in complete if not case["passed"]]
 
 
+def manual_start_report(files):
+    """Manual starts on the model at each corner: presets 4 LSB either side of the locked code, 32 phases."""
+    # The package, not benches/model.py beside this script.
+    sys.path.insert(0, str(ROOT))
+    from model import load
+    from model.loop import manual_starts
+
+    failed = 0
+    for corner, path in files.items():
+        starts = manual_starts(load(path))
+        missed = sorted((key, phase) for key, (locked, phase) in starts.items() if locked is None)
+        failed += len(missed)
+        print(f"manual_starts_failed_{corner} = {len(missed)}")
+        for (offset, index), phase in missed:
+            print(f"manual start {corner}: preset {offset:+d} LSB, phase {index} of 32, {phase * 1e12:+.1f} ps "
+                  f"from the null at INJ_EN, no lock held to the end")
+    return failed
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -83,6 +102,7 @@ def main():
     children = os.times()
     print(f"cpu seconds: {time.process_time() - start + children.children_user + children.children_system:.0f}")
     print(f"failures = {len(failed)}")
+    print(f"manual_start_failures = {manual_start_report(files)}")
 
 
 if __name__ == "__main__":

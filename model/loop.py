@@ -107,6 +107,37 @@ def first_lock(trace):
     return int(hits[0]) if hits.size else None
 
 
+def held_lock(trace):
+    """First cycle of a lock that stays asserted, with lol low, to the end of the run; None without one."""
+    lock = np.asarray(trace["lock"], dtype=bool)
+    lol = np.asarray(trace["lol"], dtype=bool)
+    if lock.size == 0 or lock.shape != lol.shape:
+        raise ValueError("a lock trace needs lock and lol of the same, non-zero length")
+    hits = np.nonzero(lock)[0]
+    if hits.size == 0:
+        return None
+    first = int(hits[0])
+    return first if lock[first:].all() and not lol[first:].any() else None
+
+
+# MANUAL STARTS OVER THE RING PERIOD
+# The ring starts at each phase of an even grid over one period of the locked code, and runs at the reset
+# codes through the four register writes of the start, so the grid reaches INJ_EN shifted but still even.
+def manual_starts(params, ratio=16, offsets=(-4, 4), phases=32, cycles=1200, seed=1):
+    """Manual starts from presets offset from the locked code: {(offset, index): (first held lock or None,
+    phase against the null at INJ_EN)}."""
+    coarse, fine = locked_codes(params, ratio)
+    period = params.period(coarse, fine)
+    starts = {}
+    for offset in offsets:
+        for index in range(phases):
+            phase = params.null + (index / phases - 0.5) * period
+            trace = track(params, ratio, coarse, fine + offset, cycles, phase=phase, seed=seed + index)
+            injected = len(manual_start(coarse, fine, ratio))
+            starts[(offset, index)] = (held_lock(trace), float(trace["phase"][injected] - params.null))
+    return starts
+
+
 # PHASE-STEP RESPONSE
 def step_response(params, ratio=16, step_s=20e-12, hold_cycles=50, after_cycles=130, noise=False):
     """Phase error a cycle after a reference phase step (ring late positive), from lock.

@@ -134,6 +134,45 @@ def test_typed_files_are_marked_and_readable():
         assert model_params.load(path).corner == corner
 
 
+
+# HELD LOCK
+
+def lock_trace(lock, lol=None):
+    lol = np.zeros(len(lock)) if lol is None else np.array(lol, dtype=float)
+    return {"lock": np.array(lock, dtype=float), "lol": lol}
+
+
+def test_held_lock_is_the_first_cycle_of_a_lock_kept_to_the_end():
+    assert loop.held_lock(lock_trace([0] * 10 + [1] * 20)) == 10
+    assert loop.held_lock(lock_trace([0] * 20 + [1] * 10)) == 20
+    assert loop.held_lock(lock_trace([0] * 30)) is None
+
+
+def test_held_lock_fails_a_lock_that_drops_or_meets_lol():
+    assert loop.held_lock(lock_trace([0] * 10 + [1] * 10 + [0] * 10)) is None
+    assert loop.held_lock(lock_trace([0] * 10 + [1] * 19 + [0])) is None
+    assert loop.held_lock(lock_trace([0] * 10 + [1] * 20, [0] * 25 + [1] * 5)) is None
+    assert loop.held_lock(lock_trace([0] * 10 + [1] * 20, [0] * 29 + [1])) is None
+
+
+def test_held_lock_refuses_an_empty_or_garbled_trace():
+    with pytest.raises(ValueError):
+        loop.held_lock(lock_trace([]))
+    with pytest.raises(ValueError):
+        loop.held_lock({"lock": np.ones(10), "lol": np.zeros(9)})
+    with pytest.raises(KeyError):
+        loop.held_lock({"lock": np.ones(10)})
+
+
+def test_manual_starts_lock_on_a_symmetric_curve():
+    params = model_params.from_dict(linear_table(beta=0.5))
+    starts = loop.manual_starts(params, phases=4, cycles=600)
+    assert sorted(starts) == [(offset, index) for offset in (-4, 4) for index in range(4)]
+    assert all(locked is not None for locked, _ in starts.values())
+    phases = [phase for _, phase in starts.values()]
+    assert max(phases) - min(phases) > 30 * PS
+
+
 # WORST CASE
 
 def test_worst_in_both_orders():
