@@ -204,19 +204,28 @@ def harness(dut):
 
 
 # TRACKING AGAINST THE PORT
+# Eight start phases over the ring period, so that the mirror also sees the retreats of starts on the
+# injection's weak side.
 @cocotb.test()
 async def tracking_port(dut):
     h = harness(dut)
     params = CORNERS["tt"]
     coarse, fine = locked_codes(params, 16)
-    await h.start(params, 16, ring_phase=60e-12 / params.period(32, 512), port=True)
-    locked = await h.manual_lock(coarse, fine + 4, 16)
-    for address in range(8):
-        await h.read(address)
-    await h.cycles(200)
-    lol = any(row["lol"] for row in h.history)
-    passed = locked is not None and not lol and not h.mismatches and h.history[-1]["lock"]
-    record("tracking_port", passed, f"lock at cycle {locked}, lol {lol}, mismatches {h.mismatches or 'none'}")
+    problems, retreats = [], 0
+    for index in range(8):
+        await h.start(params, 16, ring_phase=index / 8, seed=1 + index, port=True)
+        locked = await h.manual_lock(coarse, fine + 4, 16)
+        if index == 0:
+            for address in range(8):
+                await h.read(address)
+        await h.cycles(200)
+        lol = any(row["lol"] for row in h.history)
+        retreats += sum(row["div_sync"] for row in h.history) - 1
+        if locked is None or lol or h.mismatches or not h.history[-1]["lock"]:
+            problems.append(f"phase {index} of 8: lock at cycle {locked}, lol {lol}, "
+                            f"mismatches {h.mismatches or 'none'}")
+    record("tracking_port", not problems and retreats > 0,
+           f"{retreats} retreats over 8 starts; {problems or 'every start locked and matched the port'}")
 
 
 # CALIBRATION AGAINST THE PORT

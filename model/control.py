@@ -24,11 +24,12 @@ HOLD_CYCLES = 3
 FRACTION_BITS = 5
 GEAR_TOP = 5
 GEAR0_MINIMUM = 16
-GEAR0_MAXIMUM = 64
+GEAR0_MAXIMUM = 24
 GEAR_DWELL = 8
 LOCK_CYCLES = 64
 LOCK_SPAN = 4
 RAIL_MARGIN = 8
+RETREAT_RUN = 40
 ONE_SIGN_LIMIT = 128
 RATIO_MINIMUM = 12
 RATIO_MAXIMUM = 18
@@ -200,6 +201,16 @@ class Controller:
                 ADDR_COARSE_COUNT: o.coarse_count,
             }.get(bus.addr, 0)
 
+        # retreat
+        # Before lock, a run of one sign means that the code is far from the balance or that the ring has
+        # slipped against the divider, so the sequence resynchronises the divider and tracking starts
+        # again from gear 0. A converged loop at gear 5 holds one sign for at most 32 steps across an LSB
+        # plus the decision latency, hence RETREAT_RUN of 40.
+        advance = o.state == TRACK and o.enable and not restart and not o.freeze
+        same_sign = o.one_sign_count != 0 and o.early_decision == o.early_last
+        retreat = (advance and o.settled and not o.lock and not o.lol and o.gear != 0 and same_sign
+                   and o.one_sign_count == RETREAT_RUN - 1)
+
         # sequencer
         manual_start = o.start_request and o.enable and o.manual
         auto_start = o.start_request and o.enable and not o.manual
@@ -244,12 +255,14 @@ class Controller:
             self.sequence_count = o.sequence_count + 1
             if o.sequence_count == HOLD_CYCLES - 2:
                 self.state = TRACK
+        elif retreat:
+            self.div_sync = True
+            self.state = SYNC
 
         # detector sample
         self.early_decision = bool(early)
 
         # integral path
-        advance = o.state == TRACK and o.enable and not restart and not o.freeze
         reversal = o.decision_seen and o.early_decision != o.early_last
         step = 1 << (FRACTION_BITS - o.gear)
         if o.early_decision:
@@ -270,7 +283,10 @@ class Controller:
             self.accumulator = accumulator_next
             self.early_last = o.early_decision
             self.decision_seen = True
-            if o.settled:
+            if retreat:
+                self.gear = self.gear_count = 0
+                self.settled = False
+            elif o.settled:
                 self.gear = o.gear_limit
             elif leave_gear:
                 self.gear_count = 0
@@ -290,7 +306,6 @@ class Controller:
         high_next = max(fine, o.window_high)
         window_break = high_next - low_next > LOCK_SPAN
         near_rail = fine < RAIL_MARGIN or fine > 1023 - RAIL_MARGIN
-        same_sign = o.one_sign_count != 0 and o.early_decision == o.early_last
 
         if not o.enable or restart or manual_start or auto_start or not o.settled:
             self.lock = self.lol = False
@@ -315,7 +330,7 @@ class Controller:
                     self.lock = True
 
             self.one_sign_count = (o.one_sign_count + 1) & 0xFF if same_sign else 1
-            if near_rail or (same_sign and o.one_sign_count == ONE_SIGN_LIMIT - 1):
+            if near_rail or (o.lock and same_sign and o.one_sign_count == ONE_SIGN_LIMIT - 1):
                 self.lol = True
                 self.lock = False
 

@@ -54,11 +54,12 @@ module ilcm_ctrl #(
     localparam int FRACTION_BITS  = 5;
     localparam int GEAR_TOP       = 5;
     localparam int GEAR0_MINIMUM  = 16;
-    localparam int GEAR0_MAXIMUM  = 64;
+    localparam int GEAR0_MAXIMUM  = 24;    // bounds the overshoot of a start on the weak side
     localparam int GEAR_DWELL     = 8;
     localparam int LOCK_CYCLES    = 64;
     localparam int LOCK_SPAN      = 4;     // largest fine max minus min inside a lock window
     localparam int RAIL_MARGIN    = 8;
+    localparam int RETREAT_RUN    = 40;    // equal decisions before lock that send tracking back to gear 0
     localparam int ONE_SIGN_LIMIT = 128;
     localparam int RATIO_MINIMUM  = 12;
     localparam int RATIO_MAXIMUM  = 18;
@@ -333,6 +334,20 @@ module ilcm_ctrl #(
     assign frame_outward = frame_fast ? frame_fine > 10'(1023 - RAIL_MARGIN)
                                       : frame_fine < 10'(RAIL_MARGIN);
 
+    // RETREAT
+    // Before lock, a run of one sign means that the code is far from the balance or that the ring has
+    // slipped against the divider, so the sequence resynchronises the divider and tracking starts again
+    // from gear 0, rather than spend hundreds of cycles at the top gear. A converged loop at gear 5 holds
+    // one sign for at most 32 steps across an LSB plus the decision latency, hence 40.
+    logic advance;
+    logic same_sign;
+    logic retreat;
+
+    assign advance   = state == TRACK && enable && !restart && !freeze;
+    assign same_sign = one_sign_count != '0 && early_decision == early_last;
+    assign retreat   = advance && settled && !lock && !lol && gear != '0 && same_sign
+                       && one_sign_count == 8'(RETREAT_RUN - 1);
+
     // SEQUENCER
     logic manual_start;
     logic automatic_start;
@@ -462,7 +477,12 @@ module ilcm_ctrl #(
                     if (sequence_count == 5'(HOLD_CYCLES - 2)) state <= TRACK;
                 end
 
-                TRACK: ;
+                TRACK: begin
+                    if (retreat) begin
+                        div_sync <= 1'b1;
+                        state    <= SYNC;
+                    end
+                end
 
                 default: state <= IDLE;
             endcase
@@ -476,14 +496,12 @@ module ilcm_ctrl #(
     end
 
     // INTEGRAL PATH
-    logic                        advance;
     logic                        reversal;
     logic [ACCUMULATOR_BITS-1:0] step;
     logic [ACCUMULATOR_BITS:0]   raised;
     logic [ACCUMULATOR_BITS-1:0] accumulator_next;
     logic                        leave_gear;
 
-    assign advance  = state == TRACK && enable && !restart && !freeze;
     assign reversal = decision_seen && early_decision != early_last;
     assign step     = ACCUMULATOR_BITS'(1) << (FRACTION_BITS - int'(gear));
     assign raised   = {1'b0, accumulator} + {1'b0, step};
@@ -531,7 +549,11 @@ module ilcm_ctrl #(
             decision_seen <= 1'b1;
 
             // Gear schedule
-            if (settled) begin
+            if (retreat) begin
+                gear       <= '0;
+                gear_count <= '0;
+                settled    <= 1'b0;
+            end else if (settled) begin
                 gear <= gear_limit;
             end else if (leave_gear) begin
                 gear_count <= '0;
@@ -553,14 +575,12 @@ module ilcm_ctrl #(
     logic [9:0] high_next;
     logic       window_break;
     logic       near_rail;
-    logic       same_sign;
 
     assign monitor      = advance && settled;
     assign low_next     = fine < window_low  ? fine : window_low;
     assign high_next    = fine > window_high ? fine : window_high;
     assign window_break = high_next - low_next > 10'(LOCK_SPAN);
     assign near_rail    = fine < 10'(RAIL_MARGIN) || fine > 10'(1023 - RAIL_MARGIN);
-    assign same_sign    = one_sign_count != '0 && early_decision == early_last;
 
     // The count rule runs only after an automatic calibration, because manual mode may run with
     // the divider stopped or its output not connected.
@@ -614,7 +634,8 @@ module ilcm_ctrl #(
 
                 // Loss of lock
                 one_sign_count <= same_sign ? one_sign_count + 1'b1 : 8'd1;
-                if (near_rail || (same_sign && one_sign_count == 8'(ONE_SIGN_LIMIT - 1))) begin
+                // A one-sign run before lock is a retreat, so the run rule is armed by lock.
+                if (near_rail || (lock && same_sign && one_sign_count == 8'(ONE_SIGN_LIMIT - 1))) begin
                     lol  <= 1'b1;
                     lock <= 1'b0;
                 end

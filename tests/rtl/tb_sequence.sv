@@ -119,40 +119,54 @@ module tb_sequence;
         report("start: inj_en one edge after the write, div_sync 16 edges later for one cycle, fine held", baseline);
 
         // GEAR 0 WITH EARLY HELD HIGH
-        // With no sign reversal gear 0 lasts its maximum of 64 steps.
+        // With no sign reversal gear 0 lasts its maximum of 24 steps.
         baseline = failures;
-        for (int update = 1; update <= 64; update++) begin
+        for (int update = 1; update <= 24; update++) begin
             run_to(inj_edge, 19 + update);
             check(fine === 10'(300 + update), "gear 0 steps one LSB a cycle",
                   $sformatf("update %0d fine %0d", update, fine));
-            check(dut.gear === (update < 64 ? 3'd0 : 3'd1), "gear 0 for 64 steps without a reversal",
+            check(dut.gear === (update < 24 ? 3'd0 : 3'd1), "gear 0 for 24 steps without a reversal",
                   $sformatf("update %0d gear %0d", update, dut.gear));
         end
-        report("gear 0: fine rises one LSB a cycle for 64 cycles with early held high", baseline);
+        report("gear 0: fine rises one LSB a cycle for 24 cycles with early held high", baseline);
 
         // GEAR RAMP
         baseline = failures;
-        for (int update = 65; update <= 96; update++) begin
+        for (int update = 25; update <= 56; update++) begin
             run_to(inj_edge, 19 + update);
-            expected = update < 72 ? 1 : update < 80 ? 2 : update < 88 ? 3 : update < 96 ? 4 : 5;
+            expected = update < 32 ? 1 : update < 40 ? 2 : update < 48 ? 3 : update < 56 ? 4 : 5;
             check(dut.gear === 3'(expected), "gear rises every 8 steps",
                   $sformatf("update %0d gear %0d expected %0d", update, dut.gear, expected));
         end
-        check(fine === 10'd372, "fine after the ramp", $sformatf("fine %0d", fine));
+        check(fine === 10'd332, "fine after the ramp", $sformatf("fine %0d", fine));
         bus_read(ADDR_STATUS, value);
         check(value[10:8] === 3'd5 && value[3] === 1'b1, "status shows gear 5 and inj_en",
               $sformatf("status %h", value));
         report("gear ramp: 1 to 5 every 8 cycles, status shows gear 5", baseline);
 
-        // ONE-SIGN LOSS OF LOCK
-        // Monitoring starts on step 97, so the 128th equal decision is step 224.
+        // RETREAT BEFORE LOCK
+        // Monitoring starts on step 57, so the 40th equal decision is step 96. Its edge pulses div_sync
+        // and returns to gear 0, the code holds through SYNC and HOLD, and gear 0 steps again from 100.
         baseline = failures;
-        run_to(inj_edge, 19 + 223);
-        check(lol === 1'b0, "no lol before 128 equal decisions");
-        run_to(inj_edge, 19 + 224);
-        check(lol === 1'b1, "lol after 128 equal decisions");
-        check(lock === 1'b0, "no lock without both signs");
-        report("lol: raised on the 128th equal decision at gear 5", baseline);
+        run_to(inj_edge, 19 + 95);
+        check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat before 40 equal decisions");
+        run_to(inj_edge, 19 + 96);
+        check(div_sync === 1'b1 && dut.gear === 3'd0, "retreat on the 40th equal decision",
+              $sformatf("div_sync %b gear %0d", div_sync, dut.gear));
+        check(dut.accumulator === {10'd333, 5'd8}, "40 steps of 1/32 LSB at gear 5",
+              $sformatf("accumulator %h", dut.accumulator));
+        for (int update = 97; update <= 99; update++) begin
+            run_to(inj_edge, 19 + update);
+            check(div_sync === 1'b0 && fine === 10'd333, "code held through the resynchronisation",
+                  $sformatf("update %0d fine %0d", update, fine));
+        end
+        run_to(inj_edge, 19 + 100);
+        check(fine === 10'd334 && dut.gear === 3'd0, "gear 0 steps again after the hold",
+              $sformatf("fine %0d gear %0d", fine, dut.gear));
+        check(lol === 1'b0 && lock === 1'b0 && inj_en === 1'b1, "a retreat raises no lol");
+        run_to(inj_edge, 19 + 400);
+        check(lol === 1'b0 && lock === 1'b0, "no lol from one sign before lock, 400 cycles");
+        report("retreat: 40 equal decisions before lock resynchronise and return to gear 0, never lol", baseline);
 
         // ALTERNATING DECISIONS, SHORT GEAR 0 AND LOCK
         // After the edge of step u, early sets decision u + 2, so decisions run 1, 0, 1 ...
@@ -250,9 +264,9 @@ module tb_sequence;
             check(fine === 10'(expected), "fine saturates at 0", $sformatf("step %0d fine %0d", update, fine));
         end
         check(dut.accumulator === 15'h0000, "accumulator saturates at 0");
-        run_to(inj_edge, 19 + 96);
+        run_to(inj_edge, 19 + 56);
         check(lol === 1'b0, "lol not armed below gear 5");
-        run_to(inj_edge, 19 + 97);
+        run_to(inj_edge, 19 + 57);
         check(lol === 1'b1, "lol on the first armed cycle at the rail");
         report("saturation: fine stops at 0, lol on the first cycle at gear 5 near the rail", baseline);
 
@@ -377,6 +391,32 @@ module tb_sequence;
             early = update[0];
         end
         report("gear limit 3: ramp stops at 3 and lock follows 64 cycles later", baseline);
+
+        // ONE-SIGN LOSS OF LOCK
+        // Lock at step 112 as above, then early held high from step 112 on. Decision 113 is the first of
+        // the run, so the 128th equal decision is step 240.
+        baseline = failures;
+        apply_reset();
+        early = 1'b1;
+        manual_start(500, 20, RUN, inj_edge);
+        run_to(inj_edge, 18);
+        for (int update = 0; update <= 111; update++) begin
+            run_to(inj_edge, 19 + update);
+            early = update[0];
+        end
+        early = 1'b1;
+        run_to(inj_edge, 19 + 112);
+        check(lock === 1'b1, "lock before the run of one sign");
+        for (int update = 113; update <= 240; update++) begin
+            run_to(inj_edge, 19 + update);
+            check(lol === (update == 240) && lock === (update < 240), "lol on the 128th equal decision in lock",
+                  $sformatf("step %0d lol %b lock %b", update, lol, lock));
+            check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat once locked",
+                  $sformatf("step %0d div_sync %b gear %0d", update, div_sync, dut.gear));
+        end
+        run_to(inj_edge, 19 + 300);
+        check(lol === 1'b1 && lock === 1'b0, "lol latched and lock kept low");
+        report("lol: raised on the 128th equal decision after lock, which drops lock", baseline);
 
         if (failures == 0) begin
             $display("PASS tb_sequence: %0d checks", checks);
