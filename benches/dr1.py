@@ -7,6 +7,9 @@ from pathlib import Path
 
 PHASES_PS = [60, -60, 100, -100, 125]
 LOCK_LIMIT_NS = 400
+# A start on the weak side of the injection retreats once before lock, which takes it past the loop bench's
+# 180 cycles. The run still ends 8 cycles after the lock flag.
+CYCLES = 400
 FIGURES = ["start_phase_ps", "settle_lock_ns", "settle_lock_flag", "fine_settled", "settle_cpu_s"]
 
 
@@ -16,7 +19,7 @@ def start(config, corner, phase_ps, folder):
     own = folder / f"{tag}.toml"
     own.write_text(f'include = "{config}"\n')
     log = open(folder / f"{tag}.log", "w")
-    environment = os.environ | {"LOOP_PHASE_PS": str(phase_ps), "LOOP_SETTLE_ONLY": "1"}
+    environment = os.environ | {"LOOP_PHASE_PS": str(phase_ps), "LOOP_SETTLE_ONLY": "1", "LOOP_CYCLES": str(CYCLES)}
     process = subprocess.Popen(["signoff", "sim", str(own), "loop", "--corner", corner], stdout=log,
                                stderr=subprocess.STDOUT, env=environment)
     return tag, process, log
