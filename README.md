@@ -100,15 +100,18 @@ final 32 cycles is 1.71, 1.74 and 1.95 ps. The lock transient of the settling ru
 | Share of a carry's switched-off fine weight still acting, three cycles after the carry (%) | 0.96, 1.02, 0.14 | 0.33, 1.06, 0.35 | 1.35, 0.83, 0.02 | none | model | transistors |
 | Tracking bandwidth (MHz) | 1.08 | 1.22 | 0.85 | at most 2 | model | model |
 | Random jitter, an estimate from .noise and the impulse sensitivity function (ps rms) | 0.44 | 0.73 | 0.32 | at most 4 | model | model |
-| Cold start (µs) | nan, 6 starts left unlocked | nan, 4 left unlocked | nan, 5 left unlocked | at most 8 | model | model |
+| Cold start, worst of N = 12 to 18 and four start phases (µs) | 5.34 | 5.06 | 6.01 | at most 8 | `python3 -m model`, commit 87ecaa7 | model |
 | Ring phase before injection, once a reference cycle, under 5 mV pp of ripple at 20 MHz, tracking frozen (ps pp; not the supply row's figure) | 29.8 | 33.9 | 35.6 | none | model | model |
-| Failed cases, one run over the three corners' parameter files | 2 of 17 | | | at most 0 | logic | RTL and model |
+| Manual starts at N = 16 that do not hold lock to the end of 1,200 cycles, presets 4 LSB either side and 32 start phases | 0 of 64 | 0 of 64 | 0 of 64 | at most 0 in all | logic, commit 87ecaa7 | model |
+| Failed cases, one run over the three corners' parameter files | 1 of 17 | | | at most 0 | logic, commit 87ecaa7 | RTL and model |
 
-Calibrated starts that end their frames early of the null are stranded on the weak early side of the
-correction curve (`doc/failures/cold-start-stranded-code.md`). This leaves cold starts unlocked and fails two
-cases of the logic bench: cold_start_ff at N = 14, where lock is not held with 13.8 ps of drift, and
-count_slip, where lol is not raised after a 0.6-period kick. The parameter files were regenerated with the
-measured bank linger (`make model-params` at tt, ss and ff), and dr5_starts and cold_start_ss now pass.
+The figures from `python3 -m model` and the logic bench use the committed parameter files, which `make
+model-params` wrote at tt, ss and ff. On the logic before the retreat the same files gave the cold-start
+figures of the CI run named above (6, 4 and 5 starts unlocked), so the model bench in CI reads the same
+parameters. A start whose ring lies on the injection's weak early side at INJ_EN used to run gear 0 far past
+the balance and latch lol before lock (`doc/failures/manual-start-weak-side.md`). The one logic-bench case
+that still fails is count_slip. After its 0.6-period kick in lock the tracking loop walks the ring back onto
+its edge in about 90 cycles, before the 128-cycle one-sign rule raises lol.
 
 ## Running it
 
@@ -149,7 +152,23 @@ injection:
   two frames of the last stage, which moves 4 LSB, or after its fourth frame.
 - If the fine code then lies within 8 LSB of a rail with the sign pointing outward, cal_fail is set,
   injection stays off and lock is never asserted. Otherwise INJ_EN rises and the sequence of a manual start
-  follows, with DIV_SYNC 16 cycles later, the hold, gear 0 and the gear ramp, the lock window and loss of lock.
+  follows.
+
+A manual start, or a calibration that ends inside the fine reach, continues as follows:
+
+- INJ_EN rises, DIV_SYNC follows 16 cycles later, and the accumulator holds until the detector's decision on
+  the first divided edge is registered, three cycles after DIV_SYNC falls.
+- Each decision moves the accumulator by 2^-g LSB. Gear 0 lasts until the first sign reversal after 16
+  cycles, and at most 24 cycles, so that a start on the injection's weak side cannot carry the code far past
+  the balance. The gear then rises by one every 8 cycles to the gear limit.
+- Before lock, 40 equal decisions at the gear limit mean that the code is still far from the balance or
+  that the ring has slipped against the divider. The sequence then pulses DIV_SYNC, holds the code as after
+  a start and begins again at gear 0. A converged loop at gear 5 holds one sign for at most the 32 steps
+  that cross an LSB plus the decision latency.
+- Lock is asserted after 64 cycles at the gear limit in which the fine code stays within 4 LSB and both
+  signs occur.
+- lol is raised when the fine code comes within 8 LSB of a rail at the gear limit, or when the detector
+  gives one sign for 128 cycles while lock is asserted. lol clears lock and stays until the next start.
 
 The frame's sign is taken from the count of divided edges and not from the detector, because the detector
 aliases once the drift over a frame passes half a reference period (`doc/failures/frame-sign-alias.md`).

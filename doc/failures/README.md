@@ -46,7 +46,8 @@ These notes record the design failures met while building the first loop, with t
 | settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |
 | settling-run-offset.md | Loop bench | The settling run balanced about 10 LSB below the transistors until its model divider took the bridges' delay into account (open at ss) |
 | dr1-start-phases.md | Loop bench | Settling runs from -60, +100, -100 and +125 ps do not lock at tt (open) |
-| cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows (open) |
+| cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows |
+| manual-start-weak-side.md | RTL, model | Manual starts on the injection's weak side overshot in gear 0 and latched lol before lock, until a one-sign run before lock retreated to gear 0 |
 | logic-bench-divider-edge-zero.md | Logic bench | The plant's divider rose on the reload edge, so every slow ring counted as fast in the frames |
 | tracking-bandwidth-tt.md | Loop model | The model on the measured tt parameters gives 2.14 MHz of tracking bandwidth against 2 MHz |
 | model-measured-table.md | Loop model | The lock-code search saw only the measured coarse codes, and a ripple slip stopped the model bench (fixed; the slip itself open) |

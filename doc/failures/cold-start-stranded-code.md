@@ -6,4 +6,8 @@ The logic bench (`signoff sim signoff/alginjectclock.toml logic`, typed-in param
 
 ## Fix
 
-Open. The model, whose port of the logic matches the RTL cycle for cycle, shows the same stranding (`python3 -m model`: 8, 6 and 6 of 28 starts stay unlocked at tt, ss and ff). The curve's early side is typed in from the design review's few points, so the measured curve from the model bench must confirm it first. Candidate fixes are a larger early-side lock range (the review's own fix for the lopsided curve), or gear 0 that stays until the code has reversed twice within a few LSB.
+The same fix as for manual starts (`manual-start-weak-side.md`): before lock a run of 40 equal decisions
+resynchronises the divider and restarts gear 0, the one-sign rule raises lol only in lock, and gear 0 ends
+by 24 cycles. On the committed tt, ss and ff parameter files every one of the model's 28 cold starts a corner
+locks, the slowest in 5.34, 5.06 and 6.01 µs (`python3 -m model`), and the logic bench's cold-start cases
+pass at every corner.
