@@ -26,7 +26,9 @@ not built is listed in `signoff/pending`, which CI prints. How each bench works 
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 161055d with an empty HOME on
 the project's machine (8 cores), which ended SIGNOFF OPEN after 94 minutes, unless it names another run.
-Lock, residual, spur, supply jitter and the monotonic fine bank are met at tt, ss and ff, and power at tt.
+Lock, residual, spur and supply jitter are met at tt, ss and ff, and power at tt. The fine bank is monotonic
+over the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds of `make mismatch` at tt and ff
+(below).
 
 ### Blocks
 
@@ -76,7 +78,7 @@ whole transistor core, read at the fine code where the core's own detector chang
 | Lock time, phase within 5 ps of its final value after the first injection (ns) | 16 | 20 | 20 | at most 400 | settling run |
 | Fine code at the core's detector balance, mean of the two reversal codes | 384.0 | 549.5 | 650.5 | none | transistors |
 | Settling run's fine code, and its distance from that balance (LSB) | 385, +1.0 | 548, -1.5 | 657, +6.5 | none | settling run |
-| Residual drift a cycle at the balance (ps) | 1.40 | 1.82 | 0.28 | at most 4 | transistors |
+| Residual drift a cycle at the balance, without mismatch (ps) | 1.40 | 1.82 | 0.28 | at most 4 | transistors |
 | Reference spur at the balance (dBc) | -46.5 | -42.5 | -61.3 | at most -35 | transistors |
 | Supply power of the analog blocks (mW) | 1.56 | 1.13 | 2.28 | at most 6.5 at tt | transistors |
 | Sign check, drift a cycle after a step of about 4 ps each way (ps) | 4.87 late, 3.03 early | 5.73 late, 2.22 early | 4.22 late, 3.59 early | late after the step up, early after the step down | transistors |
@@ -153,6 +155,12 @@ injection:
 - If the fine code then lies within 8 LSB of a rail with the sign pointing outward, cal_fail is set,
   injection stays off and lock is never asserted. Otherwise INJ_EN rises and the sequence of a manual start
   follows.
+
+The fine reach after calibration fails today. With the coarse code held after calibration, the fine range
+does not follow the ring over the temperature and supply ranges, so a part calibrated at one end of the
+temperature range rails its fine code and loses lock at the other (the ss codes move about 424 MHz between
+125 C and -40 C against about 280 MHz of fine reach, design review RV17), and the coarse hand-over with its
+model ramp case (review case R1) is not built.
 
 A manual start, or a calibration that ends inside the fine reach, continues as follows:
 
