@@ -257,7 +257,8 @@ operating point failed at ss with both solvers. The comparison of this deck with
 RV12 of the design review.
 
 `make dr1` runs the settling run alone (`LOOP_SETTLE_ONLY`) from the start phases +60, -60, +100, -100 and
-+125 ps of design review finding DR1 and writes lock time and settled code to `doc/dr1_runs.csv`.
++125 ps of design review finding DR1, for up to 400 reference cycles, and writes lock time and settled code to
+`doc/dr1_runs.csv`.
 
 ## Loop model
 
@@ -329,9 +330,17 @@ gives. The plant's divider keeps DIVCLK low through the reload edge, as the tran
 does (`doc/failures/logic-bench-divider-edge-zero.md`). The bench reads the three measured parameter files of
 `make model-params` in one run, has no corner of its own, and prints each case and `failures = N`.
 
+After the cases the bench runs manual starts on the model port alone (`model.loop.manual_starts`) at each
+corner: N = 16, presets 4 LSB either side of the locked code, and 32 ring phases evenly spread over one period
+of that code, each run for 1,200 reference cycles with the corner's noise. The ring runs at the reset codes
+through the four register writes, so the grid reaches INJ_EN shifted but still even. A start passes when lock
+is asserted and stays asserted, with lol low, to the end of the run. The bench prints each failing start with
+its phase against the null at INJ_EN and `manual_start_failures`, the sum over the corners, which the
+manual_start_lock row holds at 0.
+
 | Case | Checks |
 |---|---|
-| tracking_port | manual start at tt and N = 16, port against RTL every cycle, register reads |
+| tracking_port | manual starts at tt and N = 16 from eight ring phases, +4 LSB off the locked code, port against RTL every cycle, register reads; at least one start must retreat before lock |
 | calibration_port | automatic starts at tt N = 16, ss N = 13 and ff N = 18, port against RTL every cycle, lock at every corner |
 | dr5_starts | manual starts at ±4 LSB and ±60 ps lock within 150 cycles of INJ_EN, with no lol for 300 cycles |
 | cold_start_tt, cold_start_ss, cold_start_ff | every ratio from 12 to 18 locks within 8 µs and still holds lock 100 cycles later, with its drift inside the lock range |
