@@ -13,9 +13,13 @@ CYCLES = 400
 FIGURES = ["start_phase_ps", "settle_lock_ns", "settle_lock_flag", "fine_settled", "settle_cpu_s"]
 
 
+def run_tag(phase_ps):
+    return f"dr1_{'m' if phase_ps < 0 else 'p'}{abs(phase_ps)}"
+
+
 def start(config, corner, phase_ps, folder):
     # Each start phase gets a configuration of its own name, so its runs land in a folder of their own.
-    tag = f"dr1_{'m' if phase_ps < 0 else 'p'}{abs(phase_ps)}"
+    tag = run_tag(phase_ps)
     own = folder / f"{tag}.toml"
     own.write_text(f'include = "{config}"\n')
     log = open(folder / f"{tag}.log", "w")
@@ -38,22 +42,31 @@ def main():
     parser.add_argument("--config", default="signoff/alginjectclock.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc/dr1_runs.csv")
+    parser.add_argument("--from-logs", action="store_true", help="read the logs of the last runs, run nothing")
     arguments = parser.parse_args()
 
     folder = Path("build/dr1")
     folder.mkdir(parents=True, exist_ok=True)
-    runs = [start(arguments.config, arguments.corner, phase, folder) for phase in PHASES_PS]
+    tags = [run_tag(phase) for phase in PHASES_PS]
+    if not arguments.from_logs:
+        runs = [start(arguments.config, arguments.corner, phase, folder) for phase in PHASES_PS]
+        for tag, process, log in runs:
+            process.wait()
+            log.close()
     failed = 0
     rows = []
-    for (tag, process, log), phase in zip(runs, PHASES_PS):
-        process.wait()
-        log.close()
+    for tag, phase in zip(tags, PHASES_PS):
         figures = read(tag, arguments.corner)
-        locked = figures["settle_lock_flag"] != "" and float(figures["settle_lock_flag"]) == 1 \
-            and figures["settle_lock_ns"] != "" and float(figures["settle_lock_ns"]) <= LOCK_LIMIT_NS
-        failed += not locked
-        rows.append([str(phase), arguments.corner, *(figures[name] for name in FIGURES),
-                     "locked" if locked else f"not locked (see build/dr1/{tag}.log)"])
+        flag = figures["settle_lock_flag"] != "" and float(figures["settle_lock_flag"]) == 1
+        settled = figures["settle_lock_ns"] != "" and float(figures["settle_lock_ns"]) <= LOCK_LIMIT_NS
+        failed += not (flag and settled)
+        if flag and settled:
+            result = "locked"
+        elif flag:
+            result = f"lock flag held but phase settled after {LOCK_LIMIT_NS} ns"
+        else:
+            result = f"not locked (see build/dr1/{tag}.log)"
+        rows.append([str(phase), arguments.corner, *(figures[name] for name in FIGURES), result])
 
     lines = ["# Written by benches/dr1.py (make dr1): settling runs of the loop bench (behavioural ring and divider, "
              "transistor injection and detector path, RTL in d_cosim) from each DR1 start phase.",
