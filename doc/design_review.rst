@@ -36,15 +36,11 @@ Findings
        loop runs from +60, -60, +100, -100 and +125 ps.
      - open: on the 5 ps grid the injection bench finds one restoring null at tt and ff, but
        at ss also a weak second one about 83 ps early, where the correction stays within 0.43 ps
-       (``doc/failures/injection-early-side.md``). Of the five ``make dr1``
-       settling runs at tt (sharp ring model at 1 ps, divider path corrected; recorded in
-       ``doc/dr1_runs.csv``) only the one from +60 ps locked (24 ns). In those from -60 and +100 ps,
-       read from their waveforms, the ring drifted further early, the first gears lowered the fine
-       code from 453 to about 421, and the ring then slipped a period every 25 to 30 reference cycles
-       with the code settled at 431 and 433. The weak early side of the injection (finding RV1 of the
-       review of the first transistor loop) fits this, but it has not been shown to be the cause.
-       The start phases in that file are taken against each run's own final phase, which for the runs
-       that did not lock is not the locked phase.
+       (``doc/failures/injection-early-side.md``). The five ``make dr1`` settling runs at tt on
+       commit 45c377a (``doc/dr1_runs.csv``) all assert and hold the lock flag at fine code 385. From
+       +60, +100, +125 and -100 ps the phase settles in 16, 28, 52 and 212 ns. From -60 ps it settles
+       after 496 ns, over the 400 ns of the lock rows, after gear 0 ran 24 LSB the wrong way and a
+       retreat took the code back (``doc/failures/dr1-start-phases.md``).
    * - DR2
      - high
      - A replica that marks the pulse's leading edge sits about 8 ps from the injection null at ss,
@@ -72,7 +68,9 @@ Findings
        of the target. In the logic bench in the CI run named in the README, on the measured
        parameters, the 208 starts inside the fine reach end within 3.29 ps of drift a cycle, against
        the 6.85 ps lock range of the tt parameters, and the 32 outside it set cal_fail. The case runs at
-       the tt bank weights only. The model bench's cold starts still miss (cold_start row)
+       the tt bank weights only. Since the retreat before lock (commit 87ecaa7) every cold start of the
+       model locks, the slowest in 5.34, 5.06 and 6.01 µs at tt, ss and ff (``python3 -m model`` on the
+       committed parameter files)
    * - DR4
      - high
      - Coarse windows of 8 cycles leave the search 400 MHz off at N = 13.
@@ -82,23 +80,20 @@ Findings
        every ratio, corner model and four window phases, case dr4_coarse.
      - open: in ``make test-rtl-calibration`` every coarse end point is within a count of the target
        and inside the fine reach. In the logic bench in the CI run named in the README, on the measured
-       parameters, all 84 coarse searches end inside the fine reach. Cold starts still miss in that
-       run. The logic bench's cold-start cases fail at N = 12 at ss and N = 14 at ff, and the model
-       bench leaves 4, 4 and 7 starts unlocked at tt, ss and ff
+       parameters, all 84 coarse searches end inside the fine reach. The logic bench's cold-start
+       cases pass at tt, ss and ff on commit 87ecaa7
    * - DR5
      - high
      - Gear 0 limit-cycles, and a jump to gear 5 strands the code, so lock comes late and loss of
        lock rises falsely.
-     - Gear 0 for 16 cycles, then up by one every 8 cycles to 5. Lock window and loss of lock start
-       at gear 5, one-sign threshold 128 cycles.
-     - RTL sequence test (gear schedule, lock window). Loop run lock row. Logic bench case
-       dr5_starts (it passes when the starts at ±4 LSB and ±60 ps lock and keep lol low).
-     - open: the RTL sequence test passes. In the CI run named in the README the lock row is met at
-       tt, ss and ff (the settling run locked in 16, 20 and 20 ns against at most 400 ns, with the lock
-       flag asserted at every corner), and the transistor run from lock passed its count and sign
-       checks at every corner. The logic bench's dr5_starts case fails in the same run, because the
-       start at -4 LSB and -60 ps does not lock and raises lol
-       (``doc/failures/cold-start-stranded-code.md``)
+     - Gear 0 until a reversal after 16 cycles, at most 24, then up by one every 8 cycles to 5. Lock
+       window and rail rule at gear 5. Before lock 40 equal decisions resynchronise the divider and
+       restart gear 0, and the 128-cycle one-sign rule raises lol only in lock.
+     - RTL sequence test (gear schedule, retreat, lock window, lol in lock). Loop run lock row. Logic
+       bench case dr5_starts and row manual_start_lock (64 manual starts a corner on the model).
+     - closed: on commit 87ecaa7 the RTL sequence test and dr5_starts pass, manual_start_lock
+       counts 0 failing starts at tt, ss and ff (10, 4 and 17 before,
+       ``doc/failures/manual-start-weak-side.md``), and the settling runs lock in 16, 20 and 20 ns.
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches

@@ -70,7 +70,8 @@ so the skew bench reads rounding error.
 ### Loop
 
 The lock time comes from the settling run (phase model of the ring and divider, transistor refbuf, pulse and
-flop replicas and detector, ilcm_ctrl in d_cosim). Every other figure comes from the run from lock on the
+flop replicas and detector, ilcm_ctrl in d_cosim), which starts from presets 4 LSB slow of the core's
+zero-drift code with the ring 60 ps late of the null. Every other figure comes from the run from lock on the
 whole transistor core, read at the fine code where the core's own detector changes its call.
 
 | Figure | tt | ss | ff | Limit | Source |
@@ -90,6 +91,15 @@ settling run's code lies 6.5 LSB from the core's balance. The bench reports this
 are read at the core's balance (`doc/failures/loop-handoff.md`). The settling run's own residual over its
 final 32 cycles is 1.71, 1.74 and 1.95 ps. The lock transient of the settling run at tt is in
 `doc/lock_transient.png`.
+
+The settling runs on the logic with the retreat (commit 45c377a) give the same lock times and settled codes
+as the CI run above: 16 ns and 385 at tt (`make dr1`), 20 ns and 548 at ss and 20 ns and 657 at ff (the loop
+bench with `LOOP_SETTLE_ONLY`). The lock time holds for other start phases too, except one. `make dr1` at tt
+(`doc/dr1_runs.csv`) locks from +100, +125 and -100 ps in 28, 52 and 212 ns, the last after one retreat. From
+-60 ps the lock flag is asserted and held, but the phase settles only after 496 ns, over the 400 ns row. Read
+from that run's waveforms, the detector calls late from its first decisions after DIV_SYNC while the ring is
+about 60 ps early, gear 0 lowers the code by 24 LSB until the ring slips a period, and a retreat takes the code
+back.
 
 ### Model
 

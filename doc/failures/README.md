@@ -45,7 +45,7 @@ These notes record the design failures met while building the first loop, with t
 | bridge-stall.md | Loop bench | ngspice stalled at the bridges from the logic to the transistor inputs |
 | settling-run-no-lock.md | Loop bench | The behavioural ring of the settling run either ignored the fine code at a 2 ps step or was dragged through the pulse |
 | settling-run-offset.md | Loop bench | The settling run balanced about 10 LSB below the transistors until its model divider took the bridges' delay into account (open at ss) |
-| dr1-start-phases.md | Loop bench | Settling runs from -60, +100, -100 and +125 ps do not lock at tt (open) |
+| dr1-start-phases.md | Loop bench | Settling runs from the DR1 start phases lock at tt since the retreat, but the one from -60 ps settles after 496 ns (open) |
 | cold-start-stranded-code.md | RTL, model | Gear 0 runs tens of LSB past the code while the phase crosses the curve's weak side, and lol follows |
 | manual-start-weak-side.md | RTL, model | Manual starts on the injection's weak side overshot in gear 0 and latched lol before lock, until a one-sign run before lock retreated to gear 0 |
 | logic-bench-divider-edge-zero.md | Logic bench | The plant's divider rose on the reload edge, so every slow ring counted as fast in the frames |

@@ -1,20 +1,24 @@
-# Settling runs from four of the five DR1 start phases do not lock
+# Settling runs from the DR1 start phases
 
 ## Cause
 
 `make dr1` runs the loop bench's settling run at tt from start phases of +60, -60, +100, -100 and +125 ps
-(behavioural ring and divider, transistor injection and detector path, ilcm_ctrl in d_cosim, 1 ps step, divider
-path corrected). Only the run from +60 ps locked (24 ns, fine code 456). The other four ended with the fine
-code at 431 to 433 and the phase never settled (`doc/dr1_runs.csv`).
+(behavioural ring and divider, transistor injection and detector path, ilcm_ctrl in d_cosim). On an earlier
+ring and logic only the run from +60 ps locked. The others drifted further early after the first injections,
+gear 0 and the first gears lowered the fine code by about 30 LSB, and the ring then slipped a period every 25
+to 30 reference cycles.
 
-Read from the waveforms of the runs from -60 and +100 ps: the ring drifted further early after the first
-injections, gear 0 and the first gears lowered the fine code from 453 to about 421, and the ring then slipped
-one period every 25 to 30 reference cycles while the code crept back to 431 and 433, about 25 LSB below the
-code where the loop balances. The injection then holds too little drift on its early side to pull the ring
-back. The design review of the first transistor loop (finding RV1) measured that side of the injection at
-3 to 8 ps a cycle at tt; these runs fit that finding, but it has not been shown to be their cause.
+On the present ring the logic before the retreat still failed from -100 ps. The loop bench's settling run at
+tt from -100 ps (commit 4133a91, 400 cycles) raised lol at cycle 199 after INJ_EN and never asserted lock,
+while the code walked back from 368 to 385 at gear 5, which is the stranding of
+`manual-start-weak-side.md` on the transistor detector path.
 
 ## Fix
 
-None yet. DR1 stays open. The lock range on the early side (RV1) and the direction in which gear 0 drives the
-code while the phase is far from lock are the next things to answer.
+With the retreat before lock (commit 87ecaa7), `make dr1` at tt (commit 45c377a, `doc/dr1_runs.csv`) locks
+from +60, +100, +125 and -100 ps in 16, 28, 52 and 212 ns, every run at fine code 385, and the run from -100 ps
+retreats once. The run from -60 ps asserts the lock flag and holds it, but its phase settles after 496 ns,
+over the 400 ns of the lock rows. Read from its waveforms, the detector calls late from its first decisions
+after DIV_SYNC while the ring is about 60 ps early, gear 0 lowers the code from 385 to 361 until the ring
+slips a period, and the slow gears then bring it only to 368 before a retreat takes it to 391 and back to
+385. This case stays open.

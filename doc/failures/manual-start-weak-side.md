@@ -42,6 +42,12 @@ On the model with the committed parameter files, after the fix:
 | Cold start, worst of N = 12 to 18 and four phases (`python3 -m model`) | 5.34 µs | 5.06 µs | 6.01 µs |
 | Cold starts over 16 phases a ratio that lock within 8 µs and hold it to 14 µs (model, by hand) | 112 of 112 | 112 of 112 | 112 of 112 |
 
+The loop bench's settling run at tt from -100 ps (behavioural ring and divider, transistor detector path,
+ilcm_ctrl in d_cosim) shows the same fault and its mend. Before the fix (commit 4133a91, 400 cycles) it
+raised lol at cycle 199 after INJ_EN and never asserted lock. After it (`make dr1`, commit 45c377a) it
+retreated once and locked in 212 ns, with the flag held to the end of the run. The settling runs of the loop
+bench from +60 ps settle as before at tt, ss and ff (16, 20 and 20 ns).
+
 The logic bench's count_slip case still fails. After the 0.6-period kick the tracking loop lowers the code
 on the slipped divider's late calls until the ring slips back onto its edge, about 90 cycles later, before
 the 128-cycle one-sign rule acts (model port at tt).
