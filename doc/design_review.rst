@@ -157,7 +157,7 @@ Findings
      - Gear 0 runs its 16 cycles while the divider is still one ring period off, so it drives the
        fine code up to 16 LSB the wrong way before DIV_SYNC realigns it.
      - The accumulator is held from INJ_EN until three cycles after DIV_SYNC falls. Gear 0 then lasts
-       at least 16 cycles and until the first sign reversal, at most 64.
+       at least 16 cycles and until the first sign reversal, at most 24.
      - RTL sequence test (hold, gear-0 extension). Loop settling run.
      - closed (RTL sequence test passes)
    * - R4
