@@ -308,7 +308,10 @@ class Controller:
         near_rail = fine < RAIL_MARGIN or fine > 1023 - RAIL_MARGIN
 
         if not o.enable or restart or manual_start or auto_start or not o.settled:
-            self.lock = self.lol = False
+            # A retreat clears settled, and lol raised on its edge must survive it.
+            if not o.enable or restart or manual_start or auto_start:
+                self.lol = False
+            self.lock = False
             self.window_count = 0
             self.one_sign_count = 0
             self.lock_cycle = 0
@@ -326,7 +329,7 @@ class Controller:
                 self.window_late = o.window_late or not o.early_decision
                 self.window_count = (o.window_count + 1) & 0x3F
                 if (o.window_count == LOCK_CYCLES - 1 and (o.window_early or o.early_decision)
-                        and (o.window_late or not o.early_decision) and not o.lol):
+                        and (o.window_late or not o.early_decision) and not o.lol and not retreat):
                     self.lock = True
 
             self.one_sign_count = (o.one_sign_count + 1) & 0xFF if same_sign else 1

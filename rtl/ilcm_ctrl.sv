@@ -604,9 +604,16 @@ module ilcm_ctrl #(
             lock_mark      <= '0;
             lock_cycle     <= '0;
             lock_marked    <= 1'b0;
-        end else if (!enable || restart || manual_start || automatic_start || !settled) begin
+        end else if (!enable || restart || manual_start || automatic_start) begin
             lock           <= 1'b0;
             lol            <= 1'b0;
+            window_count   <= '0;
+            one_sign_count <= '0;
+            lock_cycle     <= '0;
+            lock_marked    <= 1'b0;
+        end else if (!settled) begin
+            // A retreat clears settled, and lol raised on its edge must survive it.
+            lock           <= 1'b0;
             window_count   <= '0;
             one_sign_count <= '0;
             lock_cycle     <= '0;
@@ -628,7 +635,7 @@ module ilcm_ctrl #(
                     window_count <= window_count + 1'b1;
                     if (window_count == 6'(LOCK_CYCLES - 1)
                             && (window_early || early_decision) && (window_late || !early_decision)
-                            && !lol)
+                            && !lol && !retreat)
                         lock <= 1'b1;
                 end
 

@@ -245,6 +245,30 @@ def test_one_sign_before_lock_retreats_and_raises_no_lol():
     assert retreats == [(115, 333.25), (214, 366.0), (313, 398.75)]
 
 
+
+def at_retreat_edge(fine):
+    """A manual start forced to the edge before a retreat, whose lock window also closes with both signs."""
+    controller = Controller()
+    for bus in loop.manual_start(20, fine, 16) + [None]:
+        controller.tick(True, bus=bus)
+    controller.state, controller.settled, controller.gear = control.TRACK, True, control.GEAR_TOP
+    controller.early_decision = controller.early_last = controller.decision_seen = True
+    controller.one_sign_count = control.RETREAT_RUN - 1
+    controller.window_count, controller.window_early, controller.window_late = control.LOCK_CYCLES - 1, True, True
+    controller.window_low = controller.window_high = fine
+    return controller
+
+
+@pytest.mark.parametrize("fine, lol", [(500, False), (4, True)])
+def test_retreat_edge_sets_no_lock_and_keeps_a_rail_lol(fine, lol):
+    controller = at_retreat_edge(fine)
+    controller.tick(True)
+    assert controller.div_sync and controller.state == control.SYNC and not controller.settled
+    for _ in range(5):
+        assert controller.lol == lol and not controller.lock
+        controller.tick(True)
+
+
 # BANK LINGER
 
 def test_switched_off_weight_lingers_by_cycle():

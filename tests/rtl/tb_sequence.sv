@@ -418,6 +418,33 @@ module tb_sequence;
         check(lol === 1'b1 && lock === 1'b0, "lol latched and lock kept low");
         report("lol: raised on the 128th equal decision after lock, which drops lock", baseline);
 
+        // RETREAT EDGE
+        // The run counter and the lock window are set just before a retreat edge that also closes a window
+        // with both signs, once at preset 500 and once with the code at the top rail.
+        for (int rail = 0; rail < 2; rail++) begin
+            baseline = failures;
+            apply_reset();
+            early = 1'b1;
+            manual_start(rail == 0 ? 500 : 1000, 20, RUN, inj_edge);
+            run_to(inj_edge, 19 + 56);
+            dut.one_sign_count = 8'd39;
+            dut.window_count   = 6'd63;
+            dut.window_early   = 1'b1;
+            dut.window_late    = 1'b1;
+            dut.window_low     = fine;
+            dut.window_high    = fine;
+            run_to(inj_edge, 19 + 57);
+            check(div_sync === 1'b1 && dut.settled === 1'b0, "retreat on the forced edge");
+            for (int update = 57; update <= 62; update++) begin
+                run_to(inj_edge, 19 + update);
+                check(lock === 1'b0, "no lock on or after the retreat edge", $sformatf("step %0d", update));
+                check(lol === (rail == 1), "lol at the rail kept through the retreat",
+                      $sformatf("step %0d lol %b", update, lol));
+            end
+            report(rail == 0 ? "retreat edge: a closing lock window sets no lock"
+                              : "retreat edge: lol raised at the rail on that edge is kept", baseline);
+        end
+
         if (failures == 0) begin
             $display("PASS tb_sequence: %0d checks", checks);
             $finish;
