@@ -186,14 +186,15 @@ A manual start, or a calibration that ends inside the fine reach, continues as f
 - Lock is asserted after 64 cycles at the gear limit in which the fine code stays within 4 LSB and both
   signs occur.
 - lol is raised when the fine code comes within 8 LSB of a rail at the gear limit, or when the detector
-  gives one sign for 128 cycles while lock is asserted. lol clears lock and stays until the next start.
+  gives one sign for 128 cycles while lock is asserted. lol clears lock and stays until the next start, a
+  restart or a write that clears enable.
 
 The frame's sign is taken from the count of divided edges and not from the detector, because the detector
 aliases once the drift over a frame passes half a reference period (`doc/failures/frame-sign-alias.md`).
 DIVCLK is counted in its own clock domain by a 12-bit Gray counter, which two flops synchronise into clk_ref,
 so every sample is the count at the clk_ref edge or one less. After an automatic calibration, loss of lock is
-also flagged when the count over a 1024-cycle window, armed at gear 5 with the other rules, differs from 1024
-by 2 or more. A manual start loads the presets and skips both the calibration and the count rule, because
+also flagged when the count over a 1024-cycle window, armed at the gear limit with the rail rule, differs from
+1024 by 2 or more. A manual start loads the presets and skips both the calibration and the count rule, because
 manual mode may run with the divider stopped. An accepted ratio write while the sequence runs drops INJ_EN and
 lock, and the sequence starts again on the next cycle, from the coarse search unless manual is set.
 
