@@ -113,10 +113,9 @@ def held_lock(trace):
     lol = np.asarray(trace["lol"], dtype=bool)
     if lock.size == 0 or lock.shape != lol.shape:
         raise ValueError("a lock trace needs lock and lol of the same, non-zero length")
-    hits = np.nonzero(lock)[0]
-    if hits.size == 0:
+    first = first_lock(trace)
+    if first is None:
         return None
-    first = int(hits[0])
     return first if lock[first:].all() and not lol[first:].any() else None
 
 
@@ -128,12 +127,12 @@ def manual_starts(params, ratio=16, offsets=(-4, 4), phases=32, cycles=1200, see
     phase against the null at INJ_EN)}."""
     coarse, fine = locked_codes(params, ratio)
     period = params.period(coarse, fine)
+    injected = len(manual_start(coarse, fine, ratio))
     starts = {}
     for offset in offsets:
         for index in range(phases):
             phase = params.null + (index / phases - 0.5) * period
             trace = track(params, ratio, coarse, fine + offset, cycles, phase=phase, seed=seed + index)
-            injected = len(manual_start(coarse, fine, ratio))
             starts[(offset, index)] = (held_lock(trace), float(trace["phase"][injected] - params.null))
     return starts
 

@@ -134,7 +134,6 @@ def test_typed_files_are_marked_and_readable():
         assert model_params.load(path).corner == corner
 
 
-
 # HELD LOCK
 
 def lock_trace(lock, lol=None):
@@ -228,7 +227,6 @@ def test_gear_zero_runs_one_lsb_a_cycle():
     assert codes[-1] - 500 == 9
 
 
-
 def test_one_sign_before_lock_retreats_and_raises_no_lol():
     # Early held high from a preset of 300: gear 0 for 24 steps, the ramp for 32, then 40 equal decisions at
     # gear 5 send the path back to gear 0 with div_sync, 115 cycles after INJ_EN and every 99 after that.
@@ -243,7 +241,6 @@ def test_one_sign_before_lock_retreats_and_raises_no_lol():
             retreats.append((cycle, controller.accumulator / 2 ** control.FRACTION_BITS))
         assert controller.inj_en and not controller.lol and not controller.lock
     assert retreats == [(115, 333.25), (214, 366.0), (313, 398.75)]
-
 
 
 def at_retreat_edge(fine):
