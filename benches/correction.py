@@ -1,7 +1,6 @@
 import os
 import re
 import resource
-import shutil
 import subprocess
 from contextlib import contextmanager
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy as np
 
 import inject
 import measure
+import merged_ring
 import modelfit
 import ringcodes
 
@@ -217,7 +217,7 @@ def correction_curve(header, netlist, folder, codes, vdd, period=None, grid=None
     """
     start_cpu = cpu_seconds()
     runs = Runs(folder)
-    shutil.copyfile(ROOT / "spice" / "ring.sp", runs.folder / "ring.sp")
+    merged_ring.write_view(runs.folder, "ring.sp")
     with signoff_paths(header, netlist, runs.folder):
         if period is None or grid is None:
             period, grid = free_ring(runs, codes, vdd)

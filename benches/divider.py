@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import merged_ring
 import ringcodes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,7 +121,7 @@ def deck(header, netlist, flop, ratio, coarse, fine, first, launches, stop, wave
         f".include {header}",
         f".include {netlist}",
         f".include {flop}",
-        f".include {ROOT / 'spice' / 'ring.sp'}",
+        f".include {merged_ring.write_view()}",
         f".include {ROOT / 'spice' / 'ilcm_core.sp'}",
         "",
         "* SUPPLY",

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import merged_ring
+
 RATIO = 16
 TARGET_HZ = 4.0e9
 PHASES = 8              # first pass, evenly over one ring period
@@ -25,7 +27,6 @@ SETTLE_TOL = 1e-12
 SETTLE_PERIODS = 3000   # long enough to walk out of the half period in which N1 is low
 NEAR = 0.05             # share of a ring period either side of the null that sets beta
 DEAD = 0.3e-12
-RING = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "spice", "ring.sp")
 RING_NETS = ("n1", "n2", "n3", "vbpc", "vbpf", "clkout", "divck", "code_high", "code_low")
 RING_PARTS = ("xring.", "xbias.", "xclk.", "xcross.", "xsw.", "xcode_high.", "xcode_low.")
 
@@ -320,9 +321,9 @@ def main():
         print("self test passed")
         return
     vdd = float(os.environ["SIGNOFF_VDD"])
-    # Every run of the bench must see the same ring, even if spice/ring.sp is rewritten meanwhile.
-    with open(RING) as source, open(os.path.join(os.environ["SIGNOFF_DIR"], "ring.sp"), "w") as copy:
-        copy.write(source.read())
+    # Every run of the bench must see the same ring, even if spice/ring.sp is rewritten meanwhile: the merged
+    # view of it (merged_ring), written once into the run folder.
+    merged_ring.write_view(os.environ["SIGNOFF_DIR"], "ring.sp")
     tran = f".tran {T_STEP:.3e} {{stop:.6e}} {{keep:.6e}} {T_STEP:.3e}"
 
     # COARSE CODE NEAREST THE TARGET

@@ -2,7 +2,7 @@ whole transistor core from lock: fine-code staircase to the detector's balance, 
 
 .include $header
 .include $netlist
-.include $root/spice/ring.sp
+.include $ring
 .include $root/spice/ilcm_core.sp
 
 * SUPPLY

@@ -16,6 +16,7 @@ if str(Path(__file__).resolve().parent) not in sys.path:
     sys.path.append(str(Path(__file__).resolve().parent))
 import correction  # noqa: E402
 import measure  # noqa: E402
+import merged_ring  # noqa: E402
 import modelfit  # noqa: E402
 import ringcodes  # noqa: E402
 
@@ -92,7 +93,7 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None, fro
     run may have ended; the run must otherwise reach stop_s. from_ic starts the run from the deck's .ic
     with uic at once."""
     deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
-    fields = dict(fields, root=ROOT, step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
+    fields = dict(fields, root=ROOT, ring=merged_ring.write_view(folder), step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
                   logic_delay=LOGIC_DELAY)
     source = Template((BENCHES / template).read_text()).substitute(fields)
     wave.unlink(missing_ok=True)
@@ -633,7 +634,8 @@ def write_whole(coarse, preset, stop_s, header, netlist, folder, vdd):
     whole.mkdir(exist_ok=True)
     compile_image(whole, "ilcm_cosim", ["benches/ilcm_cosim.sv", "rtl/ilcm_ctrl.sv"],
                   dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO))
-    fields = dict(header=header, netlist=netlist, ref_delay="2n", root=ROOT, step=f"{STEP_PS}p",
+    fields = dict(header=header, netlist=netlist, ref_delay="2n", root=ROOT, ring=merged_ring.write_view(whole),
+                  step=f"{STEP_PS}p",
                   stop=f"{stop_s * 1e9:.4f}n", wave="whole.txt", logic_delay=LOGIC_DELAY)
     (whole / "whole.sp").write_text(Template((BENCHES / "loop_template.sp").read_text()).substitute(fields))
     shutil.copyfile(Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit", whole / ".spiceinit")

@@ -2,7 +2,7 @@ closed loop on transistors with ilcm_ctrl in d_cosim
 
 .include $header
 .include $netlist
-.include $root/spice/ring.sp
+.include $ring
 .include $root/spice/ilcm_core.sp
 
 * SUPPLY

@@ -15,6 +15,7 @@ if str(Path(__file__).resolve().parent) not in sys.path:
 import correction  # noqa: E402
 from correction import Runs, cpu_seconds  # noqa: E402
 import measure  # noqa: E402
+import merged_ring  # noqa: E402
 import modelfit  # noqa: E402
 import ringcodes  # noqa: E402
 
@@ -79,7 +80,7 @@ def ring_text(coarse, fine, header, netlist, stop, wave, dvdd=0.0):
     fine_bits = fine if isinstance(fine, (list, tuple)) else ringcodes.bits(fine, ringcodes.FINE_BITS)
     fields = {f"coarse{k}": value for k, value in enumerate(ringcodes.bits(coarse, ringcodes.COARSE_BITS))}
     fields.update({f"fine{k}": value for k, value in enumerate(fine_bits)})
-    fields.update(header=header, netlist=netlist, ring=ROOT / "spice" / "ring.sp", dvdd=dvdd, step=f"{STEP * 1e12:g}p",
+    fields.update(header=header, netlist=netlist, ring=merged_ring.write_view(), dvdd=dvdd, step=f"{STEP * 1e12:g}p",
                   stop=f"{stop * 1e9:.4f}n", settle=f"{ringcodes.SETTLE_NS}n", wave=wave)
     fields.update(ringcodes.start_fields())
     return Template(TEMPLATE.read_text()).substitute(fields)
@@ -268,7 +269,7 @@ def core_text(coarse, fine, header, netlist, vdd, edges, stop, wave):
     for edge in edges:
         points += [f"{edge - REF_EDGE / 2:.6e} 0", f"{edge + REF_EDGE / 2:.6e} {{vdd}}",
                    f"{edge + T_REF / 2 - REF_EDGE / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + REF_EDGE / 2:.6e} 0"]
-    fields = dict(header=header, netlist=netlist, root=ROOT, ref_wave=f"pwl({' '.join(points)})",
+    fields = dict(header=header, netlist=netlist, root=ROOT, ring=merged_ring.write_view(), ref_wave=f"pwl({' '.join(points)})",
                   controls=core_controls(coarse, fine, vdd, FIRST_EDGE - SYNC_LEAD), step=f"{STEP * 1e12:g}p",
                   stop=f"{stop * 1e9:.4f}n", wave=wave)
     return Template(CORE_TEMPLATE.read_text()).substitute(fields)

@@ -2,7 +2,7 @@ whole transistor core with its codes held and injection on, for the detector's b
 
 .include $header
 .include $netlist
-.include $root/spice/ring.sp
+.include $ring
 .include $root/spice/ilcm_core.sp
 
 * SUPPLY

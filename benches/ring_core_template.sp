@@ -2,7 +2,7 @@ whole core running free at one bank code, injection off
 
 .include $header
 .include $netlist
-.include $root/spice/ring.sp
+.include $ring
 .include $root/spice/ilcm_core.sp
 
 * SUPPLY

@@ -282,7 +282,8 @@ def carry_run(coarse, code, header, netlist, folder, template):
     """Frequency in GHz at one code and the time of its first counted crossing in seconds."""
     stop_ns = (FIRST_CROSSING + CYCLES + 2) / TARGET_GHZ
     for attempt in range(2):
-        times, values, _, vring = run_deck(coarse, code, header, netlist, folder, stop_ns, 0.0, STEP_PS, template)
+        times, values, _, vring = run_deck(coarse, code, header, netlist, folder, stop_ns, 0.0, STEP_PS, template,
+                                                 ring=ringcodes.RING)
         crossings = crossing_times(times, values, vring / 2)
         if len(crossings) > FIRST_CROSSING + CYCLES or attempt:
             return cycle_frequency_ghz(crossings), crossings[FIRST_CROSSING]

@@ -4,6 +4,8 @@ import subprocess
 from pathlib import Path
 from string import Template
 
+import merged_ring
+
 BENCHES = Path(__file__).resolve().parent
 TEMPLATE = BENCHES / "ring_template.sp"
 RING = BENCHES.parent / "spice" / "ring.sp"
@@ -103,7 +105,9 @@ def failed(text):
     return bool(re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", text))
 
 
-def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, template=TEMPLATE):
+def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, template=TEMPLATE, ring=None):
+    """One ring deck. ring is the ring netlist that the deck includes: by default the merged view of
+    spice/ring.sp (merged_ring), which the mismatch seeds must not use."""
     vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,7 +115,7 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, temp
     deck, log, wave = folder / f"ring_{tag}.sp", folder / f"ring_{tag}.log", folder / f"ring_{tag}.txt"
     fields = {f"coarse{k}": value for k, value in enumerate(bits(coarse, COARSE_BITS))}
     fields.update({f"fine{k}": value for k, value in enumerate(bits(fine, FINE_BITS))})
-    fields.update(header=header, netlist=netlist, ring=RING, dvdd=dvdd, step=f"{step_ps}p",
+    fields.update(header=header, netlist=netlist, ring=ring or merged_ring.write_view(folder), dvdd=dvdd, step=f"{step_ps}p",
                   stop=f"{stop_ns:.4f}n", settle=f"{SETTLE_NS}n", wave=wave)
     fields.update(start_fields())
     deck.write_text(Template(Path(template).read_text()).substitute(fields))

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import correction  # noqa: E402
 import inject  # noqa: E402
 import measure  # noqa: E402
+import merged_ring  # noqa: E402
 import ringcodes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,7 +165,7 @@ def render(codes, name, ref_wave, ripple_start, stop, header, netlist):
     fields = {f"coarse{k}": value for k, value in enumerate(ringcodes.bits(coarse, ringcodes.COARSE_BITS))}
     fields.update({f"fine{k}": value for k, value in enumerate(ringcodes.bits(fine, ringcodes.FINE_BITS))})
     fields.update(ringcodes.start_fields())
-    fields.update(header=header, netlist=netlist, ring=ringcodes.RING, ref_wave=ref_wave,
+    fields.update(header=header, netlist=netlist, ring=merged_ring.write_view(), ref_wave=ref_wave,
                   ripple_start=f"{ripple_start * 1e9:.4f}n", step=STEP, stop=f"{stop * 1e9:.4f}n", wave=f"{name}.txt")
     return Template(TEMPLATE.read_text()).substitute(fields)
 

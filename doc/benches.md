@@ -6,6 +6,13 @@ of the ideal resistors and capacitors (cscale and rscale, slow with slow), and n
 (`doc/failures/deck-parameters.md`). The decks run in ngspice with trap integration and one thread a run.
 Every figure is schematic-level, and none comes from an extracted layout.
 
+Every deck that holds the ring, except the mismatch seeds' and the mismatch bench's nominal carry runs,
+includes a merged view of it that `benches/merged_ring.py` writes into the run folder. The unit copies of fine
+bits 5 to 9 on one ring node share every input and node, so the view runs each group as one instance of a
+bank cell whose devices take m and whose capacitors are multiplied by the number of copies. `spice/ring.sp`
+keeps its 93 copies. ngspice's m on a subcircuit line is not used, since it is not exact. The tests run four
+unit cells and one merged instance on the same node and require the same waveform within 1 uV.
+
 Phases are those of the N2/N3 crossing that the divider counts, taken against REF's 50% crossing at the core,
 unless a section says otherwise. Logic in a deck runs in d_cosim with a 1 ps delay, and every bridge output
 drives its transistor input through 1 kohm, which is also the real source impedance
@@ -383,6 +390,17 @@ benches share the 8 cores.
 | loop, whole bench | 47 minutes at tt, 49 at ss, 46 at ff, wall time | CI run of commit 161055d |
 | loop, whole transistor deck | 36 for 1 ns, about 11 a further ns, CPU | `make slice` at tt |
 | `.ci/run`, whole | 94 minutes, of which signoff's spec check 5,652 s | CI run of commit 161055d |
+
+The same benches at tt on the merged view of the ring, all six started together by hand with `signoff sim` on
+this machine (ten ngspice processes on eight cores), gave the same figures as the CI run of 161055d to the
+printed digits. Wall time from start: divider 13 minutes (1,507 s of CPU in its three processes), ring 16,
+ring_mismatch 18 (1,880 s of ngspice CPU), supply 20 (1,106 s of CPU), model 23 (1,250 s of CPU) and loop 29
+(code search 252, core probe 198, correction curve 302, settling run 640 and run from lock 1,076 s of CPU).
+
+`.ci/run` first times the frozen reference deck (`benches/reference/`, the ring bench's 5 ns deck at tt as it
+stood at commit adcc5b6), whose CPU time is CI's unit u, and after the sign-off prints every bench's CPU at
+every corner in u and in seconds (`benches/cpu_table.py`), from the `bench_cpu_s` line that
+`benches/timed.py` adds to each bench's log. The skew bench, which signoff runs as a deck, is not timed.
 
 The correction curve runs beside the core probe, and the settling run beside the run from lock, so the loop
 bench's wall time follows the code search, the longer of the first pair and the run from lock. signoff starts

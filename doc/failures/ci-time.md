@@ -63,3 +63,17 @@ the eight workers first. ring_mismatch runs two ngspice processes at a time, so 
 for 21 minutes. The ring bench then took 30 to 31 minutes, the loop started 31 to 35 minutes in, and the divider
 at ff, last in line, started at 58 minutes. Open: the ring bench's fine bisection can read the period line (3
 runs for 10), and the mismatch and supply benches each repeat a code search of about 5 CPU minutes.
+
+## Past two hours again on the run of 7c88153
+
+The CI run that judged commit 7c88153 did not finish within its 7,200 s, although the same `.ci/run` on a
+clean clone had ended here in about 112 minutes, 6,669 s of it in the spec check. The margin was gone: the
+benches' CPU had grown with the supply and mismatch benches, and every ring, core and injection deck carried
+the fine bank's 93 unit copies, 186 of the devices that each ngspice run integrates.
+
+Fix: the benches include a merged view of the ring (`benches/merged_ring.py`), in which the copies of one
+fine bit on one ring node run as one bank cell with m on its devices and its capacitors multiplied. The
+product netlist keeps its copies, and the mismatch seeds keep every copy. One ring deck at tt ran in 28 s of
+CPU against 48 s with crossings within 2e-6 ps of the whole ring. The six benches at tt then gave the same
+figures as before, and the loop's run from lock took 1,076 s of CPU against 1,585 (`doc/benches.md`, Run
+times).
