@@ -138,7 +138,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | Main job, the closed loop at the typical corner, printing its figures | `make loop` |
 | Tests (measurements, RTL reset, sequence, calibration and balance-search tests, Yosys lint, d_cosim smoke run) | `make test` |
-| CI (Python packages, RTL image, `make test`, `signoff run` on every configuration in `signoff/`, then `signoff/pending`) | `.ci/run` |
+| CI (Python packages, the reference deck's CPU time, RTL image, `make test`, `signoff run` on every configuration in `signoff/`, the CPU table of its benches, then `signoff/pending`) | `.ci/run` |
 
 Other targets are `make ring`, `make inject`, `make divider`, `make detector`, `make clkbuf`, `make supply`,
 `make model` (one bench at `CORNER`, default tt), `make model-params`, `make logic`, `make slice` (run time of a
