@@ -69,8 +69,8 @@ Findings
        parameters, the 208 starts inside the fine reach end within 3.29 ps of drift a cycle, against
        the 6.85 ps lock range of the tt parameters, and the 32 outside it set cal_fail. The case runs at
        the tt bank weights only. Since the retreat before lock (commit 87ecaa7) every cold start of the
-       model locks, the slowest in 5.34, 5.06 and 6.01 µs at tt, ss and ff (``python3 -m model`` on the
-       committed parameter files)
+       model locks, the slowest in 5.34, 5.06 and 6.06 µs at tt, ss and ff (``python3 -m model`` on the
+       committed parameter files, from the CI run of a8d3b6f)
    * - DR4
      - high
      - Coarse windows of 8 cycles leave the search 400 MHz off at N = 13.

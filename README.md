@@ -30,6 +30,12 @@ Lock, residual, spur and supply jitter are met at tt, ss and ff, and power at tt
 over the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds of `make mismatch` at tt and ff
 (below).
 
+The clean-clone CI run of commit a8d3b6f, whose benches include a merged view of the fine bank's unit copies
+(`doc/benches.md`), printed every transistor row's figure at tt, ss and ff as the tables below give it, and
+ended SIGNOFF OPEN after 69 minutes with 31,224 s of bench CPU, 856 u at 36.5 s a u (its CPU table,
+`doc/failures/ci-time.md`). Its model bench measured parameters within 0.07% of the earlier files, and the
+committed parameter files are now that run's.
+
 ### Blocks
 
 | Figure | tt | ss | ff | Limit | Bench | Source |
@@ -84,7 +90,7 @@ whole transistor core, read at the fine code where the core's own detector chang
 | Supply power of the analog blocks (mW) | 1.56 | 1.13 | 2.28 | at most 6.5 at tt | transistors |
 | Sign check, drift a cycle after a step of about 4 ps each way (ps) | 4.87 late, 3.03 early | 5.73 late, 2.22 early | 4.22 late, 3.59 early | late after the step up, early after the step down | transistors |
 | Detector offset, phase after the pulse less the null (ps) | 1.59 | 2.38 | 0.94 | none | transistors |
-| Loop bench, wall time beside the other benches (minutes) | 44 | 47 | 38 | none | |
+| Loop bench, wall time beside the other benches (minutes) | about 47 | about 49 | about 52 | none | CI run of a8d3b6f |
 
 At ff the settling run's detector path balances 2.29 ps after the null and the whole core's 0.94 ps, so the
 settling run's code lies 6.5 LSB from the core's balance. The bench reports this and goes on, because the rows
@@ -112,15 +118,15 @@ back.
 | Share of a carry's switched-off fine weight still acting, three cycles after the carry (%) | 0.96, 1.02, 0.14 | 0.33, 1.06, 0.35 | 1.35, 0.83, 0.02 | none | model | transistors |
 | Tracking bandwidth (MHz) | 1.08 | 1.22 | 0.85 | at most 2 | model | model |
 | Random jitter, an estimate from .noise and the impulse sensitivity function (ps rms) | 0.44 | 0.73 | 0.32 | at most 4 | model | model |
-| Cold start, worst of N = 12 to 18 and four start phases (µs) | 5.34 | 5.06 | 6.01 | at most 8 | `python3 -m model`, commit 87ecaa7 | model |
+| Cold start, worst of N = 12 to 18 and four start phases (µs) | 5.34 | 5.06 | 6.06 | at most 8 | `python3 -m model`, commit a8d3b6f's parameter files | model |
 | Ring phase before injection, once a reference cycle, under 5 mV pp of ripple at 20 MHz, tracking frozen (ps pp; not the supply row's figure) | 29.8 | 33.9 | 35.6 | none | model | model |
-| Manual starts at N = 16 that do not hold lock to the end of 1,200 cycles, presets 4 LSB either side and 32 start phases | 0 of 64 | 0 of 64 | 0 of 64 | at most 0 in all | logic, commit 87ecaa7 | model |
-| Failed cases, one run over the three corners' parameter files | 1 of 17 | | | at most 0 | logic, commit 87ecaa7 | RTL and model |
+| Manual starts at N = 16 that do not hold lock to the end of 1,200 cycles, presets 4 LSB either side and 32 start phases | 0 of 64 | 0 of 64 | 0 of 64 | at most 0 in all | logic, on a8d3b6f's parameter files | model |
+| Failed cases, one run over the three corners' parameter files | 1 of 17 | | | at most 0 | logic, on a8d3b6f's parameter files | RTL and model |
 
-The figures from `python3 -m model` and the logic bench use the committed parameter files, which `make
-model-params` wrote at tt, ss and ff. On the logic before the retreat the same files gave the cold-start
-figures of the CI run named above (6, 4 and 5 starts unlocked), so the model bench in CI reads the same
-parameters. A start whose ring lies on the injection's weak early side at INJ_EN used to run gear 0 far past
+The figures from `python3 -m model` and the logic bench use the committed parameter files, which
+`benches/keep_params.py` took from the model bench of the CI run of a8d3b6f at tt, ss and ff, so `python3 -m
+model` on them gives that run's model figures. With the files that `make model-params` wrote before, cold
+start at ff was 6.01 µs and every other model figure and logic-bench result was the same. A start whose ring lies on the injection's weak early side at INJ_EN used to run gear 0 far past
 the balance and latch lol before lock (`doc/failures/manual-start-weak-side.md`). The one logic-bench case
 that still fails is count_slip. After its 0.6-period kick in lock the tracking loop walks the ring back onto
 its edge in about 90 cycles, before the 128-cycle one-sign rule raises lol.

@@ -8,6 +8,7 @@ The logic bench (`signoff sim signoff/alginjectclock.toml logic`, typed-in param
 
 The same fix as for manual starts (`manual-start-weak-side.md`): before lock a run of 40 equal decisions
 resynchronises the divider and restarts gear 0, the one-sign rule raises lol only in lock, and gear 0 ends
-by 24 cycles. On the committed tt, ss and ff parameter files every one of the model's 28 cold starts a corner
-locks, the slowest in 5.34, 5.06 and 6.01 µs (`python3 -m model`), and the logic bench's cold-start cases
+by 24 cycles. On the tt, ss and ff parameter files then committed (`make model-params`) every one of the
+model's 28 cold starts a corner locked, the slowest in 5.34, 5.06 and 6.01 µs (`python3 -m model`); on the
+files now committed, from the CI run of a8d3b6f, the slowest are 5.34, 5.06 and 6.06 µs, and the logic bench's cold-start cases
 pass at every corner.

@@ -33,7 +33,9 @@ converged loop makes at gear 5 (32 steps to cross an LSB plus the decision laten
 retreated from a held balance. 64 let 4 of 336 cold starts lock during a ring slip and then lose lock. 40
 cleared all of them.
 
-On the model with the committed parameter files, after the fix:
+On the model with the parameter files then committed (`make model-params`), after the fix. On the files now
+committed, from the CI run of a8d3b6f, the manual starts give the same counts and the cold start at ff is
+6.06 µs:
 
 | Run | tt | ss | ff |
 |---|---|---|---|
