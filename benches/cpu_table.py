@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""CI's CPU table: every timed bench's CPU at every corner, and the sum, in seconds and in u, the CPU time of
-the frozen reference deck on the same machine (architecture, "CI budget").
-
-usage: cpu_table.py RUN_FOLDER REFERENCE_LOG
-
-RUN_FOLDER is signoff's run folder (build/signoff/NAME); each bench run under it leaves
-spec/BENCH/CORNER/command.log, whose bench_cpu_s line benches/timed.py prints. REFERENCE_LOG holds the
-reference_cpu_s line of benches/reference/reference.py. A bench run whose log has no bench_cpu_s line, or
-two, fails, as does a missing or garbled reference. Benches that signoff runs as decks leave no command.log
-and are not timed, which the table says.
-"""
 import os
 import re
 import sys
@@ -17,6 +6,7 @@ from pathlib import Path
 
 LINE = re.compile(r"(?m)^bench_cpu_s = ([0-9]+(?:\.[0-9]*)?)\s*$")
 REFERENCE = re.compile(r"(?m)^reference_cpu_s = ([0-9]+(?:\.[0-9]*)?)\s*$")
+USAGE = "usage: cpu_table.py RUN_FOLDER REFERENCE_LOG"
 
 
 def reference_seconds(text):
@@ -65,7 +55,7 @@ def render(table, untimed, reference_s, cores):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     try:
         reference_s = reference_seconds(Path(argv[1]).read_text())
         table, untimed = bench_seconds(argv[0])

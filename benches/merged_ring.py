@@ -1,13 +1,3 @@
-"""Merged view of the ring for the benches.
-
-Bits 5 to 9 of the fine bank are built from 1 to 16 copies of one unit cell on each ring node. The copies of
-one bit on one node share every input and node, so a bench may run them as one instance of a subcircuit that
-takes an explicit multiplier: m on each device, and the capacitors times the multiplier. ngspice's m on the
-X line is not used, as it is not exact. The product netlist spice/ring.sp keeps its copies; the benches
-write this view of it into their run folders, and the mismatch seeds keep every copy, since each device
-draws its own offset. One ring deck at tt (coarse 23, fine 382, 5 ns), run by hand with the merged and the
-whole ring side by side: crossings within 2e-6 ps of each other, 28 s of ngspice CPU against 48 s.
-"""
 import os
 import re
 import threading
@@ -23,6 +13,10 @@ FILE_NAME = "ring_merged.sp"
 UNIT = re.compile(r"^XF(\d)N(\d)U(\d+)\s+(.*)$")
 HEADER = re.compile(r"^\.subckt\s+bankcell\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 
+
+# The unit copies of one fine bit on one ring node share every input and node, so the benches run them as one
+# bank cell with m on its devices and its capacitors multiplied. m on the X line is not exact in ngspice, and
+# the mismatch seeds keep every copy, since each device draws its own offset.
 
 def merged_cell(cell_text):
     """The bank cell as a subcircuit bankcell_merged with a parameter mult: every device takes m={mult} and

@@ -1,19 +1,15 @@
 #!/usr/bin/env python3
-"""Run one bench script and print the CPU time of it and every process that it started, for CI's table.
-
-usage: timed.py BENCH.py [ARGUMENTS...]
-
-The bench's output passes through unchanged, and its exit status is returned. The last line printed is
-bench_cpu_s = SECONDS (user and system time of the bench and of its children, ngspice and Icarus among them).
-"""
 import resource
 import subprocess
 import sys
 
 
+# The bench's own output passes through and its status is returned. The CPU line counts the bench and every
+# process it started and waited for (ngspice and Icarus among them).
+
 def main(argv):
     if not argv:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: timed.py BENCH.py [ARGUMENTS...]")
     status = subprocess.call([sys.executable, *argv])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     sys.stdout.flush()

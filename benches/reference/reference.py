@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Run the frozen reference deck once and print its ngspice CPU time, CI's unit u (architecture, "CI budget").
-
-usage: reference.py FOLDER
-
-The deck is ring_adcc5b6.sp beside this file. $models becomes the kit's tt model card and $kit the kit's
-buffer HB1xp67, read from the kit by the divider bench's reader. One thread, as in every bench run.
-"""
 import os
 import re
 import resource
@@ -21,6 +14,8 @@ import divider  # noqa: E402
 DECK = HERE / "ring_adcc5b6.sp"
 STOP_S = 5e-9
 
+
+# The kit's model card and buffer are read at run time, so the frozen deck holds only this project's text.
 
 def main(folder):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
@@ -50,5 +45,5 @@ def main(folder):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: reference.py FOLDER")
     main(sys.argv[1])
