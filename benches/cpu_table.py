@@ -24,7 +24,7 @@ def bench_seconds(run_folder):
     table, untimed = {}, []
     for log in logs:
         bench, corner = log.parent.parent.name, log.parent.name
-        if not (log.parent / "command.log.cmd").read_text().count("benches/timed.py"):
+        if "benches/timed.py" not in (log.parent / "command.log.cmd").read_text():
             untimed.append(f"{bench} {corner}")
             continue
         found = LINE.findall(log.read_text(errors="replace"))

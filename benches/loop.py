@@ -93,8 +93,8 @@ def run(folder, name, template, fields, stop_s, step_ps=STEP_PS, end_s=None, fro
     run may have ended; the run must otherwise reach stop_s. from_ic starts the run from the deck's .ic
     with uic at once."""
     deck, log, wave = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
-    fields = dict(fields, root=ROOT, ring=merged_ring.write_view(folder), step=f"{step_ps}p", stop=f"{stop_s * 1e9:.4f}n", wave=wave.name,
-                  logic_delay=LOGIC_DELAY)
+    fields = dict(fields, root=ROOT, ring=merged_ring.write_view(folder), step=f"{step_ps}p",
+                  stop=f"{stop_s * 1e9:.4f}n", wave=wave.name, logic_delay=LOGIC_DELAY)
     source = Template((BENCHES / template).read_text()).substitute(fields)
     wave.unlink(missing_ok=True)
 
@@ -635,8 +635,7 @@ def write_whole(coarse, preset, stop_s, header, netlist, folder, vdd):
     compile_image(whole, "ilcm_cosim", ["benches/ilcm_cosim.sv", "rtl/ilcm_ctrl.sv"],
                   dict(COARSE_PRESET=coarse, FINE_PRESET=preset, RATIO=N_RATIO))
     fields = dict(header=header, netlist=netlist, ref_delay="2n", root=ROOT, ring=merged_ring.write_view(whole),
-                  step=f"{STEP_PS}p",
-                  stop=f"{stop_s * 1e9:.4f}n", wave="whole.txt", logic_delay=LOGIC_DELAY)
+                  step=f"{STEP_PS}p", stop=f"{stop_s * 1e9:.4f}n", wave="whole.txt", logic_delay=LOGIC_DELAY)
     (whole / "whole.sp").write_text(Template((BENCHES / "loop_template.sp").read_text()).substitute(fields))
     shutil.copyfile(Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit", whole / ".spiceinit")
     (whole / "whole.json").write_text(json.dumps(dict(vdd=vdd, stop_s=stop_s, coarse=coarse, preset=preset)))

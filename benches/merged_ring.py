@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import threading
@@ -43,7 +44,8 @@ def merged_cell(cell_text):
         elif words[0][0] in "Cc":
             if len(words) != 4 or not re.fullmatch(r"\{[^{}]+\}", words[3]):
                 raise ValueError(f"capacitor value is not one braced expression: {line}")
-            lines.append(" ".join(words[:3] + ["{(" + words[3][1:-1] + ")*mult}"]) + (f" ;{comment}" if comment else ""))
+            value = "{(" + words[3][1:-1] + ")*mult}"
+            lines.append(" ".join(words[:3] + [value]) + (f" ;{comment}" if comment else ""))
             capacitors += 1
         else:
             raise ValueError(f"element that cannot be merged exactly: {line}")
@@ -98,9 +100,16 @@ def view_text(ring_text, cell_text):
             "* benches. Not the product netlist.\n\n" + merged_cell(cell_text) + "\n" + merged_ring(ring_text))
 
 
+@functools.cache
+def bench_text():
+    """The view as the product files stood when the bench first asked for it, so that every deck of one bench
+    run includes the same ring."""
+    return view_text(RING.read_text(), CELL.read_text())
+
+
 def write_view(folder=None, name=FILE_NAME):
-    """Write the merged view into folder (by default the bench's $SIGNOFF_DIR) and return its path. The text
-    follows from the two product files alone, so runs that write it at once write the same file."""
+    """Write the merged view into folder (by default the bench's $SIGNOFF_DIR) and return its path. Threads
+    that write it at once write the same text."""
     if folder is None:
         if "SIGNOFF_DIR" not in os.environ:
             raise RuntimeError("no folder given and SIGNOFF_DIR is not set")
@@ -109,6 +118,6 @@ def write_view(folder=None, name=FILE_NAME):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name
     temporary = folder / f".{name}.{os.getpid()}.{threading.get_ident()}"
-    temporary.write_text(view_text(RING.read_text(), CELL.read_text()))
+    temporary.write_text(bench_text())
     os.replace(temporary, path)
     return path

@@ -269,7 +269,8 @@ def core_text(coarse, fine, header, netlist, vdd, edges, stop, wave):
     for edge in edges:
         points += [f"{edge - REF_EDGE / 2:.6e} 0", f"{edge + REF_EDGE / 2:.6e} {{vdd}}",
                    f"{edge + T_REF / 2 - REF_EDGE / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + REF_EDGE / 2:.6e} 0"]
-    fields = dict(header=header, netlist=netlist, root=ROOT, ring=merged_ring.write_view(), ref_wave=f"pwl({' '.join(points)})",
+    fields = dict(header=header, netlist=netlist, root=ROOT, ring=merged_ring.write_view(),
+                  ref_wave=f"pwl({' '.join(points)})",
                   controls=core_controls(coarse, fine, vdd, FIRST_EDGE - SYNC_LEAD), step=f"{STEP * 1e12:g}p",
                   stop=f"{stop * 1e9:.4f}n", wave=wave)
     return Template(CORE_TEMPLATE.read_text()).substitute(fields)

@@ -108,8 +108,8 @@ def core_period_ps(coarse, fine, header, netlist, folder, vdd):
     levels.update({f"fine{k}": value for k, value in enumerate(bits(fine, FINE_BITS))})
     controls = "\n".join(f"V{net} {net}_src 0 {vdd * level:.4f}\nR{net} {net}_src {net} {{{100 if net == 'ref' else 1000}*rscale}}"
                          for net, level in levels.items())
-    fields = dict(header=header, netlist=netlist, root=ROOT, ring=merged_ring.write_view(folder), controls=controls, step="1p", stop=f"{CORE_NS}n",
-                  wave=wave.name)
+    fields = dict(header=header, netlist=netlist, root=ROOT, ring=merged_ring.write_view(folder), controls=controls,
+                  step="1p", stop=f"{CORE_NS}n", wave=wave.name)
     deck.write_text(Template((ROOT / "benches" / "ring_core_template.sp").read_text()).substitute(fields))
     wave.unlink(missing_ok=True)
     write_spiceinit(folder)

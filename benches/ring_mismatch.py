@@ -283,7 +283,7 @@ def carry_run(coarse, code, header, netlist, folder, template):
     stop_ns = (FIRST_CROSSING + CYCLES + 2) / TARGET_GHZ
     for attempt in range(2):
         times, values, _, vring = run_deck(coarse, code, header, netlist, folder, stop_ns, 0.0, STEP_PS, template,
-                                                 ring=ringcodes.RING)
+                                           ring=ringcodes.RING)
         crossings = crossing_times(times, values, vring / 2)
         if len(crossings) > FIRST_CROSSING + CYCLES or attempt:
             return cycle_frequency_ghz(crossings), crossings[FIRST_CROSSING]

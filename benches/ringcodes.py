@@ -115,8 +115,8 @@ def run_deck(coarse, fine, header, netlist, folder, stop_ns, dvdd, step_ps, temp
     deck, log, wave = folder / f"ring_{tag}.sp", folder / f"ring_{tag}.log", folder / f"ring_{tag}.txt"
     fields = {f"coarse{k}": value for k, value in enumerate(bits(coarse, COARSE_BITS))}
     fields.update({f"fine{k}": value for k, value in enumerate(bits(fine, FINE_BITS))})
-    fields.update(header=header, netlist=netlist, ring=ring or merged_ring.write_view(folder), dvdd=dvdd, step=f"{step_ps}p",
-                  stop=f"{stop_ns:.4f}n", settle=f"{SETTLE_NS}n", wave=wave)
+    fields.update(header=header, netlist=netlist, ring=ring or merged_ring.write_view(folder), dvdd=dvdd,
+                  step=f"{step_ps}p", stop=f"{stop_ns:.4f}n", settle=f"{SETTLE_NS}n", wave=wave)
     fields.update(start_fields())
     deck.write_text(Template(Path(template).read_text()).substitute(fields))
     wave.unlink(missing_ok=True)

@@ -12,7 +12,6 @@ def main(argv):
         raise SystemExit("usage: timed.py BENCH.py [ARGUMENTS...]")
     status = subprocess.call([sys.executable, *argv])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sys.stdout.flush()
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}", flush=True)
     return status
 

@@ -10,6 +10,7 @@ from string import Template
 HERE = Path(__file__).resolve().parent
 sys.path.append(str(HERE.parent))
 import divider  # noqa: E402
+import ringcodes  # noqa: E402
 
 DECK = HERE / "ring_adcc5b6.sp"
 STOP_S = 5e-9
@@ -27,15 +28,14 @@ def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
     text = Template(DECK.read_text()).substitute(models=models, kit=divider.kit_cell("HB1xp67_ASAP7_75t_R", library))
     (folder / "reference.sp").write_text(text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/models/osdi/bsimcmg.osdi\n")
+    ringcodes.write_spiceinit(folder)
     (folder / "reference.txt").unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = done.stdout + done.stderr
     (folder / "reference.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", output) \
-            or not re.search(r"(?m)^ring_charge\s*=", output):
+    if done.returncode != 0 or ringcodes.failed(output) or not re.search(r"(?m)^ring_charge\s*=", output):
         raise SystemExit(f"reference: ngspice failed; see {folder / 'reference.log'}")
     rows = [line.split() for line in (folder / "reference.txt").read_text().splitlines() if line.strip()]
     if not rows or float(rows[-1][0]) < 0.999 * STOP_S:
