@@ -91,9 +91,10 @@ Findings
        restart gear 0, and the 128-cycle one-sign rule raises lol only in lock.
      - RTL sequence test (gear schedule, retreat, lock window, lol in lock). Loop run lock row. Logic
        bench case dr5_starts and row manual_start_lock (64 manual starts a corner on the model).
-     - closed: on commit 87ecaa7 the RTL sequence test and dr5_starts pass, manual_start_lock
-       counts 0 failing starts at tt, ss and ff (10, 4 and 17 before,
-       ``doc/failures/manual-start-weak-side.md``), and the settling runs lock in 16, 20 and 20 ns.
+     - open, see DR1: lock still comes late from a code that gear 0 carries past the balance. On
+       commit 87ecaa7 the RTL sequence test and dr5_starts pass, and manual_start_lock counts 0 starts
+       at tt, ss and ff that end without the lock flag (10, 4 and 17 before,
+       ``doc/failures/manual-start-weak-side.md``), but it does not read their lock times.
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches

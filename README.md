@@ -26,9 +26,10 @@ not built is listed in `signoff/pending`, which CI prints. How each bench works 
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 161055d with an empty HOME on
 the project's machine (8 cores), which ended SIGNOFF OPEN after 94 minutes, unless it names another run.
-Lock, residual, spur and supply jitter are met at tt, ss and ff, and power at tt. The fine bank is monotonic
-over the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds of `make mismatch` at tt and ff
-(below).
+Lock from the settling run's start at +60 ps, residual, spur and supply jitter are met at tt, ss and ff, and
+power at tt. Lock from start phases on the injection's weak sides misses the 400 ns of the lock rows (below,
+Loop). The fine bank is monotonic over the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds
+of `make mismatch` at tt and ff (below).
 
 The clean-clone CI run of commit a8d3b6f, whose benches include a merged view of the fine bank's unit copies
 (`doc/benches.md`), printed every transistor row's figure at tt, ss and ff as the tables below give it, and
@@ -100,9 +101,11 @@ final 32 cycles is 1.71, 1.74 and 1.95 ps. The lock transient of the settling ru
 
 The settling runs on the logic with the retreat (commit 45c377a) give the same lock times and settled codes
 as the CI run above: 16 ns and 385 at tt (`make dr1`), 20 ns and 548 at ss and 20 ns and 657 at ff (the loop
-bench with `LOOP_SETTLE_ONLY`). The lock time holds for other start phases too, except one. `make dr1` at tt
-(`doc/dr1_runs.csv`) locks from +100, +125 and -100 ps in 28, 52 and 212 ns, the last after one retreat. From
--60 ps the lock flag is asserted and held, but the phase settles only after 496 ns, over the 400 ns row. Read
+bench with `LOOP_SETTLE_ONLY`). Starts on the injection's weak sides take over 400 ns to lock at tt, ss and
+ff, because gear 0 carries the code past the balance before a retreat brings it back (pending item
+dr1-start-phases). `make dr1` at tt (`doc/dr1_runs.csv`) locks from +100, +125 and -100 ps in 28, 52 and 212
+ns, the last after one retreat. From -60 ps the lock flag is asserted and held, but the phase settles only
+after 496 ns, over the 400 ns row. Read
 from that run's waveforms, the detector calls late from its first decisions after DIV_SYNC while the ring is
 about 60 ps early, gear 0 lowers the code by 24 LSB until the ring slips a period, and a retreat takes the code
 back.
@@ -120,7 +123,7 @@ back.
 | Random jitter, an estimate from .noise and the impulse sensitivity function (ps rms) | 0.44 | 0.73 | 0.32 | at most 4 | model | model |
 | Cold start, worst of N = 12 to 18 and four start phases (µs) | 5.34 | 5.06 | 6.06 | at most 8 | `python3 -m model`, commit a8d3b6f's parameter files | model |
 | Ring phase before injection, once a reference cycle, under 5 mV pp of ripple at 20 MHz, tracking frozen (ps pp; not the supply row's figure) | 29.8 | 33.9 | 35.6 | none | model | model |
-| Manual starts at N = 16 that do not hold lock to the end of 1,200 cycles, presets 4 LSB either side and 32 start phases | 0 of 64 | 0 of 64 | 0 of 64 | at most 0 in all | logic, on a8d3b6f's parameter files | model |
+| Manual starts at N = 16 that do not hold lock to the end of 1,200 cycles, presets 4 LSB either side and 32 start phases; counts the lock flag at the end of the run, on a correction curve held flat beyond the injection bench's span, and some of these starts take over 400 ns to lock | 0 of 64 | 0 of 64 | 0 of 64 | at most 0 in all | logic, on a8d3b6f's parameter files | model |
 | Failed cases, one run over the three corners' parameter files | 1 of 17 | | | at most 0 | logic, on a8d3b6f's parameter files | RTL and model |
 
 The figures from `python3 -m model` and the logic bench use the committed parameter files, which
