@@ -68,8 +68,12 @@ def tally(cases):
     return complete, [case["case"] for case in complete if not case["passed"]]
 
 
+LOCK_LIMIT_S = 400e-9
+
+
 def manual_start_report(files):
-    """Manual starts on the model at each corner: presets 4 LSB either side of the locked code, 32 phases."""
+    """Manual starts on the model at each corner, presets 4 LSB either side of the locked code and 32 phases:
+    the count of starts that lock later than LOCK_LIMIT_S or hold no lock to the end of the run."""
     # The package, not benches/model.py beside this script.
     sys.path.insert(0, str(ROOT))
     from model import load
@@ -78,12 +82,18 @@ def manual_start_report(files):
     failed = 0
     for corner, path in files.items():
         starts = manual_starts(load(path))
-        missed = sorted((key, phase) for key, (locked, phase) in starts.items() if locked is None)
+        missed = sorted((key, start) for key, start in starts.items()
+                        if start[0] is None or start[1] is None or start[1] > LOCK_LIMIT_S)
+        settled = [start[1] for start in starts.values() if start[1] is not None]
         failed += len(missed)
         print(f"manual_starts_failed_{corner} = {len(missed)}")
-        for (offset, index), phase in missed:
+        if settled:
+            print(f"manual_start_worst_lock_ns_{corner} = {max(settled) * 1e9:.0f}")
+        for (offset, index), (held, settle, phase) in missed:
+            lock_text = "no lock held to the end" if held is None else "lock held"
+            settle_text = "phase never settled" if settle is None else f"lock time {settle * 1e9:.0f} ns"
             print(f"manual start {corner}: preset {offset:+d} LSB, phase {index} of 32, {phase * 1e12:+.1f} ps "
-                  f"from the null at INJ_EN, no lock held to the end")
+                  f"from the null at the first injection, {settle_text}, {lock_text}")
     return failed
 
 

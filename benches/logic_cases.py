@@ -204,17 +204,17 @@ def harness(dut):
 
 
 # TRACKING AGAINST THE PORT
-# Eight start phases over the ring period, so that the mirror also sees the retreats of starts on the
-# injection's weak side.
+# Eight start phases over the ring period from a preset 4 LSB off, and one start 60 LSB off whose sweeps end
+# without a reversal, so that the mirror also sees the retreats.
 @cocotb.test()
 async def tracking_port(dut):
     h = harness(dut)
     params = CORNERS["tt"]
     coarse, fine = locked_codes(params, 16)
     problems, retreats = [], 0
-    for index in range(8):
+    for index, offset in enumerate([4] * 8 + [60]):
         await h.start(params, 16, ring_phase=index / 8, seed=1 + index, port=True)
-        locked = await h.manual_lock(coarse, fine + 4, 16)
+        locked = await h.manual_lock(coarse, fine + offset, 16)
         if index == 0:
             for address in range(8):
                 await h.read(address)
@@ -222,10 +222,10 @@ async def tracking_port(dut):
         lol = any(row["lol"] for row in h.history)
         retreats += sum(row["div_sync"] for row in h.history) - 1
         if locked is None or lol or h.mismatches or not h.history[-1]["lock"]:
-            problems.append(f"phase {index} of 8: lock at cycle {locked}, lol {lol}, "
+            problems.append(f"preset {offset:+d} LSB, phase {index % 8} of 8: lock at cycle {locked}, lol {lol}, "
                             f"mismatches {h.mismatches or 'none'}")
     record("tracking_port", not problems and retreats > 0,
-           f"{retreats} retreats over 8 starts; {problems or 'every start locked and matched the port'}")
+           f"{retreats} retreats over 9 starts; {problems or 'every start locked and matched the port'}")
 
 
 # CALIBRATION AGAINST THE PORT

@@ -28,6 +28,8 @@ T_REF = 1 / F_REF
 N_RATIO = 16
 TARGET_GHZ = N_RATIO * F_REF / 1e9
 PRESET_OFFSET_LSB = 4
+WEAK_START_PS = -60           # a start on the injection's weak early side, run at tt beside the settling run
+WEAK_START_CYCLES = 300
 FINE_BITS, COARSE_BITS, RATIO_BITS = 10, 6, 5
 FINAL_CYCLES = 32
 HOLD_CYCLES = 8               # settling run kept going after the lock flag rose
@@ -740,6 +742,15 @@ def main():
         settling = pool.submit(settle_figures, line, curve, tcq_s, coarse, preset, phase_ps, cycles, header, netlist,
                                settle_folder)
 
+        # SETTLING RUN FROM THE WEAK SIDE, AT TT, IN A THIRD PROCESS
+        weak = None
+        if environment("SIGNOFF_CORNER") == "tt" and not os.environ.get("LOOP_SETTLE_ONLY"):
+            weak_folder = folder / "settle_weak"
+            weak_folder.mkdir(exist_ok=True)
+            weak_pool = ProcessPoolExecutor(max_workers=1)
+            weak = weak_pool.submit(settle_figures, line, curve, tcq_s, coarse, preset, WEAK_START_PS,
+                                    WEAK_START_CYCLES, header, netlist, weak_folder)
+
         # RUN FROM LOCK ON TRANSISTORS, ALONGSIDE
         # The staircase starts from the core probe's zero-drift code, finds the code at which the whole
         # core's own detector changes its call, and the rows are read there. The sign-check step is a drift
@@ -750,6 +761,20 @@ def main():
                   f"{step_lsb * N_RATIO * line['period_per_lsb'] * 1e12:.3f}")
             found = in_lock(coarse, fine_core, step_lsb, line, curve, header, netlist, folder, vdd)
         settled = settling.result()
+        weak_settled = None
+        if weak is not None:
+            try:
+                weak_settled = weak.result()
+            except (Exception, SystemExit) as error:
+                print(f"loop: the settling run from {WEAK_START_PS} ps failed: {error}", file=sys.stderr)
+            weak_pool.shutdown()
+        if weak_settled is not None:
+            print(f"weak_start_phase_ps = {weak_settled['start_phase_ps']:.2f}\n"
+                  f"weak_lock_flag = {weak_settled['lock_flag']:.0f}\nweak_fine_settled = {weak_settled['fine_settled']}\n"
+                  f"weak_cpu_s = {weak_settled['settle_cpu_s']:.1f}")
+            # Without the lock flag, or with a phase that never settles, the row gets no figure and fails.
+            if weak_settled["lock_ns"] is not None and weak_settled["lock_flag"] == 1:
+                print(f"weak_lock_ns = {weak_settled['lock_ns']:.2f}")
 
     print(f"null_ps = {curve['null'] * 1e12:.3f}\nbeta_16 = {curve['beta']:.4f}")
     print(f"lock_range_ps = {curve['lock_range'] * 1e12:.3f}\ncorrection_cpu_s = {curve['cpu_s']:.1f}")

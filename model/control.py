@@ -25,6 +25,7 @@ FRACTION_BITS = 5
 GEAR_TOP = 5
 GEAR0_MINIMUM = 16
 GEAR0_MAXIMUM = 24
+SWEEP_MAXIMUM = 40
 GEAR_DWELL = 8
 LOCK_CYCLES = 64
 LOCK_SPAN = 4
@@ -93,6 +94,9 @@ class Controller:
     gear: int = 0
     gear_count: int = 0
     settled: bool = False
+    sweeping: bool = False
+    swept: bool = False
+    anchor: int = 0
 
     lock: bool = False
     lol: bool = False
@@ -138,6 +142,8 @@ class Controller:
         self.accumulator = (self.fine_reset << FRACTION_BITS) | FRACTION_HALF
         self.gear = self.gear_count = 0
         self.settled = False
+        self.sweeping = self.swept = False
+        self.anchor = self.accumulator
         self.lock = self.lol = self.cal_fail = False
         self.automatic_run = False
         self.coarse_count = 0
@@ -210,6 +216,16 @@ class Controller:
         same_sign = o.one_sign_count != 0 and o.early_decision == o.early_last
         retreat = (advance and o.settled and not o.lock and not o.lol and o.gear != 0 and same_sign
                    and o.one_sign_count == RETREAT_RUN - 1)
+        # sweep
+        # Tracking opens with a sweep at gear 0, one LSB a cycle past the usual 24 cycles, which carries a ring
+        # that lies outside the injection's reach round to the null. At its first reversal the code returns to
+        # where the sweep began, so the offset that moved the phase does not strand the code past the balance.
+        # A sweep that finds no reversal has usually caught the ring an edge away from the divider's count, so
+        # it ends as a retreat to the same code. A second one in a row keeps its code, so a preset far from the
+        # balance is still walked to it.
+        sweep_reversal = o.sweeping and o.gear_count != 0 and o.decision_seen and o.early_decision != o.early_last
+        sweep_end = advance and o.sweeping and not sweep_reversal and o.gear_count == SWEEP_MAXIMUM - 1
+        retreat = retreat or sweep_end
 
         # sequencer
         manual_start = o.start_request and o.enable and o.manual
@@ -279,13 +295,28 @@ class Controller:
             self.decision_seen = False
             self.gear = self.gear_count = 0
             self.settled = False
+            self.sweeping = True
+            self.swept = False
         elif advance:
             self.accumulator = accumulator_next
             self.early_last = o.early_decision
             self.decision_seen = True
+            if o.sweeping and o.gear_count == 0:
+                self.anchor = o.accumulator
             if retreat:
+                if sweep_end and not o.swept:
+                    self.accumulator = o.anchor
+                self.swept = sweep_end
                 self.gear = self.gear_count = 0
                 self.settled = False
+                self.sweeping = True
+            elif o.sweeping:
+                if sweep_reversal:
+                    self.accumulator = o.anchor
+                    self.sweeping = self.swept = False
+                    self.gear_count = 0
+                else:
+                    self.gear_count = o.gear_count + 1
             elif o.settled:
                 self.gear = o.gear_limit
             elif leave_gear:
@@ -308,9 +339,12 @@ class Controller:
         near_rail = fine < RAIL_MARGIN or fine > 1023 - RAIL_MARGIN
 
         if not o.enable or restart or manual_start or auto_start or not o.settled:
-            # A retreat clears settled, and lol raised on its edge must survive it.
+            # A retreat clears settled, and lol raised on its edge must survive it. A sweep that ends at a
+            # rail without a reversal is a drift beyond the fine range.
             if not o.enable or restart or manual_start or auto_start:
                 self.lol = False
+            elif sweep_end and near_rail:
+                self.lol = True
             self.lock = False
             self.window_count = 0
             self.one_sign_count = 0

@@ -119,21 +119,73 @@ def held_lock(trace):
     return first if lock[first:].all() and not lol[first:].any() else None
 
 
+# LOCK TIME
+# As the README defines it: from the first injection until the phase after injection stays within
+# LOCK_BAND of its final value, the mean of the last LOCK_TAIL cycles.
+LOCK_BAND = 5e-12
+LOCK_TAIL = 32
+
+
+def lock_time(phase, first_injection, band=LOCK_BAND, tail=LOCK_TAIL):
+    """Cycles from the first injection until the phase stays within band of its final value; None if the
+    last tail cycles themselves stray from it."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or not 0 <= first_injection < phase.size - tail or not np.all(np.isfinite(phase)):
+        raise ValueError("a lock time needs a finite phase trace longer than its tail after the first injection")
+    final = phase[-tail:].mean()
+    outside = np.nonzero(np.abs(phase[first_injection:] - final) > band)[0]
+    if outside.size and outside[-1] >= phase.size - first_injection - tail:
+        return None
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+# MANUAL START ON THE PLANT
+# The ring runs at the reset codes through the four register writes of the start, then from the presets.
+def manual_run(params, ratio, coarse, fine, ring_phase, cycles, seed=1, noise=True):
+    """One manual start on the plant: trace of the phase after injection, flags, fine code and gear, and the
+    first cycle with INJ_EN."""
+    plant = Plant(params, ratio=ratio, ring_phase=ring_phase, seed=seed, ring_noise=noise,
+                  reference_noise=noise, detector_noise=noise)
+    controller = Controller()
+    writes = manual_start(coarse, fine, ratio)
+    pins = [False, False]
+    trace = {name: np.zeros(cycles) for name in ("phase", "fine", "lock", "lol", "gear", "inj_en")}
+    for cycle in range(cycles):
+        controller.tick(pins[0], bus=writes[cycle] if cycle < len(writes) else None)
+        result = plant.step(controller.coarse, controller.fine, controller.ratio, controller.inj_en,
+                            controller.div_sync)
+        pins = [pins[1], result["early"]]
+        trace["phase"][cycle] = result["phase_after"]
+        trace["fine"][cycle] = controller.fine
+        trace["lock"][cycle] = controller.lock
+        trace["lol"][cycle] = controller.lol
+        trace["gear"][cycle] = controller.gear
+        trace["inj_en"][cycle] = controller.inj_en
+    injected = np.nonzero(trace["inj_en"])[0]
+    if injected.size == 0:
+        raise ValueError("the manual start never raised INJ_EN")
+    trace["first_injection"] = int(injected[0])
+    return trace
+
+
 # MANUAL STARTS OVER THE RING PERIOD
 # The ring starts at each phase of an even grid over one period of the locked code, and runs at the reset
-# codes through the four register writes of the start, so the grid reaches INJ_EN shifted but still even.
+# codes through the register writes, so the grid reaches INJ_EN shifted but still even.
 def manual_starts(params, ratio=16, offsets=(-4, 4), phases=32, cycles=1200, seed=1):
     """Manual starts from presets offset from the locked code: {(offset, index): (first held lock or None,
-    phase against the null at INJ_EN)}."""
+    lock time in seconds or None, phase against the null at the first injection)}."""
     coarse, fine = locked_codes(params, ratio)
     period = params.period(coarse, fine)
-    injected = len(manual_start(coarse, fine, ratio))
     starts = {}
     for offset in offsets:
         for index in range(phases):
-            phase = params.null + (index / phases - 0.5) * period
-            trace = track(params, ratio, coarse, fine + offset, cycles, phase=phase, seed=seed + index)
-            starts[(offset, index)] = (held_lock(trace), float(trace["phase"][injected] - params.null))
+            trace = manual_run(params, ratio, coarse, fine + offset, (index / phases - 0.5) * period, cycles,
+                               seed=seed + index)
+            first = trace["first_injection"]
+            settled = lock_time(trace["phase"], first)
+            at_injection = float(trace["phase"][first - 1] - params.null) if first else float("nan")
+            starts[(offset, index)] = (held_lock(trace), None if settled is None else settled * params.t_ref,
+                                       at_injection)
     return starts
 
 

@@ -54,7 +54,8 @@ module ilcm_ctrl #(
     localparam int FRACTION_BITS  = 5;
     localparam int GEAR_TOP       = 5;
     localparam int GEAR0_MINIMUM  = 16;
-    localparam int GEAR0_MAXIMUM  = 24;    // bounds the overshoot of a start on the weak side
+    localparam int GEAR0_MAXIMUM  = 24;
+    localparam int SWEEP_MAXIMUM  = 40;    // sweep steps without a reversal before a retreat
     localparam int GEAR_DWELL     = 8;
     localparam int LOCK_CYCLES    = 64;
     localparam int LOCK_SPAN      = 4;     // largest fine max minus min inside a lock window
@@ -117,6 +118,9 @@ module ilcm_ctrl #(
     logic [2:0]                  gear;
     logic [5:0]                  gear_count;
     logic                        settled;
+    logic                        sweeping;
+    logic                        swept;
+    logic [ACCUMULATOR_BITS-1:0] anchor;
 
     logic [9:0] window_low;
     logic [9:0] window_high;
@@ -341,12 +345,24 @@ module ilcm_ctrl #(
     // one sign for at most 32 steps across an LSB plus the decision latency, hence 40.
     logic advance;
     logic same_sign;
+    logic sweep_reversal;
+    logic sweep_end;
     logic retreat;
 
     assign advance   = state == TRACK && enable && !restart && !freeze;
     assign same_sign = one_sign_count != '0 && early_decision == early_last;
-    assign retreat   = advance && settled && !lock && !lol && gear != '0 && same_sign
-                       && one_sign_count == 8'(RETREAT_RUN - 1);
+
+    // SWEEP
+    // Tracking opens with a sweep at gear 0, one LSB a cycle past the usual 24 cycles, which carries a ring
+    // that lies outside the injection's reach round to the null. At its first reversal the code returns to
+    // where the sweep began, so the offset that moved the phase does not strand the code past the balance.
+    // A sweep that finds no reversal has usually caught the ring an edge away from the divider's count, so
+    // it ends as a retreat to the same code. A second one in a row keeps its code, so a preset far from the
+    // balance is still walked to it.
+    assign sweep_reversal = sweeping && gear_count != '0 && decision_seen && early_decision != early_last;
+    assign sweep_end      = advance && sweeping && !sweep_reversal && gear_count == 6'(SWEEP_MAXIMUM - 1);
+    assign retreat        = (advance && settled && !lock && !lol && gear != '0 && same_sign
+                             && one_sign_count == 8'(RETREAT_RUN - 1)) || sweep_end;
 
     // SEQUENCER
     logic manual_start;
@@ -529,18 +545,25 @@ module ilcm_ctrl #(
             gear          <= '0;
             gear_count    <= '0;
             settled       <= 1'b0;
+            sweeping      <= 1'b0;
+            swept         <= 1'b0;
+            anchor        <= {10'(FINE_RESET), FRACTION_HALF};
         end else if (manual_start) begin
             accumulator   <= {fine_preset, FRACTION_HALF};
             decision_seen <= 1'b0;
             gear          <= '0;
             gear_count    <= '0;
             settled       <= 1'b0;
+            sweeping      <= 1'b1;
+            swept         <= 1'b0;
         end else if (automatic_start) begin
             accumulator   <= {10'(FINE_MIDSCALE), FRACTION_HALF};
             decision_seen <= 1'b0;
             gear          <= '0;
             gear_count    <= '0;
             settled       <= 1'b0;
+            sweeping      <= 1'b1;
+            swept         <= 1'b0;
         end else if (frame_end && enable && !restart) begin
             accumulator <= {frame_fine, FRACTION_HALF};
         end else if (advance) begin
@@ -548,11 +571,25 @@ module ilcm_ctrl #(
             early_last    <= early_decision;
             decision_seen <= 1'b1;
 
+            if (sweeping && gear_count == '0) anchor <= accumulator;
+
             // Gear schedule
             if (retreat) begin
+                if (sweep_end && !swept) accumulator <= anchor;
+                swept      <= sweep_end;
                 gear       <= '0;
                 gear_count <= '0;
                 settled    <= 1'b0;
+                sweeping   <= 1'b1;
+            end else if (sweeping) begin
+                if (sweep_reversal) begin
+                    accumulator <= anchor;
+                    sweeping    <= 1'b0;
+                    swept       <= 1'b0;
+                    gear_count  <= '0;
+                end else begin
+                    gear_count <= gear_count + 1'b1;
+                end
             end else if (settled) begin
                 gear <= gear_limit;
             end else if (leave_gear) begin
@@ -612,7 +649,9 @@ module ilcm_ctrl #(
             lock_cycle     <= '0;
             lock_marked    <= 1'b0;
         end else if (!settled) begin
-            // A retreat clears settled, and lol raised on its edge must survive it.
+            // A retreat clears settled, and lol raised on its edge must survive it. A sweep that ends at a
+            // rail without a reversal is a drift beyond the fine range.
+            if (sweep_end && near_rail) lol <= 1'b1;
             lock           <= 1'b0;
             window_count   <= '0;
             one_sign_count <= '0;

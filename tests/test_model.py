@@ -167,9 +167,81 @@ def test_manual_starts_lock_on_a_symmetric_curve():
     params = model_params.from_dict(linear_table(beta=0.5))
     starts = loop.manual_starts(params, phases=4, cycles=600)
     assert sorted(starts) == [(offset, index) for offset in (-4, 4) for index in range(4)]
-    assert all(locked is not None for locked, _ in starts.values())
-    phases = [phase for _, phase in starts.values()]
+    assert all(locked is not None and settled is not None and settled <= 400e-9
+               for locked, settled, _ in starts.values())
+    phases = [phase for _, _, phase in starts.values()]
     assert max(phases) - min(phases) > 30 * PS
+
+
+# LOCK TIME
+
+def test_lock_time_counts_from_the_first_injection():
+    phase = np.array([50.0] * 10 + [3.0] * 5 + [0.0] * 40) * PS
+    assert loop.lock_time(phase, 2) == 8
+    assert loop.lock_time(phase, 6) == 4
+    assert loop.lock_time(-phase, 2) == 8
+    assert loop.lock_time(phase + 80 * PS, 2) == 8
+
+
+def test_lock_time_band_is_five_ps():
+    phase = np.array([5.5] * 6 + [4.5] * 6 + [0.0] * 40) * PS
+    assert loop.lock_time(phase, 0) == 6
+    assert loop.lock_time(phase, 0, band=10 * PS) == 0
+
+
+def test_lock_time_without_a_settled_end_is_none():
+    phase = np.concatenate((np.zeros(40), np.linspace(0, 40, 40))) * PS
+    assert loop.lock_time(phase, 0) is None
+
+
+def test_lock_time_refuses_a_garbled_trace():
+    with pytest.raises(ValueError):
+        loop.lock_time(np.array([0.0] * 20 + [np.nan] + [0.0] * 40), 0)
+    with pytest.raises(ValueError):
+        loop.lock_time(np.zeros(40), 20)
+    with pytest.raises(ValueError):
+        loop.lock_time(np.zeros((4, 40)), 0)
+
+
+# SWEEP
+
+def tracking(controller, preset, early=True):
+    for bus in loop.manual_start(32, preset, 16):
+        controller.tick(early, bus=bus)
+    while controller.state != control.TRACK:
+        controller.tick(early)
+
+
+def test_sweep_returns_to_its_start_at_the_first_reversal():
+    controller = Controller()
+    tracking(controller, 500)
+    for _ in range(30):
+        controller.tick(True)
+    assert controller.fine > 520 and controller.sweeping
+    while controller.sweeping:
+        controller.tick(False)
+    assert controller.fine == 500 and controller.gear == 0
+    assert controller.state == control.TRACK
+
+
+def test_sweep_without_a_reversal_retreats_from_its_start():
+    controller = Controller()
+    tracking(controller, 500, early=False)
+    for _ in range(control.SWEEP_MAXIMUM):
+        assert not controller.div_sync
+        controller.tick(False)
+    assert controller.div_sync and controller.state == control.SYNC and controller.fine == 500
+
+
+def test_a_slipping_ring_never_asserts_lock():
+    table = linear_table(beta=0.5, lsb=0.001 * PS)
+    phase = np.asarray(table["correction"]["phase_s"])
+    table["correction"]["correction_s"] = np.clip(0.5 * phase, -5 * PS, 5 * PS).tolist()
+    table["coarse_periods_s"] = [T_REF / 16 - 10 * PS / 16] * 2
+    params = model_params.from_dict(table)
+    trace = loop.manual_run(params, 16, 32, 512, 0.0, 1200)
+    assert not trace["lock"].any()
+    assert np.count_nonzero(np.abs(np.diff(trace["phase"])) > 100 * PS) > 4
 
 
 # WORST CASE
@@ -228,19 +300,18 @@ def test_gear_zero_runs_one_lsb_a_cycle():
 
 
 def test_one_sign_before_lock_retreats_and_raises_no_lol():
-    # Early held high from a preset of 300: gear 0 for 24 steps, the ramp for 32, then 40 equal decisions at
-    # gear 5 send the path back to gear 0 with div_sync, 115 cycles after INJ_EN and every 99 after that.
+    # Early held high from a preset of 300: each sweep of 40 steps ends as a retreat, 43 cycles apart. The first
+    # returns to 300, and the ones after it keep their code, so the code walks 40 LSB a sweep.
     controller = Controller()
     for bus in loop.manual_start(20, 300, 16):
         controller.tick(True, bus=bus)
     retreats = []
-    for cycle in range(400):
-        gear = controller.gear
+    for cycle in range(200):
         controller.tick(True)
-        if controller.div_sync and gear == control.GEAR_TOP:
+        if controller.div_sync:
             retreats.append((cycle, controller.accumulator / 2 ** control.FRACTION_BITS))
         assert controller.inj_en and not controller.lol and not controller.lock
-    assert retreats == [(115, 333.25), (214, 366.0), (313, 398.75)]
+    assert retreats == [(16, 300.5), (59, 300.5), (102, 340.5), (145, 380.5), (188, 420.5)]
 
 
 def at_retreat_edge(fine):

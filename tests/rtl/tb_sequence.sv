@@ -48,12 +48,14 @@ module tb_sequence;
     `include "testbench_tasks.svh"
 
     // STEP SIZE AND CONSTANTS
-    // The fine code may jump only when a start loads the preset.
+    // The fine code may jump only when a start loads the preset or a sweep returns to its start.
     logic       loading;
     logic [9:0] fine_before;
     logic       step_watch = 1'b0;
 
-    always @(posedge clk_ref or negedge rst_n) loading <= dut.manual_start || !rst_n;
+    always @(posedge clk_ref or negedge rst_n)
+        loading <= dut.manual_start || !rst_n
+                   || (dut.advance && (dut.sweep_reversal || (dut.sweep_end && !dut.swept)));
 
     always @(negedge clk_ref) begin
         if (step_watch && !loading) begin
@@ -118,78 +120,93 @@ module tb_sequence;
         end
         report("start: inj_en one edge after the write, div_sync 16 edges later for one cycle, fine held", baseline);
 
-        // GEAR 0 WITH EARLY HELD HIGH
-        // With no sign reversal gear 0 lasts its maximum of 24 steps.
+        // SWEEP WITH EARLY HELD HIGH
+        // With no sign reversal the sweep takes 40 steps. Its 40th edge pulses div_sync and returns the code to
+        // 300, the code holds through SYNC and HOLD, and a second sweep runs from 300. That one ends 43 cycles
+        // later and keeps its code.
         baseline = failures;
-        for (int update = 1; update <= 24; update++) begin
+        for (int update = 1; update <= 39; update++) begin
             run_to(inj_edge, 19 + update);
-            check(fine === 10'(300 + update), "gear 0 steps one LSB a cycle",
+            check(fine === 10'(300 + update) && dut.gear === 3'd0 && div_sync === 1'b0,
+                  "sweep steps one LSB a cycle at gear 0", $sformatf("update %0d fine %0d", update, fine));
+        end
+        run_to(inj_edge, 19 + 40);
+        check(div_sync === 1'b1 && fine === 10'd300, "sweep without a reversal returns to its start and retreats",
+              $sformatf("div_sync %b fine %0d", div_sync, fine));
+        for (int update = 41; update <= 43; update++) begin
+            run_to(inj_edge, 19 + update);
+            check(div_sync === 1'b0 && fine === 10'd300, "code held through the resynchronisation",
                   $sformatf("update %0d fine %0d", update, fine));
-            check(dut.gear === (update < 24 ? 3'd0 : 3'd1), "gear 0 for 24 steps without a reversal",
-                  $sformatf("update %0d gear %0d", update, dut.gear));
         end
-        report("gear 0: fine rises one LSB a cycle for 24 cycles with early held high", baseline);
-
-        // GEAR RAMP
-        baseline = failures;
-        for (int update = 25; update <= 56; update++) begin
-            run_to(inj_edge, 19 + update);
-            expected = update < 32 ? 1 : update < 40 ? 2 : update < 48 ? 3 : update < 56 ? 4 : 5;
-            check(dut.gear === 3'(expected), "gear rises every 8 steps",
-                  $sformatf("update %0d gear %0d expected %0d", update, dut.gear, expected));
-        end
-        check(fine === 10'd332, "fine after the ramp", $sformatf("fine %0d", fine));
+        run_to(inj_edge, 19 + 44);
+        check(fine === 10'd301 && dut.sweeping === 1'b1, "a second sweep starts after the hold",
+              $sformatf("fine %0d", fine));
+        run_to(inj_edge, 19 + 83);
+        check(div_sync === 1'b1 && fine === 10'd340, "a second sweep without a reversal keeps its code",
+              $sformatf("div_sync %b fine %0d", div_sync, fine));
         bus_read(ADDR_STATUS, value);
-        check(value[10:8] === 3'd5 && value[3] === 1'b1, "status shows gear 5 and inj_en",
-              $sformatf("status %h", value));
-        report("gear ramp: 1 to 5 every 8 cycles, status shows gear 5", baseline);
-
-        // RETREAT BEFORE LOCK
-        // Monitoring starts on step 57, so the 40th equal decision is step 96. Its edge pulses div_sync
-        // and returns to gear 0, the code holds through SYNC and HOLD, and gear 0 steps again from 100.
-        baseline = failures;
-        run_to(inj_edge, 19 + 95);
-        check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat before 40 equal decisions");
-        run_to(inj_edge, 19 + 96);
-        check(div_sync === 1'b1 && dut.gear === 3'd0, "retreat on the 40th equal decision",
-              $sformatf("div_sync %b gear %0d", div_sync, dut.gear));
-        check(dut.accumulator === {10'd333, 5'd8}, "40 steps of 1/32 LSB at gear 5",
-              $sformatf("accumulator %h", dut.accumulator));
-        for (int update = 97; update <= 99; update++) begin
-            run_to(inj_edge, 19 + update);
-            check(div_sync === 1'b0 && fine === 10'd333, "code held through the resynchronisation",
-                  $sformatf("update %0d fine %0d", update, fine));
-        end
-        run_to(inj_edge, 19 + 100);
-        check(fine === 10'd334 && dut.gear === 3'd0, "gear 0 steps again after the hold",
-              $sformatf("fine %0d gear %0d", fine, dut.gear));
-        check(lol === 1'b0 && lock === 1'b0 && inj_en === 1'b1, "a retreat raises no lol");
+        check(value[10:8] === 3'd0 && value[3] === 1'b1 && value[1:0] === 2'b00,
+              "status shows gear 0, inj_en, no lock and no lol", $sformatf("status %h", value));
         run_to(inj_edge, 19 + 400);
         check(lol === 1'b0 && lock === 1'b0, "no lol from one sign before lock, 400 cycles");
-        report("retreat: 40 equal decisions before lock resynchronise and return to gear 0, never lol", baseline);
+        report("sweep: 40 steps, then a retreat to its start, and the sweep after it keeps its code", baseline);
+
+        // RETREAT BEFORE LOCK
+        // Alternating decisions settle at gear 5 on step 50, and early is held high from decision 61. The
+        // 40th equal decision is step 100, which pulses div_sync and starts a sweep from the code reached.
+        baseline = failures;
+        apply_reset();
+        early = 1'b1;
+        manual_start(300, 40, RUN, inj_edge);
+        run_to(inj_edge, 18);
+        for (int update = 0; update <= 59; update++) begin
+            run_to(inj_edge, 19 + update);
+            early = update[0];
+        end
+        early = 1'b1;
+        run_to(inj_edge, 19 + 99);
+        check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat before 40 equal decisions");
+        run_to(inj_edge, 19 + 100);
+        check(div_sync === 1'b1 && dut.gear === 3'd0 && dut.sweeping === 1'b1, "retreat on the 40th equal decision",
+              $sformatf("div_sync %b gear %0d", div_sync, dut.gear));
+        check(dut.accumulator === {10'd301, 5'd24}, "1/32 LSB steps at gear 5 kept through the retreat",
+              $sformatf("accumulator %h", dut.accumulator));
+        for (int update = 101; update <= 103; update++) begin
+            run_to(inj_edge, 19 + update);
+            check(div_sync === 1'b0 && fine === 10'd301, "code held through the resynchronisation",
+                  $sformatf("update %0d fine %0d", update, fine));
+        end
+        run_to(inj_edge, 19 + 104);
+        check(fine === 10'd302 && dut.gear === 3'd0, "a sweep steps again after the hold",
+              $sformatf("fine %0d gear %0d", fine, dut.gear));
+        check(lol === 1'b0 && lock === 1'b0 && inj_en === 1'b1, "a retreat raises no lol");
+        report("retreat: 40 equal decisions at gear 5 before lock resynchronise and start a sweep, never lol",
+               baseline);
 
         // ALTERNATING DECISIONS, SHORT GEAR 0 AND LOCK
-        // After the edge of step u, early sets decision u + 2, so decisions run 1, 0, 1 ...
+        // After the edge of step u, early sets decision u + 2, so decisions run 1, 0, 1 ... The sweep ends on
+        // the reversal at step 2, and gear 0 then lasts 16 steps.
         baseline = failures;
         apply_reset();
         early = 1'b1;
         manual_start(500, 20, RUN, inj_edge);
         run_to(inj_edge, 18);
-        for (int update = 0; update <= 111; update++) begin
+        for (int update = 0; update <= 113; update++) begin
             run_to(inj_edge, 19 + update);
-            expected = update < 16 ? 0 : update < 48 ? (update - 16) / 8 + 1 : 5;
-            check(dut.gear === 3'(expected), "gear 0 for exactly 16 steps when the sign reverses early",
+            expected = update < 18 ? 0 : update < 50 ? (update - 18) / 8 + 1 : 5;
+            check(dut.gear === 3'(expected), "gear 0 for exactly 16 steps after the sweep's reversal",
                   $sformatf("after step %0d gear %0d expected %0d", update, dut.gear, expected));
             check(fine === 10'd500 || fine === 10'd501, "fine stays at its preset", $sformatf("fine %0d", fine));
             check(lock === 1'b0, "no lock before 64 cycles at gear 5");
             early = update[0];
         end
-        run_to(inj_edge, 19 + 112);
+        run_to(inj_edge, 19 + 114);
         check(lock === 1'b1, "lock on the 64th cycle at gear 5");
         check(lol === 1'b0, "no lol in lock");
         bus_read(ADDR_STATUS, value);
         check(value[0] === 1'b1 && value[1] === 1'b0, "status shows lock", $sformatf("status %h", value));
-        report("lock: gear 0 for 16 cycles with alternating early, lock after 64 cycles at gear 5", baseline);
+        report("lock: a sweep of 2 steps and gear 0 for 16 with alternating early, lock after 64 cycles at gear 5",
+               baseline);
 
         // REFUSED RATIO WHILE LOCKED
         baseline = failures;
@@ -245,30 +262,35 @@ module tb_sequence;
         apply_reset();
         early = 1'b1;
         manual_start(1020, 0, RUN, inj_edge);
-        for (int update = 1; update <= 40; update++) begin
+        for (int update = 1; update <= 39; update++) begin
             run_to(inj_edge, 19 + update);
             expected = update < 3 ? 1020 + update : 1023;
             check(fine === 10'(expected), "fine saturates at 1023", $sformatf("step %0d fine %0d", update, fine));
+            check(lol === 1'b0, "no lol during the sweep");
         end
         check(dut.accumulator === 15'h7fff, "accumulator saturates at its top");
-        report("saturation: fine stops at 1023 with early held high", baseline);
+        run_to(inj_edge, 19 + 40);
+        check(lol === 1'b1 && div_sync === 1'b1 && fine === 10'd1020, "lol when the sweep ends at the rail",
+              $sformatf("lol %b fine %0d", lol, fine));
+        report("saturation: fine stops at 1023 with early held high, lol at the sweep's end", baseline);
 
         // SATURATION AT THE BOTTOM AND RAIL LOSS OF LOCK
         baseline = failures;
         apply_reset();
         early = 1'b0;
         manual_start(3, 63, RUN, inj_edge);
-        for (int update = 1; update <= 40; update++) begin
+        for (int update = 1; update <= 39; update++) begin
             run_to(inj_edge, 19 + update);
             expected = update < 3 ? 3 - update : 0;
             check(fine === 10'(expected), "fine saturates at 0", $sformatf("step %0d fine %0d", update, fine));
+            check(lol === 1'b0, "no lol during the sweep");
         end
         check(dut.accumulator === 15'h0000, "accumulator saturates at 0");
-        run_to(inj_edge, 19 + 56);
-        check(lol === 1'b0, "lol not armed below gear 5");
-        run_to(inj_edge, 19 + 57);
-        check(lol === 1'b1, "lol on the first armed cycle at the rail");
-        report("saturation: fine stops at 0, lol on the first cycle at gear 5 near the rail", baseline);
+        run_to(inj_edge, 19 + 40);
+        check(lol === 1'b1, "lol when the sweep ends at the rail");
+        run_to(inj_edge, 19 + 200);
+        check(lol === 1'b1 && lock === 1'b0, "lol latched");
+        report("saturation: fine stops at 0, lol when the sweep ends near the rail", baseline);
 
         // RAIL MARGIN
         // Alternating decisions keep the code at its preset, so the margin is seen on both sides.
@@ -278,7 +300,7 @@ module tb_sequence;
             early = 1'b1;
             manual_start(rail_presets[index], 32, RUN, inj_edge);
             run_to(inj_edge, 18);
-            for (int update = 0; update <= 49; update++) begin
+            for (int update = 0; update <= 51; update++) begin
                 run_to(inj_edge, 19 + update);
                 early = update[0];
             end
@@ -288,20 +310,25 @@ module tb_sequence;
         end
         report("lol: codes 7 and 1016 are near a rail, codes 8 and 1015 are not", baseline);
 
-        // LATE REVERSAL
-        // Early stays high for 20 decisions, so gear 0 ends on the reversal at step 21.
+        // SWEEP REVERSAL
+        // Early stays high for 20 decisions, so the sweep ends on the reversal at step 21 and the code returns
+        // to 600. Gear 0 then ends on the first reversal after 16 more steps.
         baseline = failures;
         apply_reset();
         early = 1'b1;
         manual_start(600, 32, RUN, inj_edge);
-        for (int update = 0; update <= 36; update++) begin
+        for (int update = 0; update <= 44; update++) begin
             run_to(inj_edge, 19 + update);
-            expected = update < 21 ? 0 : update < 29 ? 1 : 2;
-            check(dut.gear === 3'(expected), "gear 0 ends on the first reversal after 16 steps",
+            expected = update < 37 ? 0 : 1;
+            check(dut.gear === 3'(expected), "gear 0 ends on the first reversal 16 steps after the sweep",
                   $sformatf("after step %0d gear %0d", update, dut.gear));
+            check(dut.sweeping === (update < 21), "sweep ends on its first reversal",
+                  $sformatf("after step %0d", update));
+            if (update == 20) check(fine === 10'd620, "sweep reaches 620", $sformatf("fine %0d", fine));
+            if (update == 21) check(fine === 10'd600, "sweep returns to its start", $sformatf("fine %0d", fine));
             if (update >= 19) early = !update[0];
         end
-        report("gear 0: ends on the first reversal after the 16th step", baseline);
+        report("sweep: ends on its first reversal with the code back at its start, gear 0 after it", baseline);
 
         // FREEZE
         baseline = failures;
@@ -382,34 +409,34 @@ module tb_sequence;
         early = 1'b1;
         manual_start(500, 32, ENABLE | MANUAL | 16'h0030, inj_edge);
         run_to(inj_edge, 18);
-        for (int update = 0; update <= 88; update++) begin
+        for (int update = 0; update <= 100; update++) begin
             run_to(inj_edge, 19 + update);
-            expected = update < 16 ? 0 : update < 32 ? (update - 16) / 8 + 1 : 3;
+            expected = update < 18 ? 0 : update < 34 ? (update - 18) / 8 + 1 : 3;
             check(dut.gear === 3'(expected), "ramp stops at the gear limit",
                   $sformatf("after step %0d gear %0d", update, dut.gear));
-            check(lock === (update >= 32 + 64), "lock 64 cycles after reaching gear 3");
+            check(lock === (update >= 34 + 64), "lock 64 cycles after reaching gear 3");
             early = update[0];
         end
         report("gear limit 3: ramp stops at 3 and lock follows 64 cycles later", baseline);
 
         // ONE-SIGN LOSS OF LOCK
-        // Lock at step 112 as above, then early held high from step 112 on. Decision 113 is the first of
-        // the run, so the 128th equal decision is step 240.
+        // Lock at step 114 as above, then early held high from step 114 on. Decision 115 is the first of
+        // the run, so the 128th equal decision is step 242.
         baseline = failures;
         apply_reset();
         early = 1'b1;
         manual_start(500, 20, RUN, inj_edge);
         run_to(inj_edge, 18);
-        for (int update = 0; update <= 111; update++) begin
+        for (int update = 0; update <= 113; update++) begin
             run_to(inj_edge, 19 + update);
             early = update[0];
         end
         early = 1'b1;
-        run_to(inj_edge, 19 + 112);
+        run_to(inj_edge, 19 + 114);
         check(lock === 1'b1, "lock before the run of one sign");
-        for (int update = 113; update <= 240; update++) begin
+        for (int update = 115; update <= 242; update++) begin
             run_to(inj_edge, 19 + update);
-            check(lol === (update == 240) && lock === (update < 240), "lol on the 128th equal decision in lock",
+            check(lol === (update == 242) && lock === (update < 242), "lol on the 128th equal decision in lock",
                   $sformatf("step %0d lol %b lock %b", update, lol, lock));
             check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat once locked",
                   $sformatf("step %0d div_sync %b gear %0d", update, div_sync, dut.gear));
@@ -419,23 +446,31 @@ module tb_sequence;
         report("lol: raised on the 128th equal decision after lock, which drops lock", baseline);
 
         // RETREAT EDGE
-        // The run counter and the lock window are set just before a retreat edge that also closes a window
-        // with both signs, once at preset 500 and once with the code at the top rail.
+        // Alternating decisions settle at gear 5 on step 50, with decisions 48 to 50 high. The run counter and
+        // the lock window are then set just before a retreat edge that also closes a window with both signs,
+        // once at preset 500 and once at 1016, inside the rail margin, where that edge also raises lol.
         for (int rail = 0; rail < 2; rail++) begin
             baseline = failures;
             apply_reset();
             early = 1'b1;
-            manual_start(rail == 0 ? 500 : 1000, 20, RUN, inj_edge);
-            run_to(inj_edge, 19 + 56);
+            manual_start(rail == 0 ? 500 : 1016, 20, RUN, inj_edge);
+            run_to(inj_edge, 18);
+            for (int update = 0; update <= 47; update++) begin
+                run_to(inj_edge, 19 + update);
+                early = update[0];
+            end
+            early = 1'b1;
+            run_to(inj_edge, 19 + 50);
+            check(dut.settled === 1'b1 && lol === 1'b0, "settled at gear 5 before the forced edge");
             dut.one_sign_count = 8'd39;
             dut.window_count   = 6'd63;
             dut.window_early   = 1'b1;
             dut.window_late    = 1'b1;
             dut.window_low     = fine;
             dut.window_high    = fine;
-            run_to(inj_edge, 19 + 57);
+            run_to(inj_edge, 19 + 51);
             check(div_sync === 1'b1 && dut.settled === 1'b0, "retreat on the forced edge");
-            for (int update = 57; update <= 62; update++) begin
+            for (int update = 51; update <= 56; update++) begin
                 run_to(inj_edge, 19 + update);
                 check(lock === 1'b0, "no lock on or after the retreat edge", $sformatf("step %0d", update));
                 check(lol === (rail == 1), "lol at the rail kept through the retreat",
