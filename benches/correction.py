@@ -37,6 +37,13 @@ START = ringcodes.START         # the ring bench's start, shares of VDD
 NUDGE = 0.5e-12
 REF_HIGH = 2.0e-9              # half the reference period, as REF's own duty
 
+# REST OF THE RING PERIOD
+FAR_STEP = 13e-12              # planned spacing, under FAR_GAP so that a miss of 2 ps still fits
+FAR_GAP = 15e-12
+LATE_HOLD = 55e-12             # at ss the late side corrects 13 to 16 ps out to 54 ps, and 2.7 ps at 78 ps
+LATE_REACH = 85e-12
+EARLY_REACH = 90e-12
+
 
 # RUNS
 
@@ -122,6 +129,61 @@ def planned_drifts(targets, estimate):
     return [(now - estimate(now)) - following for now, following in zip(targets[:-1], targets[1:])]
 
 
+def arc_targets(low, high, period, step=FAR_STEP):
+    """Pulse targets evenly spaced over the arc from low back round to high - period, no gap wider than step.
+
+    The targets fall, so a train through them walks the ring earlier, past half a period from the null.
+    """
+    if not (np.isfinite(low) and np.isfinite(high) and low <= high < low + period):
+        raise ValueError(f"no arc from {low:.4g} back round to {high:.4g} on a period of {period:.4g}")
+    length = low + period - high
+    count = int(np.ceil(length / step)) - 1
+    return low - length * np.arange(1, count + 1) / (count + 1)
+
+
+def arc_fills(phase, low, high, period, widest=FAR_GAP):
+    """Targets that split each gap wider than widest over the arc from low back round to high - period into
+    equal gaps, the widest gaps first and FILL_PULSES targets at most, in falling order."""
+    phase = np.asarray(phase, dtype=float)
+    if not np.all(np.isfinite(phase)):
+        raise ValueError("phases must be finite")
+    arc = low - np.mod(low - phase, period)
+    points = np.sort(np.concatenate(([high - period, low], arc[(arc > high - period) & (arc < low)])))
+    gaps = np.diff(points)
+    targets = []
+    for k in np.argsort(-gaps, kind="stable"):
+        if gaps[k] <= widest:
+            break
+        count = int(np.ceil(gaps[k] / widest)) - 1
+        targets += list(points[k] + gaps[k] * np.arange(1, count + 1) / (count + 1))
+    return sorted(targets[:FILL_PULSES], reverse=True)
+
+
+def far_prior(phase, correction, null, period):
+    """Correction expected over the whole ring period from the measured points.
+
+    The late end's value holds to LATE_HOLD after the null and fades to none at LATE_REACH, and the early
+    end's fades to none at EARLY_REACH. Anchors that fall within the measured span are left out. The
+    returned estimate takes any phase and reads it modulo the period.
+    """
+    phase, correction = np.asarray(phase, dtype=float), np.asarray(correction, dtype=float)
+    if phase.shape != correction.shape or phase.size < 2 or not np.all(np.isfinite(phase) & np.isfinite(correction)):
+        raise ValueError("the measured curve needs two or more finite points")
+    order = np.argsort(phase)
+    phase, correction = phase[order], correction[order]
+    anchors = [(null - EARLY_REACH, 0.0), (null + LATE_HOLD, correction[-1]), (null + LATE_REACH, 0.0)]
+    anchors = [(x, y) for x, y in anchors if x < phase[0] or x > phase[-1]]
+    known = np.concatenate((phase, [x for x, _ in anchors]))
+    value = np.concatenate((correction, [y for _, y in anchors]))
+    return lambda at: float(np.interp(at, known, value, period=period))
+
+
+def wrapped(phase, null, period):
+    """Phases moved by whole periods to within half a period of the null. Nearer ones keep their exact value."""
+    phase = np.asarray(phase, dtype=float)
+    return phase - period * np.round((phase - null) / period)
+
+
 def gap_middles(phase, null):
     """First-pulse targets at the middles of the gaps wider than the grid within the reach of the null."""
     phase = np.asarray(phase)
@@ -195,10 +257,12 @@ def correction_run(runs, name, codes, period, grid, first_phase, drifts, vdd):
 
 
 def summary(before, after, period):
-    """Null, beta, lock range and largest gap near the null of the measured pairs."""
+    """Null, beta, lock range and largest gap near the null of the measured pairs, and the curve within half
+    a period of the null."""
     null, beta = inject.correction_fit(before, after, period)
-    order = np.argsort(before)
-    return dict(phase=before[order], correction=(before - after)[order], null=float(null), beta=float(beta),
+    phase = wrapped(before, null, period)
+    order = np.argsort(phase)
+    return dict(phase=phase[order], correction=(before - after)[order], null=float(null), beta=float(beta),
                 lock_range=float(inject.lock_range(before, after - before, null)),
                 gap=modelfit.largest_gap(before, null, NULL_REACH))
 
@@ -211,7 +275,8 @@ def correction_curve(header, netlist, folder, codes, vdd, period=None, grid=None
     The ring runs in inject's deck (refbuf, pulse generator, switch, replicas and the ring's loads) from
     the ring runs' start. period and grid (a free crossing with that start) place the first pulse, and a
     free run of the same deck measures them when either is missing. Phases are REF's 50% crossing to the
-    N2/N3 crossing and the correction is phase before minus phase after. Returns a dict with phase and
+    N2/N3 crossing and the correction is phase before minus phase after. The curve covers the whole ring
+    period, from half a period early of the null to half a period late. Returns a dict with phase and
     correction (sorted by phase), null, beta, lock_range, gap, aim, period, table (the run through the
     null), ref_lag (REF's crossing after its source's edge) and cpu_s.
     """
@@ -251,6 +316,25 @@ def correction_curve(header, netlist, folder, codes, vdd, period=None, grid=None
             measured = lambda phase: float(np.interp(phase, before[order], (before - after)[order]))  # noqa: E731
             more_before, more_after, _, _, _ = correction_run(runs, f"correction_fill{attempt}", codes, period, grid,
                                                            middles[0], planned_drifts(middles, measured), vdd)
+            before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
+
+        # REST OF THE RING PERIOD
+        # One train walks the ring earlier from the early end of the points so far, through half a period
+        # from the null, round to their late end. A miss carries on to the later pulses and grows where the
+        # correction falls with phase, so the late side's steep fall, which the estimate knows least, comes
+        # last. Gaps still wider than FAR_GAP get one more run, planned from the measured points.
+        null, _ = inject.correction_fit(before, after, period)
+        low, high = float(np.min(before)), float(np.max(before))
+        targets = arc_targets(low, high, period)
+        estimate = far_prior(before, before - after, null, period)
+        more_before, more_after, _, _, _ = correction_run(runs, "correction_far", codes, period, grid,
+                                                       targets[0] + ref_lag, planned_drifts(targets, estimate), vdd)
+        before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
+        fills = arc_fills(before, low, high, period)
+        if fills:
+            measured = lambda phase: float(np.interp(phase, before, before - after, period=period))  # noqa: E731
+            more_before, more_after, _, _, _ = correction_run(runs, "correction_far_fill", codes, period, grid,
+                                                           fills[0] + ref_lag, planned_drifts(fills, measured), vdd)
             before, after = np.concatenate((before, more_before)), np.concatenate((after, more_after))
 
     curve = summary(before, after, period)

@@ -77,6 +77,63 @@ def test_gap_middles_fill_the_widest_gaps_first_from_the_early_side():
     assert correction.gap_middles(np.arange(-10, 11, 4) * PS, 0.0) == []
 
 
+def test_arc_targets_walk_earlier_round_the_period():
+    targets = correction.arc_targets(-20 * PS, 80 * PS, PERIOD, 13 * PS)
+    # 150 ps of arc at no more than 13 ps is 12 gaps of 12.5 ps, so 11 targets
+    assert np.allclose(targets, (-20 - 12.5 * np.arange(1, 12)) * PS, rtol=0, atol=1e-18)
+    assert targets[-1] - (80 * PS - PERIOD) == pytest.approx(12.5 * PS, abs=1e-18)
+    assert len(correction.arc_targets(-20 * PS, 80 * PS, PERIOD, 15 * PS)) == 9
+
+
+@pytest.mark.parametrize("low, high", [(80 * PS, -20 * PS), (-20 * PS, 240 * PS), (np.nan, 80 * PS)])
+def test_arc_targets_fail_without_an_arc(low, high):
+    with pytest.raises(ValueError):
+        correction.arc_targets(low, high, PERIOD, 13 * PS)
+
+
+def test_arc_fills_split_the_wide_gaps_in_falling_order():
+    low, high = -20 * PS, 80 * PS
+    far = np.array([-33, -46, -59, -90, -103, -116, -129, -142, -156]) * PS
+    # the gap from -59 to -90 takes two targets, and the arc's last gap, 14 ps, none
+    assert np.allclose(correction.arc_fills(far, low, high, PERIOD), np.array([-69 - 1 / 3, -79 - 2 / 3]) * PS,
+                       rtol=0, atol=1e-18)
+    # phases read modulo the period, and points within the measured span do not count
+    given = np.concatenate((far[:4], far[4:] + PERIOD, [10 * PS, 60 * PS]))
+    assert np.allclose(correction.arc_fills(given, low, high, PERIOD), correction.arc_fills(far, low, high, PERIOD),
+                       rtol=0, atol=1e-18)
+    even = -20 * PS - 12.5 * PS * np.arange(1, 12)
+    assert correction.arc_fills(even, low, high, PERIOD) == []
+    with pytest.raises(ValueError):
+        correction.arc_fills(np.array([-40 * PS, np.nan]), low, high, PERIOD)
+
+
+def test_far_prior_holds_and_fades():
+    null = 40 * PS
+    phase = null + np.array([-60, -30, -5, 5, 35]) * PS
+    estimate = correction.far_prior(phase, np.array([1.5, -5, -2.5, 2.5, 16]) * PS, null, PERIOD)
+    assert estimate(null + 50 * PS) == pytest.approx(16 * PS)
+    assert estimate(null + 70 * PS) == pytest.approx(8 * PS)
+    assert estimate(null + 100 * PS) == 0.0
+    assert estimate(null - 75 * PS) == pytest.approx(0.75 * PS)
+    assert estimate(null + 70 * PS - PERIOD) == pytest.approx(8 * PS)
+    assert estimate(null + 20 * PS) == pytest.approx((2.5 + 13.5 / 2) * PS)
+
+
+def test_far_prior_fails_on_a_garbled_curve():
+    with pytest.raises(ValueError):
+        correction.far_prior(np.array([1, 2, 3]) * PS, np.array([1, 2]) * PS, 0.0, PERIOD)
+    with pytest.raises(ValueError):
+        correction.far_prior(np.array([1, np.nan, 3]) * PS, np.array([1, 2, 3]) * PS, 0.0, PERIOD)
+
+
+def test_wrapped_phases_lie_within_half_a_period_of_the_null():
+    null = 40 * PS
+    phase = np.array([170, -90, -60, 39, 160]) * PS
+    assert np.allclose(correction.wrapped(phase, null, PERIOD), np.array([-80, 160, -60, 39, 160]) * PS,
+                       rtol=0, atol=1e-18)
+    assert np.array_equal(correction.wrapped(phase[2:4], null, PERIOD), phase[2:4])
+
+
 # PHASES AT THE LOOP'S SPACING
 
 @pytest.mark.parametrize("slow", [0.05 * PS, -0.05 * PS])
@@ -130,6 +187,26 @@ def test_summary_without_a_null_fails():
     phase = np.array([1, 3, 5, 7]) * PS
     with pytest.raises(ValueError):
         correction.summary(phase, phase + 1 * PS, PERIOD)
+
+
+def test_summary_curve_round_the_period_keeps_the_figures_of_the_near_points():
+    null, beta = 40 * PS, 0.5
+    near = null + np.array([-20, -9, -4, -1, 2, 6, 12, 25]) * PS
+    far = null + np.array([-75, -60, 70, 130]) * PS
+    phase = np.concatenate((near, far))
+    after = phase - beta * (phase - null)
+    # far out the ring is pushed a little early on both sides, as measured
+    after[-4:] = far - np.array([0.6, 1.5, 2.5, 0.2]) * PS
+    curve = correction.summary(phase, after, PERIOD)
+    alone = correction.summary(near, after[:near.size], PERIOD)
+    for name in ("null", "beta", "lock_range", "gap"):
+        assert curve[name] == alone[name]
+    assert curve["null"] == pytest.approx(null, abs=1e-15)
+    # the point 130 ps late comes out 120 ps early, first
+    assert curve["phase"][0] == pytest.approx(null - 120 * PS, abs=1e-18)
+    assert curve["correction"][0] == pytest.approx(0.2 * PS, abs=1e-18)
+    assert np.all(np.diff(curve["phase"]) > 0) and curve["phase"].size == phase.size
+    assert np.all(np.abs(curve["phase"] - null) <= PERIOD / 2)
 
 
 def test_phases_fail_on_a_garbled_train():

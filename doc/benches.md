@@ -316,7 +316,7 @@ The parameters come from these runs, all with trap at a 1 ps step unless stated:
 | coarse_codes, coarse_periods_s | The ring with its real neighbours (the injection switch with PULSE held low by the pulse generator, clkbuf with the 100 fF spine, the divider's input comparator, code buffers) at fine code 512 and coarse codes 0, 16, 32, 48 and 63, each over three to four cycles after 0.5 ns. The two codes on either side of 4.0 GHz are run over five cycles and added. |
 | fine_weights | The same ring at the one of those two codes nearer 4.0 GHz, with each bit of fine code 512 flipped in turn. |
 | supply_sensitivity_per_v | The same ring and neighbours with their supply 10 mV up. |
-| correction, beta, null_s, lock_range_s | The correction deck (`benches/correction.py`) at that coarse code and at the fine code that the bit weights give for 4.0 GHz, with one pulse every 16 ring periods as in the loop. A free run of the same deck places the pulses. The first run sends five pulses from 35 ps late of the expected null, drifting 0.6 ps late between pulses. The second sends nine pulses aimed from 60 ps early to 5 ps late of the null that the first run gives, three of them over the early side's peak about 22 ps early. Up to two more runs of up to three pulses aim at the middles of any gaps wider than 5 ps within 10 ps of the null. Each phase is the line through the ring's crossings in the gap before or after its pulse, taken to the pulse. beta and the null come from the injection bench's own fit, and the lock range is the weaker side's largest correction. |
+| correction (phase_s, correction_s, period_s), beta, null_s, lock_range_s | The correction deck (`benches/correction.py`) at that coarse code and at the fine code that the bit weights give for 4.0 GHz, with one pulse every 16 ring periods as in the loop. A free run of the same deck places the pulses. The first run sends five pulses from 35 ps late of the expected null, drifting 0.6 ps late between pulses. The second sends nine pulses aimed from 60 ps early to 5 ps late of the null that the first run gives, three of them over the early side's peak about 22 ps early. Up to two more runs of up to three pulses aim at the middles of any gaps wider than 5 ps within 10 ps of the null. A last run takes the curve round the rest of the ring period, so that it spans half a period either side of the null. Its pulses walk the ring earlier from the early end of the points so far to their late end, through half a period from the null, about 13 ps apart. Their drifts are planned from the measured points, with the late end's correction held to 55 ps after the null and fading to none at 85 ps, and the early end's fading to none at 90 ps early. If a gap there is still wider than 15 ps, up to three more pulses split it. Each phase is the line through the ring's crossings in the gap before or after its pulse, taken to the pulse, and is given within half a period of the null. beta and the null come from the injection bench's own fit, and the lock range is the weaker side's largest correction. period_s is the free ring period of the curve's deck. |
 | ring_noise | An estimate. 21 charge kicks of 1 fC, one every 23/22 of a period and the three nodes in turn, in one transient of the loaded ring, against the same deck without the charge, give the time shift per coulomb at 21 phases. .noise with the sparse solver, at 16 bias points of one cycle of that transient with N1, N2 and N3 held, gives each node's noise current. The stages are alike, so both sets are pooled in each node's own phase. The white part adds through the square of the sensitivity and the 1/f part through its cycle mean, which gives L(f) from 10 kHz to 1 GHz. |
 | detector | The offset is the phase after injection at which the detector balances, against the null. It is measured on the whole transistor core (`spice/ilcm_core.sp`) with the codes of the correction curve held through the code buffers, injection on and SYNC released just before the first reference edge, so the real divider counts the injected crossing and the real detector compares DIVCLK against DCLK from refbuf and the replicas. An 8 ns probe of the same deck gives the free core's period, and the reference edges are then planned from the correction curve so that the phase after injection takes eight values from 6 ps early to 8 ps late of the null, one a cycle. The balance lies midway between the latest phase that gave EARLY and the earliest that did not. The noise is an estimate. The noise current into the held integrating nodes at mid-integration is gathered over the integration window (CLK to the nodes' mid-swing) and referred to the input through the pair's transconductance and to time through DIVCLK's slew. |
 | reference_noise_rms_s | An estimate. For each node of refbuf and the pulse generator, the white noise current of its driver, held at the bias of its switching instant in the correction run, is gathered over the node's transition and divided by the drive current. The nodes that move both pulse edges count whole, the others half, into the pulse centre. |
