@@ -41,7 +41,7 @@ module ilcm_cosim (
     // RESET AND START
     // clk_ref must be low at time 0. rst_n is held low over rising edges 1 and 2 and the control
     // write (enable, start, manual) is captured on edge 3, so inj_en rises on edge 4 and div_sync
-    // is high from edge 20 to edge 21.
+    // is high from edge 12 to edge 13.
     localparam logic [15:0] START_WORD = {9'b0, 3'd5, 1'b0, 1'b1, 1'b1, 1'b1};  // gear limit 5, manual, start, enable
 
     logic [1:0] edge_count = 2'd0;

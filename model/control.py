@@ -17,7 +17,7 @@ CONTROL_MANUAL = 1 << 2
 CONTROL_FREEZE = 1 << 3
 
 # SEQUENCE TIMING
-SYNC_DELAY = 16
+SYNC_DELAY = 8
 HOLD_CYCLES = 3
 
 # TRACKING LOOP
@@ -26,9 +26,10 @@ GEAR_TOP = 5
 GEAR0_MINIMUM = 16
 GEAR0_MAXIMUM = 24
 SWEEP_MAXIMUM = 40
-GEAR_DWELL = 8
+GEAR_DWELL = 6
 LOCK_CYCLES = 64
 LOCK_SPAN = 4
+LOCK_TURNS = 2
 RAIL_MARGIN = 8
 RETREAT_RUN = 40
 ONE_SIGN_LIMIT = 128
@@ -104,8 +105,7 @@ class Controller:
     window_low: int = 0
     window_high: int = 0
     window_count: int = 0
-    window_early: bool = False
-    window_late: bool = False
+    window_turns: int = 0
     one_sign_count: int = 0
 
     # calibration state
@@ -148,7 +148,7 @@ class Controller:
         self.automatic_run = False
         self.coarse_count = 0
         self.window_low = self.window_high = self.window_count = 0
-        self.window_early = self.window_late = False
+        self.window_turns = 0
         self.one_sign_count = 0
         self.rdata = 0
 
@@ -354,16 +354,20 @@ class Controller:
         if monitor:
             if o.window_count == 0 or window_break:
                 self.window_low = self.window_high = fine
-                self.window_early = o.early_decision
-                self.window_late = not o.early_decision
+                self.window_turns = 0
                 self.window_count = 1
             else:
                 self.window_low, self.window_high = low_next, high_next
-                self.window_early = o.window_early or o.early_decision
-                self.window_late = o.window_late or not o.early_decision
-                self.window_count = (o.window_count + 1) & 0x3F
-                if (o.window_count == LOCK_CYCLES - 1 and (o.window_early or o.early_decision)
-                        and (o.window_late or not o.early_decision) and not o.lol and not retreat):
+                # Two reversals, not only both signs, because a ring that slips against the divider also gives
+                # both signs: one run ending and the next beginning, each shorter than the retreat run.
+                turns = min(o.window_turns + (o.early_decision != o.early_last), LOCK_TURNS)
+                self.window_turns = turns
+                # A full window short of its second reversal waits for it rather than starting again.
+                if o.window_count == LOCK_CYCLES - 1 and turns < LOCK_TURNS:
+                    self.window_count = o.window_count
+                else:
+                    self.window_count = (o.window_count + 1) & 0x3F
+                if o.window_count == LOCK_CYCLES - 1 and turns == LOCK_TURNS and not o.lol and not retreat:
                     self.lock = True
 
             self.one_sign_count = (o.one_sign_count + 1) & 0xFF if same_sign else 1

@@ -11,6 +11,7 @@ KEYS = ("corner", "vdd", "temp", "generated_by", "f_ref_hz", "coarse_codes", "co
 
 FINE_BITS = 10
 FINE_MID = 512
+WRAP_GAP = 20e-12       # largest gap across the ends of a correction curve taken as a whole ring period
 
 
 def _require(table, keys, where):
@@ -50,6 +51,7 @@ class Params:
     weight_bits: np.ndarray             # one row of ten bit weights per entry
     correction_phase: np.ndarray
     correction: np.ndarray
+    correction_period: object          # ring period that the curve covers whole, or None
     beta: float
     null: float
     lock_range: float
@@ -100,6 +102,11 @@ class Params:
     # INJECTION
 
     def injection(self, phase):
+        if self.correction_period is not None:
+            return float(np.interp(phase, self.correction_phase, self.correction, period=self.correction_period))
+        if not self.correction_phase[0] <= phase <= self.correction_phase[-1]:
+            raise ValueError(f"phase {phase * 1e12:.1f} ps lies outside the measured correction curve "
+                             f"({self.correction_phase[0] * 1e12:.1f} to {self.correction_phase[-1] * 1e12:.1f} ps)")
         return float(np.interp(phase, self.correction_phase, self.correction))
 
 
@@ -136,6 +143,14 @@ def from_dict(table, where="parameter file"):
     if np.any(np.diff(phase) <= 0):
         raise ValueError("correction.phase_s is not strictly increasing")
     pulled = _array(correction["correction_s"], "correction.correction_s", size=phase.size)
+    # A curve wraps by its ring period only where it covers the whole period.
+    period = None
+    if "period_s" in correction:
+        period = _positive(correction["period_s"], "correction.period_s")
+        if phase[-1] - phase[0] >= period:
+            raise ValueError("correction.phase_s spans more than correction.period_s")
+        if phase[0] + period - phase[-1] > WRAP_GAP:
+            period = None
 
     detector = table["detector"]
     _require(detector, ("offset_s", "noise_rms_s"), "detector")
@@ -156,7 +171,7 @@ def from_dict(table, where="parameter file"):
         generated_by=str(table["generated_by"]), f_ref=f_ref,
         coarse_codes=codes, coarse_periods=periods,
         weight_periods=weight_periods, weight_bits=np.array([row[1] for row in rows]),
-        correction_phase=phase, correction=pulled,
+        correction_phase=phase, correction=pulled, correction_period=period,
         beta=_positive(table["beta"], "beta"), null=null,
         lock_range=_positive(table["lock_range_s"], "lock_range_s"),
         supply_sensitivity=float(table["supply_sensitivity_per_v"]),

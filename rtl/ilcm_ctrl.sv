@@ -36,7 +36,7 @@ module ilcm_ctrl #(
     localparam logic [3:0] ADDR_COARSE_COUNT  = 4'h7;
 
     // SEQUENCE TIMING
-    localparam int SYNC_DELAY  = 16;       // inj_en to div_sync, in clk_ref cycles
+    localparam int SYNC_DELAY  = 8;        // inj_en to div_sync, in clk_ref cycles
     localparam int HOLD_CYCLES = 3;        // div_sync fall to first accumulator step
 
     // CALIBRATION
@@ -56,9 +56,10 @@ module ilcm_ctrl #(
     localparam int GEAR0_MINIMUM  = 16;
     localparam int GEAR0_MAXIMUM  = 24;
     localparam int SWEEP_MAXIMUM  = 40;    // sweep steps without a reversal before a retreat
-    localparam int GEAR_DWELL     = 8;
+    localparam int GEAR_DWELL     = 6;
     localparam int LOCK_CYCLES    = 64;
     localparam int LOCK_SPAN      = 4;     // largest fine max minus min inside a lock window
+    localparam int LOCK_TURNS     = 2;     // sign reversals a lock window needs
     localparam int RAIL_MARGIN    = 8;
     localparam int RETREAT_RUN    = 40;    // equal decisions before lock that send tracking back to gear 0
     localparam int ONE_SIGN_LIMIT = 128;
@@ -125,8 +126,7 @@ module ilcm_ctrl #(
     logic [9:0] window_low;
     logic [9:0] window_high;
     logic [5:0] window_count;
-    logic       window_early;
-    logic       window_late;
+    logic [1:0] window_turns;
     logic [7:0] one_sign_count;
 
     logic [COUNT_BITS-1:0] lock_mark;
@@ -619,6 +619,12 @@ module ilcm_ctrl #(
     assign window_break = high_next - low_next > 10'(LOCK_SPAN);
     assign near_rail    = fine < 10'(RAIL_MARGIN) || fine > 10'(1023 - RAIL_MARGIN);
 
+    // A window needs two reversals, not only both signs, because a ring that slips against the divider
+    // also gives both signs: one run ending and the next beginning, each shorter than the retreat run.
+    logic [1:0] turns_next;
+    assign turns_next = window_turns == 2'(LOCK_TURNS) || early_decision == early_last ? window_turns
+                                                                                       : window_turns + 1'b1;
+
     // The count rule runs only after an automatic calibration, because manual mode may run with
     // the divider stopped or its output not connected.
     logic [COUNT_BITS-1:0] lock_window;
@@ -635,8 +641,7 @@ module ilcm_ctrl #(
             window_low     <= '0;
             window_high    <= '0;
             window_count   <= '0;
-            window_early   <= 1'b0;
-            window_late    <= 1'b0;
+            window_turns   <= '0;
             one_sign_count <= '0;
             lock_mark      <= '0;
             lock_cycle     <= '0;
@@ -663,18 +668,16 @@ module ilcm_ctrl #(
                 if (window_count == '0 || window_break) begin
                     window_low   <= fine;
                     window_high  <= fine;
-                    window_early <= early_decision;
-                    window_late  <= !early_decision;
+                    window_turns <= '0;
                     window_count <= 6'd1;
                 end else begin
                     window_low   <= low_next;
                     window_high  <= high_next;
-                    window_early <= window_early || early_decision;
-                    window_late  <= window_late || !early_decision;
-                    window_count <= window_count + 1'b1;
-                    if (window_count == 6'(LOCK_CYCLES - 1)
-                            && (window_early || early_decision) && (window_late || !early_decision)
-                            && !lol && !retreat)
+                    window_turns <= turns_next;
+                    // A full window short of its second reversal waits for it rather than starting again.
+                    if (window_count != 6'(LOCK_CYCLES - 1) || turns_next == 2'(LOCK_TURNS))
+                        window_count <= window_count + 1'b1;
+                    if (window_count == 6'(LOCK_CYCLES - 1) && turns_next == 2'(LOCK_TURNS) && !lol && !retreat)
                         lock <= 1'b1;
                 end
 

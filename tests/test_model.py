@@ -12,15 +12,16 @@ T_REF = 4e-9
 
 
 def linear_table(beta=0.5, offset=0.0, lsb=0.02 * PS, bits=None):
-    """A ring at exactly 4.0 GHz at fine 512 on every coarse code, with a linear correction curve."""
-    phase = np.linspace(-125, 125, 51) * PS
+    """A ring at exactly 4.0 GHz at fine 512 on every coarse code, with a linear correction curve over one
+    whole ring period."""
+    phase = np.linspace(-125, 120, 50) * PS
     return {
         "corner": "tt", "vdd": 0.7, "temp": 25, "generated_by": "tests/test_model.py",
         "f_ref_hz": 250e6,
         "coarse_codes": [0, 63], "coarse_periods_s": [T_REF / 16, T_REF / 16],
         "fine_weights": [{"coarse": 0, "period_s": T_REF / 16,
                           "bits_s": bits if bits is not None else [lsb * 2 ** bit for bit in range(10)]}],
-        "correction": {"phase_s": phase.tolist(), "correction_s": (beta * phase).tolist()},
+        "correction": {"phase_s": phase.tolist(), "correction_s": (beta * phase).tolist(), "period_s": T_REF / 16},
         "beta": beta, "null_s": 0.0, "lock_range_s": 60 * PS,
         "supply_sensitivity_per_v": 1.4,
         "detector": {"offset_s": offset, "noise_rms_s": 0.0},
@@ -66,6 +67,32 @@ def test_curve_is_interpolated_not_linearised():
     params = model_params.from_dict(table)
     assert params.injection(-10 * PS) == pytest.approx(-4 * PS)
     assert params.injection(70 * PS) == pytest.approx(8 * PS)
+
+
+def test_a_whole_period_curve_wraps_by_its_period():
+    table = linear_table()
+    table["correction"] = {"phase_s": [-120 * PS, -20 * PS, 0.0, 40 * PS, 115 * PS],
+                           "correction_s": [0.0, -8 * PS, 0.0, 16 * PS, 2 * PS], "period_s": 250 * PS}
+    params = model_params.from_dict(table)
+    assert params.injection(-20 * PS + 250 * PS) == pytest.approx(-8 * PS)
+    assert params.injection(40 * PS - 250 * PS) == pytest.approx(16 * PS)
+    assert params.injection(125 * PS) == pytest.approx(1 * PS)
+    assert params.injection(-125 * PS) == pytest.approx(1 * PS)
+
+
+def test_a_curve_short_of_a_period_refuses_a_phase_outside_it():
+    table = linear_table()
+    for period in ({}, {"period_s": 300 * PS}):
+        table["correction"] = {"phase_s": [-100 * PS, 0.0, 100 * PS], "correction_s": [0.0, 0.0, 0.0], **period}
+        params = model_params.from_dict(table)
+        assert params.injection(100 * PS) == 0.0
+        with pytest.raises(ValueError, match="outside"):
+            params.injection(101 * PS)
+        with pytest.raises(ValueError, match="outside"):
+            params.injection(-101 * PS)
+    table["correction"]["period_s"] = 150 * PS
+    with pytest.raises(ValueError, match="period"):
+        model_params.from_dict(table)
 
 
 # QUANTISATION
@@ -311,18 +338,18 @@ def test_one_sign_before_lock_retreats_and_raises_no_lol():
         if controller.div_sync:
             retreats.append((cycle, controller.accumulator / 2 ** control.FRACTION_BITS))
         assert controller.inj_en and not controller.lol and not controller.lock
-    assert retreats == [(16, 300.5), (59, 300.5), (102, 340.5), (145, 380.5), (188, 420.5)]
+    assert retreats == [(8, 300.5), (51, 300.5), (94, 340.5), (137, 380.5), (180, 420.5)]
 
 
 def at_retreat_edge(fine):
-    """A manual start forced to the edge before a retreat, whose lock window also closes with both signs."""
+    """A manual start forced to the edge before a retreat, whose lock window also closes with two reversals."""
     controller = Controller()
     for bus in loop.manual_start(20, fine, 16) + [None]:
         controller.tick(True, bus=bus)
     controller.state, controller.settled, controller.gear = control.TRACK, True, control.GEAR_TOP
     controller.early_decision = controller.early_last = controller.decision_seen = True
     controller.one_sign_count = control.RETREAT_RUN - 1
-    controller.window_count, controller.window_early, controller.window_late = control.LOCK_CYCLES - 1, True, True
+    controller.window_count, controller.window_turns = control.LOCK_CYCLES - 1, control.LOCK_TURNS
     controller.window_low = controller.window_high = fine
     return controller
 
@@ -422,3 +449,29 @@ def test_divided_counts_follow_the_synchroniser():
     assert control.divided_counts(rises, edges, 5) == (6 - 2, 4 - 2)
     assert control.divided_counts(rises, edges, 4) == (4 - 2, 3 - 2)
     assert control.divided_counts(rises, edges, 2) == (0, 0)
+
+
+def window_edge(turns, reversal):
+    controller = at_retreat_edge(500)
+    controller.one_sign_count = 3
+    controller.window_turns = turns
+    controller.early_last = not reversal
+    return controller
+
+
+@pytest.mark.parametrize("turns, reversal, locked", [(1, True, True), (2, False, True), (0, True, False),
+                                                     (1, False, False)])
+def test_lock_window_needs_two_reversals(turns, reversal, locked):
+    controller = window_edge(turns, reversal)
+    controller.tick(True)
+    assert controller.lock == locked
+
+
+def test_a_ring_slipping_60_lsb_off_at_ss_never_holds_a_false_lock():
+    params = model_params.load("tests/cases/model_params_ss.json")
+    coarse, fine = loop.locked_codes(params, 16)
+    for index in range(8):
+        trace = loop.manual_run(params, 16, coarse, fine - 60, index / 8 * params.period(coarse, fine), 900,
+                                seed=1 + index)
+        locked = loop.held_lock(trace)
+        assert locked is None or abs(trace["fine"][-1] - fine) <= 8

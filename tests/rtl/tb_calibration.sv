@@ -313,10 +313,10 @@ module tb_calibration;
                   $sformatf("fine %0d target %.1f", fine, target));
             check(dut.calibration_state === CAL_DONE, "calibration state done");
             inject_edge = edge_number;
-            tick(15);
-            check(div_sync === 1'b0, "no div_sync before 16 cycles");
+            tick(7);
+            check(div_sync === 1'b0, "no div_sync before 8 cycles");
             tick();
-            check(div_sync === 1'b1, "div_sync 16 cycles after inj_en");
+            check(div_sync === 1'b1, "div_sync 8 cycles after inj_en");
             if (expect_lock) begin
                 while (lock !== 1'b1 && edge_number - inject_edge < 600) begin
                     check(lol === 1'b0, "no lol before lock");

@@ -109,16 +109,16 @@ module tb_sequence;
         baseline = failures;
         early  = 1'b0;
         manual_start(300, 40, RUN, inj_edge);
-        for (int offset = 1; offset <= 19; offset++) begin
+        for (int offset = 1; offset <= 11; offset++) begin
             run_to(inj_edge, offset);
-            check(div_sync === (offset == 16), "div_sync pulse",
+            check(div_sync === (offset == 8), "div_sync pulse",
                   $sformatf("offset %0d div_sync %b", offset, div_sync));
             check(inj_en === 1'b1, "inj_en held");
             check(fine === 10'd300, "fine held until three edges after div_sync falls",
                   $sformatf("offset %0d fine %0d", offset, fine));
-            if (offset == 18) early = 1'b1;
+            if (offset == 10) early = 1'b1;
         end
-        report("start: inj_en one edge after the write, div_sync 16 edges later for one cycle, fine held", baseline);
+        report("start: inj_en one edge after the write, div_sync 8 edges later for one cycle, fine held", baseline);
 
         // SWEEP WITH EARLY HELD HIGH
         // With no sign reversal the sweep takes 40 steps. Its 40th edge pulses div_sync and returns the code to
@@ -126,57 +126,57 @@ module tb_sequence;
         // later and keeps its code.
         baseline = failures;
         for (int update = 1; update <= 39; update++) begin
-            run_to(inj_edge, 19 + update);
+            run_to(inj_edge, 11 + update);
             check(fine === 10'(300 + update) && dut.gear === 3'd0 && div_sync === 1'b0,
                   "sweep steps one LSB a cycle at gear 0", $sformatf("update %0d fine %0d", update, fine));
         end
-        run_to(inj_edge, 19 + 40);
+        run_to(inj_edge, 11 + 40);
         check(div_sync === 1'b1 && fine === 10'd300, "sweep without a reversal returns to its start and retreats",
               $sformatf("div_sync %b fine %0d", div_sync, fine));
         for (int update = 41; update <= 43; update++) begin
-            run_to(inj_edge, 19 + update);
+            run_to(inj_edge, 11 + update);
             check(div_sync === 1'b0 && fine === 10'd300, "code held through the resynchronisation",
                   $sformatf("update %0d fine %0d", update, fine));
         end
-        run_to(inj_edge, 19 + 44);
+        run_to(inj_edge, 11 + 44);
         check(fine === 10'd301 && dut.sweeping === 1'b1, "a second sweep starts after the hold",
               $sformatf("fine %0d", fine));
-        run_to(inj_edge, 19 + 83);
+        run_to(inj_edge, 11 + 83);
         check(div_sync === 1'b1 && fine === 10'd340, "a second sweep without a reversal keeps its code",
               $sformatf("div_sync %b fine %0d", div_sync, fine));
         bus_read(ADDR_STATUS, value);
         check(value[10:8] === 3'd0 && value[3] === 1'b1 && value[1:0] === 2'b00,
               "status shows gear 0, inj_en, no lock and no lol", $sformatf("status %h", value));
-        run_to(inj_edge, 19 + 400);
+        run_to(inj_edge, 11 + 400);
         check(lol === 1'b0 && lock === 1'b0, "no lol from one sign before lock, 400 cycles");
         report("sweep: 40 steps, then a retreat to its start, and the sweep after it keeps its code", baseline);
 
         // RETREAT BEFORE LOCK
-        // Alternating decisions settle at gear 5 on step 50, and early is held high from decision 61. The
+        // Alternating decisions settle at gear 5 on step 42, and early is held high from decision 61. The
         // 40th equal decision is step 100, which pulses div_sync and starts a sweep from the code reached.
         baseline = failures;
         apply_reset();
         early = 1'b1;
         manual_start(300, 40, RUN, inj_edge);
-        run_to(inj_edge, 18);
+        run_to(inj_edge, 10);
         for (int update = 0; update <= 59; update++) begin
-            run_to(inj_edge, 19 + update);
+            run_to(inj_edge, 11 + update);
             early = update[0];
         end
         early = 1'b1;
-        run_to(inj_edge, 19 + 99);
+        run_to(inj_edge, 11 + 99);
         check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat before 40 equal decisions");
-        run_to(inj_edge, 19 + 100);
+        run_to(inj_edge, 11 + 100);
         check(div_sync === 1'b1 && dut.gear === 3'd0 && dut.sweeping === 1'b1, "retreat on the 40th equal decision",
               $sformatf("div_sync %b gear %0d", div_sync, dut.gear));
         check(dut.accumulator === {10'd301, 5'd24}, "1/32 LSB steps at gear 5 kept through the retreat",
               $sformatf("accumulator %h", dut.accumulator));
         for (int update = 101; update <= 103; update++) begin
-            run_to(inj_edge, 19 + update);
+            run_to(inj_edge, 11 + update);
             check(div_sync === 1'b0 && fine === 10'd301, "code held through the resynchronisation",
                   $sformatf("update %0d fine %0d", update, fine));
         end
-        run_to(inj_edge, 19 + 104);
+        run_to(inj_edge, 11 + 104);
         check(fine === 10'd302 && dut.gear === 3'd0, "a sweep steps again after the hold",
               $sformatf("fine %0d gear %0d", fine, dut.gear));
         check(lol === 1'b0 && lock === 1'b0 && inj_en === 1'b1, "a retreat raises no lol");
@@ -185,22 +185,22 @@ module tb_sequence;
 
         // ALTERNATING DECISIONS, SHORT GEAR 0 AND LOCK
         // After the edge of step u, early sets decision u + 2, so decisions run 1, 0, 1 ... The sweep ends on
-        // the reversal at step 2, and gear 0 then lasts 16 steps.
+        // the reversal at step 2, gear 0 then lasts 16 steps, and each gear after it 6.
         baseline = failures;
         apply_reset();
         early = 1'b1;
         manual_start(500, 20, RUN, inj_edge);
-        run_to(inj_edge, 18);
-        for (int update = 0; update <= 113; update++) begin
-            run_to(inj_edge, 19 + update);
-            expected = update < 18 ? 0 : update < 50 ? (update - 18) / 8 + 1 : 5;
+        run_to(inj_edge, 10);
+        for (int update = 0; update <= 105; update++) begin
+            run_to(inj_edge, 11 + update);
+            expected = update < 18 ? 0 : update < 42 ? (update - 18) / 6 + 1 : 5;
             check(dut.gear === 3'(expected), "gear 0 for exactly 16 steps after the sweep's reversal",
                   $sformatf("after step %0d gear %0d expected %0d", update, dut.gear, expected));
             check(fine === 10'd500 || fine === 10'd501, "fine stays at its preset", $sformatf("fine %0d", fine));
             check(lock === 1'b0, "no lock before 64 cycles at gear 5");
             early = update[0];
         end
-        run_to(inj_edge, 19 + 114);
+        run_to(inj_edge, 11 + 106);
         check(lock === 1'b1, "lock on the 64th cycle at gear 5");
         check(lol === 1'b0, "no lol in lock");
         bus_read(ADDR_STATUS, value);
@@ -229,10 +229,10 @@ module tb_sequence;
         inj_edge = edge_number;
         check(inj_en === 1'b1 && ratio === 5'd14, "restart with the new ratio one edge later");
         check(fine === 10'd500 && coarse === 6'd20, "restart loads the presets");
-        run_to(inj_edge, 15);
-        check(div_sync === 1'b0, "no div_sync before 16 edges");
-        run_to(inj_edge, 16);
-        check(div_sync === 1'b1, "div_sync 16 edges after the restart");
+        run_to(inj_edge, 7);
+        check(div_sync === 1'b0, "no div_sync before 8 edges");
+        run_to(inj_edge, 8);
+        check(div_sync === 1'b1, "div_sync 8 edges after the restart");
         bus_read(ADDR_STATUS, value);
         check(value[4] === 1'b0, "accepted ratio clears the error bit", $sformatf("status %h", value));
         report("ratio: an accepted write while enabled drops inj_en and lock and restarts the sequence", baseline);
@@ -263,13 +263,13 @@ module tb_sequence;
         early = 1'b1;
         manual_start(1020, 0, RUN, inj_edge);
         for (int update = 1; update <= 39; update++) begin
-            run_to(inj_edge, 19 + update);
+            run_to(inj_edge, 11 + update);
             expected = update < 3 ? 1020 + update : 1023;
             check(fine === 10'(expected), "fine saturates at 1023", $sformatf("step %0d fine %0d", update, fine));
             check(lol === 1'b0, "no lol during the sweep");
         end
         check(dut.accumulator === 15'h7fff, "accumulator saturates at its top");
-        run_to(inj_edge, 19 + 40);
+        run_to(inj_edge, 11 + 40);
         check(lol === 1'b1 && div_sync === 1'b1 && fine === 10'd1020, "lol when the sweep ends at the rail",
               $sformatf("lol %b fine %0d", lol, fine));
         report("saturation: fine stops at 1023 with early held high, lol at the sweep's end", baseline);
@@ -280,15 +280,15 @@ module tb_sequence;
         early = 1'b0;
         manual_start(3, 63, RUN, inj_edge);
         for (int update = 1; update <= 39; update++) begin
-            run_to(inj_edge, 19 + update);
+            run_to(inj_edge, 11 + update);
             expected = update < 3 ? 3 - update : 0;
             check(fine === 10'(expected), "fine saturates at 0", $sformatf("step %0d fine %0d", update, fine));
             check(lol === 1'b0, "no lol during the sweep");
         end
         check(dut.accumulator === 15'h0000, "accumulator saturates at 0");
-        run_to(inj_edge, 19 + 40);
+        run_to(inj_edge, 11 + 40);
         check(lol === 1'b1, "lol when the sweep ends at the rail");
-        run_to(inj_edge, 19 + 200);
+        run_to(inj_edge, 11 + 200);
         check(lol === 1'b1 && lock === 1'b0, "lol latched");
         report("saturation: fine stops at 0, lol when the sweep ends near the rail", baseline);
 
@@ -299,9 +299,9 @@ module tb_sequence;
             apply_reset();
             early = 1'b1;
             manual_start(rail_presets[index], 32, RUN, inj_edge);
-            run_to(inj_edge, 18);
+            run_to(inj_edge, 10);
             for (int update = 0; update <= 51; update++) begin
-                run_to(inj_edge, 19 + update);
+                run_to(inj_edge, 11 + update);
                 early = update[0];
             end
             check(fine === 10'(rail_presets[index]), "code held at the preset", $sformatf("fine %0d", fine));
@@ -317,8 +317,8 @@ module tb_sequence;
         apply_reset();
         early = 1'b1;
         manual_start(600, 32, RUN, inj_edge);
-        for (int update = 0; update <= 44; update++) begin
-            run_to(inj_edge, 19 + update);
+        for (int update = 0; update <= 42; update++) begin
+            run_to(inj_edge, 11 + update);
             expected = update < 37 ? 0 : 1;
             check(dut.gear === 3'(expected), "gear 0 ends on the first reversal 16 steps after the sweep",
                   $sformatf("after step %0d gear %0d", update, dut.gear));
@@ -335,7 +335,7 @@ module tb_sequence;
         apply_reset();
         early = 1'b1;
         manual_start(400, 32, RUN, inj_edge);
-        run_to(inj_edge, 19 + 10);
+        run_to(inj_edge, 11 + 10);
         bus_write(ADDR_CONTROL, RUN | FREEZE);
         expected = fine;
         for (int cycle = 0; cycle < 30; cycle++) begin
@@ -396,7 +396,7 @@ module tb_sequence;
         check(value === 16'h03ff, "fine preset is 10 bits", $sformatf("%h", value));
         early = 1'b1;
         manual_start(700, 11, RUN, inj_edge);
-        run_to(inj_edge, 19 + 5);
+        run_to(inj_edge, 11 + 5);
         bus_read(ADDR_FINE, value);
         check(value === 16'd705, "fine readback", $sformatf("%0d", value));
         bus_read(ADDR_COARSE, value);
@@ -408,70 +408,69 @@ module tb_sequence;
         apply_reset();
         early = 1'b1;
         manual_start(500, 32, ENABLE | MANUAL | 16'h0030, inj_edge);
-        run_to(inj_edge, 18);
+        run_to(inj_edge, 10);
         for (int update = 0; update <= 100; update++) begin
-            run_to(inj_edge, 19 + update);
-            expected = update < 18 ? 0 : update < 34 ? (update - 18) / 8 + 1 : 3;
+            run_to(inj_edge, 11 + update);
+            expected = update < 18 ? 0 : update < 30 ? (update - 18) / 6 + 1 : 3;
             check(dut.gear === 3'(expected), "ramp stops at the gear limit",
                   $sformatf("after step %0d gear %0d", update, dut.gear));
-            check(lock === (update >= 34 + 64), "lock 64 cycles after reaching gear 3");
+            check(lock === (update >= 30 + 64), "lock 64 cycles after reaching gear 3");
             early = update[0];
         end
         report("gear limit 3: ramp stops at 3 and lock follows 64 cycles later", baseline);
 
         // ONE-SIGN LOSS OF LOCK
-        // Lock at step 114 as above, then early held high from step 114 on. Decision 115 is the first of
-        // the run, so the 128th equal decision is step 242.
+        // Lock at step 106 as above, then early held high from step 106 on. Decision 107 is the first of
+        // the run, so the 128th equal decision is step 234.
         baseline = failures;
         apply_reset();
         early = 1'b1;
         manual_start(500, 20, RUN, inj_edge);
-        run_to(inj_edge, 18);
-        for (int update = 0; update <= 113; update++) begin
-            run_to(inj_edge, 19 + update);
+        run_to(inj_edge, 10);
+        for (int update = 0; update <= 105; update++) begin
+            run_to(inj_edge, 11 + update);
             early = update[0];
         end
         early = 1'b1;
-        run_to(inj_edge, 19 + 114);
+        run_to(inj_edge, 11 + 106);
         check(lock === 1'b1, "lock before the run of one sign");
-        for (int update = 115; update <= 242; update++) begin
-            run_to(inj_edge, 19 + update);
-            check(lol === (update == 242) && lock === (update < 242), "lol on the 128th equal decision in lock",
+        for (int update = 107; update <= 234; update++) begin
+            run_to(inj_edge, 11 + update);
+            check(lol === (update == 234) && lock === (update < 234), "lol on the 128th equal decision in lock",
                   $sformatf("step %0d lol %b lock %b", update, lol, lock));
             check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat once locked",
                   $sformatf("step %0d div_sync %b gear %0d", update, div_sync, dut.gear));
         end
-        run_to(inj_edge, 19 + 300);
+        run_to(inj_edge, 11 + 300);
         check(lol === 1'b1 && lock === 1'b0, "lol latched and lock kept low");
         report("lol: raised on the 128th equal decision after lock, which drops lock", baseline);
 
         // RETREAT EDGE
-        // Alternating decisions settle at gear 5 on step 50, with decisions 48 to 50 high. The run counter and
-        // the lock window are then set just before a retreat edge that also closes a window with both signs,
+        // Alternating decisions settle at gear 5 on step 42, with decisions 40 to 42 high. The run counter and
+        // the lock window are then set just before a retreat edge that also closes a window with two reversals,
         // once at preset 500 and once at 1016, inside the rail margin, where that edge also raises lol.
         for (int rail = 0; rail < 2; rail++) begin
             baseline = failures;
             apply_reset();
             early = 1'b1;
             manual_start(rail == 0 ? 500 : 1016, 20, RUN, inj_edge);
-            run_to(inj_edge, 18);
-            for (int update = 0; update <= 47; update++) begin
-                run_to(inj_edge, 19 + update);
+            run_to(inj_edge, 10);
+            for (int update = 0; update <= 39; update++) begin
+                run_to(inj_edge, 11 + update);
                 early = update[0];
             end
             early = 1'b1;
-            run_to(inj_edge, 19 + 50);
+            run_to(inj_edge, 11 + 42);
             check(dut.settled === 1'b1 && lol === 1'b0, "settled at gear 5 before the forced edge");
             dut.one_sign_count = 8'd39;
             dut.window_count   = 6'd63;
-            dut.window_early   = 1'b1;
-            dut.window_late    = 1'b1;
+            dut.window_turns   = 2'd2;
             dut.window_low     = fine;
             dut.window_high    = fine;
-            run_to(inj_edge, 19 + 51);
+            run_to(inj_edge, 11 + 43);
             check(div_sync === 1'b1 && dut.settled === 1'b0, "retreat on the forced edge");
-            for (int update = 51; update <= 56; update++) begin
-                run_to(inj_edge, 19 + update);
+            for (int update = 43; update <= 48; update++) begin
+                run_to(inj_edge, 11 + update);
                 check(lock === 1'b0, "no lock on or after the retreat edge", $sformatf("step %0d", update));
                 check(lol === (rail == 1), "lol at the rail kept through the retreat",
                       $sformatf("step %0d lol %b", update, lol));

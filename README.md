@@ -185,15 +185,23 @@ A manual start, or a calibration that ends inside the fine reach, continues as f
 
 - INJ_EN rises, DIV_SYNC follows 16 cycles later, and the accumulator holds until the detector's decision on
   the first divided edge is registered, three cycles after DIV_SYNC falls.
-- Each decision moves the accumulator by 2^-g LSB. Gear 0 lasts until the first sign reversal after 16
-  cycles, and at most 24 cycles, so that a start on the injection's weak side cannot carry the code far past
-  the balance. The gear then rises by one every 8 cycles to the gear limit.
+- Each decision moves the accumulator by 2^-g LSB. Tracking opens with a sweep at gear 0, one LSB a cycle,
+  which carries a ring that lies outside the injection's reach round to the null. At the sweep's first sign
+  reversal the code returns to where the sweep began, so the offset that moved the phase does not strand the
+  code past the balance.
+- A sweep that reaches 40 steps without a reversal has usually caught the ring an edge away from the
+  divider's count. The sequence then pulses DIV_SYNC, returns the code to the sweep's start, holds it as after
+  a start and sweeps again. A second such sweep in a row keeps its code, so a preset far from the balance is
+  still walked to it, and one that ends within 8 LSB of a rail raises lol.
+- After the sweep, gear 0 lasts until the first sign reversal after 16 cycles, and at most 24 cycles. The
+  gear then rises by one every 8 cycles to the gear limit.
 - Before lock, 40 equal decisions at the gear limit mean that the code is still far from the balance or
   that the ring has slipped against the divider. The sequence then pulses DIV_SYNC, holds the code as after
-  a start and begins again at gear 0. A converged loop at gear 5 holds one sign for at most the 32 steps
-  that cross an LSB plus the decision latency.
-- Lock is asserted after 64 cycles at the gear limit in which the fine code stays within 4 LSB and both
-  signs occur.
+  a start and sweeps again. A converged loop at gear 5 holds one sign for at most the 32 steps that cross an
+  LSB plus the decision latency.
+- Lock is asserted after 64 cycles at the gear limit in which the fine code stays within 4 LSB and the sign
+  reverses twice. A ring that slips against the divider also gives both signs, one run ending and the next
+  beginning.
 - lol is raised when the fine code comes within 8 LSB of a rail at the gear limit, or when the detector
   gives one sign for 128 cycles while lock is asserted. lol clears lock and stays until the next start, a
   restart or a write that clears enable.

@@ -190,6 +190,9 @@ d_cosim. The ring and the divider are models.
   deck.
 - The run starts from codes 4 LSB off with a 60 ps phase error against the null and runs at a 2 ps step until
   8 reference cycles after the logic's lock flag rises, or for 180 cycles without it.
+- At tt a second settling run starts 60 ps early of the null, on the injection's weak early side, in a third
+  process beside the other two, and runs for up to 300 cycles. It prints `weak_lock_ns` only when its phase
+  settles and its lock flag is asserted, and the lock_weak_start row holds it to 400 ns.
 
 The lock time is read from the waveforms. It is the time after the first injection from which every reference
 cycle has 16 ring cycles and a phase error within 5 ps of the mean of the final 32, and the lock flag must be
@@ -272,7 +275,10 @@ RV12 of the design review.
 `model/` is a reference-rate model of the loop in Python (NumPy only). Its state is the ring's phase error
 before injection, the fine accumulator and the detector's decision pipeline. Each reference cycle the ring
 drifts by N times its free period minus the reference period, plus the supply term and ring noise, and the
-pulse removes the correction read from the measured curve at that phase. The detector's sign (phase against
+pulse removes the correction read from the measured curve at that phase. The curve covers the whole ring
+period, so the model wraps a phase by the curve's period before it reads the curve. A curve that does not
+cover the whole period is read only between its ends, and a phase outside them stops the model with an
+error. The detector's sign (phase against
 null plus detector offset, with its noise) goes through the logic's own two-register pipeline. The logic is
 a register-for-register port of `rtl/ilcm_ctrl.sv`, with tracking, gear schedule, lock rules, registers, and
 the calibration with its divided-edge count as the logic samples it. Codes map to periods through the coarse
@@ -339,15 +345,19 @@ does (`doc/failures/logic-bench-divider-edge-zero.md`). The bench reads the thre
 
 After the cases the bench runs manual starts on the model port alone (`model.loop.manual_starts`) at each
 corner: N = 16, presets 4 LSB either side of the locked code, and 32 ring phases evenly spread over one period
-of that code, each run for 1,200 reference cycles with the corner's noise. The ring runs at the reset codes
-through the four register writes, so the grid reaches INJ_EN shifted but still even. A start passes when lock
-is asserted and stays asserted, with lol low, to the end of the run. The bench prints each failing start with
-its phase against the null at INJ_EN and `manual_start_failures`, the sum over the corners, which the
-manual_start_lock row holds at 0.
+of that code, each run for 1,200 reference cycles with the corner's noise. The port runs against the same
+plant as the cases, whose detector sees the divided clock, so a ring slip is a period of detector error. The
+ring runs at the reset codes through the four register writes, so the grid reaches INJ_EN shifted but still
+even. Each start's lock time is read from the plant's phase after injection as the README defines it, from
+the first injection until the phase stays within 5 ps of the mean of the last 32 cycles. A start passes when
+that time is at most 400 ns and lock is asserted and stays asserted, with lol low, to the end of the run. The
+bench prints the slowest lock time at each corner, each failing start with its phase against the null at the
+first injection, and `manual_start_failures`, the sum over the corners, which the manual_start_lock row
+holds at 0.
 
 | Case | Checks |
 |---|---|
-| tracking_port | manual starts at tt and N = 16 from eight ring phases, +4 LSB off the locked code, port against RTL every cycle, register reads; at least one start must retreat before lock |
+| tracking_port | manual starts at tt and N = 16 from eight ring phases, +4 LSB off the locked code, and one start 60 LSB off, port against RTL every cycle, register reads; at least one start must retreat before lock |
 | calibration_port | automatic starts at tt N = 16, ss N = 13 and ff N = 18, port against RTL every cycle, lock at every corner |
 | dr5_starts | manual starts at ±4 LSB and ±60 ps lock within 150 cycles of INJ_EN, with no lol for 300 cycles |
 | cold_start_tt, cold_start_ss, cold_start_ff | every ratio from 12 to 18 locks within 8 µs and still holds lock 100 cycles later, with its drift inside the lock range |
