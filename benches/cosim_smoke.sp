@@ -64,21 +64,21 @@ let coarse_code = (v(coarse0) gt 0.35) + 2*(v(coarse1) gt 0.35) + 4*(v(coarse2) 
 let ratio_code = (v(ratio0) gt 0.35) + 2*(v(ratio1) gt 0.35) + 4*(v(ratio2) gt 0.35)
 + + 8*(v(ratio3) gt 0.35) + 16*(v(ratio4) gt 0.35)
 
-* Sampled mid-cycle after edges 23, 24, 25, 26 and 48.
-meas tran fine_edge23 find fine_code at=92n
-meas tran fine_edge24 find fine_code at=96n
-meas tran fine_edge25 find fine_code at=100n
-meas tran fine_edge26 find fine_code at=104n
+* Sampled mid-cycle after edges 15, 16, 17, 18 and 48.
+meas tran fine_edge15 find fine_code at=60n
+meas tran fine_edge16 find fine_code at=64n
+meas tran fine_edge17 find fine_code at=68n
+meas tran fine_edge18 find fine_code at=72n
 meas tran fine_edge48 find fine_code at=192n
 meas tran coarse_end find coarse_code at=192n
 meas tran ratio_end find ratio_code at=192n
-let fine_steps_per_cycle = (fine_edge48 - fine_edge24)/24
-print fine_edge23 fine_edge24 fine_edge25 fine_edge26 fine_edge48 fine_steps_per_cycle
+let fine_steps_per_cycle = (fine_edge48 - fine_edge16)/32
+print fine_edge15 fine_edge16 fine_edge17 fine_edge18 fine_edge48 fine_steps_per_cycle
 print coarse_end ratio_end
 
 * VERDICT
-let smoke_pass = (inj_en_edge eq 4) and (sync_rise_edge eq 20) and (sync_fall_edge eq 21)
-+ and (fine_edge23 eq 512) and (fine_edge24 eq 513) and (fine_steps_per_cycle eq 1)
+let smoke_pass = (inj_en_edge eq 4) and (sync_rise_edge eq 12) and (sync_fall_edge eq 13)
++ and (fine_edge15 eq 512) and (fine_edge16 eq 513) and (fine_steps_per_cycle eq 1)
 + and (coarse_end eq 32) and (ratio_end eq 16)
 print smoke_pass
 .endc
