@@ -94,11 +94,28 @@ module tb_sequence;
         if (inj_edge + offset > edge_number) tick(inj_edge + offset - edge_number);
     endtask
 
+    // Alternating decisions from the first tracking step to step last, so decisions run 1, 0, 1 ...
+    task automatic alternate(input int inj_edge, input int last);
+        for (int update = 0; update <= last; update++) begin
+            run_to(inj_edge, 11 + update);
+            early = update[0];
+        end
+    endtask
+
     int         inj_edge;
     int         baseline;
     logic [15:0] value;
     int         expected;
     int         rail_presets [4] = '{7, 8, 1015, 1016};
+
+    // A manual start from reset with early high until tracking, then alternating decisions to step last.
+    task automatic alternating_start(input int fine_preset, input int coarse_preset, input int last);
+        apply_reset();
+        early = 1'b1;
+        manual_start(fine_preset, coarse_preset, RUN, inj_edge);
+        run_to(inj_edge, 10);
+        alternate(inj_edge, last);
+    endtask
 
     initial begin
         apply_reset();
@@ -155,14 +172,7 @@ module tb_sequence;
         // Alternating decisions settle at gear 5 on step 42, and early is held high from decision 61. The
         // 40th equal decision is step 100, which pulses div_sync and starts a sweep from the code reached.
         baseline = failures;
-        apply_reset();
-        early = 1'b1;
-        manual_start(300, 40, RUN, inj_edge);
-        run_to(inj_edge, 10);
-        for (int update = 0; update <= 59; update++) begin
-            run_to(inj_edge, 11 + update);
-            early = update[0];
-        end
+        alternating_start(300, 40, 59);
         early = 1'b1;
         run_to(inj_edge, 11 + 99);
         check(div_sync === 1'b0 && dut.gear === 3'd5, "no retreat before 40 equal decisions");
@@ -296,14 +306,7 @@ module tb_sequence;
         // Alternating decisions keep the code at its preset, so the margin is seen on both sides.
         baseline = failures;
         foreach (rail_presets[index]) begin
-            apply_reset();
-            early = 1'b1;
-            manual_start(rail_presets[index], 32, RUN, inj_edge);
-            run_to(inj_edge, 10);
-            for (int update = 0; update <= 51; update++) begin
-                run_to(inj_edge, 11 + update);
-                early = update[0];
-            end
+            alternating_start(rail_presets[index], 32, 51);
             check(fine === 10'(rail_presets[index]), "code held at the preset", $sformatf("fine %0d", fine));
             check(lol === (rail_presets[index] == 7 || rail_presets[index] == 1016),
                   "lol inside 8 LSB of a rail only", $sformatf("preset %0d lol %b", rail_presets[index], lol));
@@ -423,14 +426,7 @@ module tb_sequence;
         // Lock at step 106 as above, then early held high from step 106 on. Decision 107 is the first of
         // the run, so the 128th equal decision is step 234.
         baseline = failures;
-        apply_reset();
-        early = 1'b1;
-        manual_start(500, 20, RUN, inj_edge);
-        run_to(inj_edge, 10);
-        for (int update = 0; update <= 105; update++) begin
-            run_to(inj_edge, 11 + update);
-            early = update[0];
-        end
+        alternating_start(500, 20, 105);
         early = 1'b1;
         run_to(inj_edge, 11 + 106);
         check(lock === 1'b1, "lock before the run of one sign");
@@ -451,14 +447,7 @@ module tb_sequence;
         // once at preset 500 and once at 1016, inside the rail margin, where that edge also raises lol.
         for (int rail = 0; rail < 2; rail++) begin
             baseline = failures;
-            apply_reset();
-            early = 1'b1;
-            manual_start(rail == 0 ? 500 : 1016, 20, RUN, inj_edge);
-            run_to(inj_edge, 10);
-            for (int update = 0; update <= 39; update++) begin
-                run_to(inj_edge, 11 + update);
-                early = update[0];
-            end
+            alternating_start(rail == 0 ? 500 : 1016, 20, 39);
             early = 1'b1;
             run_to(inj_edge, 11 + 42);
             check(dut.settled === 1'b1 && lol === 1'b0, "settled at gear 5 before the forced edge");

@@ -119,20 +119,20 @@ back.
 | Lock range, weaker side (ps) | 6.85 | 6.36 | 5.82 | none | model | transistors |
 | Detector offset against the null, and the width of the bracket it lies in (ps) | 1.72, 1.07 | 2.59, 0.97 | 0.14, 2.13 | none | model | transistors (whole core) |
 | Share of a carry's switched-off fine weight still acting, three cycles after the carry (%) | 0.96, 1.02, 0.14 | 0.33, 1.06, 0.35 | 1.35, 0.83, 0.02 | none | model | transistors |
-| Tracking bandwidth (MHz) | 1.08 | 1.22 | 0.85 | at most 2 | model | model |
+| Tracking bandwidth (MHz) | 1.17 | 1.22 | 0.88 | at most 2 | `python3 -m model`, committed parameter files | model |
 | Random jitter, an estimate from .noise and the impulse sensitivity function (ps rms) | 0.44 | 0.73 | 0.32 | at most 4 | model | model |
-| Cold start, worst of N = 12 to 18 and four start phases (µs) | 5.34 | 5.06 | 6.06 | at most 8 | `python3 -m model`, commit a8d3b6f's parameter files | model |
-| Ring phase before injection, once a reference cycle, under 5 mV pp of ripple at 20 MHz, tracking frozen (ps pp; not the supply row's figure) | 29.8 | 33.9 | 35.6 | none | model | model |
-| Manual starts at N = 16 that do not hold lock to the end of 1,200 cycles, presets 4 LSB either side and 32 start phases; counts the lock flag at the end of the run, on a correction curve held flat beyond the injection bench's span, and some of these starts take over 400 ns to lock | 0 of 64 | 0 of 64 | 0 of 64 | at most 0 in all | logic, on a8d3b6f's parameter files | model |
-| Failed cases, one run over the three corners' parameter files | 1 of 17 | | | at most 0 | logic, on a8d3b6f's parameter files | RTL and model |
+| Cold start, worst of N = 12 to 18 and four start phases (µs) | 5.40 | 4.96 | 6.14 | at most 8 | `python3 -m model`, committed parameter files | model |
+| Ring phase before injection, once a reference cycle, under 5 mV pp of ripple at 20 MHz, tracking frozen (ps pp; not the supply row's figure) | 29.3 | 33.9 | 35.5 | none | `python3 -m model`, committed parameter files | model |
+| Manual starts at N = 16, presets 4 LSB either side and 32 start phases, that lock in over 400 ns or do not hold lock to the end of 1,200 cycles, and the slowest lock time | 0 of 64, 180 ns | 0 of 64, 216 ns | 0 of 64, 192 ns | at most 0 in all | logic, committed parameter files | model |
+| Failed cases, one run over the three corners' parameter files | 0 of 17 | | | at most 0 | logic, committed parameter files | RTL and model |
 
 The figures from `python3 -m model` and the logic bench use the committed parameter files, which
-`benches/keep_params.py` took from the model bench of the CI run of a8d3b6f at tt, ss and ff, so `python3 -m
-model` on them gives that run's model figures. With the files that `make model-params` wrote before, cold
-start at ff was 6.01 µs and every other model figure and logic-bench result was the same. A start whose ring lies on the injection's weak early side at INJ_EN used to run gear 0 far past
-the balance and latch lol before lock (`doc/failures/manual-start-weak-side.md`). The one logic-bench case
-that still fails is count_slip. After its 0.6-period kick in lock the tracking loop walks the ring back onto
-its edge in about 90 cycles, before the 128-cycle one-sign rule raises lol.
+`benches/keep_params.py` took from the model bench at commit c652a92. Their correction curves cover the whole
+ring period, and every other figure in them equals the model bench's of the CI run of a8d3b6f. The rows marked
+`python3 -m model` were run on commit ce66a61's logic, whose tracking opens with a sweep and whose lock window
+needs two sign reversals (`doc/failures/manual-start-lock-time.md`). The lock time of a manual start is read
+from the model's phase after injection as defined above. A false lock on a ring that slips faster than 50 ps
+a cycle, from a manual preset 100 LSB or more from the balance, is still open (pending item slip-false-lock).
 
 ## Running it
 

@@ -55,3 +55,4 @@ These notes record the design failures met while building the first loop, with t
 | ff-unit-cell-ring.md | Model, loop and divider benches | Four ff decks failed on the unit-cell ring: two start-ups without an operating point, a start-up PULSE edge and a divider free run too far off |
 | loop-handoff.md | Loop bench | The run from lock started off the settling run's lock at tt and ff, and the ring's period crept while it ran at ss (mended in the bank cells) |
 | ci-time.md | Loop bench, CI | CI passed its two hours once the run from lock searched for the balance, because every part of the loop bench waited for the one before, and again on 7c88153, mended by a merged view of the fine bank's unit copies in the benches |
+| manual-start-lock-time.md | Logic, model | Starts outside the injection's reach locked in up to 864 ns, and the model's curve and detector hid it; a sweep that returns to its start mends it |

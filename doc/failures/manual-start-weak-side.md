@@ -50,6 +50,7 @@ raised lol at cycle 199 after INJ_EN and never asserted lock. After it (`make dr
 retreated once and locked in 212 ns, with the flag held to the end of the run. The settling runs of the loop
 bench from +60 ps settle as before at tt, ss and ff (16, 20 and 20 ns).
 
-The logic bench's count_slip case still fails. After the 0.6-period kick the tracking loop lowers the code
-on the slipped divider's late calls until the ring slips back onto its edge, about 90 cycles later, before
-the 128-cycle one-sign rule acts (model port at tt).
+The logic bench's count_slip case failed until the fix of `manual-start-lock-time.md`. After the 0.6-period
+kick the tracking loop lowered the code on the slipped divider's late calls until the ring slipped back onto
+its edge, about 90 cycles later, before the 128-cycle one-sign rule acted (model port at tt). With that fix and
+the whole-period correction curves, lol rises 128 cycles after the kick.
