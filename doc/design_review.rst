@@ -31,16 +31,17 @@ Findings
        half a period apart, and about half of the modelled cold starts locked on the edge that the
        divider does not count.
      - injsw has an NMOS gated by N1 in series with the pulse device, so only the crossing of N2
-       falling and N3 rising is injected. INJ_EN comes first and DIV_SYNC 16 cycles later.
+       falling and N3 rising is injected. INJ_EN comes first and DIV_SYNC 8 cycles later.
      - Injection bench (first pulse stepped over one ring period, one settling point). ``make dr1``:
-       loop runs from +60, -60, +100, -100 and +125 ps.
+       loop runs from +60, -60, +100, -100 and +125 ps. Loop bench row lock_weak_start (-60 ps at tt).
+       Logic bench row manual_start_lock (lock time of 64 manual starts a corner on the model).
      - open: on the 5 ps grid the injection bench finds one restoring null at tt and ff, but
        at ss also a weak second one about 83 ps early, where the correction stays within 0.43 ps
        (``doc/failures/injection-early-side.md``). The five ``make dr1`` settling runs at tt on
-       commit 45c377a (``doc/dr1_runs.csv``) all assert and hold the lock flag at fine code 385. From
-       +60, +100, +125 and -100 ps the phase settles in 16, 28, 52 and 212 ns. From -60 ps it settles
-       after 496 ns, over the 400 ns of the lock rows, after gear 0 ran 24 LSB the wrong way and a
-       retreat took the code back (``doc/failures/dr1-start-phases.md``).
+       commit d2ebb45 (``doc/dr1_runs.csv``) all assert and hold the lock flag at fine code 386, and
+       the phase settles in 20, 184, 148, 176 and 160 ns from +60, -60, +100, -100 and +125 ps.
+       The model's manual starts lock within 180, 216 and 192 ns from every start phase at tt, ss
+       and ff (``doc/failures/manual-start-lock-time.md``).
    * - DR2
      - high
      - A replica that marks the pulse's leading edge sits about 8 ps from the injection null at ss,
@@ -86,15 +87,17 @@ Findings
      - high
      - Gear 0 limit-cycles, and a jump to gear 5 strands the code, so lock comes late and loss of
        lock rises falsely.
-     - Gear 0 until a reversal after 16 cycles, at most 24, then up by one every 8 cycles to 5. Lock
-       window and rail rule at gear 5. Before lock 40 equal decisions resynchronise the divider and
-       restart gear 0, and the 128-cycle one-sign rule raises lol only in lock.
+     - A sweep at gear 0 until the first reversal, after which the code returns to the sweep's start,
+       then gear 0 until a reversal after 16 cycles, at most 24, then up by one every 6 cycles to 5.
+       Lock window (two reversals) and rail rule at gear 5. Before lock 40 equal decisions, or a sweep
+       of 40 steps, resynchronise the divider and sweep again, and the 128-cycle one-sign rule raises
+       lol only in lock.
      - RTL sequence test (gear schedule, retreat, lock window, lol in lock). Loop run lock row. Logic
        bench case dr5_starts and row manual_start_lock (64 manual starts a corner on the model).
-     - open, see DR1: lock still comes late from a code that gear 0 carries past the balance. On
-       commit 87ecaa7 the RTL sequence test and dr5_starts pass, and manual_start_lock counts 0 starts
-       at tt, ss and ff that end without the lock flag (10, 4 and 17 before,
-       ``doc/failures/manual-start-weak-side.md``), but it does not read their lock times.
+     - closed: on commit d2ebb45 the RTL sequence test and dr5_starts pass, and manual_start_lock
+       counts 0 starts at tt, ss and ff that lock in over 400 ns or do not hold the flag
+       (``doc/failures/manual-start-lock-time.md``). A false lock from a manual preset 100 LSB or
+       more off is the pending item slip-false-lock.
    * - DR6
      - high
      - A coarse search that ends on a rail is taken as a failure although the fine bank still reaches
@@ -157,8 +160,8 @@ Findings
      - high
      - Gear 0 runs its 16 cycles while the divider is still one ring period off, so it drives the
        fine code up to 16 LSB the wrong way before DIV_SYNC realigns it.
-     - The accumulator is held from INJ_EN until three cycles after DIV_SYNC falls. Gear 0 then lasts
-       at least 16 cycles and until the first sign reversal, at most 24.
+     - The accumulator is held from INJ_EN until three cycles after DIV_SYNC falls. Tracking then
+       opens with a sweep at gear 0.
      - RTL sequence test (hold, gear-0 extension). Loop settling run.
      - closed (RTL sequence test passes)
    * - R4

@@ -26,9 +26,9 @@ not built is listed in `signoff/pending`, which CI prints. How each bench works 
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 161055d with an empty HOME on
 the project's machine (8 cores), which ended SIGNOFF OPEN after 94 minutes, unless it names another run.
-Lock from the settling run's start at +60 ps, residual, spur and supply jitter are met at tt, ss and ff, and
-power at tt. Lock from start phases on the injection's weak sides misses the 400 ns of the lock rows (below,
-Loop). The fine bank is monotonic over the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds
+Lock, residual, spur and supply jitter are met at tt, ss and ff, and power at tt. Lock is met from the
+settling run's start at +60 ps at every corner and from -60 ps at tt, and the model's manual starts lock
+within 400 ns from every start phase at each corner (below, Loop and Model). The fine bank is monotonic over the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds
 of `make mismatch` at tt and ff (below).
 
 The clean-clone CI run of commit a8d3b6f, whose benches include a merged view of the fine bank's unit copies
@@ -99,16 +99,13 @@ are read at the core's balance (`doc/failures/loop-handoff.md`). The settling ru
 final 32 cycles is 1.71, 1.74 and 1.95 ps. The lock transient of the settling run at tt is in
 `doc/lock_transient.png`.
 
-The settling runs on the logic with the retreat (commit 45c377a) give the same lock times and settled codes
-as the CI run above: 16 ns and 385 at tt (`make dr1`), 20 ns and 548 at ss and 20 ns and 657 at ff (the loop
-bench with `LOOP_SETTLE_ONLY`). Starts on the injection's weak sides take over 400 ns to lock at tt, ss and
-ff, because gear 0 carries the code past the balance before a retreat brings it back (pending item
-dr1-start-phases). `make dr1` at tt (`doc/dr1_runs.csv`) locks from +100, +125 and -100 ps in 28, 52 and 212
-ns, the last after one retreat. From -60 ps the lock flag is asserted and held, but the phase settles only
-after 496 ns, over the 400 ns row. Read
-from that run's waveforms, the detector calls late from its first decisions after DIV_SYNC while the ring is
-about 60 ps early, gear 0 lowers the code by 24 LSB until the ring slips a period, and a retreat takes the code
-back.
+Tracking opens with a sweep that returns the code to its start at the first reversal (Logic, below). On that
+logic and the whole-period correction curve, the loop bench at tt on commit ce66a61 gave 20 ns from +60 ps
+with the other rows as in the table, and 184 ns from -62 ps (row lock_weak_start, the flag held, fine code
+386). `make dr1` at tt on commit d2ebb45 (`doc/dr1_runs.csv`) locks from +60, -60, +100, -100 and +125 ps in
+20, 184, 148, 176 and 160 ns, every run at fine code 386. Before the sweep the run from -60 ps settled after
+496 ns, because gear 0 carried the code 24 LSB past the balance before a retreat brought it back
+(`doc/failures/manual-start-lock-time.md`).
 
 ### Model
 

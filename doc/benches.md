@@ -268,7 +268,7 @@ RV12 of the design review.
 
 `make dr1` runs the settling run alone (`LOOP_SETTLE_ONLY`) from the start phases +60, -60, +100, -100 and
 +125 ps of design review finding DR1, for up to 400 reference cycles, and writes lock time and settled code to
-`doc/dr1_runs.csv`.
+`doc/dr1_runs.csv`. The loop bench's own run from -60 ps at tt is the lock_weak_start row.
 
 ## Loop model
 

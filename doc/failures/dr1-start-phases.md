@@ -21,4 +21,7 @@ retreats once. The run from -60 ps asserts the lock flag and holds it, but its p
 over the 400 ns of the lock rows. Read from its waveforms, the detector calls late from its first decisions
 after DIV_SYNC while the ring is about 60 ps early, gear 0 lowers the code from 385 to 361 until the ring
 slips a period, and the slow gears then bring it only to 368 before a retreat takes it to 391 and back to
-385. This case stays open.
+385.
+
+The run from -60 ps was mended by the sweep of `manual-start-lock-time.md`. `make dr1` at tt on commit d2ebb45
+locks from +60, -60, +100, -100 and +125 ps in 20, 184, 148, 176 and 160 ns, every run at fine code 386.
