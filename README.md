@@ -28,14 +28,19 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 16
 the project's machine (8 cores), which ended SIGNOFF OPEN after 94 minutes, unless it names another run.
 Lock, residual, spur and supply jitter are met at tt, ss and ff, and power at tt. Lock is met from the
 settling run's start at +60 ps at every corner and from -60 ps at tt, and the model's manual starts lock
-within 400 ns from every start phase at each corner (below, Loop and Model). The fine bank is monotonic over the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds
-of `make mismatch` at tt and ff (below).
+within 400 ns from every start phase at each corner (below, Loop and Model). The fine bank is monotonic over
+the 8 mismatch seeds of CI at tt, ss and ff, but not over the 32 seeds of `make mismatch` at tt and ff
+(below).
 
 The clean-clone CI run of commit a8d3b6f, whose benches include a merged view of the fine bank's unit copies
 (`doc/benches.md`), printed every transistor row's figure at tt, ss and ff as the tables below give it, and
 ended SIGNOFF OPEN after 69 minutes with 31,224 s of bench CPU, 856 u at 36.5 s a u (its CPU table,
-`doc/failures/ci-time.md`). Its model bench measured parameters within 0.07% of the earlier files, and the
-committed parameter files are now that run's.
+`doc/failures/ci-time.md`). Its model bench measured parameters within 0.07% of the earlier files.
+
+The clean-clone CI run of commit 1e3d383, on the logic whose tracking opens with a sweep and on the
+whole-period correction curves, ended SIGNOFF OPEN after 81 minutes with 37,535 s of bench CPU, 1,016 u at
+37.0 s a u. It printed every transistor row as the tables below give it, except the lock time and the settled
+code at tt, which the Loop table marks, and it gave 184 ns for the lock_weak_start row.
 
 ### Blocks
 
@@ -83,9 +88,9 @@ whole transistor core, read at the fine code where the core's own detector chang
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lock time, phase within 5 ps of its final value after the first injection (ns) | 16 | 20 | 20 | at most 400 | settling run |
+| Lock time, phase within 5 ps of its final value after the first injection (ns) | 20 | 20 | 24 | at most 400 | settling run, CI run of 1e3d383 |
 | Fine code at the core's detector balance, mean of the two reversal codes | 384.0 | 549.5 | 650.5 | none | transistors |
-| Settling run's fine code, and its distance from that balance (LSB) | 385, +1.0 | 548, -1.5 | 657, +6.5 | none | settling run |
+| Settling run's fine code, and its distance from that balance (LSB) | 386, +2.0 | 548, -1.5 | 657, +6.5 | none | settling run, CI run of 1e3d383 |
 | Residual drift a cycle at the balance, without mismatch (ps) | 1.40 | 1.82 | 0.28 | at most 4 | transistors |
 | Reference spur at the balance (dBc) | -46.5 | -42.5 | -61.3 | at most -35 | transistors |
 | Supply power of the analog blocks (mW) | 1.56 | 1.13 | 2.28 | at most 6.5 at tt | transistors |
@@ -100,9 +105,8 @@ final 32 cycles is 1.71, 1.74 and 1.95 ps. The lock transient of the settling ru
 `doc/lock_transient.png`.
 
 Tracking opens with a sweep that returns the code to its start at the first reversal (Logic, below). On that
-logic and the whole-period correction curve, the loop bench at tt on commit ce66a61 gave 20 ns from +60 ps
-with the other rows as in the table, and 184 ns from -62 ps (row lock_weak_start, the flag held, fine code
-386). `make dr1` at tt on commit d2ebb45 (`doc/dr1_runs.csv`) locks from +60, -60, +100, -100 and +125 ps in
+logic and the whole-period correction curve, the CI run of commit 1e3d383 gave 20, 20 and 24 ns from +60 ps
+at tt, ss and ff, and 184 ns from -62 ps at tt (row lock_weak_start, the flag held, fine code 386). `make dr1` at tt on commit d2ebb45 (`doc/dr1_runs.csv`) locks from +60, -60, +100, -100 and +125 ps in
 20, 184, 148, 176 and 160 ns, every run at fine code 386. Before the sweep the run from -60 ps settled after
 496 ns, because gear 0 carried the code 24 LSB past the balance before a retreat brought it back
 (`doc/failures/manual-start-lock-time.md`).

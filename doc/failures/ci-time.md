@@ -77,3 +77,11 @@ product netlist keeps its copies, and the mismatch seeds keep every copy. One ri
 CPU against 48 s with crossings within 2e-6 ps of the whole ring. The six benches at tt then gave the same
 figures as before, and the loop's run from lock took 1,076 s of CPU against 1,585 (`doc/benches.md`, Run
 times).
+
+## Longer again with the whole-period curve and the weak-side run
+
+The clean-clone CI run of commit 1e3d383 took 81 minutes against 60 for 9c90ffe, with 1,016 u of bench CPU
+against 689 u. The correction curve's far train adds about 230 s of CPU a corner to both the model and the
+loop bench, and the loop bench at tt runs a second settling run from -60 ps in a third process (about 760 s).
+That accounts for about 2,100 s. The rest is spread over benches that did not change (divider 173 u against
+98, ring 81 against 52), which ran while the loop at tt held three cores. It is open under ci-time.
