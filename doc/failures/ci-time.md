@@ -83,5 +83,6 @@ times).
 The clean-clone CI run of commit 1e3d383 took 81 minutes against 60 for 9c90ffe, with 1,016 u of bench CPU
 against 689 u. The correction curve's far train adds about 230 s of CPU a corner to both the model and the
 loop bench, and the loop bench at tt runs a second settling run from -60 ps in a third process (about 760 s).
-That accounts for about 2,100 s. The rest is spread over benches that did not change (divider 173 u against
-98, ring 81 against 52), which ran while the loop at tt held three cores. It is open under ci-time.
+That accounts for about 2,100 s of the 10,300 s added. The rest is spread over benches that did not change
+(divider 173 u against 98, ring 81 against 52), and we have not found its cause. No other run shared the
+machine. It is open under ci-time.
