@@ -214,6 +214,7 @@ class Controller:
         # plus the decision latency, hence RETREAT_RUN of 40.
         advance = o.state == TRACK and o.enable and not restart and not o.freeze
         same_sign = o.one_sign_count != 0 and o.early_decision == o.early_last
+        reversal = o.decision_seen and o.early_decision != o.early_last
         retreat = (advance and o.settled and not o.lock and not o.lol and o.gear != 0 and same_sign
                    and o.one_sign_count == RETREAT_RUN - 1)
         # sweep
@@ -223,7 +224,7 @@ class Controller:
         # A sweep that finds no reversal has usually caught the ring an edge away from the divider's count, so
         # it ends as a retreat to the same code. A second one in a row keeps its code, so a preset far from the
         # balance is still walked to it.
-        sweep_reversal = o.sweeping and o.gear_count != 0 and o.decision_seen and o.early_decision != o.early_last
+        sweep_reversal = o.sweeping and o.gear_count != 0 and reversal
         sweep_end = advance and o.sweeping and not sweep_reversal and o.gear_count == SWEEP_MAXIMUM - 1
         retreat = retreat or sweep_end
 
@@ -279,7 +280,6 @@ class Controller:
         self.early_decision = bool(early)
 
         # integral path
-        reversal = o.decision_seen and o.early_decision != o.early_last
         step = 1 << (FRACTION_BITS - o.gear)
         if o.early_decision:
             accumulator_next = min(o.accumulator + step, ACCUMULATOR_TOP)
@@ -360,7 +360,7 @@ class Controller:
                 self.window_low, self.window_high = low_next, high_next
                 # Two reversals, not only both signs, because a ring that slips against the divider also gives
                 # both signs: one run ending and the next beginning, each shorter than the retreat run.
-                turns = min(o.window_turns + (o.early_decision != o.early_last), LOCK_TURNS)
+                turns = min(o.window_turns + reversal, LOCK_TURNS)
                 self.window_turns = turns
                 # A full window short of its second reversal waits for it rather than starting again.
                 if o.window_count == LOCK_CYCLES - 1 and turns < LOCK_TURNS:

@@ -345,12 +345,14 @@ module ilcm_ctrl #(
     // one sign for at most 32 steps across an LSB plus the decision latency, hence 40.
     logic advance;
     logic same_sign;
+    logic reversal;
     logic sweep_reversal;
     logic sweep_end;
     logic retreat;
 
     assign advance   = state == TRACK && enable && !restart && !freeze;
     assign same_sign = one_sign_count != '0 && early_decision == early_last;
+    assign reversal  = decision_seen && early_decision != early_last;
 
     // SWEEP
     // Tracking opens with a sweep at gear 0, one LSB a cycle past the usual 24 cycles, which carries a ring
@@ -359,7 +361,7 @@ module ilcm_ctrl #(
     // A sweep that finds no reversal has usually caught the ring an edge away from the divider's count, so
     // it ends as a retreat to the same code. A second one in a row keeps its code, so a preset far from the
     // balance is still walked to it.
-    assign sweep_reversal = sweeping && gear_count != '0 && decision_seen && early_decision != early_last;
+    assign sweep_reversal = sweeping && gear_count != '0 && reversal;
     assign sweep_end      = advance && sweeping && !sweep_reversal && gear_count == 6'(SWEEP_MAXIMUM - 1);
     assign retreat        = (advance && settled && !lock && !lol && gear != '0 && same_sign
                              && one_sign_count == 8'(RETREAT_RUN - 1)) || sweep_end;
@@ -512,13 +514,11 @@ module ilcm_ctrl #(
     end
 
     // INTEGRAL PATH
-    logic                        reversal;
     logic [ACCUMULATOR_BITS-1:0] step;
     logic [ACCUMULATOR_BITS:0]   raised;
     logic [ACCUMULATOR_BITS-1:0] accumulator_next;
     logic                        leave_gear;
 
-    assign reversal = decision_seen && early_decision != early_last;
     assign step     = ACCUMULATOR_BITS'(1) << (FRACTION_BITS - int'(gear));
     assign raised   = {1'b0, accumulator} + {1'b0, step};
 
@@ -622,8 +622,7 @@ module ilcm_ctrl #(
     // A window needs two reversals, not only both signs, because a ring that slips against the divider
     // also gives both signs: one run ending and the next beginning, each shorter than the retreat run.
     logic [1:0] turns_next;
-    assign turns_next = window_turns == 2'(LOCK_TURNS) || early_decision == early_last ? window_turns
-                                                                                       : window_turns + 1'b1;
+    assign turns_next = window_turns == 2'(LOCK_TURNS) || !reversal ? window_turns : window_turns + 1'b1;
 
     // The count rule runs only after an automatic calibration, because manual mode may run with
     // the divider stopped or its output not connected.
